@@ -1,0 +1,29 @@
+# bocca-dq build
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+XSCHEM_HOME := $(CURDIR)/build/xschem-home
+
+.PHONY: all netlists test lane signoff clean
+
+all: netlists
+
+# Netlist each leaf
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
+	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x -o build/xschem --tcl 'set undo_type memory' $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+test: netlists
+	python3 -m pytest -q tests
+
+lane: netlists
+	signoff sim signoff/bocca_dq.toml lane --corner tt
+
+signoff: netlists
+	signoff run signoff/bocca_dq.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,2 @@
+# Project xschem set-up
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]/cells
