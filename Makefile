@@ -11,10 +11,13 @@ all: netlists
 # Netlist each leaf
 netlists: $(NETLISTS)
 
-build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
+build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym) spice/kit_schematics.py
 	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x -o build/xschem --tcl 'set undo_type memory' $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+	@# Split bus pins, which xschem joins with commas on the port line and ngspice then leaves floating
+	sed -i '/^\*\*\.subckt / s/,/ /g' $@
+	python3 spice/kit_schematics.py $@
 
 test: netlists
 	python3 -m pytest -q tests

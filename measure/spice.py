@@ -43,7 +43,7 @@ def run(deck, folder, name, timeout_minutes=60):
     log = folder / f"{name}.log"
     path.write_text(deck if deck.rstrip().lower().endswith(".end") else deck.rstrip() + "\n.end\n")
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                               timeout=timeout_minutes * 60)
     text = log.read_text(errors="replace")
     found = FATAL.search(text)

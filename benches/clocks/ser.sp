@@ -1,0 +1,185 @@
+bocca-dq transmit clock generator and serialiser testbench
+* The kit's extracted cells carry 10 uohm resistors that leave the default
+* solver with a NaN operating point. KLU solves them.
+.options klu
+
+* Supplies
+Vclk vdd_clk 0 {vdd}
+Vser vdd_ser 0 {vdd}
+Vbench vdd_bench 0 {vdd}
+
+* PLL clock, 4 GHz with 20 ps edges behind 50 ohm
+Vpll_t pll_t 0 PULSE(0 {vdd} 0 20p 20p 105p 250p)
+Vpll_c pll_c 0 PULSE({vdd} 0 0 20p 20p 105p 250p)
+Rpll_t pll_t ck_t 50
+Rpll_c pll_c ck_c 50
+
+* PHY reset, released 37 ps after a ck_t edge, then again 161 ps after
+* an edge one 4 GHz cycle further on in the divide-by-4 sequence
+Vrst rst_src 0 PWL(0 {vdd} 37p {vdd} 57p 0 5900p 0 5920p {vdd} 6411p {vdd} 6431p 0)
+Rrst rst_src rst 1k
+
+* Words from the logic, PRBS7 with d[0] first, inverted for the QN outputs
+Vword0 word0 0 PWL( 0 {vdd} 3225p {vdd} 3245p 0 4225p 0 4245p {vdd} 5225p {vdd} 5245p 0 6225p 0
++ 6245p {vdd} 9225p {vdd} 9245p 0 13225p 0 13245p {vdd} 15225p {vdd} 15245p 0 16225p 0 16245p {vdd})
+Vword1 word1 0 PWL( 0 {vdd} 3225p {vdd} 3245p 0 4225p 0 4245p {vdd} 5225p {vdd} 5245p 0 7225p 0
++ 7245p {vdd} 9225p {vdd} 9245p 0 12225p 0 12245p {vdd} 13225p {vdd} 13245p 0 14225p 0 14245p {vdd}
++ 15225p {vdd} 15245p 0 16225p 0 16245p {vdd})
+Vword2 word2 0 PWL( 0 {vdd} 2225p {vdd} 2245p 0 7225p 0 7245p {vdd} 8225p {vdd} 8245p 0 9225p 0
++ 9245p {vdd} 13225p {vdd} 13245p 0 16225p 0 16245p {vdd})
+Vword3 word3 0 PWL( 0 {vdd} 3225p {vdd} 3245p 0 4225p 0 4245p {vdd} 6225p {vdd} 6245p 0 7225p 0
++ 7245p {vdd} 9225p {vdd} 9245p 0 11225p 0 11245p {vdd} 12225p {vdd} 12245p 0 14225p 0 14245p {vdd}
++ 15225p {vdd} 15245p 0 16225p 0 16245p {vdd})
+Vword4 word4 0 PWL( 0 {vdd} 1225p {vdd} 1245p 0 3225p 0 3245p {vdd} 4225p {vdd} 4245p 0 8225p 0
++ 8245p {vdd} 9225p {vdd} 9245p 0 11225p 0 11245p {vdd} 14225p {vdd} 14245p 0 16225p 0 16245p {vdd})
+Vword5 word5 0 PWL( 0 {vdd} 1225p {vdd} 1245p 0 2225p 0 2245p {vdd} 4225p {vdd} 4245p 0 5225p 0
++ 5245p {vdd} 6225p {vdd} 6245p 0 9225p 0 9245p {vdd} 10225p {vdd} 10245p 0 13225p 0 13245p {vdd}
++ 15225p {vdd} 15245p 0)
+Vword6 word6 0 PWL( 0 0 1225p 0 1245p {vdd} 3225p {vdd} 3245p 0 4225p 0 4245p {vdd} 5225p {vdd}
++ 5245p 0 6225p 0 6245p {vdd} 7225p {vdd} 7245p 0 8225p 0 8245p {vdd} 9225p {vdd} 9245p 0 16225p 0
++ 16245p {vdd})
+Vword7 word7 0 PWL( 0 {vdd} 6225p {vdd} 6245p 0 7225p 0 7245p {vdd} 12225p {vdd} 12245p 0 14225p 0
++ 14245p {vdd})
+Rword0 word0 dw0 200
+Rword1 word1 dw1 200
+Rword2 word2 dw2 200
+Rword3 word3 dw3 200
+Rword4 word4 dw4 200
+Rword5 word5 dw5 200
+Rword6 word6 dw6 200
+Rword7 word7 dw7 200
+
+* Launch flops on the rising edge of ck1
+xlaunch7 0 vdd_bench ck1 dw7 d7 DFFHQNx1_ASAP7_75t_L
+xlaunch6 0 vdd_bench ck1 dw6 d6 DFFHQNx1_ASAP7_75t_L
+xlaunch5 0 vdd_bench ck1 dw5 d5 DFFHQNx1_ASAP7_75t_L
+xlaunch4 0 vdd_bench ck1 dw4 d4 DFFHQNx1_ASAP7_75t_L
+xlaunch3 0 vdd_bench ck1 dw3 d3 DFFHQNx1_ASAP7_75t_L
+xlaunch2 0 vdd_bench ck1 dw2 d2 DFFHQNx1_ASAP7_75t_L
+xlaunch1 0 vdd_bench ck1 dw1 d1 DFFHQNx1_ASAP7_75t_L
+xlaunch0 0 vdd_bench ck1 dw0 d0 DFFHQNx1_ASAP7_75t_L
+
+* Devices under test
+xclkgen ck_t ck_c rst ck4_t ck4_c ck2 ck1 vdd_clk 0 tx_clkgen
+xser d7 d6 d5 d4 d3 d2 d1 d0 ck4_t ck4_c ck2 ck1 dout vdd_ser 0 ser_8to1
+
+* Other 15 serialisers, 120 fF spine per clock, logic clock tree on ck1
+Cother_ck4_t ck4_t 0 {(120f + 15*3f)*cscale}
+Cother_ck4_c ck4_c 0 {(120f + 15*2f)*cscale}
+Cother_ck2 ck2 0 {(120f + 15*1.5f)*cscale}
+Cother_ck1 ck1 0 {(120f + 15*1.5f + 10f)*cscale}
+
+* Pre-driver input
+Cpredrv dout 0 {2f*cscale}
+
+.control
+save v(ck_t) v(ck4_t) v(ck4_c) v(ck2) v(ck1) v(dout) v(vdd_bench) i(vclk) i(vser) i(vpll_t) i(vpll_c)
+tran 1p 12.8n 0 2p
+wrdata waves.txt v(ck_t) v(ck4_t) v(ck4_c) v(ck2) v(ck1) v(dout)
+
+* Pin capacitance from the charge of one rising edge
+meas tran vsupply avg v(vdd_bench) from=1n to=2n
+meas tran q_ck_t integ i(vpll_t) from=2000p to=2120p
+meas tran q_ck_c integ i(vpll_c) from=2125p to=2245p
+let cin_ck_t_ff = -1e15*q_ck_t/vsupply
+let cin_ck_c_ff = -1e15*q_ck_c/vsupply
+
+* Supply current over whole words after the first release
+meas tran i_clk avg i(vclk) from=1.5n to=5.5n
+meas tran i_ser avg i(vser) from=1.5n to=5.5n
+let idd_tx_clkgen_ua = -1e6*i_clk
+let idd_ser_8to1_ua = -1e6*i_ser
+echo "cin_ck_t_ff = $&cin_ck_t_ff"
+echo "cin_ck_c_ff = $&cin_ck_c_ff"
+echo "idd_tx_clkgen_ua = $&idd_tx_clkgen_ua"
+echo "idd_ser_8to1_ua = $&idd_ser_8to1_ua"
+
+* Resample on a 1 ps grid for the bit check
+linearize v(dout) v(ck1) v(vdd_bench)
+let vh = 0.5*mean(v(vdd_bench))
+let vdout = v(dout)
+
+* Expected line bits, word m on bits 8m to 8m+7
+compose bits values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0
+
+* Check three words after each reset release
+let errors_total = 0
+let phase = 1
+while phase <= 2
+  if phase = 1
+    let window = 0.8e-9
+  else
+    let window = 7.3e-9
+  end
+
+  * Launch edge and the bit grid at dout
+  meas tran t_launch when v(ck1)=$&vh rise=1 td=$&window
+  let after = t_launch + 0.5e-9
+  meas tran t_cross when v(dout)=$&vh cross=1 td=$&after
+  let grid = t_cross - 125e-12*floor((t_cross - t_launch)/125e-12) - 125e-12
+
+  * Sample 36 bit centres
+  let got = vector(36)
+  let n = 0
+  while n < 36
+    let index = floor((grid + 62.5e-12 + n*125e-12)/1e-12 + 0.5)
+    if vdout[index] > vh
+      let got[n] = 1
+    else
+      let got[n] = 0
+    end
+    let n = n + 1
+  end
+
+  * Find the bit that holds d[0] of the word launched at t_launch
+  let word = floor((t_launch - 225e-12)/1e-9)
+  let best = 1000
+  let best_start = 0
+  let start = 0
+  while start <= 12
+    let wrong = 0
+    let w = 0
+    while w < 3
+      let j = 0
+      while j < 8
+        let k_got = start + 8*w + j
+        let k_sent = 8*(word + w) + j
+        if abs(got[k_got] - bits[k_sent]) > 0.5
+          let wrong = wrong + 1
+        end
+        let j = j + 1
+      end
+      let w = w + 1
+    end
+    if wrong < best
+      let best = wrong
+      let best_start = start
+    end
+    let start = start + 1
+  end
+
+  * Report the phase
+  let latency = 1e12*(grid + best_start*125e-12 - t_launch)
+  if phase = 1
+    let tx_errors_first = best
+    let tx_latency_first_ps = latency
+  else
+    let tx_errors_second = best
+    let tx_latency_second_ps = latency
+  end
+  let errors_total = errors_total + best
+  let phase = phase + 1
+end
+
+let tx_word_errors = errors_total
+let tx_bits = 48
+let tx_alignment_shift_ps = tx_latency_second_ps - tx_latency_first_ps
+echo "tx_word_errors = $&tx_word_errors"
+echo "tx_bits = $&tx_bits"
+echo "tx_errors_first = $&tx_errors_first"
+echo "tx_errors_second = $&tx_errors_second"
+echo "tx_latency_first_ps = $&tx_latency_first_ps"
+echo "tx_latency_second_ps = $&tx_latency_second_ps"
+echo "tx_alignment_shift_ps = $&tx_alignment_shift_ps"
+.endc
+.end

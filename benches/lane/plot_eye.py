@@ -1,0 +1,55 @@
+"""Read eye plot
+
+Generates doc/img/read_eye_tt.png from the pad waveform that the lane bench's tt run leaves in
+build/signoff/bocca_dq.sim.lane/ (read_eye.npz). Run it from the project root after
+`signoff sim signoff/bocca_dq.toml lane --corner tt`, or pass another read_eye.npz.
+"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from measure import eye  # noqa: E402
+
+DEFAULT = Path("build/signoff/bocca_dq.sim.lane/read_eye.npz")
+OUTPUT = Path("doc/img/read_eye_tt.png")
+
+
+def main(source=DEFAULT, output=OUTPUT):
+    source = Path(source)
+    if not source.is_file():
+        raise SystemExit(f"no eye data at {source}; run the lane bench at tt first")
+    data = np.load(source)
+    ui, start, threshold = float(data["ui"]), float(data["start"]), float(data["threshold"])
+    bits = data["bits"]
+    print(f"plot_eye: folding {len(bits)} UI from {source}")
+
+    # Fold two UI per trace, with one eye in the middle
+    phases, samples = eye.fold(data["time"], data["pad"], ui, start - ui / 2, len(bits) - 1, points=128)
+    after = np.vstack([samples[1:], samples[-1:]])
+    traces = np.hstack([samples, after])[:-1]
+    axis = np.arange(traces.shape[1]) / 128 * ui * 1e12
+    result = eye.eye(data["time"], data["pad"], ui, threshold, start, bits)
+
+    # Draw
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for trace in traces:
+        axes.plot(axis, trace, color="tab:blue", alpha=0.08, linewidth=0.8)
+    axes.axhline(threshold, color="tab:red", linewidth=1.0, label=f"threshold {threshold:.3f} V")
+    axes.set_xlabel("time (ps)")
+    axes.set_ylabel("pad voltage (V)")
+    axes.set_title(f"Read eye at the pad, tt: {result.height * 1e3:.0f} mV, {result.width:.2f} UI")
+    axes.legend(loc="lower right", fontsize=8)
+    figure.tight_layout()
+    output.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output)
+    print(f"plot_eye: wrote {output}")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:2])
