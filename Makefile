@@ -4,9 +4,13 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists test lane signoff clean
+.PHONY: all deps schematics netlists test lane signoff clean
 
 all: netlists
+
+# Draw the leaves from their scripts
+schematics:
+	for script in cells/draw/[a-z]*.py; do case $$script in */sheet.py) ;; *) python3 $$script || exit 1 ;; esac; done
 
 # Netlist each leaf
 netlists: $(NETLISTS)
@@ -19,10 +23,14 @@ build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym) spice/kit_schematics.p
 	sed -i '/^\*\*\.subckt / s/,/ /g' $@
 	python3 spice/kit_schematics.py $@
 
-test: netlists
+# Install the Python packages the benches and tests import
+deps:
+	python3 -m pip install -q --disable-pip-version-check numpy pytest matplotlib
+
+test: deps netlists
 	python3 -m pytest -q tests
 
-lane: netlists
+lane: deps netlists
 	signoff sim signoff/bocca_dq.toml lane --corner tt
 
 signoff: netlists

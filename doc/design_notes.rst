@@ -206,3 +206,16 @@ Fine-code jumps
    A large fine-code jump while DQS runs can swallow a clock pulse (seen for 127 to 0). Training must
    step fine codes in small increments or flush the deserialisers after each write, which the plan's
    flush after every DQS code write covers.
+
+Read time step (open)
+   Once the kit cells ran from their schematic views, the read decks stopped with "timestep too
+   small" at node drv_en: trapezoidal integration at a 4 ps maximum step stopped at 1.95 ns, Gear at
+   9.55 ns. A 2 ps step gets through the search deck. Singular-matrix warnings point at inner nodes
+   of the kit flops in the delay line and the deserialiser. The cause is not found yet.
+
+Read direction too slow (open)
+   The read deck holds about 4,300 transistors (DQS path 2,293, transmit side 1,086, receive side
+   570, Vref 340) and costs about 0.2 s per time point, so the read direction takes about 90 CPU
+   minutes per corner at a 2 ps step. The lane bench allows 30 minutes, so the lane rows stay open.
+   The two ways forward are a 4 ps step once the cause above is found, and fewer static devices in
+   the read deck (the serialiser, and the DQS pads' ODT legs).

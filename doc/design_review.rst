@@ -25,8 +25,11 @@ First review
        margin.
      - Blocks the trim-range row
      - Reach and offset are stated at the pad. The preamp gain is held to 1.5 to 2.0 by a
-       constant-gm·R bias, and the trim DAC is biased from a replica of the preamp load.
-     - ``offset`` bench at every corner (rows trim_reach_up, trim_reach_down)
+       constant-gm·R bias. The trim legs take their gate bias from the slicer inputs, so they sit
+       at the preamp output's common mode, which follows the preamp load, rather than on a separate
+       replica.
+     - ``offset`` bench at every corner (rows trim_reach_up, trim_reach_down). The reach is met at
+       tt and missed at ss and ff, and stays on the pending list.
    * - DR-2
      - A DAC top of 0.805 VDDQ is only about 50 mV above the POD mid level, so the top edge of any
        eye that passes the 100 mV row is out of reach and training centres low.
@@ -62,7 +65,8 @@ First review
      - False training failures
      - Glitch-free coarse select in ``dqs_delay`` (see R2-2 for the form that was built). Training
        flushes the deserialisers and FIFO after every DQS code write.
-     - ``dqs_delay`` bench figure min_pulse_ps. The flush is logic and is not built.
+     - ``dqs_delay`` bench, the project's row dqs_no_runt (narrowest pulse at least 100 ps) at
+       every corner. The flush is logic and is not built.
    * - DR-7
      - The model sampled the pad at DQS plus the delay table, while the lane samples the preamp
        output when the distributed clock arrives, leaving about 24 ps of skew unmodelled at ss.
@@ -128,7 +132,8 @@ Second review
      - Break-before-make coarse select: the old tap is disabled during its own low phase, then the
        new tap is enabled during its own low phase, so a change completes within a few cycles at
        any spacing.
-     - ``dqs_delay`` bench figure tap_change_error_ps after every tap-to-tap change
+     - ``dqs_delay`` bench, all 12 tap-to-tap changes, the project's row dqs_tap_change (delay
+       reached within 5 ps of the new tap's) at every corner
    * - R2-3
      - PRBS7 repeats every 127 bits, so a half-rate slicer meets every pattern only in 254 line
        bits. A run of about 160 bits can pass while one slicer fails the worst pattern, and a
@@ -136,8 +141,8 @@ Second review
      - Hides errors, biases training
      - The lane compares at least 254 consecutive bits in each direction. Training counts 16 words
        per sweep point.
-     - ``lane`` figures read_bits and write_bits against the project's own rows of 254. The
-       training count is not built.
+     - ``lane`` bench, the project's rows read_bits_both_slicers and write_bits_both_phases (at
+       least 254 bits). The training count is not built.
    * - R2-4
      - At ff a fine range of 130 ps with taps 125 ps apart can hold no whole eye, and at tt it can
        hold two. Taking the first and last pass as edges centres DQS in a closed region, or between

@@ -49,15 +49,16 @@ Rword5 word5 dw5 200
 Rword6 word6 dw6 200
 Rword7 word7 dw7 200
 
-* Launch flops on the rising edge of ck1
-xlaunch7 0 vdd_bench ck1 dw7 d7 DFFHQNx1_ASAP7_75t_L
-xlaunch6 0 vdd_bench ck1 dw6 d6 DFFHQNx1_ASAP7_75t_L
-xlaunch5 0 vdd_bench ck1 dw5 d5 DFFHQNx1_ASAP7_75t_L
-xlaunch4 0 vdd_bench ck1 dw4 d4 DFFHQNx1_ASAP7_75t_L
-xlaunch3 0 vdd_bench ck1 dw3 d3 DFFHQNx1_ASAP7_75t_L
-xlaunch2 0 vdd_bench ck1 dw2 d2 DFFHQNx1_ASAP7_75t_L
-xlaunch1 0 vdd_bench ck1 dw1 d1 DFFHQNx1_ASAP7_75t_L
-xlaunch0 0 vdd_bench ck1 dw0 d0 DFFHQNx1_ASAP7_75t_L
+* Launch flops on the rising edge of ck1, a kit cell that no leaf uses so that
+* the leaves keep their own view of DFFHQNx1_ASAP7_75t_L
+xlaunch7 0 vdd_bench ck1 dw7 d7 DFFHQNx1_ASAP7_75t_R
+xlaunch6 0 vdd_bench ck1 dw6 d6 DFFHQNx1_ASAP7_75t_R
+xlaunch5 0 vdd_bench ck1 dw5 d5 DFFHQNx1_ASAP7_75t_R
+xlaunch4 0 vdd_bench ck1 dw4 d4 DFFHQNx1_ASAP7_75t_R
+xlaunch3 0 vdd_bench ck1 dw3 d3 DFFHQNx1_ASAP7_75t_R
+xlaunch2 0 vdd_bench ck1 dw2 d2 DFFHQNx1_ASAP7_75t_R
+xlaunch1 0 vdd_bench ck1 dw1 d1 DFFHQNx1_ASAP7_75t_R
+xlaunch0 0 vdd_bench ck1 dw0 d0 DFFHQNx1_ASAP7_75t_R
 
 * Devices under test
 xclkgen ck_t ck_c rst ck4_t ck4_c ck2 ck1 vdd_clk 0 tx_clkgen
@@ -72,8 +73,21 @@ Cother_ck1 ck1 0 {(120f + 15*1.5f + 10f)*cscale}
 * Pre-driver input
 Cpredrv dout 0 {2f*cscale}
 
+* Clock pins of a spare serialiser, each driven on its own
+Vprobe4t p4t_src 0 PULSE(0 {vdd} 100p 20p 20p 480p 1000p)
+Vprobe4c p4c_src 0 PULSE(0 {vdd} 350p 20p 20p 480p 1000p)
+Vprobe2 p2_src 0 PULSE(0 {vdd} 600p 20p 20p 230p 1000p)
+Vprobe1 p1_src 0 PULSE(0 {vdd} 850p 20p 20p 80p 1000p)
+Rprobe4t p4t_src p4t 50
+Rprobe4c p4c_src p4c 50
+Rprobe2 p2_src p2 50
+Rprobe1 p1_src p1 50
+xprobe 0 0 0 0 0 0 0 0 p4t p4c p2 p1 probe_out vdd_bench 0 ser_8to1
+Cprobe probe_out 0 {2f*cscale}
+
 .control
 save v(ck_t) v(ck4_t) v(ck4_c) v(ck2) v(ck1) v(dout) v(vdd_bench) i(vclk) i(vser) i(vpll_t) i(vpll_c)
++ i(vprobe4t) i(vprobe4c) i(vprobe2) i(vprobe1)
 tran 1p 12.8n 0 2p
 wrdata waves.txt v(ck_t) v(ck4_t) v(ck4_c) v(ck2) v(ck1) v(dout)
 
@@ -83,6 +97,14 @@ meas tran q_ck_t integ i(vpll_t) from=2000p to=2120p
 meas tran q_ck_c integ i(vpll_c) from=2125p to=2245p
 let cin_ck_t_ff = -1e15*q_ck_t/vsupply
 let cin_ck_c_ff = -1e15*q_ck_c/vsupply
+meas tran q_ser_ck4_t integ i(vprobe4t) from=2100p to=2220p
+meas tran q_ser_ck4_c integ i(vprobe4c) from=2350p to=2470p
+meas tran q_ser_ck2 integ i(vprobe2) from=2600p to=2720p
+meas tran q_ser_ck1 integ i(vprobe1) from=2850p to=2970p
+let cin_ser_ck4_t_ff = -1e15*q_ser_ck4_t/vsupply
+let cin_ser_ck4_c_ff = -1e15*q_ser_ck4_c/vsupply
+let cin_ser_ck2_ff = -1e15*q_ser_ck2/vsupply
+let cin_ser_ck1_ff = -1e15*q_ser_ck1/vsupply
 
 * Supply current over whole words after the first release
 meas tran i_clk avg i(vclk) from=1.5n to=5.5n
@@ -91,6 +113,10 @@ let idd_tx_clkgen_ua = -1e6*i_clk
 let idd_ser_8to1_ua = -1e6*i_ser
 echo "cin_ck_t_ff = $&cin_ck_t_ff"
 echo "cin_ck_c_ff = $&cin_ck_c_ff"
+echo "cin_ser_ck4_t_ff = $&cin_ser_ck4_t_ff"
+echo "cin_ser_ck4_c_ff = $&cin_ser_ck4_c_ff"
+echo "cin_ser_ck2_ff = $&cin_ser_ck2_ff"
+echo "cin_ser_ck1_ff = $&cin_ser_ck1_ff"
 echo "idd_tx_clkgen_ua = $&idd_tx_clkgen_ua"
 echo "idd_ser_8to1_ua = $&idd_ser_8to1_ua"
 

@@ -21,8 +21,9 @@ RESET_RELEASE = 2.1e-9
 # starts from 0 V with uic and ramps its supplies and static levels up over POWER_UP.
 POWER_UP = 0.5e-9
 
-# Largest transient step
-STEP = 4e-12
+# Hold the time step to 2 ps. With the kit cells' schematic views, the search run stopped on a time
+# step too small at 4 ps, after 1.95 ns with trapezoidal and 9.55 ns with Gear integration.
+STEP = 2e-12
 SEED = 1
 
 # Aggressor start states, distinct from the victim's 0x7f and from the write side's
@@ -34,6 +35,10 @@ SEARCH_BITS = 56
 LANE_BITS = 296
 SETTLE_WORDS = 3
 STOP_TAIL = 1.5e-9
+
+# Words are compared from this long after the first bit reaches the pad, which covers up to four words
+# of receiver latency and keeps the compare lag positive
+WORD_SETTLE = 4e-9
 
 # Probe delay lines of the step search, with the DQS distribution load
 PROBE_CODES = (32, 96)
@@ -360,7 +365,7 @@ def trim_search(setup, vref_level):
 
 
 def timing_search(setup, codes):
-    """Middle level of the pad eye, the clk_even error against the preamp eye centre, and the fine step."""
+    """Middle level of the pad eye, and the clk_even error against the preamp eye centre."""
     record = ["v(pad)", "v(vref)", "v(xlane.xrx.outp)", "v(xlane.xrx.outm)", "v(clk_even)"]
     names = ["pad", "vref", "outp", "outm", "clk_even"]
     deck, pattern, _ = lane_deck(setup, codes, SEARCH_BITS, record)
@@ -507,7 +512,7 @@ def run(folder):
 
     # Bit compare
     line, edges = words_on_rclk(time, waves, vdd)
-    keep = (edges[:-1] > first_bit + 3e-9) & (edges[:-1] < first_bit + LANE_BITS * UI)
+    keep = (edges[:-1] > first_bit + WORD_SETTLE) & (edges[:-1] < first_bit + LANE_BITS * UI)
     received = line.reshape(-1, 8)[keep].reshape(-1)
     comparison = bits.compare(received, pattern)
     print(f"read: {comparison.bits} bits compared at lag {comparison.lag}, {comparison.errors} errors", flush=True)

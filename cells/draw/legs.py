@@ -76,6 +76,8 @@ def leg(kind):
     sizes = PULL_UP if pull_up else PULL_DOWN
     sheet = Sheet(__file__)
 
+    # Load the code bus from bit 0 up
+    sheet.net("on", *[f"code[{bit}]" for bit in range(7)])
     sheet.ports([("ipin", "on"), ("ipin", "code[6:0]"), ("iopin", "pad"), ("iopin", "vddq"), ("iopin", "vss")],
                 -400, -600, 80)
 
@@ -102,6 +104,7 @@ def leg(kind):
         code = bits("code", low, high)
         code_n = bits("code_n", low, high)
         middle = bits("x", low, high)
+        sheet.net(gate, middle)
         if pull_up:
             sheet.mos(f"MDa{suffix}", "pmos_lvt", pfin, x, 0, gate, "on_p", "vddq", "vddq", m=units)
             sheet.mos(f"MDb{suffix}", "pmos_lvt", pfin, x + 80, 0, gate, code, "vddq", "vddq", m=units)
@@ -138,9 +141,13 @@ def predriver():
     sheet.ports([("ipin", "dout"), ("ipin", "drv_en"), ("ipin", "odt_en"), ("opin", "pu_on_a"), ("opin", "pu_on_b"),
                  ("opin", "pd_on"), ("iopin", "vdd"), ("iopin", "vss")], -400, -600, 80)
 
-    # data delay
+    # Declare the internal wire loads in the order the bench figures were taken with
     stages = sizes["delay_stages"]
     chain = ["dout"] + [f"dout_{k}" for k in range(1, stages)] + ["dout_n"]
+    sheet.net(*chain[1:-1], "G1_s0", "dout_n", "en_n", "odt_n", "G2_s0", "pd_off", "pu_off",
+              "G3_s0", "G3_s1", "G4_s0", "G4_s1", "up_n", "dn_n")
+
+    # data delay
     for k in range(stages):
         inverter(sheet, f"D{k + 1}", -200, 200 * k, chain[k], chain[k + 1], "vdd", "vss", *sizes["delay_fins"])
     sheet.text("Data delay", -200, -100)

@@ -45,8 +45,12 @@ def dac():
     top = sizes["bits"] - 1
     taps = 2 ** sizes["bits"]
 
-    # Leave vddq without a wire load, as in the netlist the benches were run on
-    sheet = Sheet(__file__, unloaded=("vss", "vddq"))
+    sheet = Sheet(__file__)
+
+    # Declare the wire loads before drawing, in the order the bench figures were taken with.
+    # Reordering them moves step_max_mv by 0.1 uV, which is solver noise but spoils an exact comparison.
+    mux = [f"mux{level}[{(taps >> level) - 1}:0]" for level in range(1, sizes["bits"])]
+    sheet.net(f"code[{top}:0]", f"sel_b[{top}:0]", f"sel[{top}:0]", f"tap[{taps - 1}:0]", *mux, "vout")
 
     ports = [("ipin", f"code[{bit}]") for bit in reversed(range(sizes["bits"]))]
     sheet.ports(ports + [("opin", "vout"), ("iopin", "vddq"), ("iopin", "vss")], -400, -600, 120)
@@ -94,8 +98,7 @@ def dac():
 def buffer():
     sizes = BUFFER
 
-    # Leave vdd without a wire load, as in the netlist the benches were run on
-    sheet = Sheet(__file__, unloaded=("vss", "vdd"))
+    sheet = Sheet(__file__)
     sheet.ports([("ipin", "in"), ("opin", "out"), ("iopin", "vdd"), ("iopin", "vss")], -400, -600, 120)
 
     # bias
