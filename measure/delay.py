@@ -2,26 +2,16 @@
 
 import numpy as np
 
+from measure import waveform
+
 
 class DelayError(ValueError):
     pass
 
 
-def _waveform(time, values):
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or len(time) < 2:
-        raise DelayError("time and values must be equal one-dimensional arrays of at least two points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise DelayError("the waveform holds a value that is not a number")
-    if np.any(np.diff(time) <= 0):
-        raise DelayError("the time axis does not increase")
-    return time, values
-
-
 def crossings(time, values, level, rising=True):
     """Times at which values cross level in one direction, linearly interpolated."""
-    time, values = _waveform(time, values)
+    time, values = waveform.checked(time, values, DelayError)
     above = values - level
     if rising:
         index = np.where((above[:-1] < 0) & (above[1:] >= 0))[0]

@@ -12,6 +12,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from measure import waveform
+
 
 class EyeError(ValueError):
     pass
@@ -29,7 +31,7 @@ class Eye:
 
 def fold(time, volts, ui, start, count, points=128):
     """Samples at start + (k + j / points) x ui for bits k < count and phases j < points."""
-    time, volts = _waveform(time, volts)
+    time, volts = waveform.checked(time, volts, EyeError)
     if not ui > 0 or count < 1 or points < 8:
         raise EyeError(f"bad fold: ui {ui}, {count} bits, {points} points")
     phases = np.arange(points) / points
@@ -47,7 +49,7 @@ def align(time, volts, ui, threshold, bits, earliest, latest, points=64):
     widest run of best matches is returned. Fewer than 3 in 4 right raises.
     """
     bits = _bits(bits)
-    time, volts = _waveform(time, volts)
+    time, volts = waveform.checked(time, volts, EyeError)
     if not latest > earliest:
         raise EyeError("the alignment search needs latest after earliest")
     starts = np.arange(earliest, latest, ui / points)
@@ -102,18 +104,6 @@ def widest_run(flags, wrap=False):
                 best, best_first = length, run_first
             run_first = None
     return best_first, best_first + best - 1
-
-
-def _waveform(time, volts):
-    time = np.asarray(time, dtype=float)
-    volts = np.asarray(volts, dtype=float)
-    if time.ndim != 1 or time.shape != volts.shape or len(time) < 2:
-        raise EyeError("time and voltage must be flat arrays of the same length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
-        raise EyeError("the waveform holds a value that is not a number")
-    if np.any(np.diff(time) <= 0):
-        raise EyeError("time must rise strictly")
-    return time, volts
 
 
 def _bits(bits):

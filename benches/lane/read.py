@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.lane import common
 from measure import bits, energy, eye, mismatch, prbs, spice
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -124,22 +125,6 @@ def retarget(text, instance, model):
 
 # Leaves and mismatch copies
 
-def check_leaves(netlist_text):
-    """Every leaf of the data path must come from the run's netlist as transistors."""
-    missing = [block for block in READ_BLOCKS + WRITE_BLOCKS
-               if not re.search(rf"(?im)^\.subckt\s+{block}\s", netlist_text)]
-    if missing:
-        raise ReadError(f"the netlist lacks {', '.join(missing)}")
-
-
-def bench_files():
-    """The channel's and the DRAM's bench models."""
-    files = [ROOT / "benches/lib/channel.spice", ROOT / "benches/lib/dram.spice"]
-    for path in files:
-        if not path.is_file():
-            raise ReadError(f"no bench model at {path}")
-    return files
-
 
 def mismatch_copies(netlist_text):
     """Seeded copies of the preamp and both slicers, and dq_rx pointed at them."""
@@ -165,12 +150,12 @@ class Setup:
         if not netlist_path or not Path(netlist_path).is_file():
             raise ReadError("SIGNOFF_NETLIST is not set to a file; run this bench through signoff")
         netlist_text = Path(netlist_path).read_text()
-        check_leaves(netlist_text)
+        common.check_leaves(netlist_text, READ_BLOCKS + WRITE_BLOCKS, ReadError)
         copies, receiver = mismatch_copies(netlist_text)
         (self.folder / "dq_rx_seeded.spice").write_text(receiver)
         (self.folder / "mismatch.spice").write_text(copies)
         levels = [ROOT / f"netlist/{name}.spice" for name in NETLISTS if name != "dq_rx"]
-        self.includes = bench_files() + [self.folder / "mismatch.spice", self.folder / "dq_rx_seeded.spice"] + levels
+        self.includes = common.bench_files(ReadError) + [self.folder / "mismatch.spice", self.folder / "dq_rx_seeded.spice"] + levels
 
     def header(self, title):
         lines = [f"* {title}", spice.header().rstrip(), ".options klu"]

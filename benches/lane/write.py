@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.lane import common
 from measure import bits, energy, eye, impedance, prbs, spice
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -188,22 +189,6 @@ def word_flop():
     return "\n".join(lines) + "\n"
 
 
-def check_leaves(netlist_text):
-    """Every leaf of the transmit side must come from the run's netlist as transistors."""
-    missing = [block for block in WRITE_BLOCKS if not re.search(rf"(?im)^\.subckt\s+{block}\s", netlist_text)]
-    if missing:
-        raise WriteError(f"the netlist lacks {', '.join(missing)}")
-
-
-def bench_files():
-    """The channel's and the DRAM's bench models."""
-    files = [ROOT / "benches/lib/channel.spice", ROOT / "benches/lib/dram.spice"]
-    for path in files:
-        if not path.is_file():
-            raise WriteError(f"no bench model at {path}")
-    return files
-
-
 class Setup:
     """Everything a write deck includes, gathered once per run."""
 
@@ -213,8 +198,8 @@ class Setup:
         netlist_path = os.environ.get("SIGNOFF_NETLIST")
         if not netlist_path or not Path(netlist_path).is_file():
             raise WriteError("SIGNOFF_NETLIST is not set to a file; run this bench through signoff")
-        check_leaves(Path(netlist_path).read_text())
-        self.includes = bench_files() + [ROOT / "netlist/dq_tx.spice"]
+        common.check_leaves(Path(netlist_path).read_text(), WRITE_BLOCKS, WriteError)
+        self.includes = common.bench_files(WriteError) + [ROOT / "netlist/dq_tx.spice"]
 
     def header(self, title, klu=True):
         lines = [f"* {title}", spice.header().rstrip()]
