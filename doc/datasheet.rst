@@ -48,7 +48,8 @@ Vref DAC and buffer (schematic)
 -------------------------------
 
 The 64-tap ladder spans 0.53 to 0.90 VDDQ and is read at the buffer output, loaded with 100 fF (eight
-preamp inputs and the byte's wire). Figures from ``signoff sim signoff/bocca_dq.toml vref_dac
+preamp inputs and the byte's wire). Figures from ``signoff run signoff/bocca_dq.toml`` on a clean clone
+(2026-12-20), except settling and ladder current, from ``signoff sim signoff/bocca_dq.toml vref_dac
 --corner C``:
 
 .. list-table::
@@ -95,8 +96,8 @@ Receiver offset and trim (schematic)
 
 One preamp drives the even and odd slicers. Each slicer has a 5-bit sign-magnitude trim. Offsets and
 reach are referred to the pad, as the worst of 20 fixed mismatch seeds (threshold shifts of
-20 mV / sqrt(fins) per device) and of both slicers. Figures from ``signoff sim
-signoff/bocca_dq.toml offset --corner C``:
+20 mV / sqrt(fins) per device) and of both slicers. Figures from the ``offset`` bench in
+``signoff run signoff/bocca_dq.toml`` on a clean clone (2026-12-20):
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +146,7 @@ DQS delay (schematic)
 
 The DQS receiver drives two matched delay lines with four coarse taps and 128 fine steps each,
 loaded with a byte's clock load (142 fF). Coarse and fine form one continuous delay. Figures from
-``signoff sim signoff/bocca_dq.toml dqs_delay --corner C``:
+the ``dqs_delay`` bench in ``signoff run signoff/bocca_dq.toml`` on a clean clone (2026-12-20):
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +164,7 @@ loaded with a byte's clock load (142 fF). Coarse and fine form one continuous de
    * - Range without a gap (ps)
      - 549
      - 819
-     - 394
+     - 392
      - at least 150
    * - Mean fine step (ps)
      - 1.93
@@ -173,7 +174,7 @@ loaded with a byte's clock load (142 fF). Coarse and fine form one continuous de
    * - Coarse tap spacing (ps)
      - 101
      - 153
-     - 72
+     - 71
      -
    * - Narrowest pulse during a tap change (ps)
      - 121
@@ -183,7 +184,7 @@ loaded with a byte's clock load (142 fF). Coarse and fine form one continuous de
    * - Tap change error (ps)
      - 0.0000
      - 0.0007
-     - 0.0001
+     - 0.0014
      - at most 5 (project row)
    * - DQS receiver duty error (ps)
      - 0.68

@@ -24,8 +24,9 @@ bottom margins are equal. The design is pre-layout, on the ASAP7 predictive FinF
 The slice is pre-layout. Block figures come from ngspice on the transistor schematics of the leaves
 (*schematic*); the channel is the project's own bench model (*bench*). No figure comes from a model of
 the slice yet, and no error rate is claimed: the real-number model that would estimate one is not
-built. Each figure names its run, `signoff sim signoff/bocca_dq.toml BENCH --corner C`, made while
-the slice was designed; `signoff run` repeats them all in CI.
+built. The block figures are from `signoff run signoff/bocca_dq.toml` on a clean clone (2026-12-20,
+verdict SIGNOFF OPEN), by the bench named in the last column; the lane's write figures are from
+`signoff sim signoff/bocca_dq.toml lane --corner tt`, whose read direction failed.
 
 | Row | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
@@ -39,7 +40,7 @@ the slice was designed; `signoff run` repeats them all in CI.
 | Trim reach up, worst of 20 seeds | at least 40 mV | 43.9 mV | **39.2 mV** | **27.3 mV** | schematic | offset |
 | Trim reach down, worst of 20 seeds | at least 40 mV | 41.6 mV | **39.2 mV** | **29.7 mV** | schematic | offset |
 | DQS delay largest step | at most 5 ps | 2.67 ps | 3.84 ps | 2.05 ps | schematic | dqs_delay |
-| DQS delay range | at least 150 ps | 549 ps | 819 ps | 394 ps | schematic | dqs_delay |
+| DQS delay range | at least 150 ps | 549 ps | 819 ps | 392 ps | schematic | dqs_delay |
 | PRBS7 write, lane write direction alone | 0 errors | 0 in 256 bits | not run | not run | schematic | lane (write part) |
 | Write energy, lane write direction alone | at most 1.3 pJ/bit | 0.405 pJ/bit | | | schematic | lane (write part) |
 | PRBS7 read, read eye, read energy | see the specification | not met | not met | not met | schematic | lane |
