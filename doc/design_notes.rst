@@ -219,3 +219,33 @@ Read direction too slow (open)
    minutes per corner at a 2 ps step. The lane bench allows 30 minutes, so the lane rows stay open.
    The two ways forward are a 4 ps step once the cause above is found, and fewer static devices in
    the read deck (the serialiser, and the DQS pads' ODT legs).
+
+Clock generator, serialiser, divider and deserialiser
+-----------------------------------------------------
+
+ck4 inverted
+   The ck4 chain of ``tx_clkgen`` had an odd number of inversions, so ck2 switched 56 ps before
+   ck4_t rose and 13 bits in 64 came out wrong. The chain is even now.
+
+Setup margin at ss
+   ck2 and ck1 trailed ck4_t by 65 ps, which left little setup margin at ss. Four INVx2 stages in
+   both ck4 chains bring them to about 20 ps after ck4_t (22 ps at ss).
+
+Deserialiser word register racing
+   rclk arrives about 138 ps after clk_even, which left about 7 ps before a shift register clocked on
+   clk_odd changed. Both registers now shift on clk_even, and the even bit is captured on clk_odd.
+
+Transmit bench over its time
+   The first transmit deck with the kit's extracted cells ran past 30 minutes at ss. One serialiser
+   copy with two reset releases, fewer words, fewer saved vectors and XSPICE launch flops bring it to
+   about 4.5 minutes. The launch flops are XSPICE because a deck that instantiates a kit cell by name
+   defines it before the leaves do, and ngspice then keeps that extracted definition for the leaves
+   too, with only a warning.
+
+ngspice control language
+   ``v[a + b]`` reads as ``v[a] + b``, ``vector(n)`` holds 0 to n-1 rather than zeros, and
+   ``linearize`` switches the current plot. Both clock decks were corrected for each.
+
+ck4 duty cycle at ss (open)
+   ck4_t is high for 115 ps at ss (46 %), so even and odd bits at dout differ in width by about
+   20 ps. It is left for the next pass on ``tx_clkgen``.

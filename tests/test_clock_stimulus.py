@@ -20,7 +20,7 @@ def levels_at(source, time):
     return level
 
 
-def test_words_are_inverted_prbs7_with_d0_first():
+def test_words_are_prbs7_with_d0_first():
     print("checking launch-flop word sources")
     deck = stimulus.words_deck(6, 225e-12, 1e-9)
     sources = deck.split("\nVword")
@@ -28,7 +28,7 @@ def test_words_are_inverted_prbs7_with_d0_first():
     for bit, source in enumerate(sources):
         for index, word in enumerate(words):
             held = levels_at(source, 600e-12 + index * 1e-9)
-            assert held == ("0" if (word >> bit) & 1 else "{vdd}"), (bit, index)
+            assert held == ("{vdd}" if (word >> bit) & 1 else "0"), (bit, index)
 
 
 def test_word_one_holds_bits_8_to_15():
@@ -36,7 +36,7 @@ def test_word_one_holds_bits_8_to_15():
     bits = prbs.prbs7(16)
     deck = stimulus.words_deck(2, 225e-12, 1e-9)
     sources = deck.split("\nVword")
-    second = [0 if levels_at(source, 1.6e-9) == "{vdd}" else 1 for source in sources]
+    second = [1 if levels_at(source, 1.6e-9) == "{vdd}" else 0 for source in sources]
     assert second == list(bits[8:16])
     assert second != list(bits[0:8])
 

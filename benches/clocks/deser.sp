@@ -1,6 +1,4 @@
 bocca-dq receive clock divider and deserialiser testbench
-* The kit's extracted cells carry 10 uohm resistors that leave the default
-* solver with a NaN operating point. KLU solves them.
 .options klu
 
 * Supplies

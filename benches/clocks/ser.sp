@@ -1,6 +1,4 @@
 bocca-dq transmit clock generator and serialiser testbench
-* The kit's extracted cells carry 10 uohm resistors that leave the default
-* solver with a NaN operating point. KLU solves them.
 .options klu
 
 * Supplies
@@ -19,27 +17,27 @@ Rpll_c pll_c ck_c 50
 Vrst rst_src 0 PWL(0 {vdd} 37p {vdd} 57p 0 5900p 0 5920p {vdd} 6411p {vdd} 6431p 0)
 Rrst rst_src rst 1k
 
-* Words from the logic, PRBS7 with d[0] first, inverted for the QN outputs
-Vword0 word0 0 PWL( 0 {vdd} 3225p {vdd} 3245p 0 4225p 0 4245p {vdd} 5225p {vdd} 5245p 0 6225p 0
-+ 6245p {vdd} 9225p {vdd} 9245p 0 13225p 0 13245p {vdd} 15225p {vdd} 15245p 0 16225p 0 16245p {vdd})
-Vword1 word1 0 PWL( 0 {vdd} 3225p {vdd} 3245p 0 4225p 0 4245p {vdd} 5225p {vdd} 5245p 0 7225p 0
-+ 7245p {vdd} 9225p {vdd} 9245p 0 12225p 0 12245p {vdd} 13225p {vdd} 13245p 0 14225p 0 14245p {vdd}
-+ 15225p {vdd} 15245p 0 16225p 0 16245p {vdd})
-Vword2 word2 0 PWL( 0 {vdd} 2225p {vdd} 2245p 0 7225p 0 7245p {vdd} 8225p {vdd} 8245p 0 9225p 0
-+ 9245p {vdd} 13225p {vdd} 13245p 0 16225p 0 16245p {vdd})
-Vword3 word3 0 PWL( 0 {vdd} 3225p {vdd} 3245p 0 4225p 0 4245p {vdd} 6225p {vdd} 6245p 0 7225p 0
-+ 7245p {vdd} 9225p {vdd} 9245p 0 11225p 0 11245p {vdd} 12225p {vdd} 12245p 0 14225p 0 14245p {vdd}
-+ 15225p {vdd} 15245p 0 16225p 0 16245p {vdd})
-Vword4 word4 0 PWL( 0 {vdd} 1225p {vdd} 1245p 0 3225p 0 3245p {vdd} 4225p {vdd} 4245p 0 8225p 0
-+ 8245p {vdd} 9225p {vdd} 9245p 0 11225p 0 11245p {vdd} 14225p {vdd} 14245p 0 16225p 0 16245p {vdd})
-Vword5 word5 0 PWL( 0 {vdd} 1225p {vdd} 1245p 0 2225p 0 2245p {vdd} 4225p {vdd} 4245p 0 5225p 0
-+ 5245p {vdd} 6225p {vdd} 6245p 0 9225p 0 9245p {vdd} 10225p {vdd} 10245p 0 13225p 0 13245p {vdd}
-+ 15225p {vdd} 15245p 0)
-Vword6 word6 0 PWL( 0 0 1225p 0 1245p {vdd} 3225p {vdd} 3245p 0 4225p 0 4245p {vdd} 5225p {vdd}
-+ 5245p 0 6225p 0 6245p {vdd} 7225p {vdd} 7245p 0 8225p 0 8245p {vdd} 9225p {vdd} 9245p 0 16225p 0
-+ 16245p {vdd})
-Vword7 word7 0 PWL( 0 {vdd} 6225p {vdd} 6245p 0 7225p 0 7245p {vdd} 12225p {vdd} 12245p 0 14225p 0
-+ 14245p {vdd})
+* Words from the logic, PRBS7 with d[0] first
+Vword0 word0 0 PWL( 0 0 3225p 0 3245p {vdd} 4225p {vdd} 4245p 0 5225p 0 5245p {vdd} 6225p {vdd}
++ 6245p 0 9225p 0 9245p {vdd} 13225p {vdd} 13245p 0 15225p 0 15245p {vdd} 16225p {vdd} 16245p 0)
+Vword1 word1 0 PWL( 0 0 3225p 0 3245p {vdd} 4225p {vdd} 4245p 0 5225p 0 5245p {vdd} 7225p {vdd}
++ 7245p 0 9225p 0 9245p {vdd} 12225p {vdd} 12245p 0 13225p 0 13245p {vdd} 14225p {vdd} 14245p 0
++ 15225p 0 15245p {vdd} 16225p {vdd} 16245p 0)
+Vword2 word2 0 PWL( 0 0 2225p 0 2245p {vdd} 7225p {vdd} 7245p 0 8225p 0 8245p {vdd} 9225p {vdd}
++ 9245p 0 13225p 0 13245p {vdd} 16225p {vdd} 16245p 0)
+Vword3 word3 0 PWL( 0 0 3225p 0 3245p {vdd} 4225p {vdd} 4245p 0 6225p 0 6245p {vdd} 7225p {vdd}
++ 7245p 0 9225p 0 9245p {vdd} 11225p {vdd} 11245p 0 12225p 0 12245p {vdd} 14225p {vdd} 14245p 0
++ 15225p 0 15245p {vdd} 16225p {vdd} 16245p 0)
+Vword4 word4 0 PWL( 0 0 1225p 0 1245p {vdd} 3225p {vdd} 3245p 0 4225p 0 4245p {vdd} 8225p {vdd}
++ 8245p 0 9225p 0 9245p {vdd} 11225p {vdd} 11245p 0 14225p 0 14245p {vdd} 16225p {vdd} 16245p 0)
+Vword5 word5 0 PWL( 0 0 1225p 0 1245p {vdd} 2225p {vdd} 2245p 0 4225p 0 4245p {vdd} 5225p {vdd}
++ 5245p 0 6225p 0 6245p {vdd} 9225p {vdd} 9245p 0 10225p 0 10245p {vdd} 13225p {vdd} 13245p 0
++ 15225p 0 15245p {vdd})
+Vword6 word6 0 PWL( 0 {vdd} 1225p {vdd} 1245p 0 3225p 0 3245p {vdd} 4225p {vdd} 4245p 0 5225p 0
++ 5245p {vdd} 6225p {vdd} 6245p 0 7225p 0 7245p {vdd} 8225p {vdd} 8245p 0 9225p 0 9245p {vdd}
++ 16225p {vdd} 16245p 0)
+Vword7 word7 0 PWL( 0 0 6225p 0 6245p {vdd} 7225p {vdd} 7245p 0 12225p 0 12245p {vdd} 14225p {vdd}
++ 14245p 0)
 Rword0 word0 dw0 200
 Rword1 word1 dw1 200
 Rword2 word2 dw2 200
@@ -49,16 +47,29 @@ Rword5 word5 dw5 200
 Rword6 word6 dw6 200
 Rword7 word7 dw7 200
 
-* Launch flops on the rising edge of ck1, a kit cell that no leaf uses so that
-* the leaves keep their own view of DFFHQNx1_ASAP7_75t_L
-xlaunch7 0 vdd_bench ck1 dw7 d7 DFFHQNx1_ASAP7_75t_R
-xlaunch6 0 vdd_bench ck1 dw6 d6 DFFHQNx1_ASAP7_75t_R
-xlaunch5 0 vdd_bench ck1 dw5 d5 DFFHQNx1_ASAP7_75t_R
-xlaunch4 0 vdd_bench ck1 dw4 d4 DFFHQNx1_ASAP7_75t_R
-xlaunch3 0 vdd_bench ck1 dw3 d3 DFFHQNx1_ASAP7_75t_R
-xlaunch2 0 vdd_bench ck1 dw2 d2 DFFHQNx1_ASAP7_75t_R
-xlaunch1 0 vdd_bench ck1 dw1 d1 DFFHQNx1_ASAP7_75t_R
-xlaunch0 0 vdd_bench ck1 dw0 d0 DFFHQNx1_ASAP7_75t_R
+* Launch flops on the rising edge of ck1, as the logic launches the words
+Ack1 [ck1] [ck1_digital] launch_in
+Awords [dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0] [word_in7 word_in6 word_in5 word_in4 word_in3 word_in2 word_in1 word_in0] launch_in
+Alaunch7 word_in7 ck1_digital null null word_out7 null launch_flop
+Alaunch6 word_in6 ck1_digital null null word_out6 null launch_flop
+Alaunch5 word_in5 ck1_digital null null word_out5 null launch_flop
+Alaunch4 word_in4 ck1_digital null null word_out4 null launch_flop
+Alaunch3 word_in3 ck1_digital null null word_out3 null launch_flop
+Alaunch2 word_in2 ck1_digital null null word_out2 null launch_flop
+Alaunch1 word_in1 ck1_digital null null word_out1 null launch_flop
+Alaunch0 word_in0 ck1_digital null null word_out0 null launch_flop
+Adrive [word_out7 word_out6 word_out5 word_out4 word_out3 word_out2 word_out1 word_out0] [q7 q6 q5 q4 q3 q2 q1 q0] launch_out
+Rlaunch7 q7 d7 200
+Rlaunch6 q6 d6 200
+Rlaunch5 q5 d5 200
+Rlaunch4 q4 d4 200
+Rlaunch3 q3 d3 200
+Rlaunch2 q2 d2 200
+Rlaunch1 q1 d1 200
+Rlaunch0 q0 d0 200
+.model launch_in adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
+.model launch_flop d_dff(clk_delay=30p set_delay=30p reset_delay=30p rise_delay=1p fall_delay=1p)
+.model launch_out dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
 
 * Devices under test
 xclkgen ck_t ck_c rst ck4_t ck4_c ck2 ck1 vdd_clk 0 tx_clkgen
@@ -100,7 +111,7 @@ let cin_ck_c_ff = -1e15*q_ck_c/vsupply
 meas tran q_ser_ck4_t integ i(vprobe4t) from=2100p to=2220p
 meas tran q_ser_ck4_c integ i(vprobe4c) from=2350p to=2470p
 meas tran q_ser_ck2 integ i(vprobe2) from=2600p to=2720p
-meas tran q_ser_ck1 integ i(vprobe1) from=2850p to=2970p
+meas tran q_ser_ck1 integ i(vprobe1) from=2850p to=2930p
 let cin_ser_ck4_t_ff = -1e15*q_ser_ck4_t/vsupply
 let cin_ser_ck4_c_ff = -1e15*q_ser_ck4_c/vsupply
 let cin_ser_ck2_ff = -1e15*q_ser_ck2/vsupply

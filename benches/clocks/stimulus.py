@@ -26,12 +26,12 @@ def pwl(name, node, times, levels):
 
 
 def words_deck(count, start, period):
-    """One source per bit of the transmit word, inverted for the launch flops' QN."""
+    """One source per bit of the transmit word."""
     words = prbs.pack(prbs.prbs7(8 * count))
     times = [start + period * index for index in range(count)]
     lines = []
     for bit in range(8):
-        levels = ["{vdd}" if not (word >> bit) & 1 else "0" for word in words]
+        levels = ["{vdd}" if (word >> bit) & 1 else "0" for word in words]
         lines.append(pwl(f"Vword{bit}", f"word{bit}", [0.0] + times[1:], levels))
     return "\n".join(lines)
 
