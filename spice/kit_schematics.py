@@ -48,7 +48,9 @@ def schematic(cell):
         if not words[0].upper().startswith("M"):
             raise SystemExit(f"unexpected element in the schematic of {cell}: {line}")
         lines.append(line.strip())
-        nets += [net for net in words[1:5] if net.lower() not in (port.lower() for port in ports) and net not in nets]
+        for net in words[1:5]:
+            if net.lower() not in (port.lower() for port in ports) and net not in nets:
+                nets.append(net)
     lines += [f"Cw_{net} {net} VSS {{cwire}}" for net in nets]
     return "\n".join(lines + [f".ends {cell}"])
 
