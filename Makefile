@@ -4,13 +4,9 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all deps schematics netlists test lane signoff clean
+.PHONY: all deps netlists test lane signoff clean
 
 all: netlists
-
-# Draw the leaves from their scripts
-schematics:
-	for script in cells/draw/[a-z]*.py; do case $$script in */sheet.py) ;; *) python3 $$script || exit 1 ;; esac; done
 
 # Netlist each leaf
 netlists: $(NETLISTS)

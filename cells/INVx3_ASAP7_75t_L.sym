@@ -3,7 +3,6 @@ G {}
 K {type=primitive
 format="@name @pinlist INVx3_ASAP7_75t_L"
 template="name=x1"
-generated="by cells/draw/clocks.py: edit the script, not this file"
 }
 V {}
 S {}

@@ -77,7 +77,7 @@ Run the tests (the command that CI runs):
 
 ## How the leaves are simulated
 
-Each leaf is an xschem schematic drawn by a script in `cells/draw/`, netlisted by `make netlists`.
+Each leaf is an xschem schematic (`cells/*.sch`), edited in xschem or as text and netlisted by `make netlists`.
 Resistors and capacitors are ideal elements scaled by the corner's `rscale` and `cscale`, and every
 leaf net carries 0.15 fF of wire load (`spice/wire.spice`). ASAP7 ships no mismatch models, so the
 offset bench and the lane draw a threshold shift for each device from fixed seeds, with a sigma of
