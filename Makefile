@@ -11,13 +11,17 @@ all: netlists
 # Netlist each leaf
 netlists: $(NETLISTS)
 
-build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym) spice/kit_schematics.py
+build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym) spice/kit_schematics.py spice/junctions.py
 	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x -o build/xschem --tcl 'set undo_type memory' $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	@# Split bus pins, which xschem joins with commas on the port line and ngspice then leaves floating
 	sed -i '/^\*\*\.subckt / s/,/ /g' $@
+	@# Give the .subckt line the parameter defaults of the leaf's template (legs on the driver legs)
+	params=$$(sed -n 's/^template="\([^"]*\)"}$$/\1/p' $<); \
+	if [ -n "$$params" ]; then sed -i "/^\*\*\.subckt / s/$$/ $$params/" $@; fi
 	python3 spice/kit_schematics.py $@
+	python3 spice/junctions.py $@
 
 # Install the Python packages the benches and tests import
 deps:

@@ -15,179 +15,114 @@ C {iopin.sym} 440 -600 0 0 {name=p8 lab=vddq}
 C {iopin.sym} 560 -600 0 0 {name=p9 lab=vss}
 T {one pin per code bit, as ngspice misreads a comma-joined bus port list} -400 -700 0 0 0.2 0.2 {}
 C {pmos4.sym} -400 -400 0 0 {name=M1[5:0] model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} -380 -370 0 0 {name=l1 lab=sel_b[5:0]}
+C {lab_pin.sym} -380 -370 0 0 {name=l1 lab=code_b[5:0]}
 C {lab_pin.sym} -420 -400 0 0 {name=l2 lab=code[5:0]}
 C {lab_pin.sym} -380 -430 0 0 {name=l3 lab=vddq}
 C {lab_pin.sym} -380 -400 0 0 {name=l4 lab=vddq}
-T {2 fins, light load on the logic} -340 -450 0 0 0.2 0.2 {}
+T {2 fins: the code is static, and code_b drives at most 32 switch gates} -340 -450 0 0 0.2 0.2 {}
 C {nmos4.sym} -400 -250 0 0 {name=M2[5:0] model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} -380 -280 0 0 {name=l5 lab=sel_b[5:0]}
+C {lab_pin.sym} -380 -280 0 0 {name=l5 lab=code_b[5:0]}
 C {lab_pin.sym} -420 -250 0 0 {name=l6 lab=code[5:0]}
 C {lab_pin.sym} -380 -220 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -380 -250 0 0 {name=l8 lab=vss}
-C {pmos4.sym} -200 -400 0 0 {name=M3[5:0] model=pmos_lvt w=0 l=20n extra="nfin=4" m=1}
-C {lab_pin.sym} -180 -370 0 0 {name=l9 lab=sel[5:0]}
-C {lab_pin.sym} -220 -400 0 0 {name=l10 lab=sel_b[5:0]}
-C {lab_pin.sym} -180 -430 0 0 {name=l11 lab=vddq}
-C {lab_pin.sym} -180 -400 0 0 {name=l12 lab=vddq}
-T {4 fins, drives up to 64 TG gates} -140 -450 0 0 0.2 0.2 {}
-C {nmos4.sym} -200 -250 0 0 {name=M4[5:0] model=nmos_lvt w=0 l=20n extra="nfin=4" m=1}
-C {lab_pin.sym} -180 -280 0 0 {name=l13 lab=sel[5:0]}
-C {lab_pin.sym} -220 -250 0 0 {name=l14 lab=sel_b[5:0]}
-C {lab_pin.sym} -180 -220 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} -180 -250 0 0 {name=l16 lab=vss}
+T {2 fins, as the pull-up} -340 -200 0 0 0.2 0.2 {}
 C {res.sym} 0 -400 0 0 {name=R1 value="\{6.81k*rscale\}" m=1}
-C {lab_pin.sym} 0 -430 0 0 {name=l17 lab=vddq}
-C {lab_pin.sym} 0 -370 0 0 {name=l18 lab=tap[63]}
+C {lab_pin.sym} 0 -430 0 0 {name=l9 lab=vddq}
+C {lab_pin.sym} 0 -370 0 0 {name=l10 lab=tap[63]}
 T {0.10 VDDQ headroom above the top tap} 60 -450 0 0 0.2 0.2 {}
 C {res.sym} 0 -250 0 0 {name=R2[62:0] value="\{400*rscale\}" m=1}
-C {lab_pin.sym} 0 -280 0 0 {name=l19 lab=tap[63:1]}
-C {lab_pin.sym} 0 -220 0 0 {name=l20 lab=tap[62:0]}
+C {lab_pin.sym} 0 -280 0 0 {name=l11 lab=tap[63:1]}
+C {lab_pin.sym} 0 -220 0 0 {name=l12 lab=tap[62:0]}
 T {one step of 0.37/63 VDDQ, about 10 uA in all} 60 -300 0 0 0.2 0.2 {}
 C {res.sym} 0 -100 0 0 {name=R3 value="\{36.1k*rscale\}" m=1}
-C {lab_pin.sym} 0 -130 0 0 {name=l21 lab=tap[0]}
-C {lab_pin.sym} 0 -70 0 0 {name=l22 lab=vss}
+C {lab_pin.sym} 0 -130 0 0 {name=l13 lab=tap[0]}
+C {lab_pin.sym} 0 -70 0 0 {name=l14 lab=vss}
 T {bottom tap at 0.53 VDDQ} 60 -150 0 0 0.2 0.2 {}
-C {nmos4.sym} 250 -400 0 0 {name=M5[31:0] model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 270 -430 0 0 {name=l23 lab=tap[31:0]}
-C {lab_pin.sym} 230 -400 0 0 {name=l24 lab=sel_b[5]}
-C {lab_pin.sym} 270 -370 0 0 {name=l25 lab=mux1[31:0]}
-C {lab_pin.sym} 270 -400 0 0 {name=l26 lab=vss}
-T {lvt, 2 fins: low leakage at 100 C} 310 -450 0 0 0.2 0.2 {}
-C {pmos4.sym} 250 -250 0 0 {name=M6[31:0] model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 270 -220 0 0 {name=l27 lab=mux1[31:0]}
-C {lab_pin.sym} 230 -250 0 0 {name=l28 lab=sel[5]}
-C {lab_pin.sym} 270 -280 0 0 {name=l29 lab=tap[31:0]}
-C {lab_pin.sym} 270 -250 0 0 {name=l30 lab=vddq}
-C {nmos4.sym} 450 -400 0 0 {name=M7[31:0] model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 470 -430 0 0 {name=l31 lab=tap[63:32]}
-C {lab_pin.sym} 430 -400 0 0 {name=l32 lab=sel[5]}
-C {lab_pin.sym} 470 -370 0 0 {name=l33 lab=mux1[31:0]}
-C {lab_pin.sym} 470 -400 0 0 {name=l34 lab=vss}
-C {pmos4.sym} 450 -250 0 0 {name=M8[31:0] model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 470 -220 0 0 {name=l35 lab=mux1[31:0]}
-C {lab_pin.sym} 430 -250 0 0 {name=l36 lab=sel_b[5]}
-C {lab_pin.sym} 470 -280 0 0 {name=l37 lab=tap[63:32]}
-C {lab_pin.sym} 470 -250 0 0 {name=l38 lab=vddq}
-C {nmos4.sym} 650 -400 0 0 {name=M9[15:0] model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 670 -430 0 0 {name=l39 lab=mux1[15:0]}
-C {lab_pin.sym} 630 -400 0 0 {name=l40 lab=sel_b[4]}
-C {lab_pin.sym} 670 -370 0 0 {name=l41 lab=mux2[15:0]}
-C {lab_pin.sym} 670 -400 0 0 {name=l42 lab=vss}
-C {pmos4.sym} 650 -250 0 0 {name=M10[15:0] model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 670 -220 0 0 {name=l43 lab=mux2[15:0]}
-C {lab_pin.sym} 630 -250 0 0 {name=l44 lab=sel[4]}
-C {lab_pin.sym} 670 -280 0 0 {name=l45 lab=mux1[15:0]}
-C {lab_pin.sym} 670 -250 0 0 {name=l46 lab=vddq}
-C {nmos4.sym} 850 -400 0 0 {name=M11[15:0] model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 870 -430 0 0 {name=l47 lab=mux1[31:16]}
-C {lab_pin.sym} 830 -400 0 0 {name=l48 lab=sel[4]}
-C {lab_pin.sym} 870 -370 0 0 {name=l49 lab=mux2[15:0]}
-C {lab_pin.sym} 870 -400 0 0 {name=l50 lab=vss}
-C {pmos4.sym} 850 -250 0 0 {name=M12[15:0] model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 870 -220 0 0 {name=l51 lab=mux2[15:0]}
-C {lab_pin.sym} 830 -250 0 0 {name=l52 lab=sel_b[4]}
-C {lab_pin.sym} 870 -280 0 0 {name=l53 lab=mux1[31:16]}
-C {lab_pin.sym} 870 -250 0 0 {name=l54 lab=vddq}
-C {nmos4.sym} 1050 -400 0 0 {name=M13[7:0] model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 1070 -430 0 0 {name=l55 lab=mux2[7:0]}
-C {lab_pin.sym} 1030 -400 0 0 {name=l56 lab=sel_b[3]}
-C {lab_pin.sym} 1070 -370 0 0 {name=l57 lab=mux3[7:0]}
-C {lab_pin.sym} 1070 -400 0 0 {name=l58 lab=vss}
-C {pmos4.sym} 1050 -250 0 0 {name=M14[7:0] model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 1070 -220 0 0 {name=l59 lab=mux3[7:0]}
-C {lab_pin.sym} 1030 -250 0 0 {name=l60 lab=sel[3]}
-C {lab_pin.sym} 1070 -280 0 0 {name=l61 lab=mux2[7:0]}
-C {lab_pin.sym} 1070 -250 0 0 {name=l62 lab=vddq}
-C {nmos4.sym} 1250 -400 0 0 {name=M15[7:0] model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 1270 -430 0 0 {name=l63 lab=mux2[15:8]}
-C {lab_pin.sym} 1230 -400 0 0 {name=l64 lab=sel[3]}
-C {lab_pin.sym} 1270 -370 0 0 {name=l65 lab=mux3[7:0]}
-C {lab_pin.sym} 1270 -400 0 0 {name=l66 lab=vss}
-C {pmos4.sym} 1250 -250 0 0 {name=M16[7:0] model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 1270 -220 0 0 {name=l67 lab=mux3[7:0]}
-C {lab_pin.sym} 1230 -250 0 0 {name=l68 lab=sel_b[3]}
-C {lab_pin.sym} 1270 -280 0 0 {name=l69 lab=mux2[15:8]}
-C {lab_pin.sym} 1270 -250 0 0 {name=l70 lab=vddq}
-C {nmos4.sym} 1450 -400 0 0 {name=M17[3:0] model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 1470 -430 0 0 {name=l71 lab=mux3[3:0]}
-C {lab_pin.sym} 1430 -400 0 0 {name=l72 lab=sel_b[2]}
-C {lab_pin.sym} 1470 -370 0 0 {name=l73 lab=mux4[3:0]}
-C {lab_pin.sym} 1470 -400 0 0 {name=l74 lab=vss}
-C {pmos4.sym} 1450 -250 0 0 {name=M18[3:0] model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 1470 -220 0 0 {name=l75 lab=mux4[3:0]}
-C {lab_pin.sym} 1430 -250 0 0 {name=l76 lab=sel[2]}
-C {lab_pin.sym} 1470 -280 0 0 {name=l77 lab=mux3[3:0]}
-C {lab_pin.sym} 1470 -250 0 0 {name=l78 lab=vddq}
-C {nmos4.sym} 1650 -400 0 0 {name=M19[3:0] model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 1670 -430 0 0 {name=l79 lab=mux3[7:4]}
-C {lab_pin.sym} 1630 -400 0 0 {name=l80 lab=sel[2]}
-C {lab_pin.sym} 1670 -370 0 0 {name=l81 lab=mux4[3:0]}
-C {lab_pin.sym} 1670 -400 0 0 {name=l82 lab=vss}
-C {pmos4.sym} 1650 -250 0 0 {name=M20[3:0] model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 1670 -220 0 0 {name=l83 lab=mux4[3:0]}
-C {lab_pin.sym} 1630 -250 0 0 {name=l84 lab=sel_b[2]}
-C {lab_pin.sym} 1670 -280 0 0 {name=l85 lab=mux3[7:4]}
-C {lab_pin.sym} 1670 -250 0 0 {name=l86 lab=vddq}
-C {nmos4.sym} 1850 -400 0 0 {name=M21[1:0] model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 1870 -430 0 0 {name=l87 lab=mux4[1:0]}
-C {lab_pin.sym} 1830 -400 0 0 {name=l88 lab=sel_b[1]}
-C {lab_pin.sym} 1870 -370 0 0 {name=l89 lab=mux5[1:0]}
-C {lab_pin.sym} 1870 -400 0 0 {name=l90 lab=vss}
-C {pmos4.sym} 1850 -250 0 0 {name=M22[1:0] model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 1870 -220 0 0 {name=l91 lab=mux5[1:0]}
-C {lab_pin.sym} 1830 -250 0 0 {name=l92 lab=sel[1]}
-C {lab_pin.sym} 1870 -280 0 0 {name=l93 lab=mux4[1:0]}
-C {lab_pin.sym} 1870 -250 0 0 {name=l94 lab=vddq}
-C {nmos4.sym} 2050 -400 0 0 {name=M23[1:0] model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 2070 -430 0 0 {name=l95 lab=mux4[3:2]}
-C {lab_pin.sym} 2030 -400 0 0 {name=l96 lab=sel[1]}
-C {lab_pin.sym} 2070 -370 0 0 {name=l97 lab=mux5[1:0]}
-C {lab_pin.sym} 2070 -400 0 0 {name=l98 lab=vss}
-C {pmos4.sym} 2050 -250 0 0 {name=M24[1:0] model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 2070 -220 0 0 {name=l99 lab=mux5[1:0]}
-C {lab_pin.sym} 2030 -250 0 0 {name=l100 lab=sel_b[1]}
-C {lab_pin.sym} 2070 -280 0 0 {name=l101 lab=mux4[3:2]}
-C {lab_pin.sym} 2070 -250 0 0 {name=l102 lab=vddq}
-C {nmos4.sym} 2250 -400 0 0 {name=M25 model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 2270 -430 0 0 {name=l103 lab=mux5[0]}
-C {lab_pin.sym} 2230 -400 0 0 {name=l104 lab=sel_b[0]}
-C {lab_pin.sym} 2270 -370 0 0 {name=l105 lab=vout}
-C {lab_pin.sym} 2270 -400 0 0 {name=l106 lab=vss}
-C {pmos4.sym} 2250 -250 0 0 {name=M26 model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 2270 -220 0 0 {name=l107 lab=vout}
-C {lab_pin.sym} 2230 -250 0 0 {name=l108 lab=sel[0]}
-C {lab_pin.sym} 2270 -280 0 0 {name=l109 lab=mux5[0]}
-C {lab_pin.sym} 2270 -250 0 0 {name=l110 lab=vddq}
-C {nmos4.sym} 2450 -400 0 0 {name=M27 model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 2470 -430 0 0 {name=l111 lab=mux5[1]}
-C {lab_pin.sym} 2430 -400 0 0 {name=l112 lab=sel[0]}
-C {lab_pin.sym} 2470 -370 0 0 {name=l113 lab=vout}
-C {lab_pin.sym} 2470 -400 0 0 {name=l114 lab=vss}
-C {pmos4.sym} 2450 -250 0 0 {name=M28 model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 2470 -220 0 0 {name=l115 lab=vout}
-C {lab_pin.sym} 2430 -250 0 0 {name=l116 lab=sel_b[0]}
-C {lab_pin.sym} 2470 -280 0 0 {name=l117 lab=mux5[1]}
-C {lab_pin.sym} 2470 -250 0 0 {name=l118 lab=vddq}
-C {code_shown.sym} 2850 -700 0 0 {name=wires only_toplevel=false value="
+C {pmos4.sym} 250 -400 0 0 {name=M3[31:0] model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
+C {lab_pin.sym} 270 -430 0 0 {name=l15 lab=tap[31:0]}
+C {lab_pin.sym} 230 -400 0 0 {name=l16 lab=code[5]}
+C {lab_pin.sym} 270 -370 0 0 {name=l17 lab=mux1[31:0]}
+C {lab_pin.sym} 270 -400 0 0 {name=l18 lab=vddq}
+T {lvt, 2 fins: no tap is below 0.53 VDDQ, so a PMOS alone passes it (13 kohm at ss, 100 C)} 250 -520 0 0 0.2 0.2 {}
+C {pmos4.sym} 250 -250 0 0 {name=M4[31:0] model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
+C {lab_pin.sym} 270 -280 0 0 {name=l19 lab=tap[63:32]}
+C {lab_pin.sym} 230 -250 0 0 {name=l20 lab=code_b[5]}
+C {lab_pin.sym} 270 -220 0 0 {name=l21 lab=mux1[31:0]}
+C {lab_pin.sym} 270 -250 0 0 {name=l22 lab=vddq}
+T {lvt, 2 fins: upper taps have more Vsg still} 310 -300 0 0 0.2 0.2 {}
+C {pmos4.sym} 450 -400 0 0 {name=M5[15:0] model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
+C {lab_pin.sym} 470 -430 0 0 {name=l23 lab=mux1[15:0]}
+C {lab_pin.sym} 430 -400 0 0 {name=l24 lab=code[4]}
+C {lab_pin.sym} 470 -370 0 0 {name=l25 lab=mux2[15:0]}
+C {lab_pin.sym} 470 -400 0 0 {name=l26 lab=vddq}
+T {2 fins, as at the taps} 510 -450 0 0 0.2 0.2 {}
+C {pmos4.sym} 450 -250 0 0 {name=M6[15:0] model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
+C {lab_pin.sym} 470 -280 0 0 {name=l27 lab=mux1[31:16]}
+C {lab_pin.sym} 430 -250 0 0 {name=l28 lab=code_b[4]}
+C {lab_pin.sym} 470 -220 0 0 {name=l29 lab=mux2[15:0]}
+C {lab_pin.sym} 470 -250 0 0 {name=l30 lab=vddq}
+T {2 fins, as at the taps} 510 -300 0 0 0.2 0.2 {}
+C {pmos4.sym} 650 -400 0 0 {name=M7[7:0] model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
+C {lab_pin.sym} 670 -430 0 0 {name=l31 lab=mux2[7:0]}
+C {lab_pin.sym} 630 -400 0 0 {name=l32 lab=code[3]}
+C {lab_pin.sym} 670 -370 0 0 {name=l33 lab=mux3[7:0]}
+C {lab_pin.sym} 670 -400 0 0 {name=l34 lab=vddq}
+T {2 fins, as at the taps} 710 -450 0 0 0.2 0.2 {}
+C {pmos4.sym} 650 -250 0 0 {name=M8[7:0] model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
+C {lab_pin.sym} 670 -280 0 0 {name=l35 lab=mux2[15:8]}
+C {lab_pin.sym} 630 -250 0 0 {name=l36 lab=code_b[3]}
+C {lab_pin.sym} 670 -220 0 0 {name=l37 lab=mux3[7:0]}
+C {lab_pin.sym} 670 -250 0 0 {name=l38 lab=vddq}
+T {2 fins, as at the taps} 710 -300 0 0 0.2 0.2 {}
+C {pmos4.sym} 850 -400 0 0 {name=M9[3:0] model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
+C {lab_pin.sym} 870 -430 0 0 {name=l39 lab=mux3[3:0]}
+C {lab_pin.sym} 830 -400 0 0 {name=l40 lab=code[2]}
+C {lab_pin.sym} 870 -370 0 0 {name=l41 lab=mux4[3:0]}
+C {lab_pin.sym} 870 -400 0 0 {name=l42 lab=vddq}
+T {2 fins, as at the taps} 910 -450 0 0 0.2 0.2 {}
+C {pmos4.sym} 850 -250 0 0 {name=M10[3:0] model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
+C {lab_pin.sym} 870 -280 0 0 {name=l43 lab=mux3[7:4]}
+C {lab_pin.sym} 830 -250 0 0 {name=l44 lab=code_b[2]}
+C {lab_pin.sym} 870 -220 0 0 {name=l45 lab=mux4[3:0]}
+C {lab_pin.sym} 870 -250 0 0 {name=l46 lab=vddq}
+T {2 fins, as at the taps} 910 -300 0 0 0.2 0.2 {}
+C {pmos4.sym} 1050 -400 0 0 {name=M11[1:0] model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
+C {lab_pin.sym} 1070 -430 0 0 {name=l47 lab=mux4[1:0]}
+C {lab_pin.sym} 1030 -400 0 0 {name=l48 lab=code[1]}
+C {lab_pin.sym} 1070 -370 0 0 {name=l49 lab=mux5[1:0]}
+C {lab_pin.sym} 1070 -400 0 0 {name=l50 lab=vddq}
+T {2 fins, as at the taps} 1110 -450 0 0 0.2 0.2 {}
+C {pmos4.sym} 1050 -250 0 0 {name=M12[1:0] model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
+C {lab_pin.sym} 1070 -280 0 0 {name=l51 lab=mux4[3:2]}
+C {lab_pin.sym} 1030 -250 0 0 {name=l52 lab=code_b[1]}
+C {lab_pin.sym} 1070 -220 0 0 {name=l53 lab=mux5[1:0]}
+C {lab_pin.sym} 1070 -250 0 0 {name=l54 lab=vddq}
+T {2 fins, as at the taps} 1110 -300 0 0 0.2 0.2 {}
+C {pmos4.sym} 1250 -400 0 0 {name=M13 model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
+C {lab_pin.sym} 1270 -430 0 0 {name=l55 lab=mux5[0]}
+C {lab_pin.sym} 1230 -400 0 0 {name=l56 lab=code[0]}
+C {lab_pin.sym} 1270 -370 0 0 {name=l57 lab=vout}
+C {lab_pin.sym} 1270 -400 0 0 {name=l58 lab=vddq}
+T {2 fins: vout drives only the buffer gate} 1310 -450 0 0 0.2 0.2 {}
+C {pmos4.sym} 1250 -250 0 0 {name=M14 model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
+C {lab_pin.sym} 1270 -280 0 0 {name=l59 lab=mux5[1]}
+C {lab_pin.sym} 1230 -250 0 0 {name=l60 lab=code_b[0]}
+C {lab_pin.sym} 1270 -220 0 0 {name=l61 lab=vout}
+C {lab_pin.sym} 1270 -250 0 0 {name=l62 lab=vddq}
+T {2 fins, as above} 1310 -300 0 0 0.2 0.2 {}
+C {code_shown.sym} 1650 -700 0 0 {name=wires only_toplevel=false value="
 Cw_code0 code[0] vss \{cwire\}
 Cw_code1 code[1] vss \{cwire\}
 Cw_code2 code[2] vss \{cwire\}
 Cw_code3 code[3] vss \{cwire\}
 Cw_code4 code[4] vss \{cwire\}
 Cw_code5 code[5] vss \{cwire\}
-Cw_sel_b0 sel_b[0] vss \{cwire\}
-Cw_sel_b1 sel_b[1] vss \{cwire\}
-Cw_sel_b2 sel_b[2] vss \{cwire\}
-Cw_sel_b3 sel_b[3] vss \{cwire\}
-Cw_sel_b4 sel_b[4] vss \{cwire\}
-Cw_sel_b5 sel_b[5] vss \{cwire\}
-Cw_sel0 sel[0] vss \{cwire\}
-Cw_sel1 sel[1] vss \{cwire\}
-Cw_sel2 sel[2] vss \{cwire\}
-Cw_sel3 sel[3] vss \{cwire\}
-Cw_sel4 sel[4] vss \{cwire\}
-Cw_sel5 sel[5] vss \{cwire\}
+Cw_code_b0 code_b[0] vss \{cwire\}
+Cw_code_b1 code_b[1] vss \{cwire\}
+Cw_code_b2 code_b[2] vss \{cwire\}
+Cw_code_b3 code_b[3] vss \{cwire\}
+Cw_code_b4 code_b[4] vss \{cwire\}
+Cw_code_b5 code_b[5] vss \{cwire\}
 Cw_tap0 tap[0] vss \{cwire\}
 Cw_tap1 tap[1] vss \{cwire\}
 Cw_tap2 tap[2] vss \{cwire\}

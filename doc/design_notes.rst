@@ -64,6 +64,15 @@ Slow settling
    Scaling the pair moved the compensation zero below crossover (Cc = 240 fF, Rz = 5 kohm) and
    settling took 7 ns. Cc = 320 fF with Rz = 1 kohm settles in 4.7 ns at tt and 6.3 ns at ss.
 
+Static DAC slowing the lane
+   The transmission-gate tree and its two inverter rows held 276 MOSFETs. ngspice evaluates each
+   of them at every Newton iteration of the read lane, although the code never moves during a read.
+   No tap is below 0.53 VDDQ, so a lone PMOS passes every tap with at least 0.35 V of Vsg (about
+   13 kohm for 2 fins at ss and 100 C). The tree is now PMOS only, gated by the code and by one
+   inverter per bit, and the DAC holds 138 devices. In the ``vref_dac`` bench the steps moved by
+   less than 1 uV and the settling time by at most 0.13 ns at tt, ss and ff. A 20 ns transient of
+   the DAC alone at tt took 33 CPU s instead of 60 (a scratch run, not a bench of the project).
+
 Driver legs and pre-driver
 --------------------------
 
@@ -127,13 +136,119 @@ ss operating point
    The balanced latch gave a NaN operating point at ss. A nodeset starts every latch resolved,
    and ``rshunt`` holds the floating nodes of the off trim legs.
 
-Trim reach short of 40 mV (open)
-   The worst reach over 20 seeds is 30 mV at tt, 39 mV at ss and 27 mV at ff, against a nominal of
-   about 62 mV. Attempts: slicer input pair of 16, 12 and 14 fins, wider precharge devices, and the
-   bias resizing above. The spread over seeds is large (27 to 86 mV), which points at the slicer's
-   own offset plus the trim running past the preamp's differential output range of about
-   +-0.15 V. The next step is a preamp with a wider linear range or a larger trim current. The
-   rows stay on the pending list.
+Trim reach short of 40 mV
+   The first trim switched extra input fingers onto one side of the slicer, so its reach followed
+   the input pair's overdrive and the preamp gain, and fell to 39.2 mV at ss and 27.3 mV at ff
+   (worst of 20 seeds). It is now a current DAC in each slicer. Two banks of 2-fin sources
+   (m = 8, 4, 2, 1) hang on dp and dm, each source in series with its trim_mag switch, and a 20-fin
+   sign switch returns one bank to the tail (sign 0 selects dm and raises the threshold). The
+   source gates are biased from the preamp's output common mode, tapped from inp and inm through
+   100 kohm and pulled 77 % of the way to vdd by 15 kohm, with 100 fF against kickback. The
+   nominal full scale is near 85 mV at the pad at every corner. The notes above on lopsided trim
+   ends, the offset at code 0 and the non-monotonic trim concern the finger trim. The slicer went
+   from 67 to 45 MOSFETs. Worst of 20 seeds and both slicers (``offset`` bench,
+   ``signoff sim signoff/bocca_dq.toml offset --corner CORNER``):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - Reach up (mV)
+        - 68.0
+        - 71.1
+        - 66.4
+      * - Reach down (mV)
+        - 60.2
+        - 63.3
+        - 60.2
+      * - Offset after trim (mV)
+        - 5.6
+        - 6.4
+        - 5.6
+      * - Offset before trim (mV)
+        - 19.9
+        - 19.1
+        - 19.1
+      * - Bench CPU time (s)
+        - 486
+        - 493
+        - 517
+
+Trim moved the wrong way
+   The first DAC drew current from dp for positive codes and lowered the threshold, because current
+   drawn from dp acts like a higher inp. The dm bank now serves positive codes.
+
+Offset at code 0 from a shared DAC node
+   One DAC node switched onto dp or dm loaded the selected side with its capacitance even at code
+   0, and the threshold sat 22 mV below Vref (tt, nominal devices, scratch run). Each side now has
+   its own bank, whose sources load dp and dm alike at every code, with the switches below the
+   sources.
+
+Trim too weak at a low bias
+   With the source gates at 0.30 to 0.45 V, the sources turned on only after the tail node fell,
+   and dp and dm discharge within about 8 ps at tt, so code 15 moved the threshold by under 3 mV
+   (scratch runs). The bias now sits near the preamp's output common mode, as the input fingers'
+   gates do.
+
+Lopsided reach from the sign gates
+   With trim_sign straight on one sign switch and a 2-fin inverter on the other, kickback through a
+   32-fin switch pulled the inverter output from 0.74 to 0.55 V, and the nominal reach at tt was
+   44.5 mV up against 63.3 mV down (scratch run). Matched 4-fin inverters drive both sign switches,
+   and the nominal reach is now equal within 3 mV.
+
+Bias node lifted above vdd
+   With 20 fF on the bias node, each precharge edge of dp and dm lifted it to 0.756 V at ff, above
+   vdd (scratch run). It carries 100 fF now.
+
+Full scale set by the sign switch
+   Widening the sign switches from 16 to 32 fins raised the nominal reach at tt from 69 to 107 mV
+   (scratch runs), so each source, its switch and the sign switch set the current together, and
+   the 20-fin sign switch sets the full scale. Variants in which the sources alone set the current
+   were tried on nominal devices and not kept: 1-fin sources with 4-fin switches and 64-fin sign
+   switches reached only 54 mV at tt once their junctions were counted, and a DAC with its own
+   clocked foot, so that its current no longer lifts the tail node, made the first step 14.6 mV at
+   tt. A bias from a diode and a resistor to vdd spread the nominal reach to 62, 79 and 48 mV at
+   tt, ss and ff, against 82 to 88 mV for the tap from the preamp's common mode (nominal
+   devices, scratch runs).
+
+Gate-steered trials
+   Two trials steered the sign through the source gates and shared each bit's source node between
+   the two sides (a PMOS pass per bank, and a pair per bit with its gates at vdd and the preamp's
+   common mode). At code 0 that node floated and put charge into one side, which moved the
+   threshold by 14.6 and 17 mV at the pad (tt, nominal, scratch runs). The banks keep their own
+   sources and switches.
+
+Preamp loaded by the bias taps
+   40 kohm taps in both slicers loaded each preamp output with 20 kohm, and the preamp gain at tt
+   fell from 1.76 to 1.57 (``offset`` bench, first current DAC). The taps are 100 kohm now, and the
+   gain is 1.68 at tt, 1.57 at ss and 1.87 at ff.
+
+Slicer output late at ss
+   The ``offset`` bench stopped at ss on a decision within microvolts of the threshold. The
+   StrongARM resolved about 60 ps after the clock edge and the 2-fin NOR latch took 45 ps more, so
+   q was still moving when it was read 110 ps after the decision. Junction geometry, added to the
+   leaf netlists at the same time, slowed both. The output inverters and NOR latch are now 4 fins
+   with 8-fin pull-ups, which cuts the latch's share from about 42 to 30 ps at ss (nominal devices,
+   2 mV at the pad), and the bench reads each output about 150 ps after its decision, while the
+   latch holds it through precharge.
+
+Uneven trim steps
+   The DAC draws current from one side only, so it also speeds the common discharge of dp and dm
+   and shortens the integration. Its steps at the pad shrink from 9 to 13 mV next to code 0 to 2
+   to 4 mV at the ends. Every code bisected to 1 mV (nominal devices at tt, ss and ff, and seeds 6
+   and 18 at ss, scratch runs) gave a monotonic trim, and the worst offset after trim is 6.4 mV at
+   ss. A DAC that steers each unit between dp and dm would keep the steps even.
+
+Top codes beyond the preamp's range (open)
+   The DAC's full scale plus the slicer's own offset can exceed the preamp's differential output of
+   0.15 to 0.20 V, and then code +15 or -15 never flips the slicer (seed 4 at ff on the first
+   current DAC, a scratch sweep to 300 mV). The ``offset`` bench counts such a search as its
+   200 mV window, a lower bound, and prints how many there were (one of 80 at tt and at ff). Read
+   training sees those codes as the end of the trim range. A preamp with a wider linear range would
+   remove them.
 
 Even and odd slicers interact
    One slicer's precharge edge moves the other's threshold by 1.5 to 2 mV at the pad, depending on
@@ -171,6 +286,66 @@ Stand-in flops
    overlapping thresholds that let the divider race. They needed shunts and 0.3/0.7 VDD
    thresholds. The stand-ins are gone now that every leaf is drawn.
 
+Read deck stopped above a 2 ps step
+   The read deck stopped on "timestep too small" at static nets (drv_en, coarse0, rst) whenever
+   its step cap was above 2 to 4 ps. A deck of the delay line alone and one of rx_clkdiv alone, both
+   fed by a clean clock, failed the same way at 5 ps, while the DQ receiver without a clock ran. A
+   1 fF wire load on every net, or 0.3 fF, let both through, which pointed at nets with almost no
+   capacitance. The device lines carried no junction geometry, and BSIM-CMG takes the source and
+   drain junction capacitance only from the instance's areas and perimeters (ASEJ, ADEJ, PSEJ,
+   PDEJ), so the diffusion nodes between stacked devices in the kit flops held little more than
+   their 0.15 fF wire load. The build now gives every device its junction geometry from its fin
+   count (``spice/junctions.py``), and the read deck runs with a 5 ps cap. At 8 ps the fine-step
+   deck still stopped, and so did the write deck at 5 ps, which keeps its 2 ps cap.
+
+Read direction too slow
+   The first read deck cost about 6.5 CPU s per bit, and the lane bench timed out at every corner.
+   Each lever below was timed on the read deck at tt, on a short run of a few bits or on the whole
+   lane. The machine carried other runs at the same time, so the figures are good to about 20 %.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Lever
+        - MOSFETs in the read deck
+        - CPU s per simulated ns
+      * - As first built, 2 ps step cap
+        - 4,289
+        - 67
+      * - Read path only (no serialiser), parallel legs merged inside the leg leaves (``legs=N``)
+        - 2,988
+        - 50
+      * - Seven DQs' clock loads as ``dq_clock_load`` stand-ins
+        - 2,426
+        - 41
+      * - Junction geometry on every device, 5 ps step cap
+        - 2,426
+        - 23
+      * - DQS decoder shared by both lines, PMOS-only Vref tree, current-DAC slicer
+        - 2,100
+        - 15
+
+   With all of them, the whole read direction at tt took 809 CPU s for 296 bits (2.7 CPU s per bit):
+   about 190 s of searches and 620 s for the 41 ns lane run (read.py run by hand with the corner's
+   header, seed 1). The searches no longer run the lane itself: the DQS phase comes from the
+   fine-step deck's edges and a deck of the pad, its ODT and the preamp. The figure misses the aim
+   of 2 CPU s per bit. The rest of the cost sits in the two delay lines and the deserialiser's kit
+   flops, and the next step is leaner flops in those leaves.
+
+Vref table sweep stopped
+   The lane's ``.dc`` sweep of the DAC with ``floor()`` bit sources stopped at its second point once
+   the tree was PMOS-only. The lane now runs the ``vref_dac`` bench's own sweep, one operating
+   point a code.
+
+Trim search outside its ramp
+   The trim search's points at codes -8 and +8 and its ramp of +-70 mV were sized for the finger
+   trim. The current DAC moves about 12 mV a step next to code 0, so code +8 never flipped inside
+   the ramp. The search now uses codes -4, 0 and +4 on a ramp of +-90 mV.
+
+Probe lines starved at ss
+   The fine-step deck drove both probe lines from one DQS receiver, and at ss the pulses died in
+   the lines after 2.5 ns. Each probe line now has its own receiver, as in ``dqs_path``.
+
 DQS receiver and delay line
 ---------------------------
 
@@ -189,13 +364,41 @@ Rising and falling steps unequal
    into two half-units on a rising and falling node pair.
 
 Slow output edges
-   A 24-fin output stage gave 90 ps rise times into the 142 fF of a byte's clock load. It is now
-   10 fins driving four 16-fin drivers (35 ps at tt, 51 ps at ss).
+   A 24-fin output stage gave 90 ps rise times into the 142 fF of a byte's clock load. Four 16-fin
+   drivers behind 10 fins still took 51 ps at ss in the ``dqs_delay`` bench, and in the lane's runs
+   at ss clk_even rose in 42.5 ps and peaked at 0.614 V, so the slicers reset and decided on a
+   sagging clock. The output stage is now four 32-fin drivers behind 20 fins. Into the bench's
+   142 fF the slowest 20-80 % edge is 19.3 ps at tt, 28.3 ps at ss and 14.2 ps at ff
+   (``out_edge_ps``), and every plateau reaches its rail (``out_swing_shortfall_mv`` is 0). Into a
+   byte's load as the lane first had it (60 fF of wire, one real DQ and six 6.1 fF stand-ins, fine
+   code 64 on tap 1) the slowest clk_even edge at ss went from 40.7 to 23.2 ps, and it rose past
+   vdd (scratch runs before and after, the first without junction areas).
+
+Short pulses at code changes
+   Measured over the whole fine sweep, the output's plateaus fell 9 mV short of the rails at ss,
+   but only on pulses of 65 to 86 ps next to a large fine-code change. The output edge and swing are
+   measured on the lead-in code, which now lasts 8 cycles.
 
 Code settling in the bench
-   The first edge after a fine change reads 2 to 6 ps late while the plates share charge, and the
-   pad-to-tap delay reaches 403 ps at tt, so a 2-cycle hold was too short. The bench skips the first
-   edge and holds 3 cycles (5 at ss).
+   The first edge after a fine change reads 2 to 6 ps late while the plates share charge. Once every
+   device carried junction areas the pad-to-tap delay reached 479 ps at tt (code 95), and a 3-cycle
+   hold left that code with no clean edge. The bench skips the first edge and holds each fine code
+   4 cycles at tt and ff and 5 at ss, and each tap 6 cycles (8 at ss).
+
+Large step into a segment
+   With junction areas the unit steps grow along the code from 2.8 to 3.6 ps at ss, because the
+   units all load the last four stages of the fine line, and a segment, built from the same 0.1 fF
+   plates as 16 units, came to 16.3 unit steps. The step from code 63 to 64 was 4.86 ps at ss
+   against the limit of 5 ps, and about the same with the decoded code from ideal sources (scratch
+   run), so the shared decoder was not the cause. The segment plates now count 0.09 fF for each
+   unit plate, and the largest step at ss is 3.62 ps.
+
+Decoded code on a wrapped port line
+   The fine decoder is its own leaf (``dqs_decode``), which the two lines of a byte share, so the
+   two lines carry 894 MOSFETs instead of 1,108 (kit flops expanded). Its port line is too long for
+   one netlist line, and xschem wrote the bus pin therm[15:1] comma-joined on the continuation line,
+   which the build's comma split does not reach, so the code came out as one net. The decoded code
+   is drawn as single-bit pins on both leaves.
 
 Edge pairing after a lost pulse
    At ss a pulse lost in the coarse chain during a tap change shifted the bench's edge pairing by
@@ -206,19 +409,6 @@ Fine-code jumps
    A large fine-code jump while DQS runs can swallow a clock pulse (seen for 127 to 0). Training must
    step fine codes in small increments or flush the deserialisers after each write, which the plan's
    flush after every DQS code write covers.
-
-Read time step (open)
-   Once the kit cells ran from their schematic views, the read decks stopped with "timestep too
-   small" at node drv_en: trapezoidal integration at a 4 ps maximum step stopped at 1.95 ns, Gear at
-   9.55 ns. A 2 ps step gets through the search deck. Singular-matrix warnings point at inner nodes
-   of the kit flops in the delay line and the deserialiser. The cause is not found yet.
-
-Read direction too slow (open)
-   The read deck holds about 4,300 transistors (DQS path 2,293, transmit side 1,086, receive side
-   570, Vref 340) and costs about 0.2 s per time point, so the read direction takes about 90 CPU
-   minutes per corner at a 2 ps step. The lane bench allows 30 minutes, so the lane rows stay open.
-   The two ways forward are a 4 ps step once the cause above is found, and fewer static devices in
-   the read deck (the serialiser, and the DQS pads' ODT legs).
 
 Clock generator, serialiser, divider and deserialiser
 -----------------------------------------------------
@@ -249,3 +439,44 @@ ngspice control language
 ck4 duty cycle at ss (open)
    ck4_t is high for 115 ps at ss (46 %), so even and odd bits at dout differ in width by about
    20 ps. It is left for the next pass on ``tx_clkgen``.
+
+Byte clock loads
+----------------
+
+Stand-in larger than the real load
+   The first stand-in for one DQ's clock load was 6.1 fF on clk_even and clk_odd (4.1 fF of slicer
+   clock and 2 fF of deserialiser pins). The ``clock_load`` bench measures the charge that one real
+   DQ draws through each pin over a clock edge, and found 5.02 fF at tt, so with seven stand-ins
+   clk_even came 2.1 ps late and its edge 1.1 ps slow (first ``clock_load`` run at tt).
+
+Capacitors cannot follow the corners
+   The real pin draws 4.46 fF at ss, 5.02 fF at tt and 5.88 fF at ff, because most of it is gate
+   charge above threshold. A capacitor of 5.02 fF put clk_even 1.49 ps late at ss and left its
+   edge 1.94 ps fast at ff. A capacitor of 5.25 fF met tt (0.84 ps of delay, 0.80 ps of edge) but
+   put clk_even 1.85 ps late at ss. No single value meets 1 ps at every corner, so the stand-in is
+   now made of kit devices, which follow the corners as the real gates do. These runs used the
+   leaves before junction areas and the resized delay line output stage.
+
+Gate stand-in too fast
+   Gate capacitors with the fins of the real pins (51 n, 35 p, sources and drains on the rails) left
+   the edges 2.0 ps fast at tt and 2.8 ps at ss. The slicer tail drain and the deserialiser inverter
+   output switch with the clock, and their Miller charge lands late in each edge, where a fixed gate
+   adds none. Part of each stand-in is now an inverter into a small capacitor.
+
+Stand-in refitted for the faster clock
+   An inverter of 38 n and 26 p fins into 1 fF matched within 0.31 ps at tt and ss. Once the delay
+   line's output stage was resized (clk_even edge 15 ps at tt, 23 ps at ss), the same stand-in left
+   the falling edge 1.13 ps slow at ss. The inverter's PMOS went down to 14 fins into 3 fF, which
+   balances the rising and falling edges, and the PMOS gate capacitor went up to 13 fins. Scratch
+   runs of the bench's case B against its case A gave at most 0.29 ps of delay and 0.13 ps of edge
+   error over tt, ss and ff.
+
+No rclk edge to measure at ss
+   rclk starts toggling only after the divider's reset and two clk_even edges, and at ss its first
+   edge came 50 ps before the end of the run, so the bench stopped on the rclk pin charge. No row
+   needs that charge, so the bench now prints that it was not measured and goes on.
+
+Bench over its CPU time
+   The first bench simulated 3.25 ns (6,000 devices in case A at 0.2 CPU s per time point) and took
+   461 CPU s at tt. DQS now starts right after the supply ramp, and three periods are measured once
+   the delay line has settled, which takes 2.1 ns and about 280 CPU s per corner.

@@ -152,3 +152,80 @@ Second review
        accepted, and every slicer uses the same eye.
      - ``dqs_delay`` bench checks that coarse and fine form one delay with no gap (row dqs_range).
        The training and a logic case with DQS skews across 2 UI are not built.
+
+Review at the first lane
+------------------------
+
+The first lane was read as it landed, a 3 ns stretch of its read deck was timed at tt, and the plan
+for the work after it was reviewed once more against the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - The read deck held 4,289 MOSFETs, about 2,500 of them on static codes, and needed a 2 ps
+       step cap, so it cost about 6.5 CPU s per bit and the lane bench timed out at every corner.
+     - Blocks every lane row
+     - The read deck carries the read path only (pad, pre-driver and legs, receiver, DQS path,
+       Vref). Parallel legs are merged on the device lines inside the leg leaves. Seven DQs' clock
+       loads are stand-ins held to the real loads by the ``clock_load`` bench. The DQS decoder is
+       shared by both delay lines, and the Vref DAC tree is PMOS-only. The step cap was traced to
+       diffusion nodes with no junction capacitance: every device now carries its junction geometry,
+       and the step cap is 5 ps.
+     - ``lane`` bench at every corner in the CI run, which prints lane_read_cpu_s_per_bit and
+       lane_write_cpu_s_per_bit
+   * - R3-2
+     - The leaves were written by a schematic writer, so a schematic could not be edited as a
+       schematic.
+     - Degrades maintenance
+     - ``cells/*.sch`` are the sources, edited in xschem or as text. The writer is gone.
+     - ``make netlists`` netlists ``cells/*.sch`` directly
+   * - R3-3
+     - The slicer trim switched extra input fingers, so its reach followed the pair's overdrive and
+       fell to 39.2 mV at ss and 27.3 mV at ff, worst of 20 seeds. It was not a current DAC.
+     - Blocks the trim-range rows
+     - A current-DAC trim inside each slicer, biased so that its reach at the pad follows the
+       preamp gain. Each attempt is kept as a record file in ``doc/attempts``.
+     - ``offset`` bench at every corner (rows trim_reach_up, trim_reach_down, offset_trimmed)
+   * - R3-4
+     - CI's CPU did not add up: tables made twice per corner, the flow queued last on one thread,
+       and a layout fault that reran the whole flow came to about 290 core-minutes against 280.
+     - Breaks the CI aim
+     - Locked rows stand longest bench first. Each bench's CPU time is logged and stated per
+       corner in the README. The flow and faults come with the parts they test.
+     - Stage times in the CI log and the budget table in the README
+   * - R3-5
+     - A trim bit at half weight is absorbed by training, so a fault aimed at it fails no row.
+     - Blocks the faults check
+     - Every fault is run once by hand and seen to fail its row before it is committed.
+     - Not built: the circuit faults come with the model.
+   * - R3-6
+     - A row missed after three attempts can stand at a release only with an out_of_reach entry
+       naming three record files, and attempts kept as paragraphs of one note cannot be named.
+     - Blocks the release
+     - One record file per attempt, ``doc/attempts/ROW-N.md``.
+     - ``signoff run --release``, not run yet
+   * - R3-7
+     - Matching matters beyond the preamp and slicers (Vref buffer offset, ZQ comparator and
+       replica legs, even and odd delay lines), and no seeded run covered it.
+     - Degrades the margins
+     - Short fixed-seed runs with rows of the project's own at every corner.
+     - Not built: these runs come with the corners work.
+   * - R3-8
+     - Six DQs' clock loads on the DQS path were capacitors, a listed departure that no release can
+       carry.
+     - Blocks the release
+     - Seven stand-in loads whose delay and edge the ``clock_load`` bench holds to seven real DQs.
+     - ``clock_load`` bench at every corner (rows clock_load_delay, clock_load_edge)
+   * - R3-9
+     - At ss the delayed DQS clock reached only 0.614 V of 0.665 V with a 42.5 ps 20-80 % edge under
+       the byte's load, so the slicers reset and decided on a sagging clock.
+     - Degrades the ss read margin
+     - The delay line's last stage is sized for the byte's load (60 fF of wire and eight DQs).
+     - ``clock_load`` bench at every corner (rows byte_clock_edge, byte_clock_swing)

@@ -1,28 +1,22 @@
 * DQS path of one byte
 
 .subckt dqs_path dqs_t dqs_c odt_on pu_code[6] pu_code[5] pu_code[4] pu_code[3] pu_code[2] pu_code[1] pu_code[0]
-+ coarse[1] coarse[0] fine[6] fine[5] fine[4] fine[3] fine[2] fine[1] fine[0] rst clk_even clk_odd rclk vdd vddq vdd_load vss
++ coarse[1] coarse[0] fine[6] fine[5] fine[4] fine[3] fine[2] fine[1] fine[0] rst clk_even clk_odd rclk vdd vddq vss
 
 * pads and ODT, six legs per pad as on DQ
 cpad_t dqs_t vss {200f*cscale}
 cpad_c dqs_c vss {200f*cscale}
-xodt_t1 odt_on pu_code[6] pu_code[5] pu_code[4] pu_code[3] pu_code[2] pu_code[1] pu_code[0] dqs_t vddq vss pu_leg
-xodt_t2 odt_on pu_code[6] pu_code[5] pu_code[4] pu_code[3] pu_code[2] pu_code[1] pu_code[0] dqs_t vddq vss pu_leg
-xodt_t3 odt_on pu_code[6] pu_code[5] pu_code[4] pu_code[3] pu_code[2] pu_code[1] pu_code[0] dqs_t vddq vss pu_leg
-xodt_t4 odt_on pu_code[6] pu_code[5] pu_code[4] pu_code[3] pu_code[2] pu_code[1] pu_code[0] dqs_t vddq vss pu_leg
-xodt_t5 odt_on pu_code[6] pu_code[5] pu_code[4] pu_code[3] pu_code[2] pu_code[1] pu_code[0] dqs_t vddq vss pu_leg
-xodt_t6 odt_on pu_code[6] pu_code[5] pu_code[4] pu_code[3] pu_code[2] pu_code[1] pu_code[0] dqs_t vddq vss pu_leg
-xodt_c1 odt_on pu_code[6] pu_code[5] pu_code[4] pu_code[3] pu_code[2] pu_code[1] pu_code[0] dqs_c vddq vss pu_leg
-xodt_c2 odt_on pu_code[6] pu_code[5] pu_code[4] pu_code[3] pu_code[2] pu_code[1] pu_code[0] dqs_c vddq vss pu_leg
-xodt_c3 odt_on pu_code[6] pu_code[5] pu_code[4] pu_code[3] pu_code[2] pu_code[1] pu_code[0] dqs_c vddq vss pu_leg
-xodt_c4 odt_on pu_code[6] pu_code[5] pu_code[4] pu_code[3] pu_code[2] pu_code[1] pu_code[0] dqs_c vddq vss pu_leg
-xodt_c5 odt_on pu_code[6] pu_code[5] pu_code[4] pu_code[3] pu_code[2] pu_code[1] pu_code[0] dqs_c vddq vss pu_leg
-xodt_c6 odt_on pu_code[6] pu_code[5] pu_code[4] pu_code[3] pu_code[2] pu_code[1] pu_code[0] dqs_c vddq vss pu_leg
+xodt_t odt_on pu_code[6] pu_code[5] pu_code[4] pu_code[3] pu_code[2] pu_code[1] pu_code[0] dqs_t vddq vss pu_leg legs=6
+xodt_c odt_on pu_code[6] pu_code[5] pu_code[4] pu_code[3] pu_code[2] pu_code[1] pu_code[0] dqs_c vddq vss pu_leg legs=6
 
-* receiver and the two matched delays
+* receiver, the shared fine-code decoder and the two matched delays
 xrx dqs_t dqs_c clk_t clk_c vdd vss dqs_rx
-xdelay_t clk_t coarse[1] coarse[0] fine[6] fine[5] fine[4] fine[3] fine[2] fine[1] fine[0] clk_even vdd vss dqs_delay
-xdelay_c clk_c coarse[1] coarse[0] fine[6] fine[5] fine[4] fine[3] fine[2] fine[1] fine[0] clk_odd vdd vss dqs_delay
+xdecode fine[6] fine[5] fine[4] fine[3] fine[2] fine[1] fine[0]
++ seg[7] seg[6] seg[5] seg[4] seg[3] seg[2] seg[1] therm[15] therm[14] therm[13] therm[12] therm[11] therm[10] therm[9] therm[8] therm[7] therm[6] therm[5] therm[4] therm[3] therm[2] therm[1] vdd vss dqs_decode
+xdelay_t clk_t coarse[1] coarse[0]
++ seg[7] seg[6] seg[5] seg[4] seg[3] seg[2] seg[1] therm[15] therm[14] therm[13] therm[12] therm[11] therm[10] therm[9] therm[8] therm[7] therm[6] therm[5] therm[4] therm[3] therm[2] therm[1] clk_even vdd vss dqs_delay
+xdelay_c clk_c coarse[1] coarse[0]
++ seg[7] seg[6] seg[5] seg[4] seg[3] seg[2] seg[1] therm[15] therm[14] therm[13] therm[12] therm[11] therm[10] therm[9] therm[8] therm[7] therm[6] therm[5] therm[4] therm[3] therm[2] therm[1] clk_odd vdd vss dqs_delay
 
 * word clock of the byte
 xdiv clk_even rst rclk vdd vss rx_clkdiv
@@ -35,13 +29,12 @@ cw_clk_t clk_t vss {2f*cscale}
 cw_clk_c clk_c vss {2f*cscale}
 
 * clock loads of the other seven DQs
-* One DQ's slicers and deserialiser are real, with static data on vdd_load. The other six are their clock pin
-* capacitance (slicer clk 4.1 fF, deserialiser clock pins 2 fF), because six more real loads would
-* more than double the lane's run time.
-cload_even clk_even vss {6*6.1f}
-cload_odd clk_odd vss {6*6.1f}
-cload_rclk rclk vss {6*2f}
-xload_even1 vdd_load vss clk_even vss vss vss vss vss load_de1 load_deb1 vdd_load vss sa_slicer
-xload_odd1 vdd_load vss clk_odd vss vss vss vss vss load_do1 load_dob1 vdd_load vss sa_slicer
-xload_deser1 load_de1 load_do1 clk_even clk_odd rclk load_q1_7 load_q1_6 load_q1_5 load_q1_4 load_q1_3 load_q1_2 load_q1_1 load_q1_0 vdd_load vss deser_1to8
+* The clock_load bench holds these stand-ins to seven real DQs within 1 ps at every corner.
+xload1 clk_even clk_odd rclk vdd vss dq_clock_load
+xload2 clk_even clk_odd rclk vdd vss dq_clock_load
+xload3 clk_even clk_odd rclk vdd vss dq_clock_load
+xload4 clk_even clk_odd rclk vdd vss dq_clock_load
+xload5 clk_even clk_odd rclk vdd vss dq_clock_load
+xload6 clk_even clk_odd rclk vdd vss dq_clock_load
+xload7 clk_even clk_odd rclk vdd vss dq_clock_load
 .ends dqs_path

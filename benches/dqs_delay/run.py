@@ -14,13 +14,20 @@ LOAD = "142f"
 CLK_C_LOAD = "0.4f"
 
 # A fine hold skips one settling edge and then lets an edge cross the whole fine line on one code
-FINE_HOLD = {"tt": 3, "ff": 3, "ss": 5}
-TAP_HOLD = {"tt": 5, "ff": 5, "ss": 8}
+FINE_HOLD = {"tt": 4, "ff": 4, "ss": 5}
+TAP_HOLD = {"tt": 6, "ff": 6, "ss": 8}
 REACHED_EDGE = 3
+LEAD_IN = 8
 # Every ordered tap change once, then tap 3 again for the check at the top fine code
 TAP_ORDER = [0, 1, 2, 3, 0, 2, 1, 3, 2, 0, 3, 1, 0, 3]
 LEAD = 50e-12
 SETTLE = 20e-12
+# Output edges in this window come from DQS edges of the lead-in code alone, past the receiver's first edges
+STEADY = (START + 3 * PERIOD, START + LEAD_IN * PERIOD - LEAD)
+
+FINE_NETS = " ".join(f"fine{k}" for k in range(6, -1, -1))
+# Decoded code: seg7 to seg1 are the thermometer of fine[6:4], therm15 to therm1 that of fine[3:0]
+CODE_NETS = " ".join([f"seg{k}" for k in range(7, 0, -1)] + [f"therm{k}" for k in range(15, 0, -1)])
 
 
 def fine_codes():
@@ -33,7 +40,7 @@ def fine_codes():
 def schedule(corner):
     """Segments of (coarse, fine, hold in cycles, kind), in time order."""
     hold = FINE_HOLD[corner]
-    segments = [(0, 0, 4, "lead-in")]
+    segments = [(0, 0, LEAD_IN, "lead-in")]
     segments += [(0, code, hold, "fine") for code in fine_codes()]
     segments += [(tap, 0, TAP_HOLD[corner], "tap") for tap in TAP_ORDER]
     segments += [(3, 127, hold + 1, "corner")]
@@ -85,8 +92,11 @@ Cpad_c pad_c 0 200f
 Xrx pad_t pad_c clk_t clk_c vdd vss dqs_rx
 Cclk_c clk_c 0 {CLK_C_LOAD}
 
+* fine-code decoder, which the two lines of a byte share
+Xdec {FINE_NETS} {CODE_NETS} vdd vss dqs_decode
+
 * delay line into 60 fF of wire, 16 slicer clocks and 8 deserialiser clocks
-Xdl clk_t coarse1 coarse0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 clk_out vdd vss dqs_delay
+Xdl clk_t coarse1 coarse0 {CODE_NETS} clk_out vdd vss dqs_delay
 Cload clk_out 0 {LOAD}
 
 {chr(10).join(sources)}
@@ -210,6 +220,19 @@ def measure_taps(waves, segments, times):
     return static, error, cycles, narrowest
 
 
+def slowest_edge(time, values, vdd, start, stop):
+    """The slowest 20-80 % rising or 80-20 % falling edge that begins in the window."""
+    slowest = []
+    for rising in (True, False):
+        begun, ended = delay.transitions(time, values, 0.2 * vdd, 0.8 * vdd, rising)
+        inside = (begun >= start) & (begun <= stop)
+        if not np.any(inside):
+            kind = "rising" if rising else "falling"
+            raise delay.DelayError(f"no whole {kind} edge between {start:.4g} and {stop:.4g} s")
+        slowest.append(float(np.max(ended[inside] - begun[inside])))
+    return max(slowest)
+
+
 def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if corner not in FINE_HOLD:
@@ -266,6 +289,10 @@ def main():
     rise = [high_mark[high_mark > t][0] - t for t in low_mark if np.any(high_mark > t)]
     out_high, _ = delay.pulses(waves.time, waves.v["clk_out"], vdd / 2, START + 4 * PERIOD, tap_start)
 
+    # Measure the output edge and swing on a steady code, because a code change can shorten one pulse
+    edge = slowest_edge(waves.time, waves.v["clk_out"], vdd, *STEADY)
+    shortfall = delay.plateau_shortfall(waves.time, waves.v["clk_out"], 0.0, vdd, *STEADY)
+
     # Write the delay table
     with open(folder / "delay_table.csv", "w") as out:
         out.write("fine," + ",".join(f"tap{tap}_ps" for tap in range(4)) + ",measured\n")
@@ -288,6 +315,8 @@ def main():
         "duty_error_ps": duty * ps,
         "out_rise_ps": float(np.median(rise)) * ps,
         "out_high_ps": float(np.median(out_high)) * ps,
+        "out_edge_ps": edge * ps,
+        "out_swing_shortfall_mv": shortfall * 1e3,
         "delay_min_ps": path[0],
         "fine_codes_measured": len(measured),
         "fine_model_error_ps": model_error,

@@ -1,9 +1,4 @@
-"""Read eye plot
-
-Generates doc/img/read_eye_tt.png from the pad waveform that the lane bench's tt run leaves in
-build/signoff/bocca_dq.sim.lane/ (read_eye.npz). Run it from the project root after
-`signoff sim signoff/bocca_dq.toml lane --corner tt`, or pass another read_eye.npz.
-"""
+"""Read eye plot"""
 
 import sys
 from pathlib import Path
@@ -16,7 +11,8 @@ import numpy as np  # noqa: E402
 
 from measure import eye  # noqa: E402
 
-DEFAULT = Path("build/signoff/bocca_dq.sim.lane/read_eye.npz")
+# The pad waveform that `signoff sim signoff/bocca_dq.toml lane --corner tt` leaves behind
+DEFAULT = Path("build/signoff/bocca_dq.sim.lane/spec/lane/tt/read_eye.npz")
 OUTPUT = Path("doc/img/read_eye_tt.png")
 
 

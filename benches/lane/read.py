@@ -15,24 +15,26 @@ ROOT = Path(__file__).resolve().parents[2]
 UI = 125e-12
 DQS_PERIOD = 2 * UI
 DATA_EDGE = 42e-12
-DATA_START = 4e-9
-RESET_RELEASE = 2.1e-9
+DATA_START = 2.5e-9
+RESET_RELEASE = 1.6e-9
 
 # Latches of the kit's flops take minutes of gmin stepping at an operating point, so every transient
 # starts from 0 V with uic and ramps its supplies and static levels up over POWER_UP.
 POWER_UP = 0.5e-9
 
-# Hold the time step to 2 ps. With the kit cells' schematic views, the search run stopped on a time
-# step too small at 4 ps, after 1.95 ns with trapezoidal and 9.55 ns with Gear integration.
-STEP = 2e-12
-SEED = 1
+# Hold the time step to 5 ps. At 8 ps the fine-step deck stopped on a time step too small, and at
+# 12 ps the lane deck. READ_STEP sets another cap by hand.
+STEP = float(os.environ.get("READ_STEP", "5e-12"))
+
+# Mismatch seed of the preamp and both slicers; LANE_SEED runs another by hand
+SEED = int(os.environ.get("LANE_SEED", "1"))
 
 # Aggressor start states, distinct from the victim's 0x7f and from the write side's
 VICTIM_STATE = 0x7F
 AGGRESSOR_STATES = (0x1B, 0x66)
 
 # Line bits sent on the search run and on the lane run
-SEARCH_BITS = 56
+SEARCH_BITS = 40
 LANE_BITS = 296
 SETTLE_WORDS = 3
 STOP_TAIL = 1.5e-9
@@ -41,24 +43,26 @@ STOP_TAIL = 1.5e-9
 # of receiver latency and keeps the compare lag positive
 WORD_SETTLE = 4e-9
 
-# Probe delay lines of the step search, with the DQS distribution load
+# Probe delay lines of the step search, each with the byte's clock load: the distribution wire and
+# eight DQs' clock pins
 PROBE_CODES = (32, 96)
-PROBE_LOAD = 140e-15
-PROBE_TIME = 4e-9
-PROBE_SETTLED = 2.5e-9
+BYTE_DQS = 8
 
-# DAC codes between measured points of the Vref table
-VREF_TABLE_STEP = 9
+# At ss the line at code 96 passes no clock until about 3 ns after the start, so the probes run for
+# 5.5 ns and edges count from 4 ns
+PROBE_TIME = 5.5e-9
+PROBE_SETTLED = 4e-9
 
 # Offset ramp of the trim search
-TRIM_POINTS = (-8, 0, 8)
-RAMP_SPAN = 0.07
+TRIM_POINTS = (-4, 0, 4)
+RAMP_SPAN = 0.09
 RAMP_CYCLES = 160
 TRIM_START = 1e-9
 
-READ_BLOCKS = ("rx_preamp", "sa_slicer", "vref_dac", "vref_buf", "dqs_rx", "dqs_delay", "rx_clkdiv", "deser_1to8")
+READ_BLOCKS = ("rx_preamp", "sa_slicer", "vref_dac", "vref_buf", "dqs_rx", "dqs_decode", "dqs_delay", "rx_clkdiv",
+               "deser_1to8")
 WRITE_BLOCKS = ("tx_clkgen", "ser_8to1", "tx_predrv", "pu_leg", "pd_leg")
-NETLISTS = ("dq_tx", "dq_rx", "dq_lane", "dqs_path", "vref")
+NETLISTS = ("dq_driver", "dq_rx", "dqs_path", "dq_clock_load", "vref")
 
 SUPPLIES = {
     "vdd_rx": "rx", "vdd_tx": "term", "vddq_dq": "term",
@@ -177,6 +181,21 @@ def strobe(stop):
             "Xchannel_dqs dqs_dram_t dqs_dram_c dqs_t dqs_c chan_dqs"]
 
 
+def dram_data(lines, count):
+    """The DRAM's PRBS7 data and two aggressors through the coupled channel to the pad. Returns the pattern."""
+    # Data nodes take 0 and 1 V
+    pattern = prbs.prbs7(count, VICTIM_STATE)
+    lines.append(pwl("Vdq", "dq_data", [1] + list(pattern), DATA_START - UI, UI, DATA_EDGE, high="1"))
+    lines.append("Xdram dq_data dq_dram vdd_dram dram_dq")
+    for index, state in enumerate(AGGRESSOR_STATES, start=1):
+        lines.append(pwl(f"Vagg{index}", f"agg{index}_data", [1] + list(prbs.prbs7(count, state)),
+                         DATA_START - UI, UI, DATA_EDGE, high="1"))
+        lines += [f"Xagg{index} agg{index}_data agg{index}_dram vdd_dram dram_dq",
+                  f"Ragg{index} agg{index}_phy vdd_dram 40", f"Cagg{index} agg{index}_phy 0 200f"]
+    lines.append("Xchannel agg1_dram dq_dram agg2_dram agg1_phy pad agg2_phy chan_dq3")
+    return pattern
+
+
 def lane_deck(setup, codes, count, record, tail=STOP_TAIL):
     """DRAM, channel, the DQ lane, the DQS path and the byte Vref, as a read."""
     lines = setup.header("bocca-dq lane read")
@@ -187,8 +206,7 @@ def lane_deck(setup, codes, count, record, tail=STOP_TAIL):
         lines.append(f"V{supply} {supply} 0 {powered('{vdd}')}")
 
     # Codes and static controls
-    levels = {"drv_en": 0, "odt_en": 1, "odt_on": 1, "ck4_t": 0, "ck4_c": 1, "ck2": 0, "ck1": 0}
-    levels.update({f"d{k}": 0 for k in range(8)})
+    levels = {"drv_en": 0, "odt_en": 1, "odt_on": 1, "dout": 0}
     levels.update(code_levels("pu_code", codes["pu"], 7))
     levels.update(code_levels("pd_code", codes["pd"], 7))
     levels.update(code_levels("vref_code", codes["vref"], 6))
@@ -204,28 +222,20 @@ def lane_deck(setup, codes, count, record, tail=STOP_TAIL):
               f"{RESET_RELEASE + 10e-12:.6g} 0)",
               "Rrst s_rst rst 200"]
 
-    # DRAM data and aggressors, whose data nodes take 0 and 1 V
-    pattern = prbs.prbs7(count, VICTIM_STATE)
-    lines.append(pwl("Vdq", "dq_data", [1] + list(pattern), DATA_START - UI, UI, DATA_EDGE, high="1"))
-    lines.append("Xdram dq_data dq_dram vdd_dram dram_dq")
-    for index, state in enumerate(AGGRESSOR_STATES, start=1):
-        lines.append(pwl(f"Vagg{index}", f"agg{index}_data", [1] + list(prbs.prbs7(count, state)),
-                         DATA_START - UI, UI, DATA_EDGE, high="1"))
-        lines += [f"Xagg{index} agg{index}_data agg{index}_dram vdd_dram dram_dq",
-                  f"Ragg{index} agg{index}_phy vdd_dram 40", f"Cagg{index} agg{index}_phy 0 200f"]
-    lines.append("Xchannel agg1_dram dq_dram agg2_dram agg1_phy pad agg2_phy chan_dq3")
+    pattern = dram_data(lines, count)
 
     lines += strobe(stop)
 
     # Byte DQS path and Vref
     lines.append(f"Xdqs dqs_t dqs_c odt_on {bus('pu_code', 6)} {bus('coarse', 1)} {bus('fine', 6)} rst "
-                 "clk_even clk_odd rclk vdd_dqs vddq_dqs vdd_load 0 dqs_path")
+                 "clk_even clk_odd rclk vdd_dqs vddq_dqs 0 dqs_path")
     lines.append(f"Xvref {bus('vref_code', 5)} vref load_in vdd_vref vddq_vref vdd_load 0 vref")
 
-    # The DQ
-    lines.append(f"Xlane pad vref clk_even clk_odd rclk trim_even_sign {bus('trim_even_mag', 3)} "
-                 f"trim_odd_sign {bus('trim_odd_mag', 3)} {bus('q', 7)} {bus('d', 7)} ck4_t ck4_c ck2 ck1 "
-                 f"drv_en odt_en {bus('pu_code', 6)} {bus('pd_code', 6)} vdd_rx vdd_tx vddq_dq 0 dq_lane")
+    # The DQ's read path: pad, pre-driver holding the ODT legs, receiver
+    lines.append("Cpad pad 0 {200f*cscale}")
+    lines.append(f"Xdriver dout drv_en odt_en {bus('pu_code', 6)} {bus('pd_code', 6)} pad vdd_tx vddq_dq 0 dq_driver")
+    lines.append(f"Xrx pad vref clk_even clk_odd rclk trim_even_sign {bus('trim_even_mag', 3)} "
+                 f"trim_odd_sign {bus('trim_odd_mag', 3)} {bus('q', 7)} vdd_rx 0 dq_rx")
 
     # Start the Vref net at its level, because the buffer's decoupling takes several ns to charge
     lines.append(f".ic v(vref)={codes['vref_level']:.4f}")
@@ -260,24 +270,18 @@ def words_on_rclk(time, waves, vdd):
 def table_search(setup, corner_vdd):
     """Vref DAC table at the buffer output, and the pull-up leg code nearest 240 ohm.
 
-    Every DAC point needs gmin stepping (about a second each), so the DAC is swept every ninth code
-    and its table is interpolated between them. The legs take one operating point of 128 instances.
+    The DAC table is the vref_dac bench's own sweep, one operating point a code. The legs take one
+    operating point of 128 instances.
     """
+    from benches.vref_dac import run as vref_bench
     from measure import impedance
 
-    # DAC sweep with the code bits made from one swept voltage
-    lines = setup.header("bocca-dq lane read: Vref table")
-    lines += ["Vvddq vddq 0 {vdd}", "Vvdd vdd 0 {vdd}", "Vcode code 0 0"]
-    for k in range(6):
-        lines.append(f"Bbit{k} bit{k} 0 V = {{vdd}} * (floor((V(code) + 0.5) / {2 ** k})"
-                     f" - 2 * floor((V(code) + 0.5) / {2 ** (k + 1)}))")
-    lines += [f"Xdac {bus('bit', 5)} dac vddq 0 vref_dac", "Xbuf dac out vdd 0 vref_buf", "Cload out 0 100f",
-              f".dc Vcode 0 63 {VREF_TABLE_STEP}", ".control", "run", "wrdata vref.dat v(out)", ".endc"]
-    spice.run("\n".join(lines) + "\n.end\n", setup.folder, "read_vref_table")
-    code, values = spice.read_wrdata(setup.folder / "vref.dat", ["vref"])
-    if not np.array_equal(np.round(code), np.arange(0, 64, VREF_TABLE_STEP)):
-        raise ReadError(f"the Vref table gave {len(code)} points, not every {VREF_TABLE_STEP}th code to 63")
-    vref_table = np.interp(np.arange(64), np.round(code), values["vref"])
+    # DAC sweep, every code
+    sweep = setup.folder / "sweep.txt"
+    sweep.unlink(missing_ok=True)
+    spice.run(vref_bench.sweep_deck(setup.folder.resolve()), setup.folder, "read_vref_table")
+    vref_table, _, _ = vref_bench.static_levels(sweep)
+    vref_table = np.asarray(vref_table)
 
     # Legs at half VDDQ
     lines = setup.header("bocca-dq lane read: pull-up leg table")
@@ -298,6 +302,13 @@ def table_search(setup, corner_vdd):
     return vref_table, int(impedance.nearest_code(ohms, 240.0)), ohms
 
 
+def seeded(setup):
+    """Names of the seeded preamp and the even and odd slicers that the run's receiver uses."""
+    receiver = (setup.folder / "dq_rx_seeded.spice").read_text()
+    return tuple(re.search(rf"(?ims)^{instance}\s.*?\s({cell}\S*)\s*$", receiver).group(1)
+                 for instance, cell in (("xpreamp", "rx_preamp"), ("xeven", "sa_slicer"), ("xodd", "sa_slicer")))
+
+
 def trim_search(setup, vref_level):
     """Threshold of each seeded slicer at a few trims, on a slow ramp, and the trim that nulls its offset."""
     lines = setup.header("bocca-dq lane read: slicer trim search")
@@ -310,10 +321,7 @@ def trim_search(setup, vref_level):
               f"Vref s_vref 0 {powered(f'{vref_level:.6f}')}", "Rvref s_vref inm 40",
               f"Vramp s_inp 0 PWL(0 0 {POWER_UP:.6g} {low:.6f} {TRIM_START:.6g} {low:.6f} {stop:.6g} {high:.6f})",
               "Rramp s_inp inp 40"]
-    receiver = (setup.folder / "dq_rx_seeded.spice").read_text()
-    preamp = re.search(r"(?im)^xpreamp\s.*\s(\S+)\s*$", receiver).group(1)
-    even = re.search(r"(?ims)^xeven\s.*?\s(sa_slicer\S*)\s*$", receiver).group(1)
-    odd = re.search(r"(?ims)^xodd\s.*?\s(sa_slicer\S*)\s*$", receiver).group(1)
+    preamp, even, odd = seeded(setup)
     levels = {}
     record = ["v(clk)"]
     for index, trim in enumerate(TRIM_POINTS):
@@ -349,18 +357,42 @@ def trim_search(setup, vref_level):
     return result
 
 
-def timing_search(setup, codes):
-    """Middle level of the pad eye, and the clk_even error against the preamp eye centre."""
-    record = ["v(pad)", "v(vref)", "v(xlane.xrx.outp)", "v(xlane.xrx.outm)", "v(clk_even)"]
-    names = ["pad", "vref", "outp", "outm", "clk_even"]
-    deck, pattern, _ = lane_deck(setup, codes, SEARCH_BITS, record)
-    spice.run(deck, setup.folder, "read_search")
-    time, waves = spice.read_wrdata(setup.folder / "read.dat", names)
+def pad_search(setup, codes):
+    """Middle level of the pad eye, and the centre of the preamp's output eye in time.
+
+    The deck holds the DRAM, the channel and the DQ's pad with its ODT, the seeded preamp against the
+    Vref level, and both seeded slicers as its load with their clock held in precharge.
+    """
+    lines = setup.header("bocca-dq lane read: pad search")
+    stop = DATA_START + (SEARCH_BITS + 2) * UI + STOP_TAIL
+    for supply in ("vdd_rx", "vdd_tx", "vddq_dq", "vdd_dram"):
+        lines.append(f"V{supply} {supply} 0 {powered('{vdd}')}")
+    levels = {"drv_en": 0, "odt_en": 1, "dout": 0, "clk_even": 0, "clk_odd": 0}
+    levels.update(code_levels("pu_code", codes["pu"], 7))
+    levels.update(code_levels("pd_code", codes["pd"], 7))
+    lines += statics(levels)
+    level = f"{codes['vref_level']:.6f}"
+    lines += [f"Vvref s_vref 0 {powered(level)}", "Rvref s_vref vref 100"]
+    pattern = dram_data(lines, SEARCH_BITS)
+
+    # Pad, ODT and the receiver's front
+    preamp, even, odd = seeded(setup)
+    lines += ["Cpad pad 0 {200f*cscale}",
+              f"Xdriver dout drv_en odt_en {bus('pu_code', 6)} {bus('pd_code', 6)} pad vdd_tx vddq_dq 0 dq_driver",
+              f"Xpreamp pad vref outp outm vdd_rx 0 {preamp}",
+              f"Xeven outp outm clk_even vss_trim vss_trim vss_trim vss_trim vss_trim qe qbe vdd_rx 0 {even}",
+              f"Xodd outp outm clk_odd vss_trim vss_trim vss_trim vss_trim vss_trim qo qbo vdd_rx 0 {odd}",
+              "Vtrim vss_trim 0 0", "Cw_outp outp 0 {2f*cscale}", "Cw_outm outm 0 {2f*cscale}"]
+    record = ["v(pad)", "v(outp)", "v(outm)"]
+    lines += [f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g} uic", ".control", "save " + " ".join(record), "run",
+              "wrdata pad.dat " + " ".join(record), ".endc"]
+    spice.run("\n".join(lines) + "\n.end\n", setup.folder, "read_pad")
+    time, waves = spice.read_wrdata(setup.folder / "pad.dat", ["pad", "outp", "outm"])
     compared = pattern[8:SEARCH_BITS - 8]
     earliest, latest = DATA_START + 8 * UI, DATA_START + 24 * UI
 
     # Middle level of the pad eye where it opens most
-    threshold = float(np.mean(waves["vref"][time > DATA_START]))
+    threshold = codes["vref_level"]
     start = eye.align(time, waves["pad"], UI, threshold, compared, earliest, latest)
     _, samples = eye.fold(time, waves["pad"], UI, start, len(compared))
     lowest_one = samples[compared == 1].min(axis=0)
@@ -368,27 +400,20 @@ def timing_search(setup, codes):
     best = int(np.argmax(lowest_one - highest_zero))
     level = float(0.5 * (lowest_one[best] + highest_zero[best]))
 
-    # Preamp eye centre against the clk_even edges
+    # Preamp eye centre in time
     difference = waves["outp"] - waves["outm"]
     start = eye.align(time, difference, UI, 0.0, compared, earliest, latest)
     preamp = eye.eye(time, difference, UI, 0.0, start, compared)
     if preamp.width <= 0:
         raise ReadError("the preamp eye is closed at the search codes")
-    centre = start + preamp.centre * UI
-    edges = crossings(time, waves["clk_even"], setup.vdd / 2)
-    edges = edges[(edges > start) & (edges < start + len(compared) * UI)]
-    if len(edges) < 8:
-        raise ReadError("clk_even did not toggle during the search")
-    error = float(np.mean((edges - centre + UI / 2) % UI - UI / 2))
-
-    return level, error
+    return level, start + preamp.centre * UI
 
 
 def step_search(setup, codes):
-    """Delay step of the fine code, from two delay lines at PROBE_CODES behind one DQS receiver.
+    """Delay step of the fine code, and the settled rising edges of the line at the first probe code.
 
-    The pads carry their ODT and the DRAM's strobe through the channel, as in the lane, and each line
-    drives the byte's clock load.
+    Two delay lines at PROBE_CODES sit behind one DQS receiver. The pads carry their ODT and the DRAM's
+    strobe through the channel, as in the lane, and each line drives the byte's clock load.
     """
     lines = setup.header("bocca-dq lane read: fine step")
     stop = PROBE_TIME
@@ -405,16 +430,19 @@ def step_search(setup, codes):
     # Pads with six ODT legs each
     for pad in ("dqs_t", "dqs_c"):
         lines.append(f"Cpad_{pad} {pad} 0 {{200f*cscale}}")
-        for leg in range(1, 7):
-            lines.append(f"Xodt_{pad}{leg} odt_on {bus('pu_code', 6)} {pad} vddq_probe 0 pu_leg")
+        lines.append(f"Xodt_{pad} odt_on {bus('pu_code', 6)} {pad} vddq_probe 0 pu_leg legs=6")
 
-    # Receiver and the two probe lines
-    lines.append("Xprobe_rx dqs_t dqs_c probe_t probe_c vdd_probe 0 dqs_rx")
-    lines.append("Cprobe_c probe_c 0 0.4f")
+    # Two probe lines, each with its own receiver and decoder, as one line sits behind dqs_rx in dqs_path
     for index in range(len(PROBE_CODES)):
-        lines.append(f"Xprobe{index} probe_t {bus('coarse', 1)} {bus(f'probe{index}_fine', 6)} probe{index} "
-                     f"vdd_probe 0 dqs_delay")
-        lines.append(f"Cprobe{index} probe{index} 0 {{{PROBE_LOAD:.4g}*cscale}}")
+        lines.append(f"Xprobe_rx{index} dqs_t dqs_c probe{index}_t probe{index}_c vdd_probe 0 dqs_rx")
+        lines.append(f"Cprobe{index}_t probe{index}_t 0 {{2f*cscale}}")
+        lines.append(f"Cprobe{index}_c probe{index}_c 0 {{2f*cscale}}")
+        code = " ".join([f"probe{index}_seg{k}" for k in range(7, 0, -1)]
+                        + [f"probe{index}_therm{k}" for k in range(15, 0, -1)])
+        lines.append(f"Xprobe_decode{index} {bus(f'probe{index}_fine', 6)} {code} vdd_probe 0 dqs_decode")
+        lines.append(f"Xprobe{index} probe{index}_t {bus('coarse', 1)} {code} probe{index} vdd_probe 0 dqs_delay")
+        lines.append(f"Cprobe{index} probe{index} 0 {{60f*cscale}}")
+        lines += [f"Xprobe{index}_load{k} probe{index} 0 0 vdd_probe 0 dq_clock_load" for k in range(BYTE_DQS)]
     record = ["v(probe0)", "v(probe1)"]
     lines += [f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g} uic", ".control", "save " + " ".join(record), "run",
               "wrdata step.dat " + " ".join(record), ".endc"]
@@ -431,7 +459,7 @@ def step_search(setup, codes):
     step = float(np.median(spread)) / (PROBE_CODES[1] - PROBE_CODES[0])
     if not 0 < step < UI / 8:
         raise ReadError(f"the fine code moves the delay by {step * 1e12:.2f} ps per step")
-    return step
+    return step, early
 
 
 # Bench
@@ -441,8 +469,7 @@ def run(folder):
     setup = Setup(folder)
     vdd = setup.vdd
     print(f"read: mismatch seed {SEED} on the preamp and both slicers", flush=True)
-    print("read: clock loads of the other seven DQs are one real slicer pair and deserialiser plus "
-          "six times their clock pin capacitance", flush=True)
+    print("read: clock loads of the other seven DQs are their stand-in capacitors (dq_clock_load)", flush=True)
 
     # Leg code and Vref table
     print("read: Vref DAC table and pull-up leg code", flush=True)
@@ -455,20 +482,23 @@ def run(folder):
 
     # Threshold and DQS delay
     print(f"read: fine step run, delay lines at fine codes {PROBE_CODES[0]} and {PROBE_CODES[1]}", flush=True)
-    step = step_search(setup, codes)
+    step, edges = step_search(setup, codes)
     print(f"read: fine step {step * 1e12:.2f} ps", flush=True)
-    print(f"read: search run, {SEARCH_BITS} bits at Vref code {codes['vref']}, fine code {codes['fine']}", flush=True)
-    level, error = timing_search(setup, codes)
+    print(f"read: pad search, {SEARCH_BITS} bits at Vref code {codes['vref']}", flush=True)
+    level, centre = pad_search(setup, codes)
     codes["vref"] = int(np.argmin(abs(vref_table - level)))
     codes["vref_level"] = vref_table[codes["vref"]]
-    fine = codes["fine"] - error / step
+
+    # Move the first probe line's edges onto the preamp eye centres, modulo one UI
+    error = float(np.mean((edges - centre + UI / 2) % UI - UI / 2))
+    fine = PROBE_CODES[0] - error / step
     while fine > 127:
         fine -= UI / step
     while fine < 0:
         fine += UI / step
     codes["fine"] = int(round(fine))
-    print(f"read: pad eye middle {level:.4f} V, clk_even {error * 1e12:+.1f} ps from the preamp eye centre, "
-          f"fine step {step * 1e12:.2f} ps", flush=True)
+    print(f"read: pad eye middle {level:.4f} V, clk_even at fine {PROBE_CODES[0]} {error * 1e12:+.1f} ps from the "
+          f"preamp eye centre, fine step {step * 1e12:.2f} ps", flush=True)
 
     # Slicer trims at that Vref
     print(f"read: trim search at Vref {vref_table[codes['vref']]:.4f} V", flush=True)

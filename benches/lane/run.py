@@ -9,6 +9,11 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 DIRECTIONS = ("read", "write")
 
+from benches.lane import read, write
+
+# Line bits each direction sends in its lane run
+BITS_SENT = {"read": read.LANE_BITS, "write": write.WORDS * 8}
+
 
 def main():
     # Start both directions, one ngspice each
@@ -32,6 +37,7 @@ def main():
         print(f"lane: {name} direction done after {wall / 60:.1f} min wall, {cpu / 60:.1f} min CPU, "
               f"exit code {children[name].returncode}", flush=True)
         print(f"lane_{name}_cpu_min = {cpu / 60:.3g}", flush=True)
+        print(f"lane_{name}_cpu_s_per_bit = {cpu / BITS_SENT[name]:.3g}", flush=True)
         print(f"lane_{name}_wall_min = {wall / 60:.3g}", flush=True)
         if children[name].returncode != 0:
             failed.append(name)

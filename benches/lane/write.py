@@ -38,9 +38,9 @@ WORDS = SETTLE_WORDS + COMPARED_WORDS + 2
 PHASES = 125
 POWER_RAMP = 200e-12
 
-# Hold the time step to 2 ps. At 4 and 5 ps ngspice stopped on a time step too small at ck_t after
-# 3 to 13 ns of the run, inside tx_clkgen's extracted kit cells.
-MAX_STEP = 2e-12
+# Hold the time step to 3 ps. At 4 and 5 ps ngspice stopped on a time step too small at ck_t after
+# 10 to 18 ns of the run. WRITE_STEP sets another cap by hand.
+MAX_STEP = float(os.environ.get("WRITE_STEP", "3e-12"))
 
 # Clock loads of the other 15 serialisers: their pins and the 120 fF spine, as the clocks testbench loads them
 SERIALISERS = 16
@@ -199,7 +199,7 @@ class Setup:
         if not netlist_path or not Path(netlist_path).is_file():
             raise WriteError("SIGNOFF_NETLIST is not set to a file; run this bench through signoff")
         common.check_leaves(Path(netlist_path).read_text(), WRITE_BLOCKS, WriteError)
-        self.includes = common.bench_files(WriteError) + [ROOT / "netlist/dq_tx.spice"]
+        self.includes = common.bench_files(WriteError) + [ROOT / "netlist/dq_tx.spice", ROOT / "netlist/dq_driver.spice"]
 
     def header(self, title, klu=True):
         lines = [f"* {title}", spice.header().rstrip()]

@@ -4,6 +4,7 @@ import os
 import sys
 from pathlib import Path
 
+from benches.offset.reach import reach
 from measure import mismatch, offset, spice
 
 SEEDS = range(1, 21)
@@ -12,14 +13,18 @@ PREAMP_COPY = "main"
 
 # Search windows at the pad in volts and bisection steps
 RAW_WINDOW, RAW_STEPS = 0.048, 7
-REACH_LOW, REACH_HIGH, REACH_STEPS = 0.0, 0.152, 6
+# The top codes can push a slicer's threshold past the preamp's output range, so a reach search that never
+# flips reports its window as a lower bound
+REACH_LOW, REACH_HIGH, REACH_STEPS = 0.0, 0.2, 7
 NULL_WINDOW, NULL_MARGIN, NULL_STEPS = 0.018, 0.006, 5
 CODE_STEPS = 4
 
 # Both slicers evaluate at the operating point, so each decision follows a full precharge from an evaluated
 # state as in the lane. A nodeset starts each latch resolved, because Newton fails on its balanced point at ss.
-# Odd decides at 135 ps, the pad steps to the even level from 150 ps, and even decides at 260 ps.
-ODD_SAMPLE, EVEN_SAMPLE, STOP = "240p", "370p", "372p"
+# Odd decides at 135 ps, the pad steps to the even level from 150 ps, and even decides at 260 ps. Each output
+# is read about 150 ps after its decision, while the output latch holds it through precharge, because a decision
+# within microvolts of the threshold settles late at ss.
+ODD_SAMPLE, EVEN_SAMPLE, STOP = "290p", "410p", "412p"
 
 CIRCUIT = """
 * 1 Tohm from every node to ground, without which the operating point of one seed failed at ss
@@ -325,13 +330,19 @@ def seed_results(log, vdd):
                 raise offset.DecisionError(f"{len(found)} code groups in search {search} of the {slicer} slicer")
             return found[0][0], offset.threshold(*found[0][1])
 
+        def distance(search, direction):
+            found = [levels for (name, which, _), levels in groups.items() if name == search and which == slicer]
+            if len(found) != 1:
+                raise offset.DecisionError(f"{len(found)} code groups in search {search} of the {slicer} slicer")
+            return reach(*found[0], raw, direction)
+
         _, raw = level("raw")
-        _, up = level("up")
-        _, down = level("down")
+        up, up_bound = distance("up", 1)
+        down, down_bound = distance("down", -1)
         residuals = dict(level(search) for search in ("null", "next"))
         code = min(residuals, key=lambda key: abs(residuals[key] - reference))
-        results[slicer] = {"raw": raw - reference, "up": up - raw, "down": raw - down,
-                           "code": code, "residual": residuals[code] - reference}
+        results[slicer] = {"raw": raw - reference, "up": up, "down": down, "up_bound": up_bound,
+                           "down_bound": down_bound, "code": code, "residual": residuals[code] - reference}
     return results
 
 
@@ -353,7 +364,8 @@ def main():
         log = spice.run(deck(netlist, seed), folder, f"seed{seed}")
         results[seed] = seed_results(log, vdd)
         line = ", ".join(f"{slicer} raw {r['raw'] * 1e3:+.2f} mV, code {r['code']:+d} leaves {r['residual'] * 1e3:+.2f} mV, "
-                         f"reach +{r['up'] * 1e3:.1f}/-{r['down'] * 1e3:.1f} mV" for slicer, r in results[seed].items())
+                         f"reach +{'>' * r['up_bound']}{r['up'] * 1e3:.1f}/-{'>' * r['down_bound']}{r['down'] * 1e3:.1f} mV"
+                         for slicer, r in results[seed].items())
         print(f"seed {seed}: {line}", flush=True)
 
     # Worst over seeds and slicers
@@ -362,9 +374,15 @@ def main():
     trimmed_at, trimmed = offset.worst({key: r["residual"] for key, r in every.items()})
     up_at, up = offset.lowest({key: r["up"] for key, r in every.items()})
     down_at, down = offset.lowest({key: r["down"] for key, r in every.items()})
-    slope = sum(r["up"] + r["down"] for r in every.values()) / (30 * len(every))
+    # Slope from the slicers whose both ends flipped inside the search window
+    inside = [r for r in every.values() if not r["up_bound"] and not r["down_bound"]]
+    if not inside:
+        raise offset.DecisionError("no slicer flipped inside the search window at both ends of the code")
+    slope = sum(r["up"] + r["down"] for r in inside) / (30 * len(inside))
+    beyond = sum(r["up_bound"] + r["down_bound"] for r in every.values())
     print(f"worst untrimmed at seed {raw_at[0]} {raw_at[1]}, worst residual at seed {trimmed_at[0]} {trimmed_at[1]}, "
           f"smallest reach up at seed {up_at[0]} {up_at[1]}, down at seed {down_at[0]} {down_at[1]}")
+    print(f"reach ends beyond the {REACH_HIGH * 1e3:.0f} mV search window, counted as that bound: {beyond} of {2 * len(every)}")
     print(f"seed 1 null codes: even {results[1]['even']['code']:+d}, odd {results[1]['odd']['code']:+d}")
     used = os.times()
     print(f"CPU time {used.user + used.children_user:.0f} s")
