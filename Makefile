@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all deps netlists test lane signoff clean
+.PHONY: all deps netlists test lane eye signoff clean
 
 all: netlists
 
@@ -32,6 +32,10 @@ test: deps netlists
 
 lane: deps netlists
 	signoff sim signoff/bocca_dq.toml lane --corner tt
+
+# Draw the read eye at tt from the last lane run
+eye: deps
+	PYTHONPATH=. python3 benches/lane/plot_eye.py
 
 signoff: netlists
 	signoff run signoff/bocca_dq.toml

@@ -38,9 +38,9 @@ WORDS = SETTLE_WORDS + COMPARED_WORDS + 2
 PHASES = 125
 POWER_RAMP = 200e-12
 
-# Hold the time step to 3 ps. At 4 and 5 ps ngspice stopped on a time step too small at ck_t after
-# 10 to 18 ns of the run. WRITE_STEP sets another cap by hand.
-MAX_STEP = float(os.environ.get("WRITE_STEP", "3e-12"))
+# Hold the time step to 2.5 ps. ngspice stopped on a time step too small at ck_t at 3 ps at ff, and
+# at 4 and 5 ps at tt. WRITE_STEP sets another cap by hand.
+MAX_STEP = float(os.environ.get("WRITE_STEP", "2.5e-12"))
 
 # Clock loads of the other 15 serialisers: their pins and the 120 fF spine, as the clocks testbench loads them
 SERIALISERS = 16
