@@ -21,14 +21,19 @@ def crossings(time, values, level, rising=True):
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def pulses(time, values, level, start=None, stop=None):
-    """Widths of the whole high and low pulses between start and stop, as two arrays."""
+def edges_between(time, values, level, start=None, stop=None):
+    """Crossings of level between start and stop, in time order, as (time, 1 rising or 0 falling)."""
     rise = crossings(time, values, level, True)
     fall = crossings(time, values, level, False)
     edges = sorted([(t, 1) for t in rise] + [(t, 0) for t in fall])
     lo = -np.inf if start is None else start
     hi = np.inf if stop is None else stop
-    edges = [(t, kind) for t, kind in edges if lo <= t <= hi]
+    return [(t, kind) for t, kind in edges if lo <= t <= hi]
+
+
+def pulses(time, values, level, start=None, stop=None):
+    """Widths of the whole high and low pulses between start and stop, as two arrays."""
+    edges = edges_between(time, values, level, start, stop)
     high, low = [], []
     for (t0, kind), (t1, _) in zip(edges, edges[1:]):
         (high if kind == 1 else low).append(t1 - t0)
@@ -202,13 +207,7 @@ def plateau_shortfall(time, values, low, high, start=None, stop=None):
     time, values = waveform.checked(time, values, DelayError)
     if not low < high:
         raise DelayError("the low rail must lie below the high rail")
-    level = (low + high) / 2
-    rise = crossings(time, values, level, True)
-    fall = crossings(time, values, level, False)
-    edges = sorted([(t, 1) for t in rise] + [(t, 0) for t in fall])
-    lo = -np.inf if start is None else start
-    hi = np.inf if stop is None else stop
-    edges = [(t, kind) for t, kind in edges if lo <= t <= hi]
+    edges = edges_between(time, values, (low + high) / 2, start, stop)
     high_short, low_short = [], []
     for (t0, kind), (t1, _) in zip(edges, edges[1:]):
         inside = values[(time >= t0) & (time <= t1)]

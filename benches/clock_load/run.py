@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.lane.common import POWER_UP, powered, statics
 from measure import delay, spice
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -17,8 +18,8 @@ DRIVER_OHMS = 34
 STEP = 2e-12
 DQS_PER_BYTE = 8
 
-# Supplies and static levels ramp up from 0 V, because the kit flops have no usable operating point
-POWER_UP = 0.5e-9
+# Supplies and static levels ramp up from 0 V over POWER_UP, because the kit flops have no usable
+# operating point
 RESET_RELEASE = 0.55e-9
 DQS_START = 0.55e-9
 SETTLE_PERIODS = 3
@@ -90,10 +91,6 @@ def bench_net(port, nets):
     raise ClockLoadError(f"the bench does not know what to put on port {port}")
 
 
-def powered(value):
-    return f"PWL(0 0 {POWER_UP:.6g} {value})"
-
-
 def dqs_source(name, node, stop, inverted):
     """One leg of the DQS pair: static until DQS_START, then toggling with linear edges."""
     high, low = ("0", "{vdd}") if inverted else ("{vdd}", "0")
@@ -105,13 +102,6 @@ def dqs_source(name, node, stop, inverted):
         level, at = other, at + PERIOD / 2
     return f"{name} {node} 0 PWL({' '.join(points)})"
 
-
-def statics(levels):
-    lines = []
-    for net, level in levels.items():
-        lines.append(f"Vs_{net} s_{net} 0 {powered('{vdd}') if level else 0}")
-        lines.append(f"Rs_{net} s_{net} {net} 1k")
-    return lines
 
 
 def deck(case, path_name, path_ports, receiver_ports, real, corner, stop, record):

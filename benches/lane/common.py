@@ -5,6 +5,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 
+# Latches of the kit's flops take minutes of gmin stepping at an operating point, so every transient
+# starts from 0 V with uic and ramps its supplies and static levels up over POWER_UP.
+POWER_UP = 0.5e-9
+
 
 def check_leaves(netlist_text, blocks, error):
     """Every named leaf must come from the run's netlist as transistors."""
@@ -20,3 +24,17 @@ def bench_files(error):
         if not path.is_file():
             raise error(f"no bench model at {path}")
     return files
+
+
+def powered(value):
+    """A supply or static level that ramps up from 0 V after t = 0."""
+    return f"PWL(0 0 {POWER_UP:.6g} {value})"
+
+
+def statics(levels):
+    """Static control nets, each driven through 1 kohm."""
+    lines = []
+    for net, level in levels.items():
+        lines.append(f"Vs_{net} s_{net} 0 {powered('{vdd}') if level else 0}")
+        lines.append(f"Rs_{net} s_{net} {net} 1k")
+    return lines

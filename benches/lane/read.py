@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.lane import common
+from benches.lane.common import POWER_UP, powered, statics
 from measure import bits, energy, eye, mismatch, prbs, spice
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -17,10 +18,6 @@ DQS_PERIOD = 2 * UI
 DATA_EDGE = 42e-12
 DATA_START = 2.5e-9
 RESET_RELEASE = 1.6e-9
-
-# Latches of the kit's flops take minutes of gmin stepping at an operating point, so every transient
-# starts from 0 V with uic and ramps its supplies and static levels up over POWER_UP.
-POWER_UP = 0.5e-9
 
 # Hold the time step to 5 ps. At 8 ps the fine-step deck stopped on a time step too small, and at
 # 12 ps the lane deck. READ_STEP sets another cap by hand.
@@ -92,20 +89,6 @@ def pwl(name, node, levels, start, ui, edge, high="{vdd}", low="0"):
         text.append(f"+ {time:.6g} {high if level else low}")
     text.append("+ )")
     return "\n".join(text)
-
-
-def statics(levels):
-    """Static control nets, each driven through 1 kohm."""
-    lines = []
-    for net, level in levels.items():
-        lines.append(f"Vs_{net} s_{net} 0 {powered('{vdd}') if level else 0}")
-        lines.append(f"Rs_{net} s_{net} {net} 1k")
-    return lines
-
-
-def powered(value):
-    """A supply or static level that ramps up from 0 V after t = 0."""
-    return f"PWL(0 0 {POWER_UP:.6g} {value})"
 
 
 def code_levels(prefix, value, width):
