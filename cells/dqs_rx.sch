@@ -28,13 +28,13 @@ C {lab_pin.sym} 70 -190 0 0 {name=l9 lab=amp_t}
 C {lab_pin.sym} 30 -160 0 0 {name=l10 lab=dqs_c}
 C {lab_pin.sym} 70 -130 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 70 -160 0 0 {name=l12 lab=vss}
-C {pmos4.sym} 50 -320 0 0 {name=Mload_t model=pmos_lvt w=0 l=20n extra="nfin=1" m=1}
+C {pmos4.sym} 50 -320 0 0 {name=Mload_t model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
 C {lab_pin.sym} 70 -290 0 0 {name=l13 lab=amp_t}
 C {lab_pin.sym} 30 -320 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 70 -350 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 70 -320 0 0 {name=l16 lab=vdd}
-T {triode loads set the output common mode} 110 -370 0 0 0.2 0.2 {}
-C {pmos4.sym} -250 -320 0 0 {name=Mload_c model=pmos_lvt w=0 l=20n extra="nfin=1" m=1}
+T {2-fin triode loads hold the output common mode near mid-supply at ss} 110 -370 0 0 0.2 0.2 {}
+C {pmos4.sym} -250 -320 0 0 {name=Mload_c model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
 C {lab_pin.sym} -230 -290 0 0 {name=l17 lab=amp_c}
 C {lab_pin.sym} -270 -320 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} -230 -350 0 0 {name=l19 lab=vdd}

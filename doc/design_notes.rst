@@ -410,6 +410,15 @@ Fine-code jumps
    step fine codes in small increments or flush the deserialisers after each write, which the plan's
    flush after every DQS code write covers.
 
+DQS receiver stuck at ss
+   In the ss lane, clk_c stopped toggling 1.25 ns after the start and the odd slicer never
+   clocked, so every received word read 0. The receiver's 1-fin triode loads left its amplifier
+   outputs between 0.13 and 0.28 V at ss, below the squaring inverters' threshold, and the keeper
+   pair then held one side. With an ideal 20 ohm source at 4 GHz the outputs swung 0.13 to 0.28 V at
+   ss and clk_t was high for only 35 % of the period (scratch deck of the receiver alone). 2-fin
+   loads lift the swing to 0.22 to 0.58 V at ss, and the same deck gives clocks with 54 to 55 %
+   high time at tt, ss and ff.
+
 Clock generator, serialiser, divider and deserialiser
 -----------------------------------------------------
 

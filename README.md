@@ -15,6 +15,7 @@ bottom margins are equal. The design is pre-layout, on the ASAP7 predictive FinF
                                                                             +- sa_slicer odd  --+-> deser_1to8 -> words, on rclk
  DQS bench (diff) --> DQS channel --> DQS pads + ODT -> dqs_rx -> dqs_delay (t) -> clk_even --+ (8 DQs)
                                                              -> dqs_delay (c) -> clk_odd   |
+                                              fine code -> dqs_decode (shared by both lines)  |
                                                                   rx_clkdiv (per byte) <---+-> rclk (1 GHz)
  4 GHz clock (bench) --> tx_clkgen (one per PHY) --> ck4, ck2, ck1 to the serialisers
 ```
@@ -59,12 +60,10 @@ that trains them is not built. Every open row and part is listed, with its reaso
 You need a machine with `signoff`, ngspice, xschem and the ASAP7 kit under `$PDK_ROOT` (the `chip`
 machine image has them). `signoff` is the project's sign-off tool: its last line is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list
-(`signoff/pending`), which is printed by CI.
+(`signoff/pending`), which CI prints.
 
-Run the transistor lane at the typical corner and print its results (this builds the netlists and
-installs the Python packages first). Its read direction does not finish yet within the bench's 30
-minutes, so today it fails. The write figures and the code search are then in its log,
-`build/signoff/bocca_dq.sim.lane/spec/lane/tt/command.log`:
+Run the transistor lane at the typical corner and print its results. This installs the Python
+packages, builds the netlists and runs both directions side by side, about 14 minutes on two cores:
 
     make lane
 
@@ -74,25 +73,47 @@ Run the tests (the command that CI runs):
 
 `.ci/run` installs what it uses, builds every netlist, runs the tests, runs
 `signoff run signoff/bocca_dq.toml` on the whole configuration and prints the pending list.
+`make eye` draws the read eye of the last `make lane` run into `doc/img/read_eye_tt.png`.
 
 ## How the leaves are simulated
 
-Each leaf is an xschem schematic (`cells/*.sch`), edited in xschem or as text and netlisted by `make netlists`.
-Resistors and capacitors are ideal elements scaled by the corner's `rscale` and `cscale`, and every
-leaf net carries 0.15 fF of wire load (`spice/wire.spice`). ASAP7 ships no mismatch models, so the
-offset bench and the lane draw a threshold shift for each device from fixed seeds, with a sigma of
-20 mV over the square root of its fins (`measure/mismatch.py`). The kit's standard cells that some
-leaves use (flip-flops and gates in the clock, deserialiser and delay-line leaves) are simulated from
-the kit's schematic netlists with the same wire load on each inner net, like the project's own
-leaves, because their extracted netlists cost about twenty times the CPU time.
-`spice/kit_schematics.py` appends them to each leaf's netlist.
+Each leaf is an xschem schematic (`cells/*.sch`), edited in xschem or as text and netlisted by
+`make netlists`. Resistors and capacitors are ideal elements scaled by the corner's `rscale` and
+`cscale`, and every leaf net carries 0.15 fF of wire load (`spice/wire.spice`).
+
+Junction capacitance must be given on the devices. The kit's BSIM-CMG cards take a source or drain
+junction capacitance only from the instance's junction areas and perimeters (ASEJ, ADEJ, PSEJ,
+PDEJ), which default to zero, and the leaves give only `l` and `nfin`. The build therefore adds them
+to every device from its fin count (`spice/junctions.py`): one diffusion of nfin fin pitches
+(27 nm) by 27 nm, with its whole perimeter. This was checked on one nmos_lvt at tt with its gate
+on (0.7 V) and its drain at 0.35 V, printing the operating-point capacitances with ngspice's `show` (a
+scratch deck of two devices, not a bench of the project):
+
+| Device | cdd (fF) | css (fF) | cjdt / cjst (fF) |
+|---|---|---|---|
+| nmos_lvt, nfin=4, no geometry | 0.055 | 0.131 | 0 / 0 |
+| nmos_lvt, nfin=4, geometry of `spice/junctions.py` | 0.179 | 0.268 | 0.124 / 0.136 |
+
+ASAP7 ships no mismatch models, so the offset bench and the lane draw a threshold shift for each
+device from fixed seeds, with a sigma of 20 mV over the square root of its fins
+(`measure/mismatch.py`). The lane's seed is 1, and `LANE_SEED` runs another by hand. The kit's
+standard cells that some leaves use (flip-flops and gates in the clock, deserialiser and delay-line
+leaves) are simulated from the kit's schematic netlists with the same wire load on each inner net,
+because their extracted netlists cost about twenty times the CPU time. `spice/kit_schematics.py`
+appends them to each leaf's netlist.
+
+Parallel driver legs are one leaf instance with `legs=N`, which multiplies every device line and
+divides every resistor inside the leaf. An `m` on the instance line would not do it, because ngspice
+does not multiply the devices of an OSDI model through a subcircuit's `m`. The lane's DQS path carries
+one real DQ and seven `dq_clock_load` stand-ins for the other DQs' clock pins, and the `clock_load`
+bench holds the stand-ins to seven real DQs within 1 ps of delay and edge at every corner.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaves, one block a file |
-| netlist/ | hand-written SPICE levels above the leaves: dq_rx, dq_tx, dq_lane, dqs_path, vref |
+| netlist/ | hand-written SPICE levels above the leaves: dq_rx, dq_driver, dq_tx, dq_lane, dqs_path, vref, and the dq_clock_load stand-in |
 | benches/ | the signoff benches (command scripts and decks) and the bench models of the DRAM and channel |
 | measure/ | measurement code used by the benches: bit compare, eye, energy, steps, delay, offset, impedance |
 | tests/ | pytest tests of the measurement code; tests/cases/ holds inputs the project wrote |
