@@ -328,8 +328,10 @@ Read direction too slow
    With all of them, the whole read direction at tt took 809 CPU s for 296 bits (2.7 CPU s per bit):
    about 190 s of searches and 620 s for the 41 ns lane run (read.py run by hand with the corner's
    header, seed 1). The searches no longer run the lane itself: the DQS phase comes from the
-   fine-step deck's edges and a deck of the pad, its ODT and the preamp. The figure misses the aim
-   of 2 CPU s per bit. The rest of the cost sits in the two delay lines and the deserialiser's kit
+   fine-step deck's edges and a deck of the pad, its ODT and the preamp. In the CI run on a clean
+   clone of commit 1e2ade7, with eight runs on eight cores, the same direction took 3.84 CPU s per
+   bit at tt, 3.34 at ss and 4.29 at ff, and the write direction 1.8 to 1.9. The figure misses the
+   aim of 2 CPU s per bit. The rest of the cost sits in the two delay lines and the deserialiser's kit
    flops, and the next step is leaner flops in those leaves.
 
 Vref table sweep stopped

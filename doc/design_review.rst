@@ -25,11 +25,10 @@ First review
        margin.
      - Blocks the trim-range row
      - Reach and offset are stated at the pad. The preamp gain is held to 1.5 to 2.0 by a
-       constant-gm·R bias. The trim legs take their gate bias from the slicer inputs, so they sit
-       at the preamp output's common mode, which follows the preamp load, rather than on a separate
-       replica.
-     - ``offset`` bench at every corner (rows trim_reach_up, trim_reach_down). The reach is met at
-       tt and missed at ss and ff, and stays on the pending list.
+       constant-gm·R bias. The slicer's current-DAC trim takes its source bias from the preamp
+       output's common mode, which follows the preamp load, rather than from a separate replica.
+     - ``offset`` bench at every corner (rows trim_reach_up, trim_reach_down), met at tt, ss and
+       ff
    * - DR-2
      - A DAC top of 0.805 VDDQ is only about 50 mV above the POD mid level, so the top edge of any
        eye that passes the 100 mV row is out of reach and training centres low.
@@ -179,7 +178,8 @@ for the work after it was reviewed once more against the specification.
        diffusion nodes with no junction capacitance: every device now carries its junction geometry,
        and the step cap is 5 ps.
      - ``lane`` bench at every corner in the CI run, which prints lane_read_cpu_s_per_bit and
-       lane_write_cpu_s_per_bit
+       lane_write_cpu_s_per_bit. The read direction still costs more than the 2 CPU s per bit
+       that the plan budgets (see the README).
    * - R3-2
      - The leaves were written by a schematic writer, so a schematic could not be edited as a
        schematic.
@@ -190,9 +190,11 @@ for the work after it was reviewed once more against the specification.
      - The slicer trim switched extra input fingers, so its reach followed the pair's overdrive and
        fell to 39.2 mV at ss and 27.3 mV at ff, worst of 20 seeds. It was not a current DAC.
      - Blocks the trim-range rows
-     - A current-DAC trim inside each slicer, biased so that its reach at the pad follows the
-       preamp gain. Each attempt is kept as a record file in ``doc/attempts``.
-     - ``offset`` bench at every corner (rows trim_reach_up, trim_reach_down, offset_trimmed)
+     - A current-DAC trim inside each slicer, its sources biased from the preamp's output common
+       mode, so that its reach at the pad follows the preamp. Each attempt is kept as a record file
+       in ``doc/attempts`` (five for each reach row, the fifth met).
+     - ``offset`` bench at every corner (rows trim_reach_up, trim_reach_down, offset_trimmed), met
+       at tt, ss and ff
    * - R3-4
      - CI's CPU did not add up: tables made twice per corner, the flow queued last on one thread,
        and a layout fault that reran the whole flow came to about 290 core-minutes against 280.
@@ -221,11 +223,16 @@ for the work after it was reviewed once more against the specification.
      - Six DQs' clock loads on the DQS path were capacitors, a listed departure that no release can
        carry.
      - Blocks the release
-     - Seven stand-in loads whose delay and edge the ``clock_load`` bench holds to seven real DQs.
+     - Seven stand-in loads of kit transistors, because no single capacitor follows the pins'
+       charge over the corners. The ``clock_load`` bench holds their delay and edge to seven real
+       DQs.
      - ``clock_load`` bench at every corner (rows clock_load_delay, clock_load_edge)
    * - R3-9
      - At ss the delayed DQS clock reached only 0.614 V of 0.665 V with a 42.5 ps 20-80 % edge under
        the byte's load, so the slicers reset and decided on a sagging clock.
      - Degrades the ss read margin
-     - The delay line's last stage is sized for the byte's load (60 fF of wire and eight DQs).
-     - ``clock_load`` bench at every corner (rows byte_clock_edge, byte_clock_swing)
+     - The delay line's last stage is sized for the byte's load (60 fF of wire and eight DQs). The
+       DQS receiver's loads were widened too, because its outputs stopped short of the squaring
+       threshold at ss.
+     - ``clock_load`` bench at every corner (rows byte_clock_edge, byte_clock_swing), and the
+       ``lane`` bench at ss

@@ -33,7 +33,7 @@ def main(source=DEFAULT, output=OUTPUT):
     result = eye.eye(data["time"], data["pad"], ui, threshold, start, bits)
 
     # Draw
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
     for trace in traces:
         axes.plot(axis, trace, color="tab:blue", alpha=0.08, linewidth=0.8)
     axes.axhline(threshold, color="tab:red", linewidth=1.0, label=f"threshold {threshold:.3f} V")

@@ -22,38 +22,63 @@ bottom margins are equal. The design is pre-layout, on the ASAP7 predictive FinF
 
 ## Results
 
-The slice is pre-layout. Block figures come from ngspice on the transistor schematics of the leaves
-(*schematic*); the channel is the project's own bench model (*bench*). No figure comes from a model of
-the slice yet, and no error rate is claimed: the real-number model that would estimate one is not
-built. The block figures are from `signoff run signoff/bocca_dq.toml` on a clean clone (2026-12-20,
-verdict SIGNOFF OPEN), by the bench named in the last column; the lane's write figures are from
-`signoff sim signoff/bocca_dq.toml lane --corner tt`, whose read direction failed.
+The slice is pre-layout. Block and lane figures come from ngspice on the transistor schematics of the
+leaves (*schematic*); the channel is the project's own bench model (*bench*). No figure comes from a
+model of the slice, because the real-number model is not built, and no error rate is claimed: the
+lane gives counts of bits simulated. Every figure below is from `.ci/run` on a clean clone of commit
+1e2ade7 (2026-12-20, `signoff run signoff/bocca_dq.toml`, verdict SIGNOFF OPEN), by the bench named
+in the last column.
 
-| Row | Limit | tt | ss | ff | Source | Run |
+| Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| Channel loss at 4 GHz | 4.75 to 5.25 dB | 5.00 dB | | | bench | channel |
+| PRBS7 read, errors in bits compared | 0 errors | 0 in 264 | 0 in 264 | 0 in 264 | schematic | lane |
+| PRBS7 write, errors in bits compared | 0 errors | 0 in 256 | 0 in 256 | 0 in 256 | schematic | lane |
+| Read eye height at the pad, around the threshold | at least 100 mV at ss | 224 mV | 210 mV | 230 mV | schematic | lane |
+| Read eye width at the pad, at the threshold | at least 0.55 UI at ss | 0.89 UI | 0.88 UI | 0.88 UI | schematic | lane |
+| Read energy, DQS shared by 8 DQs | at most 1.5 pJ/bit at tt | 0.544 pJ/bit | 0.493 | 0.604 | schematic | lane |
+| Write energy | at most 1.3 pJ/bit at tt | 0.417 pJ/bit | 0.379 | 0.470 | schematic | lane |
+| Read direction, CPU s per bit sent (296 bits, searches included) | none (aim 2) | 3.84 | 3.34 | 4.29 | | lane |
+| Write direction, CPU s per bit sent (312 bits) | none (aim 2) | 1.87 | 1.80 | 1.92 | | lane |
+| Offset before trim, worst of 20 seeds | none | 19.9 mV | 19.1 mV | 19.1 mV | schematic | offset |
+| Offset after trim, worst of 20 seeds | at most 10 mV | 5.6 mV | 6.4 mV | 5.6 mV | schematic | offset |
+| Trim reach up, worst of 20 seeds | at least 40 mV | 68.0 mV | 71.1 mV | 66.4 mV | schematic | offset |
+| Trim reach down, worst of 20 seeds | at least 40 mV | 60.2 mV | 63.3 mV | 60.2 mV | schematic | offset |
+| DQS delay largest step | at most 5 ps | 2.48 ps | 3.55 ps | 1.84 ps | schematic | dqs_delay |
+| DQS delay range | at least 150 ps | 624 ps | 919 ps | 448 ps | schematic | dqs_delay |
+| Byte clock 20-80 % edge into eight real DQs | at most 30 ps (project) | 15.0 ps | 22.8 ps | 11.1 ps | schematic | clock_load |
+| Clock stand-ins against real DQs, delay | at most 1 ps (project) | 0.23 ps | 0.32 ps | 0.20 ps | schematic | clock_load |
 | Vref DAC lowest output | at most 0.55 VDDQ | 0.530 | 0.531 | 0.530 | schematic | vref_dac |
 | Vref DAC highest output | at least 0.80 VDDQ | 0.899 | 0.898 | 0.899 | schematic | vref_dac |
 | Vref DAC largest step | at most 5 mV | 4.11 mV | 3.91 mV | 4.31 mV | schematic | vref_dac |
 | Vref DAC smallest step (monotonic) | at least 0.5 mV | 3.95 mV | 3.65 mV | 4.17 mV | schematic | vref_dac |
-| Offset before trim, worst of 20 seeds | none | 23.6 mV | 32.6 mV | 31.1 mV | schematic | offset |
-| Offset after trim, worst of 20 seeds | at most 10 mV | 4.1 mV | 4.9 mV | 4.1 mV | schematic | offset |
-| Trim reach up, worst of 20 seeds | at least 40 mV | 43.9 mV | **39.2 mV** | **27.3 mV** | schematic | offset |
-| Trim reach down, worst of 20 seeds | at least 40 mV | 41.6 mV | **39.2 mV** | **29.7 mV** | schematic | offset |
-| DQS delay largest step | at most 5 ps | 2.67 ps | 3.84 ps | 2.05 ps | schematic | dqs_delay |
-| DQS delay range | at least 150 ps | 549 ps | 819 ps | 392 ps | schematic | dqs_delay |
-| PRBS7 write, lane write direction alone | 0 errors | 0 in 256 bits | not run | not run | schematic | lane (write part) |
-| Write energy, lane write direction alone | at most 1.3 pJ/bit | 0.405 pJ/bit | | | schematic | lane (write part) |
-| PRBS7 read, read eye, read energy | see the specification | not met | not met | not met | schematic | lane |
+| Channel loss at 4 GHz | 4.75 to 5.25 dB | 5.00 dB | | | bench | channel |
 | Driver and ODT impedance after ZQ | within 10 % | not built | | | | |
 | Model rows, logic, flow | | not built | | | | |
 
-Figures in bold miss their limit. The transistor lane's read direction does not yet finish within
-its bench's time (about 90 CPU minutes per corner), so the lane bench fails and every lane row is on
-the pending list, although its write direction passes at tt. The codes that the lane uses (Vref,
-trim, DQS delay and leg codes) come from a short search in its own bench script, because the logic
-that trains them is not built. Every open row and part is listed, with its reason, in
-`signoff/pending`.
+The read eye at tt is plotted in `doc/img/read_eye_tt.png`, drawn by `benches/lane/plot_eye.py`
+from the pad waveform of that CI run. The
+lane's codes (Vref, trim, DQS delay and leg codes) come from a short search in its own bench script,
+because the logic that trains them is not built, and the lane draws one mismatch seed (1) on its
+preamp and slicers. Every open row and part is listed, with its reason, in `signoff/pending`.
+
+The read direction misses the plan's aim of 2 CPU s per bit. Its CPU time also depends on what else
+the machine runs: the same read direction took 12.0 CPU minutes at tt (2.43 s per bit) in a
+`signoff run` in which its own write direction and fewer other benches ran beside it, and 18.9
+minutes in CI, where eight runs shared the eight cores.
+
+### CPU budget
+
+Wall time of each bench run in the CI run above (one ngspice thread each, the lane two, with
+`signoff run -j 5` on eight cores), in minutes. The whole `.ci/run` took 29 minutes.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| lane (read and write side by side) | 19.4 | 16.8 | 21.6 |
+| dqs_delay | 9.8 | 12.3 | 11.1 |
+| offset (20 seeds) | 8.8 | 9.0 | 7.9 |
+| clock_load | 4.1 | 4.2 | 5.0 |
+| vref_dac | 1.1 | 1.0 | 1.2 |
+| channel | 0.0 | | |
 
 ## Running it
 
