@@ -301,7 +301,9 @@ Read deck stopped above a 2 ps step
 Read direction too slow
    The first read deck cost about 6.5 CPU s per bit, and the lane bench timed out at every corner.
    Each lever below was timed on the read deck at tt, on a short run of a few bits or on the whole
-   lane. The machine carried other runs at the same time, so the figures are good to about 20 %.
+   lane, and the last column divides by eight bits a nanosecond, so it leaves out the searches and
+   the start of each run. The machine carried other runs at the same time, so the figures are good
+   to about 20 %.
 
    .. list-table::
       :header-rows: 1
@@ -309,21 +311,27 @@ Read direction too slow
       * - Lever
         - MOSFETs in the read deck
         - CPU s per simulated ns
+        - CPU s per bit of simulated time
       * - As first built, 2 ps step cap
         - 4,289
         - 67
+        - 8.4
       * - Read path only (no serialiser), parallel legs merged inside the leg leaves (``legs=N``)
         - 2,988
         - 50
+        - 6.3
       * - Seven DQs' clock loads as ``dq_clock_load`` stand-ins
         - 2,426
         - 41
+        - 5.1
       * - Junction geometry on every device, 5 ps step cap
         - 2,426
         - 23
+        - 2.9
       * - DQS decoder shared by both lines, PMOS-only Vref tree, current-DAC slicer
         - 2,100
         - 15
+        - 1.9
 
    With all of them, the whole read direction at tt took 809 CPU s for 296 bits (2.7 CPU s per bit):
    about 190 s of searches and 620 s for the 41 ns lane run (read.py run by hand with the corner's
@@ -491,3 +499,10 @@ Bench over its CPU time
    The first bench simulated 3.25 ns (6,000 devices in case A at 0.2 CPU s per time point) and took
    461 CPU s at tt. DQS now starts right after the supply ramp, and three periods are measured once
    the delay line has settled, which takes 2.1 ns and about 280 CPU s per corner.
+
+Singular matrix in the stand-in at ff
+   The ff lane stopped on "timestep too small" after 17.7 ns, with singular-matrix warnings at the
+   inner drain node of a stand-in's gate-only NMOS, whose source and drain sit on vss. While its
+   channel is off, that node has no path but through the junction, and the hand-written stand-in
+   carried no junction geometry. Its devices now carry the geometry of ``spice/junctions.py``, and
+   the ff read ran through (CI run on a clean clone of commit 1e2ade7).
