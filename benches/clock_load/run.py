@@ -74,7 +74,8 @@ def leaves(text):
 
 def without_stand_ins(text, name):
     """dqs_path renamed to NAME, with its stand-ins taken out."""
-    lines = [line for line in joined(text).splitlines() if line not in set(stand_ins(text))]
+    removed = set(stand_ins(text))
+    lines = [line for line in joined(text).splitlines() if line not in removed]
     body = "\n".join(lines) + "\n"
     body = re.sub(r"(?im)^(\.subckt\s+)dqs_path(\s)", rf"\g<1>{name}\2", body)
     return re.sub(r"(?im)^\.ends\s+dqs_path\s*$", f".ends {name}", body)
@@ -101,7 +102,6 @@ def dqs_source(name, node, stop, inverted):
         points.append(f"{at - DQS_EDGE / 2:.6g} {level} {at + DQS_EDGE / 2:.6g} {other}")
         level, at = other, at + PERIOD / 2
     return f"{name} {node} 0 PWL({' '.join(points)})"
-
 
 
 def deck(case, path_name, path_ports, receiver_ports, real, corner, stop, record):
