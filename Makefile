@@ -4,9 +4,9 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all deps netlists test lane eye signoff clean
+.PHONY: all deps netlists test lane eye signoff logic clean
 
-all: netlists
+all: netlists logic-bench model
 
 # Netlist each leaf
 netlists: $(NETLISTS)
@@ -23,6 +23,27 @@ build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym) spice/kit_schematics.p
 	python3 spice/kit_schematics.py $@
 	python3 spice/junctions.py $@
 
+# Build the logic testbench around the model
+LOGIC_BENCH_SOURCES = rtl/phy_pkg.sv $(filter-out rtl/phy_pkg.sv,$(wildcard rtl/*.sv)) model/phy_model.sv \
+	benches/logic/tb_logic.sv
+
+logic-bench: build/verilator/logic_bench/tb_logic
+
+build/verilator/logic_bench/tb_logic: $(LOGIC_BENCH_SOURCES)
+	@mkdir -p build/verilator/logic_bench
+	verilator --binary --timing --assert -Wall --timescale 1ps/1ps --top-module tb_logic -Mdir build/verilator/logic_bench -o tb_logic $(LOGIC_BENCH_SOURCES)
+
+# Build the read-training testbench on the model
+MODEL_SOURCES = rtl/phy_pkg.sv $(filter-out rtl/phy_pkg.sv,$(wildcard rtl/*.sv)) model/phy_model.sv model/tb_train.sv
+
+.PHONY: model
+model: build/verilator/tb_train
+
+build/verilator/tb_train: $(MODEL_SOURCES)
+	@mkdir -p build/verilator/tb_train.obj
+	verilator --binary --timing --assert -Wall --timescale 1ps/1ps -O3 --top-module tb_train \
+		-Mdir build/verilator/tb_train.obj -o ../tb_train $(MODEL_SOURCES)
+
 # Install the Python packages the benches and tests import
 deps:
 	python3 -m pip install -q --disable-pip-version-check numpy pytest matplotlib
@@ -30,7 +51,7 @@ deps:
 test: deps netlists
 	python3 -m pytest -q tests
 
-lane: deps netlists
+lane: deps netlists model
 	signoff sim signoff/bocca_dq.toml lane --corner tt
 
 # Draw the read eye at tt from the last lane run
@@ -39,6 +60,25 @@ eye: deps
 
 signoff: netlists
 	signoff run signoff/bocca_dq.toml
+
+# Lint the logic and count its cells in the ASAP7 library (slow corner, RVT), mapped for area
+LOGIC_SOURCES := $(addprefix rtl/,phy_pkg.sv zq_cal.sv rd_fifo.sv gearbox.sv prbs7.sv phy_regs.sv phy_seq.sv rd_train.sv phy_logic.sv)
+FLOW_HOME ?= /opt/orfs/flow
+ASAP7_LIB_DIR := $(FLOW_HOME)/platforms/asap7/lib/NLDM
+LOGIC_LIBERTY := $(addprefix $(ASAP7_LIB_DIR)/asap7sc7p5t_,AO_RVT_SS_nldm_211120.lib.gz INVBUF_RVT_SS_nldm_220122.lib.gz \
+	OA_RVT_SS_nldm_211120.lib.gz SIMPLE_RVT_SS_nldm_211120.lib.gz SEQ_RVT_SS_nldm_220123.lib)
+LOGIC_DONT_USE := -dont_use *x1p* -dont_use *xp* -dont_use SDF* -dont_use ICG*
+
+logic:
+	verilator --lint-only -Wall --top-module phy_logic $(LOGIC_SOURCES)
+	@mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -p "read_slang $(LOGIC_SOURCES) --top phy_logic; \
+		synth -top phy_logic -flatten; dfflibmap $(addprefix -liberty ,$(LOGIC_LIBERTY)) $(LOGIC_DONT_USE); \
+		abc -script +strash;dch;amap $(addprefix -liberty ,$(LOGIC_LIBERTY)) $(LOGIC_DONT_USE); opt_clean; \
+		stat $(addprefix -liberty ,$(LOGIC_LIBERTY))"
+	@cells=$$(sed -n 's/^ *\([0-9][0-9]*\) .* cells$$/\1/p' build/logic/yosys.log | tail -1); \
+	test -n "$$cells" || { echo "no cell count in build/logic/yosys.log"; exit 1; }; \
+	echo "logic cells = $$cells (limit 8000)"; test $$cells -le 8000
 
 clean:
 	rm -rf build

@@ -35,21 +35,26 @@ First review
      - Degrades the eye margin
      - Ladder from 0.53 to 0.90 VDDQ, buffer input range 0.35 to 0.66 V, trim sweep continues past
        the top code, clipped windows are recorded, training starts near 0.74 VDDQ.
-     - ``vref_dac`` bench at every corner (range and step rows). The training parts are not built.
+     - ``vref_dac`` bench at every corner (range and step rows). Training on the model carries the
+       trim past the top code, and the ``model`` bench prints the worst distance of a trained
+       threshold from its eye middle (threshold_error_mv). The check at ss levels comes with the
+       corners work.
    * - DR-3
      - A self-synchronising PRBS7 checker spreads one wrong bit to bits n+6 and n+7, which have the
        other parity, so even and odd errors mix and neither slicer trains to its own offset.
      - Degrades the margin
      - The checker locks on a valid segment and then runs free, with separate even and odd
        counters.
-     - Not built: the logic bench case with opposite even and odd offsets.
+     - ``logic`` bench case even_odd: each slicer of the DQ trained within one trim step of its own
+       null
    * - DR-4
      - An all-zero stream is the LFSR's lock-up state and passes a self-synchronising checker, so
        a dead DQ trains as good.
      - Breaks the error cases
      - The checker never locks on an all-zero, all-one or run-length-breaking segment. The lane's
        own bit compare refuses a constant stream too.
-     - Lane bit-compare tests (constant streams fail). The logic cases are not built.
+     - ``logic`` bench cases stuck_low, stuck_high and missing_dqs, and the lane's bit-compare tests
+       (constant streams fail)
    * - DR-5
      - Sixteen serialisers with their own dividers load up to 250 ps apart after a reset, inside
        the words' arrival window, and the same holds for a byte's deserialisers.
@@ -65,14 +70,17 @@ First review
      - Glitch-free coarse select in ``dqs_delay`` (see R2-2 for the form that was built). Training
        flushes the deserialisers and FIFO after every DQS code write.
      - ``dqs_delay`` bench, the project's row dqs_no_runt (narrowest pulse at least 100 ps) at
-       every corner. The flush is logic and is not built.
+       every corner. The ``logic`` bench fails any checker that starts counting after a DQS code
+       write without a flush.
    * - DR-7
      - The model sampled the pad at DQS plus the delay table, while the lane samples the preamp
        output when the distributed clock arrives, leaving about 24 ps of skew unmodelled at ss.
      - Model and lane disagree
      - The model's delay table is referred to the pad, measured on a receive-path bench loaded
        with eight DQs.
-     - Not built: the ``model`` bench and the lane agreement rows.
+     - ``model`` and ``lane`` benches: the sampling table is anchored by a vernier on the real DQS
+       path and receiver at every corner, and the lane prints its agreement with the model (rows
+       model_agrees_height, model_agrees_width)
    * - DR-8
      - A 2.5 ps fine step at tt becomes about 5 ps at ss, and at ff a 64-step fine range of about
        85 ps cannot hold both edges of a 90 ps eye.
@@ -86,22 +94,23 @@ First review
      - Blocks the impedance rows
      - The sum of the two swap codes drives a half-step finger (7-bit code), and the ZQ error
        budget holds 6.2 % worst.
-     - The legs and their half-step finger are built (``legs`` bench). The ``zq`` bench and
-       zq_comp are not built.
+     - ``zq`` bench at every corner, with the bench resistor at 0.99 and 1.01 of 240 ohm (rows
+       driver_pull_up, driver_pull_down, odt)
    * - DR-10
      - One slicer beyond the trim range stalls the common window or drags the byte's baseline, and
        two bad bits of opposite sign push good bits out of trim.
      - Breaks the out-of-range case
      - Per-slicer windows, medians for the byte's codes, flagged slicers left out, time-out only
        when fewer than half open.
-     - Not built: logic cases with a bit beyond the trim range of each sign.
+     - ``logic`` bench cases offset_high and offset_low
    * - DR-11
      - CI time counted only the lane. Block tables, training and a logic of 13,000 to 17,000 cells
        pass 30 minutes.
      - Breaks the CI aim
      - Logic of at most 8,000 cells, flow started first, one ngspice run per block table, stage
        times in the CI log.
-     - CI log of stage times. The flow is not built.
+     - CI log of stage times, and the cell count that ``make logic`` prints in the build stage.
+       The flow is not built.
 
 Second review
 -------------
@@ -122,7 +131,8 @@ Second review
      - Corrupts user data
      - After the last DQS code write, training aligns each byte on a known marker word that also
        aligns the two bytes, and holds the slip in the register block.
-     - Not built: a logic bench case that compares non-PRBS words after training.
+     - ``logic`` bench cases skew_slip_a, skew_slip_b and skew_slip_c: user words arrive as sent and
+       both bytes agree, with word boundaries off by 2, 4 and 6 decisions on each byte
    * - R2-2
      - A coarse change that waits for both taps to be low never happens when the taps are about
        125 ps apart. Training writes the tap, the clock stays on the old one, and the change lands
@@ -141,7 +151,7 @@ Second review
      - The lane compares at least 254 consecutive bits in each direction. Training counts 16 words
        per sweep point.
      - ``lane`` bench, the project's rows read_bits_both_slicers and write_bits_both_phases (at
-       least 254 bits). The training count is not built.
+       least 254 bits). Training counts 16 words per sweep point in ``rd_train``.
    * - R2-4
      - At ff a fine range of 130 ps with taps 125 ps apart can hold no whole eye, and at tt it can
        hold two. Taking the first and last pass as edges centres DQS in a closed region, or between
@@ -150,7 +160,8 @@ Second review
      - Coarse and fine are swept as one continuous delay, only an eye with both edges found is
        accepted, and every slicer uses the same eye.
      - ``dqs_delay`` bench checks that coarse and fine form one delay with no gap (row dqs_range).
-       The training and a logic case with DQS skews across 2 UI are not built.
+       ``logic`` bench cases skew_slip_a, skew_slip_b and skew_slip_c, with DQS skews from 0 to 250 ps
+       (2 UI).
 
 Review at the first lane
 ------------------------

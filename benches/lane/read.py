@@ -30,8 +30,10 @@ SEED = int(os.environ.get("LANE_SEED", "1"))
 VICTIM_STATE = 0x7F
 AGGRESSOR_STATES = (0x1B, 0x66)
 
-# Line bits sent on the search run and on the lane run
-SEARCH_BITS = 40
+# Figures handed to the lane bench, in the run folder
+FIGURES_FILE = "read_figures.json"
+
+# Line bits sent on the lane run
 LANE_BITS = 296
 SETTLE_WORDS = 3
 STOP_TAIL = 1.5e-9
@@ -39,22 +41,6 @@ STOP_TAIL = 1.5e-9
 # Words are compared from this long after the first bit reaches the pad, which covers up to four words
 # of receiver latency and keeps the compare lag positive
 WORD_SETTLE = 4e-9
-
-# Probe delay lines of the step search, each with the byte's clock load: the distribution wire and
-# eight DQs' clock pins
-PROBE_CODES = (32, 96)
-BYTE_DQS = 8
-
-# At ss the line at code 96 passes no clock until about 3 ns after the start, so the probes run for
-# 5.5 ns and edges count from 4 ns
-PROBE_TIME = 5.5e-9
-PROBE_SETTLED = 4e-9
-
-# Offset ramp of the trim search
-TRIM_POINTS = (-4, 0, 4)
-RAMP_SPAN = 0.09
-RAMP_CYCLES = 160
-TRIM_START = 1e-9
 
 READ_BLOCKS = ("rx_preamp", "sa_slicer", "vref_dac", "vref_buf", "dqs_rx", "dqs_decode", "dqs_delay", "rx_clkdiv",
                "deser_1to8")
@@ -123,6 +109,13 @@ def mismatch_copies(netlist_text):
         copies.append(text)
         receiver = retarget(receiver, instance, f"{cell}_{copy}")
     return "\n".join(copies), receiver
+
+
+def seeded(setup):
+    """Names of the seeded preamp and the even and odd slicers that the run's receiver uses."""
+    receiver = (setup.folder / "dq_rx_seeded.spice").read_text()
+    return tuple(re.search(rf"(?ims)^{instance}\s.*?\s({cell}\S*)\s*$", receiver).group(1)
+                 for instance, cell in (("xpreamp", "rx_preamp"), ("xeven", "sa_slicer"), ("xodd", "sa_slicer")))
 
 
 class Setup:
@@ -198,6 +191,10 @@ def lane_deck(setup, codes, count, record, tail=STOP_TAIL):
     levels.update(trim_levels("trim_even", codes["trim_even"]))
     levels.update(trim_levels("trim_odd", codes["trim_odd"]))
     lines += statics(levels)
+
+    # Give each register output its 1 fF of wire. At ff on ODT code 53 a bare code net, with only the gates of
+    # off devices on it, stopped the run on a time step too small 35 ns in.
+    lines += [f"Cs_{net} {net} 0 1f" for net in levels]
     lines += [f"Vload_in s_load_in 0 {powered('{0.74*vdd}')}", "Rload_in s_load_in load_in 1k"]
 
     # Divider reset, released between clk_even edges
@@ -248,250 +245,44 @@ def words_on_rclk(time, waves, vdd):
     return np.stack(columns, axis=1).reshape(-1), edges
 
 
-# Search
-
-def table_search(setup, corner_vdd):
-    """Vref DAC table at the buffer output, and the pull-up leg code nearest 240 ohm.
-
-    The DAC table is the vref_dac bench's own sweep, one operating point a code. The legs take one
-    operating point of 128 instances.
-    """
-    from benches.vref_dac import run as vref_bench
-    from measure import impedance
-
-    # DAC sweep, every code
-    sweep = setup.folder / "sweep.txt"
-    sweep.unlink(missing_ok=True)
-    spice.run(vref_bench.sweep_deck(setup.folder.resolve()), setup.folder, "read_vref_table")
-    vref_table, _, _ = vref_bench.static_levels(sweep)
-    vref_table = np.asarray(vref_table)
-
-    # Legs at half VDDQ
-    lines = setup.header("bocca-dq lane read: pull-up leg table")
-    lines += ["Vvddq vddq 0 {vdd}", "Vlow low 0 0", "Vhigh high 0 {vdd}"]
-    for code in range(128):
-        pins = " ".join("high" if code >> k & 1 else "low" for k in range(6, -1, -1))
-        lines += [f"Xleg{code} high {pins} leg{code} vddq 0 pu_leg", f"Vleg{code} leg{code} 0 {{0.5*vdd}}"]
-    vectors = [f"i(vleg{code})" for code in range(128)]
-    lines += [".control", "op"] + ["print " + " ".join(vectors[k:k + 16]) for k in range(0, 128, 16)] + [".endc"]
-    text = spice.run("\n".join(lines) + "\n.end\n", setup.folder, "read_leg_table")
-    found = {match.group(1).lower(): float(match.group(2))
-             for match in re.finditer(r"(?im)^\s*(i\(vleg\d+\))\s*=\s*([-+0-9.eE]+)", text)}
-    if len(found) != 128 or any(vector not in found for vector in vectors):
-        raise ReadError(f"the leg table printed {len(found)} of 128 currents")
-
-    # The leg's current leaves the pad through the source, which ngspice counts as positive
-    ohms = impedance.leg_ohms(np.full(128, 0.5 * corner_vdd), [found[vector] for vector in vectors])
-    return vref_table, int(impedance.nearest_code(ohms, 240.0)), ohms
-
-
-def seeded(setup):
-    """Names of the seeded preamp and the even and odd slicers that the run's receiver uses."""
-    receiver = (setup.folder / "dq_rx_seeded.spice").read_text()
-    return tuple(re.search(rf"(?ims)^{instance}\s.*?\s({cell}\S*)\s*$", receiver).group(1)
-                 for instance, cell in (("xpreamp", "rx_preamp"), ("xeven", "sa_slicer"), ("xodd", "sa_slicer")))
-
-
-def trim_search(setup, vref_level):
-    """Threshold of each seeded slicer at a few trims, on a slow ramp, and the trim that nulls its offset."""
-    lines = setup.header("bocca-dq lane read: slicer trim search")
-    period = DQS_PERIOD
-    stop = TRIM_START + (RAMP_CYCLES + 2) * period
-    low, high = vref_level - RAMP_SPAN, vref_level + RAMP_SPAN
-    lines += [f"Vvdd vdd 0 {powered('{vdd}')}",
-              f"Vclk s_clk 0 PULSE(0 {{vdd}} {TRIM_START:.6g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})",
-              "Rclk s_clk clk 100",
-              f"Vref s_vref 0 {powered(f'{vref_level:.6f}')}", "Rvref s_vref inm 40",
-              f"Vramp s_inp 0 PWL(0 0 {POWER_UP:.6g} {low:.6f} {TRIM_START:.6g} {low:.6f} {stop:.6g} {high:.6f})",
-              "Rramp s_inp inp 40"]
-    preamp, even, odd = seeded(setup)
-    levels = {}
-    record = ["v(clk)"]
-    for index, trim in enumerate(TRIM_POINTS):
-        levels.update(trim_levels(f"t{index}", trim))
-        mag = bus(f"t{index}_mag", 3)
-        lines += [f"Xpre{index} inp inm outp{index} outm{index} vdd 0 {preamp}",
-                  f"Xeven{index} outp{index} outm{index} clk t{index}_sign {mag} qe{index} qbe{index} vdd 0 {even}",
-                  f"Xodd{index} outp{index} outm{index} clk t{index}_sign {mag} qo{index} qbo{index} vdd 0 {odd}"]
-        record += [f"v(qe{index})", f"v(qo{index})"]
-    lines += statics(levels)
-    lines += [f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g} uic", ".control", "save " + " ".join(record), "run",
-              "wrdata trim.dat " + " ".join(record), ".endc"]
-    spice.run("\n".join(lines) + "\n.end\n", setup.folder, "read_trim")
-    time, waves = spice.read_wrdata(setup.folder / "trim.dat", [name[2:-1] for name in record])
-
-    # Decide just before each next clock edge
-    edges = crossings(time, waves["clk"], setup.vdd / 2)[1:-1]
-    instants = edges + 0.8 * period
-    ramp = low + (high - low) * (edges - TRIM_START) / (stop - TRIM_START)
-    result = {}
-    for side, key in (("even", "qe"), ("odd", "qo")):
-        thresholds = []
-        for index in range(len(TRIM_POINTS)):
-            decided = bits.decide(np.interp(instants, time, waves[f"{key}{index}"]), setup.vdd)
-            if decided[0] != 0 or decided[-1] != 1:
-                raise ReadError(f"the {side} slicer at trim {TRIM_POINTS[index]} does not flip inside the ramp")
-            thresholds.append(ramp[0] + (ramp[-1] - ramp[0]) * np.count_nonzero(decided == 0) / len(decided))
-        slope, offset = np.polyfit(TRIM_POINTS, np.array(thresholds) - vref_level, 1)
-        if abs(slope) < 1e-4:
-            raise ReadError(f"the {side} slicer's trim moves its threshold by only {slope * 1e3:.3f} mV per step")
-        trim = int(np.clip(np.round(-offset / slope), -15, 15))
-        result[side] = {"trim": trim, "offset_mv": offset * 1e3, "step_mv": slope * 1e3}
-    return result
-
-
-def pad_search(setup, codes):
-    """Middle level of the pad eye, and the centre of the preamp's output eye in time.
-
-    The deck holds the DRAM, the channel and the DQ's pad with its ODT, the seeded preamp against the
-    Vref level, and both seeded slicers as its load with their clock held in precharge.
-    """
-    lines = setup.header("bocca-dq lane read: pad search")
-    stop = DATA_START + (SEARCH_BITS + 2) * UI + STOP_TAIL
-    for supply in ("vdd_rx", "vdd_tx", "vddq_dq", "vdd_dram"):
-        lines.append(f"V{supply} {supply} 0 {powered('{vdd}')}")
-    levels = {"drv_en": 0, "odt_en": 1, "dout": 0, "clk_even": 0, "clk_odd": 0}
-    levels.update(code_levels("pu_code", codes["pu"], 7))
-    levels.update(code_levels("pd_code", codes["pd"], 7))
-    lines += statics(levels)
-    level = f"{codes['vref_level']:.6f}"
-    lines += [f"Vvref s_vref 0 {powered(level)}", "Rvref s_vref vref 100"]
-    pattern = dram_data(lines, SEARCH_BITS)
-
-    # Pad, ODT and the receiver's front
-    preamp, even, odd = seeded(setup)
-    lines += ["Cpad pad 0 {200f*cscale}",
-              f"Xdriver dout drv_en odt_en {bus('pu_code', 6)} {bus('pd_code', 6)} pad vdd_tx vddq_dq 0 dq_driver",
-              f"Xpreamp pad vref outp outm vdd_rx 0 {preamp}",
-              f"Xeven outp outm clk_even vss_trim vss_trim vss_trim vss_trim vss_trim qe qbe vdd_rx 0 {even}",
-              f"Xodd outp outm clk_odd vss_trim vss_trim vss_trim vss_trim vss_trim qo qbo vdd_rx 0 {odd}",
-              "Vtrim vss_trim 0 0", "Cw_outp outp 0 {2f*cscale}", "Cw_outm outm 0 {2f*cscale}"]
-    record = ["v(pad)", "v(outp)", "v(outm)"]
-    lines += [f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g} uic", ".control", "save " + " ".join(record), "run",
-              "wrdata pad.dat " + " ".join(record), ".endc"]
-    spice.run("\n".join(lines) + "\n.end\n", setup.folder, "read_pad")
-    time, waves = spice.read_wrdata(setup.folder / "pad.dat", ["pad", "outp", "outm"])
-    compared = pattern[8:SEARCH_BITS - 8]
-    earliest, latest = DATA_START + 8 * UI, DATA_START + 24 * UI
-
-    # Middle level of the pad eye where it opens most
-    threshold = codes["vref_level"]
-    start = eye.align(time, waves["pad"], UI, threshold, compared, earliest, latest)
-    _, samples = eye.fold(time, waves["pad"], UI, start, len(compared))
-    lowest_one = samples[compared == 1].min(axis=0)
-    highest_zero = samples[compared == 0].max(axis=0)
-    best = int(np.argmax(lowest_one - highest_zero))
-    level = float(0.5 * (lowest_one[best] + highest_zero[best]))
-
-    # Preamp eye centre in time
-    difference = waves["outp"] - waves["outm"]
-    start = eye.align(time, difference, UI, 0.0, compared, earliest, latest)
-    preamp = eye.eye(time, difference, UI, 0.0, start, compared)
-    if preamp.width <= 0:
-        raise ReadError("the preamp eye is closed at the search codes")
-    return level, start + preamp.centre * UI
-
-
-def step_search(setup, codes):
-    """Delay step of the fine code, and the settled rising edges of the line at the first probe code.
-
-    Two delay lines at PROBE_CODES sit behind one DQS receiver. The pads carry their ODT and the DRAM's
-    strobe through the channel, as in the lane, and each line drives the byte's clock load.
-    """
-    lines = setup.header("bocca-dq lane read: fine step")
-    stop = PROBE_TIME
-    for supply in ("vdd_probe", "vddq_probe", "vdd_dram"):
-        lines.append(f"V{supply} {supply} 0 {powered('{vdd}')}")
-    levels = {"odt_on": 1}
-    levels.update(code_levels("pu_code", codes["pu"], 7))
-    levels.update(code_levels("coarse", codes["coarse"], 2))
-    for index, fine in enumerate(PROBE_CODES):
-        levels.update(code_levels(f"probe{index}_fine", fine, 7))
-    lines += statics(levels)
-    lines += strobe(stop)
-
-    # Pads with six ODT legs each
-    for pad in ("dqs_t", "dqs_c"):
-        lines.append(f"Cpad_{pad} {pad} 0 {{200f*cscale}}")
-        lines.append(f"Xodt_{pad} odt_on {bus('pu_code', 6)} {pad} vddq_probe 0 pu_leg legs=6")
-
-    # Two probe lines, each with its own receiver and decoder, as one line sits behind dqs_rx in dqs_path
-    for index in range(len(PROBE_CODES)):
-        lines.append(f"Xprobe_rx{index} dqs_t dqs_c probe{index}_t probe{index}_c vdd_probe 0 dqs_rx")
-        lines.append(f"Cprobe{index}_t probe{index}_t 0 {{2f*cscale}}")
-        lines.append(f"Cprobe{index}_c probe{index}_c 0 {{2f*cscale}}")
-        code = " ".join([f"probe{index}_seg{k}" for k in range(7, 0, -1)]
-                        + [f"probe{index}_therm{k}" for k in range(15, 0, -1)])
-        lines.append(f"Xprobe_decode{index} {bus(f'probe{index}_fine', 6)} {code} vdd_probe 0 dqs_decode")
-        lines.append(f"Xprobe{index} probe{index}_t {bus('coarse', 1)} {code} probe{index} vdd_probe 0 dqs_delay")
-        lines.append(f"Cprobe{index} probe{index} 0 {{60f*cscale}}")
-        lines += [f"Xprobe{index}_load{k} probe{index} 0 0 vdd_probe 0 dq_clock_load" for k in range(BYTE_DQS)]
-    record = ["v(probe0)", "v(probe1)"]
-    lines += [f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g} uic", ".control", "save " + " ".join(record), "run",
-              "wrdata step.dat " + " ".join(record), ".endc"]
-    spice.run("\n".join(lines) + "\n.end\n", setup.folder, "read_step")
-    time, waves = spice.read_wrdata(setup.folder / "step.dat", ["probe0", "probe1"])
-
-    # Pair each settled edge of the early line with the next edge of the late one
-    # This holds while the spread of the two codes stays under one DQS period.
-    early, late = (crossings(time, waves[f"probe{k}"], setup.vdd / 2) for k in range(2))
-    early = early[(early > PROBE_SETTLED) & (early < late[-1] if len(late) else False)]
-    if len(early) < 4:
-        raise ReadError(f"the delay probes gave only {len(early)} settled edges")
-    spread = late[np.searchsorted(late, early)] - early
-    step = float(np.median(spread)) / (PROBE_CODES[1] - PROBE_CODES[0])
-    if not 0 < step < UI / 8:
-        raise ReadError(f"the fine code moves the delay by {step * 1e12:.2f} ps per step")
-    return step, early
-
-
 # Bench
 
+def load_codes(path):
+    """The codes that the logic trained on the model, for the lane's DQ (DQ0 of byte 0)."""
+    import json
+
+    if not path or not Path(path).is_file():
+        raise ReadError(f"no trained codes at {path!r}; the lane bench's model stage writes them (LANE_CODES)")
+    try:
+        trained = json.loads(Path(path).read_text())
+        codes = {"pu": int(trained["pu"]), "pd": int(trained["pd"]), "vref": int(trained["vref"][0]),
+                 "coarse": int(trained["coarse"][0]), "fine": int(trained["fine"][0]),
+                 "trim_even": int(trained["trim_even"][0]), "trim_odd": int(trained["trim_odd"][0]),
+                 "vref_level": float(trained["vref_level"])}
+    except (ValueError, KeyError, IndexError, TypeError) as error:
+        raise ReadError(f"the trained codes in {path} can't be read: {error!r}") from None
+    limits = {"pu": 127, "pd": 127, "vref": 63, "coarse": 3, "fine": 127}
+    for name, top in limits.items():
+        if not 0 <= codes[name] <= top:
+            raise ReadError(f"trained code {name} = {codes[name]} lies outside 0 to {top}")
+    for name in ("trim_even", "trim_odd"):
+        if not -15 <= codes[name] <= 15:
+            raise ReadError(f"trained code {name} = {codes[name]} lies outside -15 to 15")
+    if not 0.2 < codes["vref_level"] < 0.8:
+        raise ReadError(f"trained Vref level {codes['vref_level']} V is not a level of this chip")
+    return codes
+
+
 def run(folder):
-    """Search the codes at the corner, run the read lane and return its figures."""
+    """Run the read lane on the trained codes and return its figures."""
     setup = Setup(folder)
     vdd = setup.vdd
     print(f"read: mismatch seed {SEED} on the preamp and both slicers", flush=True)
-    print("read: clock loads of the other seven DQs are their stand-in capacitors (dq_clock_load)", flush=True)
-
-    # Leg code and Vref table
-    print("read: Vref DAC table and pull-up leg code", flush=True)
-    vref_table, pu, ohms = table_search(setup, vdd)
-    print(f"read: pull-up leg {ohms[pu]:.1f} ohm at code {pu}, Vref {vref_table[0]:.4f} to {vref_table[-1]:.4f} V",
+    print("read: clock loads of the other seven DQs are their stand-ins (dq_clock_load)", flush=True)
+    codes = load_codes(os.environ.get("LANE_CODES"))
+    print(f"read: trained codes: vref {codes['vref']} ({codes['vref_level']:.4f} V), dqs {codes['coarse']}/"
+          f"{codes['fine']}, trim even {codes['trim_even']:+d}, trim odd {codes['trim_odd']:+d}, odt pu {codes['pu']}",
           flush=True)
-    codes = {"pu": pu, "pd": 0, "vref": int(np.argmin(abs(vref_table - 0.74 * vdd))),
-             "coarse": 1, "fine": 64, "trim_even": 0, "trim_odd": 0}
-    codes["vref_level"] = vref_table[codes["vref"]]
-
-    # Threshold and DQS delay
-    print(f"read: fine step run, delay lines at fine codes {PROBE_CODES[0]} and {PROBE_CODES[1]}", flush=True)
-    step, edges = step_search(setup, codes)
-    print(f"read: fine step {step * 1e12:.2f} ps", flush=True)
-    print(f"read: pad search, {SEARCH_BITS} bits at Vref code {codes['vref']}", flush=True)
-    level, centre = pad_search(setup, codes)
-    codes["vref"] = int(np.argmin(abs(vref_table - level)))
-    codes["vref_level"] = vref_table[codes["vref"]]
-
-    # Move the first probe line's edges onto the preamp eye centres, modulo one UI
-    error = float(np.mean((edges - centre + UI / 2) % UI - UI / 2))
-    fine = PROBE_CODES[0] - error / step
-    while fine > 127:
-        fine -= UI / step
-    while fine < 0:
-        fine += UI / step
-    codes["fine"] = int(round(fine))
-    print(f"read: pad eye middle {level:.4f} V, clk_even at fine {PROBE_CODES[0]} {error * 1e12:+.1f} ps from the "
-          f"preamp eye centre, fine step {step * 1e12:.2f} ps", flush=True)
-
-    # Slicer trims at that Vref
-    print(f"read: trim search at Vref {vref_table[codes['vref']]:.4f} V", flush=True)
-    trims = trim_search(setup, float(vref_table[codes["vref"]]))
-    codes["trim_even"], codes["trim_odd"] = trims["even"]["trim"], trims["odd"]["trim"]
-    for side in ("even", "odd"):
-        print(f"read: {side} slicer offset {trims[side]['offset_mv']:+.1f} mV, "
-              f"{trims[side]['step_mv']:+.2f} mV per trim step", flush=True)
-    print(f"read: codes from the bench's own search: vref {codes['vref']}, dqs {codes['coarse']}/{codes['fine']}, "
-          f"trim even {codes['trim_even']:+d}, trim odd {codes['trim_odd']:+d}, odt pu {codes['pu']}", flush=True)
 
     # Lane run
     supplies = list(SUPPLIES)
@@ -543,6 +334,7 @@ def run(folder):
         "read_energy_dqs_pj": dqs,
         "read_threshold_v": threshold,
         "read_vref_code": codes["vref"],
+        "read_dqs_coarse": codes["coarse"],
         "read_dqs_fine": codes["fine"],
         "read_trim_even": codes["trim_even"],
         "read_trim_odd": codes["trim_odd"],
@@ -550,13 +342,19 @@ def run(folder):
 
 
 def main():
+    import json
+
+    folder = spice.run_folder()
     try:
-        figures = run(spice.run_folder())
+        figures = run(folder)
     except (spice.SimulationError, ReadError, ValueError) as error:
         print(f"read: failed: {error}", flush=True)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
+
+    # Hand the eye to the lane bench for the comparison with the model
+    (Path(folder) / FIGURES_FILE).write_text(json.dumps(figures, indent=1) + "\n")
     return 0
 
 

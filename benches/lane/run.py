@@ -1,5 +1,6 @@
 """Lane bench"""
 
+import json
 import os
 import subprocess
 import sys
@@ -10,18 +11,36 @@ HERE = Path(__file__).resolve().parent
 DIRECTIONS = ("read", "write")
 
 from benches.lane import read, write
+from benches.model import run as model_bench
+from measure import agreement, spice
 
 # Line bits each direction sends in its lane run
 BITS_SENT = {"read": read.LANE_BITS, "write": write.WORDS * 8}
+CODES_FILE = "lane_codes.json"
 
 
-def main():
-    # Start both directions, one ngspice each
+def model_stage(folder):
+    """Tables and training on the model at the corner. Returns the model's figures and the codes file."""
+    result = model_bench.train(folder / "model")
+    for name, value in result["figures"].items():
+        print(f"model_{name} = {value:.6g}", flush=True)
+    if result["figures"]["train_failures"] != 0:
+        print(f"lane: training on the model left {result['figures']['train_failures']} failures; the lane runs on "
+              "the codes it found", flush=True)
+    codes = dict(result["codes"], vref_level=result["threshold"])
+    path = folder / CODES_FILE
+    path.write_text(json.dumps(codes, indent=1) + "\n")
+    return result["figures"], path
+
+
+def directions(codes):
+    """Both directions on the trained codes, one ngspice each. Returns the names of those that failed."""
     started = time.monotonic()
     children = {}
+    environment = dict(os.environ, LANE_CODES=str(codes))
     for name in DIRECTIONS:
         print(f"lane: starting the {name} direction", flush=True)
-        children[name] = subprocess.Popen([sys.executable, str(HERE / f"{name}.py")])
+        children[name] = subprocess.Popen([sys.executable, str(HERE / f"{name}.py")], env=environment)
 
     # Collect them as they finish
     failed = []
@@ -41,9 +60,41 @@ def main():
         print(f"lane_{name}_wall_min = {wall / 60:.3g}", flush=True)
         if children[name].returncode != 0:
             failed.append(name)
+    return failed
 
+
+def compare(folder, model):
+    """Eye height and width of the model against the read lane's, at the pad around the trained Vref level."""
+    path = folder / read.FIGURES_FILE
+    if not path.is_file():
+        raise agreement.AgreementError(f"the read direction left no {read.FIGURES_FILE}")
+    lane = json.loads(path.read_text())
+    height = agreement.percent(model["eye_height_mv"], lane["eye_height_mv"])
+    width = agreement.percent(model["eye_width_ui"], lane["eye_width_ui"])
+    print(f"lane: model eye {model['eye_height_mv']:.1f} mV by {model['eye_width_ui']:.3f} UI, transistors "
+          f"{lane['eye_height_mv']:.1f} mV by {lane['eye_width_ui']:.3f} UI", flush=True)
+    print(f"agree_height_pct = {height:.4g}", flush=True)
+    print(f"agree_width_pct = {width:.4g}", flush=True)
+
+
+def main():
+    folder = Path(spice.run_folder()).resolve()
+    try:
+        print("lane: model stage, tables and training at the corner", flush=True)
+        model, codes = model_stage(folder)
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
+        print(f"lane: the model stage failed: {error}", flush=True)
+        return 1
+
+    failed = directions(codes)
     if failed:
         print(f"lane: the {' and '.join(failed)} direction failed", flush=True)
+        return 1
+
+    try:
+        compare(folder, model)
+    except (agreement.AgreementError, ValueError, KeyError) as error:
+        print(f"lane: no comparison with the model: {error}", flush=True)
         return 1
     return 0
 

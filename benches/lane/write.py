@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.lane import common
-from measure import bits, energy, eye, impedance, prbs, spice
+from measure import bits, energy, eye, prbs, spice
 
 ROOT = Path(__file__).resolve().parents[2]
 KIT_CDL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_R.cdl"
@@ -201,13 +201,15 @@ class Setup:
         common.check_leaves(Path(netlist_path).read_text(), WRITE_BLOCKS, WriteError)
         self.includes = common.bench_files(WriteError) + [ROOT / "netlist/dq_tx.spice", ROOT / "netlist/dq_driver.spice"]
 
-    def header(self, title, klu=True):
+    def header(self, title):
         lines = [f"* {title}", spice.header().rstrip()]
 
-        # Use KLU where the kit's extracted cells are simulated, because their micro-ohm resistors make the
-        # default solver fail. The leg table has none, and KLU only slows its 128 small operating points.
-        if klu:
-            lines.append(".options klu")
+        # Use KLU, because the micro-ohm resistors of the kit's extracted cells make the default solver fail
+        lines.append(".options klu")
+
+        # Integrate with Gear. At ff on the calibrated codes 53/53 the trapezoidal rule stopped on a time step too
+        # small in the VDDQ source's branch 3.26 ns in; Gear ran through with as many time points.
+        lines.append(".options method=gear")
         lines += [f'.include "{path}"' for path in self.includes]
         return lines
 
@@ -303,40 +305,33 @@ def write_deck(setup, words, codes, stop, record):
     return "\n".join(lines) + "\n.end\n"
 
 
-# Searches
+# Codes
 
-def leg_codes(setup):
-    """Pull-up and pull-down codes nearest 240 ohm at half VDDQ, from one operating point per code."""
-    lines = setup.header("bocca-dq lane write: leg tables", klu=False)
-    lines += ["Vvddq vddq 0 {vdd}", "Von on 0 {vdd}", "Vup up 0 {0.5*vdd}", "Vdown down 0 {0.5*vdd}",
-              f"Xup on {bus('code', 6)} up vddq 0 pu_leg", f"Xdown on {bus('code', 6)} down vddq 0 pd_leg"]
-    lines += [f"Vcode{k} code{k} 0 0" for k in range(7)]
-    lines += [".csparam high={vdd}", ".control"]
-    for code in range(128):
-        lines += [f"alter vcode{k} dc = {'$&high' if code >> k & 1 else 0}" for k in range(7)]
-        lines += ["op", f"let up{code} = i(vup)", f"let down{code} = i(vdown)", f"print up{code} down{code}"]
-    lines.append(".endc")
-    text = spice.run("\n".join(lines) + "\n.end\n", setup.folder, "write_legs")
-    values = spice.measures(text, [f"{side}{code}" for side in ("up", "down") for code in range(128)])
+def load_codes(path):
+    """The pull-up and pull-down codes that the logic's ZQ calibration found on the model."""
+    import json
 
-    # A pull-up pushes current out of the pad source, a pull-down draws it
-    half = np.full(128, 0.5 * setup.vdd)
-    up = impedance.leg_ohms(half, np.array([values[f"up{code}"] for code in range(128)]))
-    down = impedance.leg_ohms(half, -np.array([values[f"down{code}"] for code in range(128)]))
-    codes = {"pu": impedance.nearest_code(up), "pd": impedance.nearest_code(down)}
-    return codes, (up[codes["pu"]], down[codes["pd"]])
+    if not path or not Path(path).is_file():
+        raise WriteError(f"no trained codes at {path!r}; the lane bench's model stage writes them (LANE_CODES)")
+    try:
+        trained = json.loads(Path(path).read_text())
+        codes = {"pu": int(trained["pu"]), "pd": int(trained["pd"])}
+    except (ValueError, KeyError, TypeError) as error:
+        raise WriteError(f"the trained codes in {path} can't be read: {error!r}") from None
+    for name, code in codes.items():
+        if not 0 <= code <= 127:
+            raise WriteError(f"trained code {name} = {code} lies outside 0 to 127")
+    return codes
 
 
 # Bench
 
 def run(folder):
-    """Find the leg codes at the corner, write PRBS7 words through the lane and return the figures."""
+    """Write PRBS7 words through the lane at the calibrated leg codes and return the figures."""
     setup = Setup(folder)
     vdd = setup.vdd
-    print("write: leg code tables", flush=True)
-    codes, ohms = leg_codes(setup)
-    print(f"write: codes from the bench's own search: pu {codes['pu']} ({ohms[0]:.1f} ohm), "
-          f"pd {codes['pd']} ({ohms[1]:.1f} ohm)", flush=True)
+    codes = load_codes(os.environ.get("LANE_CODES"))
+    print(f"write: calibrated codes: pu {codes['pu']}, pd {codes['pd']}", flush=True)
 
     # PRBS7 words, d[0] first
     line = prbs.prbs7(WORDS * 8)
@@ -390,6 +385,8 @@ def run(folder):
         "write_bits": comparison.bits,
         "write_energy_pj": sum(pieces.values()),
         **pieces,
+        "write_pu_code": codes["pu"],
+        "write_pd_code": codes["pd"],
         "write_reset_phase_ps": RESET_PHASE * 1e12,
         "write_words_whole": int(whole),
         "write_latency_ps": float(np.mean(latency)) * 1e12,
@@ -403,7 +400,7 @@ def main():
     try:
         figures = run(spice.run_folder())
     except (spice.SimulationError, bits.CompareError, eye.EyeError, energy.EnergyError,
-            impedance.ImpedanceError, WriteError) as error:
+            WriteError) as error:
         print(f"write: failed: {error}", flush=True)
         return 1
     for name, value in figures.items():

@@ -1,0 +1,791 @@
+"""Model tables from transistor runs"""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from benches.lane import read
+from benches.lane.common import POWER_UP, powered, statics
+from benches.offset import run as offset_bench
+from benches.vref_dac import run as vref_bench
+from measure import delay, impedance, mismatch, offset, spice
+from measure import tables
+
+UI = read.UI
+DQS_PERIOD = read.DQS_PERIOD
+STEP = read.STEP
+DATA_EDGE = read.DATA_EDGE
+SEED = read.SEED
+PARALLEL = 3
+
+# Channel responses
+# The pads still drift slowly after power-up, so every stepped copy is read against a quiet copy
+STEP_AT = 1.5e-9
+PULSE_STEP = 1e-12
+RESPONSE = 3e-9
+SETTLE_WINDOW = 0.3e-9
+SETTLED_V = 0.5e-3
+CHANNEL_COPIES = ("victim", "aggressor1", "aggressor2", "quiet")
+
+# Trim bisection windows at the pad (V) and steps
+RAW_WINDOW, RAW_STEPS = 0.048, 8
+FIRST_SPAN, BEHIND, WALK, MIN_SPAN = 0.03, 0.002, 2.5, 0.012
+CODE_STEPS = 5
+TRIMS = range(-15, 16)
+
+# Offset sigma from these seeds at trim 0, beside the lane's own
+SIGMA_SEEDS = range(2, 10)
+SIGMA_WINDOW, SIGMA_STEPS = 0.032, 4
+
+# Delay table: one line stepped through these codes. The fine line comes before the coarse taps, so a tap
+# adds the same delay at every fine code. The fine curve is measured on tap 0, each tap at fine 127, and
+# tap 3 also at fine 0 to check that the taps add.
+DELAY_CODES = [(0, 0), (0, 64), (0, 127), (1, 127), (2, 127), (3, 127), (3, 0)]
+LEAD_PERIODS, PAUSE_PERIODS, MEASURED_EDGES = 3, 2, 2
+
+# The first code pairs its edges after one pause of the strobe. Later codes pair each pad edge with the clock
+# edge nearest the delay of the code before, scaled by these delays of the line at tt. The scaled delay fell
+# within 12 ps of the measured one at ss, against the quarter period that pairing allows.
+NOMINAL_DELAY = {(0, 0): 326e-12, (0, 64): 466e-12, (0, 127): 603e-12, (1, 127): 716e-12, (2, 127): 832e-12,
+                 (3, 127): 951e-12, (3, 0): 673e-12}
+DQS_FLIGHT = 0.8e-9
+MAX_DELAY = 1.6e-9
+SETTLED_S = 1.5e-12
+BYTE_DQS = 8
+
+# The first edges after a pause of the strobe pass the line late (by 4 ps at ss on the second edge), so
+# the first code is measured from the third edge after the pause on
+SKIPPED_EDGES = 2
+
+# Periods to skip after a tap change, to let the edges leave the fine line, and to let them leave the whole
+# line, by corner; and the time an edge takes through the fine line
+HOLD = {"tt": (3, 2, 4), "ss": (4, 3, 6), "ff": (3, 2, 4)}
+FINE_EXIT = {"tt": 0.45e-9, "ss": 0.7e-9, "ff": 0.4e-9}
+
+# Vernier at one code of the delay run: the DQ toggles every UI and slides later by SLIDE each UI, so each
+# slicer's sampling instant moves by 2 SLIDE a period across SWEEP around the clock edge. The flips fell
+# 2.6 to 6.9 ps before the expected clock edge at tt, ss and ff, so the sweep leaves at least 7 ps either side.
+VERNIER_CODE = (0, 64)
+VERNIER_LEAD, VERNIER_PRELUDE = 5, 8
+SWEEP = (-17e-12, 5e-12)
+SLIDE = 1e-12
+VERNIER_SAMPLES = int(round((SWEEP[1] - SWEEP[0]) / (2 * SLIDE)))
+FLIP_GUESS = -8e-12
+DECIDED_AFTER = 150e-12
+
+# Assumed, not measured: the read budget's limits for receiver input noise (1.5 mV rms) and DQS path random
+# jitter (1 ps rms)
+NOISE_V = 1.5e-3
+JITTER_S = 1e-12
+
+ZQ_RESISTOR = 240.0
+VREF_FRACTION = 0.74
+
+
+class TablesError(RuntimeError):
+    pass
+
+
+# Runs
+
+def timed_run(deck, folder, name):
+    """One ngspice run, checked as spice.run checks it: its log and the CPU seconds that it took."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck)
+    with open(log, "w") as out:
+        child = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, stdout=out,
+                                 stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(child.pid, 0)
+    child.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
+    found = spice.FATAL.search(text)
+    if child.returncode != 0 or found:
+        why = found.group(0).strip() if found else f"exit code {child.returncode}"
+        raise spice.SimulationError(f"ngspice failed on {path}: {why}")
+    return text, usage.ru_utime + usage.ru_stime
+
+
+# Leg table
+
+def leg_deck(setup):
+    lines = setup.header("bocca-dq model tables: leg tables")
+    lines += ["Vvddq vddq 0 {vdd}", "Vlow low 0 0", "Vhigh high 0 {vdd}"]
+    for kind in ("pu", "pd"):
+        for code in range(128):
+            pins = " ".join("high" if code >> k & 1 else "low" for k in range(6, -1, -1))
+            lines += [f"X{kind}{code} high {pins} {kind}{code} vddq 0 {kind}_leg",
+                      f"V{kind}{code} {kind}{code} 0 {{0.5*vdd}}"]
+    vectors = [f"i(v{kind}{code})" for kind in ("pu", "pd") for code in range(128)]
+    lines += [".control", "op"] + ["print " + " ".join(vectors[k:k + 16]) for k in range(0, len(vectors), 16)]
+    return "\n".join(lines + [".endc"]) + "\n.end\n", vectors
+
+
+def leg_tables(text, vectors, vdd):
+    found = {match.group(1).lower(): float(match.group(2))
+             for match in re.finditer(r"(?im)^\s*(i\(v(?:pu|pd)\d+\))\s*=\s*([-+0-9.eE]+)", text)}
+    missing = [vector for vector in vectors if vector not in found]
+    if missing:
+        raise TablesError(f"the leg run printed no current for {len(missing)} legs, the first {missing[0]}")
+    half = np.full(128, 0.5 * vdd)
+
+    # Pull-up current leaves the source's positive node, pull-down current enters it
+    pull_up = impedance.leg_ohms(half, [found[f"i(vpu{code})"] for code in range(128)])
+    pull_down = impedance.leg_ohms(half, [-found[f"i(vpd{code})"] for code in range(128)])
+    return pull_up, pull_down
+
+
+# Channel responses
+
+def step_source(name, node, at):
+    """A 0 to 1 V step centred at AT with the lane's data edge, or a steady 0 V when AT is None."""
+    if at is None:
+        return f"{name} {node} 0 0"
+    return f"{name} {node} 0 PWL(0 0 {at - DATA_EDGE / 2:.6g} 0 {at + DATA_EDGE / 2:.6g} 1)"
+
+
+def channel_deck(setup, codes, vref_level):
+    lines = setup.header("bocca-dq model tables: channel responses")
+    stop = STEP_AT + RESPONSE + 20e-12
+    for supply in ("vdd_rx", "vdd_tx", "vddq_dq", "vdd_dram"):
+        lines.append(f"V{supply} {supply} 0 {powered('{vdd}')}")
+    levels = {"drv_en": 0, "odt_en": 1, "dout": 0, "clk_even": 0, "clk_odd": 0}
+    levels.update(read.code_levels("pu_code", codes["pu"], 7))
+    levels.update(read.code_levels("pd_code", codes["pd"], 7))
+    lines += statics(levels)
+    lines += [f"Vvref s_vref 0 {powered(f'{vref_level:.6f}')}", "Rvref s_vref vref 100", "Vtrim vss_trim 0 0"]
+    preamp, even, odd = read.seeded(setup)
+    trim = " ".join(["vss_trim"] * 5)
+
+    # Build one copy per stepped line and a quiet one, each with its own DRAM, channel, pad and receiver front
+    for copy in CHANNEL_COPIES:
+        for line, name in (("agg1", "aggressor1"), ("dq", "victim"), ("agg2", "aggressor2")):
+            lines.append(step_source(f"V{line}_{copy}", f"{line}_data_{copy}", STEP_AT if name == copy else None))
+            lines.append(f"X{line}_dram_{copy} {line}_data_{copy} {line}_dram_{copy} vdd_dram dram_dq")
+        for line in ("agg1", "agg2"):
+            lines += [f"R{line}_{copy} {line}_phy_{copy} vdd_dram 40", f"C{line}_{copy} {line}_phy_{copy} 0 200f"]
+        pad = f"pad_{copy}"
+        lines += [f"Xchannel_{copy} agg1_dram_{copy} dq_dram_{copy} agg2_dram_{copy} agg1_phy_{copy} {pad} "
+                  f"agg2_phy_{copy} chan_dq3",
+                  f"Cpad_{copy} {pad} 0 {{200f*cscale}}",
+                  f"Xdriver_{copy} dout drv_en odt_en {read.bus('pu_code', 6)} {read.bus('pd_code', 6)} {pad} "
+                  "vdd_tx vddq_dq 0 dq_driver",
+                  f"Xpreamp_{copy} {pad} vref outp_{copy} outm_{copy} vdd_rx 0 {preamp}",
+                  f"Xeven_{copy} outp_{copy} outm_{copy} clk_even {trim} qe_{copy} qbe_{copy} vdd_rx 0 {even}",
+                  f"Xodd_{copy} outp_{copy} outm_{copy} clk_odd {trim} qo_{copy} qbo_{copy} vdd_rx 0 {odd}",
+                  f"Cw_outp_{copy} outp_{copy} 0 {{2f*cscale}}", f"Cw_outm_{copy} outm_{copy} 0 {{2f*cscale}}"]
+    record = [f"v(pad_{copy})" for copy in CHANNEL_COPIES]
+    lines += [f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g} uic", ".control", "save " + " ".join(record), "run",
+              "wrdata channel.dat " + " ".join(record), ".endc"]
+    return "\n".join(lines) + "\n.end\n"
+
+
+def channel_tables(folder):
+    time, waves = spice.read_wrdata(Path(folder) / "channel.dat", list(CHANNEL_COPIES))
+    quiet = waves["quiet"]
+    count = int(round(RESPONSE / PULSE_STEP))
+    result = {}
+    for copy in CHANNEL_COPIES[:-1]:
+        step = waves[copy] - quiet
+        early = np.max(np.abs(step[time < STEP_AT - DATA_EDGE]))
+        if early > 1e-6:
+            raise TablesError(f"the {copy} copy differs from the quiet copy by {early * 1e3:.3f} mV before its step")
+        result[copy] = tables.pulse_from_step(time, step, UI, STEP_AT, PULSE_STEP, count)
+    step = waves["victim"] - quiet
+    tail = tables.drift(time, step, time[-1] - SETTLE_WINDOW, time[-1])
+    if tail > SETTLED_V:
+        raise TablesError(f"the victim step still moves {tail * 1e3:.2f} mV at the end of its response")
+    result["pad_low"], result["pad_high"] = float(quiet[-1]), float(waves["victim"][-1])
+    result["pad_delay"] = tables.step_delay(time, step, STEP_AT)
+    return result
+
+
+# Trim tables and offsets
+
+def seed_circuit(netlist, seed, suffix=""):
+    """The offset bench's preamp and two slicers drawn at SEED, with every bench name given SUFFIX."""
+    body = offset_bench.CIRCUIT.replace("COPY", offset_bench.PREAMP_COPY)
+    body += "".join(offset_bench.SLICER.replace("SLICER", slicer) for slicer in offset_bench.SLICERS)
+    copies = [mismatch.draw(netlist, "rx_preamp", offset_bench.PREAMP_COPY, seed)[0]]
+    copies += [mismatch.draw(netlist, "sa_slicer", slicer, seed)[0] for slicer in offset_bench.SLICERS]
+    if not suffix:
+        return "".join(copies) + body
+
+    # Rename the copies and every element and node of the bench around them
+    names = set()
+    for line in body.splitlines():
+        if line[:1] in "VRCX":
+            names.update(line.split("(")[0].split("{")[0].split())
+    names = {name for name in names if re.fullmatch(r"[A-Za-z_]\w*", name)} - {"pulse"}
+    longest_first = sorted(map(re.escape, names), key=len, reverse=True)
+    pattern = re.compile(r"(?<![\w.])(" + "|".join(longest_first) + r")(?![\w\[])")
+    lines = []
+    for line in body.splitlines():
+        if not line.startswith("*"):
+            pieces = re.split(r"(\{[^}]*\})", line)
+            line = "".join(piece if piece.startswith("{") else pattern.sub(lambda m: m.group(1) + suffix, piece)
+                           for piece in pieces)
+        lines.append(line)
+    body = "\n".join(lines) + "\n"
+    copies = [re.sub(r"(?im)^(\.subckt\s+\S+|\.ends\s+\S+)", lambda m: m.group(1) + suffix, text) for text in copies]
+    return "".join(copies) + body
+
+
+PRELUDE = ("op\nlet supply_op = v(vdd{suffix})\nlet reference_op = v(vref_src{suffix})\n"
+           "set levels = ( \"$&supply_op\" \"$&reference_op\" )\ndestroy all\nsetplot const\n"
+           "let supply = $levels[1]\nlet reference = $levels[2]\necho \"vref $&reference\"\n")
+
+
+def trim_deck(netlist):
+    """Both seeded slicers bisected at every trim code, walking out from trim 0 on each side.
+
+    Each code's window starts just behind the threshold of the code before and reaches WALK times the last
+    step ahead of it, because the first trim step is far larger than the others.
+
+    The even slicer decides 110 ps after the pad leaves the odd slicer's level, and its threshold moved by
+    2.1 mV at tt between odd levels 50 mV above and below Vref. Runs with other windows gave thresholds of
+    either slicer up to about 2 mV apart, more than the 0.5 mV of the last bisection step.
+    """
+    window = offset_bench.window
+    slicers = offset_bench.SLICERS
+    text = [PRELUDE.format(suffix="")]
+    for slicer in slicers:
+        text.append(f"let code_{slicer} = 0\n"
+                    + window(slicer, f"reference - {RAW_WINDOW}", f"reference + {RAW_WINDOW}"))
+    text.append(offset_bench.bisect("raw", RAW_STEPS))
+
+    for slicer in slicers:
+        text.append(f"let raw_{slicer} = (low_{slicer} + high_{slicer})/2\n")
+
+    # Walk up, then down
+    for direction in (1, -1):
+        for slicer in slicers:
+            text.append(f"let last_{slicer} = raw_{slicer}\nlet span_{slicer} = {FIRST_SPAN}\n")
+        for magnitude in range(1, 16):
+            for slicer in slicers:
+                if direction > 0:
+                    low, high = f"last_{slicer} - {BEHIND}", f"last_{slicer} + span_{slicer}"
+                else:
+                    low, high = f"last_{slicer} - span_{slicer}", f"last_{slicer} + {BEHIND}"
+                text.append(f"let code_{slicer} = {direction * magnitude}\n" + window(slicer, low, high))
+            text.append(offset_bench.bisect("trim", CODE_STEPS))
+            for slicer in slicers:
+                text.append(f"let next_{slicer} = (low_{slicer} + high_{slicer})/2\n"
+                            f"let span_{slicer} = {WALK}*{direction}*(next_{slicer} - last_{slicer})\n"
+                            f"if span_{slicer} < {MIN_SPAN}\n  let span_{slicer} = {MIN_SPAN}\nend\n"
+                            f"let last_{slicer} = next_{slicer}\n")
+    control = ".control\n" + "".join(text) + ".endc\n"
+    return f"* model tables, trim of seed {SEED}\n{spice.header()}" + seed_circuit(netlist, SEED) + control + ".end\n"
+
+
+def slicer_thresholds(text, vdd):
+    """{slicer: {code: threshold - Vref}} from a trim run's decisions."""
+    reference = offset_bench.reference_level(text)
+    found = {slicer: {} for slicer in offset_bench.SLICERS}
+    for (search, slicer, code), (levels, decisions) in offset.read_decisions(text, vdd).items():
+        if code in found[slicer]:
+            raise TablesError(f"trim code {code} of the {slicer} slicer was searched twice")
+        found[slicer][code] = offset.threshold(levels, decisions) - reference
+    for slicer, codes in found.items():
+        missing = sorted(set(TRIMS) - set(codes))
+        if missing:
+            raise TablesError(f"the {slicer} slicer has no threshold at trim {missing[0]}")
+    return found
+
+
+def sigma_deck(netlist):
+    """Preamp and slicers of each sigma seed at trim 0, all bisected together."""
+    suffixes = [f"_s{seed}" for seed in SIGMA_SEEDS]
+    circuits = "".join(seed_circuit(netlist, seed, suffix) for seed, suffix in zip(SIGMA_SEEDS, suffixes))
+    units = [(suffix, slicer) for suffix in suffixes for slicer in offset_bench.SLICERS]
+    text = [PRELUDE.format(suffix=suffixes[0])]
+    for suffix, slicer in units:
+        text.append(f"let low_{slicer}{suffix} = reference - {SIGMA_WINDOW}\n"
+                    f"let high_{slicer}{suffix} = reference + {SIGMA_WINDOW}\n")
+    text.append(f"let step = 0\nwhile step < {SIGMA_STEPS}\n")
+    for suffix in suffixes:
+        text.append(f"  let mid_even{suffix} = (low_even{suffix} + high_even{suffix})/2\n"
+                    f"  let mid_odd{suffix} = (low_odd{suffix} + high_odd{suffix})/2\n"
+                    f"  let jump{suffix} = mid_even{suffix} - mid_odd{suffix}\n"
+                    f"  alter Vpad_odd{suffix} dc = mid_odd{suffix}\n"
+                    f"  alter @Vpad_even{suffix}[pulse] = [ 0 $&jump{suffix} 150p 20p 20p 1n 2n ]\n")
+    text.append(f"  tran 2p {offset_bench.STOP}\n")
+    outputs = []
+    for suffix, slicer in units:
+        at = offset_bench.EVEN_SAMPLE if slicer == "even" else offset_bench.ODD_SAMPLE
+        for name in ("q", "qb"):
+            text.append(f"  meas tran {name}_{slicer}_at{suffix} find v({name}_{slicer}{suffix}) at={at}\n")
+            outputs.append(f"{name}_{slicer}_at{suffix}")
+    text.append("  set outputs = ( " + " ".join(f'"$&{name}"' for name in outputs) + " )\n"
+                "  destroy all\n  setplot const\n")
+    text += [f"  let {name} = $outputs[{index}]\n" for index, name in enumerate(outputs, start=1)]
+    for suffix, slicer in units:
+        text.append(f'  echo "decision sigma {slicer}{suffix} 0 $&mid_{slicer}{suffix} $&q_{slicer}_at{suffix} '
+                    f'$&qb_{slicer}_at{suffix}"\n'
+                    f"  if q_{slicer}_at{suffix} > qb_{slicer}_at{suffix}\n"
+                    f"    let high_{slicer}{suffix} = mid_{slicer}{suffix}\n  else\n"
+                    f"    let low_{slicer}{suffix} = mid_{slicer}{suffix}\n  end\n")
+    text.append("  unlet " + " ".join(outputs) + "\n  let step = step + 1\nend\n")
+    control = ".control\n" + "".join(text) + ".endc\n"
+    return f"* model tables, offsets of seeds {SIGMA_SEEDS[0]} to {SIGMA_SEEDS[-1]}\n{spice.header()}" + circuits \
+        + control + ".end\n"
+
+
+def seed_offsets(text, vdd):
+    reference = offset_bench.reference_level(text)
+    offsets = {}
+    for (_, unit, _), (levels, decisions) in offset.read_decisions(text, vdd).items():
+        offsets[unit] = offset.threshold(levels, decisions) - reference
+    expected = {f"{slicer}_s{seed}" for seed in SIGMA_SEEDS for slicer in offset_bench.SLICERS}
+    if set(offsets) != expected:
+        raise TablesError(f"the sigma run decided {len(offsets)} slicers, not {len(expected)}")
+    return offsets
+
+
+# Vref table
+
+def vref_sweep(folder):
+    """The Vref bench's static sweep, going straight to gmin stepping at each code.
+
+    The direct Newton attempt failed at every code of the sweep, so it is skipped, which gave the same levels
+    within 0.1 uV at tt.
+    """
+    return vref_bench.sweep_deck(folder).replace(".control\n", ".options noopiter\n.control\n", 1)
+
+
+# Delay table
+
+def delay_schedule(corner):
+    """Segments of the delay run in time order, as (coarse, fine, code change time, first measured period),
+    the run's length in periods, and the period in which the strobe pauses.
+
+    A code reaches the decoder half a period before the segment's first DQS edge reaches the pads. The first
+    code is measured from SKIPPED_EDGES after the pause on, and each later one once its change has settled.
+    The segment then lets its measured edges leave the fine line, or the whole line when the tap changes next
+    or the run ends.
+    """
+    settle, fine_exit, line_exit = HOLD[corner]
+    segments, period, pause = [], LEAD_PERIODS, None
+    for index, (coarse, fine) in enumerate(DELAY_CODES):
+        tap_change = index > 0 and coarse != DELAY_CODES[index - 1][0]
+        tap_next = index + 1 == len(DELAY_CODES) or coarse != DELAY_CODES[index + 1][0]
+        change = (period + 0.5) * DQS_PERIOD + DQS_FLIGHT
+        if index == 0:
+            pause = period + 1
+            first = pause + 1 + SKIPPED_EDGES
+        else:
+            first = period + (settle if tap_change else 1)
+        segments.append((coarse, fine, change, first))
+        period = first + MEASURED_EDGES + (line_exit if tap_next else fine_exit)
+    return segments, period, pause
+
+
+def delay_deck(setup, codes, segments, periods, pause):
+    """One delay line behind its own receiver and decoder with the byte's clock load, stepped through the
+    codes while the DRAM's strobe toggles with one pause in the first segment."""
+    lines = setup.header("bocca-dq model tables: DQS delay")
+    stop = (periods + 1) * DQS_PERIOD + DQS_FLIGHT
+    for supply in ("vdd_line", "vddq_line", "vdd_dram"):
+        lines.append(f"V{supply} {supply} 0 {powered('{vdd}')}")
+    lines += statics({"odt_on": 1, **read.code_levels("pu_code", codes["pu"], 7)})
+
+    # Drive the code bits through 1 kohm
+    for name, width, position in (("coarse", 2, 0), ("fine", 7, 1)):
+        for bit in range(width):
+            level = (segments[0][position] >> bit) & 1
+            points = [f"0 0 {POWER_UP:.6g} {{{level}*vdd}}"]
+            for segment in segments[1:]:
+                new = (segment[position] >> bit) & 1
+                if new != level:
+                    points.append(f"{segment[2]:.6g} {{{level}*vdd}} {segment[2] + 15e-12:.6g} {{{new}*vdd}}")
+                    level = new
+            lines += [f"Vcode_{name}{bit} s_{name}{bit} 0 PWL({' '.join(points)})",
+                      f"Rcode_{name}{bit} s_{name}{bit} {name}{bit} 1k"]
+
+    # Send the strobe through its channel
+    lines.append(read.pwl("Vdqs", "dqs_strobe", strobe_levels(int(stop / DQS_PERIOD) + 1, {pause}),
+                          DQS_PERIOD - UI, UI, DATA_EDGE, high="1"))
+    lines += ["Xdram_dqs dqs_strobe dqs_dram_t dqs_dram_c vdd_dram dram_dqs",
+              "Xchannel_dqs dqs_dram_t dqs_dram_c dqs_t dqs_c chan_dqs"]
+
+    # Terminate each pad with six ODT legs
+    for pad in ("dqs_t", "dqs_c"):
+        lines.append(f"Cpad_{pad} {pad} 0 {{200f*cscale}}")
+        lines.append(f"Xodt_{pad} odt_on {read.bus('pu_code', 6)} {pad} vddq_line 0 pu_leg legs=6")
+
+    # Load the even line with the byte's clock load
+    code = " ".join([f"seg{k}" for k in range(7, 0, -1)] + [f"therm{k}" for k in range(15, 0, -1)])
+    lines += ["Xrx dqs_t dqs_c clk_t clk_c vdd_line 0 dqs_rx",
+              "Cclk_t clk_t 0 {2f*cscale}", "Cclk_c clk_c 0 {2f*cscale}",
+              f"Xdecode {read.bus('fine', 6)} {code} vdd_line 0 dqs_decode",
+              f"Xline clk_t {read.bus('coarse', 1)} {code} clk_even vdd_line 0 dqs_delay",
+              "Cw_even clk_even 0 {60f*cscale}"]
+    lines += [f"Xload{k} clk_even 0 0 vdd_line 0 dq_clock_load" for k in range(BYTE_DQS)]
+    record = ["v(dqs_t)", "v(dqs_c)", "v(clk_even)"]
+    lines += [f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g} uic", ".control", "save " + " ".join(record), "run",
+              "wrdata delay.dat " + " ".join(record), ".endc"]
+    return "\n".join(lines) + "\n.end\n"
+
+
+def strobe_levels(periods, paused):
+    """DQS line levels, one per UI, toggling from the first period with no edge in the PAUSED periods."""
+    levels = [0]
+    for period in range(periods):
+        levels += [0, 0] if period in paused else [1, 0]
+    return levels
+
+
+def pad_edges(time, dqs):
+    """Rising crossings of the DQS pad pair, leaving out the supplies' ramp, before any DQS edge can arrive."""
+    pad = delay.crossings(time, dqs, 0.0, True)
+    return pad[pad > DQS_FLIGHT + DQS_PERIOD / 2]
+
+
+def paired_edges(time, dqs, clock, vdd):
+    """DQS pad rising edges from the strobe's pause on, and the clock edge that each one causes.
+
+    The first clock edge after the clock's pause belongs to the first pad edge after the pads' pause, and
+    the edges pair in order from there, because the line holds one code.
+    """
+    pad = pad_edges(time, dqs)
+    out = delay.crossings(time, clock, vdd / 2, True)
+    pad_after = np.flatnonzero(np.diff(pad) > 1.5 * DQS_PERIOD) + 1
+    if len(pad_after) != 1:
+        raise TablesError(f"the DQS pads show {len(pad_after)} pauses, not 1")
+    first = pad_after[0]
+    shift = after_pause(pad, out, first) - first
+    keep = np.arange(first, min(len(pad), len(out) - shift))
+    return pad[keep], out[keep + shift]
+
+
+def after_pause(pad, out, first, before=np.inf):
+    """Index of the clock edge that the pad edge FIRST, the first after a pause, causes.
+
+    It is the latest clock edge up to MAX_DELAY after it, and before the next code change at BEFORE, that
+    follows a gap of more than 1.5 periods, since the edges after a pause run on unbroken until then. The
+    clock's first edge counts as following a gap, because the line may pass no edge before the pause.
+    """
+    gaps = np.concatenate([[0], np.flatnonzero(np.diff(out) > 1.5 * DQS_PERIOD) + 1])
+    closing = [index for index in gaps if pad[first] < out[index] <= min(pad[first] + MAX_DELAY, before)]
+    if not closing:
+        raise TablesError(f"no clock pause follows the DQS pause at {pad[first] * 1e9:.3f} ns")
+    return closing[-1]
+
+
+def segment_delays(time, dqs, clock, vdd, segments, periods, pause, corner):
+    """Delay from the DQS pad to the clock for each segment's code."""
+    pad = pad_edges(time, dqs)
+    out = delay.crossings(time, clock, vdd / 2, True)
+    found = []
+    for index, (coarse, fine, change, first) in enumerate(segments):
+        if index + 1 < len(segments):
+            following = segments[index + 1][2]
+            tap_next = coarse != segments[index + 1][0]
+        else:
+            following, tap_next = (periods + 0.5) * DQS_PERIOD + DQS_FLIGHT, True
+
+        # Find the measured pad edges
+        chosen = []
+        for period in range(first, first + MEASURED_EDGES):
+            expected = (period + 1) * DQS_PERIOD + DQS_FLIGHT
+            nearest = int(np.argmin(np.abs(pad - expected)))
+            if abs(pad[nearest] - expected) > DQS_PERIOD / 2:
+                raise TablesError(f"no DQS pad edge near {expected * 1e9:.3f} ns at code {coarse}/{fine}")
+            chosen.append(nearest)
+
+        # Pair the first code after the pause, and the others from the delay before
+        if index == 0:
+            after = int(np.argmin(np.abs(pad - ((pause + 2) * DQS_PERIOD + DQS_FLIGHT))))
+            if after == 0 or pad[after] - pad[after - 1] < 1.5 * DQS_PERIOD:
+                raise TablesError(f"the DQS pads show no pause before code {coarse}/{fine}")
+            start = after_pause(pad, out, after, following)
+            caused = [out[start + edge - after] for edge in chosen if start + edge - after < len(out)]
+            values = [clock_edge - pad[edge] for edge, clock_edge in zip(chosen, caused)]
+        else:
+            before = DELAY_CODES[index - 1]
+            predicted = found[-1] * NOMINAL_DELAY[(coarse, fine)] / NOMINAL_DELAY[before]
+            values = list(tables.delays_near(pad[chosen], out, predicted, DQS_PERIOD))
+
+        # Keep the edges that left the line before the next change could reach them
+        values = [value for edge, value in zip(chosen, values)
+                  if (pad[edge] + value if tap_next else pad[edge] + FINE_EXIT[corner]) < following]
+        if len(values) < MEASURED_EDGES:
+            raise TablesError(f"code {coarse}/{fine} has {len(values)} clean edges, fewer than {MEASURED_EDGES}")
+        if np.ptp(values) > SETTLED_S:
+            raise TablesError(f"the delays at code {coarse}/{fine} spread over {np.ptp(values) * 1e12:.2f} ps")
+        found.append(float(np.mean(values)))
+    return found
+
+
+def vernier_deck(setup, codes, vref_level, line_delay):
+    """The lane's read front at one DQS code: DRAM, channel, pad and ODT, the seeded receiver and the byte's
+    DQS path. The DQ toggles every UI and its edges slide later by SLIDE each UI, starting SWEEP[0] from
+    the even clock's expected edge, which is placed from the delay line's own delay LINE_DELAY."""
+    lines = setup.header("bocca-dq model tables: vernier")
+    periods = VERNIER_LEAD + VERNIER_SAMPLES
+    stop = (periods + 1.5) * DQS_PERIOD + DQS_FLIGHT + line_delay + DECIDED_AFTER + 50e-12
+    for supply in ("vdd_rx", "vdd_tx", "vddq_dq", "vdd_dqs", "vddq_dqs", "vdd_dram"):
+        lines.append(f"V{supply} {supply} 0 {powered('{vdd}')}")
+    coarse, fine = VERNIER_CODE
+    levels = {"drv_en": 0, "odt_en": 1, "odt_on": 1, "dout": 0}
+    levels.update(read.code_levels("pu_code", codes["pu"], 7))
+    levels.update(read.code_levels("pd_code", codes["pd"], 7))
+    levels.update(read.code_levels("coarse", coarse, 2))
+    levels.update(read.code_levels("fine", fine, 7))
+    levels.update(read.trim_levels("trim_even", 0))
+    levels.update(read.trim_levels("trim_odd", 0))
+    lines += statics(levels)
+    lines += [f"Vvref s_vref 0 {powered(f'{vref_level:.6f}')}", "Rvref s_vref vref 100"]
+    lines += [f"Vrst s_rst 0 PWL(0 0 {POWER_UP:.6g} {{vdd}} {read.RESET_RELEASE - 10e-12:.6g} {{vdd}} "
+              f"{read.RESET_RELEASE + 10e-12:.6g} 0)", "Rrst s_rst rst 200"]
+
+    # Start the sliding DQ well before the sweep, with quiet aggressors
+    first = (VERNIER_LEAD + 1) * DQS_PERIOD + line_delay + SWEEP[0]
+    edges = [first + m * (UI + SLIDE) for m in range(-VERNIER_PRELUDE, 2 * VERNIER_SAMPLES + 2)]
+    points, level = [(0.0, 0)], 0
+    for at in edges:
+        points += [(at - DATA_EDGE / 2, level), (at + DATA_EDGE / 2, 1 - level)]
+        level = 1 - level
+    lines.append("Vdq dq_data 0 PWL(" + " ".join(f"{at:.6g} {value}" for at, value in points) + ")")
+    lines.append("Xdram dq_data dq_dram vdd_dram dram_dq")
+    for index in (1, 2):
+        lines += [f"Vagg{index} agg{index}_data 0 0", f"Xagg{index} agg{index}_data agg{index}_dram vdd_dram dram_dq",
+                  f"Ragg{index} agg{index}_phy vdd_dram 40", f"Cagg{index} agg{index}_phy 0 200f"]
+    lines.append("Xchannel agg1_dram dq_dram agg2_dram agg1_phy pad agg2_phy chan_dq3")
+
+    # Pause the strobe once in the lead-in
+    paused = set(range(1, 1 + PAUSE_PERIODS))
+    lines.append(read.pwl("Vdqs", "dqs_strobe", strobe_levels(int(stop / DQS_PERIOD) + 1, paused),
+                          DQS_PERIOD - UI, UI, DATA_EDGE, high="1"))
+    lines += ["Xdram_dqs dqs_strobe dqs_dram_t dqs_dram_c vdd_dram dram_dqs",
+              "Xchannel_dqs dqs_dram_t dqs_dram_c dqs_t dqs_c chan_dqs"]
+
+    # Add the byte's DQS path and the DQ's read path
+    lines.append(f"Xdqs dqs_t dqs_c odt_on {read.bus('pu_code', 6)} {read.bus('coarse', 1)} "
+                 f"{read.bus('fine', 6)} rst clk_even clk_odd rclk vdd_dqs vddq_dqs 0 dqs_path")
+    lines.append("Cpad pad 0 {200f*cscale}")
+    lines.append(f"Xdriver dout drv_en odt_en {read.bus('pu_code', 6)} {read.bus('pd_code', 6)} pad vdd_tx "
+                 "vddq_dq 0 dq_driver")
+    lines.append(f"Xrx pad vref clk_even clk_odd rclk trim_even_sign {read.bus('trim_even_mag', 3)} "
+                 f"trim_odd_sign {read.bus('trim_odd_mag', 3)} {read.bus('q', 7)} vdd_rx 0 dq_rx")
+    record = ["v(pad)", "v(vref)", "v(dqs_t)", "v(dqs_c)", "v(clk_even)", "v(clk_odd)", "v(xrx.d_even)",
+              "v(xrx.d_odd)"]
+    lines += [f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g} uic", ".control", "save " + " ".join(record), "run",
+              "wrdata vernier.dat " + " ".join(record), ".endc"]
+    return "\n".join(lines) + "\n.end\n"
+
+
+VERNIER_COLUMNS = ["pad", "vref", "dqs_t", "dqs_c", "clk_even", "clk_odd", "d_even", "d_odd"]
+
+
+def vernier_result(folder, vdd):
+    """Per slicer: the flip instant from the clock edge, the clock's delay from the DQS pad edge, the DQS flight
+    from launch to pad, and the number of samples in the sweep."""
+    time, waves = spice.read_wrdata(Path(folder) / "vernier.dat", VERNIER_COLUMNS)
+    threshold = float(np.median(waves["vref"][time > time[-1] / 2]))
+    rise = delay.crossings(time, waves["pad"], threshold, True)
+    fall = delay.crossings(time, waves["pad"], threshold, False)
+    order = np.argsort(np.concatenate([rise, fall]))
+    edges = np.concatenate([rise, fall])[order]
+    polarity = np.concatenate([np.ones(len(rise), int), np.zeros(len(fall), int)])[order]
+    strobe = waves["dqs_t"] - waves["dqs_c"]
+    result = {}
+    for slicer, sign, clock in (("even", 1, "clk_even"), ("odd", -1, "clk_odd")):
+        pad, out = paired_edges(time, sign * strobe, waves[clock], vdd)
+        swept = (pad > (VERNIER_LEAD + 0.5) * DQS_PERIOD + DQS_FLIGHT) & \
+                (pad < (VERNIER_LEAD + VERNIER_SAMPLES + 0.5) * DQS_PERIOD + DQS_FLIGHT)
+        if np.count_nonzero(swept) < VERNIER_SAMPLES - 2:
+            raise TablesError(f"the {slicer} clock has {np.count_nonzero(swept)} edges in the sweep")
+        instants = out[swept]
+        offsets, polarities = tables.nearest_edges(edges, polarity, instants, FLIP_GUESS)
+        decided = (np.interp(instants + DECIDED_AFTER, time, waves[f"d_{slicer}"]) > vdd / 2).astype(int)
+        flip = tables.vernier_instant(offsets, polarities, decided)
+        launch = (np.floor((pad[swept] - DQS_FLIGHT) / DQS_PERIOD + 0.5) - (0 if sign > 0 else 0.5)) * DQS_PERIOD
+        result[slicer] = {"flip": flip, "clock": float(np.mean(out[swept] - pad[swept])),
+                          "flight": float(np.mean(pad[swept] - launch)), "samples": int(len(instants)),
+                          "span": (float(offsets.min()), float(offsets.max()))}
+    return result
+
+
+# Tables
+
+def zq_figures(folder):
+    """zq_resistor and zq_offset from the ZQ bench's trip points, or None while that bench gives none."""
+    try:
+        from benches.zq import run as zq_bench
+    except ImportError:
+        return None
+    if not hasattr(zq_bench, "trip_points"):
+        return None
+    return zq_bench.trip_points(folder)
+
+
+def make_tables(folder):
+    """Run every table's deck at the run's corner and write them to one table file. Returns its path."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in HOLD:
+        raise TablesError(f"unknown corner '{corner}'; run the tables through signoff")
+    setup = read.Setup(folder)
+    vdd = setup.vdd
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    cpu = {}
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"tables {corner}: legs, trim and offset seeds first, at most {PARALLEL} ngspice runs at once", flush=True)
+
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        deck, vectors = leg_deck(setup)
+        legs = pool.submit(timed_run, deck, folder, "legs")
+        trim = pool.submit(timed_run, trim_deck(netlist), folder, "trim")
+        sigma = pool.submit(timed_run, sigma_deck(netlist), folder, "sigma")
+
+        # Pick the ODT code from the leg tables
+        text, cpu["leg"] = legs.result()
+        pull_up, pull_down = leg_tables(text, vectors, vdd)
+        codes = {"pu": impedance.nearest_code(pull_up, ZQ_RESISTOR),
+                 "pd": impedance.nearest_code(pull_down, ZQ_RESISTOR)}
+        print(f"tables {corner}: pull-up leg {pull_up[codes['pu']]:.1f} ohm at code {codes['pu']}, "
+              f"pull-down leg {pull_down[codes['pd']]:.1f} ohm at code {codes['pd']}", flush=True)
+
+        # Start the delay line, channel, Vref and ZQ comparator runs
+        segments, periods, pause = delay_schedule(corner)
+        line = pool.submit(timed_run, delay_deck(setup, codes, segments, periods, pause), folder, "delay")
+        channel = pool.submit(timed_run, channel_deck(setup, codes, VREF_FRACTION * vdd), folder, "channel")
+        (folder / "sweep.txt").unlink(missing_ok=True)
+        vref = pool.submit(timed_run, vref_sweep(folder), folder, "vref")
+        zq = pool.submit(zq_figures, folder)
+
+        _, cpu["channel"] = channel.result()
+        responses = channel_tables(folder)
+        middle = 0.5 * (responses["pad_low"] + responses["pad_high"])
+        print(f"tables {corner}: pad {responses['pad_low']:.4f} to {responses['pad_high']:.4f} V, pulse peak "
+              f"{responses['victim'].max() * 1e3:.1f} mV, pad delay {responses['pad_delay'] * 1e12:.1f} ps", flush=True)
+
+        _, cpu["delay"] = line.result()
+        time, waves = spice.read_wrdata(folder / "delay.dat", ["dqs_t", "dqs_c", "clk_even"])
+        delays = segment_delays(time, waves["dqs_t"] - waves["dqs_c"], waves["clk_even"], vdd, segments, periods,
+                                pause, corner)
+        measured = dict(zip(DELAY_CODES, delays))
+        for (coarse, fine), value in measured.items():
+            print(f"tables {corner}: line delay {value * 1e12:.1f} ps at code {coarse}/{fine}", flush=True)
+
+        # Place the vernier from the line's delay at its code
+        deck = vernier_deck(setup, codes, middle, measured[VERNIER_CODE])
+        vernier = pool.submit(timed_run, deck, folder, "vernier")
+
+        _, cpu["vref"] = vref.result()
+        vref_table, _, _ = vref_bench.static_levels(folder / "sweep.txt")
+        _, cpu["trim"] = trim.result()
+        _, cpu["sigma"] = sigma.result()
+        _, cpu["vernier"] = vernier.result()
+        trips = zq.result()
+
+    # The ZQ bench runs ngspice itself, so its CPU is what the children used beyond the other runs
+    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
+    children = (ended.ru_utime - started.ru_utime) + (ended.ru_stime - started.ru_stime)
+    cpu["zq"] = children - sum(cpu.values())
+
+    # Collect the trim tables and offsets
+    thresholds = slicer_thresholds((folder / "trim.log").read_text(), vdd)
+    offsets = seed_offsets((folder / "sigma.log").read_text(), vdd)
+    lane = [thresholds[slicer][0] for slicer in offset_bench.SLICERS]
+    drawn = np.array(list(offsets.values()) + lane)
+    sigma_v = float(np.sqrt(np.mean(drawn ** 2)))
+    trims = {slicer: np.array([thresholds[slicer][code] - thresholds[slicer][0] for code in TRIMS])
+             for slicer in offset_bench.SLICERS}
+    for slicer in offset_bench.SLICERS:
+        print(f"tables {corner}: {slicer} slicer offset {thresholds[slicer][0] * 1e3:+.2f} mV, trim "
+              f"{trims[slicer][0] * 1e3:+.1f} to {trims[slicer][-1] * 1e3:+.1f} mV", flush=True)
+    print(f"tables {corner}: offset sigma {sigma_v * 1e3:.2f} mV from {len(drawn)} slicers", flush=True)
+
+    # Refer the delay table to the pad
+    fine = tables.interpolate_codes({code: measured[(0, code)] for coarse, code in DELAY_CODES if coarse == 0})
+    taps = [0.0] + [measured[(coarse, 127)] - measured[(0, 127)] for coarse in (1, 2, 3)]
+    line_table = np.array([fine + tap for tap in taps])
+    additivity = measured[(3, 0)] - line_table[3][0]
+    flips = vernier_result(folder, vdd)
+    instants = {slicer: result["clock"] + result["flip"] + result["flight"] - responses["pad_delay"]
+                for slicer, result in flips.items()}
+    anchor = line_table[VERNIER_CODE[0]][VERNIER_CODE[1]]
+    pad_instant = 0.5 * (instants["even"] + instants["odd"])
+    sample = line_table - anchor + pad_instant
+    for slicer, result in flips.items():
+        print(f"tables {corner}: {slicer} clock {result['clock'] * 1e12:.1f} ps after the DQS pad, flips "
+              f"{result['flip'] * 1e12:+.1f} ps from it over {result['samples']} samples, "
+              f"{instants[slicer] * 1e12:.1f} ps after the bit start at the pad (sweep "
+              f"{result['span'][0] * 1e12:+.1f} to {result['span'][1] * 1e12:+.1f} ps)", flush=True)
+    print(f"tables {corner}: the line alone gives {anchor * 1e12:.1f} ps at code {VERNIER_CODE[0]}/{VERNIER_CODE[1]}, "
+          f"the byte's even clock {flips['even']['clock'] * 1e12:.1f} ps; taps add within "
+          f"{additivity * 1e12:+.2f} ps", flush=True)
+
+    # Write the table file
+    entries = {"corner": corner, "vdd": vdd, "ui": UI, "pad_low": responses["pad_low"],
+               "pad_high": responses["pad_high"], "pulse_step": PULSE_STEP, "pulse_victim": responses["victim"],
+               "pulse_aggressor1": responses["aggressor1"], "pulse_aggressor2": responses["aggressor2"],
+               "vref": vref_table, "trim_even": trims["even"], "trim_odd": trims["odd"],
+               "offset_even": thresholds["even"][0], "offset_odd": thresholds["odd"][0], "offset_sigma": sigma_v,
+               "sample": sample, "leg_pu": pull_up, "leg_pd": pull_down, "zq_resistor": ZQ_RESISTOR,
+               "noise": NOISE_V, "jitter": JITTER_S}
+    comments = table_comments(corner, codes, responses, instants, additivity)
+    if trips is None:
+        comments["zq_resistor"] = ["zq_offset is left out: the ZQ bench gives no trip points yet"]
+    else:
+        entries["zq_resistor"], entries["zq_offset"] = trips
+        comments["zq_resistor"] = ["zq_resistor and zq_offset come from the ZQ bench's comparator trip points"]
+        print(f"tables {corner}: zq comparator offset {trips[1] * 1e3:+.3f} mV with swap off", flush=True)
+    path = tables.write_table(folder / f"tables_{corner}.txt", entries, comments)
+    tables.read_table(path)
+
+    # Print the CPU time of each table
+    per_table = {"channel": cpu["channel"], "vref": cpu["vref"], "trim": cpu["trim"], "offset_sigma": cpu["sigma"],
+                 "sample": cpu["delay"] + cpu["vernier"], "leg": cpu["leg"], "zq": cpu["zq"]}
+    for name, seconds in per_table.items():
+        print(f"tables {corner}: {name} table took {seconds:.1f} CPU s", flush=True)
+    print(f"tables {corner}: the delay run took {cpu['delay']:.1f} and the vernier {cpu['vernier']:.1f} CPU s", flush=True)
+    print(f"tables {corner}: {sum(per_table.values()) / 60:.2f} CPU min in all, written to {path}", flush=True)
+    return path
+
+
+def table_comments(corner, codes, responses, instants, additivity):
+    return {
+        None: [f"bocca-dq model tables at {corner}, from transistor runs of benches/model/tables.py"],
+        "pad_low": [f"ODT pull-up code {codes['pu']}, DRAM at 34 ohm through the coupled channel, seeded preamp "
+                    "and slicers on the pad"],
+        "pulse_step": ["Responses start at the bit's start at the DRAM source. A bit starts at the DQ pad when the "
+                       f"victim's step crosses half its swing, {responses['pad_delay'] * 1e12:.1f} ps later."],
+        "offset_sigma": [f"RMS about zero of the trim-0 offsets of seeds {SIGMA_SEEDS[0]} to {SIGMA_SEEDS[-1]} "
+                         f"and the lane's seed {SEED}, both slicers"],
+        "sample": ["Time from the bit's start at the DQ pad to the sampling instant, for a DRAM that launches DQ "
+                   "edge-aligned with DQS; the mean of the even and odd slicers "
+                   f"({instants['even'] * 1e12:.1f} and {instants['odd'] * 1e12:.1f} ps at code "
+                   f"{VERNIER_CODE[0]}/{VERNIER_CODE[1]}).",
+                   "The delay line was measured with the byte's clock load at "
+                   + ", ".join(f"{coarse}/{fine}" for coarse, fine in DELAY_CODES) + ". Fine codes on a tap are linear "
+                   "between the measured tap-0 codes, and each tap adds its delay at fine 127 "
+                   f"(tap 3 at fine 0 agrees within {additivity * 1e12:+.2f} ps).",
+                   "The vernier on the byte's DQS path with the seeded receiver refers the table to the pad at "
+                   f"code {VERNIER_CODE[0]}/{VERNIER_CODE[1]}."],
+        "noise": ["noise and jitter are assumed, not measured: the budget's limits for receiver input noise "
+                  "(1.5 mV rms) and DQS path random jitter (1 ps rms)"],
+    }
+
+
+def main():
+    try:
+        make_tables(spice.run_folder())
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
+        print(f"tables failed: {error}", flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,227 @@
+"""Real-number model: table reader, eye functions, and the model bench's log and eye"""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches.model import run
+from measure import prbs
+from measure import tables as table_file
+
+ROOT = Path(__file__).resolve().parents[1]
+UI = 125e-12
+STEP = 1e-12
+PAD_LOW, PAD_HIGH = 0.32, 0.70
+
+# The victim's step ramps linearly from 200 to 300 ps, so it crosses half the swing at 250 ps
+RAMP_START, RAMP = 200e-12, 100e-12
+SAMPLE_AFTER = 60e-12
+
+TOP = """`timescale 1ps/1ps
+module reader_top;
+  logic clk_1g, zq_comp_pu, zq_comp_pd;
+  logic [1:0] rclk;
+  logic [15:0][7:0] rd_data;
+  phy_model model (
+    .clk_1g, .rclk, .rd_data, .wr_data('0), .drv_en(1'b0), .odt_en(1'b1), .vref_code('0), .trim_even('0),
+    .trim_odd('0), .dqs_coarse('0), .dqs_fine('0), .pu_code(7'd64), .pd_code(7'd64), .zq_clk(1'b0),
+    .zq_swap(1'b0), .zq_pu_code(7'd64), .zq_pd_code(7'd64), .zq_comp_pu, .zq_comp_pd, .phy_rst_n(1'b0),
+    .dram_pattern(2'd0), .dram_user_word('0)
+  );
+  initial begin
+    wait (model.loaded);
+    $display("reader: delay_ps=%.3f middle=%.6f", model.delay_ps, model.eye_middle(0, 0));
+    $finish;
+  end
+endmodule
+"""
+
+
+def entries():
+    time = np.arange(800) * STEP
+    step = (PAD_HIGH - PAD_LOW) * np.clip((time - RAMP_START) / RAMP, 0.0, 1.0)
+    late = (PAD_HIGH - PAD_LOW) * np.clip((time - RAMP_START - UI) / RAMP, 0.0, 1.0)
+    return {
+        "corner": "tt", "vdd": 0.7, "ui": UI, "pad_low": PAD_LOW, "pad_high": PAD_HIGH, "pulse_step": STEP,
+        "pulse_victim": step - late, "pulse_aggressor1": np.zeros(800), "pulse_aggressor2": np.zeros(800),
+        "vref": np.linspace(0.371, 0.63, 64), "trim_even": np.arange(-15, 16) * 3e-3,
+        "trim_odd": np.arange(-15, 16) * 3e-3, "offset_even": 0.004, "offset_odd": -0.002, "offset_sigma": 0.01,
+        "sample": np.full((4, 128), SAMPLE_AFTER), "leg_pu": np.full(128, 240.0), "leg_pd": np.full(128, 250.0),
+        "zq_resistor": 240.0, "zq_offset": 0.002, "noise": 1.5e-3, "jitter": 1e-12,
+    }
+
+
+@pytest.fixture(scope="module")
+def reader(tmp_path_factory):
+    """The model compiled in Icarus under a top that loads the tables and prints what it derived."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus (iverilog, vvp) is not installed")
+    folder = tmp_path_factory.mktemp("reader")
+    (folder / "reader_top.sv").write_text(TOP)
+    program = folder / "reader.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "rtl/phy_pkg.sv"),
+                    str(ROOT / "model/phy_model.sv"), str(folder / "reader_top.sv")], check=True)
+
+    def load(table, case=None):
+        command = ["vvp", "-n", str(program), f"+tables={table}"] + ([f"+case={case}"] if case else [])
+        return subprocess.run(command, capture_output=True, text=True, timeout=120)
+
+    return load
+
+
+def good_table(folder):
+    return table_file.write_table(Path(folder) / "good.txt", entries())
+
+
+def derived(done):
+    assert done.returncode == 0, done.stdout + done.stderr
+    line = next(line for line in done.stdout.splitlines() if line.startswith("reader:"))
+    return {key: float(value) for key, value in (word.split("=") for word in line.split()[1:])}
+
+
+def test_good_table_gives_bit_start_and_eye_middle(reader, tmp_path):
+    values = derived(reader(good_table(tmp_path)))
+    assert values["delay_ps"] == pytest.approx(250.0, abs=0.5)
+
+    # Sampled 60 ps into each bit, every bit has settled to its level
+    assert values["middle"] == pytest.approx(0.5 * (PAD_LOW + PAD_HIGH), abs=1e-4)
+
+
+def test_asymmetric_eye_moves_its_middle(reader, tmp_path):
+    case = tmp_path / "asymmetric.case"
+    case.write_text("# ones compressed\neye_asymmetry 0.4\n")
+    values = derived(reader(good_table(tmp_path), case))
+
+    # The ones level drops to the middle of the levels plus 0.6 of the upper half
+    half = 0.5 * (PAD_HIGH - PAD_LOW)
+    assert values["middle"] == pytest.approx(PAD_LOW + half * 0.8, abs=1e-4)
+
+
+def test_missing_table_fails(reader, tmp_path):
+    done = reader(tmp_path / "absent.txt")
+    assert done.returncode != 0
+    assert "cannot open" in done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("bad, message", [
+    (("vref", "vref " + " ".join(["0.5x"] + ["0.6"] * 63)), "not a number"),
+    (("vref", "vref " + " ".join(f"{0.63 - k * 0.004:.4f}" for k in range(64))), "not monotonic"),
+    (("vref", "vref 0.4 0.5"), "takes 64 values"),
+    (("leg_pd", "leg_pd " + " ".join(["250"] * 127 + ["-1"])), "leg resistance"),
+    (("noise", "noise 0.0015\nnoise_floor 1"), "unknown key"),
+    (("jitter", ""), "no jitter line"),
+])
+def test_garbled_table_fails(reader, tmp_path, bad, message):
+    key, replacement = bad
+    lines = good_table(tmp_path).read_text().splitlines()
+    lines = [replacement if line.split()[:1] == [key] else line for line in lines]
+    table = tmp_path / "garbled.txt"
+    table.write_text("\n".join(lines) + "\n")
+    done = reader(table)
+    assert done.returncode != 0
+    assert message in done.stdout + done.stderr
+
+
+def test_garbled_case_fails(reader, tmp_path):
+    case = tmp_path / "garbled.case"
+    case.write_text("stuck_low 3\nword_offset 1 3\n")
+    done = reader(good_table(tmp_path), case)
+    assert done.returncode != 0
+    assert "even decision" in done.stdout
+
+
+# Eye of the pad waveform
+
+def trapezoid(path, low=0.3, high=0.7, edge=0.25, bits=run.WAVEFORM_BITS):
+    """The lane's pattern with linear edges of EDGE UI centred on the bit boundaries, 1 ps a point."""
+    pattern = prbs.prbs7(bits, run.VICTIM_STATE).astype(float)
+    time = np.arange(int(bits * UI / STEP) + 1) * STEP
+    position = time / UI
+    index = np.clip(np.floor(position).astype(int), 0, bits - 1)
+    previous = np.where(index > 0, pattern[np.maximum(index - 1, 0)], 1.0)
+    following = pattern[np.minimum(index + 1, bits - 1)]
+    into = position - index
+    level = pattern[index].copy()
+    early = into < edge / 2
+    late = into > 1 - edge / 2
+    level[early] = previous[early] + (pattern[index][early] - previous[early]) * (0.5 + into[early] / edge)
+    level[late] = pattern[index][late] + (following[late] - pattern[index][late]) * ((into[late] - 1) / edge + 0.5)
+    np.savetxt(path, np.column_stack([time, low + (high - low) * level]), fmt="%.6e")
+    return path
+
+
+def test_eye_at_the_middle_threshold(tmp_path):
+    found = run.pad_eye(trapezoid(tmp_path / "pad.txt"), 0.5)
+    assert found.height == pytest.approx(0.4, abs=2e-3)
+    assert found.top == pytest.approx(0.2, abs=1e-3)
+    assert found.bottom == pytest.approx(0.2, abs=1e-3)
+    assert found.width > 0.97
+
+
+def test_eye_at_a_high_threshold(tmp_path):
+    found = run.pad_eye(trapezoid(tmp_path / "pad.txt"), 0.6)
+    assert found.height == pytest.approx(0.2, abs=2e-3)
+    assert found.top == pytest.approx(0.1, abs=1e-3)
+    assert found.bottom == pytest.approx(0.3, abs=1e-3)
+    assert found.width == pytest.approx(0.875, abs=1 / 64)
+
+
+def test_eye_at_a_low_threshold(tmp_path):
+    found = run.pad_eye(trapezoid(tmp_path / "pad.txt"), 0.4)
+    assert found.top == pytest.approx(0.3, abs=1e-3)
+    assert found.bottom == pytest.approx(0.1, abs=1e-3)
+
+
+def test_waveform_missing_short_or_garbled_fails(tmp_path):
+    with pytest.raises(run.ModelError):
+        run.pad_eye(tmp_path / "absent.txt", 0.5)
+    with pytest.raises(run.ModelError):
+        run.pad_eye(trapezoid(tmp_path / "short.txt", bits=200), 0.5)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 0.3\n1e-12 0.3x\n")
+    with pytest.raises(run.ModelError):
+        run.pad_eye(garbled, 0.5)
+
+
+# Testbench log
+
+def log_text(failures=0, drop=None, extra=None):
+    lines = ["tb_train: start at 46000 ps",
+             "tb_train: result done=1 fail=0 cause=0 step=7 word_clocks=152558 sim_ns=305165",
+             "tb_train: zq pu_code=64 pd_code=70", "tb_train: vref byte0=35 byte1=33",
+             "tb_train: dqs byte=0 coarse=0 fine=79", "tb_train: dqs byte=1 coarse=1 fine=12",
+             "tb_train: slip byte0=8 byte1=7 word_offset0=6 word_offset1=2"]
+    for dq in range(16):
+        for parity in (0, 1):
+            trim = dq - 8 if parity == 0 else 8 - dq
+            lines.append(f"tb_train: slicer dq={dq} parity={parity} trim={trim} flags=0 errors=0 offset_mv=1.00 "
+                         "threshold=0.51000 middle=0.51100 margin_mv=110.00")
+    lines.append(f"tb_train: failures={failures} flagged=0 closed=0")
+    lines = [line for line in lines if drop is None or drop not in line]
+    if extra:
+        lines.append(extra)
+    return "\n".join(["phy_model: tt tables from x"] + lines) + "\n"
+
+
+def test_log_gives_codes():
+    codes = run.codes_of(run.parse_log(log_text()))
+    assert codes["vref"] == [35, 33]
+    assert codes["coarse"] == [0, 1] and codes["fine"] == [79, 12]
+    assert codes["trim_even"][0] == -8 and codes["trim_odd"][0] == 8
+    assert codes["trim_even"][15] == 7 and codes["trim_odd"][15] == -7
+    assert (codes["pu"], codes["pd"]) == (64, 70)
+    assert codes["slip"] == [8, 7]
+
+
+@pytest.mark.parametrize("drop, extra", [
+    ("result", None),
+    ("dq=15 parity=1", None),
+    ("dqs byte=1", None),
+    (None, "tb_train: something else"),
+])
+def test_incomplete_or_unknown_log_fails(drop, extra):
+    with pytest.raises(run.ModelError):
+        run.parse_log(log_text(drop=drop, extra=extra))

@@ -1,0 +1,403 @@
+import numpy as np
+import pytest
+
+from measure import tables
+
+PS = 1e-12
+UI = 125 * PS
+
+
+def rc_step(tau=40 * PS, start=500 * PS, stop=2000 * PS, step=0.5 * PS):
+    """The response of an RC low-pass to a unit step at START."""
+    time = np.arange(0.0, stop, step)
+    return time, np.where(time < start, 0.0, 1.0 - np.exp(-(time - start) / tau))
+
+
+# Pulse from a step
+
+def test_pulse_of_an_rc_step():
+    print("one-bit pulse of a 40 ps RC step peaks at 1 - exp(-125/40) one UI after the start")
+    time, step = rc_step()
+    pulse = tables.pulse_from_step(time, step, UI, 500 * PS, 1 * PS, 800)
+    assert np.argmax(pulse) == 125
+    assert pulse.max() == pytest.approx(1 - np.exp(-125 / 40), abs=2e-4)
+    assert pulse[300] == pytest.approx(np.exp(-175 / 40) - np.exp(-300 / 40), abs=2e-4)
+    assert pulse[:1].item() == pytest.approx(0.0, abs=1e-9)
+
+
+def test_pulse_sums_back_to_the_step():
+    print("pulses of a long run of ones add up to the settled step")
+    time, step = rc_step(stop=3000 * PS)
+    pulse = tables.pulse_from_step(time, step, UI, 500 * PS, 1 * PS, 2400)
+    settled = sum(pulse[k * 125] for k in range(19))
+    assert settled == pytest.approx(1.0, abs=1e-3)
+
+
+def test_pulse_of_a_falling_step_is_negative():
+    print("a step down gives a pulse below zero, of the same size")
+    time, step = rc_step()
+    pulse = tables.pulse_from_step(time, -step, UI, 500 * PS, 1 * PS, 800)
+    assert pulse.min() == pytest.approx(-(1 - np.exp(-125 / 40)), abs=2e-4)
+
+
+def test_pulse_needs_a_ui_of_record_before_the_start():
+    print("a grid that leaves the record must fail")
+    time, step = rc_step()
+    with pytest.raises(tables.TableError):
+        tables.pulse_from_step(time, step, UI, 100 * PS, 1 * PS, 800)
+    with pytest.raises(tables.TableError):
+        tables.pulse_from_step(time, step, UI, 500 * PS, 1 * PS, 5000)
+
+
+def test_pulse_of_a_garbled_step_fails():
+    print("a NaN in the step or a zero UI must fail")
+    time, step = rc_step()
+    bad = step.copy()
+    bad[1200] = np.nan
+    with pytest.raises(tables.TableError):
+        tables.pulse_from_step(time, bad, UI, 500 * PS, 1 * PS, 800)
+    with pytest.raises(tables.TableError):
+        tables.pulse_from_step(time, step, 0.0, 500 * PS, 1 * PS, 800)
+
+
+def test_step_delay_at_half_swing():
+    print("a ramp from 100 to 300 ps after the start crosses half its swing at 200 ps")
+    time = np.arange(0.0, 1000 * PS, 1 * PS)
+    step = 0.37 * np.clip((time - 400 * PS) / (200 * PS), 0.0, 1.0)
+    assert tables.step_delay(time, step, 300 * PS) == pytest.approx(200 * PS, abs=0.01 * PS)
+    assert tables.step_delay(time, -step, 300 * PS) == pytest.approx(200 * PS, abs=0.01 * PS)
+    with pytest.raises(tables.TableError):
+        tables.step_delay(time, np.zeros_like(time), 300 * PS)
+
+
+def test_drift_of_a_settling_level():
+    print("a level that moves 0.3 mV in the window reads 0.3 mV, a window without points fails")
+    time = np.arange(0.0, 1000 * PS, 1 * PS)
+    level = 0.342 + 0.3e-3 * time / time[-1]
+    assert tables.drift(time, level, 0.0, time[-1]) == pytest.approx(0.3e-3, rel=1e-6)
+    assert tables.drift(time, -level, 500 * PS, time[-1]) == pytest.approx(0.15e-3, rel=1e-2)
+    with pytest.raises(tables.TableError):
+        tables.drift(time, level, 2000 * PS, 3000 * PS)
+
+
+# Flip instant from a vernier
+
+def vernier(flip, first=-50 * PS, slide=3 * PS, count=24):
+    """Samples whose nearest data edge slides later past the sampling instant FLIP, edges alternating."""
+    offsets = first + slide * np.arange(count)
+    polarities = np.arange(count) % 2
+    caught = offsets < flip
+    decisions = np.where(caught, polarities, 1 - polarities)
+    return offsets, polarities, decisions
+
+
+def test_vernier_flip_instant():
+    print("edges caught up to -20 ps and missed from -17 ps put the flip at -18.5 ps")
+    offsets, polarities, decisions = vernier(-18 * PS)
+    assert tables.vernier_instant(offsets, polarities, decisions) == pytest.approx(-18.5 * PS, abs=0.01 * PS)
+
+
+def test_vernier_in_either_order():
+    print("the samples in reverse or shuffled order give the same flip instant")
+    offsets, polarities, decisions = vernier(7 * PS, first=-20 * PS)
+    expected = tables.vernier_instant(offsets, polarities, decisions)
+    assert expected == pytest.approx(5.5 * PS, abs=0.01 * PS)
+    order = np.random.default_rng(3).permutation(len(offsets))
+    assert tables.vernier_instant(offsets[::-1], polarities[::-1], decisions[::-1]) == expected
+    assert tables.vernier_instant(offsets[order], polarities[order], decisions[order]) == expected
+
+
+def test_vernier_with_swapped_decisions_fails():
+    print("decisions that are inverted (a slicer of the wrong sense) flip the wrong way and must fail")
+    offsets, polarities, decisions = vernier(-18 * PS)
+    with pytest.raises(tables.TableError):
+        tables.vernier_instant(offsets, polarities, 1 - decisions)
+
+
+def test_vernier_that_never_flips_fails():
+    print("a sweep that catches every edge has no flip instant")
+    offsets, polarities, _ = vernier(-18 * PS)
+    with pytest.raises(tables.TableError):
+        tables.vernier_instant(offsets, polarities, polarities)
+
+
+def test_vernier_garbled_input_fails():
+    print("a decision of 2 or unequal lengths must fail")
+    offsets, polarities, decisions = vernier(-18 * PS)
+    garbled = decisions.copy()
+    garbled[3] = 2
+    with pytest.raises(tables.TableError):
+        tables.vernier_instant(offsets, polarities, garbled)
+    with pytest.raises(tables.TableError):
+        tables.vernier_instant(offsets[:-1], polarities, decisions)
+
+
+def test_nearest_edges_pick_the_edge_near_the_guess():
+    print("of data edges 125 ps apart, the one nearest 20 ps before each clock edge")
+    edges = 1000 * PS + UI * np.arange(10)
+    rising = np.arange(10) % 2
+    instants = np.array([1150 * PS, 1400 * PS])
+    offsets, polarity = tables.nearest_edges(edges, rising, instants, -20 * PS)
+    assert offsets / PS == pytest.approx([-25, -25], abs=1e-6)
+    assert list(polarity) == [1, 1]
+    offsets, polarity = tables.nearest_edges(edges, rising, instants + UI, -20 * PS)
+    assert list(polarity) == [0, 0]
+
+
+def test_nearest_edges_need_ordered_edges():
+    print("edges out of time order must fail")
+    with pytest.raises(tables.TableError):
+        tables.nearest_edges([2e-9, 1e-9], [1, 0], [1.5e-9], 0.0)
+
+
+# Interpolation of the fine codes
+
+def test_interpolation_between_measured_codes():
+    print("codes 0, 64 and 127 at 300, 430 and 560 ps give 2.03 ps a code up to 64")
+    delays = tables.interpolate_codes({0: 300 * PS, 64: 430 * PS, 127: 560 * PS})
+    assert len(delays) == 128
+    assert delays[32] == pytest.approx(365 * PS, abs=0.001 * PS)
+    assert delays[64] == pytest.approx(430 * PS, abs=0.001 * PS)
+    assert delays[127] == pytest.approx(560 * PS, abs=0.001 * PS)
+    assert delays[100] == pytest.approx((430 + 130 * 36 / 63) * PS, abs=0.001 * PS)
+
+
+def test_interpolation_needs_both_ends():
+    print("a table without code 127 or code 0 must fail")
+    with pytest.raises(tables.TableError):
+        tables.interpolate_codes({0: 300 * PS, 64: 430 * PS})
+    with pytest.raises(tables.TableError):
+        tables.interpolate_codes({32: 300 * PS, 127: 430 * PS})
+
+
+def test_interpolation_of_a_falling_delay_fails():
+    print("a delay that falls with the code (swapped bit order) must fail")
+    with pytest.raises(tables.TableError):
+        tables.interpolate_codes({0: 560 * PS, 64: 430 * PS, 127: 300 * PS})
+    with pytest.raises(tables.TableError):
+        tables.interpolate_codes({0: 300 * PS, 64: np.nan, 127: 560 * PS})
+
+
+# Table file
+
+def entries():
+    return {
+        "corner": "tt", "vdd": 0.7, "ui": UI, "pad_low": 0.342, "pad_high": 0.7, "pulse_step": 1 * PS,
+        "pulse_victim": np.linspace(0, 0.3, 50), "pulse_aggressor1": np.zeros(50), "pulse_aggressor2": np.ones(50),
+        "vref": np.linspace(0.37, 0.63, 64), "trim_even": np.linspace(-0.08, 0.09, 31),
+        "trim_odd": np.linspace(-0.1, 0.1, 31), "offset_even": 0.004, "offset_odd": -0.0025, "offset_sigma": 0.011,
+        "sample": 300 * PS + np.arange(512).reshape(4, 128) * 1.2 * PS, "leg_pu": np.linspace(15000, 150, 128),
+        "leg_pd": np.linspace(14000, 140, 128), "zq_resistor": 240.0, "noise": 1.5e-3, "jitter": 1 * PS,
+    }
+
+
+def test_table_round_trip(tmp_path):
+    print("a written table reads back to the same values, comments skipped")
+    path = tables.write_table(tmp_path / "t.txt", entries(), {None: ["generated"], "noise": ["assumed"]})
+    text = path.read_text()
+    assert text.startswith("# generated\n")
+    assert "\nsample 3 " in text and "\npulse_victim 50 " in text
+    back = tables.read_table(path)
+    assert back["corner"] == "tt"
+    assert back["sample"].shape == (4, 128)
+    assert back["sample"][2][5] == pytest.approx((300 + 261 * 1.2) * PS, rel=1e-5)
+    assert back["pulse_victim"][-1] == pytest.approx(0.3)
+    assert back["trim_odd"][0] == pytest.approx(-0.1)
+    assert back["leg_pd"][127] == pytest.approx(140)
+    assert "zq_offset" not in back
+
+
+def test_table_writer_refuses_wrong_sizes():
+    print("63 Vref codes, a NaN leg or a 3-tap sample table must fail")
+    for key, value in (("vref", np.zeros(63)), ("leg_pu", np.full(128, np.nan)), ("sample", np.zeros((3, 128)))):
+        broken = entries()
+        broken[key] = value
+        with pytest.raises(tables.TableError):
+            tables.table_lines(broken)
+    with pytest.raises(tables.TableError):
+        tables.table_lines({**entries(), "zq_offst": 0.001})
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("pulse_victim 50 ", "pulse_victim 49 "),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("sample 2 ")),
+    lambda text: text.replace("offset_even 0.004", "offset_even 0.004 0.005"),
+    lambda text: text.replace("jitter 1e-12", "jitter one"),
+    lambda text: text + "vdd 0.7\n",
+    lambda text: text + "pad_middle 0.5\n",
+])
+def test_garbled_table_fails(tmp_path, garble):
+    print("a wrong count, a missing tap, an extra value, a word, a repeat or an unknown key must fail")
+    path = tables.write_table(tmp_path / "t.txt", entries())
+    path.write_text(garble(path.read_text()))
+    with pytest.raises(tables.TableError):
+        tables.read_table(path)
+
+
+def test_missing_table_fails(tmp_path):
+    print("a table file that is not there must fail")
+    with pytest.raises(OSError):
+        tables.read_table(tmp_path / "none.txt")
+
+
+# Edge pairing of the delay runs
+
+def clock_from(pad, delay, drop=()):
+    """Clock edges DELAY after each pad edge, leaving out the edges whose index is in DROP."""
+    return np.array([edge + delay for index, edge in enumerate(pad) if index not in drop])
+
+
+def test_after_pause_pairs_the_edges_after_a_pause():
+    print("a 640 ps line: the clock edge after its pause belongs to the pad edge after the pads' pause")
+    from benches.model import tables as bench
+    pad = 1e-9 + 250 * PS * np.array([0, 1, 2, 3, 5, 6, 7, 8, 9])
+    out = clock_from(pad, 640 * PS, drop=(1,))
+    index = bench.after_pause(pad, out, 4)
+    assert out[index] - pad[4] == pytest.approx(640 * PS, abs=1e-6 * PS)
+
+
+def test_after_pause_ignores_a_later_code_change():
+    print("a gap from the next code change is not taken for the pause, when the change time is given")
+    from benches.model import tables as bench
+    pad = 1e-9 + 250 * PS * np.array([0, 1, 3, 4, 5, 6, 7, 8])
+    out = np.concatenate([pad[:5] + 300 * PS, pad[5:] + 440 * PS])
+    index = bench.after_pause(pad, out, 2, before=pad[5] - 10 * PS)
+    assert out[index] - pad[2] == pytest.approx(300 * PS, abs=1e-6 * PS)
+    wrong = bench.after_pause(pad, out, 2)
+    assert out[wrong] - pad[2] == pytest.approx(1190 * PS, abs=1e-6 * PS)
+
+
+def test_paired_edges_through_a_lost_start():
+    print("a line that passes nothing before the pause still pairs every edge after it at 470 ps")
+    from benches.model import tables as bench
+    time = np.arange(0.0, 6e-9, 1 * PS)
+    launches = [250 * PS * (k + 1) + 0.8e-9 for k in range(18) if k not in (1, 2)]
+    dqs = np.full_like(time, -0.1)
+    for edge in launches:
+        dqs = np.where((time >= edge) & (time < edge + 125 * PS), 0.1, dqs)
+    clock = np.zeros_like(time)
+    for edge in launches[1:]:
+        clock = np.where((time >= edge + 470 * PS) & (time < edge + 595 * PS), 0.7, clock)
+    pad, out = bench.paired_edges(time, dqs, clock, 0.7)
+    assert len(pad) == len(launches) - 1
+    assert (out - pad) / PS == pytest.approx(np.full(len(pad), 470.0), abs=1.5)
+
+
+def test_paired_edges_need_one_pause():
+    print("a strobe without a pause cannot be paired and must fail")
+    from benches.model import tables as bench
+    time = np.arange(0.0, 4e-9, 1 * PS)
+    dqs = np.where((time % (250 * PS)) < 125 * PS, 0.1, -0.1)
+    with pytest.raises(bench.TablesError):
+        bench.paired_edges(time, dqs, np.roll(dqs, 300), 0.0)
+
+
+def test_case_table_for_the_logic_bench():
+    print("the tt table in tests/cases reads back whole, with levels, codes and delays in order")
+    from pathlib import Path
+    table = tables.read_table(Path(__file__).parent / "cases" / "model_tables_tt.txt")
+    missing = [key for key in tables.ORDER if key not in table]
+    assert missing == []
+    assert table["corner"] == "tt"
+    assert 0 < table["pad_low"] < table["pad_high"] <= table["vdd"] + 1e-3
+    assert np.all(np.diff(table["vref"]) > 0)
+    assert np.all(np.diff(table["trim_even"]) > 0) and np.all(np.diff(table["trim_odd"]) > 0)
+    assert table["trim_even"][15] == 0 and table["trim_odd"][15] == 0
+    assert np.all(np.diff(table["sample"], axis=1) > 0)
+    assert np.all(np.diff(table["leg_pu"]) < 0) and np.all(np.diff(table["leg_pd"]) < 0)
+    assert table["pulse_victim"].max() > 0.5 * (table["pad_high"] - table["pad_low"])
+
+
+# Pairing by a predicted delay
+
+def test_delays_near_a_prediction():
+    print("a 470 ps line read with predictions 30 ps short and 40 ps long gives 470 ps at every edge")
+    pad = 1e-9 + 250 * PS * np.arange(6)
+    clock = pad + 470 * PS
+    for predicted in (440 * PS, 510 * PS):
+        found = tables.delays_near(pad[1:4], clock, predicted, 250 * PS)
+        assert found / PS == pytest.approx([470, 470, 470], abs=1e-6)
+
+
+def test_delays_near_take_the_period_that_is_predicted():
+    print("a prediction one period longer pairs each edge with the clock edge of the next pad edge")
+    pad = 1e-9 + 250 * PS * np.arange(6)
+    clock = pad + 470 * PS
+    found = tables.delays_near(pad[:3], clock, 720 * PS, 250 * PS)
+    assert found / PS == pytest.approx([720, 720, 720], abs=1e-6)
+
+
+def test_delays_near_fail_far_from_the_prediction():
+    print("a prediction 100 ps off, a lost clock edge or garbled times must fail")
+    pad = 1e-9 + 250 * PS * np.arange(6)
+    clock = pad + 470 * PS
+    with pytest.raises(tables.TableError):
+        tables.delays_near(pad[:3], clock, 570 * PS, 250 * PS)
+    with pytest.raises(tables.TableError):
+        tables.delays_near(pad[:3], np.delete(clock, 1), 470 * PS, 250 * PS)
+    with pytest.raises(tables.TableError):
+        tables.delays_near(pad[:3], clock[::-1], 470 * PS, 250 * PS)
+    with pytest.raises(tables.TableError):
+        tables.delays_near(pad[:3], np.where(clock > 1.6e-9, np.nan, clock), 470 * PS, 250 * PS)
+    with pytest.raises(tables.TableError):
+        tables.delays_near(pad[:3], [], 470 * PS, 250 * PS)
+
+
+# Delay run schedule and read-out
+
+def delay_waves(bench, corner, scale, pause=None):
+    """Pad and clock waveforms of a line whose delay at each code is SCALE times the nominal, switching when
+    each code reaches the line."""
+    segments, periods, paused = bench.delay_schedule(corner)
+    paused = paused if pause is None else pause
+    period = bench.DQS_PERIOD
+    time = np.arange(0.0, (periods + 2) * period + bench.DQS_FLIGHT + 1.5e-9, 1 * PS)
+    dqs = np.full_like(time, -0.1)
+    clock = np.zeros_like(time)
+    for index in range(periods + 1):
+        if index == paused:
+            continue
+        edge = (index + 1) * period + bench.DQS_FLIGHT
+        dqs = np.where((time >= edge) & (time < edge + 125 * PS), 0.1, dqs)
+        active = [segment for segment in segments if segment[2] <= edge] or segments[:1]
+        late = scale * bench.NOMINAL_DELAY[active[-1][:2]]
+        clock = np.where((time >= edge + late) & (time < edge + late + 125 * PS), 0.7, clock)
+    return time, dqs, clock, segments, periods, paused
+
+
+def test_segment_delays_of_a_slow_line():
+    print("a line 4 % slower than nominal reads back each code's delay within 1 ps")
+    from benches.model import tables as bench
+    time, dqs, clock, segments, periods, pause = delay_waves(bench, "ss", 1.04)
+    found = bench.segment_delays(time, dqs, clock, 0.7, segments, periods, pause, "ss")
+    expected = [1.04 * bench.NOMINAL_DELAY[code] for code in bench.DELAY_CODES]
+    assert np.array(found) / PS == pytest.approx(np.array(expected) / PS, abs=1.0)
+
+
+def test_segment_delays_of_a_fast_line():
+    print("a line 15 % faster than nominal reads back each code's delay within 1 ps")
+    from benches.model import tables as bench
+    time, dqs, clock, segments, periods, pause = delay_waves(bench, "ff", 0.85)
+    found = bench.segment_delays(time, dqs, clock, 0.7, segments, periods, pause, "ff")
+    expected = [0.85 * bench.NOMINAL_DELAY[code] for code in bench.DELAY_CODES]
+    assert np.array(found) / PS == pytest.approx(np.array(expected) / PS, abs=1.0)
+
+
+def test_segment_delays_need_the_pause():
+    print("a strobe without its pause cannot anchor the first code and must fail")
+    from benches.model import tables as bench
+    time, dqs, clock, segments, periods, pause = delay_waves(bench, "tt", 1.0, pause=-1)
+    with pytest.raises(bench.TablesError):
+        bench.segment_delays(time, dqs, clock, 0.7, segments, periods, pause, "tt")
+
+
+def test_delay_schedule_pauses_once():
+    print("the strobe pauses before the first code only, and each code is measured after its change")
+    from benches.model import tables as bench
+    for corner in ("tt", "ss", "ff"):
+        segments, periods, pause = bench.delay_schedule(corner)
+        assert [segment[:2] for segment in segments] == bench.DELAY_CODES
+        assert pause < segments[0][3] and all(pause < segment[2] / bench.DQS_PERIOD for segment in segments[1:])
+        for coarse, fine, change, first in segments:
+            assert (first + 1) * bench.DQS_PERIOD + bench.DQS_FLIGHT > change
+        assert periods > segments[-1][3] + bench.MEASURED_EDGES

@@ -80,15 +80,130 @@ Wall time of each bench run in the CI run above (one ngspice thread each, the la
 | vref_dac | 1.1 | 1.0 | 1.2 |
 | channel | 0.0 | | |
 
+## Logic
+
+The logic (`rtl/`, SystemVerilog, one module a file) serves two bytes, 16 DQs. It runs on a 500 MHz word
+clock with 16-bit words per DQ, divided from the PHY's 1 GHz ck1, behind a 2:1 gearbox at 1 GHz. Each
+byte's read words arrive on that byte's rclk and cross into the word clock through a 4-entry
+Gray-pointer FIFO (`rd_fifo`). `make logic` lints it with Verilator (`-Wall`) and maps it with Yosys onto
+the kit's RVT standard cells at the slow corner, with the flow's list of cells not to use, and prints
+the cell count (at most 8,000).
+
+| Module | Function |
+|---|---|
+| phy_regs | Register block: codes, time-outs, start, status, per-slicer flags and error counts |
+| phy_seq | Runs ZQ calibration, then read training, each step under its own time-out; done, fail and the cause |
+| zq_cal | Binary search of the PU code against the ZQ pin, then of the PD code against a PU replica, each with the comparator's inputs straight and swapped; the 7-bit code is the sum of the two 6-bit results, and a search that ends at a rail fails |
+| prbs7 | PRBS7 words for writes, and per-DQ checkers that lock on a valid segment and then run free, with 8-bit saturating even and odd error counters; an all-zero, all-one or run-length-breaking segment never locks a checker |
+| rd_train | Read training in the plan's four steps (below) and the bit-slip |
+| gearbox | Read 8 bits at 1 GHz to 16 bits at 500 MHz and write the reverse, with a log-shifter bit-slip and a one-word delay per byte |
+| rd_fifo | The byte's clock-domain crossing from rclk |
+| phy_logic | The top |
+
+Read training runs in this order. Each sweep point counts errors over 16 words (256 bits per DQ), so
+that both half-rate slicers meet all 127 PRBS7 patterns, and the deserialisers' words, the FIFO and the
+checkers are flushed and re-locked after every DQS code write.
+
+1. DQS centring with every threshold at the start code (0.74 VDDQ, register TRAIN_VREF). Coarse and
+   fine are swept as one continuous delay (coarse × 128 + fine), each slicer's window must show both
+   edges, and the byte's code is the median of the slicers' centres in the same eye.
+2. Global Vref sweep: each slicer's window, with a window clipped at either end of the DAC recorded.
+3. Per-bit offsets: each slicer moves its trim towards the side with the larger margin, with the Vref
+   stepping outwards from the baseline to find its top and bottom edges (the trim goes on past the top
+   code), and keeps the trim with the most equal margins. The byte's Vref baseline is the median of the
+   slicers' centres.
+4. DQS centring again at the trained thresholds.
+
+After the last DQS code write the DRAM sends a two-word marker (0x22F3, 0xB5C3), and each byte's bit-slip
+and word delay are set so that its words match it, which also aligns the two bytes. A slicer that never
+opens, or whose best trim is at -15 or +15 with margins unequal by more than one step, is flagged and left
+out of the medians. A step fails as a failed margin check when fewer than half of a byte's slicers open.
+
+### Registers
+
+Registers are 16 bits wide on the word clock. Settings take effect at the falling edge of the word clock
+after the write, and a read returns the register one clock after the address.
+
+| Address | Name | Fields | Access | Reset |
+|---|---|---|---|---|
+| 0x00 | CTRL | [0] start training, [1] run the PRBS check alone (both self-clearing), [4] PRBS write words, [5] write mode | RW | 0x0000 |
+| 0x01 | STATUS | [0] busy, [1] done, [2] fail, [6:4] step, [9:8] cause | RO | 0x0000 |
+| 0x02 | TRAIN_VREF | [5:0] Vref code of the first DQS centring | RW | 36 |
+| 0x08 | TIMEOUT_A | [7:0] ZQ, [15:8] DQS | RW | 0x8004 |
+| 0x09 | TIMEOUT_B | [7:0] Vref, [15:8] trim | RW | 0x8020 |
+| 0x0A | TIMEOUT_C | [7:0] second DQS, [15:8] slip | RW | 0x0880 |
+| 0x0B | TIMEOUT_D | [7:0] check | RW | 0x0008 |
+| 0x10 | VREF | [5:0] byte 0, [13:8] byte 1 | RW | 0x2424 |
+| 0x11, 0x12 | DQS0, DQS1 | [6:0] fine, [9:8] coarse | RW | 0x0000 |
+| 0x13 | ZQ | [6:0] PU, [14:8] PD | RW | 0x4040 |
+| 0x14 | SLIP | [3:0] byte 0 slip in bits, [7:4] byte 1, [8] byte 0 one-word delay, [9] byte 1 | RW | 0x0000 |
+| 0x20 + n | TRIM n | [4:0] even, [12:8] odd, sign and magnitude (bit 4 set is negative) | RW | 0x0000 |
+| 0x40 + n | FLAGS n | even [0] never opened, [1] beyond the trim reach, [2] window clipped; odd [8], [9], [10] | RO | 0x0000 |
+| 0x60 + n | ERRORS n | [7:0] even, [15:8] odd | RO | 0x0000 |
+
+Steps in STATUS are 1 ZQ, 2 DQS, 3 Vref, 4 trim, 5 second DQS, 6 slip and 7 check. Causes are 1 time-out,
+2 failed margin check (fewer than half of a byte's slicers open) and 3 failed search (ZQ at a rail, or no
+marker found). A time-out unit is 4,096 word clocks (8.192 us). The ERRORS registers hold the slicers'
+window centres while training runs, and the error counts from the check step on.
+
+## Model
+
+`model/phy_model.sv` is a real-number SystemVerilog model of both bytes, with the transistor PHY's ports
+toward the logic and assertions on its inputs and tables. For every DQS edge k it forms each DQ's pad
+voltage at the sampling instant k UI + sample[coarse][fine] from the victim's pulse response and the two
+neighbours' crosstalk responses over the last 25 bits, adds Gaussian noise and jitter from seeded
+generators, and sets the decision when that voltage exceeds vref[code] plus the slicer's offset plus
+trim[code]. Even edges feed the even slicer. Each byte groups eight decisions a word from a word boundary
+drawn with a fixed seed, so the bit-slip is exercised. DQ0 carries the transistor lane's own offsets
+(seed 1), and the other 15 DQs draw theirs from the measured sigma with fixed seeds. The ZQ comparators
+answer from the leg tables, the ZQ resistor and the comparator offset.
+
+The tables come from transistor runs at the same corner, one ngspice run a table
+(`benches/model/tables.py`): the pulse and crosstalk responses of the channel into the pad with its ODT
+legs and preamp, the Vref DAC at every code, the trim shift of DQ0's two seeded slicers at every code,
+their offsets and the offset sigma of 18 seeded slicers, the leg tables, the ZQ comparator's trip points,
+and the sampling instant referred to the pad. That last table is the DQS delay line's delay at seven
+codes with the byte's clock load, interpolated linearly along the fine code and anchored by a vernier
+run, in which a DQ whose edges slide against DQS finds where the decisions of the real receiver and DQS
+path flip. Noise and jitter are not measured: they are set to the plan's budget limits, 1.5 mV rms at the
+receiver input and 1 ps rms on the DQS path.
+
+The `model` bench builds the tables, runs the logic's ZQ calibration and read training on the model
+(`model/tb_train.sv` in Verilator), and prints the trained codes, the failures, the worst distance of a
+trained threshold from its eye middle, and the eye of DQ0's noise-free pad waveform at the trained Vref
+level. The `lane` bench runs the same stage and then the transistor lane on the codes that the logic
+found, and prints how far the model's eye height and width are from the lane's (`agree_height_pct`,
+`agree_width_pct`, in percent of the transistor figure). The model gives no error rate yet.
+
+The `logic` bench (`benches/logic/tb_logic.sv`) runs the logic around the model, one case a run, on the
+tt tables in `tests/cases/model_tables_tt.txt`, which the tables script generated. The cases are in
+`tests/cases/logic_*.case`, in the table file's syntax, with the keys listed at the top of the model.
+
+| Case | What must happen |
+|---|---|
+| normal | done, every slicer trained within one trim step of its eye middle, PRBS error-free after training |
+| asymmetric | the same with the ones level compressed, so the eye middle is not halfway between the levels |
+| offset_high, offset_low | one DQ's slicers just beyond the trim reach, each sign: flagged and left out of the medians, the others trained |
+| eye_closed | training fails with the margin cause |
+| zq_open | ZQ can't calibrate: fails with the search cause at the ZQ step |
+| stuck_low, stuck_high | the stuck DQ flagged, never trained as good |
+| missing_dqs | the byte without DQS fails training or is flagged |
+| even_odd | opposite even and odd offsets on one DQ, each slicer trained within one trim step of its own null |
+| skew_slip_a, b, c | DQS skews from 0 to 250 ps (2 UI) and word boundaries off by 2, 4 and 6 decisions on each byte: trained, error-free, and user words arrive as sent with both bytes aligned |
+
+The `reset` bench runs the whole logic from reset in Icarus with every input known and fails on any
+unknown output after the reset sequence.
+
 ## Running it
 
-You need a machine with `signoff`, ngspice, xschem and the ASAP7 kit under `$PDK_ROOT` (the `chip`
-machine image has them). `signoff` is the project's sign-off tool: its last line is the verdict, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list
-(`signoff/pending`), which CI prints.
+You need a machine with `signoff`, ngspice, xschem, Verilator, Icarus Verilog, Yosys and the ASAP7 kit
+under `$PDK_ROOT` (the `chip` machine image has them). `signoff` is the project's sign-off tool: its last
+line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
+pending list (`signoff/pending`), which CI prints.
 
-Run the transistor lane at the typical corner and print its results. This installs the Python
-packages, builds the netlists and runs both directions side by side, about 14 minutes on two cores:
+Run the lane at the typical corner and print its results. This installs the Python packages, builds the
+netlists and the model's testbench, measures the model's tables on transistors, trains the logic on the
+model, and then runs both directions of the transistor lane side by side on the trained codes:
 
     make lane
 
@@ -96,9 +211,10 @@ Run the tests (the command that CI runs):
 
     make test
 
-`.ci/run` installs what it uses, builds every netlist, runs the tests, runs
-`signoff run signoff/bocca_dq.toml` on the whole configuration and prints the pending list.
-`make eye` draws the read eye of the last `make lane` run into `doc/img/read_eye_tt.png`.
+`.ci/run` installs what it uses, builds every netlist and both Verilator testbenches, counts the
+logic's cells (`make logic`), runs the tests, runs `signoff run signoff/bocca_dq.toml` on the whole
+configuration and prints the pending list. `make eye` draws the read eye of the last `make lane` run
+into `doc/img/read_eye_tt.png`.
 
 ## How the leaves are simulated
 
@@ -138,9 +254,11 @@ bench holds the stand-ins to seven real DQs within 1 ps of delay and edge at eve
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaves, one block a file |
-| netlist/ | hand-written SPICE levels above the leaves: dq_rx, dq_driver, dq_tx, dq_lane, dqs_path, vref, and the dq_clock_load stand-in |
-| benches/ | the signoff benches (command scripts and decks) and the bench models of the DRAM and channel |
-| measure/ | measurement code used by the benches: bit compare, eye, energy, steps, delay, offset, impedance |
-| tests/ | pytest tests of the measurement code; tests/cases/ holds inputs the project wrote |
+| netlist/ | hand-written SPICE levels above the leaves: dq_rx, dq_driver, dq_tx, dq_lane, dqs_path, vref, zq_cal, and the dq_clock_load stand-in |
+| benches/ | the signoff benches (command scripts, decks and testbenches) and the bench models of the DRAM and channel |
+| rtl/ | the logic, SystemVerilog, one module a file |
+| model/ | the real-number model of the PHY and the testbench that trains the logic on it |
+| measure/ | measurement code used by the benches: bit compare, eye, energy, steps, delay, offset, impedance, the model's tables, agreement |
+| tests/ | pytest tests of the measurement code; tests/cases/ holds inputs the project wrote (the logic bench's cases and its generated tt tables); tests/faults/ holds the planted faults |
 | signoff/ | the configuration, the copy of the locked limits, and the pending list |
 | doc/ | datasheet, design review, design notes, plots |
