@@ -5,9 +5,10 @@ bocca-dq is one DQ slice of a memory-controller PHY: a POD receiver with per-bit
 and a POD driver, for 8 Gb/s NRZ with a forwarded 4 GHz DQS, on ASAP7 at 0.7 V. Every figure on
 this page is pre-layout. A figure marked *schematic* comes from ngspice on the transistor schematics
 of the leaves, with 0.15 fF of wire load on every leaf net and the junction geometry described
-below on every device. A figure marked *bench* comes from the project's own bench models. No figure
-comes from a model of the slice yet, because the real-number model is not built. The run that made
-each figure is named beside it.
+below on every device. A figure marked *bench* comes from the project's own bench models, one marked
+*model* from the real-number model of the slice, whose tables come from transistor runs at the same
+corner, and one marked *RTL* from simulation of the logic. The run that made each figure is named
+beside it.
 
 Junction capacitance
 --------------------
@@ -248,13 +249,19 @@ tt and 5.8 fF at ff on clk_even). Figures from the ``clock_load`` bench in the s
      - 0.19
      - at most 1 (project row)
 
-Driver legs (schematic)
------------------------
+Driver and ODT after ZQ calibration (schematic)
+-----------------------------------------------
 
 Each leg is 240 ohm at 0.5 VDDQ when its 7-bit code is set, seven in parallel give 34 ohm and six
 give the 40 ohm ODT. Parallel legs are one instance of the leaf with ``legs=N``, which multiplies
-its devices and divides its resistors. ZQ calibration is not built, so these codes come from the ``legs`` bench's own
-search (``signoff sim signoff/bocca_dq.toml legs --corner C``):
+its devices and divides its resistors. ZQ calibration finds the codes against the 240 ohm bench
+resistor: the logic's ``zq_cal`` searches the PU code with a replica leg on the ZQ pin, then the PD
+code against a PU replica, each with ``zq_comp``'s inputs straight and swapped, and sums the two
+6-bit codes. The ``zq`` bench measures the replica legs and the comparator's trip points on
+transistors, runs ``zq_cal`` in Icarus on them with the resistor at 0.99 and 1.01 of 240 ohm, and
+measures the driver and the ODT on transistors at the codes found, at 0.5 VDDQ. Each impedance is the
+worse of the two resistor ends. Figures from the ``zq`` bench in the CI run on a clean clone of commit
+1e7fdae:
 
 .. list-table::
    :header-rows: 1
@@ -263,18 +270,42 @@ search (``signoff sim signoff/bocca_dq.toml legs --corner C``):
      - tt
      - ss
      - ff
-   * - Pull-up / pull-down code
-     - 65 / 64
-     - 81 / 76
-     - 53 / 54
-   * - Seven legs, pull-up / pull-down (ohm)
-     - 34.1 / 34.3
-     - 34.1 / 34.4
-     - 34.4 / 34.1
-   * - Six legs as ODT (ohm)
+     - Limit
+   * - Driver pull-up (ohm)
+     - 34.1
+     - 34.1
+     - 33.2
+     - 30.6 to 37.4
+   * - Driver pull-down (ohm)
+     - 34.8
+     - 34.0
+     - 34.7
+     - 30.6 to 37.4
+   * - ODT (ohm)
      - 39.8
      - 39.8
-     - 40.1
+     - 38.7
+     - 36 to 44
+   * - PU / PD code, resistor at 0.99 of 240 ohm
+     - 65 / 63
+     - 81 / 77
+     - 55 / 55
+     -
+   * - PU / PD code, resistor at 1.01 of 240 ohm
+     - 65 / 63
+     - 81 / 77
+     - 53 / 53
+     -
+   * - Comparator trip from VDDQ/2, swap off / on (mV)
+     - 1.12 / 1.12
+     - 0.895 / 0.895
+     - 1.34 / 1.34
+     -
+
+The comparator's two trip points sit about 1 mV above VDDQ/2 alike, which the swap does not cancel. The
+ramp that measures them strobes the comparator every nanosecond, more often than the logic does, and
+the shift comes from strobe kickback on the internal reference. No mismatch run of the comparator or the
+replica legs is made yet.
 
 Lane (schematic)
 ----------------
@@ -282,9 +313,12 @@ Lane (schematic)
 The lane carries PRBS7 at 8 Gb/s through pads and channel with every block of its data path as
 transistors. On a read, the DRAM bench drives the DQ through the coupled channel with two aggressors,
 and the DQ's pad carries its ODT legs, pre-driver and receiver, with the byte's DQS path and Vref. On
-a write, the serialiser and driver send to the far end's 40 ohm termination. Its codes come from a
-short search in its own bench script, because read training is not built. Figures from the ``lane``
-bench in the CI run on a clean clone of commit 1e2ade7 (2026-12-20):
+a write, the serialiser and driver send to the far end's 40 ohm termination. The lane bench first
+builds the model's tables and trains the logic on the model at the corner, as the ``model`` bench
+does, and then runs both directions on the codes that the logic found: byte 0's Vref and DQS codes,
+DQ0's two trims, and the ZQ codes for the legs. The lane's DQ is the model's DQ0, with the same
+mismatch seed (1) on its preamp and slicers. Figures from the ``lane`` bench in the CI run on a clean
+clone of commit 1e7fdae:
 
 .. list-table::
    :header-rows: 1
@@ -305,61 +339,152 @@ bench in the CI run on a clean clone of commit 1e2ade7 (2026-12-20):
      - 256, 0
      - 0 errors
    * - Read eye at the pad, height (mV)
-     - 224
-     - 210
-     - 230
+     - 223.6
+     - 210.3
+     - 238.9
      - at least 100 at ss
    * - Read eye at the pad, width (UI)
-     - 0.89
-     - 0.88
-     - 0.88
+     - 0.891
+     - 0.883
+     - 0.898
      - at least 0.55 at ss
+   * - Model's eye against the lane's, height / width (%)
+     - 1.32 / 0
+     - 2.52 / 0.885
+     - 0.790 / 0
+     - at most 20
    * - Read threshold (V)
      - 0.519
      - 0.493
-     - 0.541
+     - 0.545
      -
    * - Read energy (pJ/bit)
-     - 0.544
+     - 0.545
      - 0.493
-     - 0.604
+     - 0.603
      - at most 1.5 at tt
    * - of which termination / receiver and Vref share / DQS share
-     - 0.391 / 0.033 / 0.119
+     - 0.391 / 0.033 / 0.121
      - 0.354 / 0.030 / 0.109
-     - 0.429 / 0.041 / 0.134
+     - 0.429 / 0.040 / 0.133
      -
    * - Write energy (pJ/bit)
-     - 0.417
-     - 0.379
-     - 0.470
+     - 0.421
+     - 0.383
+     - 0.467
      - at most 1.3 at tt
    * - of which termination / legs / serialiser and pre-drivers / clock generator share
-     - 0.366 / 0.032 / 0.011 / 0.008
-     - 0.339 / 0.024 / 0.009 / 0.008
-     - 0.411 / 0.039 / 0.013 / 0.008
+     - 0.370 / 0.033 / 0.011 / 0.008
+     - 0.341 / 0.024 / 0.009 / 0.008
+     - 0.408 / 0.039 / 0.013 / 0.008
      -
    * - Far-end write eye, height (mV) and width (UI)
-     - 220, 0.76
-     - 142, 0.45
-     - 242, 0.85
+     - 219.9, 0.768
+     - 142.1, 0.456
+     - 237.7, 0.840
      -
-   * - Read codes: Vref, DQS coarse/fine, trim even/odd
-     - 36, 1/6, -1/0
-     - 36, 1/30, 0/0
-     - 35, 1/70, -1/0
+   * - Trained read codes: Vref, DQS coarse/fine, trim even/odd
+     - 36, 0/54, 0/0
+     - 36, 0/40, 0/0
+     - 36, 0/41, 0/0
+     -
+   * - Calibrated leg codes, PU / PD
+     - 65 / 65
+     - 81 / 77
+     - 53 / 53
+     -
+   * - Model stage, CPU s of the tables / of the training
+     - 732.5 / 53.2
+     - 761.7 / 39.5
+     - 812.2 / 31.3
      -
    * - Read direction, CPU s per bit sent
-     - 3.84
-     - 3.34
-     - 4.29
+     - 3.60
+     - 3.30
+     - 4.09
      -
    * - Write direction, CPU s per bit sent
-     - 1.87
-     - 1.80
-     - 1.92
+     - 2.55
+     - 2.45
+     - 2.58
      -
 
 These are counts of bits simulated, not error rates. The read eye at tt is in
-``doc/img/read_eye_tt.png``. The read energy counts the DQ's termination and pre-driver, its
+``doc/img/read_eye_tt.png``, from the CI run of commit 1e2ade7. The read energy counts the DQ's termination and pre-driver, its
 receiver, an eighth of the Vref and of the DQS path, and the stand-ins' share of the DQS supply.
+
+Training on the model (model)
+-----------------------------
+
+The logic calibrates ZQ and trains the read path on the real-number model of both bytes, whose tables
+come from transistor runs at the same corner (``benches/model/tables.py``, each table one ngspice run).
+The model adds receiver noise of 1.5 mV rms and DQS jitter of 1 ps rms, which are the plan's budget
+limits and not measured figures. The model's eye is that of DQ0's noise-free pad waveform at the trained
+Vref level, with the lane's own bit pattern, measured as the lane measures its own. Figures from the
+``model`` bench in the CI run on a clean clone of commit 1e7fdae:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Training failures
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Slicers flagged
+     - 0
+     - 0
+     - 0
+     -
+   * - Worst trained threshold from its eye middle (mV)
+     - 7.44
+     - 6.21
+     - 5.55
+     -
+   * - Byte 0 codes: Vref, DQS coarse/fine
+     - 36, 0/54
+     - 36, 0/40
+     - 36, 0/41
+     -
+   * - DQ0 trims, even / odd
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     -
+   * - ZQ codes, PU / PD
+     - 65 / 65
+     - 81 / 77
+     - 53 / 53
+     -
+   * - DQ0 eye at the pad, height (mV) and width (UI)
+     - 226.6, 0.891
+     - 215.6, 0.891
+     - 240.8, 0.898
+     -
+   * - Simulated training time (us)
+     - 380.9
+     - 336.7
+     - 360.1
+     -
+   * - CPU time of the tables / of the training (s)
+     - 705.2 / 51.2
+     - 696.6 / 46.2
+     - 858.6 / 29.7
+     -
+
+The model gives no error rate yet. The tables cost about four times the plan's 3 CPU minutes a corner,
+most of it in the sampling table (the delay run and the vernier) and the trim table.
+
+Logic (RTL)
+-----------
+
+The logic maps to 7,474 cells on the kit's RVT standard cells at the slow corner (``make logic``, limit
+8,000). The ``logic`` bench ran 13 cases around the model with 0 failed checks
+in 6.75 CPU minutes, and the ``reset`` bench found 0 unknown outputs
+after reset in Icarus (CI run on a clean clone of commit 1e7fdae).
+

@@ -506,3 +506,88 @@ Singular matrix in the stand-in at ff
    channel is off, that node has no path but through the junction, and the hand-written stand-in
    carried no junction geometry. Its devices now carry the geometry of ``spice/junctions.py``, and
    the ff read ran through (CI run on a clean clone of commit 1e2ade7).
+
+ZQ calibration
+--------------
+
+Whole-step error from two upward searches
+   Searching up with the comparator straight and again with it swapped ends each search on the
+   strongest code that is still too weak, so the sum of the two 6-bit codes lands up to a whole
+   step weak, where the error budget allows half a step. The swapped search now runs on the code's
+   complement, so it ends on the weakest code that is too strong, and the sum lands within half a
+   step of the target (``zq`` bench at every corner).
+
+Calibration seen as done at once
+   A done flag held high from an earlier calibration was taken as finished in the clock after the
+   sequencer started ZQ. Done and fail are one-clock pulses now, with fail raised beside done.
+
+Logic
+-----
+
+Cell count over 8,000
+   The first complete logic mapped to 8,810 cells. Settings moved from flip-flops to latches written
+   while the word clock is low, the slicer store became a shifting queue with no hold multiplexers,
+   medians are found bit by bit, and the even and odd trim searches share one datapath. It maps to
+   7,474 cells (``make logic``).
+
+Slip step failed on the transistor tables
+   With the tables of the transistor runs, DQS centring settles on an eye that puts the DRAM's odd
+   bits on the even slicer, and a slip of even values only could not align the words, so training
+   failed at the slip step. The slip now takes every value from 0 to 15.
+
+Bytes a word apart
+   A marker of one repeated word finds each byte's slip only within a word, so the two bytes could
+   still differ by a whole word. The marker is two words now, and the byte that arrives a word early
+   gets a one-word delay in the gearbox (``logic`` cases skew_slip_a to skew_slip_c).
+
+Per-bit trims left at 0
+   The trim search moved by half the margin gap counted in Vref codes, as though one trim code were
+   one Vref code. Near trim 0 one trim code moves the threshold by about 10 mV, two and a half Vref
+   codes, so the search overshot and swung wider each step, and slicers with offsets of 20 mV kept
+   trim 0 and sat up to 25 mV from their eye middles. The search now takes only the sign of the gap,
+   doubling its step until the sign changes and then halving, and the worst trained slicer sits
+   7.4 mV from its eye middle at tt (``model`` bench by hand on the tt tables), where the trim's
+   first step of about 10 mV leaves 5.5 mV at best.
+
+Slicer beyond reach not flagged
+   Past trim -14 the trim moves the threshold by less than a Vref step, so -14 and -15 measured the
+   same margin gap, and the search kept -14. The beyond-reach flag is set only at -15 or +15, so a
+   slicer 105 mV off was trained as good. On equal gaps the search now keeps the trim nearer the null
+   (``logic`` case offset_high).
+
+Model and tables
+----------------
+
+Pads still settling after power-up
+   The channel's step responses drifted with the pads' slow settling after the supply ramp. Each
+   stepped copy of the channel is now read against a quiet copy in the same run.
+
+Delay run lost an edge at a tap change
+   A coarse tap change while edges are in the line can swallow one edge, so pad and clock edges
+   paired in order went one period wrong. The strobe pauses before the first code, and each later
+   code pairs its edges with the clock edge nearest the previous code's delay.
+
+Trim thresholds shift with the other slicer
+   The even slicer's threshold moved by 2.1 mV at tt when the odd slicer's input level was moved from
+   50 mV above Vref to 50 mV below it, through kickback on the shared preamp. The trim table carries
+   this error of up to about 2 mV, and it is left open.
+
+Tables too costly
+   The tables take about 11 CPU minutes a corner (``model`` bench), against the plan's 3. The
+   vernier and the delay run were shortened (from 16 to 11 vernier samples and 87 to 73 delay-run
+   periods at tt), which saved about 85 CPU s. Trim codes interpolated from fewer measured codes
+   missed the full table by 2.6 to 6 mV and were not kept. The rest stays open.
+
+Lane on trained codes
+---------------------
+
+Write stopped at ff
+   With the calibrated codes 53/53 at ff the write direction stopped on "timestep too small" in the
+   VDDQ source's branch 3.26 ns into the run. The search's codes of the earlier lane had not shown it.
+   The write deck integrates with Gear now, at the same number of time points.
+
+Read stopped at ff
+   On ODT code 53 the read direction stopped on "timestep too small" at a static code net 35 ns into
+   the run. The code nets had nothing on them but the gates of off devices behind 1 kohm. Each
+   register output now carries 1 fF of wire. Gear was tried on the read deck too, and was stopped
+   unfinished after more CPU time than a whole read takes with the trapezoidal rule.

@@ -23,22 +23,30 @@ bottom margins are equal. The design is pre-layout, on the ASAP7 predictive FinF
 ## Results
 
 The slice is pre-layout. Block and lane figures come from ngspice on the transistor schematics of the
-leaves (*schematic*); the channel is the project's own bench model (*bench*). No figure comes from a
-model of the slice, because the real-number model is not built, and no error rate is claimed: the
-lane gives counts of bits simulated. Every figure below is from `.ci/run` on a clean clone of commit
-1e2ade7 (2026-12-20, `signoff run signoff/bocca_dq.toml`, verdict SIGNOFF OPEN), by the bench named
-in the last column.
+leaves (*schematic*), training figures from the real-number model whose tables those schematics give
+at the same corner (*model*), and logic figures from RTL simulation (*RTL*); the channel is the
+project's own bench model (*bench*). No error rate is claimed: the lane gives counts of bits simulated,
+and the model gives none yet. The lane, model, zq, logic and reset figures are from `.ci/run` on a clean clone of commit 1e7fdae
+(2026-12-20, `signoff run signoff/bocca_dq.toml`, verdict SIGNOFF OPEN); the block figures of the offset,
+dqs_delay, clock_load, vref_dac and channel benches, whose circuits did not change since, are from the
+same command on commit 1e2ade7. The bench is named in the last column.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| PRBS7 read, errors in bits compared | 0 errors | 0 in 264 | 0 in 264 | 0 in 264 | schematic | lane |
-| PRBS7 write, errors in bits compared | 0 errors | 0 in 256 | 0 in 256 | 0 in 256 | schematic | lane |
-| Read eye height at the pad, around the threshold | at least 100 mV at ss | 224 mV | 210 mV | 230 mV | schematic | lane |
-| Read eye width at the pad, at the threshold | at least 0.55 UI at ss | 0.89 UI | 0.88 UI | 0.88 UI | schematic | lane |
-| Read energy, DQS shared by 8 DQs | at most 1.5 pJ/bit at tt | 0.544 pJ/bit | 0.493 | 0.604 | schematic | lane |
-| Write energy | at most 1.3 pJ/bit at tt | 0.417 pJ/bit | 0.379 | 0.470 | schematic | lane |
-| Read direction, CPU s per bit sent (296 bits, searches included) | none (aim 2) | 3.84 | 3.34 | 4.29 | | lane |
-| Write direction, CPU s per bit sent (312 bits) | none (aim 2) | 1.87 | 1.80 | 1.92 | | lane |
+| PRBS7 read on the trained codes, errors in bits compared | 0 errors | 0 in 264 | 0 in 264 | 0 in 264 | schematic | lane |
+| PRBS7 write on the calibrated codes, errors in bits compared | 0 errors | 0 in 256 | 0 in 256 | 0 in 256 | schematic | lane |
+| Read eye height at the pad, around the trained threshold | at least 100 mV at ss | 223.6 mV | 210.3 mV | 238.9 mV | schematic | lane |
+| Read eye width at the pad, at the trained threshold | at least 0.55 UI at ss | 0.891 UI | 0.883 UI | 0.898 UI | schematic | lane |
+| Model against transistors, eye height | within 20 % | 1.32 % | 2.52 % | 0.790 % | model, schematic | lane |
+| Model against transistors, eye width | within 20 % | 0 % | 0.885 % | 0 % | model, schematic | lane |
+| Read energy, DQS shared by 8 DQs | at most 1.5 pJ/bit at tt | 0.545 pJ/bit | 0.493 | 0.603 | schematic | lane |
+| Write energy | at most 1.3 pJ/bit at tt | 0.421 pJ/bit | 0.383 | 0.467 | schematic | lane |
+| Read direction, CPU s per bit sent (296 bits) | none (aim 2) | 3.60 | 3.30 | 4.09 | | lane |
+| Write direction, CPU s per bit sent (312 bits) | none (aim 2) | 2.55 | 2.45 | 2.58 | | lane |
+| Training failures on the model | 0 | 0 | 0 | 0 | model | model |
+| Driver pull-up after ZQ | 30.6 to 37.4 ohm | 34.1 | 34.1 | 33.2 | schematic | zq |
+| Driver pull-down after ZQ | 30.6 to 37.4 ohm | 34.8 | 34.0 | 34.7 | schematic | zq |
+| ODT after ZQ | 36 to 44 ohm | 39.8 | 39.8 | 38.7 | schematic | zq |
 | Offset before trim, worst of 20 seeds | none | 19.9 mV | 19.1 mV | 19.1 mV | schematic | offset |
 | Offset after trim, worst of 20 seeds | at most 10 mV | 5.6 mV | 6.4 mV | 5.6 mV | schematic | offset |
 | Trim reach up, worst of 20 seeds | at least 40 mV | 68.0 mV | 71.1 mV | 66.4 mV | schematic | offset |
@@ -52,33 +60,40 @@ in the last column.
 | Vref DAC largest step | at most 5 mV | 4.11 mV | 3.91 mV | 4.31 mV | schematic | vref_dac |
 | Vref DAC smallest step (monotonic) | at least 0.5 mV | 3.95 mV | 3.65 mV | 4.17 mV | schematic | vref_dac |
 | Channel loss at 4 GHz | 4.75 to 5.25 dB | 5.00 dB | | | bench | channel |
-| Driver and ODT impedance after ZQ | within 10 % | not built | | | | |
-| Model rows, logic, flow | | not built | | | | |
+| Logic bench around the model, failed checks in the cases run | 0 | 0 in 13 cases | | | RTL, model | logic |
+| Outputs unknown after reset | 0 | 0 | | | RTL | reset |
+| Logic cells on the kit's RVT cells at the slow corner | at most 8,000 (plan) | 7,474 | | | synthesis | `make logic` |
+| Flow slack and routing | | not built | | | | |
 
 The read eye at tt is plotted in `doc/img/read_eye_tt.png`, drawn by `benches/lane/plot_eye.py`
-from the pad waveform of that CI run. The
-lane's codes (Vref, trim, DQS delay and leg codes) come from a short search in its own bench script,
-because the logic that trains them is not built, and the lane draws one mismatch seed (1) on its
-preamp and slicers. Every open row and part is listed, with its reason, in `signoff/pending`.
+from the pad waveform of the CI run of commit 1e2ade7. The lane's codes (Vref, DQS delay, trims and
+leg codes) are the ones that the logic found on the model at the same corner, and the lane draws one
+mismatch seed (1) on its preamp and slicers, the model's DQ0. Every open row and part is listed, with
+its reason, in `signoff/pending`.
 
-The read direction misses the plan's aim of 2 CPU s per bit. Its CPU time also depends on what else
-the machine runs: the same read direction took 12.0 CPU minutes at tt (2.43 s per bit) in a
-`signoff run` in which its own write direction and fewer other benches ran beside it, and 18.9
-minutes in CI, where eight runs shared the eight cores.
+The read direction misses the plan's aim of 2 CPU s per bit, and the model's tables cost about 11.5
+CPU minutes a corner against the plan's 3. The `model` and `lane` benches each make their own tables at
+every corner, so the tables take about 70 of CI's CPU minutes, and the CI run above took 46.8
+minutes against the plan's aim of 30 and limit of 45.
 
 ### CPU budget
 
-Wall time of each bench run in the CI run above (one ngspice thread each, the lane two, with
-`signoff run -j 5` on eight cores), in minutes. The whole `.ci/run` took 29 minutes.
+Wall time of each bench run in the CI run of commit 1e7fdae (one ngspice thread each, the lane two and
+its tables three, with `signoff run -j 5` on eight cores), in minutes. The lane's time includes its
+model stage (tables and training, about 10 minutes). The whole `.ci/run` took 46.8 minutes, of which
+the planted logic fault took 3.6.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| lane (read and write side by side) | 19.4 | 16.8 | 21.6 |
-| dqs_delay | 9.8 | 12.3 | 11.1 |
-| offset (20 seeds) | 8.8 | 9.0 | 7.9 |
-| clock_load | 4.1 | 4.2 | 5.0 |
-| vref_dac | 1.1 | 1.0 | 1.2 |
-| channel | 0.0 | | |
+| lane (model stage, then read and write side by side) | 29.1 | 27.7 | 32.1 |
+| offset (20 seeds) | 13.1 | 9.0 | 7.8 |
+| dqs_delay | 9.3 | 12.1 | 9.8 |
+| model (tables and training) | 9.9 | 9.7 | 8.4 |
+| clock_load | 4.0 | 3.9 | 4.9 |
+| logic (13 cases) | 1.8 | | |
+| vref_dac | 1.3 | 1.2 | 1.4 |
+| zq | 0.8 | 0.8 | 0.9 |
+| reset, channel | 0.0 | | |
 
 ## Logic
 
