@@ -573,7 +573,8 @@ Trim thresholds shift with the other slicer
    this error of up to about 2 mV, and it is left open.
 
 Tables too costly
-   The tables take about 11 CPU minutes a corner (``model`` bench), against the plan's 3. The
+   The tables take 11.6 to 14.3 CPU minutes a corner (``model`` bench in the CI run of commit
+   1e7fdae), against the plan's 3. The
    vernier and the delay run were shortened (from 16 to 11 vernier samples and 87 to 73 delay-run
    periods at tt), which saved about 85 CPU s. Trim codes interpolated from fewer measured codes
    missed the full table by 2.6 to 6 mV and were not kept. The rest stays open.
@@ -591,3 +592,9 @@ Read stopped at ff
    the run. The code nets had nothing on them but the gates of off devices behind 1 kohm. Each
    register output now carries 1 fF of wire. Gear was tried on the read deck too, and was stopped
    unfinished after more CPU time than a whole read takes with the trapezoidal rule.
+
+Lane timed out at ss and ff
+   A lane run now makes the model's tables (about 10 minutes) before its read direction (about 20),
+   and two runs by hand at ss and ff stopped at the bench's 30-minute limit on a machine loaded by
+   other runs. The limit is 45 minutes now. In the CI run of commit 1e7fdae the lane took 32.1
+   minutes at ff.
