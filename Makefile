@@ -29,20 +29,28 @@ LOGIC_BENCH_SOURCES = rtl/phy_pkg.sv $(filter-out rtl/phy_pkg.sv,$(wildcard rtl/
 
 logic-bench: build/verilator/logic_bench/tb_logic
 
-build/verilator/logic_bench/tb_logic: $(LOGIC_BENCH_SOURCES)
+build/verilator/logic_bench/tb_logic: $(LOGIC_BENCH_SOURCES) benches/common/phy_harness.svh
 	@mkdir -p build/verilator/logic_bench
-	verilator --binary --timing --assert -Wall --timescale 1ps/1ps --top-module tb_logic -Mdir build/verilator/logic_bench -o tb_logic $(LOGIC_BENCH_SOURCES)
+	verilator --binary --timing --assert -Wall --timescale 1ps/1ps -Ibenches/common --top-module tb_logic -Mdir build/verilator/logic_bench -o tb_logic $(LOGIC_BENCH_SOURCES)
 
 # Build the read-training testbench on the model
 MODEL_SOURCES = rtl/phy_pkg.sv $(filter-out rtl/phy_pkg.sv,$(wildcard rtl/*.sv)) model/phy_model.sv model/tb_train.sv
 
 .PHONY: model
-model: build/verilator/tb_train
+model: build/verilator/tb_train build/verilator/tb_hold
 
-build/verilator/tb_train: $(MODEL_SOURCES)
+build/verilator/tb_train: $(MODEL_SOURCES) benches/common/phy_harness.svh
 	@mkdir -p build/verilator/tb_train.obj
-	verilator --binary --timing --assert -Wall --timescale 1ps/1ps -O3 --top-module tb_train \
+	verilator --binary --timing --assert -Wall --timescale 1ps/1ps -O3 -Ibenches/common --top-module tb_train \
 		-Mdir build/verilator/tb_train.obj -o ../tb_train $(MODEL_SOURCES)
+
+# Build the testbench that holds given codes on the model
+HOLD_SOURCES = $(filter-out model/tb_train.sv,$(MODEL_SOURCES)) model/tb_hold.sv
+
+build/verilator/tb_hold: $(HOLD_SOURCES) benches/common/phy_harness.svh
+	@mkdir -p build/verilator/tb_hold.obj
+	verilator --binary --timing --assert -Wall --timescale 1ps/1ps -O3 -Ibenches/common --top-module tb_hold \
+		-Mdir build/verilator/tb_hold.obj -o ../tb_hold $(HOLD_SOURCES)
 
 # Install the Python packages the benches and tests import
 deps:
@@ -56,7 +64,8 @@ lane: deps netlists model
 
 # Draw the read eye at tt from the last lane run
 eye: deps
-	PYTHONPATH=. python3 benches/lane/plot_eye.py
+	PYTHONPATH=. python3 benches/lane/plot_eye.py tt
+	PYTHONPATH=. python3 benches/lane/plot_eye.py ss
 
 signoff: netlists
 	signoff run signoff/bocca_dq.toml
@@ -82,3 +91,31 @@ logic:
 
 clean:
 	rm -rf build
+
+# Run each block's shortest bench at four crossings of the specification's ranges that the locked corners leave out
+CROSSINGS := slow_cold fast_hot_low ss_passives_low ff_passives_high
+CROSSED_BENCHES := dqs_delay offset clock_load vref_dac zq legs clocks_tx clocks_rx
+CROSSED_DECKS := clocks_tx clocks_rx
+CROSSED_slow_cold := --corner ss --at=vdd=0.665 --at=temp=0 --at=rscale=1.15 --at=cscale=1.15
+CROSSED_fast_hot_low := --corner ff --at=vdd=0.665 --at=temp=100 --at=rscale=0.85 --at=cscale=0.85
+CROSSED_ss_passives_low := --corner ss --at=vdd=0.665 --at=temp=100 --at=rscale=0.85 --at=cscale=0.85
+CROSSED_ff_passives_high := --corner ff --at=vdd=0.735 --at=temp=0 --at=rscale=1.15 --at=cscale=1.15
+CROSSED_RUNS := $(foreach crossing,$(CROSSINGS),$(CROSSED_BENCHES:%=build/crossed/$(crossing)/%.log))
+
+.PHONY: crossed crossed-runs
+crossed: netlists
+	rm -rf build/crossed
+	$(MAKE) --no-print-directory -j 3 crossed-runs
+	python3 benches/crossed/table.py $(foreach crossing,$(CROSSINGS),--crossing '$(crossing) $(CROSSED_$(crossing))') \
+		$(CROSSED_BENCHES:%=--bench %)
+
+crossed-runs: $(CROSSED_RUNS)
+
+# Record signoff's exit status and go on, because the table reports every failed run.
+# signoff refuses rscale on a deck that never reads it, and neither clock deck nor its cells does.
+build/crossed/%.log:
+	@mkdir -p $(@D)
+	/usr/bin/time -f "wall=%e user=%U system=%S" -o build/crossed/$*.time \
+		signoff sim signoff/bocca_dq.toml $(notdir $*) -j 1 --out build/crossed/$* \
+		$(if $(filter $(notdir $*),$(CROSSED_DECKS)),$(filter-out --at=rscale=%,$(CROSSED_$(patsubst %/,%,$(dir $*)))),$(CROSSED_$(patsubst %/,%,$(dir $*)))) \
+		> $@ 2>&1; echo "signoff sim exit status $$?" >> $@

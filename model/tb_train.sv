@@ -10,81 +10,42 @@ module tb_train;
   // Line bits of the pad waveform, as the read lane sends
   localparam int WAVEFORM_BITS = 296;
 
-  logic              clk_1g, clk_word;
-  logic              rst_n, phy_rst_n;
-  logic [1:0]        rclk;
-  logic [15:0][7:0]  rd_data, wr_data;
-  logic              drv_en, odt_en;
-  logic [1:0][5:0]   vref_code;
-  logic [15:0][4:0]  trim_even, trim_odd;
-  logic [1:0][1:0]   dqs_coarse;
-  logic [1:0][6:0]   dqs_fine;
-  logic [6:0]        pu_code, pd_code;
-  logic              zq_clk, zq_swap;
-  logic [6:0]        zq_pu_code, zq_pd_code;
-  logic              zq_comp_pu, zq_comp_pd;
-  logic [1:0]        dram_pattern;
-  logic              reg_write;
-  logic [7:0]        reg_addr;
-  logic [15:0]       reg_wdata, reg_rdata;
-  logic [15:0][15:0] tx_word, dram_user_word;
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [15:0][15:0] rx_word;
-  logic              rx_valid;
-  /* verilator lint_on UNUSEDSIGNAL */
+  `include "phy_harness.svh"
 
-  phy_logic u_logic (.*);
-
-  phy_model u_model (
-    .clk_1g, .rclk, .rd_data, .wr_data, .drv_en, .odt_en, .vref_code, .trim_even, .trim_odd,
-    .dqs_coarse, .dqs_fine, .pu_code, .pd_code, .zq_clk, .zq_swap, .zq_pu_code, .zq_pd_code,
-    .zq_comp_pu, .zq_comp_pd, .phy_rst_n, .dram_pattern, .dram_user_word
-  );
-
-  // Register port on the word clock
-  task automatic write_register(input logic [7:0] address, input logic [15:0] data);
-    @(negedge clk_word);
-    reg_write = 1'b1;
-    reg_addr = address;
-    reg_wdata = data;
-    @(negedge clk_word);
-    reg_write = 1'b0;
+  // Write the code registers as they stand, one address and value a line in hex
+  task automatic save_registers(string path);
+    logic [7:0] addresses [$];
+    logic [15:0] value;
+    int file;
+    addresses = '{ADDR_VREF, ADDR_DQS0, ADDR_DQS1, ADDR_ZQ, ADDR_SLIP};
+    for (int n = 0; n < 16; n++) addresses.push_back(ADDR_TRIM + 8'(n));
+    file = $fopen(path, "w");
+    if (file == 0) $fatal(1, "tb_train: cannot write %s", path);
+    $fwrite(file, "# code registers after training: address value\n");
+    foreach (addresses[i]) begin
+      read_register(addresses[i], value);
+      $fwrite(file, "%02h %04h\n", addresses[i], value);
+    end
+    $fclose(file);
   endtask
-
-  task automatic read_register(input logic [7:0] address, output logic [15:0] data);
-    @(negedge clk_word);
-    reg_addr = address;
-    @(negedge clk_word);
-    data = reg_rdata;
-  endtask
-
-  function automatic int signed_trim(logic [4:0] code);
-    return code[4] ? -int'(code[3:0]) : int'(code[3:0]);
-  endfunction
 
   initial begin
     /* verilator lint_off UNUSEDSIGNAL */
     logic [15:0] status, value, flags, errors;
     /* verilator lint_on UNUSEDSIGNAL */
     int limit, cycles, failures, flagged, closed;
-    string waveform;
+    string waveform, registers;
     real middle, threshold, margin;
 
     limit = LIMIT;
     void'($value$plusargs("limit=%d", limit));
     waveform = "pad_dq0.txt";
     void'($value$plusargs("waveform=%s", waveform));
+    registers = "registers.txt";
+    void'($value$plusargs("registers=%s", registers));
 
     // Reset the PHY and the logic
-    rst_n = 1'b0;
-    phy_rst_n = 1'b0;
-    reg_write = 1'b0;
-    reg_addr = '0;
-    reg_wdata = '0;
-    tx_word = '0;
-    dram_user_word = '0;
-    #20_000;
-    phy_rst_n = 1'b1;
+    reset_phy();
     #10_000;
     rst_n = 1'b1;
     repeat (8) @(posedge clk_word);
@@ -118,6 +79,8 @@ module tb_train;
     $display("tb_train: slip byte0=%0d byte1=%0d word_offset0=%0d word_offset1=%0d", value[3:0], value[7:4],
              u_model.word_offset[0], u_model.word_offset[1]);
 
+    save_registers(registers);
+
     // Slicers against the eye of the model
     flagged = 0;
     closed = 0;
@@ -130,7 +93,7 @@ module tb_train;
         threshold = u_model.threshold(n, parity);
         margin = u_model.eye_margin(n, parity);
         $display("tb_train: slicer dq=%0d parity=%0d trim=%0d flags=%0d errors=%0d offset_mv=%.2f threshold=%.5f middle=%.5f margin_mv=%.2f",
-                 n, parity, signed_trim(parity == 0 ? value[4:0] : value[12:8]), parity == 0 ? flags[2:0] : flags[10:8],
+                 n, parity, trim_value(parity == 0 ? value[4:0] : value[12:8]), parity == 0 ? flags[2:0] : flags[10:8],
                  parity == 0 ? errors[7:0] : errors[15:8], u_model.offset[n][parity] * 1e3, threshold, middle,
                  margin * 1e3);
         if ((parity == 0 ? flags[1:0] : flags[9:8]) != 2'b00) flagged++;

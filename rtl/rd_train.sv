@@ -368,6 +368,18 @@ module rd_train import phy_pkg::*; (
     endcase
   end
 
+  // Start the trim search of one slicer
+  task automatic start_search(input logic slicer);
+    lane <= slicer;
+    clipped_best <= 1'b0;
+    trim_size <= '0;
+    trim_down <= 1'b0;
+    near_size <= '0;
+    far_size <= 5'd16;
+    best_size <= '0;
+    best_gap <= '1;
+  endtask
+
   // Marker words at the checker
   logic is_first, is_second;
 
@@ -642,14 +654,7 @@ module rd_train import phy_pkg::*; (
           if (at_head) begin
             active <= head_good;
             trim_value <= '0;
-            lane <= !head_good[0];
-            clipped_best <= 1'b0;
-            trim_size <= '0;
-            trim_down <= 1'b0;
-            near_size <= '0;
-            far_size <= 5'd16;
-            best_size <= '0;
-            best_gap <= '1;
+            start_search(!head_good[0]);
             after_check <= TRIM_EVAL;
             if (head_good == 2'b00) state <= TRIM_DQ_END;
             else state <= TRIM_ITER;
@@ -743,14 +748,7 @@ module rd_train import phy_pkg::*; (
           reach[lane] <= (best_size == 4'd15) && best_gap > 7'd1;
           clip[lane] <= clipped_best;
           if (!lane && active[1]) begin
-            lane <= 1'b1;
-            clipped_best <= 1'b0;
-            trim_size <= '0;
-            trim_down <= 1'b0;
-            near_size <= '0;
-            far_size <= 5'd16;
-            best_size <= '0;
-            best_gap <= '1;
+            start_search(1'b1);
             state <= TRIM_ITER;
           end else begin
             state <= TRIM_DQ_END;

@@ -345,10 +345,10 @@ def test_delays_near_fail_far_from_the_prediction():
 
 # Delay run schedule and read-out
 
-def delay_waves(bench, corner, scale, pause=None):
+def delay_waves(bench, corner, scale, pause=None, codes=None):
     """Pad and clock waveforms of a line whose delay at each code is SCALE times the nominal, switching when
     each code reaches the line."""
-    segments, periods, paused = bench.delay_schedule(corner)
+    segments, periods, paused = bench.delay_schedule(corner, codes or bench.DELAY_CODES)
     paused = paused if pause is None else pause
     period = bench.DQS_PERIOD
     time = np.arange(0.0, (periods + 2) * period + bench.DQS_FLIGHT + 1.5e-9, 1 * PS)
@@ -381,6 +381,17 @@ def test_segment_delays_of_a_fast_line():
     found = bench.segment_delays(time, dqs, clock, 0.7, segments, periods, pause, "ff")
     expected = [0.85 * bench.NOMINAL_DELAY[code] for code in bench.DELAY_CODES]
     assert np.array(found) / PS == pytest.approx(np.array(expected) / PS, abs=1.0)
+
+
+def test_placing_run_reads_the_vernier_code():
+    print("the short run that places the vernier reads back its one code's delay within 1 ps, slow and fast")
+    from benches.model import tables as bench
+    for corner, scale in (("ss", 1.3), ("ff", 0.8)):
+        time, dqs, clock, segments, periods, pause = delay_waves(bench, corner, scale, codes=bench.PLACING_CODES)
+        assert [segment[:2] for segment in segments] == [bench.VERNIER_CODE]
+        found = bench.segment_delays(time, dqs, clock, 0.7, segments, periods, pause, corner)
+        assert len(found) == 1
+        assert found[0] / PS == pytest.approx(scale * bench.NOMINAL_DELAY[bench.VERNIER_CODE] / PS, abs=1.0)
 
 
 def test_segment_delays_need_the_pause():

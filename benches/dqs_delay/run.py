@@ -2,6 +2,8 @@
 
 import os
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -17,6 +19,7 @@ CLK_C_LOAD = "0.4f"
 FINE_HOLD = {"tt": 4, "ff": 4, "ss": 5}
 TAP_HOLD = {"tt": 6, "ff": 6, "ss": 8}
 REACHED_EDGE = 3
+LOST_LIMIT = 20
 LEAD_IN = 8
 # Every ordered tap change once, then tap 3 again for the check at the top fine code
 TAP_ORDER = [0, 1, 2, 3, 0, 2, 1, 3, 2, 0, 3, 1, 0, 3]
@@ -38,13 +41,13 @@ def fine_codes():
 
 
 def schedule(corner):
-    """Segments of (coarse, fine, hold in cycles, kind), in time order."""
+    """Segments of (coarse, fine, hold in cycles, kind) for the fine run and the tap run, each in time order."""
     hold = FINE_HOLD[corner]
-    segments = [(0, 0, LEAD_IN, "lead-in")]
-    segments += [(0, code, hold, "fine") for code in fine_codes()]
-    segments += [(tap, 0, TAP_HOLD[corner], "tap") for tap in TAP_ORDER]
-    segments += [(3, 127, hold + 1, "corner")]
-    return segments
+    lead_in = [(0, 0, LEAD_IN, "lead-in")]
+    fine = lead_in + [(0, code, hold, "fine") for code in fine_codes()]
+    taps = lead_in + [(tap, 0, TAP_HOLD[corner], "tap") for tap in TAP_ORDER]
+    taps += [(3, 127, hold + 1, "corner")]
+    return {"fine": fine, "taps": taps}
 
 
 def code_sources(segments):
@@ -69,7 +72,7 @@ def code_sources(segments):
     return lines, times, end
 
 
-def deck(segments):
+def deck(segments, waves):
     sources, times, end = code_sources(segments)
     text = f"""* dqs_delay bench
 {spice.header()}
@@ -104,7 +107,7 @@ Cload clk_out 0 {LOAD}
 .tran 2p {end:.6e} uic
 .control
 run
-wrdata waves.txt v(pad_t) v(pad_c) v(clk_t) v(clk_out) v(xdl.f34) v(xdl.c1_12) v(xdl.c2_12) v(xdl.c3_12) v(xdl.enb0) v(xdl.enb1) v(xdl.enb2) v(xdl.enb3) i(vdd)
+wrdata {waves} v(pad_t) v(pad_c) v(clk_t) v(clk_out) v(xdl.f34) v(xdl.c1_12) v(xdl.c2_12) v(xdl.c3_12) v(xdl.enb0) v(xdl.enb1) v(xdl.enb2) v(xdl.enb3) i(vdd)
 .endc
 .end
 """
@@ -126,8 +129,7 @@ class Waves:
         # lost inside the coarse chain after a large fine code jump shifts no other edge.
         first = delay.crossings(self.time, self.v["tap0"], vdd / 2, True)
         self.taps = [first[first > self.pad[0]]]
-        if len(self.taps[0]) < len(self.pad) - 20:
-            raise delay.DelayError("tap 0 lost edges against the DQS pair")
+        self.lost = [max(0, len(self.pad) - len(self.taps[0]))]
         for tap in range(1, 4):
             edges = delay.crossings(self.time, self.v[f"tap{tap}"], vdd / 2, True)
             paired = np.full(len(self.taps[0]), np.nan)
@@ -135,8 +137,7 @@ class Waves:
                 found = edges[(edges > before) & (edges <= before + 0.9 * PERIOD)]
                 if np.isfinite(before) and len(found):
                     paired[k] = found[0]
-            if np.sum(np.isnan(paired)) > 20:
-                raise delay.DelayError(f"tap {tap} lost edges against tap {tap - 1}")
+            self.lost.append(int(np.sum(np.isnan(paired))))
             self.taps.append(paired)
 
     def enabled(self, when):
@@ -160,6 +161,31 @@ class Waves:
             return self.through(index, tap)[2] < stop
         except delay.DelayError:
             return False
+
+
+def check_lost(runs):
+    """Edges lost at each tap, added over the runs, must not exceed LOST_LIMIT.
+
+    Each run also counts its last DQS edges, which reach the taps after its transient has ended.
+    """
+    for tap in range(4):
+        lost = sum(waves.lost[tap] for waves in runs)
+        if lost > LOST_LIMIT:
+            against = "the DQS pair" if tap == 0 else f"tap {tap - 1}"
+            raise delay.DelayError(f"tap {tap} lost {lost} edges against {against}")
+
+
+def simulate(decks, folder):
+    """Run every deck at once, and raise on any failed run once all have ended."""
+    def timed(name):
+        began = time.monotonic()
+        spice.run(decks[name], folder, f"dqs_delay_{name}")
+        print(f"{name} run done in {time.monotonic() - began:.0f} s", flush=True)
+
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        jobs = [pool.submit(timed, name) for name in decks]
+        for job in jobs:
+            job.result()
 
 
 def measure_fine(waves, segments, times):
@@ -240,54 +266,58 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = spice.run_folder()
     segments = schedule(corner)
-    text, times, end = deck(segments)
-    times = times + [end - 1.5e-9 - LEAD]
-    print(f"dqs_delay at {corner}: {len(segments)} code segments, {end * 1e9:.1f} ns of transient", flush=True)
+    decks, times = {}, {}
+    for name, part in segments.items():
+        decks[name], starts, end = deck(part, f"waves_{name}.txt")
+        times[name] = starts + [end - 1.5e-9 - LEAD]
+        print(f"dqs_delay at {corner}, {name} run: {len(part)} code segments, {end * 1e9:.1f} ns of transient", flush=True)
 
-    # Run one transient for every code
-    spice.run(text, folder, "dqs_delay")
-    print("transient done, reading the waveforms", flush=True)
-    waves = Waves(folder / "waves.txt", vdd)
+    # Run the fine sweep and the tap changes at once
+    simulate(decks, folder)
+    print("both transients done, reading the waveforms", flush=True)
+    runs = {name: Waves(folder / f"waves_{name}.txt", vdd) for name in segments}
+    check_lost(runs.values())
+    waves, tap_waves = runs["fine"], runs["taps"]
     ps = 1e12
 
     # Build the fine table on tap 0
     print("fine codes on tap 0", flush=True)
-    measured = {code: value * ps for code, value in measure_fine(waves, segments, times).items()}
+    measured = {code: value * ps for code, value in measure_fine(waves, segments["fine"], times["fine"]).items()}
     fine, model_error = delay.compose_fine(measured)
 
     # Add the coarse taps
     print("coarse taps and tap changes", flush=True)
-    static, change_error, change_cycles, narrowest = measure_taps(waves, segments, times)
+    static, change_error, change_cycles, narrowest = measure_taps(tap_waves, segments["taps"], times["taps"])
     offsets = [(static[tap] - static[0]) * ps for tap in range(4)]
     table = [fine + offset for offset in offsets]
-    tap_start = times[[k for k, s in enumerate(segments) if s[3] == "tap"][0]]
+    fine_end = times["fine"][-1]
 
     # Check tap 3 at the top fine code
-    corner_index = [k for k, s in enumerate(segments) if s[3] == "corner"][0]
-    corner_edges = waves.edges_between(times[corner_index] + SETTLE, times[corner_index + 1])[1:]
+    corner_index = [k for k, s in enumerate(segments["taps"]) if s[3] == "corner"][0]
+    corner_start, corner_stop = times["taps"][corner_index], times["taps"][corner_index + 1]
     corner_delay = None
-    for index in corner_edges:
-        if waves.taps[0][index] < times[corner_index + 1]:
-            corner_delay = waves.through(index, 3)[0] * ps
+    for index in tap_waves.edges_between(corner_start + SETTLE, corner_stop)[1:]:
+        if tap_waves.taps[0][index] < corner_stop:
+            corner_delay = tap_waves.through(index, 3)[0] * ps
     if corner_delay is None:
         raise delay.DelayError("tap 3 at fine code 127 has no clean DQS edge")
     additivity = abs(corner_delay - table[3][127])
     tap0_agreement = abs(static[0] * ps - measured[0])
     if tap0_agreement > 5:
-        raise delay.DelayError(f"tap 0 moved by {tap0_agreement:.1f} ps between the fine sweep and the tap changes")
+        raise delay.DelayError(f"tap 0 moved by {tap0_agreement:.1f} ps between the fine run and the tap run")
 
     # Walk the continuous order
     path = delay.continuous_path(table)
     largest, smallest = steps.worst_steps(fine)
-    window = (waves.time > START + 4 * PERIOD) & (waves.time < tap_start)
-    duty = delay.duty_error(waves.time, waves.v["clk_t"], vdd / 2, PERIOD, START + 4 * PERIOD, tap_start)
+    window = (waves.time > START + 4 * PERIOD) & (waves.time < fine_end)
+    duty = delay.duty_error(waves.time, waves.v["clk_t"], vdd / 2, PERIOD, START + 4 * PERIOD, fine_end)
     current = -float(np.mean(waves.v["idd"][window]))
     # Measure the output edge
     low_mark = delay.crossings(waves.time, waves.v["clk_out"], 0.2 * vdd, True)
     high_mark = delay.crossings(waves.time, waves.v["clk_out"], 0.8 * vdd, True)
-    low_mark = low_mark[(low_mark > START + 4 * PERIOD) & (low_mark < tap_start)]
+    low_mark = low_mark[(low_mark > START + 4 * PERIOD) & (low_mark < fine_end)]
     rise = [high_mark[high_mark > t][0] - t for t in low_mark if np.any(high_mark > t)]
-    out_high, _ = delay.pulses(waves.time, waves.v["clk_out"], vdd / 2, START + 4 * PERIOD, tap_start)
+    out_high, _ = delay.pulses(waves.time, waves.v["clk_out"], vdd / 2, START + 4 * PERIOD, fine_end)
 
     # Measure the output edge and swing on a steady code, because a code change can shorten one pulse
     edge = slowest_edge(waves.time, waves.v["clk_out"], vdd, *STEADY)

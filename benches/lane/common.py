@@ -1,5 +1,6 @@
 """Lane bench parts shared by both directions"""
 
+import json
 import re
 from pathlib import Path
 
@@ -38,3 +39,37 @@ def statics(levels):
         lines.append(f"Vs_{net} s_{net} 0 {powered('{vdd}') if level else 0}")
         lines.append(f"Rs_{net} s_{net} {net} 1k")
     return lines
+
+
+# Trained codes of the lane's DQ (DQ0 of byte 0), their ranges
+CODE_RANGES = {"pu": (0, 127), "pd": (0, 127), "vref": (0, 63), "coarse": (0, 3), "fine": (0, 127),
+               "trim_even": (-15, 15), "trim_odd": (-15, 15)}
+PER_BYTE = ("vref", "coarse", "fine", "trim_even", "trim_odd")
+
+
+def load_codes(path, names, error):
+    """The named codes that the logic trained on the model, from the model stage's file (LANE_CODES).
+
+    Per-byte and per-bit codes are taken for the lane's DQ. "vref_level" is the trained threshold in volts.
+    """
+    if not path or not Path(path).is_file():
+        raise error(f"no trained codes at {path!r}; the lane bench's model stage writes them (LANE_CODES)")
+    try:
+        trained = json.loads(Path(path).read_text())
+        codes = {}
+        for name in names:
+            if name == "vref_level":
+                codes[name] = float(trained[name])
+            else:
+                codes[name] = int(trained[name][0] if name in PER_BYTE else trained[name])
+    except (ValueError, KeyError, IndexError, TypeError) as problem:
+        raise error(f"the trained codes in {path} can't be read: {problem!r}") from None
+    for name, code in codes.items():
+        if name == "vref_level":
+            if not 0.2 < code < 0.8:
+                raise error(f"trained Vref level {code} V is not a level of this chip")
+            continue
+        low, high = CODE_RANGES[name]
+        if not low <= code <= high:
+            raise error(f"trained code {name} = {code} lies outside {low} to {high}")
+    return codes

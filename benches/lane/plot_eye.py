@@ -11,15 +11,16 @@ import numpy as np  # noqa: E402
 
 from measure import eye  # noqa: E402
 
-# The pad waveform that `signoff sim signoff/bocca_dq.toml lane --corner tt` leaves behind
-DEFAULT = Path("build/signoff/bocca_dq.sim.lane/spec/lane/tt/read_eye.npz")
-OUTPUT = Path("doc/img/read_eye_tt.png")
+# The pad waveform that `signoff sim signoff/bocca_dq.toml lane --corner CORNER` leaves behind
+DEFAULT = "build/signoff/bocca_dq.sim.lane/spec/lane/{corner}/read_eye.npz"
+OUTPUT = "doc/img/read_eye_{corner}.png"
 
 
-def main(source=DEFAULT, output=OUTPUT):
-    source = Path(source)
+def main(corner="tt", source=None):
+    source = Path(source or DEFAULT.format(corner=corner))
+    output = Path(OUTPUT.format(corner=corner))
     if not source.is_file():
-        raise SystemExit(f"no eye data at {source}; run the lane bench at tt first")
+        raise SystemExit(f"no eye data at {source}; run the lane bench at {corner} first")
     data = np.load(source)
     ui, start, threshold = float(data["ui"]), float(data["start"]), float(data["threshold"])
     bits = data["bits"]
@@ -39,7 +40,7 @@ def main(source=DEFAULT, output=OUTPUT):
     axes.axhline(threshold, color="tab:red", linewidth=1.0, label=f"threshold {threshold:.3f} V")
     axes.set_xlabel("time (ps)")
     axes.set_ylabel("pad voltage (V)")
-    axes.set_title(f"Read eye at the pad, tt: {result.height * 1e3:.0f} mV, {result.width:.2f} UI")
+    axes.set_title(f"Read eye at the pad, {corner}: {result.height * 1e3:.0f} mV, {result.width:.2f} UI")
     axes.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)
@@ -48,4 +49,4 @@ def main(source=DEFAULT, output=OUTPUT):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:2])
+    main(*sys.argv[1:3])

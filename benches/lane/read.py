@@ -249,28 +249,8 @@ def words_on_rclk(time, waves, vdd):
 
 def load_codes(path):
     """The codes that the logic trained on the model, for the lane's DQ (DQ0 of byte 0)."""
-    import json
-
-    if not path or not Path(path).is_file():
-        raise ReadError(f"no trained codes at {path!r}; the lane bench's model stage writes them (LANE_CODES)")
-    try:
-        trained = json.loads(Path(path).read_text())
-        codes = {"pu": int(trained["pu"]), "pd": int(trained["pd"]), "vref": int(trained["vref"][0]),
-                 "coarse": int(trained["coarse"][0]), "fine": int(trained["fine"][0]),
-                 "trim_even": int(trained["trim_even"][0]), "trim_odd": int(trained["trim_odd"][0]),
-                 "vref_level": float(trained["vref_level"])}
-    except (ValueError, KeyError, IndexError, TypeError) as error:
-        raise ReadError(f"the trained codes in {path} can't be read: {error!r}") from None
-    limits = {"pu": 127, "pd": 127, "vref": 63, "coarse": 3, "fine": 127}
-    for name, top in limits.items():
-        if not 0 <= codes[name] <= top:
-            raise ReadError(f"trained code {name} = {codes[name]} lies outside 0 to {top}")
-    for name in ("trim_even", "trim_odd"):
-        if not -15 <= codes[name] <= 15:
-            raise ReadError(f"trained code {name} = {codes[name]} lies outside -15 to 15")
-    if not 0.2 < codes["vref_level"] < 0.8:
-        raise ReadError(f"trained Vref level {codes['vref_level']} V is not a level of this chip")
-    return codes
+    return common.load_codes(path, ("pu", "pd", "vref", "coarse", "fine", "trim_even", "trim_odd", "vref_level"),
+                             ReadError)
 
 
 def run(folder):

@@ -13,6 +13,7 @@ DIRECTIONS = ("read", "write")
 from benches.lane import read, write
 from benches.model import run as model_bench
 from measure import agreement, spice
+from model import budget
 
 # Line bits each direction sends in its lane run
 BITS_SENT = {"read": read.LANE_BITS, "write": write.WORDS * 8}
@@ -30,7 +31,7 @@ def model_stage(folder):
     codes = dict(result["codes"], vref_level=result["threshold"])
     path = folder / CODES_FILE
     path.write_text(json.dumps(codes, indent=1) + "\n")
-    return result["figures"], path
+    return dict(result["figures"], tables=result["tables"]), path
 
 
 def directions(codes):
@@ -76,6 +77,10 @@ def compare(folder, model):
     print(f"agree_height_pct = {height:.4g}", flush=True)
     print(f"agree_width_pct = {width:.4g}", flush=True)
 
+    # Set the budget's energy roll-up beside the lane's measured energy
+    rollup = budget.energy_rollup(model["tables"], model["pu_code"], lane)
+    budget.print_energy(rollup, log=lambda line: print(f"lane: {line}", flush=True))
+
 
 def main():
     folder = Path(spice.run_folder()).resolve()
@@ -93,7 +98,7 @@ def main():
 
     try:
         compare(folder, model)
-    except (agreement.AgreementError, ValueError, KeyError) as error:
+    except (agreement.AgreementError, budget.BudgetError, ValueError, KeyError) as error:
         print(f"lane: no comparison with the model: {error}", flush=True)
         return 1
     return 0

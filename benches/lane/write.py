@@ -309,19 +309,7 @@ def write_deck(setup, words, codes, stop, record):
 
 def load_codes(path):
     """The pull-up and pull-down codes that the logic's ZQ calibration found on the model."""
-    import json
-
-    if not path or not Path(path).is_file():
-        raise WriteError(f"no trained codes at {path!r}; the lane bench's model stage writes them (LANE_CODES)")
-    try:
-        trained = json.loads(Path(path).read_text())
-        codes = {"pu": int(trained["pu"]), "pd": int(trained["pd"])}
-    except (ValueError, KeyError, TypeError) as error:
-        raise WriteError(f"the trained codes in {path} can't be read: {error!r}") from None
-    for name, code in codes.items():
-        if not 0 <= code <= 127:
-            raise WriteError(f"trained code {name} = {code} lies outside 0 to 127")
-    return codes
+    return common.load_codes(path, ("pu", "pd"), WriteError)
 
 
 # Bench

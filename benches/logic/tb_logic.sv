@@ -16,46 +16,7 @@ module tb_logic;
   // Share of the replica range by which a ZQ resistor must clear its ends to be judged
   localparam real ZQ_MARGIN = 0.10;
 
-  // Logic and model
-  logic              clk_1g, rst_n, phy_rst_n;
-  logic [1:0]        rclk;
-  logic [15:0][7:0]  rd_data, wr_data;
-  logic              drv_en, odt_en;
-  logic [1:0][5:0]   vref_code;
-  logic [15:0][4:0]  trim_even, trim_odd;
-  logic [1:0][1:0]   dqs_coarse;
-  logic [1:0][6:0]   dqs_fine;
-  logic [6:0]        pu_code, pd_code;
-  logic              zq_clk, zq_swap;
-  logic [6:0]        zq_pu_code, zq_pd_code;
-  logic              zq_comp_pu, zq_comp_pd;
-  logic [1:0]        dram_pattern, sent_pattern;
-  logic              clk_word;
-  logic              reg_write;
-  logic [7:0]        reg_addr;
-  logic [15:0]       reg_wdata, reg_rdata;
-  logic [15:0][15:0] tx_word, rx_word, dram_user_word;
-  logic              rx_valid;
-
-  phy_logic u_logic (
-    .clk_1g, .rst_n, .rclk, .rd_data, .wr_data, .drv_en, .odt_en,
-    .vref_code, .trim_even, .trim_odd, .dqs_coarse, .dqs_fine, .pu_code, .pd_code,
-    .zq_clk, .zq_swap, .zq_pu_code, .zq_pd_code, .zq_comp_pu, .zq_comp_pd,
-    .dram_pattern, .clk_word, .reg_write, .reg_addr, .reg_wdata, .reg_rdata,
-    .tx_word, .rx_word, .rx_valid
-  );
-
-  phy_model u_model (
-    .clk_1g, .rclk, .rd_data, .wr_data, .drv_en, .odt_en,
-    .vref_code, .trim_even, .trim_odd, .dqs_coarse, .dqs_fine, .pu_code, .pd_code,
-    .zq_clk, .zq_swap, .zq_pu_code, .zq_pd_code, .zq_comp_pu, .zq_comp_pd,
-    .phy_rst_n, .dram_pattern (sent_pattern), .dram_user_word
-  );
-
-  // The bench DRAM can send PRBS7 after training, whatever the logic asks for
-  logic bench_prbs;
-
-  assign sent_pattern = bench_prbs ? PATTERN_PRBS : dram_pattern;
+  `include "phy_harness.svh"
 
   // Check bookkeeping
   int checks = 0;
@@ -74,30 +35,7 @@ module tb_logic;
     $finish;
   endfunction
 
-  // Register port, driven on the falling edge of the word clock
-
-  task automatic write_register(logic [7:0] address, logic [15:0] data);
-    @(negedge clk_word);
-    reg_write = 1'b1;
-    reg_addr = address;
-    reg_wdata = data;
-    @(negedge clk_word);
-    reg_write = 1'b0;
-  endtask
-
-  // Read data is registered on the rising edge after the address
-  task automatic read_register(logic [7:0] address, output logic [15:0] data);
-    @(negedge clk_word);
-    reg_addr = address;
-    @(negedge clk_word);
-    data = reg_rdata;
-  endtask
-
   // Model values
-
-  function automatic int trim_value(logic [4:0] code);
-    return code[4] ? -int'(code[3:0]) : int'(code[3:0]);
-  endfunction
 
   function automatic real magnitude(real x);
     return x < 0.0 ? -x : x;
@@ -549,21 +487,12 @@ module tb_logic;
 
   initial begin
     string case_path;
-    phy_rst_n = 1'b0;
-    rst_n = 1'b0;
-    reg_write = 1'b0;
-    reg_addr = '0;
-    reg_wdata = '0;
-    tx_word = '0;
-    dram_user_word = '0;
     user_running = 0;
-    bench_prbs = 0;
     if (!$value$plusargs("case=%s", case_path)) case_path = "(none)";
     $display("logic_tb: case %s", case_path);
 
     // Reset the PHY, then the logic
-    #20000;
-    phy_rst_n = 1'b1;
+    reset_phy();
     repeat (20) @(posedge clk_1g);
     rst_n = 1'b1;
     repeat (16) @(posedge clk_1g);

@@ -12,8 +12,10 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.model import cache
 from measure import eye, prbs, spice
 from measure import tables as table_file
+from model import budget
 
 ROOT = Path(__file__).resolve().parents[2]
 BINARY = ROOT / "build/verilator/tb_train"
@@ -158,11 +160,19 @@ def cpu_of_children():
 
 
 def make_tables(folder):
+    """The tables file at the run's corner and the CPU seconds that making it took."""
     if TABLES_FILE:
         print(f"model: tables from {TABLES_FILE} (MODEL_TABLES), no tables run", flush=True)
-        return Path(TABLES_FILE).resolve()
+        return Path(TABLES_FILE).resolve(), 0.0
     from benches.model.tables import make_tables as run_tables
-    return Path(run_tables(folder)).resolve()
+
+    def make(place):
+        started = time.process_time() + cpu_of_children()
+        path = run_tables(place)
+        return path, time.process_time() + cpu_of_children() - started
+
+    path, cpu = cache.shared_tables(folder, make, log=lambda line: print(line, flush=True))
+    return path.resolve(), cpu
 
 
 def run_training(folder, tables):
@@ -191,9 +201,7 @@ def train(folder):
     build()
 
     # Tables at the run's corner
-    started = time.process_time() + cpu_of_children()
-    tables = make_tables(folder)
-    tables_cpu = time.process_time() + cpu_of_children() - started
+    tables, tables_cpu = make_tables(folder)
     entries = table_file.read_table(tables)
     print(f"model: {entries.get('corner', '?')} tables in {tables_cpu:.1f} CPU s, {tables}", flush=True)
 
@@ -224,6 +232,9 @@ def train(folder):
     pad = pad_eye(folder / "pad_dq0.txt", level)
     print(f"model: DQ0 pad eye {pad.height * 1e3:.1f} mV by {pad.width:.3f} UI around {level:.4f} V", flush=True)
 
+    # Statistical eye of DQ0 at 1e-12 at the trained codes
+    statistical = budget.bench_figures(entries, codes, level, log=lambda line: print(line, flush=True))
+
     (folder / "codes.json").write_text(json.dumps(codes, indent=1) + "\n")
     figures = {
         "train_failures": found["failures"],
@@ -242,6 +253,8 @@ def train(folder):
         "threshold_error_mv": misplaced * 1e3,
         "eye_height_mv": pad.height * 1e3,
         "eye_width_ui": pad.width,
+        "timing_margin_ui": statistical["timing_margin_ui"],
+        "budget_height_mv": statistical["budget_height_mv"],
         "train_sim_us": result["sim_ns"] / 1e3,
         "tables_cpu_s": tables_cpu,
         "train_cpu_s": train_cpu,
@@ -257,6 +270,17 @@ def main():
         return 1
     for name, value in result["figures"].items():
         print(f"{name} = {value:.6g}", flush=True)
+
+    # Hold the trained codes through the temperature range, in this bench alone
+    from benches.model import drift
+
+    try:
+        figures = drift.stage(spice.run_folder(), result)
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
+        print(f"model: drift stage failed: {error}", flush=True)
+        return 1
+    for name, value in (figures or {}).items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}", flush=True)
     return 0
 
 

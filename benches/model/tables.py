@@ -22,7 +22,7 @@ DQS_PERIOD = read.DQS_PERIOD
 STEP = read.STEP
 DATA_EDGE = read.DATA_EDGE
 SEED = read.SEED
-PARALLEL = 3
+PARALLEL = 4
 
 # Channel responses
 # The pads still drift slowly after power-up, so every stepped copy is read against a quiet copy
@@ -72,6 +72,10 @@ FINE_EXIT = {"tt": 0.45e-9, "ss": 0.7e-9, "ff": 0.4e-9}
 # slicer's sampling instant moves by 2 SLIDE a period across SWEEP around the clock edge. The flips fell
 # 2.6 to 6.9 ps before the expected clock edge at tt, ss and ff, so the sweep leaves at least 7 ps either side.
 VERNIER_CODE = (0, 64)
+
+# The vernier is placed from a short delay run at its own code, so that it need not wait for the whole
+# delay run
+PLACING_CODES = [VERNIER_CODE]
 VERNIER_LEAD, VERNIER_PRELUDE = 5, 8
 SWEEP = (-17e-12, 5e-12)
 SLIDE = 1e-12
@@ -362,8 +366,8 @@ def vref_sweep(folder):
 
 # Delay table
 
-def delay_schedule(corner):
-    """Segments of the delay run in time order, as (coarse, fine, code change time, first measured period),
+def delay_schedule(corner, codes=DELAY_CODES):
+    """Segments of a delay run through CODES in time order, as (coarse, fine, code change time, first measured period),
     the run's length in periods, and the period in which the strobe pauses.
 
     A code reaches the decoder half a period before the segment's first DQS edge reaches the pads. The first
@@ -373,9 +377,9 @@ def delay_schedule(corner):
     """
     settle, fine_exit, line_exit = HOLD[corner]
     segments, period, pause = [], LEAD_PERIODS, None
-    for index, (coarse, fine) in enumerate(DELAY_CODES):
-        tap_change = index > 0 and coarse != DELAY_CODES[index - 1][0]
-        tap_next = index + 1 == len(DELAY_CODES) or coarse != DELAY_CODES[index + 1][0]
+    for index, (coarse, fine) in enumerate(codes):
+        tap_change = index > 0 and coarse != codes[index - 1][0]
+        tap_next = index + 1 == len(codes) or coarse != codes[index + 1][0]
         change = (period + 0.5) * DQS_PERIOD + DQS_FLIGHT
         if index == 0:
             pause = period + 1
@@ -387,7 +391,7 @@ def delay_schedule(corner):
     return segments, period, pause
 
 
-def delay_deck(setup, codes, segments, periods, pause):
+def delay_deck(setup, codes, segments, periods, pause, record="delay.dat"):
     """One delay line behind its own receiver and decoder with the byte's clock load, stepped through the
     codes while the DRAM's strobe toggles with one pause in the first segment."""
     lines = setup.header("bocca-dq model tables: DQS delay")
@@ -428,9 +432,9 @@ def delay_deck(setup, codes, segments, periods, pause):
               f"Xline clk_t {read.bus('coarse', 1)} {code} clk_even vdd_line 0 dqs_delay",
               "Cw_even clk_even 0 {60f*cscale}"]
     lines += [f"Xload{k} clk_even 0 0 vdd_line 0 dq_clock_load" for k in range(BYTE_DQS)]
-    record = ["v(dqs_t)", "v(dqs_c)", "v(clk_even)"]
-    lines += [f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g} uic", ".control", "save " + " ".join(record), "run",
-              "wrdata delay.dat " + " ".join(record), ".endc"]
+    saved = ["v(dqs_t)", "v(dqs_c)", "v(clk_even)"]
+    lines += [f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g} uic", ".control", "save " + " ".join(saved), "run",
+              f"wrdata {record} " + " ".join(saved), ".endc"]
     return "\n".join(lines) + "\n.end\n"
 
 
@@ -509,7 +513,7 @@ def segment_delays(time, dqs, clock, vdd, segments, periods, pause, corner):
             caused = [out[start + edge - after] for edge in chosen if start + edge - after < len(out)]
             values = [clock_edge - pad[edge] for edge, clock_edge in zip(chosen, caused)]
         else:
-            before = DELAY_CODES[index - 1]
+            before = segments[index - 1][:2]
             predicted = found[-1] * NOMINAL_DELAY[(coarse, fine)] / NOMINAL_DELAY[before]
             values = list(tables.delays_near(pad[chosen], out, predicted, DQS_PERIOD))
 
@@ -655,19 +659,30 @@ def make_tables(folder):
         print(f"tables {corner}: pull-up leg {pull_up[codes['pu']]:.1f} ohm at code {codes['pu']}, "
               f"pull-down leg {pull_down[codes['pd']]:.1f} ohm at code {codes['pd']}", flush=True)
 
-        # Start the delay line, channel, Vref and ZQ comparator runs
-        segments, periods, pause = delay_schedule(corner)
-        line = pool.submit(timed_run, delay_deck(setup, codes, segments, periods, pause), folder, "delay")
+        # Place the vernier from a short delay run at its code and the channel's pad levels, then start it
+        # ahead of the other runs
+        schedule = delay_schedule(corner, PLACING_CODES)
+        placing = pool.submit(timed_run, delay_deck(setup, codes, *schedule, record="placing.dat"), folder, "placing")
         channel = pool.submit(timed_run, channel_deck(setup, codes, VREF_FRACTION * vdd), folder, "channel")
-        (folder / "sweep.txt").unlink(missing_ok=True)
-        vref = pool.submit(timed_run, vref_sweep(folder), folder, "vref")
-        zq = pool.submit(zq_figures, folder)
-
         _, cpu["channel"] = channel.result()
         responses = channel_tables(folder)
         middle = 0.5 * (responses["pad_low"] + responses["pad_high"])
         print(f"tables {corner}: pad {responses['pad_low']:.4f} to {responses['pad_high']:.4f} V, pulse peak "
               f"{responses['victim'].max() * 1e3:.1f} mV, pad delay {responses['pad_delay'] * 1e12:.1f} ps", flush=True)
+        _, cpu["placing"] = placing.result()
+        time, waves = spice.read_wrdata(folder / "placing.dat", ["dqs_t", "dqs_c", "clk_even"])
+        placing = segment_delays(time, waves["dqs_t"] - waves["dqs_c"], waves["clk_even"], vdd, *schedule,
+                                 corner)[0]
+        print(f"tables {corner}: line delay {placing * 1e12:.1f} ps at code {VERNIER_CODE[0]}/{VERNIER_CODE[1]} "
+              "places the vernier", flush=True)
+        vernier = pool.submit(timed_run, vernier_deck(setup, codes, middle, placing), folder, "vernier")
+
+        # Start the delay line, Vref and ZQ comparator runs
+        segments, periods, pause = delay_schedule(corner)
+        line = pool.submit(timed_run, delay_deck(setup, codes, segments, periods, pause), folder, "delay")
+        (folder / "sweep.txt").unlink(missing_ok=True)
+        vref = pool.submit(timed_run, vref_sweep(folder), folder, "vref")
+        zq = pool.submit(zq_figures, folder)
 
         _, cpu["delay"] = line.result()
         time, waves = spice.read_wrdata(folder / "delay.dat", ["dqs_t", "dqs_c", "clk_even"])
@@ -676,10 +691,8 @@ def make_tables(folder):
         measured = dict(zip(DELAY_CODES, delays))
         for (coarse, fine), value in measured.items():
             print(f"tables {corner}: line delay {value * 1e12:.1f} ps at code {coarse}/{fine}", flush=True)
-
-        # Place the vernier from the line's delay at its code
-        deck = vernier_deck(setup, codes, middle, measured[VERNIER_CODE])
-        vernier = pool.submit(timed_run, deck, folder, "vernier")
+        print(f"tables {corner}: the placing run's delay lies {(placing - measured[VERNIER_CODE]) * 1e12:+.2f} ps from "
+              "the delay run's", flush=True)
 
         _, cpu["vref"] = vref.result()
         vref_table, _, _ = vref_bench.static_levels(folder / "sweep.txt")
@@ -746,10 +759,11 @@ def make_tables(folder):
 
     # Print the CPU time of each table
     per_table = {"channel": cpu["channel"], "vref": cpu["vref"], "trim": cpu["trim"], "offset_sigma": cpu["sigma"],
-                 "sample": cpu["delay"] + cpu["vernier"], "leg": cpu["leg"], "zq": cpu["zq"]}
+                 "sample": cpu["placing"] + cpu["delay"] + cpu["vernier"], "leg": cpu["leg"], "zq": cpu["zq"]}
     for name, seconds in per_table.items():
         print(f"tables {corner}: {name} table took {seconds:.1f} CPU s", flush=True)
-    print(f"tables {corner}: the delay run took {cpu['delay']:.1f} and the vernier {cpu['vernier']:.1f} CPU s", flush=True)
+    print(f"tables {corner}: the placing run took {cpu['placing']:.1f}, the delay run {cpu['delay']:.1f} and the "
+          f"vernier {cpu['vernier']:.1f} CPU s", flush=True)
     print(f"tables {corner}: {sum(per_table.values()) / 60:.2f} CPU min in all, written to {path}", flush=True)
     return path
 

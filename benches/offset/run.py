@@ -2,12 +2,16 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from benches.offset.reach import reach
 from measure import mismatch, offset, spice
 
 SEEDS = range(1, 21)
+
+# Seeds searched at once, one ngspice run each
+PARALLEL = 3
 SLICERS = ("even", "odd")
 PREAMP_COPY = "main"
 
@@ -358,15 +362,19 @@ def main():
                                    "clk_cin_low_ff", "slicers_current"])
     print(f"nominal: preamp gain {nominal['preamp_gain']:.3f}, bandwidth {nominal['preamp_bw'] / 1e9:.2f} GHz", flush=True)
 
-    # Searches, one ngspice run per seed
+    # Search each seed in its own ngspice run
+    def search(seed):
+        return seed_results(spice.run(deck(netlist, seed), folder, f"seed{seed}"), vdd)
+
     results = {}
-    for seed in SEEDS:
-        log = spice.run(deck(netlist, seed), folder, f"seed{seed}")
-        results[seed] = seed_results(log, vdd)
-        line = ", ".join(f"{slicer} raw {r['raw'] * 1e3:+.2f} mV, code {r['code']:+d} leaves {r['residual'] * 1e3:+.2f} mV, "
-                         f"reach +{'>' * r['up_bound']}{r['up'] * 1e3:.1f}/-{'>' * r['down_bound']}{r['down'] * 1e3:.1f} mV"
-                         for slicer, r in results[seed].items())
-        print(f"seed {seed}: {line}", flush=True)
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        found = pool.map(search, SEEDS)
+        for seed in SEEDS:
+            results[seed] = next(found)
+            line = ", ".join(f"{slicer} raw {r['raw'] * 1e3:+.2f} mV, code {r['code']:+d} leaves "
+                             f"{r['residual'] * 1e3:+.2f} mV, reach +{'>' * r['up_bound']}{r['up'] * 1e3:.1f}/"
+                             f"-{'>' * r['down_bound']}{r['down'] * 1e3:.1f} mV" for slicer, r in results[seed].items())
+            print(f"seed {seed}: {line}", flush=True)
 
     # Worst over seeds and slicers
     every = {(seed, slicer): r for seed, pair in results.items() for slicer, r in pair.items()}

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[2]
 SOURCES = ["phy_pkg.sv", "zq_cal.sv", "rd_fifo.sv", "gearbox.sv", "prbs7.sv", "phy_regs.sv", "phy_seq.sv",
            "rd_train.sv", "phy_logic.sv"]
 TESTBENCH = ROOT / "benches/reset/tb_reset.sv"
+INCLUDES = ROOT / "benches/common"
 RESULT = re.compile(r"^unknown_outputs (\d+)$", re.M)
 
 
@@ -38,7 +39,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     sources = [str(ROOT / "rtl" / name) for name in SOURCES] + [str(TESTBENCH)]
     print(f"building the logic and tb_reset in Icarus, run folder {folder}", flush=True)
-    run_tool(["iverilog", "-g2012", "-o", "tb_reset.vvp", "-s", "tb_reset"] + sources, folder, "iverilog")
+    run_tool(["iverilog", "-g2012", "-I", str(INCLUDES), "-o", "tb_reset.vvp", "-s", "tb_reset"] + sources, folder, "iverilog")
     print("running the logic from reset with every input known", flush=True)
     text = run_tool(["vvp", "-n", "tb_reset.vvp"], folder, "vvp")
     if "$finish called" not in text:

@@ -3,34 +3,14 @@
 
 module tb_reset;
 
-  logic              clk_1g = 1'b0;
-  logic              rst_n;
-  logic [1:0]        rclk = 2'b00;
-  logic [15:0][7:0]  rd_data;
-  logic [15:0][7:0]  wr_data;
-  logic              drv_en, odt_en;
-  logic [1:0][5:0]   vref_code;
-  logic [15:0][4:0]  trim_even, trim_odd;
-  logic [1:0][1:0]   dqs_coarse;
-  logic [1:0][6:0]   dqs_fine;
-  logic [6:0]        pu_code, pd_code;
-  logic              zq_clk, zq_swap;
-  logic [6:0]        zq_pu_code, zq_pd_code;
-  logic              zq_comp_pu = 1'b0, zq_comp_pd = 1'b0;
-  logic [1:0]        dram_pattern;
-  logic              clk_word;
-  logic              reg_write = 1'b0;
-  logic [7:0]        reg_addr = 8'h00;
-  logic [15:0]       reg_wdata = 16'h0000;
-  logic [15:0]       reg_rdata;
-  logic [15:0][15:0] tx_word;
-  logic [15:0][15:0] rx_word;
-  logic              rx_valid;
+  // The logic alone, its PHY inputs driven here
+  `define PHY_HARNESS_LOGIC_ONLY
+  `include "phy_harness.svh"
 
-  phy_logic dut (.*);
-
-  // Hold the data inputs at known values
+  // Hold the data and comparator inputs at known values
   initial begin
+    zq_comp_pu = 1'b0;
+    zq_comp_pd = 1'b0;
     for (int n = 0; n < 16; n++) begin
       rd_data[n] = 8'(8'h35 + 8'(n));
       tx_word[n] = 16'(16'h5A00 + 16'(n));
@@ -38,7 +18,11 @@ module tb_reset;
   end
 
   // Run the PHY clocks through the reset, the byte clocks at their own phases
-  always #500 clk_1g = ~clk_1g;
+  initial begin
+    clk_1g = 1'b0;
+    rclk = 2'b00;
+    forever #500 clk_1g = ~clk_1g;
+  end
   initial begin
     #130;
     forever #500 rclk[0] = ~rclk[0];
@@ -79,7 +63,7 @@ module tb_reset;
   int now;
 
   initial begin
-    rst_n = 1'b0;
+    hold_reset();
     #40000;
     rst_n = 1'b1;
     $display("reset released at %0t ps", $time);

@@ -9,11 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.legs.run import BITS, code_nets, code_sources
 from measure import impedance, spice
 
 ROOT = Path(__file__).resolve().parents[2]
 CODES = impedance.CODES
-BITS = 7
 RESISTOR = 240.0
 ENDS = {"low": 0.99, "high": 1.01}
 TARGETS = {"pu": 34.0, "pd": 34.0, "odt": 40.0}
@@ -43,19 +43,6 @@ class BenchError(RuntimeError):
     pass
 
 
-def bus(prefix):
-    return " ".join(f"{prefix}{bit}" for bit in reversed(range(BITS)))
-
-
-def code_sources(prefix, code=0):
-    """Static code levels through 1 kohm, as the register outputs drive them."""
-    lines = []
-    for bit in range(BITS):
-        level = "{vdd}" if code >> bit & 1 else "0"
-        lines += [f"v{prefix}{bit} {prefix}{bit}_src 0 {level}", f"r{prefix}{bit} {prefix}{bit}_src {prefix}{bit} 1k"]
-    return "\n".join(lines)
-
-
 def table_deck():
     """The PU replica from VDDQ into the pin and the PD replica from the midpoint, both held at VDDQ/2, at every
     code in one run."""
@@ -71,8 +58,8 @@ def table_deck():
 vq vddq 0 {{vdd}}
 {code_sources("cu")}
 {code_sources("cd")}
-xpu vddq {bus("cu")} pin vddq 0 pu_leg
-xpd vddq {bus("cd")} mid vddq 0 pd_leg
+xpu vddq {code_nets("cu")} pin vddq 0 pu_leg
+xpd vddq {code_nets("cd")} mid vddq 0 pd_leg
 vpin pin 0 0
 vmid mid 0 0
 .csparam vq={{vdd}}
@@ -117,9 +104,9 @@ def check_deck(codes):
         lines += [
             code_sources(f"pu_{end}_", pu_code),
             code_sources(f"pd_{end}_", pd_code),
-            f"xdriver_{end} dout drv_en odt_en {bus(f'pu_{end}_')} {bus(f'pd_{end}_')} pad_{end} vdd vddq 0 dq_driver",
+            f"xdriver_{end} dout drv_en odt_en {code_nets(f'pu_{end}_')} {code_nets(f'pd_{end}_')} pad_{end} vdd vddq 0 dq_driver",
             f"vpad_{end} pad_{end} 0 0",
-            f"xzq_{end} zq_{end} comp_clk swap {bus(f'pu_{end}_')} {bus(f'pd_{end}_')} comp_pu_{end} comp_pd_{end} vddq 0 zq_cal",
+            f"xzq_{end} zq_{end} comp_clk swap {code_nets(f'pu_{end}_')} {code_nets(f'pd_{end}_')} comp_pu_{end} comp_pd_{end} vddq 0 zq_cal",
             f"rzq_{end} zq_{end} 0 {RESISTOR * ENDS[end]:.6g}",
         ]
     lines.append(".csparam vq={vdd}")
