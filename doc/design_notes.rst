@@ -573,11 +573,105 @@ Trim thresholds shift with the other slicer
    this error of up to about 2 mV, and it is left open.
 
 Tables too costly
-   The tables take 11.6 to 14.3 CPU minutes a corner (``model`` bench in the CI run of commit
-   1e7fdae), against the plan's 3. The
-   vernier and the delay run were shortened (from 16 to 11 vernier samples and 87 to 73 delay-run
-   periods at tt), which saved about 85 CPU s. Trim codes interpolated from fewer measured codes
-   missed the full table by 2.6 to 6 mV and were not kept. The rest stays open.
+   The tables took 11.6 to 14.3 CPU minutes a corner (``model`` bench in the CI run of commit
+   1e7fdae), against the plan's 3, and the ``model`` and ``lane`` benches each made them at every
+   corner. The vernier and the delay run were shortened first (from 16 to 11 vernier samples and 87
+   to 73 delay-run periods at tt), which saved about 85 CPU s. Trim codes interpolated from fewer
+   measured codes missed the full table by 2.6 to 6 mV and were not kept.
+
+   The two benches now take one set of tables per corner (``benches/model/cache.py``). The first run
+   that needs them makes them in ``build/tables/KEY``, where KEY digests the corner's settings, the
+   header and the files it includes, the leaf netlist without its title line, and the project's
+   sources, and a run with the same inputs waits for that file. A patched copy, as a planted fault
+   makes, has other inputs and makes its own. The vernier was placed from the whole delay run, so it
+   waited for it. A short delay run at the vernier's own code (23 CPU s at tt) now places it, and it
+   runs beside the whole delay run. The placing run's delay lay 0.12 ps from the delay run's at tt.
+   Run by hand at tt with little else on the machine, the tables took 8.3 CPU minutes and the whole
+   ``model`` bench 3.3 minutes of wall time (``signoff sim ... model --corner tt``). The tables still
+   cost more than the plan's 3 CPU minutes.
+
+CI over its time with the drift stage
+   The CI run of commit 91b9534 ran the drift stage in the ``model`` bench at every corner, which made
+   four more sets of tables (23 CPU minutes at tt, 12 to 13 at ss and ff), with ``signoff run -j 5``.
+   The machine stayed at a load of 11 to 13 on eight cores for the whole spec check, and the lane's
+   write direction took 22 to 24 minutes of wall time for about 11 CPU minutes. The drift stage now
+   runs by ``make drift`` outside CI, as the specification asks of longer sweeps, and CI runs
+   ``signoff run -j 6`` so that the short benches start beside the lanes.
+
+Slicer faults broke the trim walk
+   Two slips tried as the planted circuit fault of the model (the trim's sign switch gated by the
+   wrong signal, and a trim resistor tied to ground) stopped the tables run instead of failing its
+   row. With a trim that hardly moves the threshold, the trim table's walk lost the threshold behind
+   its 2 mV window and ended on "every decision is 0/1". The fault that was kept (a ladder resistor
+   ten times its value in the Vref DAC) fails training at every corner. The walk still fails hard on
+   such a slicer, which is the right outcome for a broken trim but not a measured one.
+
+Drift
+-----
+
+DQS delay moves half a UI from 0 to 100 C at ss
+   With the codes trained at one end of 0 to 100 C held while the model ran on the tables of the
+   other end, tt and ff gave no errors but ss gave 33,866 errors in 2,097,152 bits (``model`` bench
+   in the CI run of commit 91b9534). At a held fine code the sampling instant moved from 556 ps at 0 C to 615 ps at 100 C,
+   against the eye centre at 559 ps: 57 ps, or 0.46 UI. At tt the same shift is 48 ps. A held DQS
+   code does not survive the whole range at ss. The stretch row drift_held stays pending.
+   Tracking the line's temperature (a replica line or periodic DQS retraining) is not built.
+
+Mismatch beyond the receiver
+----------------------------
+
+Vref buffer offset over one Vref step
+   Over ten seeds the buffer's offset reached 7.1 to 7.3 mV (``mismatch`` bench by hand at tt, ss
+   and ff), against one Vref step (3.9 mV). The seeded offsets spread about 3.9 mV rms, so the limit
+   is about one sigma of the buffer's input pair. A byte-wide offset moves every threshold of the
+   byte together and read training's Vref sweep takes it out, but the row holds the untrained offset.
+   On a copy of the tree, four times the fins in the pair and mirror alone left 4.8 mV at ss, because
+   the offset without mismatch moved to -1.4 mV; matching the tail to the new mirror as well gave 2.70,
+   3.70 and 2.58 mV with the ``vref_dac`` rows met at ss (``doc/attempts/vref_buf_offset-1.md`` and
+   ``-2.md``). It costs 2,926 fins against 814 and doubles the settling time, and it is not in the leaf
+   yet, so the row stays pending.
+
+ZQ comparator offset left after swap averaging
+   After swap averaging the comparator still leaves 0.9 to 1.1 % of resistance error over 20 seeded
+   comparators, against the plan's 0.5 %. Without mismatch it leaves 0.3 to 0.6 %, an error common
+   to both swap states that averaging cannot remove. Raw offsets up to 14 mV cancel as intended. On a
+   copy, filtering the sense input as the reference is filtered removed the common error, and swap
+   switches at 16 fins instead of 4 took out the rest: 0.11, 0.12 and 0.06 % with the ``zq`` rows met
+   (``doc/attempts/zq_comp_offset-1.md`` and ``-2.md``). The filter's 5 ns time constant sits inside the
+   logic's 32 ns wait, which no run has checked yet, and the change is not in the leaf, so the row stays
+   pending.
+
+Even and odd DQS lines skewed
+   One seed pair gave 16.3, 39.4 and 10.8 ps between the even and odd lines at tt, ss and ff,
+   against the plan's 3 ps. Keeping mismatch on the 3-fin inverters of the fine line alone gave 15.8
+   of the 16.3 ps at tt, and the skew grows with the fine code. On a copy, four times the fine line's
+   fins gave 8.96, 18.35 and 5.91 ps at tt, ss and ff, and two larger versions stopped the bench before
+   it measured (``doc/attempts/dqs_line_skew-1.md`` to ``-3.md``). At that rate sizing alone would need
+   about 170 times the fins, so the next step is a fine code for each line, trained on its own. The row
+   stays pending after three attempts.
+
+Merged legs drawn as one finger
+   ``measure/mismatch.py`` reads a multiplier written as ``m={legs}`` as 1, so a merged leg's
+   fingers would be drawn with the spread of a single finger. The ``mismatch`` bench writes the
+   multipliers out as numbers before drawing. The offset bench and the lane draw only the preamp and
+   slicers, which carry no such multiplier.
+
+Crossed corners
+---------------
+
+Transmit deck has no operating point at ss and 0 C
+   ``make crossed`` found no operating point for the ``clocks_tx`` deck at ss, 0.665 V and 0 C: the
+   latches of the kit's flops in ``ser_8to1`` left a singular matrix, and gmin and source stepping
+   failed. The same deck converges at the locked ss corner (100 C) and at ff and 0 C. The lane decks
+   avoid this by starting from 0 V with their supplies ramped, and the transmit deck is to do the
+   same, with its first reset release moved after the ramp. It is listed as pending.
+
+Runt pre-driver pulse at ss and 100 C
+   The ``legs`` bench prints a pre-driver edge of 392 ps at ss and 100 C, against 18 to 23 ps
+   elsewhere, because the first pulse of ``pu_on_a`` is a runt that never reaches 80 % of VDD, and
+   the edge measure then takes crossings of different pulses (its fall time came out at -490 ps). It
+   shows at the locked ss corner too. No row reads this figure, and the measure is to skip pulses that
+   do not reach both levels.
 
 Lane on trained codes
 ---------------------

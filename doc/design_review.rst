@@ -37,8 +37,9 @@ First review
        the top code, clipped windows are recorded, training starts near 0.74 VDDQ.
      - ``vref_dac`` bench at every corner (range and step rows). Training on the model carries the
        trim past the top code, and the ``model`` bench prints the worst distance of a trained
-       threshold from its eye middle (threshold_error_mv). The check at ss levels comes with the
-       corners work.
+       threshold from its eye middle (threshold_error_mv): @ss.model.threshold_error_mv@ mV at ss in
+       the CI run of commit @commit@, against the plan's 3 mV residual offset budget (open, see
+       the design notes).
    * - DR-3
      - A self-synchronising PRBS7 checker spreads one wrong bit to bits n+6 and n+7, which have the
        other parity, so even and odd errors mix and neither slicer trains to its own offset.
@@ -80,7 +81,10 @@ First review
        with eight DQs.
      - ``model`` and ``lane`` benches: the sampling table is anchored by a vernier on the real DQS
        path and receiver at every corner, and the lane prints its agreement with the model (rows
-       model_agrees_height, model_agrees_width)
+       model_agrees_height, model_agrees_width): height within @tt.lane.agree_height_pct@,
+       @ss.lane.agree_height_pct@ and @ff.lane.agree_height_pct@ %, width within
+       @tt.lane.agree_width_pct@, @ss.lane.agree_width_pct@ and @ff.lane.agree_width_pct@ % at tt,
+       ss and ff in the CI run of commit @commit@
    * - DR-8
      - A 2.5 ps fine step at tt becomes about 5 ps at ss, and at ff a 64-step fine range of about
        85 ps cannot hold both edges of a 90 ps eye.
@@ -211,13 +215,18 @@ for the work after it was reviewed once more against the specification.
        and a layout fault that reran the whole flow came to about 290 core-minutes against 280.
      - Breaks the CI aim
      - Locked rows stand longest bench first. Each bench's CPU time is logged and stated per
-       corner in the README. The flow and faults come with the parts they test.
-     - Stage times in the CI log and the budget table in the README
+       corner in the README. The flow and faults come with the parts they test. Later change: the
+       ``model`` and ``lane`` benches take one set of tables per corner from a store keyed on every
+       input of the tables runs, and the vernier starts beside the delay run (design notes, "Tables
+       too costly").
+     - Stage times in the CI log and the budget table in the README; ``tests/test_tables_cache.py``
    * - R3-5
      - A trim bit at half weight is absorbed by training, so a fault aimed at it fails no row.
      - Blocks the faults check
      - Every fault is run once by hand and seen to fail its row before it is committed.
-     - Not built: the circuit faults come with the model.
+     - Faults vref_upper_taps_reversed (row vref_monotonic) and vref_top_resistor_decade (row
+       model_trained), each run by hand at tt, ss and ff with the row failing, and the signoff faults
+       check in CI
    * - R3-6
      - A row missed after three attempts can stand at a release only with an out_of_reach entry
        naming three record files, and attempts kept as paragraphs of one note cannot be named.
@@ -229,7 +238,9 @@ for the work after it was reviewed once more against the specification.
        replica legs, even and odd delay lines), and no seeded run covered it.
      - Degrades the margins
      - Short fixed-seed runs with rows of the project's own at every corner.
-     - Not built: these runs come with the corners work.
+     - ``mismatch`` bench at every corner (rows vref_buf_offset, zq_comp_offset, zq_leg_mismatch,
+       dqs_line_skew). Only zq_leg_mismatch is met; the other three miss and are pending (design
+       notes, "Mismatch beyond the receiver").
    * - R3-8
      - Six DQs' clock loads on the DQS path were capacitors, a listed departure that no release can
        carry.

@@ -188,7 +188,24 @@ The `model` bench builds the tables, runs the logic's ZQ calibration and read tr
 trained threshold from its eye middle, and the eye of DQ0's noise-free pad waveform at the trained Vref
 level. The `lane` bench runs the same stage and then the transistor lane on the codes that the logic
 found, and prints how far the model's eye height and width are from the lane's (`agree_height_pct`,
-`agree_width_pct`, in percent of the transistor figure). The model gives no error rate yet.
+`agree_width_pct`, in percent of the transistor figure). The two benches take one set of tables per
+corner: the first run that needs them makes them in `build/tables/`, under a key that digests every
+input of the tables runs, and a run with the same inputs takes that file (`benches/model/cache.py`).
+
+`model/budget.py` (numpy) gives the statistical eye of DQ0 from the same tables at the trained codes: the
+victim's cursors and its two neighbours' crosstalk, each an independent random bit, convolved on a
+voltage grid, with the table's receiver noise (1.5 mV rms) added in voltage and its DQS jitter (1 ps
+rms) in time. The `model` bench prints the timing margin at a bit error rate of 1e-12
+(`timing_margin_ui`, the worse slicer) and the eye height at that rate (`budget_height_mv`). Both are
+estimates, resting on the assumed noise and jitter. The `lane` bench prints the budget's read energy
+roll-up beside its measured breakdown.
+
+`make drift` runs the `model` bench at tt, ss and ff with its drift stage (`benches/model/drift.py`),
+which holds trained codes through 0 to 100 C. It makes the tables at the end or ends of that range that
+the corner does not sit at, trains the logic at each end, and runs each end's codes on the other end's
+tables for 4,096 words on every DQ in a second testbench (`model/tb_hold.sv`), printing the errors of
+both directions (`drift_errors`). The stage costs one or two more sets of tables a corner, so CI does not
+run it.
 
 The `logic` bench (`benches/logic/tb_logic.sv`) runs the logic around the model, one case a run, on the
 tt tables in `tests/cases/model_tables_tt.txt`, which the tables script generated. The cases are in
@@ -228,8 +245,14 @@ Run the tests (the command that CI runs):
 
 `.ci/run` installs what it uses, builds every netlist and both Verilator testbenches, counts the
 logic's cells (`make logic`), runs the tests, runs `signoff run signoff/bocca_dq.toml` on the whole
-configuration and prints the pending list. `make eye` draws the read eye of the last `make lane` run
-into `doc/img/read_eye_tt.png`.
+configuration and prints the pending list. `make eye` draws the read eyes of the last lane runs at tt
+and ss (`signoff sim signoff/bocca_dq.toml lane --corner tt`, and `--corner ss`) into `doc/img/`.
+
+`make crossed` runs each block's shortest bench once, outside CI, at four crossings of the
+specification's ranges that the locked corners leave out (ss at 0.665 V and 0 C, ff at 0.665 V and
+100 C, and each process with R and C at the opposite end of their spread), with at most three runs at
+once, and writes `build/crossed/crossed.md`. It takes about 45 minutes on eight cores. The datasheet
+records its last run.
 
 ## How the leaves are simulated
 
