@@ -62,7 +62,7 @@ Vref DAC and buffer (schematic)
 
 The 64-tap ladder spans 0.53 to 0.90 VDDQ and is read at the buffer output, loaded with 100 fF (eight
 preamp inputs and the byte's wire). Every tap lies above 0.35 V, so the tap tree is PMOS-only. Figures
-from the ``vref_dac`` bench in the CI run on a clean clone of commit 1e2ade7 (2026-12-20):
+from the ``vref_dac`` bench in the CI run on a clean clone of commit b5d0287 (2026-12-20):
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ One preamp drives the even and odd slicers. Each slicer has a 5-bit sign-magnitu
 binary sources on each side of the StrongARM, biased from the preamp's output common mode, with a
 sign switch that returns one side's bank to the tail. Offsets and reach are referred to the pad, as
 the worst of 20 fixed mismatch seeds (threshold shifts of 20 mV / sqrt(fins) per device) and of both
-slicers. Figures from the ``offset`` bench in the CI run on a clean clone of commit 1e2ade7
+slicers. Figures from the ``offset`` bench in the CI run on a clean clone of commit b5d0287
 (2026-12-20):
 
 .. list-table::
@@ -167,7 +167,7 @@ DQS delay (schematic)
 The DQS receiver drives two matched delay lines with four coarse taps and 128 fine steps each, loaded
 with 142 fF in the bench. One decoder turns the 7-bit fine code into segment and thermometer lines
 for both lines. Coarse and fine form one continuous delay. Figures from the ``dqs_delay`` bench in
-the CI run on a clean clone of commit 1e2ade7 (2026-12-20):
+the CI run on a clean clone of commit b5d0287 (2026-12-20):
 
 .. list-table::
    :header-rows: 1
@@ -261,7 +261,7 @@ code against a PU replica, each with ``zq_comp``'s inputs straight and swapped, 
 transistors, runs ``zq_cal`` in Icarus on them with the resistor at 0.99 and 1.01 of 240 ohm, and
 measures the driver and the ODT on transistors at the codes found, at 0.5 VDDQ. Each impedance is the
 worse of the two resistor ends. Figures from the ``zq`` bench in the CI run on a clean clone of commit
-1e7fdae:
+b5d0287:
 
 .. list-table::
    :header-rows: 1
@@ -304,8 +304,8 @@ worse of the two resistor ends. Figures from the ``zq`` bench in the CI run on a
 
 The comparator's two trip points sit about 1 mV above VDDQ/2 alike, which the swap does not cancel. The
 ramp that measures them strobes the comparator every nanosecond, more often than the logic does, and
-the shift comes from strobe kickback on the internal reference. No mismatch run of the comparator or the
-replica legs is made yet.
+the shift comes from strobe kickback on the internal reference. The ``mismatch`` bench holds the comparator
+and the replica legs over seeds (see "Mismatch beyond the receiver").
 
 Lane (schematic)
 ----------------
@@ -318,7 +318,7 @@ builds the model's tables and trains the logic on the model at the corner, as th
 does, and then runs both directions on the codes that the logic found: byte 0's Vref and DQS codes,
 DQ0's two trims, and the ZQ codes for the legs. The lane's DQ is the model's DQ0, with the same
 mismatch seed (1) on its preamp and slicers. Figures from the ``lane`` bench in the CI run on a clean
-clone of commit 1e7fdae:
+clone of commit b5d0287:
 
 .. list-table::
    :header-rows: 1
@@ -393,25 +393,64 @@ clone of commit 1e7fdae:
      - 81 / 77
      - 53 / 53
      -
-   * - Model stage, CPU s of the tables / of the training
-     - 732.5 / 53.2
-     - 761.7 / 39.5
-     - 812.2 / 31.3
+   * - Model stage, CPU s that the tables took to make (once a corner, with the model bench) / of the training
+     - 654.5 / 37.3
+     - 668.8 / 37.5
+     - 720.6 / 41.1
      -
    * - Read direction, CPU s per bit sent
-     - 3.60
-     - 3.30
-     - 4.09
+     - 4.25
+     - 3.74
+     - 4.81
      -
    * - Write direction, CPU s per bit sent
-     - 2.55
-     - 2.45
-     - 2.58
+     - 2.71
+     - 2.46
+     - 2.71
      -
 
-These are counts of bits simulated, not error rates. The read eye at tt is in
-``doc/img/read_eye_tt.png``, from the CI run of commit 1e2ade7. The read energy counts the DQ's termination and pre-driver, its
-receiver, an eighth of the Vref and of the DQS path, and the stand-ins' share of the DQS supply.
+
+These are counts of bits simulated, not error rates. The read eyes at tt and ss are in
+``doc/img/read_eye_tt.png`` and ``doc/img/read_eye_ss.png``, drawn from the pad waveforms of the same CI
+run. The read energy counts the DQ's termination and pre-driver, its receiver, an eighth of the Vref and
+of the DQS path, and the stand-ins' share of the DQS supply.
+
+The lane sets the read budget's energy roll-up (``model/budget.py``) beside its measured breakdown. The
+termination is worked out from the tables' pad levels and the ODT leg table at the trained code (0.5
+VDDQ resistance, PRBS7's share of zeros); the other two pieces are the plan's figures. At tt, in the same
+CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Piece (pJ/bit)
+     - Budget
+     - From
+     - Plan
+     - Lane, measured
+   * - Termination of the DQ
+     - 0.391
+     - tables
+     - 0.40
+     - 0.391
+   * - DQS path, shared by 8 DQs
+     - 0.13
+     - plan
+     - 0.13
+     - 0.121
+   * - Receiver and Vref share
+     - 0.08
+     - plan
+     - 0.08
+     - 0.033
+   * - Read total (limit 1.5)
+     - 0.601
+     -
+     - 0.61
+     - 0.545
+
+The receiver measured well under its planned share, and the termination agrees with the figure worked
+out from the tables.
 
 Training on the model (model)
 -----------------------------
@@ -421,7 +460,7 @@ come from transistor runs at the same corner (``benches/model/tables.py``, each 
 The model adds receiver noise of 1.5 mV rms and DQS jitter of 1 ps rms, which are the plan's budget
 limits and not measured figures. The model's eye is that of DQ0's noise-free pad waveform at the trained
 Vref level, with the lane's own bit pattern, measured as the lane measures its own. Figures from the
-``model`` bench in the CI run on a clean clone of commit 1e7fdae:
+``model`` bench in the CI run on a clean clone of commit b5d0287:
 
 .. list-table::
    :header-rows: 1
@@ -443,8 +482,8 @@ Vref level, with the lane's own bit pattern, measured as the lane measures its o
      -
    * - Worst trained threshold from its eye middle (mV)
      - 7.44
-     - 6.21
-     - 5.55
+     - 6.11
+     - 5.57
      -
    * - Byte 0 codes: Vref, DQS coarse/fine
      - 36, 0/54
@@ -466,25 +505,239 @@ Vref level, with the lane's own bit pattern, measured as the lane measures its o
      - 215.6, 0.891
      - 240.8, 0.898
      -
+   * - Timing margin at 1e-12, estimate (UI, stretch limit)
+     - 0.770
+     - 0.766
+     - 0.777
+     - 0.3
+   * - Eye height at 1e-12 at the trained phase, estimate (mV)
+     - 175.7
+     - 169.0
+     - 191.1
+     -
+   * - Errors with codes held over 0 to 100 C, both directions (stretch limit; run of commit 91b9534)
+     - 0
+     - 33,866
+     - 0
+     - 0
    * - Simulated training time (us)
-     - 380.9
-     - 336.7
-     - 360.1
+     - 378.3
+     - 334.1
+     - 356.5
      -
    * - CPU time of the tables / of the training (s)
-     - 705.2 / 51.2
-     - 696.6 / 46.2
-     - 858.6 / 29.7
+     - 654.5 / 40.7
+     - 668.8 / 35.0
+     - 720.6 / 36.0
      -
 
-The model gives no error rate yet. The tables cost about four times the plan's 3 CPU minutes a corner,
-most of it in the sampling table (the delay run and the vernier) and the trim table.
+The timing margin and the eye height at 1e-12 are estimates from the statistical eye of
+``model/budget.py`` on the same tables at the trained codes, for the worse of DQ0's two slicers. They
+rest on the assumed noise and jitter above, and on independent random bits on the victim and its two
+neighbours; the lane itself simulated 264 read bits a corner. The held-code errors come from the
+``model`` bench's drift stage in a CI run on a clean clone of commit 91b9534, the last in which CI ran
+it (it now runs by ``make drift``); that run was stopped after its model benches had finished. The
+stage ran 4,096 words on each of the 16 DQs in each direction (2,097,152 bits), with the codes trained
+at 0 C run on the 100 C tables and the other way round, at the corner's process and supply. At ss the
+sampling instant at a held DQS code moves by about 57 ps (0.46 UI) between 0 and 100 C, so the held
+codes fail there. The tables cost 654.5, 668.8 and 720.6 CPU s at tt, ss and ff, against the plan's 3
+CPU minutes; each corner's set was made once and served both the ``model`` and the ``lane`` bench.
+
+Mismatch beyond the receiver (schematic)
+----------------------------------------
+
+The ``mismatch`` bench draws the project's seeded threshold mismatch (20 mV over the square root of
+the fins) on the blocks whose matching the plan budgets beyond the preamp and slicers, at every corner:
+the Vref buffer at DAC code 32 into the byte's seven preamp loads and route (10 seeds, operating
+points), the ZQ comparators of the PU and PD replicas bisected with the swap off and on (20
+comparators), the ZQ replica legs against the driver's PU and PD legs and the ODT legs at one code
+(10 seeds, operating points), and the even and odd DQS lines behind one receiver (one seed pair, at
+fine codes 0 and 127 on tap 0 and fine 127 on tap 3). Figures from the ``mismatch`` bench in the CI
+run on a clean clone of commit b5d0287:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit (project)
+   * - Vref buffer offset, worst (mV)
+     - 7.08
+     - 7.28
+     - 7.09
+     - 3.9
+   * - ZQ comparator error after swap averaging, worst (% of 240 ohm)
+     - 0.960
+     - 0.893
+     - 1.08
+     - 0.5
+   * - The same without mismatch (%)
+     - 0.424
+     - 0.306
+     - 0.574
+     -
+   * - ZQ replica against driver and ODT legs, worst (%)
+     - 0.196
+     - 0.246
+     - 0.167
+     - 1.0
+   * - Even against odd DQS line, worst (ps)
+     - 16.3
+     - 39.4
+     - 10.8
+     - 3
+
+Three of the four rows miss and stay pending. The buffer's seeded offsets spread about 3.9 mV rms, so
+one Vref step is about one sigma; training's Vref sweep takes a byte-wide offset out, but the row
+holds the untrained one. The comparator leaves 0.3 to 0.6 % even without mismatch, an error common to
+both swap states. The line skew comes almost wholly from the 3-fin inverters of the fine line and grows
+with the fine code. The design notes give the causes.
+
+
+Crossed corners (schematic)
+---------------------------
+
+The locked corners pair slow models with the low supply, 100 C and high R and C, and fast models with
+the high supply, 0 C and low R and C. ``make crossed`` runs each block's shortest bench once, outside
+CI, at four crossings that the specification's ranges also allow, each as ``signoff sim
+signoff/bocca_dq.toml BENCH --corner ss|ff`` with the supply, temperature and R and C scales set by
+``--at``. The run below was made on 2026-12-20 on the work tree of commit 12bbe2c while the bench
+changes of commit b5d0287 were being written; no leaf or netlist differs between the two commits. It took
+44 minutes of wall time and 141 CPU minutes, with at most three runs at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Models
+     - VDD (V)
+     - Temperature (C)
+     - R and C scale
+   * - slow_cold
+     - ss
+     - 0.665
+     - 0
+     - 1.15
+   * - fast_hot_low
+     - ff
+     - 0.665
+     - 100
+     - 0.85
+   * - ss_passives_low
+     - ss
+     - 0.665
+     - 100
+     - 0.85
+   * - ff_passives_high
+     - ff
+     - 0.735
+     - 0
+     - 1.15
+
+Benches: ``vref_dac`` (vref_dac, vref_buf), ``offset`` (rx_preamp, sa_slicer), ``dqs_delay`` (dqs_rx,
+dqs_decode, dqs_delay), ``zq`` (pu_leg, pd_leg, zq_comp, tx_predrv), ``legs``, ``clock_load`` (rx_clkdiv,
+deser_1to8 and the byte clock), ``clocks_tx`` (tx_clkgen, ser_8to1) and ``clocks_rx``. Of 32 runs, 31
+finished and every row that they print is met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - slow_cold
+     - fast_hot_low
+     - ss_passives_low
+     - ff_passives_high
+   * - dqs_step (at most 5 ps)
+     - 3.08
+     - 2.40
+     - 3.29
+     - 2.00
+   * - dqs_range (at least 150 ps)
+     - 832
+     - 548
+     - 815
+     - 502
+   * - dqs_tap_change (at most 5 ps)
+     - 0.001
+     - 0.001
+     - 0.0015
+     - 0.0001
+   * - dqs_no_runt (at least 100 ps)
+     - 102.7
+     - 104.6
+     - 101.8
+     - 107.8
+   * - offset_trimmed, worst of 20 seeds (at most 10 mV)
+     - 6.38
+     - 5.63
+     - 5.63
+     - 4.88
+   * - trim_reach_up / down (at least 40 mV)
+     - 64.8 / 55.5
+     - 71.1 / 64.8
+     - 82.0 / 72.7
+     - 57.0 / 52.3
+   * - offset before trim, worst of 20 seeds (mV, stretch)
+     - 20.6
+     - 18.4
+     - 22.1
+     - 17.6
+   * - clock_load_delay / edge (at most 1 ps)
+     - 0.26 / 0.24
+     - 0.23 / 0.17
+     - 0.33 / 0.22
+     - 0.21 / 0.09
+   * - byte_clock_edge (at most 30 ps)
+     - 19.3
+     - 13.7
+     - 19.8
+     - 12.5
+   * - byte_clock_swing (at most 10 mV)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Vref lowest / highest output (VDDQ)
+     - 0.530 / 0.899
+     - 0.531 / 0.898
+     - 0.531 / 0.897
+     - 0.530 / 0.899
+   * - Vref step largest / smallest (at most 5, at least 0.5 mV)
+     - 3.90 / 3.78
+     - 3.91 / 3.60
+     - 3.91 / 3.58
+     - 4.38 / 4.21
+   * - Driver PU / PD after ZQ (30.6 to 37.4 ohm)
+     - 34.8 / 34.8
+     - 34.0 / 34.7
+     - 34.2 / 34.3
+     - 34.6 / 33.5
+   * - ODT after ZQ (36 to 44 ohm)
+     - 40.6
+     - 39.7
+     - 39.9
+     - 39.2
+   * - clocks_tx: word errors in 48 bits, alignment shift between resets (ps)
+     - failed
+     - 0, -0.11
+     - 0, -0.23
+     - 0, -0.07
+
+The failed run is ``clocks_tx`` at slow_cold, whose deck found no operating point: the latches of the
+kit's flops in ``ser_8to1`` left a singular matrix. It is listed as pending, with its cause in the
+design notes. The tightest margin is dqs_no_runt at ss_passives_low, 1.8 ps above its bar. The clock
+decks read no R scale, so signoff refuses one for them and their R scale stays the base corner's.
+The ``clock_load`` bench keeps the base corner's ODT code and the ``dqs_delay`` bench its hold cycles,
+because both look them up by corner name. The whole table, with the figures that no row reads, is what
+``make crossed`` writes to ``build/crossed/crossed.md``.
 
 Logic (RTL)
 -----------
 
 The logic maps to 7,474 cells on the kit's RVT standard cells at the slow corner (``make logic``, limit
 8,000). The ``logic`` bench ran 13 cases around the model with 0 failed checks
-in 6.75 CPU minutes, and the ``reset`` bench found 0 unknown outputs
-after reset in Icarus (CI run on a clean clone of commit 1e7fdae).
+in 8.20 CPU minutes, and the ``reset`` bench found 0 unknown outputs
+after reset in Icarus (CI run on a clean clone of commit b5d0287).
 

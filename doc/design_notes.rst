@@ -587,16 +587,19 @@ Tables too costly
    waited for it. A short delay run at the vernier's own code (23 CPU s at tt) now places it, and it
    runs beside the whole delay run. The placing run's delay lay 0.12 ps from the delay run's at tt.
    Run by hand at tt with little else on the machine, the tables took 8.3 CPU minutes and the whole
-   ``model`` bench 3.3 minutes of wall time (``signoff sim ... model --corner tt``). The tables still
-   cost more than the plan's 3 CPU minutes.
+   ``model`` bench 3.3 minutes of wall time (``signoff sim ... model --corner tt``). In the CI run of
+   commit b5d0287 each corner's tables were made once, in 654.5, 668.8 and 720.6 CPU s at tt, ss and
+   ff, by the ``model`` bench at tt and ff and the ``lane`` bench at ss, and the other bench took
+   them. They still cost more than the plan's 3 CPU minutes.
 
 CI over its time with the drift stage
-   The CI run of commit 91b9534 ran the drift stage in the ``model`` bench at every corner, which made
-   four more sets of tables (23 CPU minutes at tt, 12 to 13 at ss and ff), with ``signoff run -j 5``.
-   The machine stayed at a load of 11 to 13 on eight cores for the whole spec check, and the lane's
-   write direction took 22 to 24 minutes of wall time for about 11 CPU minutes. The drift stage now
-   runs by ``make drift`` outside CI, as the specification asks of longer sweeps, and CI runs
-   ``signoff run -j 6`` so that the short benches start beside the lanes.
+   A clean-clone CI run of commit 91b9534 ran the drift stage in the ``model`` bench at every corner,
+   which made four more sets of tables (23 CPU minutes at tt, 12 to 13 at ss and ff), with ``signoff
+   run -j 5``. The machine stayed at a load of 11 to 13 on eight cores, and the lane's write direction
+   took 22 to 24 minutes of wall time for about 11 CPU minutes. That run was stopped after 44 minutes,
+   with the short benches and the faults still to come. The drift stage now runs by ``make drift``
+   outside CI, as the specification asks of longer sweeps, and CI runs ``signoff run -j 6`` so that
+   the short benches start beside the lanes.
 
 Slicer faults broke the trim walk
    Two slips tried as the planted circuit fault of the model (the trim's sign switch gated by the
@@ -612,8 +615,9 @@ Drift
 DQS delay moves half a UI from 0 to 100 C at ss
    With the codes trained at one end of 0 to 100 C held while the model ran on the tables of the
    other end, tt and ff gave no errors but ss gave 33,866 errors in 2,097,152 bits (``model`` bench
-   in the CI run of commit 91b9534). At a held fine code the sampling instant moved from 556 ps at 0 C to 615 ps at 100 C,
-   against the eye centre at 559 ps: 57 ps, or 0.46 UI. At tt the same shift is 48 ps. A held DQS
+   in a clean-clone CI run of commit 91b9534, stopped after its model benches had finished). At a
+   held fine code the sampling instant moved from 556 ps at 0 C to 615 ps at 100 C, against the eye
+   centre at 559 ps: 57 ps, or 0.46 UI. At tt the same shift is 48 ps. A held DQS
    code does not survive the whole range at ss. The stretch row drift_held stays pending.
    Tracking the line's temperature (a replica line or periodic DQS retraining) is not built.
 

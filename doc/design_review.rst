@@ -37,9 +37,8 @@ First review
        the top code, clipped windows are recorded, training starts near 0.74 VDDQ.
      - ``vref_dac`` bench at every corner (range and step rows). Training on the model carries the
        trim past the top code, and the ``model`` bench prints the worst distance of a trained
-       threshold from its eye middle (threshold_error_mv): @ss.model.threshold_error_mv@ mV at ss in
-       the CI run of commit @commit@, against the plan's 3 mV residual offset budget (open, see
-       the design notes).
+       threshold from its eye middle (threshold_error_mv): 6.11 mV at ss in the CI run of commit
+       b5d0287, against the plan's 3 mV residual offset budget (open, see the design notes).
    * - DR-3
      - A self-synchronising PRBS7 checker spreads one wrong bit to bits n+6 and n+7, which have the
        other parity, so even and odd errors mix and neither slicer trains to its own offset.
@@ -81,10 +80,8 @@ First review
        with eight DQs.
      - ``model`` and ``lane`` benches: the sampling table is anchored by a vernier on the real DQS
        path and receiver at every corner, and the lane prints its agreement with the model (rows
-       model_agrees_height, model_agrees_width): height within @tt.lane.agree_height_pct@,
-       @ss.lane.agree_height_pct@ and @ff.lane.agree_height_pct@ %, width within
-       @tt.lane.agree_width_pct@, @ss.lane.agree_width_pct@ and @ff.lane.agree_width_pct@ % at tt,
-       ss and ff in the CI run of commit @commit@
+       model_agrees_height, model_agrees_width): height within 1.32, 2.52 and 0.790 %, width
+       within 0, 0.885 and 0 % at tt, ss and ff in the CI run of commit b5d0287
    * - DR-8
      - A 2.5 ps fine step at tt becomes about 5 ps at ss, and at ff a 64-step fine range of about
        85 ps cannot hold both edges of a 90 ps eye.

@@ -25,11 +25,15 @@ bottom margins are equal. The design is pre-layout, on the ASAP7 predictive FinF
 The slice is pre-layout. Block and lane figures come from ngspice on the transistor schematics of the
 leaves (*schematic*), training figures from the real-number model whose tables those schematics give
 at the same corner (*model*), and logic figures from RTL simulation (*RTL*); the channel is the
-project's own bench model (*bench*). No error rate is claimed: the lane gives counts of bits simulated,
-and the model gives none yet. The lane, model, zq, logic and reset figures are from `.ci/run` on a clean clone of commit 1e7fdae
-(2026-12-20, `signoff run signoff/bocca_dq.toml`, verdict SIGNOFF OPEN); the block figures of the offset,
-dqs_delay, clock_load, vref_dac and channel benches, whose circuits did not change since, are from the
-same command on commit 1e2ade7. The bench is named in the last column.
+project's own bench model (*bench*). The lane gives counts of bits simulated and claims no error rate.
+The model's error-rate figures are estimates from the statistical eye of `model/budget.py`, which
+assumes Gaussian receiver noise of 1.5 mV rms and DQS jitter of 1 ps rms (the plan's budget limits,
+not measured) and independent random bits on the victim and its two neighbours. Every figure below is
+from `.ci/run` on a clean clone of commit b5d0287 (2026-12-20, `signoff run signoff/bocca_dq.toml`,
+verdict SIGNOFF OPEN). The logic's cell count is what `make logic` printed in the same run, and the
+held-code errors come from the `model` bench of a clean-clone CI run of commit 91b9534, the last that
+ran the drift stage; that run was stopped after its lane and model benches had finished. The bench is
+named in the last column.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -41,58 +45,73 @@ same command on commit 1e2ade7. The bench is named in the last column.
 | Model against transistors, eye width | within 20 % | 0 % | 0.885 % | 0 % | model, schematic | lane |
 | Read energy, DQS shared by 8 DQs | at most 1.5 pJ/bit at tt | 0.545 pJ/bit | 0.493 | 0.603 | schematic | lane |
 | Write energy | at most 1.3 pJ/bit at tt | 0.421 pJ/bit | 0.383 | 0.467 | schematic | lane |
-| Read direction, CPU s per bit sent (296 bits) | none (aim 2) | 3.60 | 3.30 | 4.09 | | lane |
-| Write direction, CPU s per bit sent (312 bits) | none (aim 2) | 2.55 | 2.45 | 2.58 | | lane |
+| Read direction, CPU s per bit sent (296 bits) | none (aim 2) | 4.25 | 3.74 | 4.81 | | lane |
+| Write direction, CPU s per bit sent (312 bits) | none (aim 2) | 2.71 | 2.46 | 2.71 | | lane |
 | Training failures on the model | 0 | 0 | 0 | 0 | model | model |
+| Timing margin at 1e-12, estimate (stretch) | at least 0.3 UI | 0.770 UI | 0.766 UI | 0.777 UI | model | model |
+| Errors with codes held over 0 to 100 C, in 2,097,152 bits (stretch; `make drift`, run of commit 91b9534) | 0 | 0 | 33,866 | 0 | model | model |
 | Driver pull-up after ZQ | 30.6 to 37.4 ohm | 34.1 | 34.1 | 33.2 | schematic | zq |
 | Driver pull-down after ZQ | 30.6 to 37.4 ohm | 34.8 | 34.0 | 34.7 | schematic | zq |
 | ODT after ZQ | 36 to 44 ohm | 39.8 | 39.8 | 38.7 | schematic | zq |
 | Offset before trim, worst of 20 seeds | none | 19.9 mV | 19.1 mV | 19.1 mV | schematic | offset |
-| Offset after trim, worst of 20 seeds | at most 10 mV | 5.6 mV | 6.4 mV | 5.6 mV | schematic | offset |
+| Offset after trim, worst of 20 seeds | at most 10 mV | 5.62 mV | 6.38 mV | 5.62 mV | schematic | offset |
 | Trim reach up, worst of 20 seeds | at least 40 mV | 68.0 mV | 71.1 mV | 66.4 mV | schematic | offset |
 | Trim reach down, worst of 20 seeds | at least 40 mV | 60.2 mV | 63.3 mV | 60.2 mV | schematic | offset |
 | DQS delay largest step | at most 5 ps | 2.48 ps | 3.55 ps | 1.84 ps | schematic | dqs_delay |
-| DQS delay range | at least 150 ps | 624 ps | 919 ps | 448 ps | schematic | dqs_delay |
+| DQS delay range | at least 150 ps | 624.3 ps | 919.4 ps | 447.9 ps | schematic | dqs_delay |
 | Byte clock 20-80 % edge into eight real DQs | at most 30 ps (project) | 15.0 ps | 22.8 ps | 11.1 ps | schematic | clock_load |
-| Clock stand-ins against real DQs, delay | at most 1 ps (project) | 0.23 ps | 0.32 ps | 0.20 ps | schematic | clock_load |
+| Clock stand-ins against real DQs, delay | at most 1 ps (project) | 0.234 ps | 0.322 ps | 0.202 ps | schematic | clock_load |
 | Vref DAC lowest output | at most 0.55 VDDQ | 0.530 | 0.531 | 0.530 | schematic | vref_dac |
 | Vref DAC highest output | at least 0.80 VDDQ | 0.899 | 0.898 | 0.899 | schematic | vref_dac |
 | Vref DAC largest step | at most 5 mV | 4.11 mV | 3.91 mV | 4.31 mV | schematic | vref_dac |
 | Vref DAC smallest step (monotonic) | at least 0.5 mV | 3.95 mV | 3.65 mV | 4.17 mV | schematic | vref_dac |
+| Vref buffer offset, worst of 10 seeds | at most 3.9 mV (project) | 7.08 mV | 7.28 mV | 7.09 mV | schematic | mismatch |
+| ZQ comparator error after swap averaging, worst of 20 | at most 0.5 % (project) | 0.960 % | 0.893 % | 1.08 % | schematic | mismatch |
+| ZQ replica against driver and ODT legs, worst of 10 seeds | at most 1 % (project) | 0.196 % | 0.246 % | 0.167 % | schematic | mismatch |
+| Even against odd DQS line, one seed pair | at most 3 ps (project) | 16.3 ps | 39.4 ps | 10.8 ps | schematic | mismatch |
 | Channel loss at 4 GHz | 4.75 to 5.25 dB | 5.00 dB | | | bench | channel |
 | Logic bench around the model, failed checks in the cases run | 0 | 0 in 13 cases | | | RTL, model | logic |
 | Outputs unknown after reset | 0 | 0 | | | RTL | reset |
 | Logic cells on the kit's RVT cells at the slow corner | at most 8,000 (plan) | 7,474 | | | synthesis | `make logic` |
 | Flow slack and routing | | not built | | | | |
 
-The read eye at tt is plotted in `doc/img/read_eye_tt.png`, drawn by `benches/lane/plot_eye.py`
-from the pad waveform of the CI run of commit 1e2ade7. The lane's codes (Vref, DQS delay, trims and
-leg codes) are the ones that the logic found on the model at the same corner, and the lane draws one
-mismatch seed (1) on its preamp and slicers, the model's DQ0. Every open row and part is listed, with
-its reason, in `signoff/pending`.
+The read eyes at tt and ss are plotted in `doc/img/read_eye_tt.png` and `doc/img/read_eye_ss.png`, drawn
+by `benches/lane/plot_eye.py` from the pad waveforms of the same CI run. The lane's codes (Vref, DQS
+delay, trims and leg codes) are the ones that the logic found on the model at the same corner, and the
+lane draws one mismatch seed (1) on its preamp and slicers, the model's DQ0. Every open row and part is
+listed, with its reason, in `signoff/pending`.
 
-The read direction misses the plan's aim of 2 CPU s per bit, and the model's tables cost about 11.5
-CPU minutes a corner against the plan's 3. The `model` and `lane` benches each make their own tables at
-every corner, so the tables take about 70 of CI's CPU minutes, and the CI run above took 46.8
-minutes against the plan's aim of 30 and limit of 45.
+Rows missed in that run, all on the pending list: the Vref buffer offset, the ZQ comparator's error after
+swap averaging and the even-to-odd DQS line skew, which are rows of the project's own on the `mismatch`
+bench. For the first two, an attempt on a copy of the tree meets the row at every corner and is not yet
+in the leaves; the line skew is still missed after three attempts (`doc/attempts/`). The stretch row
+drift_held fails at ss, where a held DQS code moves by 0.46 UI between 0 and 100 C. The read direction
+misses the plan's aim of 2 CPU s per bit, and the model's tables cost more than the plan's 3 CPU minutes
+a corner.
 
 ### CPU budget
 
-Wall time of each bench run in the CI run of commit 1e7fdae (one ngspice thread each, the lane two and
-its tables three, with `signoff run -j 5` on eight cores), in minutes. The lane's time includes its
-model stage (tables and training, about 10 minutes). The whole `.ci/run` took 46.8 minutes, of which
-the planted logic fault took 3.6.
+Wall time of each bench run in the CI run of commit b5d0287 (one ngspice thread a run; the lane runs its
+read and write side by side, the tables up to four runs, the offset and mismatch benches three and
+dqs_delay two; `signoff run -j 6` on eight cores), in minutes. The model and lane benches at a corner
+share one set of tables: whichever starts first makes them (the model bench at tt and ff, the lane at
+ss in this run) and the other waits for them. The spec check took 37.6 minutes, the planted faults
+8.8 (three faults, the model fault at three corners), and the whole `.ci/run` 48.3 minutes, over the
+limit of 45 and the aim of 30. The machine stayed at a load of 8 to 12 throughout, so every run took
+longer than alone: the lane's read took 3.08 CPU s per bit at tt with little else running, against
+4.25 here.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| lane (model stage, then read and write side by side) | 29.1 | 27.7 | 32.1 |
-| offset (20 seeds) | 13.1 | 9.0 | 7.8 |
-| dqs_delay | 9.3 | 12.1 | 9.8 |
-| model (tables and training) | 9.9 | 9.7 | 8.4 |
-| clock_load | 4.0 | 3.9 | 4.9 |
-| logic (13 cases) | 1.8 | | |
-| vref_dac | 1.3 | 1.2 | 1.4 |
-| zq | 0.8 | 0.8 | 0.9 |
+| lane (tables or their wait, training, then read and write side by side) | 32.9 | 30.3 | 36.4 |
+| dqs_delay (two runs) | 14.6 | 15.4 | 14.7 |
+| offset (20 seeds, three at a time) | 6.9 | 7.0 | 7.0 |
+| clock_load | 5.9 | 5.4 | 6.2 |
+| model (tables or their wait, training, budget) | 5.3 | 5.1 | 5.7 |
+| mismatch | 2.8 | 3.4 | 2.4 |
+| logic (13 cases) | 2.6 | | |
+| vref_dac | 2.0 | 1.8 | 2.1 |
+| zq | 1.2 | 1.2 | 1.3 |
 | reset, channel | 0.0 | | |
 
 ## Logic
@@ -252,7 +271,8 @@ and ss (`signoff sim signoff/bocca_dq.toml lane --corner tt`, and `--corner ss`)
 specification's ranges that the locked corners leave out (ss at 0.665 V and 0 C, ff at 0.665 V and
 100 C, and each process with R and C at the opposite end of their spread), with at most three runs at
 once, and writes `build/crossed/crossed.md`. It takes about 45 minutes on eight cores. The datasheet
-records its last run.
+records its last run. `make drift` runs the `model` bench at tt, ss and ff with its drift stage, one
+corner after another, and prints each corner's held-code errors.
 
 ## How the leaves are simulated
 
@@ -295,8 +315,8 @@ bench holds the stand-ins to seven real DQs within 1 ps of delay and edge at eve
 | netlist/ | hand-written SPICE levels above the leaves: dq_rx, dq_driver, dq_tx, dq_lane, dqs_path, vref, zq_cal, and the dq_clock_load stand-in |
 | benches/ | the signoff benches (command scripts, decks and testbenches) and the bench models of the DRAM and channel |
 | rtl/ | the logic, SystemVerilog, one module a file |
-| model/ | the real-number model of the PHY and the testbench that trains the logic on it |
+| model/ | the real-number model of the PHY, the testbenches that train the logic on it and hold trained codes, and the numpy read budget |
 | measure/ | measurement code used by the benches: bit compare, eye, energy, steps, delay, offset, impedance, the model's tables, agreement |
 | tests/ | pytest tests of the measurement code; tests/cases/ holds inputs the project wrote (the logic bench's cases and its generated tt tables); tests/faults/ holds the planted faults |
 | signoff/ | the configuration, the copy of the locked limits, and the pending list |
-| doc/ | datasheet, design review, design notes, plots |
+| doc/ | datasheet, design review, design notes, plots, and the records of design attempts on missed rows (doc/attempts/) |
