@@ -56,7 +56,7 @@ build/verilator/tb_hold: $(HOLD_SOURCES) benches/common/phy_harness.svh
 deps:
 	python3 -m pip install -q --disable-pip-version-check numpy pytest matplotlib
 
-test: deps netlists
+test: deps netlists model
 	python3 -m pytest -q tests
 
 lane: deps netlists model
