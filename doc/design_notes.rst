@@ -655,10 +655,11 @@ Even and odd DQS lines skewed
    stays pending after three attempts.
 
 Merged legs drawn as one finger
-   ``measure/mismatch.py`` reads a multiplier written as ``m={legs}`` as 1, so a merged leg's
-   fingers would be drawn with the spread of a single finger. The ``mismatch`` bench writes the
-   multipliers out as numbers before drawing. The offset bench and the lane draw only the preamp and
-   slicers, which carry no such multiplier.
+   ``measure/mismatch.py`` read a multiplier written as ``m={legs}`` as 1, so a merged leg's fingers
+   would have been drawn with the spread of a single finger. The ``mismatch`` bench writes the
+   multipliers out as numbers before drawing, and ``draw`` now refuses a multiplier that is not a
+   number. The offset bench and the lane draw only the preamp and slicers, which carry no such
+   multiplier.
 
 Crossed corners
 ---------------

@@ -10,9 +10,14 @@ DEVICE = re.compile(r"(?i)^(N\S*)\s.*\b(nmos|pmos)_\w+\b")
 
 def _fins(line):
     nfin = re.search(r"(?i)\bnfin\s*=\s*([0-9.]+)", line)
-    multiplier = re.search(r"(?i)\bm\s*=\s*([0-9.]+)", line)
+    multiplier = re.search(r"(?i)\bm\s*=\s*(\S+)", line)
     if not nfin:
         raise ValueError(f"device without nfin: {line}")
+
+    # A multiplier left as an expression ({8*legs}) must be written out first, or the merged fingers would be
+    # drawn with the spread of one
+    if multiplier and not re.fullmatch(r"[0-9.]+", multiplier.group(1)):
+        raise ValueError(f"device multiplier is not a number: {line}")
     return float(nfin.group(1)) * (float(multiplier.group(1)) if multiplier else 1.0)
 
 

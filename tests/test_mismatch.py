@@ -38,3 +38,11 @@ def test_missing_or_garbled_cell_fails():
         mismatch.draw(CELL, "nothere", "x", 1)
     with pytest.raises(ValueError):
         mismatch.draw(CELL.replace("nfin=4 ", ""), "pair", "x", 1)
+
+
+def test_multiplier_left_as_an_expression_fails():
+    print("a merged leg's m={8*legs} must be written out before drawing, never read as one finger")
+    with pytest.raises(ValueError):
+        mismatch.draw(CELL.replace("m=4", "m={8*legs}"), "pair", "x", 1)
+    text, _ = mismatch.draw(CELL.replace("m=4", "m=8"), "pair", "x", 1)
+    assert text.count("delvtrand=") == 2

@@ -42,8 +42,7 @@ def shifted(netlist, cell, copy, gate, shift):
 def fixed_legs(netlist, cell, legs):
     """CELL with its legs parameter set to LEGS and every device multiplier written out as a number.
 
-    mismatch.draw takes the fin count from nfin times a numeric m, so a multiplier left as {8*legs} would be
-    drawn as a single device, with too large a threshold spread.
+    mismatch.draw takes the fin count from nfin times a numeric m and refuses a multiplier left as {8*legs}.
     """
     if isinstance(legs, bool) or not isinstance(legs, int) or legs < 1:
         raise MismatchError(f"{legs!r} is not a whole number of legs")

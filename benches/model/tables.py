@@ -662,14 +662,15 @@ def make_tables(folder):
         # Place the vernier from a short delay run at its code and the channel's pad levels, then start it
         # ahead of the other runs
         schedule = delay_schedule(corner, PLACING_CODES)
-        placing = pool.submit(timed_run, delay_deck(setup, codes, *schedule, record="placing.dat"), folder, "placing")
+        placing_run = pool.submit(timed_run, delay_deck(setup, codes, *schedule, record="placing.dat"), folder,
+                                  "placing")
         channel = pool.submit(timed_run, channel_deck(setup, codes, VREF_FRACTION * vdd), folder, "channel")
         _, cpu["channel"] = channel.result()
         responses = channel_tables(folder)
         middle = 0.5 * (responses["pad_low"] + responses["pad_high"])
         print(f"tables {corner}: pad {responses['pad_low']:.4f} to {responses['pad_high']:.4f} V, pulse peak "
               f"{responses['victim'].max() * 1e3:.1f} mV, pad delay {responses['pad_delay'] * 1e12:.1f} ps", flush=True)
-        _, cpu["placing"] = placing.result()
+        _, cpu["placing"] = placing_run.result()
         time, waves = spice.read_wrdata(folder / "placing.dat", ["dqs_t", "dqs_c", "clk_even"])
         placing = segment_delays(time, waves["dqs_t"] - waves["dqs_c"], waves["clk_even"], vdd, *schedule,
                                  corner)[0]
