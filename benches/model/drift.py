@@ -168,16 +168,11 @@ def hold(folder, tables, registers):
     folder.mkdir(parents=True, exist_ok=True)
     if not HOLD_BINARY.is_file():
         raise DriftError(f"make model left no {HOLD_BINARY}")
-    log = folder / "hold.log"
     command = [str(HOLD_BINARY), f"+tables={tables}", f"+codes={registers}", f"+words={HOLD_WORDS}"]
-    with open(log, "w") as out:
-        child = subprocess.Popen(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(child.pid, 0)
-    child.returncode, cpu = child_cpu(status, usage)
-    text = log.read_text(errors="replace")
-    if child.returncode != 0:
+    text, code, cpu = model_bench.run_logged(command, folder, "hold.log")
+    if code != 0:
         tail = "\n".join(text.splitlines()[-6:])
-        raise DriftError(f"tb_hold exited with code {child.returncode} in {folder}:\n{tail}")
+        raise DriftError(f"tb_hold exited with code {code} in {folder}:\n{tail}")
     return dict(parse_hold(text), cpu=cpu)
 
 

@@ -175,20 +175,25 @@ def make_tables(folder):
     return path.resolve(), cpu
 
 
-def run_training(folder, tables):
-    """Run tb_train on TABLES in FOLDER. Returns the log text and the CPU seconds."""
-    log = folder / "train.log"
-    command = [str(BINARY), f"+tables={tables}", f"+waveform={folder / 'pad_dq0.txt'}",
-               f"+limit={WORD_CLOCK_LIMIT}"]
+def run_logged(command, folder, log):
+    """Run COMMAND in FOLDER with its output in the file LOG there. Returns the log text, the exit code and the
+    CPU seconds."""
+    log = Path(folder) / log
     with open(log, "w") as out:
         child = subprocess.Popen(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(child.pid, 0)
-    text = log.read_text(errors="replace")
-    code = os.waitstatus_to_exitcode(status)
+    return log.read_text(errors="replace"), os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
+
+
+def run_training(folder, tables):
+    """Run tb_train on TABLES in FOLDER. Returns the log text and the CPU seconds."""
+    command = [str(BINARY), f"+tables={tables}", f"+waveform={folder / 'pad_dq0.txt'}",
+               f"+limit={WORD_CLOCK_LIMIT}"]
+    text, code, cpu = run_logged(command, folder, "train.log")
     if code != 0:
         tail = "\n".join(text.splitlines()[-15:])
         raise ModelError(f"tb_train exited with code {code}:\n{tail}")
-    return text, usage.ru_utime + usage.ru_stime
+    return text, cpu
 
 
 def train(folder):
