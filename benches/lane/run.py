@@ -25,6 +25,7 @@ def model_stage(folder):
     result = model_bench.train(folder / "model")
     for name, value in result["figures"].items():
         print(f"model_{name} = {value:.6g}", flush=True)
+    print(f"tables_cpu_s = {result['figures']['tables_cpu_s']:.6g}", flush=True)
     if result["figures"]["train_failures"] != 0:
         print(f"lane: training on the model left {result['figures']['train_failures']} failures; the lane runs on "
               "the codes it found", flush=True)

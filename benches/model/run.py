@@ -12,7 +12,6 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.model import cache
 from measure import eye, prbs, spice
 from measure import tables as table_file
 from model import budget
@@ -160,19 +159,15 @@ def cpu_of_children():
 
 
 def make_tables(folder):
-    """The tables file at the run's corner and the CPU seconds that making it took."""
+    """The tables file at the run's corner, made in FOLDER/tables, and the CPU seconds that making it took."""
     if TABLES_FILE:
         print(f"model: tables from {TABLES_FILE} (MODEL_TABLES), no tables run", flush=True)
         return Path(TABLES_FILE).resolve(), 0.0
     from benches.model.tables import make_tables as run_tables
 
-    def make(place):
-        started = time.process_time() + cpu_of_children()
-        path = run_tables(place)
-        return path, time.process_time() + cpu_of_children() - started
-
-    path, cpu = cache.shared_tables(folder, make, log=lambda line: print(line, flush=True))
-    return path.resolve(), cpu
+    started = time.process_time() + cpu_of_children()
+    path = run_tables(Path(folder) / "tables")
+    return Path(path).resolve(), time.process_time() + cpu_of_children() - started
 
 
 def run_logged(command, folder, log):
