@@ -15,6 +15,11 @@ FATAL = re.compile(
 )
 
 
+# ngspice runs that one bench starts at once. CI gives signoff one bench per core and leaves this at 1, so that
+# no more ngspice runs go at once than there are cores; SPICE_POOL sets more for a run by hand.
+POOL = max(1, int(os.environ.get("SPICE_POOL", "1")))
+
+
 class SimulationError(RuntimeError):
     pass
 

@@ -176,13 +176,13 @@ def check_lost(runs):
 
 
 def simulate(decks, folder):
-    """Run every deck at once, and raise on any failed run once all have ended."""
+    """Run the decks, spice.POOL at once, and raise on any failed run once all have ended."""
     def timed(name):
         began = time.monotonic()
         spice.run(decks[name], folder, f"dqs_delay_{name}")
         print(f"{name} run done in {time.monotonic() - began:.0f} s", flush=True)
 
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+    with ThreadPoolExecutor(max_workers=min(len(decks), spice.POOL)) as pool:
         jobs = [pool.submit(timed, name) for name in decks]
         for job in jobs:
             job.result()

@@ -36,31 +36,35 @@ def model_stage(folder):
 
 
 def directions(codes):
-    """Both directions on the trained codes, one ngspice each. Returns the names of those that failed."""
+    """Both directions on the trained codes, one ngspice each and spice.POOL at once. Returns the names of those
+    that failed."""
     started = time.monotonic()
-    children = {}
     environment = dict(os.environ, LANE_CODES=str(codes))
-    for name in DIRECTIONS:
-        print(f"lane: starting the {name} direction", flush=True)
-        children[name] = subprocess.Popen([sys.executable, str(HERE / f"{name}.py")], env=environment)
-
-    # Collect them as they finish
+    waiting = list(DIRECTIONS)
+    running = {}
     failed = []
-    pending = {child.pid: name for name, child in children.items()}
-    while pending:
+    while waiting or running:
+        # Start what the pool allows
+        while waiting and len(running) < spice.POOL:
+            name = waiting.pop(0)
+            print(f"lane: starting the {name} direction", flush=True)
+            child = subprocess.Popen([sys.executable, str(HERE / f"{name}.py")], env=environment)
+            running[child.pid] = name
+
+        # Collect one as it finishes
         pid, status, usage = os.wait4(-1, 0)
-        name = pending.pop(pid, None)
+        name = running.pop(pid, None)
         if name is None:
             continue
-        children[name].returncode = os.waitstatus_to_exitcode(status)
+        code = os.waitstatus_to_exitcode(status)
         cpu = usage.ru_utime + usage.ru_stime
         wall = time.monotonic() - started
         print(f"lane: {name} direction done after {wall / 60:.1f} min wall, {cpu / 60:.1f} min CPU, "
-              f"exit code {children[name].returncode}", flush=True)
+              f"exit code {code}", flush=True)
         print(f"lane_{name}_cpu_min = {cpu / 60:.3g}", flush=True)
         print(f"lane_{name}_cpu_s_per_bit = {cpu / BITS_SENT[name]:.3g}", flush=True)
         print(f"lane_{name}_wall_min = {wall / 60:.3g}", flush=True)
-        if children[name].returncode != 0:
+        if code != 0:
             failed.append(name)
     return failed
 

@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parents[2]
 BINARY = ROOT / "build/verilator/logic_bench/tb_logic"
 TABLES = ROOT / "tests/cases/model_tables_tt.txt"
 CASES = ROOT / "tests/cases"
-MAX_RUNNING = 4
+# Cases run at once. Two, because signoff gives every other bench of a CI run a core of its own.
+MAX_RUNNING = 2
 
 SUMMARY = re.compile(r"^summary: checks = (\d+), failed = (\d+)$")
 FAILED_CHECK = re.compile(r"^FAIL: \S.*$")

@@ -14,7 +14,6 @@ from measure import delay, impedance, offset, spice, tables
 SEEDS = range(1, 11)
 # A pair of lines costs about 100 CPU seconds at tt, so one pair keeps the lines within two CPU minutes
 LINE_PAIRS = range(1, 2)
-PARALLEL = 3
 
 
 def vref_part(netlist, folder, vdd, corner):
@@ -53,14 +52,14 @@ PARTS = {"lines": lines_part, "zq_comp": comparator_part, "zq_legs": legs_part, 
 
 
 def run_parts(netlist, folder, vdd, corner):
-    """Every part at once, at most PARALLEL ngspice runs, raising on a failed part once all have ended."""
+    """Every part at once, at most spice.POOL ngspice runs, raising on a failed part once all have ended."""
     def timed(name):
         began = time.monotonic()
         result = PARTS[name](netlist, folder, vdd, corner)
         print(f"{name} done: {result['cpu']:.0f} CPU s, {time.monotonic() - began:.0f} s", flush=True)
         return result
 
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+    with ThreadPoolExecutor(max_workers=spice.POOL) as pool:
         jobs = {name: pool.submit(timed, name) for name in PARTS}
         failed = [(name, job.exception()) for name, job in jobs.items() if job.exception()]
     if failed:
@@ -117,7 +116,7 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     folder = spice.run_folder().resolve()
     print(f"mismatch bench at {corner}: {len(SEEDS)} seeds for the Vref buffer and ZQ, the DQS line pair of seeds "
-          f"{', '.join(map(str, LINE_PAIRS))}, at most {PARALLEL} ngspice runs at once", flush=True)
+          f"{', '.join(map(str, LINE_PAIRS))}, at most {spice.POOL} ngspice runs at once", flush=True)
     # Run the parts
     began = time.monotonic()
     results = run_parts(netlist, folder, vdd, corner)

@@ -22,7 +22,6 @@ DQS_PERIOD = read.DQS_PERIOD
 STEP = read.STEP
 DATA_EDGE = read.DATA_EDGE
 SEED = read.SEED
-PARALLEL = 4
 
 # Channel responses
 # The pads still drift slowly after power-up, so every stepped copy is read against a quiet copy
@@ -643,9 +642,9 @@ def make_tables(folder):
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     cpu = {}
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"tables {corner}: legs, trim and offset seeds first, at most {PARALLEL} ngspice runs at once", flush=True)
+    print(f"tables {corner}: legs, trim and offset seeds first, at most {spice.POOL} ngspice runs at once", flush=True)
 
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+    with ThreadPoolExecutor(max_workers=spice.POOL) as pool:
         deck, vectors = leg_deck(setup)
         legs = pool.submit(timed_run, deck, folder, "legs")
         trim = pool.submit(timed_run, trim_deck(netlist), folder, "trim")

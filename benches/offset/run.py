@@ -10,8 +10,6 @@ from measure import mismatch, offset, spice
 
 SEEDS = range(1, 21)
 
-# Seeds searched at once, one ngspice run each
-PARALLEL = 3
 SLICERS = ("even", "odd")
 PREAMP_COPY = "main"
 
@@ -367,7 +365,7 @@ def main():
         return seed_results(spice.run(deck(netlist, seed), folder, f"seed{seed}"), vdd)
 
     results = {}
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+    with ThreadPoolExecutor(max_workers=spice.POOL) as pool:
         found = pool.map(search, SEEDS)
         for seed in SEEDS:
             results[seed] = next(found)
