@@ -119,15 +119,3 @@ build/crossed/%.log:
 		signoff sim signoff/bocca_dq.toml $(notdir $*) -j 1 --out build/crossed/$* \
 		$(if $(filter $(notdir $*),$(CROSSED_DECKS)),$(filter-out --at=rscale=%,$(CROSSED_$(patsubst %/,%,$(dir $*)))),$(CROSSED_$(patsubst %/,%,$(dir $*)))) \
 		> $@ 2>&1; echo "signoff sim exit status $$?" >> $@
-
-# Hold trained codes through 0 to 100 C on the model at every corner, outside CI, one corner after another
-DRIFT_CORNERS := tt ss ff
-
-.PHONY: drift
-drift: netlists model
-	rm -rf build/drift
-	for corner in $(DRIFT_CORNERS); do \
-		MODEL_DRIFT=1 signoff sim signoff/bocca_dq.toml model --corner $$corner -j 1 --out build/drift/$$corner \
-			> build/drift-$$corner.log 2>&1; echo "signoff sim exit status $$?" >> build/drift-$$corner.log; \
-	done
-	grep -H -E "^(drift_errors|drift_bit_shifts|train_failures) = " build/drift/*/spec/model/*/command.log

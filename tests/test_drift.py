@@ -203,19 +203,18 @@ def test_hold_fails_on_a_missing_or_garbled_codes_file(hold_binary, tmp_path, ch
     assert "tb_hold:" in done.stdout + done.stderr
 
 
-def test_stage_waits_for_trained_codes(tmp_path, capsys, monkeypatch):
+def test_stage_waits_for_trained_codes(tmp_path, capsys):
     print("a corner whose training failed has no codes to hold, so the drift stage says so and makes nothing")
     from benches.model import drift
-    monkeypatch.setenv(drift.SWITCH, "1")
     assert drift.stage(tmp_path, {"figures": {"train_failures": 3}}) is None
     assert "training at the corner failed" in capsys.readouterr().out
     assert not (tmp_path / "drift").exists()
 
 
-def test_stage_runs_only_when_asked(tmp_path, capsys, monkeypatch):
-    print("without MODEL_DRIFT the stage says how to run it and makes no tables")
+def test_stage_skips_tables_set_by_hand(tmp_path, capsys, monkeypatch):
+    print("with the tables set by hand (MODEL_TABLES) the stage says why it is not run and makes nothing")
     from benches.model import drift
-    monkeypatch.delenv(drift.SWITCH, raising=False)
-    assert drift.stage(tmp_path, {"figures": {"train_failures": 0}, "tables": str(tmp_path / "none.txt")}) is None
-    assert "make drift" in capsys.readouterr().out
+    monkeypatch.setattr(drift.model_bench, "TABLES_FILE", str(tmp_path / "tables.txt"))
+    assert drift.stage(tmp_path, {"figures": {"train_failures": 0}, "tables": str(tmp_path / "tables.txt")}) is None
+    assert "MODEL_TABLES" in capsys.readouterr().out
     assert not (tmp_path / "drift").exists()

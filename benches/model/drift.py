@@ -17,9 +17,6 @@ HOLD_BINARY = ROOT / "build/verilator/tb_hold"
 # Ends of the temperature range (C)
 ENDS = (0.0, 100.0)
 
-# The stage costs one or two more sets of tables a corner, so it runs outside CI, by `make drift`
-SWITCH = "MODEL_DRIFT"
-
 # Words of PRBS7 compared on every DQ in a hold run
 HOLD_WORDS = 4096
 
@@ -193,10 +190,7 @@ def describe(temp, training, own):
 
 def stage(folder, result):
     """Codes trained at each end held on the other end's tables. Returns the figures, or None when the stage is
-    not run (not asked for, tables set by hand, or no trained codes at the corner)."""
-    if not os.environ.get(SWITCH):
-        print(f"model: drift stage not run; `make drift` runs it ({SWITCH}=1)", flush=True)
-        return None
+    not run (tables set by hand, or no trained codes at the corner)."""
     if model_bench.TABLES_FILE:
         print("model: drift stage not run, because MODEL_TABLES sets the tables by hand and the stage makes its own",
               flush=True)
