@@ -212,11 +212,10 @@ for the work after it was reviewed once more against the specification.
        and a layout fault that reran the whole flow came to about 290 core-minutes against 280.
      - Breaks the CI aim
      - Locked rows stand longest bench first. Each bench's CPU time is logged and stated per
-       corner in the README. The flow and faults come with the parts they test. Later change: the
-       ``model`` and ``lane`` benches take one set of tables per corner from a store keyed on every
-       input of the tables runs, and the vernier starts beside the delay run (design notes, "Tables
-       too costly").
-     - Stage times in the CI log and the budget table in the README; ``tests/test_tables_cache.py``
+       corner in the README. The flow and faults come with the parts they test. A store of tables
+       shared by the ``model`` and ``lane`` benches was tried next and taken out again at the corners
+       review (R4-1), because benches share no results.
+     - Stage times in the CI log and the budget table in the README
    * - R3-5
      - A trim bit at half weight is absorbed by training, so a fault aimed at it fails no row.
      - Blocks the faults check
@@ -255,3 +254,114 @@ for the work after it was reviewed once more against the specification.
        threshold at ss.
      - ``clock_load`` bench at every corner (rows byte_clock_edge, byte_clock_swing), and the
        ``lane`` bench at ss
+
+Review at the corners
+---------------------
+
+What had landed was read as a designer reads it: the leaves, the levels above, the lane, model and
+table benches, the pending list, and the waveforms of a clean-clone CI run of commit 5e95a15 (51.9
+minutes, SIGNOFF OPEN with 39 of 48 spec items). Two short single-thread decks checked Vref kickback
+and the DQS line's supply sensitivity at ss, the trim table's deck was run at tt on eight mismatch
+seeds outside the fixed set, and the logic bench on six cases of its own. R4-1 and R4-2 are repaired
+here. R4-3 to R4-7 are repairs that come next, and R4-8 to R4-10 wait until the specification is
+built, because each changes the architecture and is reviewed before it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - The ``model`` and ``lane`` benches took one set of tables per corner from a store in
+       ``build/tables`` that the first of them wrote, so a figure could come from another bench's
+       run. The store's key left out LANE_SEED, so a run by hand on another seed was handed seed 1's
+       tables.
+     - Makes figures untrue
+     - The store is gone. Every ``model`` and ``lane`` run makes its own tables in its own run
+       folder, and both benches print tables_cpu_s.
+     - Every ``model`` and ``lane`` run of CI, each with its own tables run in its log
+   * - R4-2
+     - CI took 51.9 minutes on 8 cores with the store (spec 39.1, faults 10.5), and would pass an
+       hour without it. The tables cost about 12 CPU minutes a corner, the read direction 3.8 to 4.9
+       CPU s a bit and the write 2.5 to 2.7, and ``signoff run -j 6`` with benches that each started
+       2 to 4 ngspice runs kept the load at 8 to 14 on 8 cores.
+     - Breaks the CI ceiling of 45 minutes
+     - TABLES_FIX
+     - TABLES_COVER
+   * - R4-3
+     - At ss the pull-down's falling edge depends on the pattern. After a lone 1 it comes 22 ps
+       early, after two or more ones 40 ps late, and a lone 1 reaches only 0.58 to 0.60 V. The write
+       eye at the far end is 142 mV by 0.456 UI at ss against 220 mV by 0.768 UI at tt, because the
+       interlock waits on loaded enables through 1- and 2-fin gates. The write row passes only
+       because the bench receiver samples at the centre of the eye that it measures.
+     - Degrades the write margin to near failure at ss
+     - Interlock taken from the pre-driver's internal nodes, off gates sized for their load, and
+       the pull-down delay retuned. Not built yet.
+     - Write eye height and width rows of the project's own on the ``lane`` bench at every corner,
+       not built yet
+   * - R4-4
+     - On four of eight seeds outside the fixed set (tt), the trim table's walk puts a slicer's
+       threshold below 0.3 V beyond about code -10, down to -6 V on one, and on another the trim
+       deck finds no operating point, so the ``model`` bench fails. The ``offset`` bench reports a
+       reach search that never flips as its 200 mV window, so a runaway code passes the reach rows.
+       The trim's full scale exceeds what the preamp's output can balance.
+     - Breaks training and the model on parts that the fixed seeds do not draw
+     - Trim full scale inside the preamp's range, and every search bounded by the pad's levels,
+       failing plainly outside them. Not built yet.
+     - A row of the project's own on codes outside the pad's levels, worst of 20 seeds, at every
+       corner; a make target over all 31 codes one slicer at a time; the ``model`` bench on five
+       further seeds. None built yet.
+   * - R4-5
+     - The Vref DAC's top (0.90 VDDQ) sits on the eye's top edge. In the ``model`` bench 11, 13 and
+       10 of 32 slicer windows are clipped by it at tt, ss and ff, so training finds their top edges
+       only by trim past the top code, and a negative buffer offset clips them further.
+     - Degrades the read threshold margin
+     - Ladder top raised until no window is clipped at its slicer's trained trim, with 3.9 mV left
+       for the buffer's offset and steps still at most 5 mV at ff. Not built yet.
+     - A clipped-window row of the project's own on the ``model`` bench at every corner, not built
+       yet
+   * - R4-6
+     - The model samples at the mean of the even and odd slicers' instants, so it can neither show
+       an even-to-odd skew nor train one.
+     - Makes the model's timing optimistic
+     - Separate even and odd sampling tables. Not built yet.
+     - A row of the project's own per slicer comparing the model's sampling instant with the lane's
+       within two fine steps, not built yet
+   * - R4-7
+     - The lane's seed 1 needs no trim (+4.3 and -2.4 mV at tt against an offset sigma of 12.4 mV),
+       so no transistor lane has run a nonzero trim code. On a seed with slicers at +13 and +19 mV
+       the ``lane`` bench stops at ss, because the vernier runs at trim 0 with a sweep placed for
+       seed 1. The lane's eye is taken around the mean of the two slicers' thresholds (210.3 mV by
+       0.883 UI at ss) rather than at each slicer's own (204.9 mV by 0.867 UI at the odd slicer).
+     - Leaves per-bit trim untested on transistors, and the eye slightly optimistic
+     - A lane seed whose slicers need trims of both signs, the vernier run at the trims that null
+       the offsets, and the eye at each slicer's own threshold. Not built yet.
+     - ``lane`` bench at every corner, not built yet
+   * - R4-8
+     - The even and odd DQS lines differ by up to 39.4 ps at ss on one seed pair, which cuts the
+       deserialiser's half-UI capture slack from about 55 to about 25 ps at code 0/127. The lane and
+       the tables draw no mismatch on the DQS path.
+     - Can block the read row at ss on real parts
+     - A fine code per line, trained per phase, with line mismatch drawn in the lane and the tables.
+       Waits until the specification is built.
+     - Row dqs_line_skew on the ``mismatch`` bench, missed and pending after three attempts
+   * - R4-9
+     - The DQS path holds about 4.5 UI of unregulated CMOS delay, 1.26 ps per mV of supply and 0.57
+       ps per degree at ss, so held codes drift 0.46 UI over 0 to 100 C, and the budget's 1 ps rms
+       jitter leaves supply noise out.
+     - Makes the timing margin estimate optimistic, and fails the drift stretch row
+     - A shorter insertion delay, a delay locked to the clock period or a regulated line supply,
+       and supply noise in the budget. Waits until the specification is built.
+     - Stretch row drift_held, measured by the ``model`` bench at every corner of CI
+   * - R4-10
+     - The agreement rows compare the model's pad eye (superposed pulse responses of the transistor
+       channel) with the lane's pad eye, so the model's receiver (sampling instant, trim, offset) is
+       never compared with transistors.
+     - The agreement figures check superposition, not the model
+     - A margin scan of the transistor lane, DQS and Vref codes stepped to the first errors, set
+       beside the model's margins. Waits until the specification is built.
+     - A margin scan make target, not built yet
