@@ -24,47 +24,47 @@ C {lab_pin.sym} -580 -250 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -580 -280 0 0 {name=l8 lab=vss}
 T {2 fins: static, drives eight switch gates} -600 -480 0 0 0.2 0.2 {}
 T {Input swap} -400 -520 0 0 0.2 0.2 {}
-C {pmos4.sym} -400 -400 0 0 {name=M4 model=pmos_lvt w=0 l=20n extra="nfin=4" m=1}
+C {pmos4.sym} -400 -400 0 0 {name=M4 model=pmos_lvt w=0 l=20n extra="nfin=16" m=1}
 C {lab_pin.sym} -380 -370 0 0 {name=l9 lab=inp}
 C {lab_pin.sym} -420 -400 0 0 {name=l10 lab=swap}
-C {lab_pin.sym} -380 -430 0 0 {name=l11 lab=sense}
+C {lab_pin.sym} -380 -430 0 0 {name=l11 lab=filtered}
 C {lab_pin.sym} -380 -400 0 0 {name=l12 lab=vdd}
-C {nmos4.sym} -400 -280 0 0 {name=M3 model=nmos_lvt w=0 l=20n extra="nfin=4" m=1}
+C {nmos4.sym} -400 -280 0 0 {name=M3 model=nmos_lvt w=0 l=20n extra="nfin=16" m=1}
 C {lab_pin.sym} -380 -310 0 0 {name=l13 lab=inp}
 C {lab_pin.sym} -420 -280 0 0 {name=l14 lab=swapb}
-C {lab_pin.sym} -380 -250 0 0 {name=l15 lab=sense}
+C {lab_pin.sym} -380 -250 0 0 {name=l15 lab=filtered}
 C {lab_pin.sym} -380 -280 0 0 {name=l16 lab=vss}
-C {pmos4.sym} -240 -400 0 0 {name=M6 model=pmos_lvt w=0 l=20n extra="nfin=4" m=1}
+C {pmos4.sym} -240 -400 0 0 {name=M6 model=pmos_lvt w=0 l=20n extra="nfin=16" m=1}
 C {lab_pin.sym} -220 -370 0 0 {name=l17 lab=inm}
 C {lab_pin.sym} -260 -400 0 0 {name=l18 lab=swap}
 C {lab_pin.sym} -220 -430 0 0 {name=l19 lab=ref}
 C {lab_pin.sym} -220 -400 0 0 {name=l20 lab=vdd}
-C {nmos4.sym} -240 -280 0 0 {name=M5 model=nmos_lvt w=0 l=20n extra="nfin=4" m=1}
+C {nmos4.sym} -240 -280 0 0 {name=M5 model=nmos_lvt w=0 l=20n extra="nfin=16" m=1}
 C {lab_pin.sym} -220 -310 0 0 {name=l21 lab=inm}
 C {lab_pin.sym} -260 -280 0 0 {name=l22 lab=swapb}
 C {lab_pin.sym} -220 -250 0 0 {name=l23 lab=ref}
 C {lab_pin.sym} -220 -280 0 0 {name=l24 lab=vss}
-C {pmos4.sym} -80 -400 0 0 {name=M8 model=pmos_lvt w=0 l=20n extra="nfin=4" m=1}
+C {pmos4.sym} -80 -400 0 0 {name=M8 model=pmos_lvt w=0 l=20n extra="nfin=16" m=1}
 C {lab_pin.sym} -60 -370 0 0 {name=l25 lab=inp}
 C {lab_pin.sym} -100 -400 0 0 {name=l26 lab=swapb}
 C {lab_pin.sym} -60 -430 0 0 {name=l27 lab=ref}
 C {lab_pin.sym} -60 -400 0 0 {name=l28 lab=vdd}
-C {nmos4.sym} -80 -280 0 0 {name=M7 model=nmos_lvt w=0 l=20n extra="nfin=4" m=1}
+C {nmos4.sym} -80 -280 0 0 {name=M7 model=nmos_lvt w=0 l=20n extra="nfin=16" m=1}
 C {lab_pin.sym} -60 -310 0 0 {name=l29 lab=inp}
 C {lab_pin.sym} -100 -280 0 0 {name=l30 lab=swap}
 C {lab_pin.sym} -60 -250 0 0 {name=l31 lab=ref}
 C {lab_pin.sym} -60 -280 0 0 {name=l32 lab=vss}
-C {pmos4.sym} 80 -400 0 0 {name=M10 model=pmos_lvt w=0 l=20n extra="nfin=4" m=1}
+C {pmos4.sym} 80 -400 0 0 {name=M10 model=pmos_lvt w=0 l=20n extra="nfin=16" m=1}
 C {lab_pin.sym} 100 -370 0 0 {name=l33 lab=inm}
 C {lab_pin.sym} 60 -400 0 0 {name=l34 lab=swapb}
-C {lab_pin.sym} 100 -430 0 0 {name=l35 lab=sense}
+C {lab_pin.sym} 100 -430 0 0 {name=l35 lab=filtered}
 C {lab_pin.sym} 100 -400 0 0 {name=l36 lab=vdd}
-C {nmos4.sym} 80 -280 0 0 {name=M9 model=nmos_lvt w=0 l=20n extra="nfin=4" m=1}
+C {nmos4.sym} 80 -280 0 0 {name=M9 model=nmos_lvt w=0 l=20n extra="nfin=16" m=1}
 C {lab_pin.sym} 100 -310 0 0 {name=l37 lab=inm}
 C {lab_pin.sym} 60 -280 0 0 {name=l38 lab=swap}
-C {lab_pin.sym} 100 -250 0 0 {name=l39 lab=sense}
+C {lab_pin.sym} 100 -250 0 0 {name=l39 lab=filtered}
 C {lab_pin.sym} 100 -280 0 0 {name=l40 lab=vss}
-T {4+4 fins: both halves conduct at mid-rail at ss, so each input gate recovers from kickback within tens of ps} -400 -480 0 0 0.2 0.2 {}
+T {16+16 fins: the kick crosses a low resistance, so the switches' own threshold spread, which swap averaging cannot cancel, moves the trip point little} -400 -480 0 0 0.2 0.2 {}
 T {four equal gates, so both inputs see the same switch for either swap} -400 -200 0 0 0.2 0.2 {}
 T {VDDQ/2 reference} 300 -520 0 0 0.2 0.2 {}
 C {res.sym} 300 -400 0 0 {name=R1 value="\{20k*rscale\}" m=1}
@@ -77,7 +77,15 @@ T {20k each: 18 uA, and equal values put ref at VDDQ/2 at every corner} 340 -480
 C {capa.sym} 460 -280 0 0 {name=C1 value="\{500f*cscale\}" m=1}
 C {lab_pin.sym} 460 -310 0 0 {name=l45 lab=ref}
 C {lab_pin.sym} 460 -250 0 0 {name=l46 lab=vss}
-T {500f: the kick of one strobe moves ref by under 1 mV, while the pin side sits at 120 ohm} 500 -300 0 0 0.2 0.2 {}
+T {500f: the kick of one strobe moves ref by under 1 mV} 500 -300 0 0 0.2 0.2 {}
+T {Sense filter} 300 -160 0 0 0.2 0.2 {}
+C {res.sym} 300 -40 0 0 {name=R3 value="\{10k*rscale\}" m=1}
+C {lab_pin.sym} 300 -70 0 0 {name=l90 lab=sense}
+C {lab_pin.sym} 300 -10 0 0 {name=l91 lab=filtered}
+C {capa.sym} 460 -40 0 0 {name=C2 value="\{500f*cscale\}" m=1}
+C {lab_pin.sym} 460 -70 0 0 {name=l92 lab=filtered}
+C {lab_pin.sym} 460 -10 0 0 {name=l93 lab=vss}
+T {10k and 500f: the same source as ref, so the kick lands alike on both inputs and no error is common to both swap states} 500 -60 0 0 0.2 0.2 {}
 T {StrongARM} -400 -100 0 0 0.2 0.2 {}
 C {pmos4.sym} -400 0 0 0 {name=M11 model=pmos_lvt w=0 l=20n extra="nfin=4" m=1}
 C {lab_pin.sym} -380 30 0 0 {name=l47 lab=xp}
@@ -245,6 +253,7 @@ Cw_out out vss \{cwire\}
 Cw_vdd vdd vss \{cwire\}
 Cw_swapb swapb vss \{cwire\}
 Cw_ref ref vss \{cwire\}
+Cw_filtered filtered vss \{cwire\}
 Cw_inp inp vss \{cwire\}
 Cw_inm inm vss \{cwire\}
 Cw_xp xp vss \{cwire\}
