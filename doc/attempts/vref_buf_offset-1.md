@@ -2,16 +2,18 @@
 
 ## Change
 
-The change was run on a copy of the tree, and it is not in the product's `vref_buf` leaf.
+The change was run on a copy of the tree and was not brought into the `vref_buf` leaf. Attempt 2,
+which builds on it, is in the leaf now. The earlier leaf below is the leaf before attempt 2
+(commit d58cb79).
 
 With mismatch kept on one group of devices at a time (the bench's deck at ss, with the other draws
-set to zero), the input pair M3/M4 and the mirror M5/M6 of the product leaf gave offsets of similar
+set to zero), the input pair M3/M4 and the mirror M5/M6 of the earlier leaf gave offsets of similar
 size, up to 3.8 mV and 4.2 mV on their own, and the other four devices under 0.9 mV. Each of these
 figures includes the +0.27 mV offset without mismatch. Seed 9, the worst, owed 3.9 mV of its 7.3 mV
 to the mirror. Sizing both to 512 fins alone would halve both parts
 and leave seed 9 near 3.9 mV, so the mirror is degenerated as well.
 
-| Device | Product leaf | Attempt 1 | Reason |
+| Device | Earlier leaf | Attempt 1 | Reason |
 |---|---|---|---|
 | M3, M4 (input pair, slvt, L 40 nm) | 128 fins | 512 fins | halves the pair's threshold spread |
 | M5, M6 (mirror, slvt, L 40 nm) | 128 fins | 512 fins | halves the mirror's threshold spread |
@@ -20,7 +22,7 @@ and leave seed 9 near 3.9 mV, so the mirror is degenerated as well.
 The bias, the output stage and the compensation are unchanged. The kit's resistors carry no
 mismatch in this model, so R3 and R4 add none.
 
-| Cost at ss, code 32 level | Product leaf | Attempt 1 |
+| Cost at ss, code 32 level | Earlier leaf | Attempt 1 |
 |---|---|---|
 | Input capacitance at 100 MHz (unity gain, 100 fF load) | 2.0 fF | 7.1 fF |
 | Supply current | 108.6 uA | 109.5 uA |
@@ -36,7 +38,7 @@ buffer on its own (build/attempts/diag/cap/cap.py), with its input at 0.72 VDDQ.
     signoff sim signoff/bocca_dq.toml mismatch --corner ss --out build/run_ss -j 1
     signoff sim signoff/bocca_dq.toml mismatch --corner ff --out build/run_ff -j 1
 
-The split by device group was run on the product leaf's netlist from the bench's earlier ss run
+The split by device group was run on the earlier leaf's netlist from the bench's earlier ss run
 (build/mismatch/ss), with ngspice on the bench's own Vref deck and that run's ss header in
 SIGNOFF_HEADER:
 
@@ -52,7 +54,7 @@ row, whose worst corner is ff.
 |---|---|---|
 | Worst offset over 10 seeds (seed 6) | 4.805 mV | 2.767 mV |
 | Offset without mismatch | -1.412 mV | -0.135 mV |
-| Product leaf, worst offset | 7.28 mV | 7.09 mV |
+| Earlier leaf, worst offset | 7.28 mV | 7.09 mV |
 
 The row's limit is 3.9 mV. Offsets at ss, seed by seed (mV):
 
@@ -70,7 +72,7 @@ run, because the row was missed at ss.
 
 ## Patch
 
-Against the product leaf:
+Against the earlier leaf:
 
 ```diff
 --- a/cells/vref_buf.sch

@@ -2,14 +2,16 @@
 
 ## Change
 
-The change was run on a copy of the tree, and it is not in the product's `vref_buf` leaf.
+The change was first run on a copy of the tree, and it is now in the `vref_buf` leaf (commit
+6ae4e14). The leaf's own runs are under "In the leaf". The earlier leaf below is the leaf before
+this attempt (commit d58cb79).
 
 Attempt 1 moved the offset without mismatch to -1.41 mV at ss, because M7 no longer matched the
 mirror's current density and source drop. In this attempt M7 follows the mirror. It is four times
 larger, as the mirror is, and its source sits on a resistor that drops as much as the mirror's 1 kohm
 at 2.5 times the current (M8 is 30 times the reference, each mirror side 12 times).
 
-| Device | Product leaf | Attempt 2 | Reason |
+| Device | Earlier leaf | Attempt 2 | Reason |
 |---|---|---|---|
 | M3, M4 (input pair, slvt, L 40 nm) | 128 fins | 512 fins | halves the pair's threshold spread |
 | M5, M6 (mirror, slvt, L 40 nm) | 128 fins | 512 fins | halves the mirror's threshold spread |
@@ -20,7 +22,7 @@ at 2.5 times the current (M8 is 30 times the reference, each mirror side 12 time
 The bias, M8 and the compensation are unchanged. The kit's resistors carry no mismatch in this
 model, so R3, R4 and R5 add none.
 
-| Cost at ss, code 32 level | Product leaf | Attempt 2 |
+| Cost at ss, code 32 level | Earlier leaf | Attempt 2 |
 |---|---|---|
 | Input capacitance at 100 MHz (unity gain, 100 fF load) | 2.0 fF | 7.4 fF |
 | Supply current | 108.6 uA | 109.5 uA |
@@ -46,7 +48,7 @@ of `dqs_line_skew` back in place (build/attempts/round3/tree), which also carrie
     signoff sim signoff/bocca_dq.toml mismatch --corner tt --out build/run_tt -j 1
     signoff sim signoff/bocca_dq.toml vref_dac --corner ss --out build/vref_dac_ss -j 1
 
-The bench draws seeds 1 to 10. The product leaf's `vref_dac` figures come from the same command in an
+The bench draws seeds 1 to 10. The earlier leaf's `vref_dac` figures come from the same command in an
 unchanged copy (build/attempts/baseline/tree).
 
 ## Figures
@@ -55,7 +57,7 @@ unchanged copy (build/attempts/baseline/tree).
 |---|---|---|---|
 | Worst offset over 10 seeds (seed 9) | 2.704 mV | 3.699 mV | 2.579 mV |
 | Offset without mismatch | +0.063 mV | +0.649 mV | +0.040 mV |
-| Product leaf, worst offset | 7.08 mV | 7.28 mV | 7.09 mV |
+| Earlier leaf, worst offset | 7.08 mV | 7.28 mV | 7.09 mV |
 
 The row's limit is 3.9 mV. Offsets seed by seed (mV):
 
@@ -67,7 +69,7 @@ The row's limit is 3.9 mV. Offsets seed by seed (mV):
 
 The `vref_dac` bench at ss (nominal devices):
 
-| Figure | Limit | Product leaf | Attempt 2 |
+| Figure | Limit | Earlier leaf | Attempt 2 |
 |---|---|---|---|
 | Lowest level (`vref_low`) | at most 0.55 VDDQ | 0.53078 VDDQ | 0.53164 VDDQ |
 | Highest level (`vref_high`) | at least 0.8 VDDQ | 0.89809 VDDQ | 0.89641 VDDQ |
@@ -84,12 +86,59 @@ where seed 9 reaches 3.699 mV against 3.9 mV and the offset without mismatch is 
 0.6 mV, but no change that does so was run. Note that the attempt costs more than fins. The buffer
 settles in about twice the time, which points to the mirror node's four times larger gate
 capacitance. At code 63 the drops across R3 and R4 leave less headroom, and the buffer's own offset
-there is twice the product leaf's. The row holds code 32 only, and neither cost breaks a `vref_dac`
+there is twice the earlier leaf's. The row holds code 32 only, and neither cost breaks a `vref_dac`
 row.
+
+## In the leaf
+
+The sizes above are in the `vref_buf` leaf since commit 6ae4e14, with the comments beside the devices
+reworded. The leaf still has 8 MOSFETs, each size on its own device line, and R3 to R5 with the wire of
+their three source nets bring its device lines from 20 to 26. These runs were made on that commit,
+each in its own output folder:
+
+    SPICE_POOL=2 signoff sim signoff/bocca_dq.toml mismatch --corner tt --out build/sim/mismatch_tt
+    SPICE_POOL=2 signoff sim signoff/bocca_dq.toml vref_dac --corner tt --out build/sim/vref_dac_tt
+
+and the same at ss and ff. The earlier leaf's `vref_dac` figures come from the same command in a copy
+of commit d58cb79 (build/baseline/tree). The `mismatch` runs repeat every figure of the copy above to
+the digits printed, seed by seed.
+
+| Figure (`mismatch` bench) | tt | ss | ff |
+|---|---|---|---|
+| Worst offset over 10 seeds (seed 9) | 2.704 mV | 3.699 mV | 2.579 mV |
+| Offset without mismatch | +0.063 mV | +0.649 mV | +0.040 mV |
+| CPU time of the Vref part | 31 s | 14 s | 35 s |
+
+| Figure (`vref_dac` bench) | Limit | tt, earlier / leaf | ss, earlier / leaf | ff, earlier / leaf |
+|---|---|---|---|---|
+| Lowest level (`vref_low`) | at most 0.55 VDDQ | 0.53026 / 0.53022 | 0.53078 / 0.53164 | 0.53025 / 0.53017 |
+| Highest level (`vref_high`) | at least 0.8 VDDQ | 0.89897 / 0.89697 | 0.89809 / 0.89641 | 0.89911 / 0.89642 |
+| Largest step (`vref_step`) | at most 5 mV | 4.1088 / 4.1089 mV | 3.9111 / 3.9069 mV | 4.3141 / 4.3146 mV |
+| Smallest step (`vref_monotonic`), code 62 to 63 | at least 0.5 mV | 3.954 / 3.544 mV | 3.654 / 3.291 mV | 4.168 / 3.601 mV |
+| Settling to 1 mV, code 0 to 63 and back | | 4.69 / 9.58 ns | 6.61 / 12.81 ns | 3.29 / 6.69 ns |
+| Overshoot of the rising step | | 0 / 8.0 mV | 0 / 6.5 mV | 0 / 7.7 mV |
+| Undershoot of the falling step | | 37 / 60 mV | 14 / 29 mV | 45 / 69 mV |
+| Buffer error at code 36 | | +0.07 / +0.05 mV | +0.23 / +0.60 mV | +0.06 / +0.03 mV |
+| Buffer error at code 63 | | -0.73 / -2.13 mV | -1.25 / -2.37 mV | -0.66 / -2.64 mV |
+
+The overshoot, undershoot and errors at codes 36 and 63 are read from each run's `step.txt` and
+`sweep.txt`. Every row is met at every corner. The falling step sets the settling time and rings
+longer than before, which points to less phase margin from the larger gates at the mirror and at
+stage1 and the degenerated output device. Every corner still settles well inside the 20 ns the
+architecture allows after a code step. The top code loses 24 mV of headroom to R5, so the buffer's
+error there about doubles, and the clipped-window row of the `model` bench, which leaves 3.9 mV at
+the top for the buffer's offset, has not been rerun on this leaf.
+
+No bench of the project strobes receivers on the Vref net on its own, so kickback was compared with a
+scratch deck outside the benches (build/kick/kick.py at ss): the byte's Vref at code 36, with preamps
+and both slicers strobed at 4 GHz on one 8 Gb/s pattern. With eight such receivers Vref moved 0.63 mV
+rms with peaks of +1.24 / -1.42 mV, against 0.63 mV rms and +1.48 / -1.44 mV for the earlier leaf, and
+its mean moved by -0.020 mV (earlier -0.008 mV). One receiver gave 0.08 mV rms on either leaf. The
+output capacitor and the route take the kick, and the slower loop does not show in it.
 
 ## Patch
 
-Against the product leaf:
+Against the earlier leaf:
 
 ```diff
 --- a/cells/vref_buf.sch

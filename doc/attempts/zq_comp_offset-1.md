@@ -2,7 +2,9 @@
 
 ## Change
 
-The change was run on a copy of the tree, and it is not in the product's `zq_comp` leaf.
+The change was run on a copy of the tree and was not brought into the `zq_comp` leaf. Attempt 2,
+which builds on it, is in the leaf now. The earlier leaf below is the leaf before attempt 2
+(commit d58cb79).
 
 Without mismatch the product comparator leaves 0.3 to 0.6 % after swap averaging. The pin side
 reaches the swap switches through 120 ohm and 20 fF, while ref sits on 10 kohm and 500 fF (R1, R2
@@ -10,7 +12,7 @@ and C1). The strobe's kick lands on both inputs, but the two sources take it dif
 swap state can cancel a difference between its own sources. In this attempt the sense pin reaches
 the switches through the same network as ref.
 
-| Device | Product leaf | Attempt 1 | Reason |
+| Device | Earlier leaf | Attempt 1 | Reason |
 |---|---|---|---|
 | R3 (new, sense to the new net `filtered`) | | 10 kohm × rscale | equals R1 in parallel with R2 |
 | C2 (new, `filtered` to vss) | | 500 fF × cscale | equals C1 |
@@ -46,8 +48,8 @@ NETLIST is build/attempts/round1/tree/build/run_ss/spec/mismatch/ss/cells.spice.
 | Worst error after swap averaging, 20 comparators | 0.611 % (pu3) | 0.510 % (pu1) |
 | Error without mismatch | -0.023 % | +0.021 % |
 | Largest raw offset | 13.59 mV | 13.55 mV |
-| Product leaf, worst error | 0.89 % | 1.08 % |
-| Product leaf, error without mismatch | +0.306 % | +0.574 % |
+| Earlier leaf, worst error | 0.89 % | 1.08 % |
+| Earlier leaf, error without mismatch | +0.306 % | +0.574 % |
 
 The row's limit is 0.5 %.
 
@@ -65,7 +67,7 @@ two states do not share. The `zq` bench was not run, because the row was missed.
 
 ## Patch
 
-Against the product leaf:
+Against the earlier leaf:
 
 ```diff
 --- a/cells/zq_comp.sch

@@ -2,20 +2,22 @@
 
 ## Change
 
-The change was run on a copy of the tree, and it is not in the product's `zq_comp` leaf.
+The change was first run on a copy of the tree, and it is now in the `zq_comp` leaf (commit
+6ae4e14). The leaf's own runs are under "In the leaf". The earlier leaf below is the leaf before
+this attempt (commit d58cb79).
 
 Attempt 1 removed the error common to both swap states, and the error left came from the eight swap
 switches. In this attempt each switch is 16 fins (from 4). The on-resistance that the kick crosses
 falls by four and its relative spread by two, so a threshold difference between switches moves the
 trip point about eight times less. The sense filter of attempt 1 stays.
 
-| Device | Product leaf | Attempt 2 | Reason |
+| Device | Earlier leaf | Attempt 2 | Reason |
 |---|---|---|---|
 | R3 (new, sense to the new net `filtered`) | | 10 kohm × rscale | equals R1 in parallel with R2 |
 | C2 (new, `filtered` to vss) | | 500 fF × cscale | equals C1 |
 | M3 to M10 (swap switches, lvt) | 4 fins | 16 fins | lower on-resistance for the kick, smaller spread |
 
-| Cost | Product leaf | Attempt 2 |
+| Cost | Earlier leaf | Attempt 2 |
 |---|---|---|
 | Fins | 160 | 256 |
 | Gate load on `swap` and `swapb` (from the 2-fin inverter and the logic) | 16 fins each | 64 fins each |
@@ -42,7 +44,7 @@ of `dqs_line_skew` back in place (build/attempts/round3/tree), which also carrie
     signoff sim signoff/bocca_dq.toml zq --corner ff --out build/zq_ff -j 1
     signoff sim signoff/bocca_dq.toml zq --corner ss --out build/zq_ss -j 1
 
-The bench draws the PU and PD comparators of seeds 1 to 10. The product leaf's `zq` figures come from
+The bench draws the PU and PD comparators of seeds 1 to 10. The earlier leaf's `zq` figures come from
 the same command at ff in an unchanged copy (build/attempts/baseline/tree).
 
 ## Figures
@@ -52,7 +54,7 @@ the same command at ff in an unchanged copy (build/attempts/baseline/tree).
 | Worst error after swap averaging, 20 comparators | 0.112 % (pd1) | 0.118 % (pd1) | 0.064 % (pu10) |
 | Error without mismatch | +0.022 % | -0.023 % | +0.021 % |
 | Largest raw offset | 12.62 mV | 12.11 mV | 12.34 mV |
-| Product leaf, worst error | 0.96 % | 0.89 % | 1.08 % |
+| Earlier leaf, worst error | 0.96 % | 0.89 % | 1.08 % |
 
 The row's limit is 0.5 %. The bench bisects each trip point to 0.078 mV, so the averaged trip point
 moves in steps of 0.039 mV (0.021 to 0.024 %), and the worst errors above are three to five such
@@ -60,7 +62,7 @@ steps.
 
 The `zq` bench (nominal devices):
 
-| Figure | Limit | Product leaf, ff | Attempt 2, ff | Attempt 2, ss |
+| Figure | Limit | Earlier leaf, ff | Attempt 2, ff | Attempt 2, ss |
 |---|---|---|---|---|
 | Driver PU (`driver_pull_up`) | 30.6 to 37.4 ohm | 33.153 ohm | 34.404 ohm | 33.287 ohm |
 | Driver PD (`driver_pull_down`) | 30.6 to 37.4 ohm | 34.739 ohm | 34.739 ohm | 33.959 ohm |
@@ -79,9 +81,51 @@ time constants at ss. The early steps of the search, which move the pin by tens 
 then decided with a residue under 1 % of their step. No bench ran the calibration logic against the
 transistor comparator with this filter.
 
+## In the leaf
+
+The sizes above are in the `zq_comp` leaf since commit 6ae4e14, with the comments beside the devices
+reworded. The leaf has 39 MOSFETs as before, and R3, C2 and the wire of `filtered` bring its device
+lines from 63 to 66. These runs were made on that commit, each in its own output folder:
+
+    SPICE_POOL=2 signoff sim signoff/bocca_dq.toml mismatch --corner tt --out build/sim/mismatch_tt
+    SPICE_POOL=2 signoff sim signoff/bocca_dq.toml zq --corner tt --out build/sim/zq_tt
+
+and the same at ss and ff. The earlier leaf's `zq` figures come from the same command in a copy of
+commit d58cb79 (build/baseline/tree). The `mismatch` runs repeat the figures of the copy above to the
+digits printed.
+
+| Figure (`mismatch` bench) | tt | ss | ff |
+|---|---|---|---|
+| Worst error after swap averaging, 20 comparators | 0.112 % (pd1) | 0.118 % (pd1) | 0.064 % (pu10) |
+| Error without mismatch | +0.022 % | -0.023 % | +0.021 % |
+| Largest raw offset (pu10) | 12.62 mV | 12.11 mV | 12.34 mV |
+| `zq_leg_mismatch`, at most 1 % | 0.196 % | 0.247 % | 0.167 % |
+| CPU time of the comparator part | 128 s | 145 s | 98 s |
+
+| Figure (`zq` bench) | Limit | tt, earlier / leaf | ss, earlier / leaf | ff, earlier / leaf |
+|---|---|---|---|---|
+| Driver PU (`driver_pull_up`) | 30.6 to 37.4 ohm | 34.131 / 34.131 ohm | 34.109 / 33.287 ohm | 33.153 / 34.404 ohm |
+| Driver PD (`driver_pull_down`) | 30.6 to 37.4 ohm | 34.810 / 34.810 ohm | 33.959 / 33.959 ohm | 34.739 / 34.739 ohm |
+| ODT (`odt`) | 36 to 44 ohm | 39.819 / 39.819 ohm | 39.792 / 38.834 ohm | 38.678 / 40.138 ohm |
+| Trip point on the ramp, swap off and on | | +1.117 / +1.069 mV | +0.895 / +1.261 mV | +1.337 / +0.680 mV |
+| CPU time | | 41 / 45 s | 43 / 39 s | 49 / 42 s |
+
+Every row is met at every corner. On the ramp the shared trip point is now the sense filter's lag, as
+above, and the swap still cancels it alike in both states (`offset_mv` 0 at every corner). The PU
+code at the low resistor end moved from 81 to 83 at ss and from 55 to 53 at ff with it.
+
+A scratch deck outside the project's benches (build/kick/settle.py, one nominal comparator at ss)
+checked the 32 ns wait. The pin stepped 40 mV through 120 ohm and 20 fF to a level near VDDQ/2, and
+the comparator was strobed 32 ns later. It decided rightly at 0.5 mV and 1 mV from VDDQ/2 in both
+directions, and wrongly at 0.1 and 0.2 mV, where the filter's residue of about 0.3 mV (0.8 % of the
+step) still lags. The earlier leaf decided 0 at all four of those small levels, because of the common
+error that the filter removes. After a step of 40 mV the decision is therefore resolved to within
+about 0.3 mV, less than one code step, and the last steps of the search move the pin by far less.
+The calibration logic itself has not been run against the transistor comparator.
+
 ## Patch
 
-Against the product leaf:
+Against the earlier leaf:
 
 ```diff
 --- a/cells/zq_comp.sch
