@@ -134,7 +134,9 @@ scratch deck outside the benches (build/kick/kick.py at ss): the byte's Vref at 
 and both slicers strobed at 4 GHz on one 8 Gb/s pattern. With eight such receivers Vref moved 0.63 mV
 rms with peaks of +1.24 / -1.42 mV, against 0.63 mV rms and +1.48 / -1.44 mV for the earlier leaf, and
 its mean moved by -0.020 mV (earlier -0.008 mV). One receiver gave 0.08 mV rms on either leaf. The
-output capacitor and the route take the kick, and the slower loop does not show in it.
+output capacitor and the route take the kick, and the slower loop does not show in it. The same
+deck with eight receivers found no operating point at tt or ff on the earlier leaf, where it
+stopped first, so kickback was compared at ss only.
 
 ## Patch
 
