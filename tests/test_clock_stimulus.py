@@ -1,6 +1,7 @@
 """Word and slicer sources of the clock decks"""
 
 import re
+from pathlib import Path
 
 import pytest
 
@@ -55,3 +56,23 @@ def test_bad_count_fails():
     print("checking a garbled count")
     with pytest.raises(ValueError):
         stimulus.words_deck(-1, 225e-12, 1e-9)
+
+
+def test_high_first_level_ramps_with_the_supplies():
+    print("checking that a source starting high ramps from 0 V over the power-up")
+    source = stimulus.pwl("Vword6", "word6", [0.0, 1225e-12], ["{vdd}", "0"])
+    assert source.startswith("Vword6 word6 0 PWL( 0 0 500p {vdd} 1225p {vdd} 1245p 0")
+    assert stimulus.pwl("Vword4", "word4", [0.0, 1225e-12], ["0", "{vdd}"]).startswith("Vword4 word4 0 PWL( 0 0 1225p 0")
+    with pytest.raises(ValueError):
+        stimulus.pwl("Vword6", "word6", [0.0, 300e-12], ["{vdd}", "0"])
+
+
+def test_decks_hold_the_generated_sources():
+    print("checking that both clock decks hold the sources that the generator writes")
+    root = Path(__file__).resolve().parents[1] / "benches/clocks"
+    serialiser = (root / "ser.sp").read_text()
+    deserialiser = (root / "deser.sp").read_text()
+    assert stimulus.words_deck(17, stimulus.WORD_START, 1e-9) in serialiser
+    assert stimulus.lanes_deck(44, stimulus.SLICER_START + 60e-12, 250e-12) in deserialiser
+    assert f"compose bits values {stimulus.expected(17)}" in serialiser
+    assert f"compose bits values {stimulus.expected(11)}" in deserialiser

@@ -1,10 +1,12 @@
 bocca-dq receive clock divider and deserialiser testbench
 .options klu
 
-* Supplies
-Vdiv vdd_div 0 {vdd}
-Vdes vdd_des 0 {vdd}
-Vbench vdd_bench 0 {vdd}
+* Supplies, ramped from 0 V
+* The run starts with every node at 0 V (uic) rather than solve an operating point through the kit
+* flops' latches, and the supplies and the asserted reset ramp up over the first 0.5 ns.
+Vdiv vdd_div 0 PWL(0 0 500p {vdd})
+Vdes vdd_des 0 PWL(0 0 500p {vdd})
+Vbench vdd_bench 0 PWL(0 0 500p {vdd})
 
 * Delayed DQS phases, 4 GHz with 20 ps edges behind 50 ohm, one source per pin
 Veven_div even_div_src 0 PULSE(0 {vdd} 0 20p 20p 105p 250p)
@@ -14,22 +16,22 @@ Reven_div even_div_src clk_even_div 50
 Reven_des even_des_src clk_even 50
 Rodd_des odd_des_src clk_odd 50
 
-* Byte reset, released 37 ps after a clk_even edge
-Vrst rst_src 0 PWL(0 {vdd} 537p {vdd} 557p 0)
+* Byte reset, released 37 ps after a clk_even edge 0.5 ns after the ramp
+Vrst rst_src 0 PWL(0 0 500p {vdd} 1037p {vdd} 1057p 0)
 Rrst rst_src rst 1k
 
 * Slicer outputs, PRBS7 line bits, each valid 60 ps after its clock edge
-Veven slicer_even 0 PWL( 0 0 810p 0 830p {vdd} 1060p {vdd} 1080p 0 1560p 0 1580p {vdd} 1810p {vdd}
-+ 1830p 0 2310p 0 2330p {vdd} 2810p {vdd} 2830p 0 3060p 0 3080p {vdd} 3560p {vdd} 3580p 0 3810p 0
-+ 3830p {vdd} 4060p {vdd} 4080p 0 4310p 0 4330p {vdd} 4810p {vdd} 4830p 0 5060p 0 5080p {vdd}
-+ 6060p {vdd} 6080p 0 6310p 0 6330p {vdd} 6810p {vdd} 6830p 0 7560p 0 7580p {vdd} 8060p {vdd} 8080p 0
-+ 8310p 0 8330p {vdd} 8560p {vdd} 8580p 0 9060p 0 9080p {vdd} 9310p {vdd} 9330p 0 9560p 0 9580p {vdd}
-+ 10310p {vdd} 10330p 0 10560p 0 10580p {vdd})
-Vodd slicer_odd 0 PWL( 0 0 1685p 0 1705p {vdd} 1935p {vdd} 1955p 0 3185p 0 3205p {vdd} 3685p {vdd}
-+ 3705p 0 4685p 0 4705p {vdd} 4935p {vdd} 4955p 0 5185p 0 5205p {vdd} 5435p {vdd} 5455p 0 6185p 0
-+ 6205p {vdd} 7185p {vdd} 7205p 0 7685p 0 7705p {vdd} 7935p {vdd} 7955p 0 8685p 0 8705p {vdd}
-+ 8935p {vdd} 8955p 0 9185p 0 9205p {vdd} 9685p {vdd} 9705p 0 10185p 0 10205p {vdd} 10935p {vdd}
-+ 10955p 0)
+Veven slicer_even 0 PWL( 0 0 1310p 0 1330p {vdd} 1560p {vdd} 1580p 0 2060p 0 2080p {vdd} 2310p {vdd}
++ 2330p 0 2810p 0 2830p {vdd} 3310p {vdd} 3330p 0 3560p 0 3580p {vdd} 4060p {vdd} 4080p 0 4310p 0
++ 4330p {vdd} 4560p {vdd} 4580p 0 4810p 0 4830p {vdd} 5310p {vdd} 5330p 0 5560p 0 5580p {vdd}
++ 6560p {vdd} 6580p 0 6810p 0 6830p {vdd} 7310p {vdd} 7330p 0 8060p 0 8080p {vdd} 8560p {vdd} 8580p 0
++ 8810p 0 8830p {vdd} 9060p {vdd} 9080p 0 9560p 0 9580p {vdd} 9810p {vdd} 9830p 0 10060p 0
++ 10080p {vdd} 10810p {vdd} 10830p 0 11060p 0 11080p {vdd})
+Vodd slicer_odd 0 PWL( 0 0 2185p 0 2205p {vdd} 2435p {vdd} 2455p 0 3685p 0 3705p {vdd} 4185p {vdd}
++ 4205p 0 5185p 0 5205p {vdd} 5435p {vdd} 5455p 0 5685p 0 5705p {vdd} 5935p {vdd} 5955p 0 6685p 0
++ 6705p {vdd} 7685p {vdd} 7705p 0 8185p 0 8205p {vdd} 8435p {vdd} 8455p 0 9185p 0 9205p {vdd}
++ 9435p {vdd} 9455p 0 9685p 0 9705p {vdd} 10185p {vdd} 10205p 0 10685p 0 10705p {vdd} 11435p {vdd}
++ 11455p 0)
 Rslicer_even slicer_even d_even 200
 Rslicer_odd slicer_odd d_odd 200
 
@@ -53,14 +55,14 @@ Cfifo7 q7 0 {1f*cscale}
 .control
 save v(clk_even) v(clk_odd) v(rclk) v(d_even) v(d_odd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(vdd_bench) i(vdiv) i(vdes) i(veven_div) i(veven_des) i(vodd_des)
-tran 1p 10.7n 0 2p
+tran 1p 11.2n 0 2p uic
 wrdata waves.txt v(clk_even) v(clk_odd) v(rclk) v(d_even) v(d_odd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 
 * Pin capacitance from the charge of one rising edge
-meas tran vsupply avg v(vdd_bench) from=1n to=2n
-meas tran q_div_clk_even integ i(veven_div) from=2000p to=2120p
-meas tran q_des_clk_even integ i(veven_des) from=2000p to=2120p
-meas tran q_des_clk_odd integ i(vodd_des) from=2125p to=2245p
+meas tran vsupply avg v(vdd_bench) from=1.5n to=2.5n
+meas tran q_div_clk_even integ i(veven_div) from=2500p to=2620p
+meas tran q_des_clk_even integ i(veven_des) from=2500p to=2620p
+meas tran q_des_clk_odd integ i(vodd_des) from=2625p to=2745p
 let cin_clkdiv_clk_even_ff = -1e15*q_div_clk_even/vsupply
 let cin_deser_clk_even_ff = -1e15*q_des_clk_even/vsupply
 let cin_deser_clk_odd_ff = -1e15*q_des_clk_odd/vsupply
@@ -69,8 +71,8 @@ echo "cin_deser_clk_even_ff = $&cin_deser_clk_even_ff"
 echo "cin_deser_clk_odd_ff = $&cin_deser_clk_odd_ff"
 
 * Supply current over whole words
-meas tran i_div avg i(vdiv) from=2n to=10n
-meas tran i_des avg i(vdes) from=2n to=10n
+meas tran i_div avg i(vdiv) from=2.5n to=10.5n
+meas tran i_des avg i(vdes) from=2.5n to=10.5n
 let idd_rx_clkdiv_ua = -1e6*i_div
 let idd_deser_1to8_ua = -1e6*i_des
 echo "idd_rx_clkdiv_ua = $&idd_rx_clkdiv_ua"
@@ -78,13 +80,13 @@ echo "idd_deser_1to8_ua = $&idd_deser_1to8_ua"
 
 * Resample on a 1 ps grid for the word check
 linearize v(rclk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vdd_bench)
-let vh = 0.5*mean(v(vdd_bench))
+let vh = 0.5*vecmax(v(vdd_bench))
 
 * Expected line bits, even slicer first
 compose bits values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0
 
 * Read eight words half an rclk period after each rising edge
-meas tran t_word when v(rclk)=$&vh rise=1 td=2n
+meas tran t_word when v(rclk)=$&vh rise=1 td=2.5n
 let got = vector(64)
 let w = 0
 while w < 8

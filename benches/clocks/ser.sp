@@ -1,10 +1,12 @@
 bocca-dq transmit clock generator and serialiser testbench
 .options klu
 
-* Supplies
-Vclk vdd_clk 0 {vdd}
-Vser vdd_ser 0 {vdd}
-Vbench vdd_bench 0 {vdd}
+* Supplies, ramped from 0 V
+* The kit flops' latches in ser_8to1 leave no operating point at ss and 0 C, so the run starts with
+* every node at 0 V (uic) and the supplies and the asserted reset ramp up over the first 0.5 ns.
+Vclk vdd_clk 0 PWL(0 0 500p {vdd})
+Vser vdd_ser 0 PWL(0 0 500p {vdd})
+Vbench vdd_bench 0 PWL(0 0 500p {vdd})
 
 * PLL clock, 4 GHz with 20 ps edges behind 50 ohm
 Vpll_t pll_t 0 PULSE(0 {vdd} 0 20p 20p 105p 250p)
@@ -12,32 +14,32 @@ Vpll_c pll_c 0 PULSE({vdd} 0 0 20p 20p 105p 250p)
 Rpll_t pll_t ck_t 50
 Rpll_c pll_c ck_c 50
 
-* PHY reset, released 37 ps after a ck_t edge, then again 161 ps after
+* PHY reset, released 37 ps after a ck_t edge 0.5 ns after the ramp, then again 161 ps after
 * an edge one 4 GHz cycle further on in the divide-by-4 sequence
-Vrst rst_src 0 PWL(0 {vdd} 37p {vdd} 57p 0 5900p 0 5920p {vdd} 6411p {vdd} 6431p 0)
+Vrst rst_src 0 PWL(0 0 500p {vdd} 1037p {vdd} 1057p 0 6900p 0 6920p {vdd} 7411p {vdd} 7431p 0)
 Rrst rst_src rst 1k
 
 * Words from the logic, PRBS7 with d[0] first
-Vword0 word0 0 PWL( 0 0 3225p 0 3245p {vdd} 4225p {vdd} 4245p 0 5225p 0 5245p {vdd} 6225p {vdd}
-+ 6245p 0 9225p 0 9245p {vdd} 13225p {vdd} 13245p 0 15225p 0 15245p {vdd} 16225p {vdd} 16245p 0)
-Vword1 word1 0 PWL( 0 0 3225p 0 3245p {vdd} 4225p {vdd} 4245p 0 5225p 0 5245p {vdd} 7225p {vdd}
-+ 7245p 0 9225p 0 9245p {vdd} 12225p {vdd} 12245p 0 13225p 0 13245p {vdd} 14225p {vdd} 14245p 0
-+ 15225p 0 15245p {vdd} 16225p {vdd} 16245p 0)
-Vword2 word2 0 PWL( 0 0 2225p 0 2245p {vdd} 7225p {vdd} 7245p 0 8225p 0 8245p {vdd} 9225p {vdd}
-+ 9245p 0 13225p 0 13245p {vdd} 16225p {vdd} 16245p 0)
-Vword3 word3 0 PWL( 0 0 3225p 0 3245p {vdd} 4225p {vdd} 4245p 0 6225p 0 6245p {vdd} 7225p {vdd}
-+ 7245p 0 9225p 0 9245p {vdd} 11225p {vdd} 11245p 0 12225p 0 12245p {vdd} 14225p {vdd} 14245p 0
-+ 15225p 0 15245p {vdd} 16225p {vdd} 16245p 0)
-Vword4 word4 0 PWL( 0 0 1225p 0 1245p {vdd} 3225p {vdd} 3245p 0 4225p 0 4245p {vdd} 8225p {vdd}
-+ 8245p 0 9225p 0 9245p {vdd} 11225p {vdd} 11245p 0 14225p 0 14245p {vdd} 16225p {vdd} 16245p 0)
-Vword5 word5 0 PWL( 0 0 1225p 0 1245p {vdd} 2225p {vdd} 2245p 0 4225p 0 4245p {vdd} 5225p {vdd}
-+ 5245p 0 6225p 0 6245p {vdd} 9225p {vdd} 9245p 0 10225p 0 10245p {vdd} 13225p {vdd} 13245p 0
-+ 15225p 0 15245p {vdd})
-Vword6 word6 0 PWL( 0 {vdd} 1225p {vdd} 1245p 0 3225p 0 3245p {vdd} 4225p {vdd} 4245p 0 5225p 0
-+ 5245p {vdd} 6225p {vdd} 6245p 0 7225p 0 7245p {vdd} 8225p {vdd} 8245p 0 9225p 0 9245p {vdd}
-+ 16225p {vdd} 16245p 0)
-Vword7 word7 0 PWL( 0 0 6225p 0 6245p {vdd} 7225p {vdd} 7245p 0 12225p 0 12245p {vdd} 14225p {vdd}
-+ 14245p 0)
+Vword0 word0 0 PWL( 0 0 4225p 0 4245p {vdd} 5225p {vdd} 5245p 0 6225p 0 6245p {vdd} 7225p {vdd}
++ 7245p 0 10225p 0 10245p {vdd} 14225p {vdd} 14245p 0 16225p 0 16245p {vdd} 17225p {vdd} 17245p 0)
+Vword1 word1 0 PWL( 0 0 4225p 0 4245p {vdd} 5225p {vdd} 5245p 0 6225p 0 6245p {vdd} 8225p {vdd}
++ 8245p 0 10225p 0 10245p {vdd} 13225p {vdd} 13245p 0 14225p 0 14245p {vdd} 15225p {vdd} 15245p 0
++ 16225p 0 16245p {vdd} 17225p {vdd} 17245p 0)
+Vword2 word2 0 PWL( 0 0 3225p 0 3245p {vdd} 8225p {vdd} 8245p 0 9225p 0 9245p {vdd} 10225p {vdd}
++ 10245p 0 14225p 0 14245p {vdd} 17225p {vdd} 17245p 0)
+Vword3 word3 0 PWL( 0 0 4225p 0 4245p {vdd} 5225p {vdd} 5245p 0 7225p 0 7245p {vdd} 8225p {vdd}
++ 8245p 0 10225p 0 10245p {vdd} 12225p {vdd} 12245p 0 13225p 0 13245p {vdd} 15225p {vdd} 15245p 0
++ 16225p 0 16245p {vdd} 17225p {vdd} 17245p 0)
+Vword4 word4 0 PWL( 0 0 2225p 0 2245p {vdd} 4225p {vdd} 4245p 0 5225p 0 5245p {vdd} 9225p {vdd}
++ 9245p 0 10225p 0 10245p {vdd} 12225p {vdd} 12245p 0 15225p 0 15245p {vdd} 17225p {vdd} 17245p 0)
+Vword5 word5 0 PWL( 0 0 2225p 0 2245p {vdd} 3225p {vdd} 3245p 0 5225p 0 5245p {vdd} 6225p {vdd}
++ 6245p 0 7225p 0 7245p {vdd} 10225p {vdd} 10245p 0 11225p 0 11245p {vdd} 14225p {vdd} 14245p 0
++ 16225p 0 16245p {vdd})
+Vword6 word6 0 PWL( 0 0 500p {vdd} 2225p {vdd} 2245p 0 4225p 0 4245p {vdd} 5225p {vdd} 5245p 0
++ 6225p 0 6245p {vdd} 7225p {vdd} 7245p 0 8225p 0 8245p {vdd} 9225p {vdd} 9245p 0 10225p 0
++ 10245p {vdd} 17225p {vdd} 17245p 0)
+Vword7 word7 0 PWL( 0 0 7225p 0 7245p {vdd} 8225p {vdd} 8245p 0 13225p 0 13245p {vdd} 15225p {vdd}
++ 15245p 0)
 Rword0 word0 dw0 200
 Rword1 word1 dw1 200
 Rword2 word2 dw2 200
@@ -99,27 +101,27 @@ Cprobe probe_out 0 {2f*cscale}
 .control
 save v(ck_t) v(ck4_t) v(ck4_c) v(ck2) v(ck1) v(dout) v(vdd_bench) i(vclk) i(vser) i(vpll_t) i(vpll_c)
 + i(vprobe4t) i(vprobe4c) i(vprobe2) i(vprobe1)
-tran 1p 12.8n 0 2p
+tran 1p 13.8n 0 2p uic
 wrdata waves.txt v(ck_t) v(ck4_t) v(ck4_c) v(ck2) v(ck1) v(dout)
 
 * Pin capacitance from the charge of one rising edge
-meas tran vsupply avg v(vdd_bench) from=1n to=2n
-meas tran q_ck_t integ i(vpll_t) from=2000p to=2120p
-meas tran q_ck_c integ i(vpll_c) from=2125p to=2245p
+meas tran vsupply avg v(vdd_bench) from=2n to=3n
+meas tran q_ck_t integ i(vpll_t) from=3000p to=3120p
+meas tran q_ck_c integ i(vpll_c) from=3125p to=3245p
 let cin_ck_t_ff = -1e15*q_ck_t/vsupply
 let cin_ck_c_ff = -1e15*q_ck_c/vsupply
-meas tran q_ser_ck4_t integ i(vprobe4t) from=2100p to=2220p
-meas tran q_ser_ck4_c integ i(vprobe4c) from=2350p to=2470p
-meas tran q_ser_ck2 integ i(vprobe2) from=2600p to=2720p
-meas tran q_ser_ck1 integ i(vprobe1) from=2850p to=2930p
+meas tran q_ser_ck4_t integ i(vprobe4t) from=3100p to=3220p
+meas tran q_ser_ck4_c integ i(vprobe4c) from=3350p to=3470p
+meas tran q_ser_ck2 integ i(vprobe2) from=3600p to=3720p
+meas tran q_ser_ck1 integ i(vprobe1) from=3850p to=3930p
 let cin_ser_ck4_t_ff = -1e15*q_ser_ck4_t/vsupply
 let cin_ser_ck4_c_ff = -1e15*q_ser_ck4_c/vsupply
 let cin_ser_ck2_ff = -1e15*q_ser_ck2/vsupply
 let cin_ser_ck1_ff = -1e15*q_ser_ck1/vsupply
 
 * Supply current over whole words after the first release
-meas tran i_clk avg i(vclk) from=1.5n to=5.5n
-meas tran i_ser avg i(vser) from=1.5n to=5.5n
+meas tran i_clk avg i(vclk) from=2.5n to=6.5n
+meas tran i_ser avg i(vser) from=2.5n to=6.5n
 let idd_tx_clkgen_ua = -1e6*i_clk
 let idd_ser_8to1_ua = -1e6*i_ser
 echo "cin_ck_t_ff = $&cin_ck_t_ff"
@@ -133,7 +135,7 @@ echo "idd_ser_8to1_ua = $&idd_ser_8to1_ua"
 
 * Resample on a 1 ps grid for the bit check
 linearize v(dout) v(ck1) v(vdd_bench)
-let vh = 0.5*mean(v(vdd_bench))
+let vh = 0.5*vecmax(v(vdd_bench))
 let vdout = v(dout)
 
 * Expected line bits, word m on bits 8m to 8m+7
@@ -144,9 +146,9 @@ let errors_total = 0
 let phase = 1
 while phase <= 2
   if phase = 1
-    let window = 0.8e-9
+    let window = 1.8e-9
   else
-    let window = 7.3e-9
+    let window = 8.3e-9
   end
 
   * Launch edge and the bit grid at dout
@@ -169,7 +171,7 @@ while phase <= 2
   end
 
   * Find the bit that holds d[0] of the word launched at t_launch
-  let word = floor((t_launch - 225e-12)/1e-9)
+  let word = floor((t_launch - 1225e-12)/1e-9)
   let best = 1000
   let best_start = 0
   let start = 0

@@ -7,10 +7,21 @@ from measure import prbs
 
 EDGE = 20e-12
 
+# Ramp a source that starts high with the decks' supplies, and start the data after the ramp and the
+# first reset release
+POWER_UP = 0.5e-9
+WORD_START = 1225e-12
+SLICER_START = 500e-12
+
 
 def pwl(name, node, times, levels):
     """A PWL source line that holds each level from its time to the next, with 20 ps edges."""
-    points = [f"0 {levels[0]}"]
+    if levels[0] == "0":
+        points = ["0 0"]
+    elif len(times) > 1 and times[1] < POWER_UP:
+        raise ValueError(f"{name} changes at {times[1]:.3g} s, inside the {POWER_UP:.3g} s supply ramp")
+    else:
+        points = ["0 0", f"{POWER_UP * 1e12:.0f}p {levels[0]}"]
     for time, before, after in zip(times[1:], levels, levels[1:]):
         if after != before:
             points.append(f"{time * 1e12:.0f}p {before}")
@@ -59,9 +70,9 @@ def main():
 
     # Print the requested block
     if args.what == "words":
-        print(words_deck(args.count, 225e-12, 1e-9))
+        print(words_deck(args.count, WORD_START, 1e-9))
     elif args.what == "lanes":
-        print(lanes_deck(args.count, 60e-12, 250e-12))
+        print(lanes_deck(args.count, SLICER_START + 60e-12, 250e-12))
     else:
         print(expected(args.count))
     return 0
