@@ -50,16 +50,17 @@ Rword6 word6 dw6 200
 Rword7 word7 dw7 200
 
 * Launch flops on the rising edge of ck1, as the logic launches the words
-Ack1 [ck1] [ck1_digital] launch_in
+* They are held in the PHY reset as the logic is, so that ck1 rising with the supply launches no word.
+Ack1 [ck1 rst] [ck1_digital rst_digital] launch_in
 Awords [dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0] [word_in7 word_in6 word_in5 word_in4 word_in3 word_in2 word_in1 word_in0] launch_in
-Alaunch7 word_in7 ck1_digital null null word_out7 null launch_flop
-Alaunch6 word_in6 ck1_digital null null word_out6 null launch_flop
-Alaunch5 word_in5 ck1_digital null null word_out5 null launch_flop
-Alaunch4 word_in4 ck1_digital null null word_out4 null launch_flop
-Alaunch3 word_in3 ck1_digital null null word_out3 null launch_flop
-Alaunch2 word_in2 ck1_digital null null word_out2 null launch_flop
-Alaunch1 word_in1 ck1_digital null null word_out1 null launch_flop
-Alaunch0 word_in0 ck1_digital null null word_out0 null launch_flop
+Alaunch7 word_in7 ck1_digital null rst_digital word_out7 null launch_flop
+Alaunch6 word_in6 ck1_digital null rst_digital word_out6 null launch_flop
+Alaunch5 word_in5 ck1_digital null rst_digital word_out5 null launch_flop
+Alaunch4 word_in4 ck1_digital null rst_digital word_out4 null launch_flop
+Alaunch3 word_in3 ck1_digital null rst_digital word_out3 null launch_flop
+Alaunch2 word_in2 ck1_digital null rst_digital word_out2 null launch_flop
+Alaunch1 word_in1 ck1_digital null rst_digital word_out1 null launch_flop
+Alaunch0 word_in0 ck1_digital null rst_digital word_out0 null launch_flop
 Adrive [word_out7 word_out6 word_out5 word_out4 word_out3 word_out2 word_out1 word_out0] [q7 q6 q5 q4 q3 q2 q1 q0] launch_out
 Rlaunch7 q7 d7 200
 Rlaunch6 q6 d6 200
