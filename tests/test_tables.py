@@ -267,29 +267,51 @@ def test_after_pause_ignores_a_later_code_change():
     assert out[wrong] - pad[2] == pytest.approx(1190 * PS, abs=1e-6 * PS)
 
 
-def test_paired_edges_through_a_lost_start():
-    print("a line that passes nothing before the pause still pairs every edge after it at 470 ps")
-    from benches.model import tables as bench
-    time = np.arange(0.0, 6e-9, 1 * PS)
-    launches = [250 * PS * (k + 1) + 0.8e-9 for k in range(18) if k not in (1, 2)]
+def strobe_and_clock(bench, launches, delay, stop=6e-9):
+    """Pad pair and clock waveforms: a pad edge at each launch and a clock edge DELAY after each."""
+    time = np.arange(0.0, stop, 1 * PS)
     dqs = np.full_like(time, -0.1)
+    clock = np.zeros_like(time)
     for edge in launches:
         dqs = np.where((time >= edge) & (time < edge + 125 * PS), 0.1, dqs)
-    clock = np.zeros_like(time)
-    for edge in launches[1:]:
-        clock = np.where((time >= edge + 470 * PS) & (time < edge + 595 * PS), 0.7, clock)
-    pad, out = bench.paired_edges(time, dqs, clock, 0.7)
-    assert len(pad) == len(launches) - 1
-    assert (out - pad) / PS == pytest.approx(np.full(len(pad), 470.0), abs=1.5)
+        clock = np.where((time >= edge + delay) & (time < edge + delay + 125 * PS), 0.7, clock)
+    return time, dqs, clock
 
 
-def test_paired_edges_need_one_pause():
-    print("a strobe without a pause cannot be paired and must fail")
+def test_swept_edges_pair_a_slower_byte_clock():
+    print("a byte clock 8 ps slower than the line alone pairs every swept edge at its own 478 ps")
     from benches.model import tables as bench
-    time = np.arange(0.0, 4e-9, 1 * PS)
-    dqs = np.where((time % (250 * PS)) < 125 * PS, 0.1, -0.1)
+    launches = [250 * PS * (k + 1) + bench.DQS_FLIGHT for k in range(20)]
+    time, dqs, clock = strobe_and_clock(bench, launches, 478 * PS)
+    pad, out = bench.swept_edges(time, dqs, clock, 0.7, 470 * PS)
+    assert len(pad) == bench.VERNIER_SAMPLES
+    assert pad[0] == pytest.approx(launches[bench.VERNIER_LEAD], abs=1.5 * PS)
+    assert (out - pad) / PS == pytest.approx(np.full(len(pad), 478.0), abs=1.5)
+
+
+def test_swept_edges_take_the_edge_of_their_own_period():
+    print("the predicted delay picks the period of the clock edge, and a prediction between two edges fails")
+    from benches.model import tables as bench
+    launches = [250 * PS * (k + 1) + bench.DQS_FLIGHT for k in range(20)]
+    time, dqs, clock = strobe_and_clock(bench, launches, 470 * PS)
+    for predicted in (470 * PS - 250 * PS, 470 * PS + 250 * PS):
+        pad, out = bench.swept_edges(time, dqs, clock, 0.7, predicted)
+        assert (out - pad) / PS == pytest.approx(np.full(len(pad), predicted / PS), abs=1.5)
+    with pytest.raises((bench.TablesError, tables.TableError)):
+        bench.swept_edges(time, dqs, clock, 0.7, 470 * PS + 125 * PS)
+
+
+def test_swept_edges_need_the_sweep_and_its_clock():
+    print("a strobe that stops before the sweep, or a clock that never rises, must fail")
+    from benches.model import tables as bench
+    launches = [250 * PS * (k + 1) + bench.DQS_FLIGHT for k in range(bench.VERNIER_LEAD + 4)]
+    time, dqs, clock = strobe_and_clock(bench, launches, 470 * PS)
     with pytest.raises(bench.TablesError):
-        bench.paired_edges(time, dqs, np.roll(dqs, 300), 0.0)
+        bench.swept_edges(time, dqs, clock, 0.7, 470 * PS)
+    launches = [250 * PS * (k + 1) + bench.DQS_FLIGHT for k in range(20)]
+    time, dqs, clock = strobe_and_clock(bench, launches, 470 * PS)
+    with pytest.raises((bench.TablesError, tables.TableError)):
+        bench.swept_edges(time, dqs, np.zeros_like(clock), 0.7, 470 * PS)
 
 
 def test_case_table_for_the_logic_bench():
@@ -383,15 +405,11 @@ def test_segment_delays_of_a_fast_line():
     assert np.array(found) / PS == pytest.approx(np.array(expected) / PS, abs=1.0)
 
 
-def test_placing_run_reads_the_vernier_code():
-    print("the short run that places the vernier reads back its one code's delay within 1 ps, slow and fast")
+def test_vernier_code_is_a_delay_code():
+    print("the vernier is placed from a code of the delay run, and the delay table is anchored there")
     from benches.model import tables as bench
-    for corner, scale in (("ss", 1.3), ("ff", 0.8)):
-        time, dqs, clock, segments, periods, pause = delay_waves(bench, corner, scale, codes=bench.PLACING_CODES)
-        assert [segment[:2] for segment in segments] == [bench.VERNIER_CODE]
-        found = bench.segment_delays(time, dqs, clock, 0.7, segments, periods, pause, corner)
-        assert len(found) == 1
-        assert found[0] / PS == pytest.approx(scale * bench.NOMINAL_DELAY[bench.VERNIER_CODE] / PS, abs=1.0)
+    assert bench.VERNIER_CODE in bench.DELAY_CODES
+    assert bench.VERNIER_CODE in bench.NOMINAL_DELAY
 
 
 def test_segment_delays_need_the_pause():
@@ -412,3 +430,52 @@ def test_delay_schedule_pauses_once():
         for coarse, fine, change, first in segments:
             assert (first + 1) * bench.DQS_PERIOD + bench.DQS_FLIGHT > change
         assert periods > segments[-1][3] + bench.MEASURED_EDGES
+
+
+# Merged clock load
+
+LOAD = """* Clock load of one DQ
+
+.subckt dq_clock_load clk_even clk_odd rclk vdd vss
+* a comment
+Ninv out clk_even vss vss nmos_lvt l=20n nfin=38
+cout out vss 3f
+cw clk_even vss {2*cwire}
+.ends dq_clock_load
+"""
+
+
+def test_merged_load_multiplies_every_element():
+    print("the merged stand-in carries m = 8 on each device and capacitor, and nothing else")
+    from benches.model import tables as bench
+    lines = bench.merged_load(8, LOAD)
+    assert lines[0] == ".subckt dq_clock_load_merged clk_even clk_odd rclk vdd vss"
+    assert lines[-1] == ".ends dq_clock_load_merged"
+    assert lines[1:-1] == ["Ninv out clk_even vss vss nmos_lvt l=20n nfin=38 m=8", "cout out vss 3f m=8",
+                           "cw clk_even vss {2*cwire} m=8"]
+    assert bench.merged_load(3, LOAD)[1].endswith(" m=3")
+
+
+@pytest.mark.parametrize("bad", ["Rbleed out vss 1k\n", "Xinv out clk_even vss inv\n", "+ nfin=2\n",
+                                 "cout2 out vss 3f m=2\n"])
+def test_merged_load_refuses_what_it_cannot_multiply(bad):
+    print(f"a stand-in line {bad.strip()!r} cannot be merged and must fail")
+    from benches.model import tables as bench
+    with pytest.raises(bench.TablesError):
+        bench.merged_load(8, LOAD.replace(".ends", bad + ".ends"))
+
+
+def test_merged_load_needs_a_whole_subcircuit():
+    print("a stand-in without its .ends, or an empty netlist, must fail")
+    from benches.model import tables as bench
+    for text in (LOAD.replace(".ends dq_clock_load\n", ""), "", "* nothing\n"):
+        with pytest.raises(bench.TablesError):
+            bench.merged_load(8, text)
+
+
+def test_merged_load_of_the_project_netlist():
+    print("the project's stand-in merges, with as many device lines as it has")
+    from benches.model import tables as bench
+    devices = [line for line in bench.LOAD_NETLIST.read_text().splitlines() if line.startswith("N")]
+    merged = bench.merged_load(8)
+    assert len([line for line in merged if line.startswith("N")]) == len(devices) > 0

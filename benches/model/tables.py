@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -14,6 +13,7 @@ from benches.lane import read
 from benches.lane.common import POWER_UP, powered, statics
 from benches.offset import run as offset_bench
 from benches.vref_dac import run as vref_bench
+from benches.zq import run as zq_bench
 from measure import delay, impedance, mismatch, offset, spice
 from measure import tables
 
@@ -46,7 +46,10 @@ SIGMA_WINDOW, SIGMA_STEPS = 0.032, 4
 # adds the same delay at every fine code. The fine curve is measured on tap 0, each tap at fine 127, and
 # tap 3 also at fine 0 to check that the taps add.
 DELAY_CODES = [(0, 0), (0, 64), (0, 127), (1, 127), (2, 127), (3, 127), (3, 0)]
-LEAD_PERIODS, PAUSE_PERIODS, MEASURED_EDGES = 3, 2, 2
+MEASURED_EDGES = 2
+
+# The delay run's strobe pauses after one period
+LEAD_PERIODS = 1
 
 # The first code pairs its edges after one pause of the strobe. Later codes pair each pad edge with the clock
 # edge nearest the delay of the code before, scaled by these delays of the line at tt. The scaled delay fell
@@ -72,10 +75,11 @@ FINE_EXIT = {"tt": 0.45e-9, "ss": 0.7e-9, "ff": 0.4e-9}
 # 2.6 to 6.9 ps before the expected clock edge at tt, ss and ff, so the sweep leaves at least 7 ps either side.
 VERNIER_CODE = (0, 64)
 
-# The vernier is placed from a short delay run at its own code, so that it need not wait for the whole
-# delay run
-PLACING_CODES = [VERNIER_CODE]
-VERNIER_LEAD, VERNIER_PRELUDE = 5, 8
+# The vernier is placed from the delay run's delay at its code, so it runs after the delay run. Its strobe
+# toggles from the start with no pause, and its clock edges pair with the pad edges from that delay. The
+# sweep begins at the fifth strobe edge, because the first edges after the start pass the line late (the
+# fourth by 2.8 ps at tt).
+VERNIER_LEAD, VERNIER_PRELUDE = 4, 8
 SWEEP = (-17e-12, 5e-12)
 SLIDE = 1e-12
 VERNIER_SAMPLES = int(round((SWEEP[1] - SWEEP[0]) / (2 * SLIDE)))
@@ -88,6 +92,11 @@ NOISE_V = 1.5e-3
 JITTER_S = 1e-12
 
 ZQ_RESISTOR = 240.0
+
+# ZQ comparator ramps: the coarse one steps 2 mV a strobe, and the fine one starts and ends this far beyond
+# the coarse trip points, which is the coarse step plus a few strobes at the fine step
+ZQ_COARSE_STROBES = 8
+ZQ_FINE_MARGIN = 2e-3
 VREF_FRACTION = 0.74
 
 
@@ -127,6 +136,10 @@ def leg_deck(setup):
             lines += [f"X{kind}{code} high {pins} {kind}{code} vddq 0 {kind}_leg",
                       f"V{kind}{code} {kind}{code} 0 {{0.5*vdd}}"]
     vectors = [f"i(v{kind}{code})" for kind in ("pu", "pd") for code in range(128)]
+
+    # Go straight to source stepping, which took 7 CPU s at tt where the failed direct attempt and dynamic
+    # gmin stepping took 10, and gave every leg current within 0.01 %
+    lines += [".options noopiter gminsteps=0"]
     lines += [".control", "op"] + ["print " + " ".join(vectors[k:k + 16]) for k in range(0, len(vectors), 16)]
     return "\n".join(lines + [".endc"]) + "\n.end\n", vectors
 
@@ -159,15 +172,15 @@ def channel_deck(setup, codes, vref_level):
     stop = STEP_AT + RESPONSE + 20e-12
     for supply in ("vdd_rx", "vdd_tx", "vddq_dq", "vdd_dram"):
         lines.append(f"V{supply} {supply} 0 {powered('{vdd}')}")
-    levels = {"drv_en": 0, "odt_en": 1, "dout": 0, "clk_even": 0, "clk_odd": 0}
+    levels = {"drv_en": 0, "odt_en": 1, "dout": 0}
     levels.update(read.code_levels("pu_code", codes["pu"], 7))
     levels.update(read.code_levels("pd_code", codes["pd"], 7))
     lines += statics(levels)
-    lines += [f"Vvref s_vref 0 {powered(f'{vref_level:.6f}')}", "Rvref s_vref vref 100", "Vtrim vss_trim 0 0"]
-    preamp, even, odd = read.seeded(setup)
-    trim = " ".join(["vss_trim"] * 5)
+    lines += [f"Vvref s_vref 0 {powered(f'{vref_level:.6f}')}", "Rvref s_vref vref 100"]
+    preamp = read.seeded(setup)[0]
 
-    # Build one copy per stepped line and a quiet one, each with its own DRAM, channel, pad and receiver front
+    # Build one copy per stepped line and a quiet one, each with its own DRAM, channel, pad and preamp. The
+    # slicers behind the preamp are left out, which moved the pulse responses by less than 2 uV at tt.
     for copy in CHANNEL_COPIES:
         for line, name in (("agg1", "aggressor1"), ("dq", "victim"), ("agg2", "aggressor2")):
             lines.append(step_source(f"V{line}_{copy}", f"{line}_data_{copy}", STEP_AT if name == copy else None))
@@ -181,8 +194,6 @@ def channel_deck(setup, codes, vref_level):
                   f"Xdriver_{copy} dout drv_en odt_en {read.bus('pu_code', 6)} {read.bus('pd_code', 6)} {pad} "
                   "vdd_tx vddq_dq 0 dq_driver",
                   f"Xpreamp_{copy} {pad} vref outp_{copy} outm_{copy} vdd_rx 0 {preamp}",
-                  f"Xeven_{copy} outp_{copy} outm_{copy} clk_even {trim} qe_{copy} qbe_{copy} vdd_rx 0 {even}",
-                  f"Xodd_{copy} outp_{copy} outm_{copy} clk_odd {trim} qo_{copy} qbo_{copy} vdd_rx 0 {odd}",
                   f"Cw_outp_{copy} outp_{copy} 0 {{2f*cscale}}", f"Cw_outm_{copy} outm_{copy} 0 {{2f*cscale}}"]
     record = [f"v(pad_{copy})" for copy in CHANNEL_COPIES]
     lines += [f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g} uic", ".control", "save " + " ".join(record), "run",
@@ -246,6 +257,13 @@ PRELUDE = ("op\nlet supply_op = v(vdd{suffix})\nlet reference_op = v(vref_src{su
            "let supply = $levels[1]\nlet reference = $levels[2]\necho \"vref $&reference\"\n")
 
 
+# The direct Newton attempt at the operating point fails on every trim and sigma transient, so it is skipped.
+# Dynamic gmin stepping still finds the operating point, with the latches balanced as before, and the sigma
+# offsets came out the same at tt. Source stepping finds other balanced states and moved thresholds by up
+# to 4.5 mV, so it is not used here.
+NO_OP_ITERATION = ".options noopiter\n"
+
+
 def trim_deck(netlist):
     """Both seeded slicers bisected at every trim code, walking out from trim 0 on each side.
 
@@ -285,7 +303,8 @@ def trim_deck(netlist):
                             f"if span_{slicer} < {MIN_SPAN}\n  let span_{slicer} = {MIN_SPAN}\nend\n"
                             f"let last_{slicer} = next_{slicer}\n")
     control = ".control\n" + "".join(text) + ".endc\n"
-    return f"* model tables, trim of seed {SEED}\n{spice.header()}" + seed_circuit(netlist, SEED) + control + ".end\n"
+    return f"* model tables, trim of seed {SEED}\n{spice.header()}" + seed_circuit(netlist, SEED) + NO_OP_ITERATION \
+        + control + ".end\n"
 
 
 def slicer_thresholds(text, vdd):
@@ -338,7 +357,7 @@ def sigma_deck(netlist):
     text.append("  unlet " + " ".join(outputs) + "\n  let step = step + 1\nend\n")
     control = ".control\n" + "".join(text) + ".endc\n"
     return f"* model tables, offsets of seeds {SIGMA_SEEDS[0]} to {SIGMA_SEEDS[-1]}\n{spice.header()}" + circuits \
-        + control + ".end\n"
+        + NO_OP_ITERATION + control + ".end\n"
 
 
 def seed_offsets(text, vdd):
@@ -355,12 +374,13 @@ def seed_offsets(text, vdd):
 # Vref table
 
 def vref_sweep(folder):
-    """The Vref bench's static sweep, going straight to gmin stepping at each code.
+    """The Vref bench's static sweep, going straight to source stepping at each code.
 
-    The direct Newton attempt failed at every code of the sweep, so it is skipped, which gave the same levels
-    within 0.1 uV at tt.
+    The direct Newton attempt fails at every code of the sweep, and dynamic gmin stepping took about 750
+    iterations a code. Source stepping took 5 CPU s for the 64 codes at tt against 33, and its levels lie
+    within 2.6 uV of those of gmin stepping.
     """
-    return vref_bench.sweep_deck(folder).replace(".control\n", ".options noopiter\n.control\n", 1)
+    return vref_bench.sweep_deck(folder).replace(".control\n", ".options noopiter gminsteps=0\n.control\n", 1)
 
 
 # Delay table
@@ -390,7 +410,7 @@ def delay_schedule(corner, codes=DELAY_CODES):
     return segments, period, pause
 
 
-def delay_deck(setup, codes, segments, periods, pause, record="delay.dat"):
+def delay_deck(setup, codes, segments, periods, pause):
     """One delay line behind its own receiver and decoder with the byte's clock load, stepped through the
     codes while the DRAM's strobe toggles with one pause in the first segment."""
     lines = setup.header("bocca-dq model tables: DQS delay")
@@ -423,18 +443,51 @@ def delay_deck(setup, codes, segments, periods, pause, record="delay.dat"):
         lines.append(f"Cpad_{pad} {pad} 0 {{200f*cscale}}")
         lines.append(f"Xodt_{pad} odt_on {read.bus('pu_code', 6)} {pad} vddq_line 0 pu_leg legs=6")
 
-    # Load the even line with the byte's clock load
+    # Load the even line with the byte's clock load, its eight stand-ins merged into one
     code = " ".join([f"seg{k}" for k in range(7, 0, -1)] + [f"therm{k}" for k in range(15, 0, -1)])
     lines += ["Xrx dqs_t dqs_c clk_t clk_c vdd_line 0 dqs_rx",
               "Cclk_t clk_t 0 {2f*cscale}", "Cclk_c clk_c 0 {2f*cscale}",
               f"Xdecode {read.bus('fine', 6)} {code} vdd_line 0 dqs_decode",
               f"Xline clk_t {read.bus('coarse', 1)} {code} clk_even vdd_line 0 dqs_delay",
               "Cw_even clk_even 0 {60f*cscale}"]
-    lines += [f"Xload{k} clk_even 0 0 vdd_line 0 dq_clock_load" for k in range(BYTE_DQS)]
+    lines += merged_load(BYTE_DQS) + ["Xload clk_even 0 0 vdd_line 0 dq_clock_load_merged"]
     saved = ["v(dqs_t)", "v(dqs_c)", "v(clk_even)"]
     lines += [f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g} uic", ".control", "save " + " ".join(saved), "run",
-              f"wrdata {record} " + " ".join(saved), ".endc"]
+              "wrdata delay.dat " + " ".join(saved), ".endc"]
     return "\n".join(lines) + "\n.end\n"
+
+
+LOAD_NETLIST = read.ROOT / "netlist/dq_clock_load.spice"
+
+
+def merged_load(count, text=None):
+    """The DQ clock load stand-in (TEXT, else its netlist) as one subcircuit dq_clock_load_merged of COUNT
+    stand-ins in parallel.
+
+    Every device and capacitor carries m = COUNT. The copies share every node and bias, so one evaluation
+    stands for all of them.
+    """
+    path = LOAD_NETLIST if text is None else "the clock load"
+    text = LOAD_NETLIST.read_text() if text is None else text
+    lines, inside = [], False
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        key = words[0].lower()
+        if key == ".subckt" and words[1] == "dq_clock_load":
+            inside = True
+            lines.append(" ".join([".subckt", "dq_clock_load_merged"] + words[2:]))
+        elif key == ".ends":
+            lines.append(".ends dq_clock_load_merged")
+            inside = False
+        elif inside and key[0] in "nc" and not any(word.lower().startswith("m=") for word in words):
+            lines.append(f"{line} m={count}")
+        else:
+            raise TablesError(f"{path}:{number}: cannot multiply '{line.strip()}'")
+    if not lines or lines[-1] != ".ends dq_clock_load_merged":
+        raise TablesError(f"{path} holds no whole dq_clock_load subcircuit")
+    return lines
 
 
 def strobe_levels(periods, paused):
@@ -451,21 +504,17 @@ def pad_edges(time, dqs):
     return pad[pad > DQS_FLIGHT + DQS_PERIOD / 2]
 
 
-def paired_edges(time, dqs, clock, vdd):
-    """DQS pad rising edges from the strobe's pause on, and the clock edge that each one causes.
-
-    The first clock edge after the clock's pause belongs to the first pad edge after the pads' pause, and
-    the edges pair in order from there, because the line holds one code.
-    """
+def swept_edges(time, dqs, clock, vdd, line_delay):
+    """DQS pad rising edges within the vernier's sweep, and the clock edge that each one causes: the one
+    nearest LINE_DELAY after it, within a quarter period."""
     pad = pad_edges(time, dqs)
+    low = (VERNIER_LEAD + 0.5) * DQS_PERIOD + DQS_FLIGHT
+    high = (VERNIER_LEAD + VERNIER_SAMPLES + 0.5) * DQS_PERIOD + DQS_FLIGHT
+    pad = pad[(pad > low) & (pad < high)]
+    if len(pad) < VERNIER_SAMPLES - 2:
+        raise TablesError(f"the DQS pads have {len(pad)} edges in the sweep")
     out = delay.crossings(time, clock, vdd / 2, True)
-    pad_after = np.flatnonzero(np.diff(pad) > 1.5 * DQS_PERIOD) + 1
-    if len(pad_after) != 1:
-        raise TablesError(f"the DQS pads show {len(pad_after)} pauses, not 1")
-    first = pad_after[0]
-    shift = after_pause(pad, out, first) - first
-    keep = np.arange(first, min(len(pad), len(out) - shift))
-    return pad[keep], out[keep + shift]
+    return pad, pad + tables.delays_near(pad, out, line_delay, DQS_PERIOD)
 
 
 def after_pause(pad, out, first, before=np.inf):
@@ -533,7 +582,7 @@ def vernier_deck(setup, codes, vref_level, line_delay):
     the even clock's expected edge, which is placed from the delay line's own delay LINE_DELAY."""
     lines = setup.header("bocca-dq model tables: vernier")
     periods = VERNIER_LEAD + VERNIER_SAMPLES
-    stop = (periods + 1.5) * DQS_PERIOD + DQS_FLIGHT + line_delay + DECIDED_AFTER + 50e-12
+    stop = (periods + 0.5) * DQS_PERIOD + DQS_FLIGHT + line_delay + DECIDED_AFTER + 50e-12
     for supply in ("vdd_rx", "vdd_tx", "vddq_dq", "vdd_dqs", "vddq_dqs", "vdd_dram"):
         lines.append(f"V{supply} {supply} 0 {powered('{vdd}')}")
     coarse, fine = VERNIER_CODE
@@ -563,9 +612,8 @@ def vernier_deck(setup, codes, vref_level, line_delay):
                   f"Ragg{index} agg{index}_phy vdd_dram 40", f"Cagg{index} agg{index}_phy 0 200f"]
     lines.append("Xchannel agg1_dram dq_dram agg2_dram agg1_phy pad agg2_phy chan_dq3")
 
-    # Pause the strobe once in the lead-in
-    paused = set(range(1, 1 + PAUSE_PERIODS))
-    lines.append(read.pwl("Vdqs", "dqs_strobe", strobe_levels(int(stop / DQS_PERIOD) + 1, paused),
+    # Toggle the strobe from the start
+    lines.append(read.pwl("Vdqs", "dqs_strobe", strobe_levels(int(stop / DQS_PERIOD) + 1, set()),
                           DQS_PERIOD - UI, UI, DATA_EDGE, high="1"))
     lines += ["Xdram_dqs dqs_strobe dqs_dram_t dqs_dram_c vdd_dram dram_dqs",
               "Xchannel_dqs dqs_dram_t dqs_dram_c dqs_t dqs_c chan_dqs"]
@@ -588,9 +636,9 @@ def vernier_deck(setup, codes, vref_level, line_delay):
 VERNIER_COLUMNS = ["pad", "vref", "dqs_t", "dqs_c", "clk_even", "clk_odd", "d_even", "d_odd"]
 
 
-def vernier_result(folder, vdd):
+def vernier_result(folder, vdd, line_delay):
     """Per slicer: the flip instant from the clock edge, the clock's delay from the DQS pad edge, the DQS flight
-    from launch to pad, and the number of samples in the sweep."""
+    from launch to pad, and the number of samples in the sweep. LINE_DELAY pairs the clock edges."""
     time, waves = spice.read_wrdata(Path(folder) / "vernier.dat", VERNIER_COLUMNS)
     threshold = float(np.median(waves["vref"][time > time[-1] / 2]))
     rise = delay.crossings(time, waves["pad"], threshold, True)
@@ -601,33 +649,60 @@ def vernier_result(folder, vdd):
     strobe = waves["dqs_t"] - waves["dqs_c"]
     result = {}
     for slicer, sign, clock in (("even", 1, "clk_even"), ("odd", -1, "clk_odd")):
-        pad, out = paired_edges(time, sign * strobe, waves[clock], vdd)
-        swept = (pad > (VERNIER_LEAD + 0.5) * DQS_PERIOD + DQS_FLIGHT) & \
-                (pad < (VERNIER_LEAD + VERNIER_SAMPLES + 0.5) * DQS_PERIOD + DQS_FLIGHT)
-        if np.count_nonzero(swept) < VERNIER_SAMPLES - 2:
-            raise TablesError(f"the {slicer} clock has {np.count_nonzero(swept)} edges in the sweep")
-        instants = out[swept]
+        pad, instants = swept_edges(time, sign * strobe, waves[clock], vdd, line_delay)
+        if instants[-1] + DECIDED_AFTER > time[-1]:
+            raise TablesError(f"the vernier ends before the {slicer} slicer's last decision")
         offsets, polarities = tables.nearest_edges(edges, polarity, instants, FLIP_GUESS)
         decided = (np.interp(instants + DECIDED_AFTER, time, waves[f"d_{slicer}"]) > vdd / 2).astype(int)
         flip = tables.vernier_instant(offsets, polarities, decided)
-        launch = (np.floor((pad[swept] - DQS_FLIGHT) / DQS_PERIOD + 0.5) - (0 if sign > 0 else 0.5)) * DQS_PERIOD
-        result[slicer] = {"flip": flip, "clock": float(np.mean(out[swept] - pad[swept])),
-                          "flight": float(np.mean(pad[swept] - launch)), "samples": int(len(instants)),
+        launch = (np.floor((pad - DQS_FLIGHT) / DQS_PERIOD + 0.5) - (0 if sign > 0 else 0.5)) * DQS_PERIOD
+        result[slicer] = {"flip": flip, "clock": float(np.mean(instants - pad)),
+                          "flight": float(np.mean(pad - launch)), "samples": int(len(instants)),
                           "span": (float(offsets.min()), float(offsets.max()))}
     return result
 
 
 # Tables
 
-def zq_figures(folder):
-    """zq_resistor and zq_offset from the ZQ bench's trip points, or None while that bench gives none."""
-    try:
-        from benches.zq import run as zq_bench
-    except ImportError:
-        return None
-    if not hasattr(zq_bench, "trip_points"):
-        return None
-    return zq_bench.trip_points(folder)
+def zq_trip_deck(low, high, strobes, record):
+    """The ZQ bench's trip deck with its ramp from LOW to HIGH over STROBES strobes, written to RECORD."""
+    deck = zq_bench.trip_deck()
+    stop = (strobes + 1) * zq_bench.PERIOD
+    pieces = [(r"(?m)^(vramp ramp 0 )pwl\(.*\)$", rf"\g<1>pwl(0 {low:.9g} {stop:.6g} {high:.9g})"),
+              (r"(?m)^tran (\S+) \S+ ", rf"tran \g<1> {stop:.6g} "),
+              (rf"(?m)^wrdata {re.escape(zq_bench.TRIP_FILE)} ", f"wrdata {record} ")]
+    for pattern, replacement in pieces:
+        deck, count = re.subn(pattern, replacement, deck)
+        if count != 1:
+            raise TablesError(f"the ZQ bench's trip deck has {count} lines matching {pattern}, not 1")
+    return deck
+
+
+def zq_trips(folder, vdd, low, high, strobes, name):
+    """Sense levels at which the ZQ comparator trips with swap off and on on one ramp, and the run's CPU s."""
+    _, seconds = timed_run(zq_trip_deck(low, high, strobes, f"{name}.txt"), folder, name)
+    time, waves = spice.read_wrdata(Path(folder) / f"{name}.txt", ["clk", "sense", "out_off", "out_on"])
+    trips = {}
+    for swap in ("off", "on"):
+        levels, bits = impedance.decisions(time, waves["clk"], waves[f"out_{swap}"], waves["sense"], vdd / 2)
+        trips[swap] = impedance.trip_point(levels, bits)
+    return trips, seconds
+
+
+def zq_figures(folder, vdd):
+    """zq_resistor and zq_offset from the ZQ comparator's trip points, and the CPU s of the runs.
+
+    A coarse ramp over the ZQ bench's span places a fine ramp around both trip points, which rises as slowly
+    as the bench's own ramp, so that its strobes step by the bench's 0.2 mV.
+    """
+    half, span = vdd / 2, zq_bench.RAMP_SPAN
+    coarse, first = zq_trips(folder, vdd, half - span, half + span, ZQ_COARSE_STROBES, "zq_coarse")
+    slope = 2 * span / ((zq_bench.STROBES + 1) * zq_bench.PERIOD)
+    low = min(coarse.values()) - ZQ_FINE_MARGIN
+    high = max(coarse.values()) + ZQ_FINE_MARGIN
+    strobes = int(np.ceil((high - low) / (slope * zq_bench.PERIOD))) - 1
+    fine, second = zq_trips(folder, vdd, low, low + (strobes + 1) * slope * zq_bench.PERIOD, strobes, "zq_fine")
+    return zq_bench.RESISTOR, (fine["off"] - fine["on"]) / 2, first + second
 
 
 def make_tables(folder):
@@ -641,14 +716,12 @@ def make_tables(folder):
     vdd = setup.vdd
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     cpu = {}
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"tables {corner}: legs, trim and offset seeds first, at most {spice.POOL} ngspice runs at once", flush=True)
+    print(f"tables {corner}: legs and trim first, at most {spice.POOL} ngspice runs at once", flush=True)
 
     with ThreadPoolExecutor(max_workers=spice.POOL) as pool:
         deck, vectors = leg_deck(setup)
         legs = pool.submit(timed_run, deck, folder, "legs")
         trim = pool.submit(timed_run, trim_deck(netlist), folder, "trim")
-        sigma = pool.submit(timed_run, sigma_deck(netlist), folder, "sigma")
 
         # Pick the ODT code from the leg tables
         text, cpu["leg"] = legs.result()
@@ -658,31 +731,15 @@ def make_tables(folder):
         print(f"tables {corner}: pull-up leg {pull_up[codes['pu']]:.1f} ohm at code {codes['pu']}, "
               f"pull-down leg {pull_down[codes['pd']]:.1f} ohm at code {codes['pd']}", flush=True)
 
-        # Place the vernier from a short delay run at its code and the channel's pad levels, then start it
-        # ahead of the other runs
-        schedule = delay_schedule(corner, PLACING_CODES)
-        placing_run = pool.submit(timed_run, delay_deck(setup, codes, *schedule, record="placing.dat"), folder,
-                                  "placing")
-        channel = pool.submit(timed_run, channel_deck(setup, codes, VREF_FRACTION * vdd), folder, "channel")
-        _, cpu["channel"] = channel.result()
-        responses = channel_tables(folder)
-        middle = 0.5 * (responses["pad_low"] + responses["pad_high"])
-        print(f"tables {corner}: pad {responses['pad_low']:.4f} to {responses['pad_high']:.4f} V, pulse peak "
-              f"{responses['victim'].max() * 1e3:.1f} mV, pad delay {responses['pad_delay'] * 1e12:.1f} ps", flush=True)
-        _, cpu["placing"] = placing_run.result()
-        time, waves = spice.read_wrdata(folder / "placing.dat", ["dqs_t", "dqs_c", "clk_even"])
-        placing = segment_delays(time, waves["dqs_t"] - waves["dqs_c"], waves["clk_even"], vdd, *schedule,
-                                 corner)[0]
-        print(f"tables {corner}: line delay {placing * 1e12:.1f} ps at code {VERNIER_CODE[0]}/{VERNIER_CODE[1]} "
-              "places the vernier", flush=True)
-        vernier = pool.submit(timed_run, vernier_deck(setup, codes, middle, placing), folder, "vernier")
-
-        # Start the delay line, Vref and ZQ comparator runs
+        # Start the delay run first, because the vernier waits for its delay at the vernier's code, then the
+        # channel, whose pad levels the vernier also needs, and the rest
         segments, periods, pause = delay_schedule(corner)
         line = pool.submit(timed_run, delay_deck(setup, codes, segments, periods, pause), folder, "delay")
+        channel = pool.submit(timed_run, channel_deck(setup, codes, VREF_FRACTION * vdd), folder, "channel")
+        sigma = pool.submit(timed_run, sigma_deck(netlist), folder, "sigma")
         (folder / "sweep.txt").unlink(missing_ok=True)
         vref = pool.submit(timed_run, vref_sweep(folder), folder, "vref")
-        zq = pool.submit(zq_figures, folder)
+        zq = pool.submit(zq_figures, folder, vdd)
 
         _, cpu["delay"] = line.result()
         time, waves = spice.read_wrdata(folder / "delay.dat", ["dqs_t", "dqs_c", "clk_even"])
@@ -691,20 +748,22 @@ def make_tables(folder):
         measured = dict(zip(DELAY_CODES, delays))
         for (coarse, fine), value in measured.items():
             print(f"tables {corner}: line delay {value * 1e12:.1f} ps at code {coarse}/{fine}", flush=True)
-        print(f"tables {corner}: the placing run's delay lies {(placing - measured[VERNIER_CODE]) * 1e12:+.2f} ps from "
-              "the delay run's", flush=True)
+
+        # Place the vernier from the line's delay at its code and the channel's pad levels
+        _, cpu["channel"] = channel.result()
+        responses = channel_tables(folder)
+        middle = 0.5 * (responses["pad_low"] + responses["pad_high"])
+        print(f"tables {corner}: pad {responses['pad_low']:.4f} to {responses['pad_high']:.4f} V, pulse peak "
+              f"{responses['victim'].max() * 1e3:.1f} mV, pad delay {responses['pad_delay'] * 1e12:.1f} ps", flush=True)
+        vernier = pool.submit(timed_run, vernier_deck(setup, codes, middle, measured[VERNIER_CODE]), folder,
+                              "vernier")
 
         _, cpu["vref"] = vref.result()
         vref_table, _, _ = vref_bench.static_levels(folder / "sweep.txt")
         _, cpu["trim"] = trim.result()
         _, cpu["sigma"] = sigma.result()
+        zq_resistor, zq_offset, cpu["zq"] = zq.result()
         _, cpu["vernier"] = vernier.result()
-        trips = zq.result()
-
-    # The ZQ bench runs ngspice itself, so its CPU is what the children used beyond the other runs
-    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
-    children = (ended.ru_utime - started.ru_utime) + (ended.ru_stime - started.ru_stime)
-    cpu["zq"] = children - sum(cpu.values())
 
     # Collect the trim tables and offsets
     thresholds = slicer_thresholds((folder / "trim.log").read_text(), vdd)
@@ -724,7 +783,7 @@ def make_tables(folder):
     taps = [0.0] + [measured[(coarse, 127)] - measured[(0, 127)] for coarse in (1, 2, 3)]
     line_table = np.array([fine + tap for tap in taps])
     additivity = measured[(3, 0)] - line_table[3][0]
-    flips = vernier_result(folder, vdd)
+    flips = vernier_result(folder, vdd, measured[VERNIER_CODE])
     instants = {slicer: result["clock"] + result["flip"] + result["flight"] - responses["pad_delay"]
                 for slicer, result in flips.items()}
     anchor = line_table[VERNIER_CODE[0]][VERNIER_CODE[1]]
@@ -745,25 +804,22 @@ def make_tables(folder):
                "pulse_aggressor1": responses["aggressor1"], "pulse_aggressor2": responses["aggressor2"],
                "vref": vref_table, "trim_even": trims["even"], "trim_odd": trims["odd"],
                "offset_even": thresholds["even"][0], "offset_odd": thresholds["odd"][0], "offset_sigma": sigma_v,
-               "sample": sample, "leg_pu": pull_up, "leg_pd": pull_down, "zq_resistor": ZQ_RESISTOR,
-               "noise": NOISE_V, "jitter": JITTER_S}
+               "sample": sample, "leg_pu": pull_up, "leg_pd": pull_down, "zq_resistor": zq_resistor,
+               "zq_offset": zq_offset, "noise": NOISE_V, "jitter": JITTER_S}
     comments = table_comments(corner, codes, responses, instants, additivity)
-    if trips is None:
-        comments["zq_resistor"] = ["zq_offset is left out: the ZQ bench gives no trip points yet"]
-    else:
-        entries["zq_resistor"], entries["zq_offset"] = trips
-        comments["zq_resistor"] = ["zq_resistor and zq_offset come from the ZQ bench's comparator trip points"]
-        print(f"tables {corner}: zq comparator offset {trips[1] * 1e3:+.3f} mV with swap off", flush=True)
+    comments["zq_resistor"] = ["zq_resistor and zq_offset come from the ZQ comparator's trip points on the ZQ "
+                               "bench's trip deck"]
+    print(f"tables {corner}: zq comparator offset {zq_offset * 1e3:+.3f} mV with swap off", flush=True)
     path = tables.write_table(folder / f"tables_{corner}.txt", entries, comments)
     tables.read_table(path)
 
     # Print the CPU time of each table
     per_table = {"channel": cpu["channel"], "vref": cpu["vref"], "trim": cpu["trim"], "offset_sigma": cpu["sigma"],
-                 "sample": cpu["placing"] + cpu["delay"] + cpu["vernier"], "leg": cpu["leg"], "zq": cpu["zq"]}
+                 "sample": cpu["delay"] + cpu["vernier"], "leg": cpu["leg"], "zq": cpu["zq"]}
     for name, seconds in per_table.items():
         print(f"tables {corner}: {name} table took {seconds:.1f} CPU s", flush=True)
-    print(f"tables {corner}: the placing run took {cpu['placing']:.1f}, the delay run {cpu['delay']:.1f} and the "
-          f"vernier {cpu['vernier']:.1f} CPU s", flush=True)
+    print(f"tables {corner}: the delay run took {cpu['delay']:.1f} and the vernier {cpu['vernier']:.1f} CPU s",
+          flush=True)
     print(f"tables {corner}: {sum(per_table.values()) / 60:.2f} CPU min in all, written to {path}", flush=True)
     return path
 
@@ -772,7 +828,7 @@ def table_comments(corner, codes, responses, instants, additivity):
     return {
         None: [f"bocca-dq model tables at {corner}, from transistor runs of benches/model/tables.py"],
         "pad_low": [f"ODT pull-up code {codes['pu']}, DRAM at 34 ohm through the coupled channel, seeded preamp "
-                    "and slicers on the pad"],
+                    "on the pad"],
         "pulse_step": ["Responses start at the bit's start at the DRAM source. A bit starts at the DQ pad when the "
                        f"victim's step crosses half its swing, {responses['pad_delay'] * 1e12:.1f} ps later."],
         "offset_sigma": [f"RMS about zero of the trim-0 offsets of seeds {SIGMA_SEEDS[0]} to {SIGMA_SEEDS[-1]} "
