@@ -479,3 +479,55 @@ def test_merged_load_of_the_project_netlist():
     devices = [line for line in bench.LOAD_NETLIST.read_text().splitlines() if line.startswith("N")]
     merged = bench.merged_load(8)
     assert len([line for line in merged if line.startswith("N")]) == len(devices) > 0
+
+
+# ZQ comparator ramps
+
+TRIP_DECK = """* zq_comp trip points
+vramp ramp 0 pwl(0 {vdd/2-0.008} 8.1e-08 {vdd/2+0.008})
+rpin ramp sense 120
+.control
+tran 5p 8.1e-08 0 5p
+wrdata zq_trip.txt v(clk) v(sense) v(out_off) v(out_on)
+.endc
+"""
+
+
+def test_zq_trip_deck_sets_its_ramp_stop_and_record():
+    print("a 20-strobe ramp from 0.348 to 0.352 V runs 21 ns and writes its own record")
+    from benches.model import tables as bench
+    deck = bench.zq_trip_deck(0.348, 0.352, 20, "zq_fine.txt", TRIP_DECK)
+    assert "vramp ramp 0 pwl(0 0.348 2.1e-08 0.352)" in deck
+    assert "tran 5p 2.1e-08 0 5p" in deck
+    assert "wrdata zq_fine.txt v(clk)" in deck and "zq_trip.txt" not in deck
+    assert "rpin ramp sense 120" in deck
+
+
+@pytest.mark.parametrize("missing", ["vramp", "tran", "wrdata"])
+def test_zq_trip_deck_without_a_line_fails(missing):
+    print(f"a trip deck without its {missing} line must fail")
+    from benches.model import tables as bench
+    deck = "\n".join(line for line in TRIP_DECK.splitlines() if not line.startswith(missing))
+    with pytest.raises(bench.TablesError):
+        bench.zq_trip_deck(0.348, 0.352, 20, "zq_fine.txt", deck)
+
+
+def test_fine_ramp_keeps_the_bench_slope_around_both_trips():
+    print("trips at +0.5 and -0.5 mV give a ramp from -2.5 mV at 0.2 mV a strobe, either order")
+    from benches.model import tables as bench
+    step = 2 * bench.zq_bench.RAMP_SPAN / (bench.zq_bench.STROBES + 1)
+    for trips in ((0.3505, 0.3495), (0.3495, 0.3505)):
+        low, high, strobes = bench.fine_ramp(trips)
+        assert low == pytest.approx(0.3495 - bench.ZQ_FINE_MARGIN, abs=1e-9)
+        assert (high - low) / (strobes + 1) == pytest.approx(step, rel=1e-9)
+        assert step == pytest.approx(0.1975e-3, rel=1e-3)
+        last = low + (strobes - 0.5) * step
+        assert 0.3505 + bench.ZQ_FINE_MARGIN - 1.5 * step <= last < 0.3505 + bench.ZQ_FINE_MARGIN
+
+
+def test_fine_ramp_needs_trips():
+    print("no coarse trip, or one that is not a number, must fail")
+    from benches.model import tables as bench
+    for trips in ((), (0.35, float("nan"))):
+        with pytest.raises(bench.TablesError):
+            bench.fine_ramp(trips)

@@ -664,9 +664,10 @@ def vernier_result(folder, vdd, line_delay):
 
 # Tables
 
-def zq_trip_deck(low, high, strobes, record):
-    """The ZQ bench's trip deck with its ramp from LOW to HIGH over STROBES strobes, written to RECORD."""
-    deck = zq_bench.trip_deck()
+def zq_trip_deck(low, high, strobes, record, deck=None):
+    """The ZQ bench's trip deck (or DECK) with its ramp from LOW to HIGH over STROBES strobes, written to
+    RECORD."""
+    deck = zq_bench.trip_deck() if deck is None else deck
     stop = (strobes + 1) * zq_bench.PERIOD
     pieces = [(r"(?m)^(vramp ramp 0 )pwl\(.*\)$", rf"\g<1>pwl(0 {low:.9g} {stop:.6g} {high:.9g})"),
               (r"(?m)^tran (\S+) \S+ ", rf"tran \g<1> {stop:.6g} "),
@@ -697,12 +698,20 @@ def zq_figures(folder, vdd):
     """
     half, span = vdd / 2, zq_bench.RAMP_SPAN
     coarse, first = zq_trips(folder, vdd, half - span, half + span, ZQ_COARSE_STROBES, "zq_coarse")
-    slope = 2 * span / ((zq_bench.STROBES + 1) * zq_bench.PERIOD)
-    low = min(coarse.values()) - ZQ_FINE_MARGIN
-    high = max(coarse.values()) + ZQ_FINE_MARGIN
-    strobes = int(np.ceil((high - low) / (slope * zq_bench.PERIOD))) - 1
-    fine, second = zq_trips(folder, vdd, low, low + (strobes + 1) * slope * zq_bench.PERIOD, strobes, "zq_fine")
+    fine, second = zq_trips(folder, vdd, *fine_ramp(coarse.values()), "zq_fine")
     return zq_bench.RESISTOR, (fine["off"] - fine["on"]) / 2, first + second
+
+
+def fine_ramp(trips):
+    """Start, end and strobes of a ramp at the ZQ bench's slope that runs from ZQ_FINE_MARGIN below the
+    lowest of TRIPS to about that far above the highest. Its last strobe lies 1.5 strobe steps short of that."""
+    trips = [float(trip) for trip in trips]
+    if not trips or not np.all(np.isfinite(trips)):
+        raise TablesError(f"no coarse trip points to place the fine ramp: {trips}")
+    step = 2 * zq_bench.RAMP_SPAN / (zq_bench.STROBES + 1)
+    low = min(trips) - ZQ_FINE_MARGIN
+    strobes = int(np.ceil((max(trips) + ZQ_FINE_MARGIN - low) / step)) - 1
+    return low, low + (strobes + 1) * step, strobes
 
 
 def make_tables(folder):
