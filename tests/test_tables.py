@@ -432,55 +432,6 @@ def test_delay_schedule_pauses_once():
         assert periods > segments[-1][3] + bench.MEASURED_EDGES
 
 
-# Merged clock load
-
-LOAD = """* Clock load of one DQ
-
-.subckt dq_clock_load clk_even clk_odd rclk vdd vss
-* a comment
-Ninv out clk_even vss vss nmos_lvt l=20n nfin=38
-cout out vss 3f
-cw clk_even vss {2*cwire}
-.ends dq_clock_load
-"""
-
-
-def test_merged_load_multiplies_every_element():
-    print("the merged stand-in carries m = 8 on each device and capacitor, and nothing else")
-    from benches.model import tables as bench
-    lines = bench.merged_load(8, LOAD)
-    assert lines[0] == ".subckt dq_clock_load_merged clk_even clk_odd rclk vdd vss"
-    assert lines[-1] == ".ends dq_clock_load_merged"
-    assert lines[1:-1] == ["Ninv out clk_even vss vss nmos_lvt l=20n nfin=38 m=8", "cout out vss 3f m=8",
-                           "cw clk_even vss {2*cwire} m=8"]
-    assert bench.merged_load(3, LOAD)[1].endswith(" m=3")
-
-
-@pytest.mark.parametrize("bad", ["Rbleed out vss 1k\n", "Xinv out clk_even vss inv\n", "+ nfin=2\n",
-                                 "cout2 out vss 3f m=2\n"])
-def test_merged_load_refuses_what_it_cannot_multiply(bad):
-    print(f"a stand-in line {bad.strip()!r} cannot be merged and must fail")
-    from benches.model import tables as bench
-    with pytest.raises(bench.TablesError):
-        bench.merged_load(8, LOAD.replace(".ends", bad + ".ends"))
-
-
-def test_merged_load_needs_a_whole_subcircuit():
-    print("a stand-in without its .ends, or an empty netlist, must fail")
-    from benches.model import tables as bench
-    for text in (LOAD.replace(".ends dq_clock_load\n", ""), "", "* nothing\n"):
-        with pytest.raises(bench.TablesError):
-            bench.merged_load(8, text)
-
-
-def test_merged_load_of_the_project_netlist():
-    print("the project's stand-in merges, with as many device lines as it has")
-    from benches.model import tables as bench
-    devices = [line for line in bench.LOAD_NETLIST.read_text().splitlines() if line.startswith("N")]
-    merged = bench.merged_load(8)
-    assert len([line for line in merged if line.startswith("N")]) == len(devices) > 0
-
-
 # ZQ comparator ramps
 
 TRIP_DECK = """* zq_comp trip points

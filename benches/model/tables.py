@@ -443,51 +443,18 @@ def delay_deck(setup, codes, segments, periods, pause):
         lines.append(f"Cpad_{pad} {pad} 0 {{200f*cscale}}")
         lines.append(f"Xodt_{pad} odt_on {read.bus('pu_code', 6)} {pad} vddq_line 0 pu_leg legs=6")
 
-    # Load the even line with the byte's clock load, its eight stand-ins merged into one
+    # Load the even line with the byte's clock load
     code = " ".join([f"seg{k}" for k in range(7, 0, -1)] + [f"therm{k}" for k in range(15, 0, -1)])
     lines += ["Xrx dqs_t dqs_c clk_t clk_c vdd_line 0 dqs_rx",
               "Cclk_t clk_t 0 {2f*cscale}", "Cclk_c clk_c 0 {2f*cscale}",
               f"Xdecode {read.bus('fine', 6)} {code} vdd_line 0 dqs_decode",
               f"Xline clk_t {read.bus('coarse', 1)} {code} clk_even vdd_line 0 dqs_delay",
               "Cw_even clk_even 0 {60f*cscale}"]
-    lines += merged_load(BYTE_DQS) + ["Xload clk_even 0 0 vdd_line 0 dq_clock_load_merged"]
+    lines += [f"Xload{k} clk_even 0 0 vdd_line 0 dq_clock_load" for k in range(BYTE_DQS)]
     saved = ["v(dqs_t)", "v(dqs_c)", "v(clk_even)"]
     lines += [f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g} uic", ".control", "save " + " ".join(saved), "run",
               "wrdata delay.dat " + " ".join(saved), ".endc"]
     return "\n".join(lines) + "\n.end\n"
-
-
-LOAD_NETLIST = read.ROOT / "netlist/dq_clock_load.spice"
-
-
-def merged_load(count, text=None):
-    """The DQ clock load stand-in (TEXT, else its netlist) as one subcircuit dq_clock_load_merged of COUNT
-    stand-ins in parallel.
-
-    Every device and capacitor carries m = COUNT. The copies share every node and bias, so one evaluation
-    stands for all of them.
-    """
-    path = LOAD_NETLIST if text is None else "the clock load"
-    text = LOAD_NETLIST.read_text() if text is None else text
-    lines, inside = [], False
-    for number, line in enumerate(text.splitlines(), start=1):
-        words = line.split()
-        if not words or line.startswith("*"):
-            continue
-        key = words[0].lower()
-        if key == ".subckt" and words[1] == "dq_clock_load":
-            inside = True
-            lines.append(" ".join([".subckt", "dq_clock_load_merged"] + words[2:]))
-        elif key == ".ends":
-            lines.append(".ends dq_clock_load_merged")
-            inside = False
-        elif inside and key[0] in "nc" and not any(word.lower().startswith("m=") for word in words):
-            lines.append(f"{line} m={count}")
-        else:
-            raise TablesError(f"{path}:{number}: cannot multiply '{line.strip()}'")
-    if not lines or lines[-1] != ".ends dq_clock_load_merged":
-        raise TablesError(f"{path} holds no whole dq_clock_load subcircuit")
-    return lines
 
 
 def strobe_levels(periods, paused):
