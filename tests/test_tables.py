@@ -461,24 +461,3 @@ def test_zq_trip_deck_without_a_line_fails(missing):
     deck = "\n".join(line for line in TRIP_DECK.splitlines() if not line.startswith(missing))
     with pytest.raises(bench.TablesError):
         bench.zq_trip_deck(0.348, 0.352, 20, "zq_fine.txt", deck)
-
-
-def test_fine_ramp_keeps_the_bench_slope_around_both_trips():
-    print("trips at +0.5 and -0.5 mV give a ramp from -2.5 mV at 0.2 mV a strobe, either order")
-    from benches.model import tables as bench
-    step = 2 * bench.zq_bench.RAMP_SPAN / (bench.zq_bench.STROBES + 1)
-    for trips in ((0.3505, 0.3495), (0.3495, 0.3505)):
-        low, high, strobes = bench.fine_ramp(trips)
-        assert low == pytest.approx(0.3495 - bench.ZQ_FINE_MARGIN, abs=1e-9)
-        assert (high - low) / (strobes + 1) == pytest.approx(step, rel=1e-9)
-        assert step == pytest.approx(0.1975e-3, rel=1e-3)
-        last = low + (strobes - 0.5) * step
-        assert 0.3505 + bench.ZQ_FINE_MARGIN - 1.5 * step <= last < 0.3505 + bench.ZQ_FINE_MARGIN
-
-
-def test_fine_ramp_needs_trips():
-    print("no coarse trip, or one that is not a number, must fail")
-    from benches.model import tables as bench
-    for trips in ((), (0.35, float("nan"))):
-        with pytest.raises(bench.TablesError):
-            bench.fine_ramp(trips)

@@ -93,10 +93,6 @@ JITTER_S = 1e-12
 
 ZQ_RESISTOR = 240.0
 
-# ZQ comparator ramps: the coarse one steps 2 mV a strobe, and the fine one starts and ends this far beyond
-# the coarse trip points, which is the coarse step plus a few strobes at the fine step
-ZQ_COARSE_STROBES = 8
-ZQ_FINE_MARGIN = 2e-3
 VREF_FRACTION = 0.74
 
 
@@ -658,27 +654,15 @@ def zq_trips(folder, vdd, low, high, strobes, name):
 
 
 def zq_figures(folder, vdd):
-    """zq_resistor and zq_offset from the ZQ comparator's trip points, and the CPU s of the runs.
+    """zq_resistor and zq_offset from the ZQ comparator's trip points on the ZQ bench's own ramp, and the CPU s
+    of the run.
 
-    A coarse ramp over the ZQ bench's span places a fine ramp around both trip points, which rises as slowly
-    as the bench's own ramp, so that its strobes step by the bench's 0.2 mV.
+    The comparator filters its sense input over about 5 ns, so a steeper ramp would leave the filtered level
+    behind the ramp's end.
     """
     half, span = vdd / 2, zq_bench.RAMP_SPAN
-    coarse, first = zq_trips(folder, vdd, half - span, half + span, ZQ_COARSE_STROBES, "zq_coarse")
-    fine, second = zq_trips(folder, vdd, *fine_ramp(coarse.values()), "zq_fine")
-    return zq_bench.RESISTOR, (fine["off"] - fine["on"]) / 2, first + second
-
-
-def fine_ramp(trips):
-    """Start, end and strobes of a ramp at the ZQ bench's slope that runs from ZQ_FINE_MARGIN below the
-    lowest of TRIPS to about that far above the highest. Its last strobe lies 1.5 strobe steps short of that."""
-    trips = [float(trip) for trip in trips]
-    if not trips or not np.all(np.isfinite(trips)):
-        raise TablesError(f"no coarse trip points to place the fine ramp: {trips}")
-    step = 2 * zq_bench.RAMP_SPAN / (zq_bench.STROBES + 1)
-    low = min(trips) - ZQ_FINE_MARGIN
-    strobes = int(np.ceil((max(trips) + ZQ_FINE_MARGIN - low) / step)) - 1
-    return low, low + (strobes + 1) * step, strobes
+    trips, seconds = zq_trips(folder, vdd, half - span, half + span, zq_bench.STROBES, "zq")
+    return zq_bench.RESISTOR, (trips["off"] - trips["on"]) / 2, seconds
 
 
 def make_tables(folder):
