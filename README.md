@@ -207,9 +207,8 @@ The `model` bench builds the tables, runs the logic's ZQ calibration and read tr
 trained threshold from its eye middle, and the eye of DQ0's noise-free pad waveform at the trained Vref
 level. The `lane` bench runs the same stage and then the transistor lane on the codes that the logic
 found, and prints how far the model's eye height and width are from the lane's (`agree_height_pct`,
-`agree_width_pct`, in percent of the transistor figure). The two benches take one set of tables per
-corner: the first run that needs them makes them in `build/tables/`, under a key that digests every
-input of the tables runs, and a run with the same inputs takes that file (`benches/model/cache.py`).
+`agree_width_pct`, in percent of the transistor figure). Each run of either bench makes its own tables in
+its own run folder and prints what they cost (`tables_cpu_s`), because benches share no results.
 
 `model/budget.py` (numpy) gives the statistical eye of DQ0 from the same tables at the trained codes: the
 victim's cursors and its two neighbours' crosstalk, each an independent random bit, convolved on a
@@ -219,12 +218,11 @@ rms) in time. The `model` bench prints the timing margin at a bit error rate of 
 estimates, resting on the assumed noise and jitter. The `lane` bench prints the budget's read energy
 roll-up beside its measured breakdown.
 
-`make drift` runs the `model` bench at tt, ss and ff with its drift stage (`benches/model/drift.py`),
-which holds trained codes through 0 to 100 C. It makes the tables at the end or ends of that range that
-the corner does not sit at, trains the logic at each end, and runs each end's codes on the other end's
-tables for 4,096 words on every DQ in a second testbench (`model/tb_hold.sv`), printing the errors of
-both directions (`drift_errors`). The stage costs one or two more sets of tables a corner, so CI does not
-run it.
+The `model` bench then holds trained codes through 0 to 100 C in its drift stage (`benches/model/drift.py`).
+It makes the tables at the end or ends of that range that the corner does not sit at, trains the logic at
+each end, and runs each end's codes on the other end's tables for 4,096 words on every DQ in a second
+testbench (`model/tb_hold.sv`), printing the errors of both directions (`drift_errors`, the stretch row
+drift_held). The stage runs at every corner of CI.
 
 The `logic` bench (`benches/logic/tb_logic.sv`) runs the logic around the model, one case a run, on the
 tt tables in `tests/cases/model_tables_tt.txt`, which the tables script generated. The cases are in
@@ -254,7 +252,7 @@ pending list (`signoff/pending`), which CI prints.
 
 Run the lane at the typical corner and print its results. This installs the Python packages, builds the
 netlists and the model's testbench, measures the model's tables on transistors, trains the logic on the
-model, and then runs both directions of the transistor lane side by side on the trained codes:
+model, and then runs both directions of the transistor lane on the trained codes:
 
     make lane
 
@@ -271,8 +269,11 @@ and ss (`signoff sim signoff/bocca_dq.toml lane --corner tt`, and `--corner ss`)
 specification's ranges that the locked corners leave out (ss at 0.665 V and 0 C, ff at 0.665 V and
 100 C, and each process with R and C at the opposite end of their spread), with at most three runs at
 once, and writes `build/crossed/crossed.md`. It takes about 45 minutes on eight cores. The datasheet
-records its last run. `make drift` runs the `model` bench at tt, ss and ff with its drift stage, one
-corner after another, and prints each corner's held-code errors.
+records its last run.
+
+A bench starts one ngspice run at a time, so that `signoff run -j N` never runs more than N at once; CI
+gives signoff one bench a core. `SPICE_POOL=N` lets a bench run by hand start N at once (the lane's read
+and write directions side by side, or N of the tables' decks).
 
 ## How the leaves are simulated
 
