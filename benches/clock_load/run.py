@@ -58,11 +58,24 @@ def subckt_ports(text, name):
 def stand_ins(text):
     """The dq_clock_load instance lines of dqs_path, each of which must sit on the byte's clock nets."""
     found = [line for line in joined(text).splitlines()
-             if re.match(r"(?i)^x\S*\s", line) and line.split()[-1].lower() == "dq_clock_load"]
+             if re.match(r"(?i)^x\S*\s", line) and [word for word in line.split() if "=" not in word][-1].lower()
+             == "dq_clock_load"]
     for line in found:
-        if [node.lower() for node in line.split()[1:-1]] != ["clk_even", "clk_odd", "rclk", "vdd", "vss"]:
+        nodes = [word.lower() for word in line.split() if "=" not in word][1:-1]
+        if nodes != ["clk_even", "clk_odd", "rclk", "vdd", "vss"]:
             raise ClockLoadError(f"a stand-in is not on the byte's clock nets: {line}")
     return found
+
+
+def stood_for(line):
+    """How many DQs one stand-in instance carries (its dqs parameter, 1 if not given)."""
+    match = re.search(r"(?i)\sdqs\s*=\s*(\S+)", line)
+    if not match:
+        return 1
+    value = match.group(1).strip("{}'\"")
+    if not value.isdigit() or int(value) < 1:
+        raise ClockLoadError(f"a stand-in's dqs is not a whole number: {line}")
+    return int(value)
 
 
 def leaves(text):
@@ -188,9 +201,9 @@ def main():
             raise ClockLoadError(f"the run's netlist lacks {cell}")
 
     # Byte path with and without its stand-ins
-    count = len(stand_ins(path_text))
+    count = sum(stood_for(line) for line in stand_ins(path_text))
     if count != DQS_PER_BYTE - 1:
-        raise ClockLoadError(f"dqs_path carries {count} stand-ins, not {DQS_PER_BYTE - 1}")
+        raise ClockLoadError(f"dqs_path's stand-ins carry {count} DQs, not {DQS_PER_BYTE - 1}")
     bare = folder / "dqs_path_bare.spice"
     bare.write_text(f"* dqs_path without its stand-ins\n{without_stand_ins(path_text, 'dqs_path_bare')}")
     path_ports = subckt_ports(path_text, "dqs_path")
