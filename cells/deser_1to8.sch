@@ -71,6 +71,7 @@ T {x2: eight flops' complementary gates} -100 -170 0 0 0.2 0.2 {}
 T {Flops: transmission-gate master and slave, each held by a weak inverter. Both TGs share the buffered clock and its complement, so the flop needs no clock inverters of its own.} 0 100 0 0 0.2 0.2 {}
 T {Every flop is non-inverting, so the word register takes each tap directly.} 0 130 0 0 0.2 0.2 {}
 T {Shift and capture on clk_even (ev[1:4] shift the even bits, op captures d_odd, od[0:2] shift it)} 0 200 0 0 0.2 0.2 {}
+T {Both shift registers change just after clk_even rises, so rclk, which trails clk_even by a divider delay, samples them mid-cycle.} 0 230 0 0 0.2 0.2 {}
 C {nmos4.sym} 0 320 0 0 {name=MAmn[7:0] model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
 C {lab_pin.sym} 20 290 0 0 {name=l100 lab=ev[0],ev[1],ev[2],ev[3],d_odd,op,od[0],od[1]}
 C {lab_pin.sym} -20 320 0 0 {name=l101 lab=ckeb}
