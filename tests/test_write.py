@@ -187,6 +187,34 @@ def test_word_flop_is_the_kit_cell_for_ngspice():
     text = write.word_flop()
     lines = text.strip().splitlines()
     assert lines[0] == ".subckt word_flop clk d qn vdd vss"
-    devices = lines[1:-1]
+    assert lines[-1] == ".ends word_flop"
+    devices = [line for line in lines if line.startswith("N")]
     assert len(devices) == 24
-    assert all(line.startswith("N") and "w=" not in line and "nfin=" in line for line in devices)
+    assert all("w=" not in line and "nfin=" in line for line in devices)
+
+
+def test_word_flop_has_junctions_and_wire_load():
+    print("word flop devices carry junction geometry, inner nets carry wire")
+    lines = write.word_flop().strip().splitlines()
+    devices = [line for line in lines if line.startswith("N")]
+    assert all(f"{key}=" in line for line in devices for key in ("asej", "adej", "psej", "pdej"))
+    one_fin = next(line for line in devices if "nfin=1 " in line)
+    three_fins = next(line for line in devices if "nfin=3 " in line)
+    assert "asej=7.29e-16" in one_fin and "asej=2.187e-15" in three_fins
+    wires = [line.split() for line in lines if line.startswith("Cw_")]
+    nets = {fields[1] for fields in wires}
+    assert len(wires) == len(nets) == 12
+    assert not nets & {"clk", "d", "qn", "vdd", "vss"}
+    assert all(fields[2] == "vss" and fields[3] == "{cwire}" for fields in wires)
+
+
+def test_word_flop_without_kit_netlist_fails(monkeypatch, tmp_path):
+    print("word flop with no kit netlist fails")
+    monkeypatch.setattr(write, "KIT_CDL", tmp_path / "missing.cdl")
+    with pytest.raises(write.WriteError):
+        write.word_flop()
+    garbled = tmp_path / "garbled.cdl"
+    garbled.write_text(".SUBCKT DFFHQNx1_ASAP7_75t_R CLK D QN VDD VSS\nMM1 QN D VSS VSS nmos_rvt w=27n l=20n\n.ENDS\n")
+    monkeypatch.setattr(write, "KIT_CDL", garbled)
+    with pytest.raises(write.WriteError):
+        write.word_flop()

@@ -9,6 +9,7 @@ import numpy as np
 
 from benches.lane import common
 from measure import bits, energy, eye, prbs, spice
+from spice import junctions
 
 ROOT = Path(__file__).resolve().parents[2]
 KIT_CDL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_R.cdl"
@@ -38,9 +39,9 @@ WORDS = SETTLE_WORDS + COMPARED_WORDS + 2
 PHASES = 125
 POWER_RAMP = 200e-12
 
-# Hold the time step to 2.5 ps. ngspice stopped on a time step too small at ck_t at 3 ps at ff, and
-# at 4 and 5 ps at tt. WRITE_STEP sets another cap by hand.
-MAX_STEP = float(os.environ.get("WRITE_STEP", "2.5e-12"))
+# Hold the time step to 5 ps, which took the fewest Newton iterations at tt (2.5 and 10 ps took more).
+# WRITE_STEP sets another cap by hand.
+MAX_STEP = float(os.environ.get("WRITE_STEP", "5e-12"))
 
 # Clock loads of the other 15 serialisers: their pins and the 120 fF spine, as the clocks testbench loads them
 SERIALISERS = 16
@@ -174,17 +175,31 @@ def pwl(name, node, changes, edge, high="{vdd}", low="0"):
 
 
 def word_flop():
-    """The kit's DFFHQNx1 (R) as the bench's word flop, renamed so that it never clashes with a leaf's copy."""
+    """The kit's DFFHQNx1 (R) as the bench's word flop, renamed so that it never clashes with a leaf's copy.
+
+    Its devices get their junction geometry and its inner nets the wire load, as the kit cells in the leaves do.
+    Without them the flop's stacked nodes held almost no charge, and the run stopped on a time step too small
+    (singular matrix in the flop) at a 5 ps step cap.
+    """
     if not KIT_CDL.is_file():
         raise WriteError(f"no kit netlist at {KIT_CDL}")
     match = re.search(r"(?ims)^\.SUBCKT DFFHQNx1_ASAP7_75t_R (.*?)$(.*?)^\.ENDS", KIT_CDL.read_text())
     if not match:
         raise WriteError("the kit netlist has no DFFHQNx1_ASAP7_75t_R")
-    lines = [f".subckt word_flop {match.group(1).strip().lower()}"]
+    ports = match.group(1).strip().lower().split()
+    lines = [f".subckt word_flop {' '.join(ports)}"]
+    inner = []
     for line in match.group(2).strip().splitlines():
         fields = line.split()
         kept = [field.lower() for field in fields[1:] if not field.lower().startswith("w=")]
-        lines.append(" ".join(["N" + fields[0]] + kept))
+        try:
+            lines.append(junctions.annotate(" ".join(["N" + fields[0]] + kept)))
+        except ValueError as problem:
+            raise WriteError(f"the kit's word flop: {problem}") from None
+        inner += [net for net in kept[:4] if net not in ports and net not in inner]
+    if not inner:
+        raise WriteError("the kit's word flop has no inner nets")
+    lines += [f"Cw_{net} {net} vss {{cwire}}" for net in inner]
     lines.append(".ends word_flop")
     return "\n".join(lines) + "\n"
 
