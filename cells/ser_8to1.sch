@@ -257,15 +257,26 @@ C {lab_pin.sym} -80 270 0 0 {name=l171 lab=fs[1:0]}
 C {lab_pin.sym} -120 240 0 0 {name=l172 lab=f[1:0]}
 C {lab_pin.sym} -80 210 0 0 {name=l173 lab=vdd}
 C {lab_pin.sym} -80 240 0 0 {name=l174 lab=vdd}
+C {nmos4.sym} 0 240 0 0 {name=MF7n[1:0] model=nmos_lvt w=0 l=20n extra="nfin=3" m=1}
+C {lab_pin.sym} 20 210 0 0 {name=l231 lab=f_n[1:0]}
+C {lab_pin.sym} -20 240 0 0 {name=l232 lab=f[1:0]}
+C {lab_pin.sym} 20 270 0 0 {name=l233 lab=vss}
+C {lab_pin.sym} 20 240 0 0 {name=l234 lab=vss}
+C {pmos4.sym} 0 340 0 0 {name=MF7p[1:0] model=pmos_lvt w=0 l=20n extra="nfin=3" m=1}
+C {lab_pin.sym} 20 370 0 0 {name=l235 lab=f_n[1:0]}
+C {lab_pin.sym} -20 340 0 0 {name=l236 lab=f[1:0]}
+C {lab_pin.sym} 20 310 0 0 {name=l237 lab=vdd}
+C {lab_pin.sym} 20 340 0 0 {name=l238 lab=vdd}
+T {QN, 3 fins as the kit flop's output: drives the multiplexer or the odd latch} 0 180 0 0 0.2 0.2 {}
 C {nmos4.sym} 100 100 0 0 {name=ML1n model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
 C {lab_pin.sym} 120 70 0 0 {name=l175 lab=ol}
 C {lab_pin.sym} 80 100 0 0 {name=l176 lab=ck4_c}
-C {lab_pin.sym} 120 130 0 0 {name=l177 lab=f[1]}
+C {lab_pin.sym} 120 130 0 0 {name=l177 lab=f_n[1]}
 C {lab_pin.sym} 120 100 0 0 {name=l178 lab=vss}
 C {pmos4.sym} 200 100 0 0 {name=ML1p model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
 C {lab_pin.sym} 220 130 0 0 {name=l179 lab=ol}
 C {lab_pin.sym} 180 100 0 0 {name=l180 lab=ck4_t}
-C {lab_pin.sym} 220 70 0 0 {name=l181 lab=f[1]}
+C {lab_pin.sym} 220 70 0 0 {name=l181 lab=f_n[1]}
 C {lab_pin.sym} 220 100 0 0 {name=l182 lab=vdd}
 T {odd latch gate, open while ck4_t is low} 100 40 0 0 0.2 0.2 {}
 C {nmos4.sym} 300 100 0 0 {name=ML2n model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
@@ -288,46 +299,40 @@ C {lab_pin.sym} 620 130 0 0 {name=l195 lab=ol}
 C {lab_pin.sym} 580 100 0 0 {name=l196 lab=olb}
 C {lab_pin.sym} 620 70 0 0 {name=l197 lab=vdd}
 C {lab_pin.sym} 620 100 0 0 {name=l198 lab=vdd}
-C {nmos4.sym} 300 240 0 0 {name=ML4n model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 320 210 0 0 {name=l199 lab=odd}
+C {nmos4.sym} 300 240 0 0 {name=ML4n model=nmos_lvt w=0 l=20n extra="nfin=3" m=1}
+C {lab_pin.sym} 320 210 0 0 {name=l199 lab=odd_n}
 C {lab_pin.sym} 280 240 0 0 {name=l200 lab=olb}
 C {lab_pin.sym} 320 270 0 0 {name=l201 lab=vss}
 C {lab_pin.sym} 320 240 0 0 {name=l202 lab=vss}
-C {pmos4.sym} 400 240 0 0 {name=ML4p model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 420 270 0 0 {name=l203 lab=odd}
+C {pmos4.sym} 400 240 0 0 {name=ML4p model=pmos_lvt w=0 l=20n extra="nfin=3" m=1}
+C {lab_pin.sym} 420 270 0 0 {name=l203 lab=odd_n}
 C {lab_pin.sym} 380 240 0 0 {name=l204 lab=olb}
 C {lab_pin.sym} 420 210 0 0 {name=l205 lab=vdd}
 C {lab_pin.sym} 420 240 0 0 {name=l206 lab=vdd}
-T {output inverter keeps the mux off the held node} 300 180 0 0 0.2 0.2 {}
+T {output inverter, 3 fins, keeps the mux off the held node} 300 180 0 0 0.2 0.2 {}
 T {2:1 on ck4_t and ck4_c} -600 380 0 0 0.2 0.2 {}
 C {nmos4.sym} -600 500 0 0 {name=M1 model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} -580 470 0 0 {name=l207 lab=mux}
+C {lab_pin.sym} -580 470 0 0 {name=l207 lab=mux_n}
 C {lab_pin.sym} -620 500 0 0 {name=l208 lab=ck4_c}
-C {lab_pin.sym} -580 530 0 0 {name=l209 lab=f[0]}
+C {lab_pin.sym} -580 530 0 0 {name=l209 lab=f_n[0]}
 C {lab_pin.sym} -580 500 0 0 {name=l210 lab=vss}
 C {pmos4.sym} -500 500 0 0 {name=M2 model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} -480 530 0 0 {name=l211 lab=mux}
+C {lab_pin.sym} -480 530 0 0 {name=l211 lab=mux_n}
 C {lab_pin.sym} -520 500 0 0 {name=l212 lab=ck4_t}
-C {lab_pin.sym} -480 470 0 0 {name=l213 lab=f[0]}
+C {lab_pin.sym} -480 470 0 0 {name=l213 lab=f_n[0]}
 C {lab_pin.sym} -480 500 0 0 {name=l214 lab=vdd}
 T {even while ck4_t is low} -600 440 0 0 0.2 0.2 {}
 C {nmos4.sym} -400 500 0 0 {name=M3 model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} -380 470 0 0 {name=l215 lab=mux}
+C {lab_pin.sym} -380 470 0 0 {name=l215 lab=mux_n}
 C {lab_pin.sym} -420 500 0 0 {name=l216 lab=ck4_t}
-C {lab_pin.sym} -380 530 0 0 {name=l217 lab=odd}
+C {lab_pin.sym} -380 530 0 0 {name=l217 lab=odd_n}
 C {lab_pin.sym} -380 500 0 0 {name=l218 lab=vss}
 C {pmos4.sym} -300 500 0 0 {name=M4 model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} -280 530 0 0 {name=l219 lab=mux}
+C {lab_pin.sym} -280 530 0 0 {name=l219 lab=mux_n}
 C {lab_pin.sym} -320 500 0 0 {name=l220 lab=ck4_c}
-C {lab_pin.sym} -280 470 0 0 {name=l221 lab=odd}
+C {lab_pin.sym} -280 470 0 0 {name=l221 lab=odd_n}
 C {lab_pin.sym} -280 500 0 0 {name=l222 lab=vdd}
 T {odd while ck4_t is high} -400 440 0 0 0.2 0.2 {}
-C {INVx1_ASAP7_75t_L.sym} -100 500 0 0 {name=xn}
-C {lab_pin.sym} -100 440 0 0 {name=l223 lab=vdd}
-C {lab_pin.sym} -100 560 0 0 {name=l224 lab=vss}
-C {lab_pin.sym} -160 470 0 0 {name=l225 lab=mux}
-C {lab_pin.sym} -40 470 0 0 {name=l226 lab=mux_n}
-T {x1: restores the polarity that the kit's QN flops gave} -40 450 0 0 0.2 0.2 {}
 C {INVx3_ASAP7_75t_L.sym} 200 500 0 0 {name=xo}
 C {lab_pin.sym} 200 440 0 0 {name=l227 lab=vdd}
 C {lab_pin.sym} 200 560 0 0 {name=l228 lab=vss}
@@ -417,7 +422,8 @@ Cw_f1 f[1] vss \{cwire\}
 Cw_f0 f[0] vss \{cwire\}
 Cw_ol ol vss \{cwire\}
 Cw_olb olb vss \{cwire\}
-Cw_odd odd vss \{cwire\}
-Cw_mux mux vss \{cwire\}
+Cw_f_n1 f_n[1] vss \{cwire\}
+Cw_f_n0 f_n[0] vss \{cwire\}
+Cw_odd_n odd_n vss \{cwire\}
 Cw_mux_n mux_n vss \{cwire\}
 "}
