@@ -45,7 +45,7 @@ MAX_STEP = float(os.environ.get("WRITE_STEP", "5e-12"))
 
 # Clock loads of the other 15 serialisers: their pins and the 120 fF spine, as the clocks testbench loads them
 SERIALISERS = 16
-CLOCK_PIN_LOAD = {"ck4_t": 3e-15, "ck4_c": 2e-15, "ck2": 1.5e-15, "ck1": 1.5e-15}
+CLOCK_PIN_LOAD = {"ck4_t": 3e-15, "ck4_c": 2e-15, "ck2": 1.5e-15, "ck1": 2e-15}
 CLOCK_SPINE = 120e-15
 
 # Aggressor start states, distinct from the victim's 0x7f and from the read side's
