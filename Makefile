@@ -100,12 +100,14 @@ CROSSED_slow_cold := --corner ss --at=vdd=0.665 --at=temp=0 --at=rscale=1.15 --a
 CROSSED_fast_hot_low := --corner ff --at=vdd=0.665 --at=temp=100 --at=rscale=0.85 --at=cscale=0.85
 CROSSED_ss_passives_low := --corner ss --at=vdd=0.665 --at=temp=100 --at=rscale=0.85 --at=cscale=0.85
 CROSSED_ff_passives_high := --corner ff --at=vdd=0.735 --at=temp=0 --at=rscale=1.15 --at=cscale=1.15
+# Runs at once, each one ngspice
+CROSSED_JOBS ?= 3
 CROSSED_RUNS := $(foreach crossing,$(CROSSINGS),$(CROSSED_BENCHES:%=build/crossed/$(crossing)/%.log))
 
 .PHONY: crossed crossed-runs
 crossed: netlists
 	rm -rf build/crossed
-	$(MAKE) --no-print-directory -j 3 crossed-runs
+	$(MAKE) --no-print-directory -j $(CROSSED_JOBS) crossed-runs
 	python3 benches/crossed/table.py $(foreach crossing,$(CROSSINGS),--crossing '$(crossing) $(CROSSED_$(crossing))') \
 		$(CROSSED_BENCHES:%=--bench %)
 
