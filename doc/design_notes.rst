@@ -54,15 +54,19 @@ Readings too coarse
 Buffer error at the top code
    With 20 nm pair and mirror devices the buffer erred by -6.9 mV at ss, because the output PMOS
    has only 0.1 VDD of headroom there. A 40 nm pair and mirror and an output device at the mirror's
-   current density bring the systematic error under 1.3 mV (``vref_dac`` bench, all corners).
+   current density bring the systematic error under 1.3 mV (``vref_dac`` bench, all corners). The
+   degenerated output device that now meets the offset row (see "Vref buffer offset over one Vref
+   step") takes 24 mV of that headroom, and the error at code 63 is -2.13 to -2.64 mV.
 
 Buffer offset
    A 16-fin input pair gave an offset sigma of 10 mV over 20 seeds. With 128 fins it is 3.6 mV at
-   tt (a scratch run of 20 fixed seeds, not a bench of the project).
+   tt (a scratch run of 20 fixed seeds, not a bench of the project). The pair is now 512 fins (see
+   "Vref buffer offset over one Vref step").
 
 Slow settling
    Scaling the pair moved the compensation zero below crossover (Cc = 240 fF, Rz = 5 kohm) and
-   settling took 7 ns. Cc = 320 fF with Rz = 1 kohm settles in 4.7 ns at tt and 6.3 ns at ss.
+   settling took 7 ns. Cc = 320 fF with Rz = 1 kohm settles in 4.7 ns at tt and 6.3 ns at ss. The
+   larger buffer that meets the offset row settles in 9.6 and 12.8 ns with the same compensation.
 
 Static DAC slowing the lane
    The transmission-gate tree and its two inverter rows held 276 MOSFETs. ngspice evaluates each
@@ -274,7 +278,8 @@ No operating point
 
 Timestep too small on the bench clock
    The write run stopped at node ck_t after 2 to 13 ns with a 4 or 5 ps maximum step. KLU and a
-   2 ps maximum step cleared it.
+   2 ps maximum step cleared it. The cap is 5 ps again since the cause was found (see "Write deck
+   stopped above a 2.5 ps step").
 
 Far-end eye cut by the fold window
    The bench receiver folded the far-end waveform on a window fixed to the UI grid, which cut the
@@ -296,7 +301,8 @@ Read deck stopped above a 2 ps step
    PDEJ), so the diffusion nodes between stacked devices in the kit flops held little more than
    their 0.15 fF wire load. The build now gives every device its junction geometry from its fin
    count (``spice/junctions.py``), and the read deck runs with a 5 ps cap. At 8 ps the fine-step
-   deck still stopped, and so did the write deck at 5 ps, which keeps its 2 ps cap.
+   deck still stopped, and so did the write deck at 5 ps until its word flops got the same geometry
+   (see "Write deck stopped above a 2.5 ps step").
 
 Read direction too slow
    The first read deck cost about 6.5 CPU s per bit, and the lane bench timed out at every corner.
@@ -338,9 +344,50 @@ Read direction too slow
    header, seed 1). The searches no longer run the lane itself: the DQS phase comes from the
    fine-step deck's edges and a deck of the pad, its ODT and the preamp. In the CI run on a clean
    clone of commit 1e2ade7, with eight runs on eight cores, the same direction took 3.84 CPU s per
-   bit at tt, 3.34 at ss and 4.29 at ff, and the write direction 1.8 to 1.9. The figure misses the
-   aim of 2 CPU s per bit. The rest of the cost sits in the two delay lines and the deserialiser's kit
-   flops, and the next step is leaner flops in those leaves.
+   bit at tt, 3.34 at ss and 4.29 at ff, and the write direction 1.8 to 1.9. That missed the aim of
+   2 CPU s per bit.
+
+   The deserialiser and the byte clock divider then got lean flops (see "Kit flops too costly"), and
+   the seven stand-ins became one instance (see "Seven stand-ins evaluated one by one"). The read deck
+   went from 2,100 to 1,768 MOSFETs, and a copy run by hand at tt took 847 CPU s instead of 990. The
+   ``lane`` bench (``SPICE_POOL=2``) gave 2.52 CPU s per bit for the read direction at tt on commit
+   567ea05, against 3.08 before, and 1.78 at ss and 2.33 at ff on commit 645453a, which has the same
+   netlists. The aim is still missed at tt and ff. Most of the rest sits in blocks left as they are:
+   the two delay lines (768 MOSFETs, with eight of the kit's DFFLQNx1 flops), the driver legs and
+   pre-driver (175), and the byte Vref with the seven preamp loads (202). A step cap above 5 ps
+   would be the larger lever, and it is blocked by the failure below.
+
+Read deck stops above a 5 ps step (open)
+   A 6 ns stretch of the read deck at tt took 100.7 CPU s with a 20 ps cap against 138.6 with 5 ps,
+   but the whole deck with the 20 ps cap stopped on "timestep too small" at 3.7 ns at tt and at
+   0.33 ns at ff, during the supply ramp (copies of the deck run by hand). The step fell to
+   2.5e-23 s without one converged Newton solution, at the same time point in every run. At ff none of
+   these cleared it: 10 fF on every code net, the code nets driven through 1 milliohm, ``xmu=0.3``,
+   Gear on the whole deck, and looser ``trtol``, ``itl4``, ``abstol`` and ``vntol`` on the DQS path.
+   The net that ngspice names is not the cause, because it is named also when a source holds it. A
+   cut-down deck fails as long as one ``dqs_delay`` is in it, also without its flops, with 1 Mohm
+   bleeders or with the decoder outputs tied low, and a deck of the DQ side alone stopped too. No
+   single node was found, and the read deck keeps its 5 ps cap.
+
+Write deck stopped above a 2.5 ps step
+   Copies of the write deck at tt with a 5 ps cap stopped on "timestep too small" after
+   singular-matrix warnings inside a kit flop, first in ``ser_8to1``, then with that leaf's flops
+   redrawn in ``tx_clkgen``, and at last in the bench's word flop. That flop is the kit's DFFHQNx1
+   read from the kit's CDL, and ``write.py`` wrote it with no junction geometry and no wire load, so
+   its stacked inner nodes held almost no charge, the cause already found in the read deck.
+   ``word_flop()`` now gives its devices their junction geometry and each inner net the wire load.
+   The whole 38.6 ns deck then ran with a 5 ps cap at tt, ss and ff, and at tt it took fewer Newton
+   iterations with 5 ps (57,263) than with 2.5 ps (71,026) or 10 ps (60,174), so the cap is 5 ps.
+
+Write direction over its CPU budget
+   The write direction took 13.9 CPU minutes at tt in a CI run under load (2.67 CPU s per bit),
+   against the 1.5 CPU s per bit of design review R4-2. With the flops of ``ser_8to1`` and
+   ``tx_clkgen`` redrawn (see "Kit flops too costly") the write deck holds 747 MOSFETs instead of
+   969, and with the 5 ps cap the ``lane`` bench gave 0.78 CPU s per bit at tt on commit 3bbf879
+   (write direction alone, run build/sim/lane2_tt, on the tables of build/sim/model_tt through
+   ``MODEL_TABLES``). Runs by hand on the same commit gave 0.54 at ss and 0.90 at ff. Every write
+   row held, with 0 errors in 256 bits at tt and, by hand, at ss and ff, and 0.421 pJ/bit at tt. The
+   far-end eye at tt is 213.1 mV by 0.768 UI (219.9 mV by 0.768 UI before, with the 2.5 ps cap).
 
 Vref table sweep stopped
    The lane's ``.dc`` sweep of the DAC with ``floor()`` bit sources stopped at its second point once
@@ -455,9 +502,51 @@ ngspice control language
    ``v[a + b]`` reads as ``v[a] + b``, ``vector(n)`` holds 0 to n-1 rather than zeros, and
    ``linearize`` switches the current plot. Both clock decks were corrected for each.
 
+Kit flops too costly
+   The kit's DFFHQNx1 (24 MOSFETs) and DFFASRHQNx1 (32) buffer their own clock and carry clocked
+   feedback stacks, and the deserialiser's 17 of them made a fifth of the read deck. The flops of
+   ``deser_1to8``, ``rx_clkdiv``, ``ser_8to1`` and ``tx_clkgen`` are now drawn in the leaves as a
+   transmission-gate master and slave, each latch held by a 1-fin keeper (12 MOSFETs). The flops of
+   one clock share one complementary phase, and in ``tx_clkgen`` a NAND and a NOR take the place of
+   the inverters, so that set and reset force both latches. The deserialiser went from 428 to 222
+   MOSFETs, the divider from 138 to 72, the serialiser from 410 to 242 and the clock generator from
+   192 to 138. ``clocks_rx`` gave 0 word errors in 64 bits at tt, ss and ff on the same word boundary
+   as the kit's flops, and ``clocks_tx`` gave 0 word errors with an alignment shift under 0.06 ps
+   (commit 3bbf879). The delay lines keep the kit's flops.
+
+Divider reset released in the clock's high phase
+   The first lean divider flop forced only its slave latch. The synchroniser releases the reset just
+   after a rising edge of clk_even, while the masters follow D, so the open slave would have passed
+   that value at once and moved rclk by a clk_even cycle (found on paper before any run). Reset now
+   forces both latches, through a 6-fin NMOS on the master node and a 2-fin PMOS on the slave node,
+   and ``clocks_rx`` gives the kit flops' word boundary at tt, ss and ff. rclk comes 7 to 16 ps
+   earlier than with the kit's flops.
+
+Dividers held in reset at ss
+   In the first redrawn ``tx_clkgen`` the set flop's master NOR had two 2-fin PMOS in series. At ss
+   and 100 C it could not overcome the slave's keeper, ``stop`` stayed near 0.6 V, ck1 never toggled,
+   and the write run at ss failed with "too few ck1 edges". The series PMOS of that NOR and of the
+   dividers' slave NORs have 4 fins now. A deck of ``tx_clkgen`` alone gave its first ck1 edge at
+   2.76, 2.71 and 2.69 ns at ss, tt and ff, the same divide-by-4 phase as with the kit's flops.
+
+Write eye lower at ss
+   The lean flops give Q where the kit's gave QN, and the first redrawn serialiser restored the
+   polarity with an INVx1 after the multiplexer, which then drove the INVx3 at dout. At ss dout
+   switched in 9.6 and 8.3 ps instead of 13.6 and 12.5 ps, and the far-end eye fell from 142.1 to
+   131.8 mV (by hand, 2.5 ps cap), because the pre-driver's pull-down edge follows the shape of dout
+   at ss (design review R4-3). The two ck4 flops now give QN through 3-fin inverters, as the kit
+   flop's output stage did, and the INVx1 is gone. dout switches in 13.5 and 12.5 ps at ss, and the
+   ss eye is 139.2 mV by 0.448 UI with the 5 ps cap (by hand on commit 3bbf879).
+
 ck4 duty cycle at ss (open)
    ck4_t is high for 115 ps at ss (46 %), so even and odd bits at dout differ in width by about
    20 ps. It is left for the next pass on ``tx_clkgen``.
+
+Serialiser ck1 pin above its estimate
+   ``clocks_tx`` measured the serialiser's ck1 pin at 1.68 fF at tt and 1.92 fF at ff with the lean
+   flops (1.56 fF at tt before), while ``benches/clocks/ser.sp`` and ``write.py`` placed 1.5 fF for
+   each of the other 15 serialisers on ck1. Both now place 2 fF, and ``clocks_tx`` at tt still gave 0
+   word errors in 48 bits (run build/sim/clocks_tx_tt on main).
 
 Byte clock loads
 ----------------
@@ -506,6 +595,14 @@ Singular matrix in the stand-in at ff
    channel is off, that node has no path but through the junction, and the hand-written stand-in
    carried no junction geometry. Its devices now carry the geometry of ``spice/junctions.py``, and
    the ff read ran through (CI run on a clean clone of commit 1e2ade7).
+
+Seven stand-ins evaluated one by one
+   The seven ``dq_clock_load`` instances of the read deck sit on the same nets and carry the same
+   waveforms, yet ngspice evaluated their 70 MOSFETs separately. One instance now carries
+   ``dqs=7``, which multiplies every device and capacitor of the stand-in, and the ``clock_load``
+   bench reads the count from that parameter and still requires seven. With the lean deserialiser
+   and divider, one real DQ's clk_even pin draws 4.39, 4.97 and 5.84 fF at ss, tt and ff (4.4, 5.0
+   and 5.8 fF before), and the stand-in was not refitted.
 
 ZQ calibration
 --------------
@@ -574,32 +671,111 @@ Trim thresholds shift with the other slicer
 
 Tables too costly
    The tables took 11.6 to 14.3 CPU minutes a corner (``model`` bench in the CI run of commit
-   1e7fdae), against the plan's 3, and the ``model`` and ``lane`` benches each made them at every
-   corner. The vernier and the delay run were shortened first (from 16 to 11 vernier samples and 87
-   to 73 delay-run periods at tt), which saved about 85 CPU s. Trim codes interpolated from fewer
-   measured codes missed the full table by 2.6 to 6 mV and were not kept.
+   1e7fdae), and the ``model`` and ``lane`` benches each made them at every corner. Design review
+   R4-2 asks for at most 4 CPU minutes. Fewer vernier samples (11 instead of 16) and delay-run
+   periods (73 instead of 87 at tt) saved about 85 CPU s. Trim codes interpolated from fewer measured
+   codes missed the full table by 2.6 to 6 mV and were not kept. A store in ``build/tables`` that let
+   the two benches share one set of tables a corner was removed, because benches share no
+   results, so every ``model`` and ``lane`` run makes its own tables.
 
-   The two benches now take one set of tables per corner (``benches/model/cache.py``). The first run
-   that needs them makes them in ``build/tables/KEY``, where KEY digests the corner's settings, the
-   header and the files it includes, the leaf netlist without its title line, and the project's
-   sources, and a run with the same inputs waits for that file. A patched copy, as a planted fault
-   makes, has other inputs and makes its own. The vernier was placed from the whole delay run, so it
-   waited for it. A short delay run at the vernier's own code (23 CPU s at tt) now places it, and it
-   runs beside the whole delay run. The placing run's delay lay 0.12 ps from the delay run's at tt.
-   Run by hand at tt with little else on the machine, the tables took 8.3 CPU minutes and the whole
-   ``model`` bench 3.3 minutes of wall time (``signoff sim ... model --corner tt``). In the CI run of
-   commit b5d0287 each corner's tables were made once, in 654.5, 668.8 and 720.6 CPU s at tt, ss and
-   ff, by the ``model`` bench at tt and ff and the ``lane`` bench at ss, and the other bench took
-   them. They still cost more than the plan's 3 CPU minutes.
+   The decks were then cut one by one (the notes below). The ``model`` bench's tables at tt took
+   490.2 CPU s on commit d58cb79 and 402.3 CPU s on commit 5b1dc53 (``SPICE_POOL=2 signoff sim ...
+   model --corner tt``, runs build/sim/model_tt_base and model_tt_d), and 377.5 and 341.6 CPU s at ss
+   and ff on commit 5b1dc53 (model_ss_d, model_ff_d). Other designs' runs shared the cores (load 3
+   to 7), and one deck's CPU time moved by up to 30 % from one run to the next. The tables still
+   cost more than 4 CPU minutes, and the delay run with the vernier (about 200 CPU s) and the trim
+   walk (about 100 CPU s) remain the bulk.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Table at tt
+        - model_tt_base (CPU s)
+        - model_tt_d (CPU s)
+      * - Sample
+        - 255.1
+        - 219.3
+      * - Trim
+        - 101.6
+        - 97.7
+      * - Offset sigma
+        - 41.0
+        - 39.7
+      * - Vref
+        - 33.3
+        - 5.8
+      * - ZQ
+        - 25.9
+        - 10.0
+      * - Channel
+        - 21.1
+        - 19.6
+      * - Legs
+        - 11.8
+        - 10.0
+      * - All
+        - 490.2
+        - 402.3
+
+   The channel deck no longer carries the seeded slicers behind its preamps, which moved its pulse
+   responses by at most 2 uV. The ZQ trip points come from a coarse ramp of 8 strobes and a fine
+   ramp of 20 strobes at the ``zq`` bench's slope (0.2 mV a strobe), and at tt they lay within one
+   strobe of the bench's (+1.136 against +1.117 mV). Between the two runs at tt the trim table moved
+   by at most one last bisection step (0.44 mV) and the sample table by 0.19 ps. Both gave 0
+   training failures, an eye of 226.56 mV by 0.891 UI and a timing margin of 0.770 UI.
+   threshold_error_mv went from 7.44 to 6.47 mV, because the slicers that set it trained to other
+   trims on the slightly shifted sample table.
+
+Operating points by gmin stepping
+   ngspice's direct Newton attempt failed at every Vref code, in the leg run and at every trim and
+   sigma transient, and dynamic gmin stepping then took about 750 iterations a Vref code. The Vref
+   sweep and the leg run now go straight to source stepping (``noopiter gminsteps=0``). By hand at
+   tt the Vref sweep took 5.0 CPU s instead of 33.3, with levels within 2.6 uV, and the leg currents
+   moved by at most 0.009 %. On the trim and sigma decks source stepping moved thresholds by up to
+   4.5 mV and four sigma offsets by one 4 mV step, because it settles the slicers' latches in other
+   balanced states, from which each decision starts. Spice3 gmin stepping (``gminsteps=10``) moved
+   them as much. Those two decks therefore keep dynamic gmin stepping and skip only the direct
+   attempt (``noopiter``). Note that the trim and offset figures depend by several mV on the state
+   that the solver finds.
+
+Trim walk failed at 0 C
+   With the direct Newton attempt skipped, the trim walk failed at 0 C on the tt models, in the
+   ``model`` bench's drift stage (run build/sim/model_tt_drift on main). The even slicer's threshold
+   at trim +15 came out below that of code +14 less the walk's 2 mV window, and the walk stopped on
+   "every decision is 1, so the threshold lies outside 0.623197 to 0.634352". The same deck with the
+   direct Newton attempt gave +15 at 0.6271 V, above +14 at 0.6227 V. The SR latch's starting state,
+   which the operating point sets, moves a threshold by about 2 mV. The fix is recorded with the
+   trim walk's second round below.
+
+Vernier placed from the delay run
+   A short run of the delay line at the vernier's own code (24.7 CPU s at tt) placed the vernier. It
+   is now placed from the delay run's delay at that code and starts after the delay run. Without the
+   strobe's pause, each swept clock edge is the one nearest that delay after its pad edge. A sweep
+   that started at the fourth strobe edge moved the byte clock's mean by 0.3 ps (model_tt_b),
+   because that edge still passed the line 2.8 ps late at tt. The sweep starts at the fifth edge,
+   and the run ends about 0.2 ns after the last decision it reads and fails if it ends sooner.
+
+Merged clock load in the delay run
+   The eight ``dq_clock_load`` stand-ins on the delay run's line were tried as one instance with
+   every device and capacitor at m = 8. At tt the delays moved by up to 0.4 ps, but at ff the two
+   measured edges at code 3/0 came out 3.7 ps apart (model_ff_c and a scratch run), where the eight
+   separate stand-ins give 503.92 ps and pass the settled check. The stand-ins are kept apart. The
+   strobe now pauses after one period instead of three.
+
+Table figures not settled in the time step (open)
+   With a 7 ps cap instead of 5 ps, a scratch copy of the former placing run at tt gave 470.7 ps
+   at code 0/64 instead of 465.6 ps, and the trim deck with a 4 ps cap instead of 2 ps moved
+   thresholds by up to 5 mV. A larger cap is therefore no way to cheaper tables, and no run has
+   shown that the caps in use settle these figures.
 
 CI over its time with the drift stage
    A clean-clone CI run of commit 91b9534 ran the drift stage in the ``model`` bench at every corner,
    which made four more sets of tables (23 CPU minutes at tt, 12 to 13 at ss and ff), with ``signoff
-   run -j 5``. The machine stayed at a load of 11 to 13 on eight cores, and the lane's write direction
-   took 22 to 24 minutes of wall time for about 11 CPU minutes. That run was stopped after 44 minutes,
-   with the short benches and the faults still to come. The drift stage now runs by ``make drift``
-   outside CI, as the specification asks of longer sweeps, and CI runs ``signoff run -j 6`` so that
-   the short benches start beside the lanes.
+   run -j 5``. The machine stayed at a load of 11 to 13 on eight cores, and that run was stopped after
+   44 minutes, with the short benches and the faults still to come. The stage then ran outside CI
+   while the tables and the lanes were cut. It runs in every ``model`` bench run again, at every
+   corner of CI, where signoff now runs one bench a core and each bench one ngspice at a time. These
+   notes record no CI time with the stage back in place.
 
 Slicer faults broke the trim walk
    Two slips tried as the planted circuit fault of the model (the trim's sign switch gated by the
@@ -626,24 +802,40 @@ Mismatch beyond the receiver
 
 Vref buffer offset over one Vref step
    Over ten seeds the buffer's offset reached 7.1 to 7.3 mV (``mismatch`` bench by hand at tt, ss
-   and ff), against one Vref step (3.9 mV). The seeded offsets spread about 3.9 mV rms, so the limit
-   is about one sigma of the buffer's input pair. A byte-wide offset moves every threshold of the
-   byte together and read training's Vref sweep takes it out, but the row holds the untrained offset.
-   On a copy of the tree, four times the fins in the pair and mirror alone left 4.8 mV at ss, because
-   the offset without mismatch moved to -1.4 mV; matching the tail to the new mirror as well gave 2.70,
-   3.70 and 2.58 mV with the ``vref_dac`` rows met at ss (``doc/attempts/vref_buf_offset-1.md`` and
-   ``-2.md``). It costs 2,926 fins against 814 and doubles the settling time, and it is not in the leaf
-   yet, so the row stays pending.
+   and ff), against one Vref step (3.9 mV), about one sigma of its input pair. Four times the fins in
+   the pair and mirror alone left 4.8 mV at ss, because the offset without mismatch moved to -1.4 mV
+   (``doc/attempts/vref_buf_offset-1.md``). Attempt 2, now in the ``vref_buf`` leaf (commit 6ae4e14),
+   also grows the output device M7 from 192 to 768 fins, back to the mirror's current density, with
+   400 ohm (R5) at its source and 1 kohm at each mirror source, and keeps the tail M2 at 48 fins. An
+   earlier version of this note named the tail instead of M7. The ``mismatch`` bench
+   (``SPICE_POOL=2 signoff sim``) gives 2.704, 3.699 and 2.579 mV at tt, ss and ff, so the row is met
+   with 0.2 mV to spare at ss.
+
+   The leaf holds 2,926 fins against 814. In the ``vref_dac`` bench the full-scale step settles to
+   1 mV in 9.58, 12.81 and 6.69 ns at tt, ss and ff (4.69, 6.61 and 3.29 ns before), inside the
+   architecture's 20 ns, and the rising step overshoots by 6.5 to 8.0 mV, because the larger gates
+   and the degenerated output device leave less phase margin. The error at code 63 grew to -2.13,
+   -2.37 and -2.64 mV, and every ``vref_dac`` row stays met. The ``model`` bench's clipped-window row,
+   which leaves 3.9 mV at the top for this offset, was not rerun with the new leaf on branch
+   h-mismatch. With eight receivers strobed on the Vref net at ss, the kickback stayed at 0.63 mV rms
+   (scratch deck build/kick/kick.py, ss only, because the deck found no operating point at tt or ff
+   on the earlier leaf).
 
 ZQ comparator offset left after swap averaging
-   After swap averaging the comparator still leaves 0.9 to 1.1 % of resistance error over 20 seeded
-   comparators, against the plan's 0.5 %. Without mismatch it leaves 0.3 to 0.6 %, an error common
-   to both swap states that averaging cannot remove. Raw offsets up to 14 mV cancel as intended. On a
-   copy, filtering the sense input as the reference is filtered removed the common error, and swap
-   switches at 16 fins instead of 4 took out the rest: 0.11, 0.12 and 0.06 % with the ``zq`` rows met
-   (``doc/attempts/zq_comp_offset-1.md`` and ``-2.md``). The filter's 5 ns time constant sits inside the
-   logic's 32 ns wait, which no run has checked yet, and the change is not in the leaf, so the row stays
-   pending.
+   After swap averaging the comparator left 0.9 to 1.1 % of resistance error over 20 seeded
+   comparators, against the plan's 0.5 %. Without mismatch it left 0.3 to 0.6 %, an error common to
+   both swap states that averaging cannot remove. The sense input is now filtered as the reference
+   is (10 kohm and 500 fF), which removes the common error, and the swap switches have 16 fins
+   instead of 4 (``zq_comp`` leaf, commit 6ae4e14, from ``doc/attempts/zq_comp_offset-2.md``). The
+   ``mismatch`` bench gives 0.112, 0.118 and 0.064 % at tt, ss and ff, and zq_leg_mismatch stays at
+   0.167 to 0.247 %. On the ``zq`` bench's ramp both swap states now trip +1.069, +1.261 and
+   +0.680 mV above VDDQ/2, the filter's lag, which the swap cancels, so the offset handed to the
+   model is 0 at every corner. The PU code at the low resistor end moved by two at ss and ff, and
+   the driver and ODT rows stay met. A scratch deck at ss (build/kick/settle.py) stepped the pin by
+   40 mV and strobed the nominal comparator 32 ns later, the logic's wait. It decided rightly 0.5 and
+   1 mV from VDDQ/2 and wrongly at 0.1 and 0.2 mV, as the filter's residue of about 0.3 mV predicts,
+   which is under one code step. The calibration logic has not been run against the transistor
+   comparator.
 
 Even and odd DQS lines skewed
    One seed pair gave 16.3, 39.4 and 10.8 ps between the even and odd lines at tt, ss and ff,
@@ -665,11 +857,31 @@ Crossed corners
 ---------------
 
 Transmit deck has no operating point at ss and 0 C
-   ``make crossed`` found no operating point for the ``clocks_tx`` deck at ss, 0.665 V and 0 C: the
-   latches of the kit's flops in ``ser_8to1`` left a singular matrix, and gmin and source stepping
-   failed. The same deck converges at the locked ss corner (100 C) and at ff and 0 C. The lane decks
-   avoid this by starting from 0 V with their supplies ramped, and the transmit deck is to do the
-   same, with its first reset release moved after the ramp. It is listed as pending.
+   ``make crossed`` found no operating point for the ``clocks_tx`` deck at ss, 0.665 V and 0 C
+   (slow_cold), because the latches of the kit's flops in ``ser_8to1`` left a singular matrix. Both
+   clock decks now start with every node at 0 V (``uic``), as the lane decks do, with the supplies,
+   the asserted reset and any word source that starts high ramped over the first 0.5 ns. The first
+   reset release, the words and every window moved later by whole clock cycles (1 ns in ``ser.sp``,
+   0.5 ns in ``deser.sp``), so the divider phase and the word grid keep their relation to the
+   release, and the half-swing level of the checks comes from the supply's final value. On commit
+   f2cd162 both decks gave 0 word errors at tt, ss and ff and at slow_cold, fast_hot_low,
+   ss_passives_low and ff_passives_high (the crossings run with the options of ``make
+   crossed``).
+
+Launch flops fired during the supply ramp
+   ck1 is held high in reset, so it rose with the ramped supply, and the bench's XSPICE launch flops
+   launched word 0 on that edge. idd_ser_8to1_ua then rose from 68.19 to 72.96 uA at tt. The launch
+   flops are now held in the PHY reset, as the logic is, and the figure is 69.45 uA. The rest of the
+   difference comes from the serialiser's registers, which power up holding ones and shift them out
+   before the first word.
+
+Probe serialiser measured while it flushed
+   The spare serialiser's pin charge changes from one probe cycle to the next until its registers
+   have flushed the zeros at its data pins (2.92e-16 C on ck4_c in the second cycle and 3.63e-16 C
+   from the third on, a scratch deck of the probe alone at tt). The windows now fall in the third
+   cycle, so ``cin_ser_ck4_c_ff`` reads 0.519 fF at tt instead of 0.417 fF (commit f2cd162, before
+   the lean serialiser), and both ck4 pins stay below the 2 fF and 3 fF that each serialiser adds to
+   the ck4 spine in the decks.
 
 Runt pre-driver pulse at ss and 100 C
    The ``legs`` bench prints a pre-driver edge of 392 ps at ss and 100 C, against 18 to 23 ps
