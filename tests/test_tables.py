@@ -461,3 +461,113 @@ def test_zq_trip_deck_without_a_line_fails(missing):
     deck = "\n".join(line for line in TRIP_DECK.splitlines() if not line.startswith(missing))
     with pytest.raises(bench.TablesError):
         bench.zq_trip_deck(0.348, 0.352, 20, "zq_fine.txt", deck)
+
+
+# Trim and sigma transients that end once the even slicer has settled
+
+def test_early_end_pauses_on_either_settled_decision():
+    print("the breakpoints pair a falling xp with q high and a falling xm with q low, at 0.9 and 0.1 VDD")
+    from benches.model import tables as bench
+    lines = bench.early_end(0.7, "_s3").splitlines()
+    assert len(lines) == 2
+    one = ("stop when time > 292p when v(xslicer_even_s3.xp) < 0.07 when v(xslicer_even_s3.xm) > 0.63 "
+           "when v(q_even_s3) > 0.63 when v(qb_even_s3) < 0.07")
+    zero = ("stop when time > 292p when v(xslicer_even_s3.xm) < 0.07 when v(xslicer_even_s3.xp) > 0.63 "
+            "when v(qb_even_s3) > 0.63 when v(q_even_s3) < 0.07")
+    assert lines == [one, zero]
+    assert "0.5985" in bench.early_end(0.665)
+
+
+def test_early_end_comes_after_the_odd_reading():
+    print("no breakpoint can pause a run before the odd slicer is read")
+    from benches.model import tables as bench
+    from benches.offset import run as offset_bench
+
+    instants = [bench.EARLIEST_END, offset_bench.ODD_SAMPLE, offset_bench.EVEN_SAMPLE]
+    assert all(instant.endswith("p") for instant in instants)
+    end, odd, even = (float(instant[:-1]) for instant in instants)
+    assert odd < end < even
+
+
+def test_sample_reads_the_even_slicer_where_the_run_ended():
+    print("a paused run reads the even slicer at its last point, a full run at the offset bench's instant")
+    from benches.model import tables as bench
+    text = bench.sample("_s4")
+    assert "  tran 2p 412p\n" in text
+    assert "meas tran q_odd_at_s4 find v(q_odd_s4) at=290p" in text
+    assert "if ended < 410p\n    let q_even_at_s4 = v(q_even_s4)[last]" in text
+    assert "else\n    meas tran q_even_at_s4 find v(q_even_s4) at=410p" in text
+    assert 'set outputs = ( "$&q_even_at_s4" "$&qb_even_at_s4" "$&q_odd_at_s4" "$&qb_odd_at_s4" )' in text
+    assert "let qb_odd_at_s4 = $outputs[4]" in text
+
+
+def test_bisect_keeps_the_offset_bench_search():
+    print("the trim bisection is the offset bench's with only its transient replaced")
+    from benches.model import tables as bench
+    from benches.offset import run as offset_bench
+    ours, theirs = bench.bisect("trim", 5), offset_bench.bisect("trim", 5)
+    assert offset_bench.SAMPLE not in ours
+    assert ours.replace(bench.sample(), offset_bench.SAMPLE) == theirs
+
+
+def test_bisect_fails_without_the_sample_lines(monkeypatch):
+    print("an offset bench whose bisection no longer holds its sample lines must fail")
+    from benches.model import tables as bench
+    from benches.offset import run as offset_bench
+    monkeypatch.setattr(offset_bench, "bisect", lambda search, steps: "while step < 5\n  tran 2p 500p\nend\n")
+    with pytest.raises(bench.TablesError):
+        bench.bisect("trim", 5)
+
+
+def sigma_log(seed, even, odd, reference=0.518, steps=4, window=0.032):
+    """A sigma run's log for one seed whose slicers switch at EVEN and ODD volts."""
+    lines = [f"vref {reference}"]
+    bounds = {"even": [reference - window, reference + window], "odd": [reference - window, reference + window]}
+    for _ in range(steps):
+        for slicer, threshold in (("even", even), ("odd", odd)):
+            low, high = bounds[slicer]
+            middle = (low + high) / 2
+            one = middle > threshold
+            if slicer == "even":
+                lines.append("even read at 3.1E-10")
+            lines.append(f"decision sigma {slicer}_s{seed} 0 {middle:.6g} {0.7 if one else 0.0} {0.0 if one else 0.7}")
+            bounds[slicer] = [low, middle] if one else [middle, high]
+    return "\n".join(lines) + "\n"
+
+
+def test_seed_offsets_of_known_thresholds():
+    print("offsets of +9 and -13 mV come back within the 4 mV step of the bisection, each with its sign")
+    from benches.model import tables as bench
+    logs = [sigma_log(seed, 0.518 + 0.009 * (seed % 2 * 2 - 1), 0.518 - 0.013) for seed in bench.SIGMA_SEEDS]
+    offsets = bench.seed_offsets(logs, 0.7)
+    assert len(offsets) == 2 * len(bench.SIGMA_SEEDS)
+    assert offsets["even_s3"] == pytest.approx(0.010, abs=1e-6)
+    assert offsets["even_s2"] == pytest.approx(-0.010, abs=1e-6)
+    assert offsets["odd_s9"] == pytest.approx(-0.014, abs=1e-6)
+
+
+def test_seed_offsets_outside_the_window_fail():
+    print("a slicer beyond the 32 mV window decides the same way every time and must fail")
+    from measure import offset
+    from benches.model import tables as bench
+    logs = [sigma_log(seed, 0.518, 0.518) for seed in bench.SIGMA_SEEDS]
+    logs[3] = sigma_log(5, 0.518 + 0.040, 0.518)
+    with pytest.raises(offset.DecisionError):
+        bench.seed_offsets(logs, 0.7)
+
+
+def test_seed_offsets_of_missing_repeated_or_garbled_logs_fail():
+    print("a missing seed, a seed read twice, a garbled decision or a log without Vref must fail")
+    from measure import offset, spice
+    from benches.model import tables as bench
+    logs = [sigma_log(seed, 0.518, 0.518) for seed in bench.SIGMA_SEEDS]
+    with pytest.raises(bench.TablesError):
+        bench.seed_offsets(logs[:-1], 0.7)
+    with pytest.raises(bench.TablesError):
+        bench.seed_offsets(logs + logs[:1], 0.7)
+    with pytest.raises(offset.DecisionError):
+        bench.seed_offsets(logs[:-1] + [logs[-1].replace("decision sigma odd_s9 0 0.518", "decision sigma odd_s9 0 x")], 0.7)
+    with pytest.raises(offset.DecisionError):
+        bench.seed_offsets(logs[:-1] + [logs[-1].replace(" 0.7 0.0", " 0.36 0.34")], 0.7)
+    with pytest.raises(spice.SimulationError):
+        bench.seed_offsets(logs[:-1] + [logs[-1].replace("vref 0.518", "")], 0.7)

@@ -42,6 +42,11 @@ TRIMS = range(-15, 16)
 SIGMA_SEEDS = range(2, 10)
 SIGMA_WINDOW, SIGMA_STEPS = 0.032, 4
 
+# A trim or sigma transient ends once the even slicer's latch and output latch have both settled, as a
+# fraction of the supply, and never before the odd slicer's reading
+SETTLED = 0.9
+EARLIEST_END = "292p"
+
 # Delay table: one line stepped through these codes. The fine line comes before the coarse taps, so a tap
 # adds the same delay at every fine code. The fine curve is measured on tap 0, each tap at fine 127, and
 # tap 3 also at fine 0 to check that the taps add.
@@ -260,7 +265,54 @@ PRELUDE = ("op\nlet supply_op = v(vdd{suffix})\nlet reference_op = v(vref_src{su
 NO_OP_ITERATION = ".options noopiter\n"
 
 
-def trim_deck(netlist):
+def early_end(vdd, suffix=""):
+    """Nutmeg breakpoints that pause a transient once the even slicer has decided either way.
+
+    The latch's two nodes must have split and the output latch must agree with them, so that a decision which
+    settles late still runs on to the offset bench's reading.
+    """
+    high, low = f"{SETTLED * vdd:.6g}", f"{(1 - SETTLED) * vdd:.6g}"
+    latch = f"xslicer_even{suffix}"
+    lines = []
+    for falls, rises, output_high, output_low in (("xp", "xm", "q", "qb"), ("xm", "xp", "qb", "q")):
+        lines.append(f"stop when time > {EARLIEST_END} when v({latch}.{falls}) < {low} "
+                     f"when v({latch}.{rises}) > {high} when v({output_high}_even{suffix}) > {high} "
+                     f"when v({output_low}_even{suffix}) < {low}\n")
+    return "".join(lines)
+
+
+def sample(suffix=""):
+    """Nutmeg lines of one transient that reads both slicers of the circuit named by SUFFIX into the const plot.
+
+    The odd slicer is read at the offset bench's instant. The even slicer is read where a breakpoint of
+    early_end paused the run, or at the offset bench's instant when none did.
+    """
+    even, odd = offset_bench.EVEN_SAMPLE, offset_bench.ODD_SAMPLE
+    lines = [f"  tran 2p {offset_bench.STOP}\n"]
+    lines += [f"  meas tran {name}_odd_at{suffix} find v({name}_odd{suffix}) at={odd}\n" for name in ("q", "qb")]
+    lines.append(f"  let last = length(time) - 1\n  let ended = time[last]\n  if ended < {even}\n")
+    lines += [f"    let {name}_even_at{suffix} = v({name}_even{suffix})[last]\n" for name in ("q", "qb")]
+    lines.append("  else\n")
+    lines += [f"    meas tran {name}_even_at{suffix} find v({name}_even{suffix}) at={even}\n" for name in ("q", "qb")]
+    lines.append('  end\n  echo "even read at $&ended"\n')
+
+    # Carry the readings over to the const plot
+    outputs = [f"{name}_{slicer}_at{suffix}" for slicer in offset_bench.SLICERS for name in ("q", "qb")]
+    lines.append("  set outputs = ( " + " ".join(f'"$&{name}"' for name in outputs) + " )\n"
+                 "  destroy all\n  setplot const\n")
+    lines += [f"  let {name} = $outputs[{index}]\n" for index, name in enumerate(outputs, start=1)]
+    return "".join(lines)
+
+
+def bisect(search, steps):
+    """The offset bench's bisection of both slicers, with each transient read by sample."""
+    text = offset_bench.bisect(search, steps)
+    if text.count(offset_bench.SAMPLE) != 1:
+        raise TablesError("the offset bench's bisection no longer holds its sample lines once")
+    return text.replace(offset_bench.SAMPLE, sample())
+
+
+def trim_deck(netlist, vdd):
     """Both seeded slicers bisected at every trim code, walking out from trim 0 on each side.
 
     Each code's window starts just behind the threshold of the code before and reaches WALK times the last
@@ -272,11 +324,11 @@ def trim_deck(netlist):
     """
     window = offset_bench.window
     slicers = offset_bench.SLICERS
-    text = [PRELUDE.format(suffix="")]
+    text = [PRELUDE.format(suffix=""), early_end(vdd)]
     for slicer in slicers:
         text.append(f"let code_{slicer} = 0\n"
                     + window(slicer, f"reference - {RAW_WINDOW}", f"reference + {RAW_WINDOW}"))
-    text.append(offset_bench.bisect("raw", RAW_STEPS))
+    text.append(bisect("raw", RAW_STEPS))
 
     for slicer in slicers:
         text.append(f"let raw_{slicer} = (low_{slicer} + high_{slicer})/2\n")
@@ -292,7 +344,7 @@ def trim_deck(netlist):
                 else:
                     low, high = f"last_{slicer} - span_{slicer}", f"last_{slicer} + {BEHIND}"
                 text.append(f"let code_{slicer} = {direction * magnitude}\n" + window(slicer, low, high))
-            text.append(offset_bench.bisect("trim", CODE_STEPS))
+            text.append(bisect("trim", CODE_STEPS))
             for slicer in slicers:
                 text.append(f"let next_{slicer} = (low_{slicer} + high_{slicer})/2\n"
                             f"let span_{slicer} = {WALK}*{direction}*(next_{slicer} - last_{slicer})\n"
@@ -318,52 +370,50 @@ def slicer_thresholds(text, vdd):
     return found
 
 
-def sigma_deck(netlist):
-    """Preamp and slicers of each sigma seed at trim 0, all bisected together."""
-    suffixes = [f"_s{seed}" for seed in SIGMA_SEEDS]
-    circuits = "".join(seed_circuit(netlist, seed, suffix) for seed, suffix in zip(SIGMA_SEEDS, suffixes))
-    units = [(suffix, slicer) for suffix in suffixes for slicer in offset_bench.SLICERS]
-    text = [PRELUDE.format(suffix=suffixes[0])]
-    for suffix, slicer in units:
+def sigma_deck(netlist, seed, vdd):
+    """Preamp and slicers of one sigma seed at trim 0, both slicers bisected together.
+
+    Each seed runs on its own, because in one circuit every seed takes the others' time steps and gmin steps.
+    The eight seeds took 25 CPU s at tt in one circuit and 19 in their own runs, with the same decisions at tt
+    and ff. At ss four of the sixteen offsets moved by one bisection step.
+    """
+    suffix = f"_s{seed}"
+    text = [PRELUDE.format(suffix=suffix), early_end(vdd, suffix)]
+    for slicer in offset_bench.SLICERS:
         text.append(f"let low_{slicer}{suffix} = reference - {SIGMA_WINDOW}\n"
                     f"let high_{slicer}{suffix} = reference + {SIGMA_WINDOW}\n")
-    text.append(f"let step = 0\nwhile step < {SIGMA_STEPS}\n")
-    for suffix in suffixes:
-        text.append(f"  let mid_even{suffix} = (low_even{suffix} + high_even{suffix})/2\n"
-                    f"  let mid_odd{suffix} = (low_odd{suffix} + high_odd{suffix})/2\n"
-                    f"  let jump{suffix} = mid_even{suffix} - mid_odd{suffix}\n"
-                    f"  alter Vpad_odd{suffix} dc = mid_odd{suffix}\n"
-                    f"  alter @Vpad_even{suffix}[pulse] = [ 0 $&jump{suffix} 150p 20p 20p 1n 2n ]\n")
-    text.append(f"  tran 2p {offset_bench.STOP}\n")
-    outputs = []
-    for suffix, slicer in units:
-        at = offset_bench.EVEN_SAMPLE if slicer == "even" else offset_bench.ODD_SAMPLE
-        for name in ("q", "qb"):
-            text.append(f"  meas tran {name}_{slicer}_at{suffix} find v({name}_{slicer}{suffix}) at={at}\n")
-            outputs.append(f"{name}_{slicer}_at{suffix}")
-    text.append("  set outputs = ( " + " ".join(f'"$&{name}"' for name in outputs) + " )\n"
-                "  destroy all\n  setplot const\n")
-    text += [f"  let {name} = $outputs[{index}]\n" for index, name in enumerate(outputs, start=1)]
-    for suffix, slicer in units:
+    text.append(f"let step = 0\nwhile step < {SIGMA_STEPS}\n"
+                f"  let mid_even{suffix} = (low_even{suffix} + high_even{suffix})/2\n"
+                f"  let mid_odd{suffix} = (low_odd{suffix} + high_odd{suffix})/2\n"
+                f"  let jump{suffix} = mid_even{suffix} - mid_odd{suffix}\n"
+                f"  alter Vpad_odd{suffix} dc = mid_odd{suffix}\n"
+                f"  alter @Vpad_even{suffix}[pulse] = [ 0 $&jump{suffix} 150p 20p 20p 1n 2n ]\n")
+    text.append(sample(suffix))
+    for slicer in offset_bench.SLICERS:
         text.append(f'  echo "decision sigma {slicer}{suffix} 0 $&mid_{slicer}{suffix} $&q_{slicer}_at{suffix} '
                     f'$&qb_{slicer}_at{suffix}"\n'
                     f"  if q_{slicer}_at{suffix} > qb_{slicer}_at{suffix}\n"
                     f"    let high_{slicer}{suffix} = mid_{slicer}{suffix}\n  else\n"
                     f"    let low_{slicer}{suffix} = mid_{slicer}{suffix}\n  end\n")
+    outputs = [f"{name}_{slicer}_at{suffix}" for slicer in offset_bench.SLICERS for name in ("q", "qb")]
     text.append("  unlet " + " ".join(outputs) + "\n  let step = step + 1\nend\n")
     control = ".control\n" + "".join(text) + ".endc\n"
-    return f"* model tables, offsets of seeds {SIGMA_SEEDS[0]} to {SIGMA_SEEDS[-1]}\n{spice.header()}" + circuits \
+    return f"* model tables, offsets of seed {seed}\n{spice.header()}" + seed_circuit(netlist, seed, suffix) \
         + NO_OP_ITERATION + control + ".end\n"
 
 
-def seed_offsets(text, vdd):
-    reference = offset_bench.reference_level(text)
+def seed_offsets(texts, vdd):
+    """{unit: threshold - Vref} at trim 0 from the sigma runs' logs, one log a seed."""
     offsets = {}
-    for (_, unit, _), (levels, decisions) in offset.read_decisions(text, vdd).items():
-        offsets[unit] = offset.threshold(levels, decisions) - reference
+    for text in texts:
+        reference = offset_bench.reference_level(text)
+        for (_, unit, _), (levels, decisions) in offset.read_decisions(text, vdd).items():
+            if unit in offsets:
+                raise TablesError(f"the sigma runs decided the {unit} slicer twice")
+            offsets[unit] = offset.threshold(levels, decisions) - reference
     expected = {f"{slicer}_s{seed}" for seed in SIGMA_SEEDS for slicer in offset_bench.SLICERS}
     if set(offsets) != expected:
-        raise TablesError(f"the sigma run decided {len(offsets)} slicers, not {len(expected)}")
+        raise TablesError(f"the sigma runs decided {len(offsets)} slicers, not {len(expected)}")
     return offsets
 
 
@@ -681,7 +731,7 @@ def make_tables(folder):
     with ThreadPoolExecutor(max_workers=spice.POOL) as pool:
         deck, vectors = leg_deck(setup)
         legs = pool.submit(timed_run, deck, folder, "legs")
-        trim = pool.submit(timed_run, trim_deck(netlist), folder, "trim")
+        trim = pool.submit(timed_run, trim_deck(netlist, vdd), folder, "trim")
 
         # Pick the ODT code from the leg tables
         text, cpu["leg"] = legs.result()
@@ -696,7 +746,7 @@ def make_tables(folder):
         segments, periods, pause = delay_schedule(corner)
         line = pool.submit(timed_run, delay_deck(setup, codes, segments, periods, pause), folder, "delay")
         channel = pool.submit(timed_run, channel_deck(setup, codes, VREF_FRACTION * vdd), folder, "channel")
-        sigma = pool.submit(timed_run, sigma_deck(netlist), folder, "sigma")
+        sigma = [pool.submit(timed_run, sigma_deck(netlist, seed, vdd), folder, f"sigma{seed}") for seed in SIGMA_SEEDS]
         (folder / "sweep.txt").unlink(missing_ok=True)
         vref = pool.submit(timed_run, vref_sweep(folder), folder, "vref")
         zq = pool.submit(zq_figures, folder, vdd)
@@ -721,13 +771,13 @@ def make_tables(folder):
         _, cpu["vref"] = vref.result()
         vref_table, _, _ = vref_bench.static_levels(folder / "sweep.txt")
         _, cpu["trim"] = trim.result()
-        _, cpu["sigma"] = sigma.result()
+        cpu["sigma"] = sum(run.result()[1] for run in sigma)
         zq_resistor, zq_offset, cpu["zq"] = zq.result()
         _, cpu["vernier"] = vernier.result()
 
     # Collect the trim tables and offsets
     thresholds = slicer_thresholds((folder / "trim.log").read_text(), vdd)
-    offsets = seed_offsets((folder / "sigma.log").read_text(), vdd)
+    offsets = seed_offsets([(folder / f"sigma{seed}.log").read_text() for seed in SIGMA_SEEDS], vdd)
     lane = [thresholds[slicer][0] for slicer in offset_bench.SLICERS]
     drawn = np.array(list(offsets.values()) + lane)
     sigma_v = float(np.sqrt(np.mean(drawn ** 2)))
