@@ -258,10 +258,11 @@ PRELUDE = ("op\nlet supply_op = v(vdd{suffix})\nlet reference_op = v(vref_src{su
            "let supply = $levels[1]\nlet reference = $levels[2]\necho \"vref $&reference\"\n")
 
 
-# The direct Newton attempt at the operating point fails on every trim and sigma transient, so it is skipped.
-# Dynamic gmin stepping still finds the operating point, with the latches balanced as before, and the sigma
-# offsets came out the same at tt. Source stepping finds other balanced states and moved thresholds by up
-# to 4.5 mV, so it is not used here.
+# The direct Newton attempt at the operating point fails on every sigma transient, so it is skipped there.
+# Dynamic gmin stepping still finds the operating point, and the sigma offsets came out the same at tt.
+# The trim walk keeps the direct attempt: from gmin stepping alone the output latches start in other
+# states, which moved the even slicer's threshold at trim +14 by 2 mV at tt and 0 C and sent +15 out of the
+# walk's window. Source stepping moved thresholds by up to 4.5 mV, so it is used in neither.
 NO_OP_ITERATION = ".options noopiter\n"
 
 
@@ -351,8 +352,7 @@ def trim_deck(netlist, vdd):
                             f"if span_{slicer} < {MIN_SPAN}\n  let span_{slicer} = {MIN_SPAN}\nend\n"
                             f"let last_{slicer} = next_{slicer}\n")
     control = ".control\n" + "".join(text) + ".endc\n"
-    return f"* model tables, trim of seed {SEED}\n{spice.header()}" + seed_circuit(netlist, SEED) + NO_OP_ITERATION \
-        + control + ".end\n"
+    return f"* model tables, trim of seed {SEED}\n{spice.header()}" + seed_circuit(netlist, SEED) + control + ".end\n"
 
 
 def slicer_thresholds(text, vdd):
