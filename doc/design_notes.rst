@@ -744,8 +744,33 @@ Trim walk failed at 0 C
    at trim +15 came out below that of code +14 less the walk's 2 mV window, and the walk stopped on
    "every decision is 1, so the threshold lies outside 0.623197 to 0.634352". The same deck with the
    direct Newton attempt gave +15 at 0.6271 V, above +14 at 0.6227 V. The SR latch's starting state,
-   which the operating point sets, moves a threshold by about 2 mV. The fix is recorded with the
-   trim walk's second round below.
+   which the operating point sets, moves a threshold by about 2 mV. The trim deck keeps the direct
+   Newton attempt again, at about 40 CPU s more at tt (101.6 against 60.6 CPU s for the 0 C deck run
+   by hand), and the sigma deck, whose windows do not walk, still skips it.
+
+Trim and sigma transients ran on after the decision
+   Every bisection step of the trim walk and the sigma deck simulated the offset bench's whole
+   412 ps, although the even slicer's output latch had settled by 292 to 343 ps at tt. Each step now
+   pauses on two ``stop when`` breakpoints, one for each outcome, once the even slicer's latch nodes
+   have split beyond 0.9 and 0.1 VDD and its outputs agree with them, never before 292 ps. A step
+   whose breakpoints never fire runs on and is read at 410 ps as before. At tt the trim walk took
+   113,211 Newton iterations against 138,751, with every one of its 316 decisions the same (decks of
+   commits 3be6d62 and 0409ea7 run side by side by hand). At ss one decision at trim +11 came out the
+   other way, which moved the even slicer's thresholds at +11 to +15 by 0.32 to 0.44 mV, one last
+   bisection step.
+
+Eight sigma seeds in one circuit
+   The sigma deck bisected eight seeds' preamps and slicers in one circuit, so each seed took every
+   other seed's time steps and gmin steps. Each seed now runs on its own (18.9 against 25.4 CPU s at
+   tt, same decisions). At ss four of the sixteen offsets moved by one 4 mV bisection step and the
+   sigma from 10.88 to 10.64 mV, the same with and without the breakpoints above, so the split and not
+   the early end moved them. The move is the table's own resolution and was kept.
+
+Trim windows predicted from the codes before
+   Narrower windows placed from the two codes before, widening on a miss, were replayed on the
+   recorded decisions of run model_tt_d. The steps between neighbouring codes scatter by about 2 mV
+   about their trend, so a linear prediction missed by up to 5.1 mV, and with both slicers sharing
+   each transient the windows took 145 to 180 transients against the walk's 158. None was built.
 
 Vernier placed from the delay run
    A short run of the delay line at the vernier's own code (24.7 CPU s at tt) placed the vernier. It
