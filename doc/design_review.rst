@@ -290,8 +290,15 @@ built, because each changes the architecture and is reviewed before it is built.
        CPU s a bit and the write 2.5 to 2.7, and ``signoff run -j 6`` with benches that each started
        2 to 4 ngspice runs kept the load at 8 to 14 on 8 cores.
      - Breaks the CI ceiling of 45 minutes
-     - TABLES_FIX
-     - TABLES_COVER
+     - The tables lost the vernier's placing run, skip failing Newton attempts in the Vref, leg
+       and sigma decks, leave the slicers out of the channel deck, end each trim and sigma step once
+       the slicer has decided, and run each sigma seed on its own. The deserialiser, the byte clock
+       divider, the serialiser and the transmit clock generator have lean flops in place of the kit's,
+       and the seven DQs' clock stand-ins are one instance. Every bench starts one ngspice run at a
+       time, and CI gives signoff one bench a core.
+     - tables_cpu_s printed by every ``model`` and ``lane`` run, lane_read_cpu_s_per_bit and
+       lane_write_cpu_s_per_bit, and the stage and bench times that ``.ci/run`` logs (README, CPU
+       budget)
    * - R4-3
      - At ss the pull-down's falling edge depends on the pattern. After a lone 1 it comes 22 ps
        early, after two or more ones 40 ps late, and a lone 1 reaches only 0.58 to 0.60 V. The write
