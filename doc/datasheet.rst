@@ -603,9 +603,10 @@ The locked corners pair slow models with the low supply, 100 C and high R and C,
 the high supply, 0 C and low R and C. ``make crossed`` runs each block's shortest bench once, outside
 CI, at four crossings that the specification's ranges also allow, each as ``signoff sim
 signoff/bocca_dq.toml BENCH --corner ss|ff`` with the supply, temperature and R and C scales set by
-``--at``. The run below was made on 2026-12-20 on the work tree of commit 12bbe2c while the bench
-changes of commit b5d0287 were being written; no leaf or netlist differs between the two commits. It took
-44 minutes of wall time and 141 CPU minutes, with at most three runs at once.
+``--at``. The run below was started by ``CROSSED_JOBS=5 make crossed`` on 2026-12-20 at 23:13 on the
+work tree of commit 1dca3dc, with the lean flops and the Vref buffer and ZQ comparator fixes in their
+leaves, and took 25 minutes of wall time with at most five runs at once. No leaf, netlist or bench that
+it runs differs at commit 351fb26.
 
 .. list-table::
    :header-rows: 1
@@ -687,28 +688,33 @@ finished and every row that they print is met:
    * - clock_load_delay / edge (at most 1 ps)
      - 0.26 / 0.24
      - 0.23 / 0.17
-     - 0.33 / 0.22
+     - failed
      - 0.21 / 0.09
    * - byte_clock_edge (at most 30 ps)
      - 19.3
      - 13.7
-     - 19.8
+     - failed
      - 12.5
    * - byte_clock_swing (at most 10 mV)
      - 0
      - 0
-     - 0
+     - failed
      - 0
    * - Vref lowest / highest output (VDDQ)
-     - 0.530 / 0.899
-     - 0.531 / 0.898
-     - 0.531 / 0.897
-     - 0.530 / 0.899
+     - 0.530 / 0.898
+     - 0.532 / 0.895
+     - 0.531 / 0.896
+     - 0.530 / 0.896
    * - Vref step largest / smallest (at most 5, at least 0.5 mV)
-     - 3.90 / 3.78
-     - 3.91 / 3.60
-     - 3.91 / 3.58
-     - 4.38 / 4.21
+     - 3.90 / 3.54
+     - 3.91 / 3.00
+     - 3.91 / 3.28
+     - 4.31 / 3.60
+   * - Vref buffer settling to 1 mV after a full-scale step (ns)
+     - 13.3
+     - 7.6
+     - 8.5
+     - 9.8
    * - Driver PU / PD after ZQ (30.6 to 37.4 ohm)
      - 34.8 / 34.8
      - 34.0 / 34.7
@@ -720,18 +726,29 @@ finished and every row that they print is met:
      - 39.9
      - 39.2
    * - clocks_tx: word errors in 48 bits, alignment shift between resets (ps)
-     - failed
-     - 0, -0.11
-     - 0, -0.23
-     - 0, -0.07
+     - 0, 0.006
+     - 0, 0.001
+     - 0, 0.013
+     - 0, -0.002
+   * - clocks_rx: word errors in 64 bits
+     - 0
+     - 0
+     - 0
+     - 0
 
-The failed run is ``clocks_tx`` at slow_cold, whose deck found no operating point: the latches of the
-kit's flops in ``ser_8to1`` left a singular matrix. It is listed as pending, with its cause in the
-design notes. The tightest margin is dqs_no_runt at ss_passives_low, 1.8 ps above its bar. The clock
-decks read no R scale, so signoff refuses one for them and their R scale stays the base corner's.
-The ``clock_load`` bench keeps the base corner's ODT code and the ``dqs_delay`` bench its hold cycles,
-because both look them up by corner name. The whole table, with the figures that no row reads, is what
-``make crossed`` writes to ``build/crossed/crossed.md``.
+The failed run is ``clock_load`` at ss_passives_low. Its eight real DQs and its stand-ins gave clk_even
+and clk_odd edges within 0.33 ps of each other, inside the rows, but the byte clock divider left reset
+one clk_even period apart in the bench's two runs (rclk's first edge at 1.94 ns with eight real DQs and
+1.69 ns with the stand-ins), so the bench could not pair the rclk edges and stopped. The bench releases
+the divider's reset at 0.55 ns, while clk_even still carries 26 to 44 ps runts from the start of DQS.
+The likely cause, not yet confirmed by a run, is that the lean divider's flops take or miss such a runt
+depending on their load. It is listed as pending.
+The ``clocks_tx`` deck, which found no operating point at slow_cold before, now starts from 0 V with
+its supplies ramped, as the lane decks do. The tightest margin is dqs_no_runt at ss_passives_low,
+1.8 ps above its bar. The clock decks read no R scale, so signoff refuses one for them and their R scale
+stays the base corner's. The ``clock_load`` bench keeps the base corner's ODT code and the ``dqs_delay``
+bench its hold cycles, because both look them up by corner name. The whole table, with the figures that
+no row reads, is what ``make crossed`` writes to ``build/crossed/crossed.md``.
 
 Logic (RTL)
 -----------

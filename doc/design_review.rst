@@ -235,8 +235,9 @@ for the work after it was reviewed once more against the specification.
      - Degrades the margins
      - Short fixed-seed runs with rows of the project's own at every corner.
      - ``mismatch`` bench at every corner (rows vref_buf_offset, zq_comp_offset, zq_leg_mismatch,
-       dqs_line_skew). Only zq_leg_mismatch is met; the other three miss and are pending (design
-       notes, "Mismatch beyond the receiver").
+       dqs_line_skew). The first three are met since the Vref buffer and ZQ comparator fixes went
+       into their leaves. dqs_line_skew misses after three attempts and is pending (design notes,
+       "Mismatch beyond the receiver").
    * - R3-8
      - Six DQs' clock loads on the DQS path were capacitors, a listed departure that no release can
        carry.
