@@ -299,7 +299,9 @@ built, because each changes the architecture and is reviewed before it is built.
        time, and CI gives signoff one bench a core.
      - tables_cpu_s printed by every ``model`` and ``lane`` run, lane_read_cpu_s_per_bit and
        lane_write_cpu_s_per_bit, and the stage and bench times that ``.ci/run`` logs (README, CPU
-       budget)
+       budget). The clean-clone CI run of commit 351fb26 took 38.1 minutes with no store. In it the
+       tables cost 313 to 330 CPU s a run, the read 1.85 to 2.59 and the write 0.93 to 1.12 CPU s a
+       bit, so the write aim is met and the tables and the read at tt and ff are not.
    * - R4-3
      - At ss the pull-down's falling edge depends on the pattern. After a lone 1 it comes 22 ps
        early, after two or more ones 40 ps late, and a lone 1 reaches only 0.58 to 0.60 V. The write
