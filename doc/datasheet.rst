@@ -62,7 +62,7 @@ Vref DAC and buffer (schematic)
 
 The 64-tap ladder spans 0.53 to 0.90 VDDQ and is read at the buffer output, loaded with 100 fF (eight
 preamp inputs and the byte's wire). Every tap lies above 0.35 V, so the tap tree is PMOS-only. Figures
-from the ``vref_dac`` bench in the CI run on a clean clone of commit b5d0287 (2026-12-20):
+from the ``vref_dac`` bench in the CI run on a clean clone of commit 351fb26 (2026-12-20):
 
 .. list-table::
    :header-rows: 1
@@ -73,14 +73,14 @@ from the ``vref_dac`` bench in the CI run on a clean clone of commit b5d0287 (20
      - ff
      - Limit
    * - Lowest output (VDDQ)
-     - 0.5303
-     - 0.5308
-     - 0.5303
+     - 0.5302
+     - 0.5316
+     - 0.5302
      - at most 0.55
    * - Highest output (VDDQ)
-     - 0.8990
-     - 0.8981
-     - 0.8991
+     - 0.8970
+     - 0.8964
+     - 0.8964
      - at least 0.80
    * - Largest step (mV)
      - 4.11
@@ -88,20 +88,30 @@ from the ``vref_dac`` bench in the CI run on a clean clone of commit b5d0287 (20
      - 4.31
      - at most 5
    * - Smallest step (mV)
-     - 3.95
-     - 3.65
-     - 4.17
+     - 3.54
+     - 3.29
+     - 3.60
      - at least 0.5 (monotonic)
    * - Settling to 1 mV, full-scale step (ns)
-     - 4.7
-     - 6.6
-     - 3.3
+     - 9.6
+     - 12.8
+     - 6.7
      -
    * - Ladder current (uA)
      - 10.3
      - 8.5
      - 12.7
      -
+   * - Buffer output against its tap, largest error (mV)
+     - -2.13
+     - -2.37
+     - -2.64
+     -
+
+The buffer was enlarged to meet its offset row (see "Mismatch beyond the receiver"), and it now settles
+in about twice the time that it took in the CI run of commit b5d0287 (4.7, 6.6 and 3.3 ns at tt, ss
+and ff), inside the 20 ns that the architecture allows. Its largest error against the tap, at the
+top code, grew because the degenerated output device takes part of the headroom there.
 
 Receiver offset and trim (schematic)
 ------------------------------------
@@ -110,7 +120,7 @@ One preamp drives the even and odd slicers. Each slicer has a 5-bit sign-magnitu
 binary sources on each side of the StrongARM, biased from the preamp's output common mode, with a
 sign switch that returns one side's bank to the tail. Offsets and reach are referred to the pad, as
 the worst of 20 fixed mismatch seeds (threshold shifts of 20 mV / sqrt(fins) per device) and of both
-slicers. Figures from the ``offset`` bench in the CI run on a clean clone of commit b5d0287
+slicers. Figures from the ``offset`` bench in the CI run on a clean clone of commit 351fb26
 (2026-12-20):
 
 .. list-table::
@@ -167,7 +177,7 @@ DQS delay (schematic)
 The DQS receiver drives two matched delay lines with four coarse taps and 128 fine steps each, loaded
 with 142 fF in the bench. One decoder turns the 7-bit fine code into segment and thermometer lines
 for both lines. Coarse and fine form one continuous delay. Figures from the ``dqs_delay`` bench in
-the CI run on a clean clone of commit b5d0287 (2026-12-20):
+the CI run on a clean clone of commit 351fb26 (2026-12-20):
 
 .. list-table::
    :header-rows: 1
@@ -193,14 +203,14 @@ the CI run on a clean clone of commit b5d0287 (2026-12-20):
      - 107.7
      - at least 100 (project row)
    * - Tap change error (ps)
-     - 0.0005
-     - 0.0031
+     - 0.0003
+     - 0.0015
      - 0.0001
      - at most 5 (project row)
    * - Output 20-80 % edge into 142 fF (ps)
      - 19.3
      - 28.3
-     - 14.2
+     - 14.3
      -
    * - DQS receiver duty error (ps)
      - 8.2
@@ -261,7 +271,7 @@ code against a PU replica, each with ``zq_comp``'s inputs straight and swapped, 
 transistors, runs ``zq_cal`` in Icarus on them with the resistor at 0.99 and 1.01 of 240 ohm, and
 measures the driver and the ODT on transistors at the codes found, at 0.5 VDDQ. Each impedance is the
 worse of the two resistor ends. Figures from the ``zq`` bench in the CI run on a clean clone of commit
-b5d0287:
+351fb26:
 
 .. list-table::
    :header-rows: 1
@@ -273,8 +283,8 @@ b5d0287:
      - Limit
    * - Driver pull-up (ohm)
      - 34.1
-     - 34.1
-     - 33.2
+     - 33.3
+     - 34.4
      - 30.6 to 37.4
    * - Driver pull-down (ohm)
      - 34.8
@@ -283,13 +293,13 @@ b5d0287:
      - 30.6 to 37.4
    * - ODT (ohm)
      - 39.8
-     - 39.8
-     - 38.7
+     - 38.8
+     - 40.1
      - 36 to 44
    * - PU / PD code, resistor at 0.99 of 240 ohm
      - 65 / 63
-     - 81 / 77
-     - 55 / 55
+     - 83 / 77
+     - 53 / 53
      -
    * - PU / PD code, resistor at 1.01 of 240 ohm
      - 65 / 63
@@ -297,15 +307,16 @@ b5d0287:
      - 53 / 53
      -
    * - Comparator trip from VDDQ/2, swap off / on (mV)
-     - 1.12 / 1.12
-     - 0.895 / 0.895
-     - 1.34 / 1.34
+     - 1.07 / 1.07
+     - 1.26 / 1.26
+     - 0.680 / 0.680
      -
 
-The comparator's two trip points sit about 1 mV above VDDQ/2 alike, which the swap does not cancel. The
-ramp that measures them strobes the comparator every nanosecond, more often than the logic does, and
-the shift comes from strobe kickback on the internal reference. The ``mismatch`` bench holds the comparator
-and the replica legs over seeds (see "Mismatch beyond the receiver").
+Both swap states trip at the same point, 0.68 to 1.26 mV above VDDQ/2. The sense input now carries
+the same filter as the reference (10 kohm and 500 fF), and the shift is that filter's lag behind the
+bench's ramp, which strobes the comparator every nanosecond. Because both states shift alike, the
+offset that the bench hands to the model is 0 at every corner. The ``mismatch`` bench holds the
+comparator and the replica legs over seeds (see "Mismatch beyond the receiver").
 
 Lane (schematic)
 ----------------
@@ -318,7 +329,7 @@ builds the model's tables and trains the logic on the model at the corner, as th
 does, and then runs both directions on the codes that the logic found: byte 0's Vref and DQS codes,
 DQ0's two trims, and the ZQ codes for the legs. The lane's DQ is the model's DQ0, with the same
 mismatch seed (1) on its preamp and slicers. Figures from the ``lane`` bench in the CI run on a clean
-clone of commit b5d0287:
+clone of commit 351fb26:
 
 .. list-table::
    :header-rows: 1
@@ -339,9 +350,9 @@ clone of commit b5d0287:
      - 256, 0
      - 0 errors
    * - Read eye at the pad, height (mV)
-     - 223.6
-     - 210.3
-     - 238.9
+     - 223.5
+     - 209.6
+     - 239.2
      - at least 100 at ss
    * - Read eye at the pad, width (UI)
      - 0.891
@@ -349,70 +360,72 @@ clone of commit b5d0287:
      - 0.898
      - at least 0.55 at ss
    * - Model's eye against the lane's, height / width (%)
-     - 1.32 / 0
-     - 2.52 / 0.885
-     - 0.790 / 0
+     - 1.36 / 0
+     - 3.23 / 1.77
+     - 0.646 / 0
      - at most 20
    * - Read threshold (V)
      - 0.519
-     - 0.493
+     - 0.492
      - 0.545
      -
    * - Read energy (pJ/bit)
-     - 0.545
-     - 0.493
-     - 0.603
+     - 0.542
+     - 0.491
+     - 0.599
      - at most 1.5 at tt
    * - of which termination / receiver and Vref share / DQS share
-     - 0.391 / 0.033 / 0.121
-     - 0.354 / 0.030 / 0.109
-     - 0.429 / 0.040 / 0.133
+     - 0.391 / 0.030 / 0.121
+     - 0.354 / 0.027 / 0.109
+     - 0.429 / 0.037 / 0.133
      -
    * - Write energy (pJ/bit)
      - 0.421
-     - 0.383
-     - 0.467
+     - 0.381
+     - 0.463
      - at most 1.3 at tt
    * - of which termination / legs / serialiser and pre-drivers / clock generator share
-     - 0.370 / 0.033 / 0.011 / 0.008
-     - 0.341 / 0.024 / 0.009 / 0.008
-     - 0.408 / 0.039 / 0.013 / 0.008
+     - 0.371 / 0.033 / 0.009 / 0.008
+     - 0.341 / 0.025 / 0.008 / 0.007
+     - 0.406 / 0.039 / 0.011 / 0.008
      -
    * - Far-end write eye, height (mV) and width (UI)
-     - 219.9, 0.768
-     - 142.1, 0.456
-     - 237.7, 0.840
+     - 213.0, 0.768
+     - 139.2, 0.448
+     - 234.4, 0.832
      -
    * - Trained read codes: Vref, DQS coarse/fine, trim even/odd
      - 36, 0/54, 0/0
      - 36, 0/40, 0/0
-     - 36, 0/41, 0/0
+     - 36, 0/40, 0/0
      -
    * - Calibrated leg codes, PU / PD
      - 65 / 65
      - 81 / 77
      - 53 / 53
      -
-   * - Model stage, CPU s that the tables took to make (once a corner, with the model bench) / of the training
-     - 654.5 / 37.3
-     - 668.8 / 37.5
-     - 720.6 / 41.1
+   * - Model stage, CPU s of the tables / of the training
+     - 317.3 / 20.8
+     - 316.5 / 18.8
+     - 330.0 / 18.8
      -
    * - Read direction, CPU s per bit sent
-     - 4.25
-     - 3.74
-     - 4.81
+     - 2.28
+     - 1.85
+     - 2.59
      -
    * - Write direction, CPU s per bit sent
-     - 2.71
-     - 2.46
-     - 2.71
+     - 1.10
+     - 0.932
+     - 1.12
      -
 
 
-These are counts of bits simulated, not error rates. The read eyes at tt and ss are in
-``doc/img/read_eye_tt.png`` and ``doc/img/read_eye_ss.png``, drawn from the pad waveforms of the same CI
-run. The read energy counts the DQ's termination and pre-driver, its receiver, an eighth of the Vref and
+These are counts of bits simulated, not error rates. The read eyes at tt and ss in
+``doc/img/read_eye_tt.png`` and ``doc/img/read_eye_ss.png`` are drawn from the pad waveforms of the
+same CI run (``benches/lane/plot_eye.py`` on each corner's ``read_eye.npz``). The CPU figures come from a loaded run, with eight benches at once
+on eight cores. The plan aims at 2 CPU s a bit on a read, 1.5 on a write and 4 CPU minutes for a run's
+tables. The read energy counts the DQ's termination and pre-driver, its receiver, an eighth of the Vref and
 of the DQS path, and the stand-ins' share of the DQS supply.
 
 The lane sets the read budget's energy roll-up (``model/budget.py``) beside its measured breakdown. The
@@ -442,12 +455,12 @@ CI run:
      - 0.08
      - plan
      - 0.08
-     - 0.033
+     - 0.030
    * - Read total (limit 1.5)
      - 0.601
      -
      - 0.61
-     - 0.545
+     - 0.542
 
 The receiver measured well under its planned share, and the termination agrees with the figure worked
 out from the tables.
@@ -460,7 +473,7 @@ come from transistor runs at the same corner (``benches/model/tables.py``, each 
 The model adds receiver noise of 1.5 mV rms and DQS jitter of 1 ps rms, which are the plan's budget
 limits and not measured figures. The model's eye is that of DQ0's noise-free pad waveform at the trained
 Vref level, with the lane's own bit pattern, measured as the lane measures its own. Figures from the
-``model`` bench in the CI run on a clean clone of commit b5d0287:
+``model`` bench in the CI run on a clean clone of commit 351fb26:
 
 .. list-table::
    :header-rows: 1
@@ -481,14 +494,14 @@ Vref level, with the lane's own bit pattern, measured as the lane measures its o
      - 0
      -
    * - Worst trained threshold from its eye middle (mV)
-     - 7.44
-     - 6.11
-     - 5.57
+     - 5.79
+     - 7.76
+     - 7.11
      -
    * - Byte 0 codes: Vref, DQS coarse/fine
      - 36, 0/54
      - 36, 0/40
-     - 36, 0/41
+     - 36, 0/40
      -
    * - DQ0 trims, even / odd
      - 0 / 0
@@ -501,47 +514,57 @@ Vref level, with the lane's own bit pattern, measured as the lane measures its o
      - 53 / 53
      -
    * - DQ0 eye at the pad, height (mV) and width (UI)
-     - 226.6, 0.891
-     - 215.6, 0.891
+     - 226.5, 0.891
+     - 216.3, 0.898
      - 240.8, 0.898
      -
    * - Timing margin at 1e-12, estimate (UI, stretch limit)
      - 0.770
      - 0.766
-     - 0.777
+     - 0.776
      - 0.3
    * - Eye height at 1e-12 at the trained phase, estimate (mV)
-     - 175.7
+     - 175.8
      - 169.0
-     - 191.1
+     - 188.6
      -
-   * - Errors with codes held over 0 to 100 C, both directions (stretch limit; run of commit 91b9534)
+   * - Errors with codes held over 0 to 100 C, both directions (stretch limit)
      - 0
-     - 33,866
+     - 31,998
      - 0
      - 0
    * - Simulated training time (us)
-     - 378.3
-     - 334.1
-     - 356.5
+     - 380.6
+     - 328.2
+     - 364.3
      -
    * - CPU time of the tables / of the training (s)
-     - 654.5 / 40.7
-     - 668.8 / 35.0
-     - 720.6 / 36.0
+     - 312.7 / 23.2
+     - 317.4 / 19.9
+     - 329.6 / 19.1
+     -
+   * - Drift stage, tables made at (C) / CPU time (s)
+     - 0 and 100 / 578.3
+     - 0 / 313.6
+     - 100 / 311.6
      -
 
 The timing margin and the eye height at 1e-12 are estimates from the statistical eye of
 ``model/budget.py`` on the same tables at the trained codes, for the worse of DQ0's two slicers. They
 rest on the assumed noise and jitter above, and on independent random bits on the victim and its two
-neighbours; the lane itself simulated 264 read bits a corner. The held-code errors come from the
-``model`` bench's drift stage in a CI run on a clean clone of commit 91b9534, the last in which CI ran
-it (it now runs by ``make drift``); that run was stopped after its model benches had finished. The
-stage ran 4,096 words on each of the 16 DQs in each direction (2,097,152 bits), with the codes trained
-at 0 C run on the 100 C tables and the other way round, at the corner's process and supply. At ss the
-sampling instant at a held DQS code moves by about 57 ps (0.46 UI) between 0 and 100 C, so the held
-codes fail there. The tables cost 654.5, 668.8 and 720.6 CPU s at tt, ss and ff, against the plan's 3
-CPU minutes; each corner's set was made once and served both the ``model`` and the ``lane`` bench.
+neighbours. The lane itself simulated 264 read bits a corner.
+
+The held-code errors come from the ``model`` bench's drift stage, which makes the tables at the end or
+ends of 0 to 100 C that the corner does not sit at and trains the logic at each end. It ran 4,096 words
+on each of the 16 DQs in each direction (2,097,152 bits), with the codes trained at 0 C run on the
+100 C tables and the other way round, at the corner's process and supply. At ss training chose DQS fine
+code 58 at 0 C and 40 at 100 C, and the codes of 0 C made 31,996 errors on the 100 C tables, while the
+codes of 100 C made 2 on the 0 C tables. In the earlier CI run of commit 91b9534 the sampling instant at
+a held DQS code moved by about 57 ps (0.46 UI) between 0 and 100 C at ss, so the held codes fail there.
+
+Every ``model`` and ``lane`` run makes its own tables. They cost 312.7, 317.4 and 329.6 CPU s at tt, ss
+and ff in the ``model`` bench and 317.3, 316.5 and 330.0 CPU s in the ``lane`` bench, against the plan's
+4 CPU minutes, in a CI run with eight benches at once on eight cores.
 
 Mismatch beyond the receiver (schematic)
 ----------------------------------------
@@ -553,7 +576,7 @@ points), the ZQ comparators of the PU and PD replicas bisected with the swap off
 comparators), the ZQ replica legs against the driver's PU and PD legs and the ODT legs at one code
 (10 seeds, operating points), and the even and odd DQS lines behind one receiver (one seed pair, at
 fine codes 0 and 127 on tap 0 and fine 127 on tap 3). Figures from the ``mismatch`` bench in the CI
-run on a clean clone of commit b5d0287:
+run on a clean clone of commit 351fb26:
 
 .. list-table::
    :header-rows: 1
@@ -564,19 +587,19 @@ run on a clean clone of commit b5d0287:
      - ff
      - Limit (project)
    * - Vref buffer offset, worst (mV)
-     - 7.08
-     - 7.28
-     - 7.09
+     - 2.70
+     - 3.70
+     - 2.58
      - 3.9
    * - ZQ comparator error after swap averaging, worst (% of 240 ohm)
-     - 0.960
-     - 0.893
-     - 1.08
+     - 0.112
+     - 0.118
+     - 0.0638
      - 0.5
    * - The same without mismatch (%)
-     - 0.424
-     - 0.306
-     - 0.574
+     - 0.0223
+     - -0.0235
+     - 0.0212
      -
    * - ZQ replica against driver and ODT legs, worst (%)
      - 0.196
@@ -589,11 +612,10 @@ run on a clean clone of commit b5d0287:
      - 10.8
      - 3
 
-Three of the four rows miss and stay pending. The buffer's seeded offsets spread about 3.9 mV rms, so
-one Vref step is about one sigma; training's Vref sweep takes a byte-wide offset out, but the row
-holds the untrained one. The comparator leaves 0.3 to 0.6 % even without mismatch, an error common to
-both swap states. The line skew comes almost wholly from the 3-fin inverters of the fine line and grows
-with the fine code. The design notes give the causes.
+The Vref buffer offset and the ZQ comparator rows are met, the buffer with 0.2 mV to spare at ss. Only
+the even-to-odd line skew misses, and it stays pending after three attempts
+(``doc/attempts/dqs_line_skew-1.md`` to ``-3.md``). The skew grows with the fine code (6.6, 16.3 and
+13.5 ps at fine 0 and 127 on tap 0 and fine 127 on tap 3, at tt). The design notes give the causes.
 
 
 Crossed corners (schematic)
@@ -754,7 +776,7 @@ Logic (RTL)
 -----------
 
 The logic maps to 7,474 cells on the kit's RVT standard cells at the slow corner (``make logic``, limit
-8,000). The ``logic`` bench ran 13 cases around the model with 0 failed checks
-in 8.20 CPU minutes, and the ``reset`` bench found 0 unknown outputs
-after reset in Icarus (CI run on a clean clone of commit b5d0287).
+8,000). The ``logic`` bench ran 13 cases around the model with 0 failed checks in 5.71 CPU minutes, and
+the ``reset`` bench found 0 unknown outputs after reset in Icarus (CI run on a clean clone of commit
+351fb26).
 

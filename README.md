@@ -29,30 +29,30 @@ project's own bench model (*bench*). The lane gives counts of bits simulated and
 The model's error-rate figures are estimates from the statistical eye of `model/budget.py`, which
 assumes Gaussian receiver noise of 1.5 mV rms and DQS jitter of 1 ps rms (the plan's budget limits,
 not measured) and independent random bits on the victim and its two neighbours. Every figure below is
-from `.ci/run` on a clean clone of commit b5d0287 (2026-12-20, `signoff run signoff/bocca_dq.toml`,
-verdict SIGNOFF OPEN). The logic's cell count is what `make logic` printed in the same run, and the
-held-code errors come from the `model` bench of a clean-clone CI run of commit 91b9534, the last that
-ran the drift stage; that run was stopped after its lane and model benches had finished. The bench is
-named in the last column.
+from `.ci/run` on a clean clone of commit 351fb26 (2026-12-20, eight cores, `signoff run -j 8
+signoff/bocca_dq.toml`), which ended with the verdict SIGNOFF OPEN and exit code 0 after 38.1 minutes.
+The logic's cell count is what `make logic` printed in the same run. The bench is named in the last
+column.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
 | PRBS7 read on the trained codes, errors in bits compared | 0 errors | 0 in 264 | 0 in 264 | 0 in 264 | schematic | lane |
 | PRBS7 write on the calibrated codes, errors in bits compared | 0 errors | 0 in 256 | 0 in 256 | 0 in 256 | schematic | lane |
-| Read eye height at the pad, around the trained threshold | at least 100 mV at ss | 223.6 mV | 210.3 mV | 238.9 mV | schematic | lane |
+| Read eye height at the pad, around the trained threshold | at least 100 mV at ss | 223.5 mV | 209.6 mV | 239.2 mV | schematic | lane |
 | Read eye width at the pad, at the trained threshold | at least 0.55 UI at ss | 0.891 UI | 0.883 UI | 0.898 UI | schematic | lane |
-| Model against transistors, eye height | within 20 % | 1.32 % | 2.52 % | 0.790 % | model, schematic | lane |
-| Model against transistors, eye width | within 20 % | 0 % | 0.885 % | 0 % | model, schematic | lane |
-| Read energy, DQS shared by 8 DQs | at most 1.5 pJ/bit at tt | 0.545 pJ/bit | 0.493 | 0.603 | schematic | lane |
-| Write energy | at most 1.3 pJ/bit at tt | 0.421 pJ/bit | 0.383 | 0.467 | schematic | lane |
-| Read direction, CPU s per bit sent (296 bits) | none (aim 2) | 4.25 | 3.74 | 4.81 | | lane |
-| Write direction, CPU s per bit sent (312 bits) | none (aim 2) | 2.71 | 2.46 | 2.71 | | lane |
+| Model against transistors, eye height | within 20 % | 1.36 % | 3.23 % | 0.646 % | model, schematic | lane |
+| Model against transistors, eye width | within 20 % | 0 % | 1.77 % | 0 % | model, schematic | lane |
+| Read energy, DQS shared by 8 DQs | at most 1.5 pJ/bit at tt | 0.542 pJ/bit | 0.491 | 0.599 | schematic | lane |
+| Write energy | at most 1.3 pJ/bit at tt | 0.421 pJ/bit | 0.381 | 0.463 | schematic | lane |
+| Read direction, CPU s per bit sent (296 bits) | none (aim 2) | 2.28 | 1.85 | 2.59 | | lane |
+| Write direction, CPU s per bit sent (312 bits) | none (aim 1.5) | 1.10 | 0.932 | 1.12 | | lane |
+| Model tables, CPU s a run | none (aim 240) | 317.3 | 316.5 | 330.0 | | lane |
 | Training failures on the model | 0 | 0 | 0 | 0 | model | model |
-| Timing margin at 1e-12, estimate (stretch) | at least 0.3 UI | 0.770 UI | 0.766 UI | 0.777 UI | model | model |
-| Errors with codes held over 0 to 100 C, in 2,097,152 bits (stretch; `make drift`, run of commit 91b9534) | 0 | 0 | 33,866 | 0 | model | model |
-| Driver pull-up after ZQ | 30.6 to 37.4 ohm | 34.1 | 34.1 | 33.2 | schematic | zq |
+| Timing margin at 1e-12, estimate (stretch) | at least 0.3 UI | 0.770 UI | 0.766 UI | 0.776 UI | model | model |
+| Errors with codes held over 0 to 100 C, in 2,097,152 bits (stretch) | 0 | 0 | 31,998 | 0 | model | model |
+| Driver pull-up after ZQ | 30.6 to 37.4 ohm | 34.1 | 33.3 | 34.4 | schematic | zq |
 | Driver pull-down after ZQ | 30.6 to 37.4 ohm | 34.8 | 34.0 | 34.7 | schematic | zq |
-| ODT after ZQ | 36 to 44 ohm | 39.8 | 39.8 | 38.7 | schematic | zq |
+| ODT after ZQ | 36 to 44 ohm | 39.8 | 38.8 | 40.1 | schematic | zq |
 | Offset before trim, worst of 20 seeds | none | 19.9 mV | 19.1 mV | 19.1 mV | schematic | offset |
 | Offset after trim, worst of 20 seeds | at most 10 mV | 5.62 mV | 6.38 mV | 5.62 mV | schematic | offset |
 | Trim reach up, worst of 20 seeds | at least 40 mV | 68.0 mV | 71.1 mV | 66.4 mV | schematic | offset |
@@ -61,12 +61,12 @@ named in the last column.
 | DQS delay range | at least 150 ps | 624.3 ps | 919.4 ps | 447.9 ps | schematic | dqs_delay |
 | Byte clock 20-80 % edge into eight real DQs | at most 30 ps (project) | 15.0 ps | 22.8 ps | 11.1 ps | schematic | clock_load |
 | Clock stand-ins against real DQs, delay | at most 1 ps (project) | 0.234 ps | 0.322 ps | 0.202 ps | schematic | clock_load |
-| Vref DAC lowest output | at most 0.55 VDDQ | 0.530 | 0.531 | 0.530 | schematic | vref_dac |
-| Vref DAC highest output | at least 0.80 VDDQ | 0.899 | 0.898 | 0.899 | schematic | vref_dac |
+| Vref DAC lowest output | at most 0.55 VDDQ | 0.530 | 0.532 | 0.530 | schematic | vref_dac |
+| Vref DAC highest output | at least 0.80 VDDQ | 0.897 | 0.896 | 0.896 | schematic | vref_dac |
 | Vref DAC largest step | at most 5 mV | 4.11 mV | 3.91 mV | 4.31 mV | schematic | vref_dac |
-| Vref DAC smallest step (monotonic) | at least 0.5 mV | 3.95 mV | 3.65 mV | 4.17 mV | schematic | vref_dac |
-| Vref buffer offset, worst of 10 seeds | at most 3.9 mV (project) | 7.08 mV | 7.28 mV | 7.09 mV | schematic | mismatch |
-| ZQ comparator error after swap averaging, worst of 20 | at most 0.5 % (project) | 0.960 % | 0.893 % | 1.08 % | schematic | mismatch |
+| Vref DAC smallest step (monotonic) | at least 0.5 mV | 3.54 mV | 3.29 mV | 3.60 mV | schematic | vref_dac |
+| Vref buffer offset, worst of 10 seeds | at most 3.9 mV (project) | 2.70 mV | 3.70 mV | 2.58 mV | schematic | mismatch |
+| ZQ comparator error after swap averaging, worst of 20 | at most 0.5 % (project) | 0.112 % | 0.118 % | 0.0638 % | schematic | mismatch |
 | ZQ replica against driver and ODT legs, worst of 10 seeds | at most 1 % (project) | 0.196 % | 0.246 % | 0.167 % | schematic | mismatch |
 | Even against odd DQS line, one seed pair | at most 3 ps (project) | 16.3 ps | 39.4 ps | 10.8 ps | schematic | mismatch |
 | Channel loss at 4 GHz | 4.75 to 5.25 dB | 5.00 dB | | | bench | channel |
@@ -76,43 +76,56 @@ named in the last column.
 | Flow slack and routing | | not built | | | | |
 
 The read eyes at tt and ss are plotted in `doc/img/read_eye_tt.png` and `doc/img/read_eye_ss.png`, drawn
-by `benches/lane/plot_eye.py` from the pad waveforms of the same CI run. The lane's codes (Vref, DQS
-delay, trims and leg codes) are the ones that the logic found on the model at the same corner, and the
-lane draws one mismatch seed (1) on its preamp and slicers, the model's DQ0. Every open row and part is
-listed, with its reason, in `signoff/pending`.
+by `benches/lane/plot_eye.py` from the pad waveforms of the same CI run. The lane's
+codes (Vref, DQS delay, trims and leg codes) are the ones that the logic found on the model at the same
+corner, and the lane draws one mismatch seed (1) on its preamp and slicers, the model's DQ0. Every open
+row and part is listed, with its reason, in `signoff/pending`.
 
-Rows missed in that run, all on the pending list: the Vref buffer offset, the ZQ comparator's error after
-swap averaging and the even-to-odd DQS line skew, which are rows of the project's own on the `mismatch`
-bench. For the first two, an attempt on a copy of the tree meets the row at every corner and is not yet
-in the leaves; the line skew is still missed after three attempts (`doc/attempts/`). The stretch row
-drift_held fails at ss, where a held DQS code moves by 0.46 UI between 0 and 100 C. The read direction
-misses the plan's aim of 2 CPU s per bit, and the model's tables cost more than the plan's 3 CPU minutes
-a corner.
+Only one row was missed in that run, the even-to-odd DQS line skew, a row of the project's own on the
+`mismatch` bench. It is on the pending list and still missed after three attempts (`doc/attempts/`). The
+stretch row drift_held fails at ss with 31,998 errors, 31,996 of them from the codes trained at 0 C held
+on the 100 C tables. The plan aims at 2 CPU s a bit on a read, 1.5 on a write and 4 CPU minutes for a
+run's tables. In that run the write met its aim at every corner, the read only at ss (1.85 CPU s a bit,
+against 2.28 at tt and 2.59 at ff), and the tables at none (313 to 330 CPU s a run). These CPU figures
+come from a loaded CI run, in which eight benches ran side by side on the eight cores. Run alone at tt,
+ALONE_TT.
 
 ### CPU budget
 
-Wall time of each bench run in the CI run of commit b5d0287 (one ngspice thread a run; the lane runs its
-read and write side by side, the tables up to four runs, the offset and mismatch benches three and
-dqs_delay two; `signoff run -j 6` on eight cores), in minutes. The model and lane benches at a corner
-share one set of tables: whichever starts first makes them (the model bench at tt and ff, the lane at
-ss in this run) and the other waits for them. The spec check took 37.6 minutes, the planted faults
-8.8 (three faults, the model fault at three corners), and the whole `.ci/run` 48.3 minutes, over the
-limit of 45 and the aim of 30. The machine stayed at a load of 8 to 12 throughout, so every run took
-longer than alone: the lane's read took 3.08 CPU s per bit at tt with little else running, against
-4.25 here.
+CI gives signoff one bench a core (`signoff run -j 8` on the eight cores of the run below), and each bench
+starts one ngspice run at a time (`SPICE_POOL` unset), so at most eight ngspice runs go at once. The lane
+runs its read and write directions one after the other. Every `model` and `lane` run makes its own tables,
+and the `model` bench then runs its drift stage, which makes the tables at the end or ends of 0 to 100 C
+that the corner does not sit at (two sets at tt, one at ss and ff). In the CI run of commit 351fb26 the
+install and build took 58 s, the tests 13 s (466 passed) and signoff 2,217 s, of which the spec check took
+1,518 s and the planted faults 698 s. The whole `.ci/run` took 2,288 s (38.1 minutes), under the limit of
+45 minutes and over the aim of 30. The spec check ended with the lane at ff (25.0 minutes) and the
+mismatch bench at ff, which started 21.1 minutes in.
+
+Wall time of each bench run in that CI run, in minutes:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| lane (tables or their wait, training, then read and write side by side) | 32.9 | 30.3 | 36.4 |
-| dqs_delay (two runs) | 14.6 | 15.4 | 14.7 |
-| offset (20 seeds, three at a time) | 6.9 | 7.0 | 7.0 |
-| clock_load | 5.9 | 5.4 | 6.2 |
-| model (tables or their wait, training, budget) | 5.3 | 5.1 | 5.7 |
-| mismatch | 2.8 | 3.4 | 2.4 |
-| logic (13 cases) | 2.6 | | |
-| vref_dac | 2.0 | 1.8 | 2.1 |
-| zq | 1.2 | 1.2 | 1.3 |
+| lane (tables, training, then read and write in turn) | 23.1 | 20.0 | 25.0 |
+| model (tables, training, budget, drift stage) | 15.0 | 11.0 | 11.1 |
+| dqs_delay (two runs in turn) | 9.0 | 11.3 | 10.7 |
+| offset (20 seeds) | 7.2 | 7.5 | 6.9 |
+| mismatch | 4.0 | 4.1 | 4.2 |
+| clock_load | 3.4 | 2.9 | 3.0 |
+| logic (13 cases) | 3.4 | | |
+| vref_dac | 1.3 | 1.1 | 1.7 |
+| zq | 0.7 | 0.8 | 0.9 |
 | reset, channel | 0.0 | | |
+
+Of the lane's time at tt, the read took 11.4 minutes and the write 6.0. The model's drift stage took
+560 s of wall time at tt and 317 and 315 s at ss and ff. The planted faults ran as follows, in minutes of
+wall time. The model fault's runs end after training fails, without the drift stage.
+
+| Fault | Bench | tt | ss | ff |
+|---|---|---|---|---|
+| vref_top_resistor_decade | model | 5.5 | 5.7 | 6.0 |
+| logic_counters_crossed | logic | 3.9 | | |
+| vref_upper_taps_reversed | vref_dac | 1.2 | 1.0 | 1.1 |
 
 ## Logic
 
@@ -267,9 +280,9 @@ and ss (`signoff sim signoff/bocca_dq.toml lane --corner tt`, and `--corner ss`)
 
 `make crossed` runs each block's shortest bench once, outside CI, at four crossings of the
 specification's ranges that the locked corners leave out (ss at 0.665 V and 0 C, ff at 0.665 V and
-100 C, and each process with R and C at the opposite end of their spread), with at most three runs at
-once, and writes `build/crossed/crossed.md`. It takes about 45 minutes on eight cores. The datasheet
-records its last run.
+100 C, and each process with R and C at the opposite end of their spread), with `CROSSED_JOBS` runs at
+once (3 unless you set it), and writes `build/crossed/crossed.md`. The last run, with `CROSSED_JOBS=5`
+on eight cores, took 25 minutes. The datasheet records it.
 
 A bench starts one ngspice run at a time, so that `signoff run -j N` never runs more than N at once; CI
 gives signoff one bench a core. `SPICE_POOL=N` lets a bench run by hand start N at once (the lane's read
