@@ -87,8 +87,13 @@ stretch row drift_held fails at ss with 31,998 errors, 31,996 of them from the c
 on the 100 C tables. The plan aims at 2 CPU s a bit on a read, 1.5 on a write and 4 CPU minutes for a
 run's tables. In that run the write met its aim at every corner, the read only at ss (1.85 CPU s a bit,
 against 2.28 at tt and 2.59 at ff), and the tables at none (313 to 330 CPU s a run). These CPU figures
-come from a loaded CI run, in which eight benches ran side by side on the eight cores. Run alone at tt,
-ALONE_TT.
+come from a loaded CI run, in which eight benches ran side by side on the eight cores. Run alone at tt
+afterwards (`signoff sim signoff/bocca_dq.toml lane --corner tt` on commit 4b5dc30, whose benches and
+leaves are those of 351fb26, one ngspice at a time), the lane gave 329.7 CPU s for its tables, 2.90 CPU s
+a bit on the read and 1.08 on the write, with 0 errors each way, in 26 minutes of wall time. That run is
+slower than the loaded one: the same table deck's CPU time varied by up to a factor of two between runs
+on this machine at different times of the day (the channel table took 8.8 CPU s in one run and 18.5 CPU s
+in this one), so these figures carry that spread.
 
 ### CPU budget
 
