@@ -92,8 +92,8 @@ afterwards (`signoff sim signoff/bocca_dq.toml lane --corner tt` on commit 4b5dc
 leaves are those of 351fb26, one ngspice at a time), the lane gave 329.7 CPU s for its tables, 2.90 CPU s
 a bit on the read and 1.08 on the write, with 0 errors each way, in 26 minutes of wall time. That run is
 slower than the loaded one: the same table deck's CPU time varied by up to a factor of two between runs
-on this machine at different times of the day (the channel table took 8.8 CPU s in one run and 18.5 CPU s
-in this one), so these figures carry that spread.
+on this machine at different times of the day (the channel table took 8.8 CPU s in a `model` run by hand
+at 22:38 and 18.5 CPU s in this one), so these figures carry that spread.
 
 ### CPU budget
 
