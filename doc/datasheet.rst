@@ -425,8 +425,8 @@ These are counts of bits simulated, not error rates. The read eyes at tt and ss 
 ``doc/img/read_eye_tt.png`` and ``doc/img/read_eye_ss.png`` are drawn from the pad waveforms of the
 same CI run (``benches/lane/plot_eye.py`` on each corner's ``read_eye.npz``). The CPU figures come from a loaded run, with eight benches at once
 on eight cores. The lane run alone at tt afterwards on commit 4b5dc30 (same benches and leaves) gave
-329.7 CPU s for its tables, 2.90 CPU s a bit on the read and 1.08 on the write, because the machine's
-speed varied by up to a factor of two over the day. The plan aims at 2 CPU s a bit on a read, 1.5 on a write and 4 CPU minutes for a run's
+329.7 CPU s for its tables, 2.90 CPU s a bit on the read and 1.08 on the write. The same deck's CPU
+time varied by up to a factor of two between runs on this machine, so these figures carry that spread. The plan aims at 2 CPU s a bit on a read, 1.5 on a write and 4 CPU minutes for a run's
 tables. The read energy counts the DQ's termination and pre-driver, its receiver, an eighth of the Vref and
 of the DQS path, and the stand-ins' share of the DQS supply.
 
