@@ -893,6 +893,16 @@ Transmit deck has no operating point at ss and 0 C
    ss_passives_low and ff_passives_high (the crossings run with the options of ``make
    crossed``).
 
+Divider phase differs between the clock_load runs at ss_passives_low (open)
+   In ``CROSSED_JOBS=5 make crossed`` on the lean leaves (started on commit 1dca3dc), the
+   ``clock_load`` bench stopped at ss, 0.665 V and 100 C with R and C at 0.85 on "no partner within
+   2.5e-10 s of the event at 1.941e-09 s". Its run with eight real DQs gave rclk's first edge at
+   1.94 ns and its run with the stand-ins at 1.69 ns, one clk_even period apart, with identical
+   clk_even edges. The bench releases the divider's reset at 0.55 ns while clk_even still carries 26 to
+   44 ps runts from the start of DQS (at 0.33 and 0.62 ns), and the likely cause is that the lean
+   divider takes or misses such a runt depending on its load. No run has confirmed it yet. The old
+   kit-flop divider passed this crossing, and the locked corners pass. It is listed as pending.
+
 Launch flops fired during the supply ramp
    ck1 is held high in reset, so it rose with the ramped supply, and the bench's XSPICE launch flops
    launched word 0 on that edge. idd_ser_8to1_ua then rose from 68.19 to 72.96 uA at tt. The launch
