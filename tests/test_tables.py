@@ -432,37 +432,6 @@ def test_delay_schedule_pauses_once():
         assert periods > segments[-1][3] + bench.MEASURED_EDGES
 
 
-# ZQ comparator ramps
-
-TRIP_DECK = """* zq_comp trip points
-vramp ramp 0 pwl(0 {vdd/2-0.008} 8.1e-08 {vdd/2+0.008})
-rpin ramp sense 120
-.control
-tran 5p 8.1e-08 0 5p
-wrdata zq_trip.txt v(clk) v(sense) v(out_off) v(out_on)
-.endc
-"""
-
-
-def test_zq_trip_deck_sets_its_ramp_stop_and_record():
-    print("a 20-strobe ramp from 0.348 to 0.352 V runs 21 ns and writes its own record")
-    from benches.model import tables as bench
-    deck = bench.zq_trip_deck(0.348, 0.352, 20, "zq_fine.txt", TRIP_DECK)
-    assert "vramp ramp 0 pwl(0 0.348 2.1e-08 0.352)" in deck
-    assert "tran 5p 2.1e-08 0 5p" in deck
-    assert "wrdata zq_fine.txt v(clk)" in deck and "zq_trip.txt" not in deck
-    assert "rpin ramp sense 120" in deck
-
-
-@pytest.mark.parametrize("missing", ["vramp", "tran", "wrdata"])
-def test_zq_trip_deck_without_a_line_fails(missing):
-    print(f"a trip deck without its {missing} line must fail")
-    from benches.model import tables as bench
-    deck = "\n".join(line for line in TRIP_DECK.splitlines() if not line.startswith(missing))
-    with pytest.raises(bench.TablesError):
-        bench.zq_trip_deck(0.348, 0.352, 20, "zq_fine.txt", deck)
-
-
 # Trim and sigma transients that end once the even slicer has settled
 
 def test_early_end_pauses_on_either_settled_decision():

@@ -677,32 +677,6 @@ def vernier_result(folder, vdd, line_delay):
 
 # Tables
 
-def zq_trip_deck(low, high, strobes, record, deck=None):
-    """The ZQ bench's trip deck (or DECK) with its ramp from LOW to HIGH over STROBES strobes, written to
-    RECORD."""
-    deck = zq_bench.trip_deck() if deck is None else deck
-    stop = (strobes + 1) * zq_bench.PERIOD
-    pieces = [(r"(?m)^(vramp ramp 0 )pwl\(.*\)$", rf"\g<1>pwl(0 {low:.9g} {stop:.6g} {high:.9g})"),
-              (r"(?m)^tran (\S+) \S+ ", rf"tran \g<1> {stop:.6g} "),
-              (rf"(?m)^wrdata {re.escape(zq_bench.TRIP_FILE)} ", f"wrdata {record} ")]
-    for pattern, replacement in pieces:
-        deck, count = re.subn(pattern, replacement, deck)
-        if count != 1:
-            raise TablesError(f"the ZQ bench's trip deck has {count} lines matching {pattern}, not 1")
-    return deck
-
-
-def zq_trips(folder, vdd, low, high, strobes, name):
-    """Sense levels at which the ZQ comparator trips with swap off and on on one ramp, and the run's CPU s."""
-    _, seconds = timed_run(zq_trip_deck(low, high, strobes, f"{name}.txt"), folder, name)
-    time, waves = spice.read_wrdata(Path(folder) / f"{name}.txt", ["clk", "sense", "out_off", "out_on"])
-    trips = {}
-    for swap in ("off", "on"):
-        levels, bits = impedance.decisions(time, waves["clk"], waves[f"out_{swap}"], waves["sense"], vdd / 2)
-        trips[swap] = impedance.trip_point(levels, bits)
-    return trips, seconds
-
-
 def zq_figures(folder, vdd):
     """zq_resistor and zq_offset from the ZQ comparator's trip points on the ZQ bench's own ramp, and the CPU s
     of the run.
@@ -710,8 +684,9 @@ def zq_figures(folder, vdd):
     The comparator filters its sense input over about 5 ns, so a steeper ramp would leave the filtered level
     behind the ramp's end.
     """
-    half, span = vdd / 2, zq_bench.RAMP_SPAN
-    trips, seconds = zq_trips(folder, vdd, half - span, half + span, zq_bench.STROBES, "zq")
+    (Path(folder) / zq_bench.TRIP_FILE).unlink(missing_ok=True)
+    _, seconds = timed_run(zq_bench.trip_deck() + ".end\n", folder, "zq_trip")
+    trips = zq_bench.read_trips(folder, vdd)
     return zq_bench.RESISTOR, (trips["off"] - trips["on"]) / 2, seconds
 
 

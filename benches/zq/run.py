@@ -156,28 +156,22 @@ def run_tool(command, folder, name):
 
 def comparator_trips(folder, vdd):
     """Sense levels at which zq_comp flips with swap off and on, from one ramp run."""
-    half = vdd / 2
     print(f"ramping zq_comp over {STROBES} strobes, +-{RAMP_SPAN * 1e3:.0f} mV around VDDQ/2", flush=True)
     (folder / TRIP_FILE).unlink(missing_ok=True)
     spice.run(trip_deck(), folder, "zq_trip")
-    time, waves = spice.read_wrdata(folder / TRIP_FILE, ["clk", "sense", "out_off", "out_on"])
+    return read_trips(folder, vdd)
+
+
+def read_trips(folder, vdd):
+    """Sense levels at which zq_comp flips with swap off and on, from the ramp run's record in FOLDER."""
+    half = vdd / 2
+    time, waves = spice.read_wrdata(Path(folder) / TRIP_FILE, ["clk", "sense", "out_off", "out_on"])
     trips = {}
     for swap in ("off", "on"):
         levels, bits = impedance.decisions(time, waves["clk"], waves[f"out_{swap}"], waves["sense"], half)
         trips[swap] = impedance.trip_point(levels, bits)
         print(f"swap {swap}: trips at VDDQ/2 {(trips[swap] - half) * 1e3:+.3f} mV", flush=True)
     return trips
-
-
-def trip_points(folder):
-    """The bench resistor and the comparator's input offset with swap off, for the model's tables.
-
-    The offset is half the difference of the two trip points, which is the part that swap averaging
-    cancels; a shift common to both trip points is left out of it.
-    """
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    trips = comparator_trips(Path(folder).resolve(), vdd)
-    return RESISTOR, (trips["off"] - trips["on"]) / 2
 
 
 def main():
