@@ -38,7 +38,6 @@ def model_stage(folder):
 def directions(codes):
     """Both directions on the trained codes, one ngspice each and spice.POOL at once. Returns the names of those
     that failed."""
-    started = time.monotonic()
     environment = dict(os.environ, LANE_CODES=str(codes))
     waiting = list(DIRECTIONS)
     running = {}
@@ -49,13 +48,13 @@ def directions(codes):
             name = waiting.pop(0)
             print(f"lane: starting the {name} direction", flush=True)
             child = subprocess.Popen([sys.executable, str(HERE / f"{name}.py")], env=environment)
-            running[child.pid] = name
+            running[child.pid] = (name, time.monotonic())
 
         # Collect one as it finishes
         pid, status, usage = os.wait4(-1, 0)
-        name = running.pop(pid, None)
-        if name is None:
+        if pid not in running:
             continue
+        name, started = running.pop(pid)
         code = os.waitstatus_to_exitcode(status)
         cpu = usage.ru_utime + usage.ru_stime
         wall = time.monotonic() - started
