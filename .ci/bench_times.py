@@ -10,8 +10,12 @@ def main():
     if not logs:
         print(f"no bench runs under {out}")
         return 1
-    first = min(log.with_name("command.log.cmd").stat().st_mtime for log in logs
-                if log.with_name("command.log.cmd").is_file())
+    starts = [log.with_name("command.log.cmd").stat().st_mtime for log in logs
+              if log.with_name("command.log.cmd").is_file()]
+    if not starts:
+        print(f"no bench run under {out} has its command.log.cmd")
+        return 1
+    first = min(starts)
     print(f"{'run':52} {'start min':>9} {'wall min':>9}")
     for log in logs:
         command = log.with_name("command.log.cmd")
