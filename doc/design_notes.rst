@@ -718,9 +718,12 @@ Tables too costly
         - 402.3
 
    The channel deck no longer carries the seeded slicers behind its preamps, which moved its pulse
-   responses by at most 2 uV. The ZQ trip points come from a coarse ramp of 8 strobes and a fine
+   responses by at most 2 uV. The ZQ trip points came from a coarse ramp of 8 strobes and a fine
    ramp of 20 strobes at the ``zq`` bench's slope (0.2 mV a strobe), and at tt they lay within one
-   strobe of the bench's (+1.136 against +1.117 mV). Between the two runs at tt the trim table moved
+   strobe of the bench's (+1.136 against +1.117 mV). Once the ZQ comparator filtered its sense input
+   (5 ns), the coarse ramp outran the filter and its decisions never reached 1 (run
+   build/sim/model_tt_drift on main), so the tables take the trip points on the ``zq`` bench's own
+   deck again. Between the two runs at tt the trim table moved
    by at most one last bisection step (0.44 mV) and the sample table by 0.19 ps. Both gave 0
    training failures, an eye of 226.56 mV by 0.891 UI and a timing margin of 0.770 UI.
    threshold_error_mv went from 7.44 to 6.47 mV, because the slicers that set it trained to other
