@@ -63,7 +63,7 @@ C {lab_pin.sym} -220 920 0 0 {name=l38 lab=dout_4}
 C {lab_pin.sym} -180 950 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} -180 920 0 0 {name=l40 lab=vss}
 T {Data delay} -200 -100 0 0 0.2 0.2 {}
-T {five inverters delay the PD release to match the pad edges} -200 -60 0 0 0.2 0.2 {}
+T {five inverters hold the pull-down off until the pull-up enables have fallen} -200 -60 0 0 0.2 0.2 {}
 C {pmos4.sym} 160 0 0 0 {name=MI2p model=pmos_lvt w=0 l=20n extra="nfin=1" m=1}
 C {lab_pin.sym} 180 30 0 0 {name=l41 lab=en_n}
 C {lab_pin.sym} 140 0 0 0 {name=l42 lab=drv_en}
@@ -95,46 +95,14 @@ C {lab_pin.sym} 300 240 0 0 {name=l62 lab=en_n}
 C {lab_pin.sym} 340 270 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 340 240 0 0 {name=l64 lab=vss}
 T {Mode decode} 0 -60 0 0 0.2 0.2 {}
-C {pmos4.sym} 0 600 0 0 {name=MI3p model=pmos_lvt w=0 l=20n extra="nfin=1" m=1}
-C {lab_pin.sym} 20 630 0 0 {name=l65 lab=pd_off}
-C {lab_pin.sym} -20 600 0 0 {name=l66 lab=pd_on}
-C {lab_pin.sym} 20 570 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 20 600 0 0 {name=l68 lab=vdd}
-C {nmos4.sym} 0 720 0 0 {name=MI3n model=nmos_lvt w=0 l=20n extra="nfin=1" m=1}
-C {lab_pin.sym} 20 690 0 0 {name=l69 lab=pd_off}
-C {lab_pin.sym} -20 720 0 0 {name=l70 lab=pd_on}
-C {lab_pin.sym} 20 750 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 20 720 0 0 {name=l72 lab=vss}
-C {pmos4.sym} 160 600 0 0 {name=MG2p0 model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 180 630 0 0 {name=l73 lab=G2_s0}
-C {lab_pin.sym} 140 600 0 0 {name=l74 lab=pu_on_a}
-C {lab_pin.sym} 180 570 0 0 {name=l75 lab=vdd}
-C {lab_pin.sym} 180 600 0 0 {name=l76 lab=vdd}
-C {nmos4.sym} 160 840 0 0 {name=MG2n0 model=nmos_lvt w=0 l=20n extra="nfin=1" m=1}
-C {lab_pin.sym} 180 810 0 0 {name=l77 lab=pu_off}
-C {lab_pin.sym} 140 840 0 0 {name=l78 lab=pu_on_a}
-C {lab_pin.sym} 180 870 0 0 {name=l79 lab=vss}
-C {lab_pin.sym} 180 840 0 0 {name=l80 lab=vss}
-C {pmos4.sym} 160 720 0 0 {name=MG2p1 model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 180 750 0 0 {name=l81 lab=pu_off}
-C {lab_pin.sym} 140 720 0 0 {name=l82 lab=pu_on_b}
-C {lab_pin.sym} 180 690 0 0 {name=l83 lab=G2_s0}
-C {lab_pin.sym} 180 720 0 0 {name=l84 lab=vdd}
-C {nmos4.sym} 240 840 0 0 {name=MG2n1 model=nmos_lvt w=0 l=20n extra="nfin=1" m=1}
-C {lab_pin.sym} 260 810 0 0 {name=l85 lab=pu_off}
-C {lab_pin.sym} 220 840 0 0 {name=l86 lab=pu_on_b}
-C {lab_pin.sym} 260 870 0 0 {name=l87 lab=vss}
-C {lab_pin.sym} 260 840 0 0 {name=l88 lab=vss}
-T {Interlock} 0 500 0 0 0.2 0.2 {}
-T {PU waits for pd_on low, PD waits for both PU enables low} 0 540 0 0 0.2 0.2 {}
 C {pmos4.sym} 0 1100 0 0 {name=MG3p0 model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
 C {lab_pin.sym} 20 1130 0 0 {name=l89 lab=up_n}
-C {lab_pin.sym} -20 1100 0 0 {name=l90 lab=pd_off}
+C {lab_pin.sym} -20 1100 0 0 {name=l90 lab=dn_n}
 C {lab_pin.sym} 20 1070 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 20 1100 0 0 {name=l92 lab=vdd}
 C {nmos4.sym} 0 1220 0 0 {name=MG3n0 model=nmos_lvt w=0 l=20n extra="nfin=3" m=1}
 C {lab_pin.sym} 20 1190 0 0 {name=l93 lab=up_n}
-C {lab_pin.sym} -20 1220 0 0 {name=l94 lab=pd_off}
+C {lab_pin.sym} -20 1220 0 0 {name=l94 lab=dn_n}
 C {lab_pin.sym} 20 1250 0 0 {name=l95 lab=G3_s0}
 C {lab_pin.sym} 20 1220 0 0 {name=l96 lab=vss}
 C {pmos4.sym} 80 1100 0 0 {name=MG3p1 model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
@@ -159,12 +127,12 @@ C {lab_pin.sym} 20 1490 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 20 1460 0 0 {name=l112 lab=vss}
 C {pmos4.sym} 400 1100 0 0 {name=MG4p0 model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
 C {lab_pin.sym} 420 1130 0 0 {name=l113 lab=dn_n}
-C {lab_pin.sym} 380 1100 0 0 {name=l114 lab=pu_off}
+C {lab_pin.sym} 380 1100 0 0 {name=l114 lab=up_n}
 C {lab_pin.sym} 420 1070 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 420 1100 0 0 {name=l116 lab=vdd}
 C {nmos4.sym} 400 1220 0 0 {name=MG4n0 model=nmos_lvt w=0 l=20n extra="nfin=3" m=1}
 C {lab_pin.sym} 420 1190 0 0 {name=l117 lab=dn_n}
-C {lab_pin.sym} 380 1220 0 0 {name=l118 lab=pu_off}
+C {lab_pin.sym} 380 1220 0 0 {name=l118 lab=dout_n}
 C {lab_pin.sym} 420 1250 0 0 {name=l119 lab=G4_s0}
 C {lab_pin.sym} 420 1220 0 0 {name=l120 lab=vss}
 C {pmos4.sym} 480 1100 0 0 {name=MG4p1 model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
@@ -184,10 +152,11 @@ C {lab_pin.sym} 580 1070 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 580 1100 0 0 {name=l132 lab=vdd}
 C {nmos4.sym} 400 1460 0 0 {name=MG4n2 model=nmos_lvt w=0 l=20n extra="nfin=3" m=1}
 C {lab_pin.sym} 420 1430 0 0 {name=l133 lab=G4_s1}
-C {lab_pin.sym} 380 1460 0 0 {name=l134 lab=dout_n}
+C {lab_pin.sym} 380 1460 0 0 {name=l134 lab=up_n}
 C {lab_pin.sym} 420 1490 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 420 1460 0 0 {name=l136 lab=vss}
 T {Data gates} 0 1040 0 0 0.2 0.2 {}
+T {Interlock from the other gate's output, ahead of the leg loads, so that no edge waits on a loaded enable} 0 980 0 0 0.2 0.2 {}
 C {pmos4.sym} 800 0 0 0 {name=MG5p0 model=pmos_lvt w=0 l=20n extra="nfin=6" m=1}
 C {lab_pin.sym} 820 30 0 0 {name=l137 lab=pu_on_a}
 C {lab_pin.sym} 780 0 0 0 {name=l138 lab=up_n}
@@ -266,9 +235,6 @@ Cw_G1_s0 G1_s0 vss \{cwire\}
 Cw_dout_n dout_n vss \{cwire\}
 Cw_en_n en_n vss \{cwire\}
 Cw_odt_n odt_n vss \{cwire\}
-Cw_G2_s0 G2_s0 vss \{cwire\}
-Cw_pd_off pd_off vss \{cwire\}
-Cw_pu_off pu_off vss \{cwire\}
 Cw_G3_s0 G3_s0 vss \{cwire\}
 Cw_G3_s1 G3_s1 vss \{cwire\}
 Cw_G4_s0 G4_s0 vss \{cwire\}

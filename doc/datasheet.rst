@@ -328,8 +328,17 @@ a write, the serialiser and driver send to the far end's 40 ohm termination. The
 builds the model's tables and trains the logic on the model at the corner, as the ``model`` bench
 does, and then runs both directions on the codes that the logic found: byte 0's Vref and DQS codes,
 DQ0's two trims, and the ZQ codes for the legs. The lane's DQ is the model's DQ0, with the same
-mismatch seed (1) on its preamp and slicers. Figures from the ``lane`` bench in the CI run on a clean
-clone of commit 351fb26:
+mismatch seed (1) on its preamp and slicers.
+
+The write direction has no DQS receiver of its own, so the bench receiver at the far end places its
+sampling point from the waveform. It folds the far-end pad voltage over one UI at 125 phases, takes
+the phase with the widest vertical gap to label each bit without knowing the data, moves to the
+centre of the labelled eye and puts its threshold midway between the lowest 1 and the highest 0
+there. The write eye's height and width are then measured around that threshold with the bits
+that were sent, so a wrong decision closes the eye. The write eye rows hold it to the read eye's
+limits, 100 mV and 0.55 UI, at every corner.
+
+Figures from the ``lane`` bench in the CI run on a clean clone of commit 351fb26:
 
 .. list-table::
    :header-rows: 1

@@ -95,6 +95,23 @@ Uneven pad edges
    than it rose at tt. A five-inverter delay on the pull-down's data path cut the difference to
    4.8 ps at tt, 8.8 ps at ss and 2.3 ps at ff (``legs`` bench). It is still not balanced.
 
+Falling edge set by the pattern
+   The pull-down waited on ``pu_off``, a NOR of the loaded ``pu_on_a`` and ``pu_on_b`` through
+   2-fin series PMOS, and the pull-up waited on ``pd_off`` from a 1-fin inverter on ``pd_on``.
+   After a lone 1 the pull-up's enable had not reached its rail, so ``pu_off`` rose early, and
+   after a run of ones it rose late. At ss the far-end falling edges after a lone 1 came 31.6 ps
+   early and after three or more ones 30.0 ps late, and the write eye was 139.2 mV by 0.448 UI
+   (write direction alone on the codes of the CI run of commit 88b3b5c). The interlock now takes
+   ``up_n`` and ``dn_n``, the NAND outputs ahead of the leg loads, so both pad edges follow the
+   five-inverter data delay and ``pd_on`` alone, and the NOR and the inverter are gone. The
+   late-arriving ``dout_n`` moved to the top of the pull-down NAND's stack. In the same run at ss
+   the falling edges spread 8.6 ps and the rising 4.9 ps by run length, and the eye is 221.5 mV
+   by 0.808 UI. The write energy rose from 0.381 to 0.425 pJ/bit at ss, because the pad now stays
+   low for its whole bit and the pull-up is on for its whole bit. On the ``legs`` bench the enables
+   now leave 16, 12.5 and 10 ps between ``pd_on`` falling and ``pu_on_a`` rising, and 31, 24 and
+   19.5 ps between ``pu_on_a`` falling and ``pd_on`` rising (ss, tt, ff), and the pad falls 4.6 to
+   5.5 ps sooner after the data than it rises.
+
 Code range
    One shared series resistor per leg would need about three times the code range to cover ss to
    ff. Each finger now carries its own resistor, scaled with its weight, so the code only covers
@@ -922,11 +939,13 @@ Probe serialiser measured while it flushed
    the ck4 spine in the decks.
 
 Runt pre-driver pulse at ss and 100 C
-   The ``legs`` bench prints a pre-driver edge of 392 ps at ss and 100 C, against 18 to 23 ps
-   elsewhere, because the first pulse of ``pu_on_a`` is a runt that never reaches 80 % of VDD, and
-   the edge measure then takes crossings of different pulses (its fall time came out at -490 ps). It
-   shows at the locked ss corner too. No row reads this figure, and the measure is to skip pulses that
-   do not reach both levels.
+   The ``legs`` bench printed a pre-driver edge of 392 ps at ss, against 18 to 23 ps elsewhere,
+   because the first pulse of ``pu_on_a``, a lone 1, never reached 80 % of VDD. It was first read
+   as the edge measure pairing crossings of different pulses, but the runt was real. The pull-up
+   turned on only after ``pd_on`` had fallen and ``pd_off`` had risen through a 1-fin inverter,
+   and turned off at once, so a lone 1 got a pulse shortened by the whole interlock. It is the
+   pattern dependence above. With the interlock on ``up_n`` and ``dn_n`` the edge is 26.5 ps and
+   the pull-up's enable is high for 83 ps of a lone 1 at ss (``legs`` bench).
 
 Lane on trained codes
 ---------------------
