@@ -309,10 +309,14 @@ built, because each changes the architecture and is reviewed before it is built.
        interlock waits on loaded enables through 1- and 2-fin gates. The write row passes only
        because the bench receiver samples at the centre of the eye that it measures.
      - Degrades the write margin to near failure at ss
-     - Interlock taken from the pre-driver's internal nodes, off gates sized for their load, and
-       the pull-down delay retuned. Not built yet.
-     - Write eye height and width rows of the project's own on the ``lane`` bench at every corner,
-       not built yet
+     - The interlock is taken from ``up_n`` and ``dn_n``, the NAND outputs ahead of the leg loads,
+       so the NOR and inverter on the loaded enables are gone, and both pad edges follow the
+       five-inverter data delay. The far-end edges at ss now spread 8.6 ps (falling) and 4.9 ps
+       (rising) by run length, against 61.6 ps of falling-edge spread before.
+     - Rows write_eye_height and write_eye_width (at least 100 mV and 0.55 UI) on the ``lane``
+       bench at every corner. At ss the width row missed at 0.448 UI on a copy with the old
+       pre-driver, and the height row missed at 52.9 mV on a copy with one pull-down leg in place
+       of seven.
    * - R4-4
      - On four of eight seeds outside the fixed set (tt), the trim table's walk puts a slicer's
        threshold below 0.3 V beyond about code -10, down to -6 V on one, and on another the trim
