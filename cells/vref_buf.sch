@@ -24,13 +24,13 @@ C {lab_pin.sym} -120 -50 0 0 {name=l8 lab=bias}
 C {lab_pin.sym} -80 -20 0 0 {name=l9 lab=vss}
 C {lab_pin.sym} -80 -50 0 0 {name=l10 lab=vss}
 T {tail, 24x reference} -40 -100 0 0 0.2 0.2 {}
-C {nmos4.sym} -200 -200 0 0 {name=M3 model=nmos_slvt w=0 l=40n extra="nfin=512" m=1}
+C {nmos4.sym} -200 -200 0 0 {name=M3 model=nmos_lvt w=0 l=40n extra="nfin=512" m=1}
 C {lab_pin.sym} -180 -230 0 0 {name=l11 lab=mirror}
 C {lab_pin.sym} -220 -200 0 0 {name=l12 lab=out}
 C {lab_pin.sym} -180 -170 0 0 {name=l13 lab=tail}
 C {lab_pin.sym} -180 -200 0 0 {name=l14 lab=vss}
-T {slvt keeps the tail saturated at 0.35 V in, 512 fins keep the offset under one Vref step} -140 -250 0 0 0.2 0.2 {}
-C {nmos4.sym} 0 -200 0 0 {name=M4 model=nmos_slvt w=0 l=40n extra="nfin=512" m=1}
+T {lvt keeps the pair saturated up to 0.93 VDDQ in (slvt left it in triode above 0.90) and the tail at 0.19 V with 0.35 V in. 512 fins keep the offset under one Vref step} -140 -250 0 0 0.2 0.2 {}
+C {nmos4.sym} 0 -200 0 0 {name=M4 model=nmos_lvt w=0 l=40n extra="nfin=512" m=1}
 C {lab_pin.sym} 20 -230 0 0 {name=l15 lab=stage1}
 C {lab_pin.sym} -20 -200 0 0 {name=l16 lab=in}
 C {lab_pin.sym} 20 -170 0 0 {name=l17 lab=tail}

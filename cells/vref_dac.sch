@@ -26,18 +26,18 @@ C {lab_pin.sym} -420 -250 0 0 {name=l6 lab=code[5:0]}
 C {lab_pin.sym} -380 -220 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -380 -250 0 0 {name=l8 lab=vss}
 T {2 fins, as the pull-up} -340 -200 0 0 0.2 0.2 {}
-C {res.sym} 0 -400 0 0 {name=R1 value="\{6.81k*rscale\}" m=1}
+C {res.sym} 0 -400 0 0 {name=R1 value="\{4.42k*rscale\}" m=1}
 C {lab_pin.sym} 0 -430 0 0 {name=l9 lab=vddq}
 C {lab_pin.sym} 0 -370 0 0 {name=l10 lab=tap[63]}
-T {0.10 VDDQ headroom above the top tap} 60 -450 0 0 0.2 0.2 {}
+T {top tap at 0.93 VDDQ, above every trained slicer window with the buffer offset left over} 60 -450 0 0 0.2 0.2 {}
 C {res.sym} 0 -250 0 0 {name=R2[62:0] value="\{400*rscale\}" m=1}
 C {lab_pin.sym} 0 -280 0 0 {name=l11 lab=tap[63:1]}
 C {lab_pin.sym} 0 -220 0 0 {name=l12 lab=tap[62:0]}
-T {one step of 0.37/63 VDDQ, about 10 uA in all} 60 -300 0 0 0.2 0.2 {}
-C {res.sym} 0 -100 0 0 {name=R3 value="\{36.1k*rscale\}" m=1}
+T {one step of 0.396/63 VDDQ, 4.62 mV at ff, about 11 uA in all} 60 -300 0 0 0.2 0.2 {}
+C {res.sym} 0 -100 0 0 {name=R3 value="\{34.0k*rscale\}" m=1}
 C {lab_pin.sym} 0 -130 0 0 {name=l13 lab=tap[0]}
 C {lab_pin.sym} 0 -70 0 0 {name=l14 lab=vss}
-T {bottom tap at 0.53 VDDQ} 60 -150 0 0 0.2 0.2 {}
+T {bottom tap at 0.534 VDDQ} 60 -150 0 0 0.2 0.2 {}
 C {pmos4.sym} 250 -400 0 0 {name=M3[31:0] model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
 C {lab_pin.sym} 270 -430 0 0 {name=l15 lab=tap[31:0]}
 C {lab_pin.sym} 230 -400 0 0 {name=l16 lab=code[5]}

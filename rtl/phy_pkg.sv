@@ -10,7 +10,7 @@ package phy_pkg;
   localparam logic [31:0] MARKER = 32'h22F3_B5C3;
 
   // Reset codes
-  localparam logic [5:0] VREF_START = 6'd36;
+  localparam logic [5:0] VREF_START = 6'd33;
   localparam logic [6:0] ZQ_MID = 7'd64;
 
   // Word clocks per time-out unit

@@ -263,11 +263,11 @@ def test_command_line_fails_on_a_missing_key(tmp_path, capsys):
 # The tt tables
 
 def test_tt_tables_at_the_trained_codes():
-    print("the tt tables at Vref code 36, DQS 0/54 and trims 0/0")
+    print("the tt tables at Vref code 33, DQS 0/54 and trims 0/0")
     entries = table_file.read_table(ROOT / "tests/cases/model_tables_tt.txt")
     codes = {"coarse": [0, 0], "fine": [54, 54], "trim_even": [0] * 16, "trim_odd": [0] * 16, "pu": 65}
     lines = []
-    figures = budget.bench_figures(entries, codes, float(entries["vref"][36]), log=lines.append)
+    figures = budget.bench_figures(entries, codes, float(entries["vref"][33]), log=lines.append)
     print("\n".join(lines))
 
     # The noise-free PRBS7 eye of the model is 227 mV by 0.89 UI, so the 1e-12 eye must be smaller

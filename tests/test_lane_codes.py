@@ -6,7 +6,7 @@ import pytest
 
 from benches.lane import common, read, write
 
-TRAINED = {"pu": 65, "pd": 64, "vref": [36, 35], "coarse": [0, 1], "fine": [54, 60], "trim_even": [-3, 2],
+TRAINED = {"pu": 65, "pd": 64, "vref": [33, 32], "coarse": [0, 1], "fine": [54, 60], "trim_even": [-3, 2],
            "trim_odd": [4, -1], "vref_level": 0.519}
 
 
@@ -18,7 +18,7 @@ def write_codes(tmp_path, codes):
 
 def test_read_takes_the_first_byte(tmp_path):
     codes = read.load_codes(write_codes(tmp_path, TRAINED))
-    assert codes == {"pu": 65, "pd": 64, "vref": 36, "coarse": 0, "fine": 54, "trim_even": -3, "trim_odd": 4,
+    assert codes == {"pu": 65, "pd": 64, "vref": 33, "coarse": 0, "fine": 54, "trim_even": -3, "trim_odd": 4,
                      "vref_level": 0.519}
 
 
