@@ -643,6 +643,12 @@ module phy_model #(parameter string TABLES = "", parameter string CASE = "") (
     return 0.5 * (lowest_one + highest_zero);
   endfunction
 
+  // Lowest pad level of a one, the top edge of a slicer's window (V)
+  function automatic real eye_top(int n, int parity);
+    run_eye(n, parity);
+    return lowest_one;
+  endfunction
+
   // Smaller of the top and bottom margins of a slicer at its present threshold (V)
   function automatic real eye_margin(int n, int parity);
     real level = threshold(n, parity);

@@ -35,7 +35,7 @@ module tb_train;
     /* verilator lint_on UNUSEDSIGNAL */
     int limit, cycles, failures, flagged, closed;
     string waveform, registers;
-    real middle, threshold, margin;
+    real middle, threshold, margin, top;
 
     limit = LIMIT;
     void'($value$plusargs("limit=%d", limit));
@@ -92,10 +92,11 @@ module tb_train;
         middle = u_model.eye_middle(n, parity);
         threshold = u_model.threshold(n, parity);
         margin = u_model.eye_margin(n, parity);
-        $display("tb_train: slicer dq=%0d parity=%0d trim=%0d flags=%0d errors=%0d offset_mv=%.2f threshold=%.5f middle=%.5f margin_mv=%.2f",
+        top = u_model.eye_top(n, parity);
+        $display("tb_train: slicer dq=%0d parity=%0d trim=%0d flags=%0d errors=%0d offset_mv=%.2f threshold=%.5f middle=%.5f top=%.5f margin_mv=%.2f",
                  n, parity, trim_value(parity == 0 ? value[4:0] : value[12:8]), parity == 0 ? flags[2:0] : flags[10:8],
                  parity == 0 ? errors[7:0] : errors[15:8], u_model.offset[n][parity] * 1e3, threshold, middle,
-                 margin * 1e3);
+                 top, margin * 1e3);
         if ((parity == 0 ? flags[1:0] : flags[9:8]) != 2'b00) flagged++;
         if (margin <= 0.0) closed++;
       end

@@ -198,7 +198,7 @@ def log_text(failures=0, drop=None, extra=None):
         for parity in (0, 1):
             trim = dq - 8 if parity == 0 else 8 - dq
             lines.append(f"tb_train: slicer dq={dq} parity={parity} trim={trim} flags=0 errors=0 offset_mv=1.00 "
-                         "threshold=0.51000 middle=0.51100 margin_mv=110.00")
+                         "threshold=0.51000 middle=0.51100 top=0.62100 margin_mv=110.00")
     lines.append(f"tb_train: failures={failures} flagged=0 closed=0")
     lines = [line for line in lines if drop is None or drop not in line]
     if extra:
@@ -216,6 +216,12 @@ def test_log_gives_codes():
     assert codes["slip"] == [8, 7]
 
 
+def test_log_gives_window_tops():
+    slicers = run.parse_log(log_text())["slicers"]
+    assert slicers[(0, 0)]["top"] == pytest.approx(0.621) and slicers[(15, 1)]["top"] == pytest.approx(0.621)
+    assert slicers[(0, 0)]["threshold"] == pytest.approx(0.51)
+
+
 @pytest.mark.parametrize("drop, extra", [
     ("result", None),
     ("dq=15 parity=1", None),
@@ -225,3 +231,80 @@ def test_log_gives_codes():
 def test_incomplete_or_unknown_log_fails(drop, extra):
     with pytest.raises(run.ModelError):
         run.parse_log(log_text(drop=drop, extra=extra))
+
+
+# Windows above the Vref DAC's top
+
+LEVELS = np.linspace(0.36, 0.65, 64)
+
+
+def trained(top=0.60, special=None):
+    """Codes 35 and 33 with every slicer at its byte's level and window top TOP, and SPECIAL as {(dq, parity):
+    (offset at the trained trim, window top)}."""
+    codes = [35, 33]
+    slicers = {}
+    for dq in range(16):
+        for parity in (0, 1):
+            own, edge = (special or {}).get((dq, parity), (0.0, top))
+            slicers[(dq, parity)] = {"trim": 0, "threshold": LEVELS[codes[dq // 8]] + own, "top": edge}
+    return {"vref": codes, "slicers": slicers}
+
+
+def test_windows_below_the_top_give_their_headroom():
+    print("32 windows at 0.600 V under a top code at 0.650 V")
+    clipped, headroom = run.clipped_windows(trained(), LEVELS)
+    assert clipped == []
+    assert headroom == pytest.approx(0.65 - 0.0039 - 0.60, abs=1e-9)
+
+
+@pytest.mark.parametrize("step, expected", [(+1e-4, [(9, 1)]), (-1e-4, [])])
+def test_window_just_above_or_below_the_lowered_top(step, expected):
+    # DQ9's odd slicer sits 5 mV above byte 1's level at its trim, so it reaches 5 mV above the top code
+    print(f"DQ9 odd window {step * 1e3:+.1f} mV from the top it reaches")
+    edge = 0.65 - 0.0039 + 0.005 + step
+    clipped, headroom = run.clipped_windows(trained(special={(9, 1): (0.005, edge)}), LEVELS)
+    assert clipped == expected
+    assert headroom == pytest.approx(-step, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [((2, 0), (12, 1)), ((12, 1), (2, 0))])
+def test_least_headroom_in_either_order(first, second):
+    print(f"headroom 10 mV at DQ{first[0]}, 3 mV at DQ{second[0]}")
+    special = {first: (0.0, 0.65 - 0.0039 - 0.010), second: (0.0, 0.65 - 0.0039 - 0.003)}
+    clipped, headroom = run.clipped_windows(trained(special=special), LEVELS)
+    assert clipped == []
+    assert headroom == pytest.approx(0.003, abs=1e-9)
+
+
+def test_clipped_windows_in_either_byte():
+    print("DQ3 even and DQ14 odd 1 mV above the lowered top")
+    edge = 0.65 - 0.0039 + 0.001
+    clipped, _ = run.clipped_windows(trained(special={(14, 1): (0.0, edge), (3, 0): (0.0, edge)}), LEVELS)
+    assert clipped == [(3, 0), (14, 1)]
+
+
+def garbled(kind):
+    found = trained()
+    levels = LEVELS.copy()
+    if kind == "short table":
+        levels = levels[:-1]
+    elif kind == "nan in table":
+        levels[63] = np.nan
+    elif kind == "missing slicer":
+        del found["slicers"][(7, 1)]
+    elif kind == "nan top":
+        found["slicers"][(4, 0)]["top"] = float("nan")
+    elif kind == "code beyond the DAC":
+        found["vref"] = [35, 64]
+    elif kind == "no codes":
+        del found["vref"]
+    return found, levels
+
+
+@pytest.mark.parametrize("kind", ["short table", "nan in table", "missing slicer", "nan top", "code beyond the DAC",
+                                  "no codes"])
+def test_missing_or_garbled_input_fails(kind):
+    print(f"clipped windows with {kind}")
+    found, levels = garbled(kind)
+    with pytest.raises(run.ModelError):
+        run.clipped_windows(found, levels)

@@ -50,7 +50,7 @@ VREF = re.compile(r"vref byte0=(\d+) byte1=(\d+)$")
 DQS = re.compile(r"dqs byte=([01]) coarse=(\d) fine=(\d+)$")
 SLIP = re.compile(r"slip byte0=(\d+) byte1=(\d+) word_offset0=(\d) word_offset1=(\d)$")
 SLICER = re.compile(r"slicer dq=(\d+) parity=([01]) trim=(-?\d+) flags=(\d) errors=(\d+) offset_mv=(\S+) "
-                    r"threshold=(\S+) middle=(\S+) margin_mv=(\S+)$")
+                    r"threshold=(\S+) middle=(\S+) top=(\S+) margin_mv=(\S+)$")
 FAILURES = re.compile(r"failures=(\d+) flagged=(\d+) closed=(\d+)$")
 PROGRESS = re.compile(r"(start at \d+ ps|\d+ word clocks, step \d|waveform \S+|no done or fail within \d+ word clocks)$")
 
@@ -78,9 +78,10 @@ def parse_log(text):
             found["slip"], found["word_offset"] = values[:2], values[2:]
         elif match := SLICER.match(body):
             dq, parity, trim, flags, errors = (int(value) for value in match.groups()[:5])
-            offset_mv, threshold, middle, margin_mv = (float(value) for value in match.groups()[5:])
+            offset_mv, threshold, middle, top, margin_mv = (float(value) for value in match.groups()[5:])
             found["slicers"][(dq, parity)] = {"trim": trim, "flags": flags, "errors": errors, "offset_mv": offset_mv,
-                                              "threshold": threshold, "middle": middle, "margin_mv": margin_mv}
+                                              "threshold": threshold, "middle": middle, "top": top,
+                                              "margin_mv": margin_mv}
         elif match := FAILURES.match(body):
             found["failures"], found["flagged"], found["closed"] = map(int, match.groups())
         elif not PROGRESS.match(body):
@@ -109,6 +110,40 @@ def codes_of(found):
         "pd": found["pd"],
         "slip": found["slip"],
     }
+
+
+# Windows above the Vref DAC's top
+
+# The DAC's top is taken this far low, the Vref buffer's offset limit
+BUFFER_OFFSET = 3.9e-3
+
+VREF_CODES = 64
+
+
+def clipped_windows(found, vref_table, allowance=BUFFER_OFFSET):
+    """Slicers whose window top lies above the threshold that they reach at the DAC's top code and their own
+    trained trim, with the top taken ALLOWANCE low, and the least headroom of any window (V)."""
+    levels = np.asarray(vref_table, dtype=float).reshape(-1)
+    if levels.size != VREF_CODES or not np.all(np.isfinite(levels)):
+        raise ModelError(f"the Vref table holds {levels.size} levels or a value that is not a number")
+    slicers = found.get("slicers", {})
+    if sorted(slicers) != [(dq, parity) for dq in range(16) for parity in (0, 1)]:
+        raise ModelError(f"clipped windows need all 32 slicers, not {len(slicers)}")
+    codes = found.get("vref")
+    if not codes or len(codes) != 2 or not all(0 <= code < VREF_CODES for code in codes):
+        raise ModelError(f"the trained Vref codes {codes} are not two codes of the DAC")
+
+    headroom = {}
+    for (dq, parity), slicer in slicers.items():
+        threshold, top = slicer["threshold"], slicer["top"]
+        if not (np.isfinite(threshold) and np.isfinite(top)):
+            raise ModelError(f"DQ{dq} slicer {parity} has threshold {threshold} and window top {top}")
+
+        # Shift the slicer's trained threshold from its byte's code to the top code
+        reach = threshold - levels[codes[dq // 8]] + levels[-1] - allowance
+        headroom[(dq, parity)] = reach - top
+    clipped = sorted(key for key, value in headroom.items() if value < 0)
+    return clipped, min(headroom.values())
 
 
 # Eye of the model's pad waveform
@@ -227,6 +262,15 @@ def train(folder):
     trained = [slicer for slicer in found["slicers"].values() if not slicer["flags"] & 3]
     misplaced = max((abs(slicer["threshold"] - slicer["middle"]) for slicer in trained), default=float("nan"))
 
+    # Windows above the DAC's top
+    clipped, headroom = clipped_windows(found, entries["vref"])
+    for dq, parity in clipped:
+        slicer = found["slicers"][(dq, parity)]
+        print(f"model: DQ{dq} {'odd' if parity else 'even'} slicer window top {slicer['top']:.4f} V lies above the "
+              f"Vref DAC's top at trim {slicer['trim']}", flush=True)
+    print(f"model: {len(clipped)} of 32 windows above the Vref DAC's top less {BUFFER_OFFSET * 1e3:.1f} mV "
+          f"({float(entries['vref'][-1]):.4f} V at code 63), least headroom {headroom * 1e3:.2f} mV", flush=True)
+
     # Eye of DQ0's pad at the trained Vref level
     level = float(entries["vref"][codes["vref"][0]])
     pad = pad_eye(folder / "pad_dq0.txt", level)
@@ -251,6 +295,8 @@ def train(folder):
         "pu_code": codes["pu"],
         "pd_code": codes["pd"],
         "threshold_error_mv": misplaced * 1e3,
+        "windows_clipped": len(clipped),
+        "clip_headroom_mv": headroom * 1e3,
         "eye_height_mv": pad.height * 1e3,
         "eye_width_ui": pad.width,
         "timing_margin_ui": statistical["timing_margin_ui"],
