@@ -330,10 +330,15 @@ built, because each changes the architecture and is reviewed before it is built.
        10 of 32 slicer windows are clipped by it at tt, ss and ff, so training finds their top edges
        only by trim past the top code, and a negative buffer offset clips them further.
      - Degrades the read threshold margin
-     - Ladder top raised until no window is clipped at its slicer's trained trim, with 3.9 mV left
-       for the buffer's offset and steps still at most 5 mV at ff. Not built yet.
-     - A clipped-window row of the project's own on the ``model`` bench at every corner, not built
-       yet
+     - Ladder from 0.534 to 0.930 VDDQ (R1 4.42 kohm, R3 34.0 kohm, the same 400 ohm steps), and an
+       lvt input pair in ``vref_buf``, because the slvt pair went into triode above 0.90 VDDQ. The
+       buffer's error at code 63 is -2.3 to -3.8 mV. Training starts at code 33, nearest 0.74 VDDQ.
+     - The project's row windows_clipped on the ``model`` bench at every corner. It counts the
+       windows whose top edge lies above the threshold that the slicer reaches at code 63 and its
+       trained trim, less 3.9 mV. The count is 0 at tt, ss and ff in the runs of commit 22e524c,
+       with at least 16.4, 14.5 and 16.7 mV to spare (clip_headroom_mv). The same count taken from
+       the slicer lines of the CI run of commit 88b3b5c is 8, 19 and 7. The ``vref_dac`` bench
+       keeps the range and step rows (largest step 4.62 mV at ff).
    * - R4-6
      - The model samples at the mean of the even and odd slicers' instants, so it can neither show
        an even-to-odd skew nor train one.
