@@ -60,7 +60,7 @@ aggressors (``signoff sim signoff/bocca_dq.toml channel``). The loss is plotted 
 Vref DAC and buffer (schematic)
 -------------------------------
 
-The 64-tap ladder spans 0.53 to 0.90 VDDQ and is read at the buffer output, loaded with 100 fF (eight
+The 64-tap ladder spans 0.534 to 0.930 VDDQ and is read at the buffer output, loaded with 100 fF (eight
 preamp inputs and the byte's wire). Every tap lies above 0.35 V, so the tap tree is PMOS-only. Figures
 from the ``vref_dac`` bench in the CI run on a clean clone of commit 351fb26 (2026-12-20):
 

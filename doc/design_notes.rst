@@ -77,6 +77,28 @@ Static DAC slowing the lane
    less than 1 uV and the settling time by at most 0.13 ns at tt, ss and ff. A 20 ns transient of
    the DAC alone at tt took 33 CPU s instead of 60 (a scratch run, not a bench of the project).
 
+Buffer in triode above 0.90 VDDQ
+   Raising the ladder's top from 0.90 to 0.93 VDDQ gained little at first, because the buffer's
+   slvt input pair ran in triode there. In a scratch DC sweep of ``vref_buf`` alone (not a bench of
+   the project) its error at 0.93 VDDQ in was -9.1, -9.0 and -11.1 mV at tt, ss and ff, and at ss
+   with 0.92 VDDQ in the pair had only 58 mV across it. The pair is now lvt at the same 512 fins
+   and 40 nm, whose larger gate-source voltage drops the tail and keeps the pair saturated. The
+   same sweep gave -2.2, -3.7 and -2.3 mV at 0.93 VDDQ in, and the tail still holds 0.19 V at the
+   bottom tap. A 1536-fin output device was tried too and dropped, because it moved the bottom
+   tap's error to +5 mV at ss.
+
+Windows clipped at the ladder's top
+   With the top at 0.90 VDDQ, 8, 19 and 7 of the 32 slicer windows at tt, ss and ff lay above the
+   threshold reached at code 63 with 3.9 mV taken off for the buffer's offset, the worst by 6.28 mV
+   at ss (the slicer lines of the ``model`` bench in the CI run of commit 88b3b5c). The ladder now
+   runs from 0.534 to 0.930 VDDQ in steps of 0.396/63 VDDQ (4.62 mV at ff), and training starts
+   at code 33, near 0.74 VDDQ as before. No window is above the lowered top, with at least 14.5 mV
+   to spare (``model`` bench at tt, ss and ff on commit 22e524c). With every drawn offset scaled
+   by 0.9 and 1.1 in scratch runs of ``tb_train`` on those tables, the least headroom was 12.2 mV.
+   The logic's own clip flag still marks DQ1's even slicer at ss, because it is set in the Vref
+   sweep at trim 0, where that slicer's -19.6 mV offset leaves its window open at code 63. At its
+   trained trim of +2 the window has 21.5 mV to spare.
+
 Driver legs and pre-driver
 --------------------------
 
@@ -841,6 +863,13 @@ DQS delay moves half a UI from 0 to 100 C at ss
    centre at 559 ps: 57 ps, or 0.46 UI. At tt the same shift is 48 ps. A held DQS
    code does not survive the whole range at ss. The stretch row drift_held stays pending.
    Tracking the line's temperature (a replica line or periodic DQS retraining) is not built.
+
+More held errors at ss on the raised ladder
+   After the Vref ladder's top was raised, drift_held at ss rose from 31,998 to 100,418 errors in
+   2,097,152 bits (``model`` bench on commit 22e524c). Of them 99,977 come from the codes trained
+   at 0 C held at 100 C, over all eight DQs of byte 0, whose DQS code trained at 0/59 instead of
+   0/58, one fine step further onto the eye's edge once the line has drifted. The ladder was not
+   changed for it, because the cause is the DQS path's drift (design review R4-9).
 
 Mismatch beyond the receiver
 ----------------------------

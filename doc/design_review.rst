@@ -33,8 +33,9 @@ First review
      - A DAC top of 0.805 VDDQ is only about 50 mV above the POD mid level, so the top edge of any
        eye that passes the 100 mV row is out of reach and training centres low.
      - Degrades the eye margin
-     - Ladder from 0.53 to 0.90 VDDQ, buffer input range 0.35 to 0.66 V, trim sweep continues past
-       the top code, clipped windows are recorded, training starts near 0.74 VDDQ.
+     - Ladder from 0.53 to 0.90 VDDQ (0.534 to 0.930 VDDQ since R4-5), buffer input range 0.35 to
+       0.66 V, trim sweep continues past the top code, clipped windows are recorded, training starts
+       near 0.74 VDDQ.
      - ``vref_dac`` bench at every corner (range and step rows). Training on the model carries the
        trim past the top code, and the ``model`` bench prints the worst distance of a trained
        threshold from its eye middle (threshold_error_mv): 6.11 mV at ss in the CI run of commit
@@ -263,9 +264,9 @@ What had landed was read as a designer reads it: the leaves, the levels above, t
 table benches, the pending list, and the waveforms of a clean-clone CI run of commit 5e95a15 (51.9
 minutes, SIGNOFF OPEN with 39 of 48 spec items). Two short single-thread decks checked Vref kickback
 and the DQS line's supply sensitivity at ss, the trim table's deck was run at tt on eight mismatch
-seeds outside the fixed set, and the logic bench on six cases of its own. R4-1 and R4-2 are repaired
-here. R4-3 to R4-7 are repairs that come next, and R4-8 to R4-10 wait until the specification is
-built, because each changes the architecture and is reviewed before it is built.
+seeds outside the fixed set, and the logic bench on six cases of its own. R4-1, R4-2, R4-3 and R4-5
+are repaired here. R4-4, R4-6 and R4-7 are repairs that come next, and R4-8 to R4-10 wait until the
+specification is built, because each changes the architecture and is reviewed before it is built.
 
 .. list-table::
    :header-rows: 1

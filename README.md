@@ -180,7 +180,7 @@ after the write, and a read returns the register one clock after the address.
 |---|---|---|---|---|
 | 0x00 | CTRL | [0] start training, [1] run the PRBS check alone (both self-clearing), [4] PRBS write words, [5] write mode | RW | 0x0000 |
 | 0x01 | STATUS | [0] busy, [1] done, [2] fail, [6:4] step, [9:8] cause | RO | 0x0000 |
-| 0x02 | TRAIN_VREF | [5:0] Vref code of the first DQS centring | RW | 36 |
+| 0x02 | TRAIN_VREF | [5:0] Vref code of the first DQS centring | RW | 33 |
 | 0x08 | TIMEOUT_A | [7:0] ZQ, [15:8] DQS | RW | 0x8004 |
 | 0x09 | TIMEOUT_B | [7:0] Vref, [15:8] trim | RW | 0x8020 |
 | 0x0A | TIMEOUT_C | [7:0] second DQS, [15:8] slip | RW | 0x0880 |
