@@ -62,7 +62,7 @@ Vref DAC and buffer (schematic)
 
 The 64-tap ladder spans 0.534 to 0.930 VDDQ and is read at the buffer output, loaded with 100 fF (eight
 preamp inputs and the byte's wire). Every tap lies above 0.35 V, so the tap tree is PMOS-only. Figures
-from the ``vref_dac`` bench in the CI run on a clean clone of commit 351fb26 (2026-12-20):
+from the ``vref_dac`` bench in the CI run on a clean clone of commit 48b5af2 (2026-12-21):
 
 .. list-table::
    :header-rows: 1
@@ -73,45 +73,47 @@ from the ``vref_dac`` bench in the CI run on a clean clone of commit 351fb26 (20
      - ff
      - Limit
    * - Lowest output (VDDQ)
-     - 0.5302
-     - 0.5316
-     - 0.5302
+     - 0.5346
+     - 0.5358
+     - 0.5345
      - at most 0.55
    * - Highest output (VDDQ)
-     - 0.8970
-     - 0.8964
-     - 0.8964
+     - 0.9273
+     - 0.9248
+     - 0.9272
      - at least 0.80
    * - Largest step (mV)
-     - 4.11
-     - 3.91
-     - 4.31
+     - 4.40
+     - 4.19
+     - 4.62
      - at most 5
    * - Smallest step (mV)
-     - 3.54
-     - 3.29
-     - 3.60
+     - 3.72
+     - 3.31
+     - 3.83
      - at least 0.5 (monotonic)
    * - Settling to 1 mV, full-scale step (ns)
-     - 9.6
-     - 12.8
-     - 6.7
+     - 10.0
+     - 13.3
+     - 7.0
      -
    * - Ladder current (uA)
-     - 10.3
-     - 8.5
-     - 12.7
+     - 11.0
+     - 9.1
+     - 13.6
      -
    * - Buffer output against its tap, largest error (mV)
-     - -2.13
-     - -2.37
-     - -2.64
+     - -2.28
+     - -3.78
+     - -2.45
      -
 
 The buffer was enlarged to meet its offset row (see "Mismatch beyond the receiver"), and it now settles
 in about twice the time that it took in the CI run of commit b5d0287 (4.7, 6.6 and 3.3 ns at tt, ss
-and ff), inside the 20 ns that the architecture allows. Its largest error against the tap, at the
-top code, grew because the degenerated output device takes part of the headroom there.
+and ff), inside the 20 ns that the architecture allows. Its largest error against the tap is at the
+top code, where the degenerated output device takes part of the headroom. The input pair is lvt, so
+that it stays saturated up to the top tap at 0.93 VDDQ, which lies above the top edge of every
+slicer's window (see "Training on the model").
 
 Receiver offset and trim (schematic)
 ------------------------------------
@@ -338,7 +340,7 @@ there. The write eye's height and width are then measured around that threshold 
 that were sent, so a wrong decision closes the eye. The write eye rows hold it to the read eye's
 limits, 100 mV and 0.55 UI, at every corner.
 
-Figures from the ``lane`` bench in the CI run on a clean clone of commit 351fb26:
+Figures from the ``lane`` bench in the CI run on a clean clone of commit 48b5af2:
 
 .. list-table::
    :header-rows: 1
@@ -359,9 +361,9 @@ Figures from the ``lane`` bench in the CI run on a clean clone of commit 351fb26
      - 256, 0
      - 0 errors
    * - Read eye at the pad, height (mV)
-     - 223.5
-     - 209.6
-     - 239.2
+     - 224.1
+     - 209.9
+     - 239.9
      - at least 100 at ss
    * - Read eye at the pad, width (UI)
      - 0.891
@@ -369,9 +371,9 @@ Figures from the ``lane`` bench in the CI run on a clean clone of commit 351fb26
      - 0.898
      - at least 0.55 at ss
    * - Model's eye against the lane's, height / width (%)
-     - 1.36 / 0
-     - 3.23 / 1.77
-     - 0.646 / 0
+     - 1.33 / 0
+     - 3.22 / 1.77
+     - 0.588 / 0
      - at most 20
    * - Read threshold (V)
      - 0.519
@@ -389,24 +391,24 @@ Figures from the ``lane`` bench in the CI run on a clean clone of commit 351fb26
      - 0.429 / 0.037 / 0.133
      -
    * - Write energy (pJ/bit)
-     - 0.421
-     - 0.381
-     - 0.463
+     - 0.464
+     - 0.425
+     - 0.505
      - at most 1.3 at tt
    * - of which termination / legs / serialiser and pre-drivers / clock generator share
-     - 0.371 / 0.033 / 0.009 / 0.008
-     - 0.341 / 0.025 / 0.008 / 0.007
-     - 0.406 / 0.039 / 0.011 / 0.008
+     - 0.404 / 0.043 / 0.009 / 0.008
+     - 0.370 / 0.039 / 0.008 / 0.007
+     - 0.438 / 0.049 / 0.010 / 0.008
      -
    * - Far-end write eye, height (mV) and width (UI)
-     - 213.0, 0.768
-     - 139.2, 0.448
-     - 234.4, 0.832
-     -
+     - 237.9, 0.848
+     - 221.5, 0.808
+     - 249.8, 0.880
+     - at least 100 and 0.55 (project)
    * - Trained read codes: Vref, DQS coarse/fine, trim even/odd
-     - 36, 0/54, 0/0
-     - 36, 0/40, 0/0
-     - 36, 0/40, 0/0
+     - 33, 0/54, 0/0
+     - 33, 0/39, 0/0
+     - 33, 0/40, 0/0
      -
    * - Calibrated leg codes, PU / PD
      - 65 / 65
@@ -414,26 +416,27 @@ Figures from the ``lane`` bench in the CI run on a clean clone of commit 351fb26
      - 53 / 53
      -
    * - Model stage, CPU s of the tables / of the training
-     - 317.3 / 20.8
-     - 316.5 / 18.8
-     - 330.0 / 18.8
+     - 314.7 / 24.5
+     - 317.9 / 24.4
+     - 319.1 / 26.9
      -
    * - Read direction, CPU s per bit sent
-     - 2.28
-     - 1.85
-     - 2.59
+     - 2.77
+     - 2.25
+     - 2.99
      -
    * - Write direction, CPU s per bit sent
-     - 1.10
-     - 0.932
-     - 1.12
+     - 0.933
+     - 0.952
+     - 0.893
      -
 
 
 These are counts of bits simulated, not error rates. The read eyes at tt and ss in
 ``doc/img/read_eye_tt.png`` and ``doc/img/read_eye_ss.png`` are drawn from the pad waveforms of the
-same CI run (``benches/lane/plot_eye.py`` on each corner's ``read_eye.npz``). The CPU figures come from a loaded run, with eight benches at once
-on eight cores. The lane run alone at tt afterwards on commit 4b5dc30 (same benches and leaves) gave
+CI run of commit 351fb26 (``benches/lane/plot_eye.py`` on each corner's ``read_eye.npz``), whose read
+lane differs from this one by the Vref code and buffer only. The CPU figures come from a loaded run, with
+eight benches at once on eight cores. The lane run alone at tt on commit 4b5dc30 gave
 329.7 CPU s for its tables, 2.90 CPU s a bit on the read and 1.08 on the write. The same deck's CPU
 time varied by up to a factor of two between runs on this machine, so these figures carry that spread. The plan aims at 2 CPU s a bit on a read, 1.5 on a write and 4 CPU minutes for a run's
 tables. The read energy counts the DQ's termination and pre-driver, its receiver, an eighth of the Vref and
@@ -484,7 +487,7 @@ come from transistor runs at the same corner (``benches/model/tables.py``, each 
 The model adds receiver noise of 1.5 mV rms and DQS jitter of 1 ps rms, which are the plan's budget
 limits and not measured figures. The model's eye is that of DQ0's noise-free pad waveform at the trained
 Vref level, with the lane's own bit pattern, measured as the lane measures its own. Figures from the
-``model`` bench in the CI run on a clean clone of commit 351fb26:
+``model`` bench in the CI run on a clean clone of commit 48b5af2:
 
 .. list-table::
    :header-rows: 1
@@ -505,14 +508,24 @@ Vref level, with the lane's own bit pattern, measured as the lane measures its o
      - 0
      -
    * - Worst trained threshold from its eye middle (mV)
-     - 5.79
-     - 7.76
-     - 7.11
+     - 6.06
+     - 8.15
+     - 5.93
+     -
+   * - Slicer windows above the Vref DAC's top less 3.9 mV, at the trained trim
+     - 0
+     - 0
+     - 0
+     - 0 (project)
+   * - Least room between a window's top edge and that lowered top (mV)
+     - 16.4
+     - 14.5
+     - 18.2
      -
    * - Byte 0 codes: Vref, DQS coarse/fine
-     - 36, 0/54
-     - 36, 0/40
-     - 36, 0/40
+     - 33, 0/54
+     - 33, 0/39
+     - 33, 0/40
      -
    * - DQ0 trims, even / odd
      - 0 / 0
@@ -525,39 +538,39 @@ Vref level, with the lane's own bit pattern, measured as the lane measures its o
      - 53 / 53
      -
    * - DQ0 eye at the pad, height (mV) and width (UI)
-     - 226.5, 0.891
-     - 216.3, 0.898
-     - 240.8, 0.898
+     - 227.1, 0.891
+     - 216.6, 0.898
+     - 241.3, 0.898
      -
    * - Timing margin at 1e-12, estimate (UI, stretch limit)
-     - 0.770
-     - 0.766
+     - 0.771
+     - 0.765
      - 0.776
      - 0.3
    * - Eye height at 1e-12 at the trained phase, estimate (mV)
-     - 175.8
-     - 169.0
-     - 188.6
+     - 176.4
+     - 162.0
+     - 188.2
      -
    * - Errors with codes held over 0 to 100 C, both directions (stretch limit)
      - 0
-     - 31,998
+     - 100,418
      - 0
      - 0
    * - Simulated training time (us)
-     - 380.6
-     - 328.2
-     - 364.3
+     - 361.9
+     - 321.5
+     - 355.5
      -
    * - CPU time of the tables / of the training (s)
-     - 312.7 / 23.2
-     - 317.4 / 19.9
-     - 329.6 / 19.1
+     - 323.2 / 22.6
+     - 324.7 / 22.8
+     - 324.2 / 26.3
      -
    * - Drift stage, tables made at (C) / CPU time (s)
-     - 0 and 100 / 578.3
-     - 0 / 313.6
-     - 100 / 311.6
+     - 0 and 100 / 701.5
+     - 0 / 381.0
+     - 100 / 359.2
      -
 
 The timing margin and the eye height at 1e-12 are estimates from the statistical eye of
@@ -569,12 +582,12 @@ The held-code errors come from the ``model`` bench's drift stage, which makes th
 ends of 0 to 100 C that the corner does not sit at and trains the logic at each end. It ran 4,096 words
 on each of the 16 DQs in each direction (2,097,152 bits), with the codes trained at 0 C run on the
 100 C tables and the other way round, at the corner's process and supply. At ss training chose DQS fine
-code 58 at 0 C and 40 at 100 C, and the codes of 0 C made 31,996 errors on the 100 C tables, while the
-codes of 100 C made 2 on the 0 C tables. In the earlier CI run of commit 91b9534 the sampling instant at
+codes 59 and 58 at 0 C and 39 and 40 at 100 C, and the codes of 0 C made 99,977 errors on the 100 C
+tables, 84 % of them in byte 0, while the codes of 100 C made 441 on the 0 C tables. In the earlier CI run of commit 91b9534 the sampling instant at
 a held DQS code moved by about 57 ps (0.46 UI) between 0 and 100 C at ss, so the held codes fail there.
 
-Every ``model`` and ``lane`` run makes its own tables. They cost 312.7, 317.4 and 329.6 CPU s at tt, ss
-and ff in the ``model`` bench and 317.3, 316.5 and 330.0 CPU s in the ``lane`` bench, against the plan's
+Every ``model`` and ``lane`` run makes its own tables. They cost 323.2, 324.7 and 324.2 CPU s at tt, ss
+and ff in the ``model`` bench and 314.7, 317.9 and 319.1 CPU s in the ``lane`` bench, against the plan's
 4 CPU minutes, in a CI run with eight benches at once on eight cores.
 
 Mismatch beyond the receiver (schematic)
@@ -587,7 +600,7 @@ points), the ZQ comparators of the PU and PD replicas bisected with the swap off
 comparators), the ZQ replica legs against the driver's PU and PD legs and the ODT legs at one code
 (10 seeds, operating points), and the even and odd DQS lines behind one receiver (one seed pair, at
 fine codes 0 and 127 on tap 0 and fine 127 on tap 3). Figures from the ``mismatch`` bench in the CI
-run on a clean clone of commit 351fb26:
+run on a clean clone of commit 48b5af2:
 
 .. list-table::
    :header-rows: 1
@@ -598,9 +611,9 @@ run on a clean clone of commit 351fb26:
      - ff
      - Limit (project)
    * - Vref buffer offset, worst (mV)
-     - 2.70
-     - 3.70
-     - 2.58
+     - 2.65
+     - 3.45
+     - 2.54
      - 3.9
    * - ZQ comparator error after swap averaging, worst (% of 240 ohm)
      - 0.112
@@ -623,7 +636,7 @@ run on a clean clone of commit 351fb26:
      - 10.8
      - 3
 
-The Vref buffer offset and the ZQ comparator rows are met, the buffer with 0.2 mV to spare at ss. Only
+The Vref buffer offset and the ZQ comparator rows are met, the buffer with 0.45 mV to spare at ss. Only
 the even-to-odd line skew misses, and it stays pending after three attempts
 (``doc/attempts/dqs_line_skew-1.md`` to ``-3.md``). The skew grows with the fine code (6.6, 16.3 and
 13.5 ps at fine 0 and 127 on tap 0 and fine 127 on tap 3, at tt). The design notes give the causes.
@@ -639,7 +652,8 @@ signoff/bocca_dq.toml BENCH --corner ss|ff`` with the supply, temperature and R 
 ``--at``. The run below was started by ``CROSSED_JOBS=5 make crossed`` on 2026-12-20 at 23:13 on the
 work tree of commit 1dca3dc, with the lean flops and the Vref buffer and ZQ comparator fixes in their
 leaves, and took 25 minutes of wall time with at most five runs at once. No leaf, netlist or bench that
-it runs differs at commit 351fb26.
+it runs differs at commit 351fb26. At commit 48b5af2 the pre-driver, the Vref ladder and the Vref
+buffer differ, and the crossed run has not been made again on them.
 
 .. list-table::
    :header-rows: 1
@@ -786,8 +800,8 @@ no row reads, is what ``make crossed`` writes to ``build/crossed/crossed.md``.
 Logic (RTL)
 -----------
 
-The logic maps to 7,474 cells on the kit's RVT standard cells at the slow corner (``make logic``, limit
-8,000). The ``logic`` bench ran 13 cases around the model with 0 failed checks in 5.71 CPU minutes, and
-the ``reset`` bench found 0 unknown outputs after reset in Icarus (CI run on a clean clone of commit
-351fb26).
+The logic maps to 7,518 cells on the kit's RVT standard cells at the slow corner (``make logic`` on
+commit 48b5af2, limit 8,000). The ``logic`` bench ran 13 cases around the model with 0 failed checks in
+5.29 CPU minutes, and the ``reset`` bench found 0 unknown outputs after reset in Icarus (CI run on a
+clean clone of commit 48b5af2).
 

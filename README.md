@@ -29,27 +29,30 @@ project's own bench model (*bench*). The lane gives counts of bits simulated and
 The model's error-rate figures are estimates from the statistical eye of `model/budget.py`, which
 assumes Gaussian receiver noise of 1.5 mV rms and DQS jitter of 1 ps rms (the plan's budget limits,
 not measured) and independent random bits on the victim and its two neighbours. Every figure below is
-from `.ci/run` on a clean clone of commit 351fb26 (2026-12-20, eight cores, `signoff run -j 8
-signoff/bocca_dq.toml`), which ended with the verdict SIGNOFF OPEN and exit code 0 after 38.1 minutes.
-The logic's cell count is what `make logic` printed in the same run. The bench is named in the last
+from `.ci/run` on a clean clone of commit 48b5af2 (2026-12-21, eight cores, `signoff run -j 8
+signoff/bocca_dq.toml`), which ended with the verdict SIGNOFF OPEN and exit code 0 after 38.0 minutes.
+The logic's cell count is what `make logic` printed on the same commit. The bench is named in the last
 column.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
 | PRBS7 read on the trained codes, errors in bits compared | 0 errors | 0 in 264 | 0 in 264 | 0 in 264 | schematic | lane |
 | PRBS7 write on the calibrated codes, errors in bits compared | 0 errors | 0 in 256 | 0 in 256 | 0 in 256 | schematic | lane |
-| Read eye height at the pad, around the trained threshold | at least 100 mV at ss | 223.5 mV | 209.6 mV | 239.2 mV | schematic | lane |
+| Read eye height at the pad, around the trained threshold | at least 100 mV at ss | 224.1 mV | 209.9 mV | 239.9 mV | schematic | lane |
 | Read eye width at the pad, at the trained threshold | at least 0.55 UI at ss | 0.891 UI | 0.883 UI | 0.898 UI | schematic | lane |
-| Model against transistors, eye height | within 20 % | 1.36 % | 3.23 % | 0.646 % | model, schematic | lane |
+| Model against transistors, eye height | within 20 % | 1.33 % | 3.22 % | 0.588 % | model, schematic | lane |
 | Model against transistors, eye width | within 20 % | 0 % | 1.77 % | 0 % | model, schematic | lane |
 | Read energy, DQS shared by 8 DQs | at most 1.5 pJ/bit at tt | 0.542 pJ/bit | 0.491 | 0.599 | schematic | lane |
-| Write energy | at most 1.3 pJ/bit at tt | 0.421 pJ/bit | 0.381 | 0.463 | schematic | lane |
-| Read direction, CPU s per bit sent (296 bits) | none (aim 2) | 2.28 | 1.85 | 2.59 | | lane |
-| Write direction, CPU s per bit sent (312 bits) | none (aim 1.5) | 1.10 | 0.932 | 1.12 | | lane |
-| Model tables, CPU s a run | none (aim 240) | 317.3 | 316.5 | 330.0 | | lane |
+| Write energy | at most 1.3 pJ/bit at tt | 0.464 pJ/bit | 0.425 | 0.505 | schematic | lane |
+| Write eye height at the far end (project) | at least 100 mV | 237.9 mV | 221.5 mV | 249.8 mV | schematic | lane |
+| Write eye width at the far end (project) | at least 0.55 UI | 0.848 UI | 0.808 UI | 0.880 UI | schematic | lane |
+| Read direction, CPU s per bit sent (296 bits) | none (aim 2) | 2.77 | 2.25 | 2.99 | | lane |
+| Write direction, CPU s per bit sent (312 bits) | none (aim 1.5) | 0.933 | 0.952 | 0.893 | | lane |
+| Model tables, CPU s a run | none (aim 240) | 314.7 | 317.9 | 319.1 | | lane |
 | Training failures on the model | 0 | 0 | 0 | 0 | model | model |
-| Timing margin at 1e-12, estimate (stretch) | at least 0.3 UI | 0.770 UI | 0.766 UI | 0.776 UI | model | model |
-| Errors with codes held over 0 to 100 C, in 2,097,152 bits (stretch) | 0 | 0 | 31,998 | 0 | model | model |
+| Slicer windows above the Vref DAC's top at the trained trim (project) | 0 | 0 | 0 | 0 | model | model |
+| Timing margin at 1e-12, estimate (stretch) | at least 0.3 UI | 0.771 UI | 0.765 UI | 0.776 UI | model | model |
+| Errors with codes held over 0 to 100 C, in 2,097,152 bits (stretch) | 0 | 0 | 100,418 | 0 | model | model |
 | Driver pull-up after ZQ | 30.6 to 37.4 ohm | 34.1 | 33.3 | 34.4 | schematic | zq |
 | Driver pull-down after ZQ | 30.6 to 37.4 ohm | 34.8 | 34.0 | 34.7 | schematic | zq |
 | ODT after ZQ | 36 to 44 ohm | 39.8 | 38.8 | 40.1 | schematic | zq |
@@ -61,39 +64,39 @@ column.
 | DQS delay range | at least 150 ps | 624.3 ps | 919.4 ps | 447.9 ps | schematic | dqs_delay |
 | Byte clock 20-80 % edge into eight real DQs | at most 30 ps (project) | 15.0 ps | 22.8 ps | 11.1 ps | schematic | clock_load |
 | Clock stand-ins against real DQs, delay | at most 1 ps (project) | 0.234 ps | 0.322 ps | 0.202 ps | schematic | clock_load |
-| Vref DAC lowest output | at most 0.55 VDDQ | 0.530 | 0.532 | 0.530 | schematic | vref_dac |
-| Vref DAC highest output | at least 0.80 VDDQ | 0.897 | 0.896 | 0.896 | schematic | vref_dac |
-| Vref DAC largest step | at most 5 mV | 4.11 mV | 3.91 mV | 4.31 mV | schematic | vref_dac |
-| Vref DAC smallest step (monotonic) | at least 0.5 mV | 3.54 mV | 3.29 mV | 3.60 mV | schematic | vref_dac |
-| Vref buffer offset, worst of 10 seeds | at most 3.9 mV (project) | 2.70 mV | 3.70 mV | 2.58 mV | schematic | mismatch |
+| Vref DAC lowest output | at most 0.55 VDDQ | 0.535 | 0.536 | 0.535 | schematic | vref_dac |
+| Vref DAC highest output | at least 0.80 VDDQ | 0.927 | 0.925 | 0.927 | schematic | vref_dac |
+| Vref DAC largest step | at most 5 mV | 4.40 mV | 4.19 mV | 4.62 mV | schematic | vref_dac |
+| Vref DAC smallest step (monotonic) | at least 0.5 mV | 3.72 mV | 3.31 mV | 3.83 mV | schematic | vref_dac |
+| Vref buffer offset, worst of 10 seeds | at most 3.9 mV (project) | 2.65 mV | 3.45 mV | 2.54 mV | schematic | mismatch |
 | ZQ comparator error after swap averaging, worst of 20 | at most 0.5 % (project) | 0.112 % | 0.118 % | 0.0638 % | schematic | mismatch |
 | ZQ replica against driver and ODT legs, worst of 10 seeds | at most 1 % (project) | 0.196 % | 0.246 % | 0.167 % | schematic | mismatch |
 | Even against odd DQS line, one seed pair | at most 3 ps (project) | 16.3 ps | 39.4 ps | 10.8 ps | schematic | mismatch |
 | Channel loss at 4 GHz | 4.75 to 5.25 dB | 5.00 dB | | | bench | channel |
 | Logic bench around the model, failed checks in the cases run | 0 | 0 in 13 cases | | | RTL, model | logic |
 | Outputs unknown after reset | 0 | 0 | | | RTL | reset |
-| Logic cells on the kit's RVT cells at the slow corner | at most 8,000 (plan) | 7,474 | | | synthesis | `make logic` |
+| Logic cells on the kit's RVT cells at the slow corner | at most 8,000 (plan) | 7,518 | | | synthesis | `make logic` |
 | Flow slack and routing | | not built | | | | |
 
 The read eyes at tt and ss are plotted in `doc/img/read_eye_tt.png` and `doc/img/read_eye_ss.png`, drawn
-by `benches/lane/plot_eye.py` from the pad waveforms of the same CI run. The lane's
+by `benches/lane/plot_eye.py` from the pad waveforms of the CI run of commit 351fb26, whose read
+lane differs from this one only by the Vref code (36 there, 33 here, at nearly the same level). The lane's
 codes (Vref, DQS delay, trims and leg codes) are the ones that the logic found on the model at the same
 corner, and the lane draws one mismatch seed (1) on its preamp and slicers, the model's DQ0. Every open
 row and part is listed, with its reason, in `signoff/pending`.
 
 Only one row was missed in that run, the even-to-odd DQS line skew, a row of the project's own on the
 `mismatch` bench. It is on the pending list and still missed after three attempts (`doc/attempts/`). The
-stretch row drift_held fails at ss with 31,998 errors, 31,996 of them from the codes trained at 0 C held
+stretch row drift_held fails at ss with 100,418 errors, nearly all from byte 0's codes trained at 0 C held
 on the 100 C tables. The plan aims at 2 CPU s a bit on a read, 1.5 on a write and 4 CPU minutes for a
-run's tables. In that run the write met its aim at every corner, the read only at ss (1.85 CPU s a bit,
-against 2.28 at tt and 2.59 at ff), and the tables at none (313 to 330 CPU s a run). These CPU figures
-come from a loaded CI run, in which eight benches ran side by side on the eight cores. Run alone at tt
-afterwards (`signoff sim signoff/bocca_dq.toml lane --corner tt` on commit 4b5dc30, whose benches and
-leaves are those of 351fb26, one ngspice at a time), the lane gave 329.7 CPU s for its tables, 2.90 CPU s
-a bit on the read and 1.08 on the write, with 0 errors each way, in 26 minutes of wall time. That run is
-slower than the loaded one: the same table deck's CPU time varied by up to a factor of two between runs
-on this machine at different times of the day (the channel table took 8.8 CPU s in a `model` run by hand
-at 22:38 and 18.5 CPU s in this one), so these figures carry that spread.
+run's tables. In that run the write met its aim at every corner (0.89 to 0.95 CPU s a bit), and the read
+(2.25 to 2.99) and the tables (315 to 319 CPU s a run) at none. These CPU figures come from a loaded CI
+run, in which eight benches ran side by side on the eight cores. Run alone at tt earlier (`signoff sim
+signoff/bocca_dq.toml lane --corner tt` on commit 4b5dc30, one ngspice at a time), the lane gave 329.7 CPU s
+for its tables, 2.90 CPU s a bit on the read and 1.08 on the write, with 0 errors each way, in 26 minutes
+of wall time. The same table deck's CPU time varied by up to a factor of two between runs on this machine
+at different times of the day (the channel table took 8.8 CPU s in a `model` run by hand at 22:38 and
+18.5 CPU s in that one), so these figures carry that spread.
 
 ### CPU budget
 
@@ -101,36 +104,35 @@ CI gives signoff one bench a core (`signoff run -j 8` on the eight cores of the 
 starts one ngspice run at a time (`SPICE_POOL` unset), so at most eight ngspice runs go at once. The lane
 runs its read and write directions one after the other. Every `model` and `lane` run makes its own tables,
 and the `model` bench then runs its drift stage, which makes the tables at the end or ends of 0 to 100 C
-that the corner does not sit at (two sets at tt, one at ss and ff). In the CI run of commit 351fb26 the
-install and build took 58 s, the tests 13 s (466 passed) and signoff 2,217 s, of which the spec check took
-1,518 s and the planted faults 698 s. The whole `.ci/run` took 2,288 s (38.1 minutes), under the limit of
-45 minutes and over the aim of 30. The spec check ended with the lane at ff (25.0 minutes) and the
-mismatch bench at ff, which started 21.1 minutes in.
+that the corner does not sit at (two sets at tt, one at ss and ff). In the CI run of commit 48b5af2 the
+install and build took 53 s, the tests 12 s (475 passed) and signoff 2,213 s, of which the spec check took
+1,585 s and the planted faults 626 s. The whole `.ci/run` took 2,278 s (38.0 minutes), under the limit of
+45 minutes and over the aim of 30. The spec check ended with the lane at ff (26.4 minutes).
 
 Wall time of each bench run in that CI run, in minutes:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| lane (tables, training, then read and write in turn) | 23.1 | 20.0 | 25.0 |
-| model (tables, training, budget, drift stage) | 15.0 | 11.0 | 11.1 |
-| dqs_delay (two runs in turn) | 9.0 | 11.3 | 10.7 |
-| offset (20 seeds) | 7.2 | 7.5 | 6.9 |
-| mismatch | 4.0 | 4.1 | 4.2 |
-| clock_load | 3.4 | 2.9 | 3.0 |
-| logic (13 cases) | 3.4 | | |
+| lane (tables, training, then read and write in turn) | 25.4 | 22.9 | 26.4 |
+| model (tables, training, budget, drift stage) | 17.9 | 13.0 | 12.6 |
+| dqs_delay (two runs in turn) | 10.2 | 11.0 | 10.6 |
+| offset (20 seeds) | 8.0 | 8.7 | 7.9 |
+| mismatch | 3.2 | 3.5 | 3.1 |
+| clock_load | 3.2 | 2.6 | 2.6 |
+| logic (13 cases) | 3.1 | | |
 | vref_dac | 1.3 | 1.1 | 1.7 |
-| zq | 0.7 | 0.8 | 0.9 |
+| zq | 0.8 | 0.9 | 0.9 |
 | reset, channel | 0.0 | | |
 
-Of the lane's time at tt, the read took 11.4 minutes and the write 6.0. The model's drift stage took
-560 s of wall time at tt and 317 and 315 s at ss and ff. The planted faults ran as follows, in minutes of
+Of the lane's time at tt, the read took 14.4 minutes and the write 5.1. The model's drift stage took
+714 s of wall time at tt and 419 and 391 s at ss and ff. The planted faults ran as follows, in minutes of
 wall time. The model fault's runs end after training fails, without the drift stage.
 
 | Fault | Bench | tt | ss | ff |
 |---|---|---|---|---|
-| vref_top_resistor_decade | model | 5.5 | 5.7 | 6.0 |
-| logic_counters_crossed | logic | 3.9 | | |
-| vref_upper_taps_reversed | vref_dac | 1.2 | 1.0 | 1.1 |
+| vref_top_resistor_decade | model | 5.9 | 5.7 | 4.7 |
+| logic_counters_crossed | logic | 4.0 | | |
+| vref_upper_taps_reversed | vref_dac | 0.9 | 0.7 | 1.2 |
 
 ## Logic
 
