@@ -121,3 +121,27 @@ build/crossed/%.log:
 		signoff sim signoff/bocca_dq.toml $(notdir $*) -j 1 --out build/crossed/$* \
 		$(if $(filter $(notdir $*),$(CROSSED_DECKS)),$(filter-out --at=rscale=%,$(CROSSED_$(patsubst %/,%,$(dir $*)))),$(CROSSED_$(patsubst %/,%,$(dir $*)))) \
 		> $@ 2>&1; echo "signoff sim exit status $$?" >> $@
+
+# Run the model bench at tt and ss on five mismatch seeds outside the fixed set
+MODEL_SEEDS := 21 22 23 24 25
+MODEL_SEED_CORNERS := tt ss
+# Runs at once, each one ngspice
+MODEL_SEED_JOBS ?= 3
+MODEL_SEED_RUNS := $(foreach corner,$(MODEL_SEED_CORNERS),$(MODEL_SEEDS:%=build/seeds/seed%_$(corner)/model.log))
+
+.PHONY: model-seeds model-seed-runs
+model-seeds: netlists model
+	rm -rf build/seeds
+	$(MAKE) --no-print-directory -j $(MODEL_SEED_JOBS) model-seed-runs
+	PYTHONPATH=. python3 benches/model/seeds.py --runs build/seeds $(MODEL_SEEDS:%=--seed %) \
+		$(MODEL_SEED_CORNERS:%=--corner %)
+
+model-seed-runs: $(MODEL_SEED_RUNS)
+
+# Record signoff's exit status and go on, because the table reports every failed run.
+build/seeds/%/model.log:
+	@mkdir -p $(@D)
+	/usr/bin/time -f "wall=%e user=%U system=%S" -o build/seeds/$*/model.time \
+		env LANE_SEED=$(patsubst seed%,%,$(word 1,$(subst _, ,$*))) signoff sim signoff/bocca_dq.toml model -j 1 \
+		--corner $(word 2,$(subst _, ,$*)) --out build/seeds/$*/model > $@ 2>&1; \
+		echo "signoff sim exit status $$?" >> $@
