@@ -156,11 +156,12 @@ def delays_near(pad, clock, predicted, period):
 
 SIZES = {"vref": 64, "trim_even": 31, "trim_odd": 31, "leg_pu": 128, "leg_pd": 128}
 SINGLES = ("vdd", "ui", "pad_low", "pad_high", "pulse_step", "offset_even", "offset_odd", "offset_sigma",
-           "zq_resistor", "zq_offset", "noise", "jitter")
+           "flip_even", "flip_odd", "zq_resistor", "zq_offset", "noise", "jitter")
 COUNTED = ("pulse_victim", "pulse_aggressor1", "pulse_aggressor2")
+SAMPLED = ("sample_even", "sample_odd")
 ORDER = ("corner", "vdd", "ui", "pad_low", "pad_high", "pulse_step") + COUNTED + (
-    "vref", "trim_even", "trim_odd", "offset_even", "offset_odd", "offset_sigma", "sample", "leg_pu", "leg_pd",
-    "zq_resistor", "zq_offset", "noise", "jitter")
+    "vref", "trim_even", "trim_odd", "offset_even", "offset_odd", "offset_sigma") + SAMPLED + (
+    "flip_even", "flip_odd", "leg_pu", "leg_pd", "zq_resistor", "zq_offset", "noise", "jitter")
 SAMPLE_TAPS, SAMPLE_CODES = 4, 128
 COMMENT_WIDTH = 108
 
@@ -196,13 +197,13 @@ def table_lines(entries, comments=None):
         elif key in COUNTED:
             array = _numbers(key, value)
             lines.append(f"{key} {array.size} " + " ".join(f"{v:.6g}" for v in array))
-        elif key == "sample":
+        elif key in SAMPLED:
             taps = np.asarray(value, dtype=float)
             if taps.shape != (SAMPLE_TAPS, SAMPLE_CODES):
-                raise TableError(f"sample has shape {taps.shape}, not {SAMPLE_TAPS} by {SAMPLE_CODES}")
+                raise TableError(f"{key} has shape {taps.shape}, not {SAMPLE_TAPS} by {SAMPLE_CODES}")
             for tap in range(SAMPLE_TAPS):
-                row = _numbers("sample", taps[tap], SAMPLE_CODES)
-                lines.append(f"sample {tap} " + " ".join(f"{v:.5e}" for v in row))
+                row = _numbers(key, taps[tap], SAMPLE_CODES)
+                lines.append(f"{key} {tap} " + " ".join(f"{v:.5e}" for v in row))
         else:
             lines.append(f"{key} " + " ".join(f"{v:.6g}" for v in _numbers(key, value, SIZES[key])))
     return lines
@@ -221,7 +222,7 @@ def write_table(path, entries, comments=None):
 def read_table(path):
     """A table file as {key: value}: a name for corner, a float for single values, arrays for the rest."""
     entries = {}
-    samples = {}
+    samples = {key: {} for key in SAMPLED}
     seen = set()
     for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
         text = line.split("#", 1)[0].strip()
@@ -229,7 +230,7 @@ def read_table(path):
             continue
         key, *words = text.split()
         where = f"line {number} ({key})"
-        if key != "sample" and key in seen:
+        if key not in SAMPLED and key in seen:
             raise TableError(f"{where}: repeated")
         seen.add(key)
         if key == "corner":
@@ -251,20 +252,22 @@ def read_table(path):
             if values.size < 2 or values[0] != values.size - 1:
                 raise TableError(f"{where}: the count does not match the values")
             entries[key] = values[1:]
-        elif key == "sample":
+        elif key in SAMPLED:
             if values.size != SAMPLE_CODES + 1 or not values[0] in range(SAMPLE_TAPS):
                 raise TableError(f"{where}: needs a tap 0 to {SAMPLE_TAPS - 1} and {SAMPLE_CODES} values")
-            if int(values[0]) in samples:
+            if int(values[0]) in samples[key]:
                 raise TableError(f"{where}: repeated tap")
-            samples[int(values[0])] = values[1:]
+            samples[key][int(values[0])] = values[1:]
         elif key in SIZES:
             if values.size != SIZES[key]:
                 raise TableError(f"{where}: has {values.size} values, not {SIZES[key]}")
             entries[key] = values
         else:
             raise TableError(f"{where}: unknown key")
-    if samples:
-        if sorted(samples) != list(range(SAMPLE_TAPS)):
-            raise TableError(f"sample lines for taps {sorted(samples)}, not 0 to {SAMPLE_TAPS - 1}")
-        entries["sample"] = np.stack([samples[tap] for tap in range(SAMPLE_TAPS)])
+    for key, taps in samples.items():
+        if not taps:
+            continue
+        if sorted(taps) != list(range(SAMPLE_TAPS)):
+            raise TableError(f"{key} lines for taps {sorted(taps)}, not 0 to {SAMPLE_TAPS - 1}")
+        entries[key] = np.stack([taps[tap] for tap in range(SAMPLE_TAPS)])
     return entries

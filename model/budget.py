@@ -18,7 +18,9 @@ TARGET_BER = 1e-12
 
 # Table keys that the budget reads
 KEYS = ("vdd", "ui", "pad_low", "pad_high", "pulse_step", "pulse_victim", "pulse_aggressor1", "pulse_aggressor2",
-        "vref", "trim_even", "trim_odd", "offset_even", "offset_odd", "sample", "leg_pu", "noise", "jitter")
+        "vref", "trim_even", "trim_odd", "offset_even", "offset_odd", "sample_even", "sample_odd", "leg_pu", "noise",
+        "jitter")
+SLICERS = ("even", "odd")
 
 # Grids
 PHASE_STEP = 0.25e-12
@@ -43,6 +45,7 @@ class BudgetError(ValueError):
 class Slicer:
     name: str
     threshold: float
+    instant: float = float("nan")
     ber: float = float("nan")
     early: float = float("nan")
     late: float = float("nan")
@@ -54,8 +57,6 @@ class Slicer:
 
 @dataclass
 class Budget:
-    instant: float
-    phase: float
     delay: float
     noise: float
     jitter: float
@@ -99,8 +100,9 @@ def load(source):
         raise BudgetError(f"pulse step {entries['pulse_step']} s against a UI of {entries['ui']} s")
     if entries["noise"] < 0 or entries["jitter"] < 0:
         raise BudgetError(f"noise {entries['noise']} V and jitter {entries['jitter']} s must not be negative")
-    if np.shape(entries["sample"]) != (table_file.SAMPLE_TAPS, table_file.SAMPLE_CODES):
-        raise BudgetError(f"the sample table has shape {np.shape(entries['sample'])}")
+    for key in table_file.SAMPLED:
+        if np.shape(entries[key]) != (table_file.SAMPLE_TAPS, table_file.SAMPLE_CODES):
+            raise BudgetError(f"the {key} table has shape {np.shape(entries[key])}")
     return entries
 
 
@@ -140,11 +142,12 @@ def thresholds(entries, level, trim_even=0, trim_odd=0):
     return found
 
 
-def sample_instant(entries, coarse, fine):
-    """Sampling instant after the bit's start at the pad at a DQS code, from the sample table (s)."""
+def sample_instants(entries, coarse, fine):
+    """Sampling instants of the even and odd slicers after the bit's start at the pad at a DQS code, each from
+    its own sample table (s)."""
     if coarse not in range(table_file.SAMPLE_TAPS) or fine not in range(table_file.SAMPLE_CODES):
-        raise BudgetError(f"DQS code {coarse}/{fine} is outside the sample table")
-    return float(entries["sample"][coarse][fine])
+        raise BudgetError(f"DQS code {coarse}/{fine} is outside the sample tables")
+    return tuple(float(entries[f"sample_{name}"][coarse][fine]) for name in SLICERS)
 
 
 # Probabilities
@@ -266,8 +269,9 @@ def voltage_point(mixture, sigma, ones, span):
     return low if ones else high
 
 
-def statistical_eye(entries, slicers, instant, phase_step=PHASE_STEP, voltage_step=VOLTAGE_STEP, log=None):
-    """Timing and voltage margins of DQ0's slicers at 1e-12 around the sampling INSTANT (s after the bit's start).
+def statistical_eye(entries, slicers, instants, phase_step=PHASE_STEP, voltage_step=VOLTAGE_STEP, log=None):
+    """Timing and voltage margins of DQ0's slicers at 1e-12, each around its own sampling instant (s after the
+    bit's start), INSTANTS holding one instant per slicer.
 
     Every cursor of the victim other than the main one, and every cursor of both aggressors, is an
     independent, equiprobable 0 or 1 on the table's pulse responses, as the model sums them. The table's
@@ -276,26 +280,53 @@ def statistical_eye(entries, slicers, instant, phase_step=PHASE_STEP, voltage_st
     """
     entries = load(entries)
     ui, step = entries["ui"], entries["pulse_step"]
+    swing = entries["pad_high"] - entries["pad_low"]
+    instants = [float(instant) for instant in np.asarray(instants, dtype=float).reshape(-1)]
+    if len(instants) != len(slicers):
+        raise BudgetError(f"{len(instants)} sampling instants for {len(slicers)} slicers")
+    if not (phase_step > 0 and voltage_step > 0 and all(math.isfinite(instant) for instant in instants)):
+        raise BudgetError(f"bad grid or instant: phase step {phase_step}, voltage step {voltage_step}, "
+                          f"instants {instants}")
+    if entries["jitter"] > 0:
+        phase_step = min(phase_step, entries["jitter"] / 4)
+    delay = bit_start(entries["pulse_victim"], step, ui, swing)
+
+    # Rate the slicers that share an instant together
+    count = 0
+    for instant in sorted(set(instants)):
+        sharing = [slicer for slicer, own in zip(slicers, instants) if own == instant]
+        count = slicer_margins(entries, sharing, instant, delay, phase_step, voltage_step)
+
+    result = Budget(delay=delay, noise=entries["noise"], jitter=entries["jitter"], phases=count, slicers=slicers)
+    figures = [result.timing_margin, result.height] + [value for slicer in slicers for value in
+                                                       (slicer.width, slicer.height, slicer.ber)]
+    if not all(math.isfinite(value) for value in figures):
+        raise BudgetError("a budget figure is not a number")
+    if log:
+        instants_text = ", ".join(f"{slicer.name} {slicer.instant * 1e12:.1f} ps "
+                                  f"({(slicer.instant % ui) / ui:.3f} UI into the bit)" for slicer in slicers)
+        log(f"budget: bit start at the pad {delay * 1e12:.1f} ps after the source, sampling instants "
+            f"{instants_text}, {count} phases at {phase_step * 1e12:.3g} ps")
+    return result
+
+
+def slicer_margins(entries, slicers, instant, delay, phase_step, voltage_step):
+    """Fill in the margins of SLICERS sampled at INSTANT. Returns the number of phases rated."""
+    ui = entries["ui"]
     pad_low = entries["pad_low"]
     swing = entries["pad_high"] - pad_low
-    sigma, jitter = entries["noise"], entries["jitter"]
-    if not (phase_step > 0 and voltage_step > 0 and math.isfinite(instant)):
-        raise BudgetError(f"bad grid or instant: phase step {phase_step}, voltage step {voltage_step}, "
-                          f"instant {instant}")
-    if jitter > 0:
-        phase_step = min(phase_step, jitter / 4)
-    delay = bit_start(entries["pulse_victim"], step, ui, swing)
+    sigma = entries["noise"]
 
     # Sweep a UI either side of the instant, widened for the jitter
     phase = instant - math.floor(instant / ui) * ui
-    weights = jitter_weights(jitter, phase_step)
+    weights = jitter_weights(entries["jitter"], phase_step)
     reach = len(weights) // 2
     count = int(math.ceil(ui / phase_step))
     offsets = np.arange(-count - reach, count + reach + 1)
     phases = phase + offsets * phase_step
     main, others = cursors(entries, delay, phases)
 
-    # Rate both slicers at each phase, keeping the distributions that the jitter mixes at the instant
+    # Rate the slicers at each phase, keeping the distributions that the jitter mixes at the instant
     levels = np.array([slicer.threshold for slicer in slicers])
     rates = np.zeros((len(phases), len(slicers)))
     mixture = []
@@ -313,6 +344,7 @@ def statistical_eye(entries, slicers, instant, phase_step=PHASE_STEP, voltage_st
     centre = count
     positions = phases[reach:len(phases) - reach] - phase
     for column, slicer in enumerate(slicers):
+        slicer.instant = instant
         jittered = np.convolve(rates[:, column], weights, mode="valid")
         slicer.ber = float(jittered[centre])
         if not np.all(np.isfinite(jittered)):
@@ -339,24 +371,16 @@ def statistical_eye(entries, slicers, instant, phase_step=PHASE_STEP, voltage_st
         slicer.top = top - slicer.threshold
         slicer.bottom = slicer.threshold - bottom
         slicer.height = 2 * min(slicer.top, slicer.bottom)
-
-    result = Budget(instant=instant, phase=phase, delay=delay, noise=sigma, jitter=jitter, phases=len(phases),
-                    slicers=slicers)
-    figures = [result.timing_margin, result.height] + [value for slicer in slicers for value in
-                                                       (slicer.width, slicer.height, slicer.ber)]
-    if not all(math.isfinite(value) for value in figures):
-        raise BudgetError("a budget figure is not a number")
-    if log:
-        log(f"budget: bit start at the pad {delay * 1e12:.1f} ps after the source, sampling instant "
-            f"{instant * 1e12:.1f} ps ({phase / ui:.3f} UI into the bit), {len(phases)} phases at "
-            f"{phase_step * 1e12:.3g} ps")
-    return result
+    return len(phases)
 
 
-def read_budget(entries, level, instant, trim_even=0, trim_odd=0, log=None, **grids):
-    """Statistical eye of DQ0's two slicers at the Vref LEVEL and trims, sampled at INSTANT."""
+def read_budget(entries, level, instants, trim_even=0, trim_odd=0, log=None, **grids):
+    """Statistical eye of DQ0's two slicers at the Vref LEVEL and trims, the even slicer sampled at INSTANTS[0]
+    and the odd at INSTANTS[1]. A single instant samples both."""
     entries = load(entries)
-    return statistical_eye(entries, thresholds(entries, level, trim_even, trim_odd), instant, log=log, **grids)
+    if np.ndim(instants) == 0:
+        instants = (instants, instants)
+    return statistical_eye(entries, thresholds(entries, level, trim_even, trim_odd), instants, log=log, **grids)
 
 
 def print_budget(result, log=print):
@@ -425,9 +449,9 @@ def print_energy(rollup, log=print):
 def bench_figures(entries, codes, level, log=print):
     """timing_margin_ui and budget_height_mv of DQ0 at the model bench's trained codes (byte 0)."""
     try:
-        instant = sample_instant(entries, codes["coarse"][0], codes["fine"][0])
+        instants = sample_instants(entries, codes["coarse"][0], codes["fine"][0])
         started = time.process_time()
-        result = read_budget(entries, level, instant, codes["trim_even"][0], codes["trim_odd"][0], log=log)
+        result = read_budget(entries, level, instants, codes["trim_even"][0], codes["trim_odd"][0], log=log)
         print_budget(result, log)
         print_energy(energy_rollup(entries, codes["pu"]), log)
     except (KeyError, IndexError, TypeError) as error:
@@ -444,7 +468,8 @@ def main(argv=None):
     parser.add_argument("tables", help="model table file")
     parser.add_argument("--threshold", type=float, required=True, help="trained Vref level (V)")
     when = parser.add_mutually_exclusive_group(required=True)
-    when.add_argument("--phase", type=float, help="sampling instant after the bit's start at the pad (s)")
+    when.add_argument("--phase", type=float, help="sampling instant of both slicers after the bit's start at the "
+                      "pad (s)")
     when.add_argument("--dqs", type=int, nargs=2, metavar=("COARSE", "FINE"), help="trained DQS code of byte 0")
     parser.add_argument("--trim", type=int, nargs=2, default=(0, 0), metavar=("EVEN", "ODD"), help="trim values")
     parser.add_argument("--pu", type=int, default=65, help="ODT pull-up code")
@@ -456,9 +481,9 @@ def main(argv=None):
     try:
         started = time.process_time()
         entries = load(arguments.tables)
-        instant = arguments.phase if arguments.dqs is None else sample_instant(entries, *arguments.dqs)
+        instants = arguments.phase if arguments.dqs is None else sample_instants(entries, *arguments.dqs)
         print(f"budget: {entries.get('corner', '?')} tables from {arguments.tables}", flush=True)
-        result = read_budget(entries, arguments.threshold, instant, *arguments.trim, log=print,
+        result = read_budget(entries, arguments.threshold, instants, *arguments.trim, log=print,
                              phase_step=arguments.phase_step, voltage_step=arguments.voltage_step)
         print_budget(result)
         measured = None

@@ -25,7 +25,8 @@
 // state, so DQ0 sees 0x1B and 0x66 (DQ1) as the read lane does.
 //
 // The start of a bit at the pad is where the victim's step response, built from its pulse response,
-// first crosses the middle of the swing. The sample table is referred to that instant.
+// first crosses the middle of the swing. The even and odd sample tables are referred to that instant, and
+// the even slicer decides the bits launched with the rising DQS edge.
 
 `timescale 1ps/1ps
 
@@ -112,7 +113,8 @@ module phy_model #(parameter string TABLES = "", parameter string CASE = "") (
   real trim_shift [2][31];
   real table_offset [2];
   real offset_sigma;
-  real sample_ps [4][128];
+  real sample_ps [2][4][128];
+  real flip_ps [2];
   real leg_ohms [2][128];
   real zq_ohms, zq_offset, noise_sigma, jitter_ps;
 
@@ -138,7 +140,7 @@ module phy_model #(parameter string TABLES = "", parameter string CASE = "") (
   string words [$];
   string source;
   int    line_number;
-  int    seen [32];
+  int    seen [40];
 
   // Live bit lines and the pattern runs used by the eye functions
   bit         history [LINES][HISTORY];
@@ -151,10 +153,10 @@ module phy_model #(parameter string TABLES = "", parameter string CASE = "") (
 
   // Sampling phase caches of the bytes
   localparam int MAX_TAPS = HISTORY / 2;
-  real tap [2][3][MAX_TAPS];
-  real slope [2][3][MAX_TAPS];
-  real cached_instant [2];
-  int  cached_lead [2];
+  real tap [2][2][3][MAX_TAPS];
+  real slope [2][2][3][MAX_TAPS];
+  real cached_instant [2][2];
+  int  cached_lead [2][2];
 
   // Eye of the last pattern run
   real lowest_one, highest_zero;
@@ -264,22 +266,32 @@ module phy_model #(parameter string TABLES = "", parameter string CASE = "") (
     for (int i = 0; i < count; i++) response[which][i] = value(i + 2);
   endfunction
 
-  function automatic int table_slot(string key);
-    string names [22] = '{"corner", "vdd", "ui", "pad_low", "pad_high", "pulse_step", "pulse_victim",
+  localparam int TABLE_KEYS = 25;
+
+  function automatic string table_key(int slot);
+    string names [TABLE_KEYS] = '{"corner", "vdd", "ui", "pad_low", "pad_high", "pulse_step", "pulse_victim",
       "pulse_aggressor1", "pulse_aggressor2", "vref", "trim_even", "trim_odd", "offset_even", "offset_odd",
-      "offset_sigma", "sample", "leg_pu", "leg_pd", "zq_resistor", "zq_offset", "noise", "jitter"};
-    for (int i = 0; i < 22; i++)
-      if (key == names[i]) return i;
+      "offset_sigma", "sample_even", "sample_odd", "flip_even", "flip_odd", "leg_pu", "leg_pd", "zq_resistor",
+      "zq_offset", "noise", "jitter"};
+    return names[slot];
+  endfunction
+
+  function automatic int table_slot(string key);
+    for (int i = 0; i < TABLE_KEYS; i++)
+      if (key == table_key(i)) return i;
     return -1;
   endfunction
 
-  // Seen slots follow the key list, except that the four sample lines take 15 to 18
+  // Seen slots follow the key list, and each sample table's four tap lines take four slots after it
+  function automatic int tap_slot(int parity, int coarse);
+    return TABLE_KEYS + 4 * parity + coarse;
+  endfunction
+
   function automatic void table_line(string key);
     int slot = table_slot(key);
     int coarse;
     if (slot < 0) $fatal(1, "%s:%0d: unknown key '%s'", source, line_number, key);
-    if (slot < 15) once(slot);
-    else if (slot > 15) once(slot + 3);
+    if (slot != 15 && slot != 16) once(slot);
     case (slot)
       0: begin
         expect_values(1);
@@ -301,20 +313,21 @@ module phy_model #(parameter string TABLES = "", parameter string CASE = "") (
       end
       12, 13: table_offset[slot - 12] = scalar();
       14: offset_sigma = scalar();
-      15: begin
-        if (words.size() < 2) $fatal(1, "%s:%0d: sample has no coarse tap", source, line_number);
+      15, 16: begin
+        if (words.size() < 2) $fatal(1, "%s:%0d: %s has no coarse tap", source, line_number, key);
         coarse = whole(1, 0, 3);
-        once(15 + coarse);
+        once(tap_slot(slot - 15, coarse));
         expect_values(129);
-        for (int i = 0; i < 128; i++) sample_ps[coarse][i] = value(i + 2) * 1e12;
+        for (int i = 0; i < 128; i++) sample_ps[slot - 15][coarse][i] = value(i + 2) * 1e12;
       end
-      16, 17: begin
+      17, 18: flip_ps[slot - 17] = scalar() * 1e12;
+      19, 20: begin
         expect_values(128);
-        for (int i = 0; i < 128; i++) leg_ohms[slot - 16][i] = value(i + 1);
+        for (int i = 0; i < 128; i++) leg_ohms[slot - 19][i] = value(i + 1);
       end
-      18: zq_ohms = scalar();
-      19: zq_offset = scalar();
-      20: noise_sigma = scalar();
+      21: zq_ohms = scalar();
+      22: zq_offset = scalar();
+      23: noise_sigma = scalar();
       default: jitter_ps = scalar() * 1e12;
     endcase
   endfunction
@@ -412,12 +425,12 @@ module phy_model #(parameter string TABLES = "", parameter string CASE = "") (
   endfunction
 
   function automatic void check_tables();
-    string names [25] = '{"corner", "vdd", "ui", "pad_low", "pad_high", "pulse_step", "pulse_victim",
-      "pulse_aggressor1", "pulse_aggressor2", "vref", "trim_even", "trim_odd", "offset_even", "offset_odd",
-      "offset_sigma", "sample 0", "sample 1", "sample 2", "sample 3", "leg_pu", "leg_pd", "zq_resistor",
-      "zq_offset", "noise", "jitter"};
-    for (int i = 0; i < 25; i++)
-      assert (seen[i] != 0) else $fatal(1, "%s: no %s line", source, names[i]);
+    for (int i = 0; i < TABLE_KEYS; i++)
+      if (i != 15 && i != 16) assert (seen[i] != 0) else $fatal(1, "%s: no %s line", source, table_key(i));
+    for (int parity = 0; parity < 2; parity++)
+      for (int coarse = 0; coarse < 4; coarse++)
+        assert (seen[tap_slot(parity, coarse)] != 0)
+          else $fatal(1, "%s: no %s %0d line", source, table_key(15 + parity), coarse);
 
     assert (corner == "tt" || corner == "ss" || corner == "ff") else $fatal(1, "%s: corner '%s'", source, corner);
     assert (vdd > 0.3 && vdd < 1.5) else $fatal(1, "%s: vdd %g V", source, vdd);
@@ -444,10 +457,30 @@ module phy_model #(parameter string TABLES = "", parameter string CASE = "") (
     end
     assert (finite(table_offset[0]) && finite(table_offset[1]) && offset_sigma >= 0.0 && offset_sigma < 0.2)
       else $fatal(1, "%s: offsets %g, %g, sigma %g", source, table_offset[0], table_offset[1], offset_sigma);
+    for (int parity = 0; parity < 2; parity++) begin
+      for (int coarse = 0; coarse < 4; coarse++)
+        for (int fine = 0; fine < 128; fine++) begin
+          assert (finite(sample_ps[parity][coarse][fine]) && sample_ps[parity][coarse][fine] > -10000.0
+                  && sample_ps[parity][coarse][fine] < 10000.0)
+            else $fatal(1, "%s: %s %0d/%0d is %g ps", source, table_key(15 + parity), coarse, fine,
+                        sample_ps[parity][coarse][fine]);
+          assert (fine == 0 || sample_ps[parity][coarse][fine] > sample_ps[parity][coarse][fine - 1])
+            else $fatal(1, "%s: %s does not rise with the fine code at %0d/%0d", source, table_key(15 + parity),
+                        coarse, fine);
+        end
+      assert (finite(flip_ps[parity]) && flip_ps[parity] > -ui_ps / 4.0 && flip_ps[parity] < ui_ps / 4.0)
+        else $fatal(1, "%s: %s is %g ps, beyond a quarter UI of the clock edge", source, table_key(17 + parity),
+                    flip_ps[parity]);
+    end
+
+    // The odd slicer decides the bit after the even slicer's, so its instant must stay within half a UI of the
+    // even one's at every code, or the decisions of a byte would come out of order
     for (int coarse = 0; coarse < 4; coarse++)
       for (int fine = 0; fine < 128; fine++)
-        assert (finite(sample_ps[coarse][fine]) && sample_ps[coarse][fine] > -10000.0 && sample_ps[coarse][fine] < 10000.0)
-          else $fatal(1, "%s: sample %0d/%0d is %g ps", source, coarse, fine, sample_ps[coarse][fine]);
+        assert (sample_ps[1][coarse][fine] - sample_ps[0][coarse][fine] < ui_ps / 2.0
+                && sample_ps[0][coarse][fine] - sample_ps[1][coarse][fine] < ui_ps / 2.0)
+          else $fatal(1, "%s: the even and odd sampling instants at %0d/%0d are %g and %g ps, half a UI or more apart",
+                      source, coarse, fine, sample_ps[0][coarse][fine], sample_ps[1][coarse][fine]);
     for (int side = 0; side < 2; side++)
       for (int i = 0; i < 128; i++)
         assert (finite(leg_ohms[side][i]) && leg_ohms[side][i] > 0.0)
@@ -555,25 +588,26 @@ module phy_model #(parameter string TABLES = "", parameter string CASE = "") (
     return shaped(n, pad_low + sum);
   endfunction
 
-  // Responses of byte b at its present sampling phase, and their slopes for the jitter
-  function automatic void cache_taps(int b, real instant);
+  // Responses of one slicer phase of byte b at its present sampling instant, and their slopes for the jitter
+  function automatic void cache_taps(int b, int parity, real instant);
     real position = instant + delay_ps;
     real phase = position - $floor(position / ui_ps) * ui_ps;
     real tau;
-    cached_instant[b] = instant;
-    cached_lead[b] = int'($floor(position / ui_ps));
+    cached_instant[b][parity] = instant;
+    cached_lead[b][parity] = int'($floor(position / ui_ps));
     for (int which = 0; which < 3; which++)
       for (int m = 0; m < taps; m++) begin
         tau = phase + m * ui_ps;
-        tap[b][which][m] = response_at(which, tau);
-        slope[b][which][m] = 0.5 * (response_at(which, tau + 1.0) - response_at(which, tau - 1.0));
+        tap[b][parity][which][m] = response_at(which, tau);
+        slope[b][parity][which][m] = 0.5 * (response_at(which, tau + 1.0) - response_at(which, tau - 1.0));
       end
   endfunction
 
   // DQ n's pad at decision k of its byte, the sampling instant moved by JITTER (ps), from the live lines
   function automatic real live_voltage(int n, int k, real jitter);
     int b = n / 8;
-    int last = k + cached_lead[b];
+    int parity = k & 1;
+    int last = k + cached_lead[b][parity];
     int left = left_line(n);
     int right = right_line(n);
     int index;
@@ -585,16 +619,16 @@ module phy_model #(parameter string TABLES = "", parameter string CASE = "") (
     for (int m = 0; m < taps; m++) begin
       index = (last - m) & (HISTORY - 1);
       if (history[n][index]) begin
-        sum += tap[b][0][m];
-        rate += slope[b][0][m];
+        sum += tap[b][parity][0][m];
+        rate += slope[b][parity][0][m];
       end
       if (history[left][index]) begin
-        sum += tap[b][1][m];
-        rate += slope[b][1][m];
+        sum += tap[b][parity][1][m];
+        rate += slope[b][parity][1][m];
       end
       if (history[right][index]) begin
-        sum += tap[b][2][m];
-        rate += slope[b][2][m];
+        sum += tap[b][parity][2][m];
+        rate += slope[b][parity][2][m];
       end
     end
     return shaped(n, pad_low + sum + jitter * rate);
@@ -614,13 +648,21 @@ module phy_model #(parameter string TABLES = "", parameter string CASE = "") (
   endfunction
 
   // Pad instant of byte b's decisions after its DQS edge, at the present codes (ps)
-  function automatic real sample_instant(int b);
-    return sample_ps[dqs_coarse[b]][dqs_fine[b]] + skew_ps[b];
+  function automatic real sample_instant(int b, int parity);
+    return sample_ps[parity][dqs_coarse[b]][dqs_fine[b]] + skew_ps[b];
+  endfunction
+
+  // First decision of byte b due at or after the present time, the even and odd instants taken in turn
+  function automatic int first_decision(int b);
+    real latest = (sample_instant(b, 0) > sample_instant(b, 1)) ? sample_instant(b, 0) : sample_instant(b, 1);
+    int k = int'($floor(($realtime - 0.5 - latest) / ui_ps));
+    while (k * ui_ps + sample_instant(b, k & 1) < $realtime - 0.5) k++;
+    return k;
   endfunction
 
   // Noise-free eye of DQ n's PRBS7 at its sampling instant, for one slicer
   function automatic void run_eye(int n, int parity);
-    real instant = sample_instant(n / 8);
+    real instant = sample_instant(n / 8, parity);
     int shift = int'($floor(instant / ui_ps));
     real phase = instant - shift * ui_ps;
     real level;
@@ -747,8 +789,7 @@ module phy_model #(parameter string TABLES = "", parameter string CASE = "") (
     for (int stream = 0; stream < SETUP; stream++) rng[stream] = seed_of(stream) ^ (64'(seed) * 64'h2545_F491_4F6C_DD1D);
 
     // Live lines, and byte caches that the first decision fills
-    cached_instant[0] = -1e30;
-    cached_instant[1] = -1e30;
+    foreach (cached_instant[b, parity]) cached_instant[b][parity] = -1e30;
     for (int line = 0; line < LINES; line++) begin
       lfsr[line] = start_state(line);
       next_bit[line] = 0;
@@ -787,12 +828,12 @@ module phy_model #(parameter string TABLES = "", parameter string CASE = "") (
       if (missing_dqs[b]) begin
         wait (phy_rst_n !== 1'b1);
       end else begin
-        k = int'($ceil(($realtime - sample_instant(b)) / ui_ps));
+        k = first_decision(b);
         while (phy_rst_n === 1'b1) begin
           // Skip the edges that a shorter delay has swallowed
-          sample = sample_instant(b);
-          if (sample != cached_instant[b]) cache_taps(b, sample);
-          if (k * ui_ps + sample < $realtime - 0.5) k = int'($ceil(($realtime - sample) / ui_ps));
+          if (k * ui_ps + sample_instant(b, k & 1) < $realtime - 0.5) k = first_decision(b);
+          sample = sample_instant(b, k & 1);
+          if (sample != cached_instant[b][k & 1]) cache_taps(b, k & 1, sample);
           instant = k * ui_ps + sample;
           /* verilator lint_off ZERODLY */
           #(instant - $realtime);

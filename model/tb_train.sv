@@ -74,6 +74,8 @@ module tb_train;
     for (int b = 0; b < 2; b++) begin
       read_register(b == 0 ? ADDR_DQS0 : ADDR_DQS1, value);
       $display("tb_train: dqs byte=%0d coarse=%0d fine=%0d", b, value[9:8], value[6:0]);
+      for (int parity = 0; parity < 2; parity++)
+        $display("tb_train: sampling byte=%0d parity=%0d instant_ps=%.3f", b, parity, u_model.sample_instant(b, parity));
     end
     read_register(ADDR_SLIP, value);
     $display("tb_train: slip byte0=%0d byte1=%0d word_offset0=%0d word_offset1=%0d", value[3:0], value[7:4],

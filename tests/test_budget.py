@@ -55,8 +55,9 @@ def table(victim, noise=0.0, jitter=0.0, offsets=(0.0, 0.0), aggressor=None):
         "vref": np.linspace(0.40, 0.65, 64),
         "trim_even": np.linspace(-0.06, 0.06, 31), "trim_odd": np.linspace(-0.09, 0.09, 31),
         "offset_even": offsets[0], "offset_odd": offsets[1], "offset_sigma": 0.01,
-        "sample": 300 * PS + np.arange(4)[:, None] * 120 * PS + np.arange(128)[None, :] * 2 * PS,
-        "leg_pu": leg, "leg_pd": leg, "zq_resistor": 240.0, "zq_offset": 0.0, "noise": noise, "jitter": jitter,
+        "sample_even": 300 * PS + np.arange(4)[:, None] * 120 * PS + np.arange(128)[None, :] * 2 * PS,
+        "sample_odd": 312 * PS + np.arange(4)[:, None] * 120 * PS + np.arange(128)[None, :] * 2 * PS,
+        "flip_even": -5 * PS, "flip_odd": -6 * PS, "leg_pu": leg, "leg_pd": leg, "zq_resistor": 240.0, "zq_offset": 0.0, "noise": noise, "jitter": jitter,
     }
 
 
@@ -85,6 +86,49 @@ def test_early_and_late_edges_are_not_swapped():
     slicer = run(table(flat_top()), instant=2 * UI + 20.1 * PS).slicers[0]
     assert slicer.early == pytest.approx(20.1 * PS, abs=0.2 * PS)
     assert slicer.late == pytest.approx(49.9 * PS, abs=0.2 * PS)
+
+
+@pytest.mark.parametrize("instants", [(20.1, 45.1), (45.1, 20.1)])
+def test_each_slicer_at_its_own_instant(instants):
+    print(f"even sampled {instants[0]:.1f} ps and odd {instants[1]:.1f} ps into a 70 ps eye")
+    result = run(table(flat_top()), instant=tuple(2 * UI + value * PS for value in instants))
+    for slicer, value in zip(result.slicers, instants):
+        assert slicer.instant == pytest.approx(2 * UI + value * PS)
+        assert slicer.early == pytest.approx(value * PS, abs=0.2 * PS)
+        assert slicer.late == pytest.approx(70 * PS - value * PS, abs=0.2 * PS)
+        assert slicer.width == pytest.approx(70 / 125, abs=0.25 / 125)
+
+
+def test_instants_must_match_the_slicers():
+    print("three instants for two slicers, or an instant that is not a number, fail")
+    with pytest.raises(budget.BudgetError):
+        run(table(flat_top()), instant=(20 * PS, 30 * PS, 40 * PS))
+    with pytest.raises(budget.BudgetError):
+        run(table(flat_top()), instant=(20 * PS, float("nan")))
+
+
+@pytest.mark.parametrize("coarse, fine", [(0, 0), (2, 54), (3, 127)])
+def test_sample_instants_come_from_their_own_tables(coarse, fine):
+    print(f"at DQS {coarse}/{fine} the even table gives 12 ps less than the odd one")
+    even, odd = budget.sample_instants(table(flat_top()), coarse, fine)
+    assert even == pytest.approx((300 + 120 * coarse + 2 * fine) * PS)
+    assert odd == pytest.approx((312 + 120 * coarse + 2 * fine) * PS)
+    with pytest.raises(budget.BudgetError):
+        budget.sample_instants(table(flat_top()), 4, 0)
+
+
+def test_bench_samples_each_slicer_from_its_own_table():
+    print("DQS 1/10 puts the even slicer 20 ps and the odd 45 ps into the bit: their early margins follow")
+    entries = table(flat_top())
+    shift = 1 * 120 * PS + 10 * 2 * PS
+    entries["sample_even"] = entries["sample_even"] - (300 * PS + shift) + 2 * UI + 20.1 * PS
+    entries["sample_odd"] = entries["sample_odd"] - (312 * PS + shift) + 2 * UI + 45.1 * PS
+    codes = {"coarse": [1, 0], "fine": [10, 0], "trim_even": [0] * 16, "trim_odd": [0] * 16, "pu": 65}
+    lines = []
+    budget.bench_figures(entries, codes, MIDDLE, log=lines.append)
+    even = next(line for line in lines if "even slicer at" in line)
+    odd = next(line for line in lines if "odd slicer at" in line)
+    assert "(20.1 ps early" in even and "(45.1 ps early" in odd
 
 
 @pytest.mark.parametrize("cursor, side", [(0.05, "post"), (0.08, "post"), (0.05, "pre")])

@@ -20,6 +20,13 @@ PAD_LOW, PAD_HIGH = 0.32, 0.70
 RAMP_START, RAMP = 200e-12, 100e-12
 SAMPLE_AFTER = 60e-12
 
+# The odd slicer samples 7 ps after the even one, and the line adds 1 ps a fine code and 100 ps a tap
+ODD_LATER = 7e-12
+
+
+def sample_table(at_zero):
+    return at_zero + np.arange(4)[:, None] * 100e-12 + np.arange(128)[None, :] * 1e-12
+
 TOP = """`timescale 1ps/1ps
 module reader_top;
   logic clk_1g, zq_comp_pu, zq_comp_pd;
@@ -33,7 +40,8 @@ module reader_top;
   );
   initial begin
     wait (model.loaded);
-    $display("reader: delay_ps=%.3f middle=%.6f", model.delay_ps, model.eye_middle(0, 0));
+    $display("reader: delay_ps=%.3f middle=%.6f top=%.6f top_odd=%.6f even_ps=%.3f odd_ps=%.3f", model.delay_ps,
+             model.eye_middle(0, 0), model.eye_top(0, 0), model.eye_top(0, 1), model.sample_instant(0, 0), model.sample_instant(0, 1));
     $finish;
   end
 endmodule
@@ -49,7 +57,8 @@ def entries():
         "pulse_victim": step - late, "pulse_aggressor1": np.zeros(800), "pulse_aggressor2": np.zeros(800),
         "vref": np.linspace(0.371, 0.63, 64), "trim_even": np.arange(-15, 16) * 3e-3,
         "trim_odd": np.arange(-15, 16) * 3e-3, "offset_even": 0.004, "offset_odd": -0.002, "offset_sigma": 0.01,
-        "sample": np.full((4, 128), SAMPLE_AFTER), "leg_pu": np.full(128, 240.0), "leg_pd": np.full(128, 250.0),
+        "sample_even": sample_table(SAMPLE_AFTER), "sample_odd": sample_table(SAMPLE_AFTER + ODD_LATER),
+        "flip_even": -5e-12, "flip_odd": -6e-12, "leg_pu": np.full(128, 240.0), "leg_pd": np.full(128, 250.0),
         "zq_resistor": 240.0, "zq_offset": 0.002, "noise": 1.5e-3, "jitter": 1e-12,
     }
 
@@ -85,6 +94,8 @@ def derived(done):
 def test_good_table_gives_bit_start_and_eye_middle(reader, tmp_path):
     values = derived(reader(good_table(tmp_path)))
     assert values["delay_ps"] == pytest.approx(250.0, abs=0.5)
+    assert values["even_ps"] == pytest.approx(60.0, abs=1e-6)
+    assert values["odd_ps"] == pytest.approx(67.0, abs=1e-6)
 
     # Sampled 60 ps into each bit, every bit has settled to its level
     assert values["middle"] == pytest.approx(0.5 * (PAD_LOW + PAD_HIGH), abs=1e-4)
@@ -100,6 +111,33 @@ def test_asymmetric_eye_moves_its_middle(reader, tmp_path):
     assert values["middle"] == pytest.approx(PAD_LOW + half * 0.8, abs=1e-4)
 
 
+@pytest.mark.parametrize("odd_later, share", [(-40e-12, 0.7), (5e-12, 1.0), (40e-12, 0.75)])
+def test_each_slicer_samples_at_its_own_instant(reader, tmp_path, odd_later, share):
+    print(f"the odd slicer sampled {odd_later * 1e12:+.0f} ps from the even one, inside the victim's ramp or not")
+    values = entries()
+    values["sample_odd"] = sample_table(SAMPLE_AFTER + odd_later)
+    found = derived(reader(table_file.write_table(tmp_path / "odd.txt", values)))
+    assert found["odd_ps"] == pytest.approx((SAMPLE_AFTER + odd_later) * 1e12, abs=1e-6)
+
+    # A lone one has risen 70 % of its ramp 20 ps after the bit's start, is whole from 50 to 75 ps, and has fallen
+    # by a quarter at 100 ps; the even slicer keeps its 60 ps
+    expected = PAD_LOW + share * (PAD_HIGH - PAD_LOW)
+    assert found["top_odd"] == pytest.approx(expected, abs=1e-4)
+    assert found["top"] == pytest.approx(PAD_HIGH, abs=1e-4)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"sample_odd": sample_table(SAMPLE_AFTER + 63e-12)}, "half a UI or more apart"),
+    ({"sample_even": sample_table(SAMPLE_AFTER + 63e-12)[:, ::-1].copy()}, "does not rise with the fine code"),
+    ({"flip_even": -32e-12}, "beyond a quarter UI"),
+])
+def test_sampling_tables_out_of_order_fail(reader, tmp_path, change, message):
+    print(f"sampling tables that fail their checks: {message}")
+    done = reader(table_file.write_table(tmp_path / "bad.txt", {**entries(), **change}))
+    assert done.returncode != 0
+    assert message in done.stdout + done.stderr
+
+
 def test_missing_table_fails(reader, tmp_path):
     done = reader(tmp_path / "absent.txt")
     assert done.returncode != 0
@@ -113,6 +151,9 @@ def test_missing_table_fails(reader, tmp_path):
     (("leg_pd", "leg_pd " + " ".join(["250"] * 127 + ["-1"])), "leg resistance"),
     (("noise", "noise 0.0015\nnoise_floor 1"), "unknown key"),
     (("jitter", ""), "no jitter line"),
+    (("sample_odd", ""), "no sample_odd 0 line"),
+    (("sample_even", "sample 0 " + " ".join(["1e-10"] * 128)), "unknown key 'sample'"),
+    (("flip_odd", "flip_odd 4e-11"), "beyond a quarter UI"),
 ])
 def test_garbled_table_fails(reader, tmp_path, bad, message):
     key, replacement = bad
@@ -175,6 +216,26 @@ def test_eye_at_a_low_threshold(tmp_path):
     assert found.bottom == pytest.approx(0.1, abs=1e-3)
 
 
+@pytest.mark.parametrize("levels", [(0.6, 0.45), (0.45, 0.6)])
+def test_eyes_at_each_slicers_threshold(tmp_path, levels):
+    print(f"slicers at {levels[0]} and {levels[1]} V: the one at 0.6 V sets both the height and the width")
+    thresholds = dict(zip(("even", "odd"), levels))
+    eyes, height, width = run.slicer_eyes(trapezoid(tmp_path / "pad.txt"), thresholds)
+    high = "even" if levels[0] > levels[1] else "odd"
+    low = "odd" if high == "even" else "even"
+    assert eyes[high].height == pytest.approx(0.2, abs=2e-3) and eyes[low].height == pytest.approx(0.3, abs=2e-3)
+    assert height == pytest.approx(0.2, abs=2e-3)
+    assert width == eyes[high].width < eyes[low].width
+
+
+def test_eyes_without_thresholds_fail(tmp_path):
+    path = trapezoid(tmp_path / "pad.txt")
+    with pytest.raises(run.ModelError):
+        run.slicer_eyes(path, {})
+    with pytest.raises(run.ModelError):
+        run.slicer_eyes(path, {"even": 0.5, "odd": float("nan")})
+
+
 def test_waveform_missing_short_or_garbled_fails(tmp_path):
     with pytest.raises(run.ModelError):
         run.pad_eye(tmp_path / "absent.txt", 0.5)
@@ -192,7 +253,9 @@ def log_text(failures=0, drop=None, extra=None):
     lines = ["tb_train: start at 46000 ps",
              "tb_train: result done=1 fail=0 cause=0 step=7 word_clocks=152558 sim_ns=305165",
              "tb_train: zq pu_code=64 pd_code=70", "tb_train: vref byte0=35 byte1=33",
-             "tb_train: dqs byte=0 coarse=0 fine=79", "tb_train: dqs byte=1 coarse=1 fine=12",
+             "tb_train: dqs byte=0 coarse=0 fine=79", "tb_train: sampling byte=0 parity=0 instant_ps=431.700",
+             "tb_train: sampling byte=0 parity=1 instant_ps=429.950", "tb_train: dqs byte=1 coarse=1 fine=12",
+             "tb_train: sampling byte=1 parity=0 instant_ps=470.125", "tb_train: sampling byte=1 parity=1 instant_ps=468.500",
              "tb_train: slip byte0=8 byte1=7 word_offset0=6 word_offset1=2"]
     for dq in range(16):
         for parity in (0, 1):
@@ -216,6 +279,12 @@ def test_log_gives_codes():
     assert codes["slip"] == [8, 7]
 
 
+def test_log_gives_each_slicers_sampling_instant():
+    sampling = run.parse_log(log_text())["sampling"]
+    assert sampling[(0, 0)] == pytest.approx(431.7e-12) and sampling[(0, 1)] == pytest.approx(429.95e-12)
+    assert sampling[(1, 0)] == pytest.approx(470.125e-12) and sampling[(1, 1)] == pytest.approx(468.5e-12)
+
+
 def test_log_gives_window_tops():
     slicers = run.parse_log(log_text())["slicers"]
     assert slicers[(0, 0)]["top"] == pytest.approx(0.621) and slicers[(15, 1)]["top"] == pytest.approx(0.621)
@@ -226,6 +295,9 @@ def test_log_gives_window_tops():
     ("result", None),
     ("dq=15 parity=1", None),
     ("dqs byte=1", None),
+    ("byte=0 parity=1 instant", None),
+    (None, "tb_train: sampling byte=0 parity=0 instant_ps=431.700"),
+    (None, "tb_train: sampling byte=2 parity=0 instant_ps=431.700"),
     (None, "tb_train: something else"),
 ])
 def test_incomplete_or_unknown_log_fails(drop, extra):

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -186,7 +188,9 @@ def entries():
         "pulse_victim": np.linspace(0, 0.3, 50), "pulse_aggressor1": np.zeros(50), "pulse_aggressor2": np.ones(50),
         "vref": np.linspace(0.37, 0.63, 64), "trim_even": np.linspace(-0.08, 0.09, 31),
         "trim_odd": np.linspace(-0.1, 0.1, 31), "offset_even": 0.004, "offset_odd": -0.0025, "offset_sigma": 0.011,
-        "sample": 300 * PS + np.arange(512).reshape(4, 128) * 1.2 * PS, "leg_pu": np.linspace(15000, 150, 128),
+        "sample_even": 300 * PS + np.arange(512).reshape(4, 128) * 1.2 * PS,
+        "sample_odd": 296 * PS + np.arange(512).reshape(4, 128) * 1.2 * PS, "flip_even": -4.8 * PS,
+        "flip_odd": -6.6 * PS, "leg_pu": np.linspace(15000, 150, 128),
         "leg_pd": np.linspace(14000, 140, 128), "zq_resistor": 240.0, "noise": 1.5e-3, "jitter": 1 * PS,
     }
 
@@ -196,11 +200,13 @@ def test_table_round_trip(tmp_path):
     path = tables.write_table(tmp_path / "t.txt", entries(), {None: ["generated"], "noise": ["assumed"]})
     text = path.read_text()
     assert text.startswith("# generated\n")
-    assert "\nsample 3 " in text and "\npulse_victim 50 " in text
+    assert "\nsample_even 3 " in text and "\nsample_odd 0 " in text and "\npulse_victim 50 " in text
     back = tables.read_table(path)
     assert back["corner"] == "tt"
-    assert back["sample"].shape == (4, 128)
-    assert back["sample"][2][5] == pytest.approx((300 + 261 * 1.2) * PS, rel=1e-5)
+    assert back["sample_even"].shape == (4, 128) and back["sample_odd"].shape == (4, 128)
+    assert back["sample_even"][2][5] == pytest.approx((300 + 261 * 1.2) * PS, rel=1e-5)
+    assert back["sample_odd"][2][5] == pytest.approx((296 + 261 * 1.2) * PS, rel=1e-5)
+    assert back["flip_even"] == pytest.approx(-4.8 * PS) and back["flip_odd"] == pytest.approx(-6.6 * PS)
     assert back["pulse_victim"][-1] == pytest.approx(0.3)
     assert back["trim_odd"][0] == pytest.approx(-0.1)
     assert back["leg_pd"][127] == pytest.approx(140)
@@ -209,7 +215,8 @@ def test_table_round_trip(tmp_path):
 
 def test_table_writer_refuses_wrong_sizes():
     print("63 Vref codes, a NaN leg or a 3-tap sample table must fail")
-    for key, value in (("vref", np.zeros(63)), ("leg_pu", np.full(128, np.nan)), ("sample", np.zeros((3, 128)))):
+    for key, value in (("vref", np.zeros(63)), ("leg_pu", np.full(128, np.nan)), ("sample_odd", np.zeros((3, 128))),
+                       ("flip_even", np.nan)):
         broken = entries()
         broken[key] = value
         with pytest.raises(tables.TableError):
@@ -220,7 +227,9 @@ def test_table_writer_refuses_wrong_sizes():
 
 @pytest.mark.parametrize("garble", [
     lambda text: text.replace("pulse_victim 50 ", "pulse_victim 49 "),
-    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("sample 2 ")),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("sample_odd 2 ")),
+    lambda text: text.replace("sample_even 1 ", "sample_even 0 "),
+    lambda text: text.replace("sample_even 1 ", "sample 1 "),
     lambda text: text.replace("offset_even 0.004", "offset_even 0.004 0.005"),
     lambda text: text.replace("jitter 1e-12", "jitter one"),
     lambda text: text + "vdd 0.7\n",
@@ -325,7 +334,8 @@ def test_case_table_for_the_logic_bench():
     assert np.all(np.diff(table["vref"]) > 0)
     assert np.all(np.diff(table["trim_even"]) > 0) and np.all(np.diff(table["trim_odd"]) > 0)
     assert table["trim_even"][15] == 0 and table["trim_odd"][15] == 0
-    assert np.all(np.diff(table["sample"], axis=1) > 0)
+    assert np.all(np.diff(table["sample_even"], axis=1) > 0) and np.all(np.diff(table["sample_odd"], axis=1) > 0)
+    assert abs(table["flip_even"]) < 30 * PS and abs(table["flip_odd"]) < 30 * PS
     assert np.all(np.diff(table["leg_pu"]) < 0) and np.all(np.diff(table["leg_pd"]) < 0)
     assert table["pulse_victim"].max() > 0.5 * (table["pad_high"] - table["pad_low"])
 
@@ -540,3 +550,135 @@ def test_seed_offsets_of_missing_repeated_or_garbled_logs_fail():
         bench.seed_offsets(logs[:-1] + [logs[-1].replace(" 0.7 0.0", " 0.36 0.34")], 0.7)
     with pytest.raises(spice.SimulationError):
         bench.seed_offsets(logs[:-1] + [logs[-1].replace("vref 0.518", "")], 0.7)
+
+
+# Trims that null the offsets, for the vernier
+
+def trim_thresholds(offset, first_step=10e-3, step=5.5e-3):
+    """{code: threshold - Vref} of a slicer with OFFSET at trim 0, a first step of FIRST_STEP and STEP after it."""
+    from benches.model import tables as bench
+    return {code: offset + np.sign(code) * (first_step + (abs(code) - 1) * step) if code else offset
+            for code in bench.TRIMS}
+
+
+@pytest.mark.parametrize("even, odd, codes", [(13.3e-3, 19.3e-3, (-2, -3)), (19.3e-3, 13.3e-3, (-3, -2)),
+                                              (-13.3e-3, 4.3e-3, (2, 0)), (-60e-3, 70e-3, (10, -12))])
+def test_null_trims_of_known_offsets(even, odd, codes):
+    print(f"offsets {even * 1e3:+.1f} and {odd * 1e3:+.1f} mV null at trims {codes[0]:+d} and {codes[1]:+d}")
+    from benches.model import tables as bench
+    nulled = bench.null_trims({"even": trim_thresholds(even), "odd": trim_thresholds(odd)})
+    assert (nulled["even"][0], nulled["odd"][0]) == codes
+    for slicer, offset in (("even", even), ("odd", odd)):
+        code, residual = nulled[slicer]
+        assert residual == pytest.approx(trim_thresholds(offset)[code], abs=1e-12)
+        assert abs(residual) <= 10e-3 / 2 + 1e-12
+
+
+@pytest.mark.parametrize("offset", [95e-3, -95e-3])
+def test_null_trims_beyond_the_reach_fail(offset):
+    print(f"an offset of {offset * 1e3:+.0f} mV lies beyond a reach of 87 mV and must fail")
+    from benches.model import tables as bench
+    with pytest.raises(bench.TablesError, match="beyond the trim reach"):
+        bench.null_trims({"even": trim_thresholds(0.0), "odd": trim_thresholds(offset)})
+
+
+def test_null_trims_of_missing_or_garbled_thresholds_fail():
+    print("a missing code, a missing slicer or a NaN threshold must fail")
+    from benches.model import tables as bench
+    short = trim_thresholds(0.0)
+    del short[7]
+    garbled = trim_thresholds(0.0)
+    garbled[-3] = float("nan")
+    for thresholds in ({"even": short, "odd": trim_thresholds(0.0)}, {"even": trim_thresholds(0.0)},
+                       {"even": trim_thresholds(0.0), "odd": garbled}):
+        with pytest.raises(bench.TablesError):
+            bench.null_trims(thresholds)
+
+
+# Vernier on each slicer's own threshold
+
+VERNIER_DELAY = 470 * PS
+VERNIER_LEVELS = (0.34, 0.70)
+VERNIER_EDGE = 40 * PS
+
+
+def vernier_run(folder, flips, residuals, vref=0.52):
+    """A vernier.dat of the deck's timing: slicers with apertures FLIPS that decide the pad at their own threshold,
+    Vref plus RESIDUALS, on a DQ with linear 40 ps edges centred where they cross the middle level."""
+    from benches.model import tables as bench
+    time = np.arange(0.0, (bench.VERNIER_LEAD + bench.VERNIER_SAMPLES + 4) * 250 * PS + bench.DQS_FLIGHT
+                     + VERNIER_DELAY + bench.DECIDED_AFTER + 100 * PS, 0.5 * PS)
+    periods = int(time[-1] / (250 * PS)) + 1
+    rising = np.array([(k + 1) * 250 * PS + bench.DQS_FLIGHT for k in range(periods)])
+    dqs = np.where(((time - bench.DQS_FLIGHT) % (250 * PS) < 125 * PS) & (time >= rising[0]), 0.1, -0.1)
+
+    # Slide the data edges as the deck does, at the pad
+    first = (bench.VERNIER_LEAD + 1) * 250 * PS + bench.DQS_FLIGHT + VERNIER_DELAY + bench.SWEEP[0]
+    centres = first + np.arange(-bench.VERNIER_PRELUDE, 2 * bench.VERNIER_SAMPLES + 4) * (UI + bench.SLIDE)
+    low, high = VERNIER_LEVELS
+    level = np.zeros_like(time)
+    for index, centre in enumerate(centres):
+        rise = index % 2 == 0
+        ramp = np.clip((time - centre) / VERNIER_EDGE + 0.5, 0.0, 1.0)
+        level = np.where(time >= centre - VERNIER_EDGE / 2, ramp if rise else 1.0 - ramp, level)
+    pad = low + (high - low) * level
+
+    # Clock each slicer and hold its decision from 20 ps after its edge
+    waves = {"pad": pad, "vref": np.full_like(time, vref), "dqs_t": dqs, "dqs_c": -dqs}
+    for slicer, offset in (("even", 0.0), ("odd", 125 * PS)):
+        edges = rising + offset + VERNIER_DELAY
+        clock = np.zeros_like(time)
+        output = np.zeros_like(time)
+        for edge in edges:
+            clock = np.where((time >= edge) & (time < edge + 125 * PS), 0.7, clock)
+            decided = np.interp(edge + flips[slicer], time, pad) > vref + residuals[slicer]
+            output = np.where(time >= edge + 20 * PS, 0.7 * decided, output)
+        waves[f"clk_{slicer}"], waves[f"d_{slicer}"] = clock, output
+    columns = []
+    for name in bench.VERNIER_COLUMNS:
+        columns += [time, waves[name]]
+    np.savetxt(Path(folder) / "vernier.dat", np.column_stack(columns), fmt="%.9e")
+
+
+@pytest.mark.parametrize("residuals", [{"even": 0.03, "odd": -0.03}, {"even": -0.03, "odd": 0.03}])
+def test_vernier_reads_each_slicer_at_its_own_threshold(tmp_path, residuals):
+    print(f"slicers 30 mV either side of Vref with apertures of -5 and -8 ps give their own flips within 1 ps")
+    from benches.model import tables as bench
+    flips = {"even": -5 * PS, "odd": -8 * PS}
+    vernier_run(tmp_path, flips, residuals)
+    result = bench.vernier_result(tmp_path, 0.7, VERNIER_DELAY, residuals)
+    for slicer in ("even", "odd"):
+        assert result[slicer]["flip"] == pytest.approx(flips[slicer], abs=1.01 * PS)
+        assert result[slicer]["clock"] == pytest.approx(VERNIER_DELAY, abs=1 * PS)
+        assert result[slicer]["flight"] == pytest.approx(bench.DQS_FLIGHT, abs=1 * PS)
+        assert result[slicer]["level"] == pytest.approx(0.52 + residuals[slicer])
+
+
+def test_vernier_at_swapped_thresholds_moves_the_flips(tmp_path):
+    print("read at the other slicer's threshold 60 mV away, on edges of 9 mV/ps, each flip moves by 6.7 ps")
+    from benches.model import tables as bench
+    flips = {"even": -5 * PS, "odd": -8 * PS}
+    vernier_run(tmp_path, flips, {"even": 0.03, "odd": -0.03})
+    result = bench.vernier_result(tmp_path, 0.7, VERNIER_DELAY, {"even": -0.03, "odd": 0.03})
+    for slicer in ("even", "odd"):
+        assert abs(result[slicer]["flip"] - flips[slicer]) == pytest.approx(6.67 * PS, abs=1.1 * PS)
+
+
+def test_vernier_with_its_sweep_outside_the_flip_fails(tmp_path):
+    print("an aperture of -30 ps lies outside the sweep, so the vernier fails plainly")
+    from benches.model import tables as bench
+    residuals = {"even": 0.0, "odd": 0.0}
+    vernier_run(tmp_path, {"even": -30 * PS, "odd": -5 * PS}, residuals)
+    with pytest.raises(tables.TableError, match="does not flip cleanly"):
+        bench.vernier_result(tmp_path, 0.7, VERNIER_DELAY, residuals)
+
+
+def test_vernier_without_its_data_fails(tmp_path):
+    print("a missing or garbled vernier.dat must fail")
+    from benches.model import tables as bench
+    from measure import spice
+    with pytest.raises(spice.SimulationError):
+        bench.vernier_result(tmp_path, 0.7, VERNIER_DELAY, {"even": 0.0, "odd": 0.0})
+    (tmp_path / "vernier.dat").write_text("0 0.5 0 0.5\n1e-12 0.5 1e-12 0.5\n")
+    with pytest.raises(spice.SimulationError):
+        bench.vernier_result(tmp_path, 0.7, VERNIER_DELAY, {"even": 0.0, "odd": 0.0})

@@ -34,6 +34,8 @@ WORD_CLOCK_LIMIT = 2_000_000
 TABLES_FILE = os.environ.get("MODEL_TABLES")
 
 
+SLICER_NAMES = ("even", "odd")
+
 # Slicer flag bits of the logic
 FLAG_NAMES = ("never opened", "beyond the trim reach", "window clipped by the Vref DAC")
 
@@ -48,6 +50,7 @@ RESULT = re.compile(r"result done=(\d) fail=(\d) cause=(\d) step=(\d) word_clock
 ZQ = re.compile(r"zq pu_code=(\d+) pd_code=(\d+)$")
 VREF = re.compile(r"vref byte0=(\d+) byte1=(\d+)$")
 DQS = re.compile(r"dqs byte=([01]) coarse=(\d) fine=(\d+)$")
+SAMPLING = re.compile(r"sampling byte=([01]) parity=([01]) instant_ps=(\S+)$")
 SLIP = re.compile(r"slip byte0=(\d+) byte1=(\d+) word_offset0=(\d) word_offset1=(\d)$")
 SLICER = re.compile(r"slicer dq=(\d+) parity=([01]) trim=(-?\d+) flags=(\d) errors=(\d+) offset_mv=(\S+) "
                     r"threshold=(\S+) middle=(\S+) top=(\S+) margin_mv=(\S+)$")
@@ -57,7 +60,7 @@ PROGRESS = re.compile(r"(start at \d+ ps|\d+ word clocks, step \d|waveform \S+|n
 
 def parse_log(text):
     """Result, codes and slicers from tb_train's lines. Every line of the testbench must be read."""
-    found = {"dqs": {}, "slicers": {}}
+    found = {"dqs": {}, "sampling": {}, "slicers": {}}
     for number, line in enumerate(text.splitlines(), start=1):
         if not line.startswith("tb_train: "):
             continue
@@ -73,6 +76,15 @@ def parse_log(text):
         elif match := DQS.match(body):
             byte, coarse, fine = map(int, match.groups())
             found["dqs"][byte] = (coarse, fine)
+        elif match := SAMPLING.match(body):
+            byte, parity = int(match.group(1)), int(match.group(2))
+            try:
+                instant = float(match.group(3)) * 1e-12
+            except ValueError:
+                raise ModelError(f"line {number} of the testbench log gives no sampling instant: {line}") from None
+            if (byte, parity) in found["sampling"] or not np.isfinite(instant):
+                raise ModelError(f"line {number} of the testbench log repeats or garbles a sampling instant: {line}")
+            found["sampling"][(byte, parity)] = instant
         elif match := SLIP.match(body):
             values = [int(value) for value in match.groups()]
             found["slip"], found["word_offset"] = values[:2], values[2:]
@@ -92,6 +104,9 @@ def parse_log(text):
             raise ModelError(f"the testbench log has no {key} line")
     if sorted(found["dqs"]) != [0, 1]:
         raise ModelError(f"the testbench log gives DQS codes for bytes {sorted(found['dqs'])}, not 0 and 1")
+    if sorted(found["sampling"]) != [(byte, parity) for byte in (0, 1) for parity in (0, 1)]:
+        raise ModelError(f"the testbench log gives sampling instants for {sorted(found['sampling'])}, not both "
+                         "slicers of both bytes")
     if len(found["slicers"]) != 32:
         raise ModelError(f"the testbench log gives {len(found['slicers'])} slicers, not 32")
     return found
@@ -164,14 +179,27 @@ def read_waveform(path):
 
 def pad_eye(path, threshold):
     """Eye of DQ0's pad waveform around THRESHOLD, bit k of the lane's pattern in [k UI, (k + 1) UI)."""
-    time, volts = read_waveform(path)
+    return eye_of(*read_waveform(path), threshold)
+
+
+def eye_of(time, volts, threshold):
     pattern = prbs.prbs7(WAVEFORM_BITS, VICTIM_STATE)
     if time[-1] < (WAVEFORM_BITS - EDGE_BITS) * UI:
         raise ModelError(f"the waveform ends at {time[-1]:.4g} s, before bit {WAVEFORM_BITS - EDGE_BITS}")
     try:
         return eye.eye(time, volts, UI, threshold, EDGE_BITS * UI, pattern[EDGE_BITS:WAVEFORM_BITS - EDGE_BITS])
     except eye.EyeError as error:
-        raise ModelError(f"no eye from {path}: {error}") from None
+        raise ModelError(f"no eye at {threshold:.4f} V: {error}") from None
+
+
+def slicer_eyes(path, thresholds):
+    """Eyes of DQ0's pad waveform at each slicer's own threshold ({name: volts}), and the worse height and the
+    worse width of them."""
+    if not thresholds or not all(np.isfinite(level) for level in thresholds.values()):
+        raise ModelError(f"slicer thresholds {thresholds} are not numbers")
+    time, volts = read_waveform(path)
+    eyes = {name: eye_of(time, volts, level) for name, level in thresholds.items()}
+    return eyes, min(found.height for found in eyes.values()), min(found.width for found in eyes.values())
 
 
 # Build and run
@@ -271,10 +299,18 @@ def train(folder):
     print(f"model: {len(clipped)} of 32 windows above the Vref DAC's top less {BUFFER_OFFSET * 1e3:.1f} mV "
           f"({float(entries['vref'][-1]):.4f} V at code 63), least headroom {headroom * 1e3:.2f} mV", flush=True)
 
-    # Eye of DQ0's pad at the trained Vref level
+    # Eyes of DQ0's pad at each slicer's own threshold
     level = float(entries["vref"][codes["vref"][0]])
-    pad = pad_eye(folder / "pad_dq0.txt", level)
-    print(f"model: DQ0 pad eye {pad.height * 1e3:.1f} mV by {pad.width:.3f} UI around {level:.4f} V", flush=True)
+    thresholds = {name: found["slicers"][(0, parity)]["threshold"] for parity, name in enumerate(SLICER_NAMES)}
+    eyes, height, width = slicer_eyes(folder / "pad_dq0.txt", thresholds)
+    for name, found_eye in eyes.items():
+        print(f"model: DQ0 pad eye {found_eye.height * 1e3:.1f} mV by {found_eye.width:.3f} UI at the {name} slicer's "
+              f"threshold {thresholds[name]:.4f} V", flush=True)
+
+    # Sampling instants of byte 0
+    sampling = {name: found["sampling"][(0, parity)] for parity, name in enumerate(SLICER_NAMES)}
+    print(f"model: byte 0 samples {sampling['even'] * 1e12:.1f} ps (even) and {sampling['odd'] * 1e12:.1f} ps (odd) "
+          f"after the bit's start at the pad", flush=True)
 
     # Statistical eye of DQ0 at 1e-12 at the trained codes
     statistical = budget.bench_figures(entries, codes, level, log=lambda line: print(line, flush=True))
@@ -297,15 +333,20 @@ def train(folder):
         "threshold_error_mv": misplaced * 1e3,
         "windows_clipped": len(clipped),
         "clip_headroom_mv": headroom * 1e3,
-        "eye_height_mv": pad.height * 1e3,
-        "eye_width_ui": pad.width,
+        "eye_height_mv": height * 1e3,
+        "eye_width_ui": width,
+        "eye_height_even_mv": eyes["even"].height * 1e3,
+        "eye_width_even_ui": eyes["even"].width,
+        "eye_height_odd_mv": eyes["odd"].height * 1e3,
+        "eye_width_odd_ui": eyes["odd"].width,
         "timing_margin_ui": statistical["timing_margin_ui"],
         "budget_height_mv": statistical["budget_height_mv"],
         "train_sim_us": result["sim_ns"] / 1e3,
         "tables_cpu_s": tables_cpu,
         "train_cpu_s": train_cpu,
     }
-    return {"figures": figures, "codes": codes, "threshold": level, "tables": str(tables)}
+    return {"figures": figures, "codes": codes, "threshold": level, "tables": str(tables), "sampling": sampling,
+            "thresholds": thresholds}
 
 
 def main():

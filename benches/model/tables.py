@@ -76,8 +76,10 @@ HOLD = {"tt": (3, 2, 4), "ss": (4, 3, 6), "ff": (3, 2, 4)}
 FINE_EXIT = {"tt": 0.45e-9, "ss": 0.7e-9, "ff": 0.4e-9}
 
 # Vernier at one code of the delay run: the DQ toggles every UI and slides later by SLIDE each UI, so each
-# slicer's sampling instant moves by 2 SLIDE a period across SWEEP around the clock edge. The flips fell
-# 2.6 to 6.9 ps before the expected clock edge at tt, ss and ff, so the sweep leaves at least 7 ps either side.
+# slicer's sampling instant moves by 2 SLIDE a period across SWEEP around the clock edge. Each slicer runs at
+# the trim that nulls its offset, and its data edges are read where the pad crosses its own threshold, so the
+# sweep does not depend on the seed. The flips fell 2.6 to 6.9 ps before the expected clock edge at tt, ss and
+# ff, so the sweep leaves at least 7 ps either side.
 VERNIER_CODE = (0, 64)
 
 # The vernier is placed from the delay run's delay at its code, so it runs after the delay run. Its strobe
@@ -355,6 +357,29 @@ def trim_deck(netlist, vdd):
     return f"* model tables, trim of seed {SEED}\n{spice.header()}" + seed_circuit(netlist, SEED) + control + ".end\n"
 
 
+def null_trims(thresholds):
+    """{slicer: (code, threshold - Vref)} at the trim code whose threshold lies nearest Vref.
+
+    THRESHOLDS are a trim run's {slicer: {code: threshold - Vref}}. A slicer whose thresholds lie on one side of
+    Vref at every code has its offset beyond the trim reach, and fails.
+    """
+    found = {}
+    for slicer in offset_bench.SLICERS:
+        codes = thresholds.get(slicer, {})
+        if sorted(codes) != list(TRIMS):
+            raise TablesError(f"the {slicer} slicer has thresholds at {len(codes)} trim codes, not {len(TRIMS)}")
+        values = np.array([codes[code] for code in TRIMS], dtype=float)
+        if not np.all(np.isfinite(values)):
+            raise TablesError(f"a threshold of the {slicer} slicer is not a number")
+        if values.min() > 0 or values.max() < 0:
+            raise TablesError(f"the {slicer} slicer's threshold lies {values.min() * 1e3:+.2f} to "
+                              f"{values.max() * 1e3:+.2f} mV from Vref over the trim codes, so its offset lies "
+                              "beyond the trim reach")
+        best = int(np.argmin(np.abs(values)))
+        found[slicer] = (TRIMS[best], float(values[best]))
+    return found
+
+
 def slicer_thresholds(text, vdd):
     """{slicer: {code: threshold - Vref}} from a trim run's decisions."""
     reference = offset_bench.reference_level(text)
@@ -589,10 +614,11 @@ def segment_delays(time, dqs, clock, vdd, segments, periods, pause, corner):
     return found
 
 
-def vernier_deck(setup, codes, vref_level, line_delay):
-    """The lane's read front at one DQS code: DRAM, channel, pad and ODT, the seeded receiver and the byte's
-    DQS path. The DQ toggles every UI and its edges slide later by SLIDE each UI, starting SWEEP[0] from
-    the even clock's expected edge, which is placed from the delay line's own delay LINE_DELAY."""
+def vernier_deck(setup, codes, vref_level, line_delay, trims):
+    """The lane's read front at one DQS code: DRAM, channel, pad and ODT, the seeded receiver at TRIMS
+    ({slicer: code}) and the byte's DQS path. The DQ toggles every UI and its edges slide later by SLIDE each UI,
+    starting SWEEP[0] from the even clock's expected edge, which is placed from the delay line's own delay
+    LINE_DELAY."""
     lines = setup.header("bocca-dq model tables: vernier")
     periods = VERNIER_LEAD + VERNIER_SAMPLES
     stop = (periods + 0.5) * DQS_PERIOD + DQS_FLIGHT + line_delay + DECIDED_AFTER + 50e-12
@@ -604,8 +630,8 @@ def vernier_deck(setup, codes, vref_level, line_delay):
     levels.update(read.code_levels("pd_code", codes["pd"], 7))
     levels.update(read.code_levels("coarse", coarse, 2))
     levels.update(read.code_levels("fine", fine, 7))
-    levels.update(read.trim_levels("trim_even", 0))
-    levels.update(read.trim_levels("trim_odd", 0))
+    levels.update(read.trim_levels("trim_even", trims["even"]))
+    levels.update(read.trim_levels("trim_odd", trims["odd"]))
     lines += statics(levels)
     lines += [f"Vvref s_vref 0 {powered(f'{vref_level:.6f}')}", "Rvref s_vref vref 100"]
     lines += [f"Vrst s_rst 0 PWL(0 0 {POWER_UP:.6g} {{vdd}} {read.RESET_RELEASE - 10e-12:.6g} {{vdd}} "
@@ -649,19 +675,25 @@ def vernier_deck(setup, codes, vref_level, line_delay):
 VERNIER_COLUMNS = ["pad", "vref", "dqs_t", "dqs_c", "clk_even", "clk_odd", "d_even", "d_odd"]
 
 
-def vernier_result(folder, vdd, line_delay):
-    """Per slicer: the flip instant from the clock edge, the clock's delay from the DQS pad edge, the DQS flight
-    from launch to pad, and the number of samples in the sweep. LINE_DELAY pairs the clock edges."""
-    time, waves = spice.read_wrdata(Path(folder) / "vernier.dat", VERNIER_COLUMNS)
-    threshold = float(np.median(waves["vref"][time > time[-1] / 2]))
-    rise = delay.crossings(time, waves["pad"], threshold, True)
-    fall = delay.crossings(time, waves["pad"], threshold, False)
+def pad_edges_at(time, pad, level):
+    """Crossings of the pad at LEVEL in time order, and their polarities (1 rising)."""
+    rise = delay.crossings(time, pad, level, True)
+    fall = delay.crossings(time, pad, level, False)
     order = np.argsort(np.concatenate([rise, fall]))
     edges = np.concatenate([rise, fall])[order]
-    polarity = np.concatenate([np.ones(len(rise), int), np.zeros(len(fall), int)])[order]
+    return edges, np.concatenate([np.ones(len(rise), int), np.zeros(len(fall), int)])[order]
+
+
+def vernier_result(folder, vdd, line_delay, residuals):
+    """Per slicer: the flip instant from the clock edge, the clock's delay from the DQS pad edge, the DQS flight
+    from launch to pad, and the number of samples in the sweep. LINE_DELAY pairs the clock edges. Each slicer's
+    data edges are where the pad crosses Vref plus its threshold at the vernier's trim (RESIDUALS, V)."""
+    time, waves = spice.read_wrdata(Path(folder) / "vernier.dat", VERNIER_COLUMNS)
+    threshold = float(np.median(waves["vref"][time > time[-1] / 2]))
     strobe = waves["dqs_t"] - waves["dqs_c"]
     result = {}
     for slicer, sign, clock in (("even", 1, "clk_even"), ("odd", -1, "clk_odd")):
+        edges, polarity = pad_edges_at(time, waves["pad"], threshold + residuals[slicer])
         pad, instants = swept_edges(time, sign * strobe, waves[clock], vdd, line_delay)
         if instants[-1] + DECIDED_AFTER > time[-1]:
             raise TablesError(f"the vernier ends before the {slicer} slicer's last decision")
@@ -669,7 +701,7 @@ def vernier_result(folder, vdd, line_delay):
         decided = (np.interp(instants + DECIDED_AFTER, time, waves[f"d_{slicer}"]) > vdd / 2).astype(int)
         flip = tables.vernier_instant(offsets, polarities, decided)
         launch = (np.floor((pad - DQS_FLIGHT) / DQS_PERIOD + 0.5) - (0 if sign > 0 else 0.5)) * DQS_PERIOD
-        result[slicer] = {"flip": flip, "clock": float(np.mean(instants - pad)),
+        result[slicer] = {"flip": flip, "clock": float(np.mean(instants - pad)), "level": threshold + residuals[slicer],
                           "flight": float(np.mean(pad - launch)), "samples": int(len(instants)),
                           "span": (float(offsets.min()), float(offsets.max()))}
     return result
@@ -734,24 +766,30 @@ def make_tables(folder):
         for (coarse, fine), value in measured.items():
             print(f"tables {corner}: line delay {value * 1e12:.1f} ps at code {coarse}/{fine}", flush=True)
 
-        # Place the vernier from the line's delay at its code and the channel's pad levels
+        # Place the vernier from the line's delay at its code, the channel's pad levels and the trims that null the
+        # slicers' offsets
         _, cpu["channel"] = channel.result()
         responses = channel_tables(folder)
         middle = 0.5 * (responses["pad_low"] + responses["pad_high"])
         print(f"tables {corner}: pad {responses['pad_low']:.4f} to {responses['pad_high']:.4f} V, pulse peak "
               f"{responses['victim'].max() * 1e3:.1f} mV, pad delay {responses['pad_delay'] * 1e12:.1f} ps", flush=True)
-        vernier = pool.submit(timed_run, vernier_deck(setup, codes, middle, measured[VERNIER_CODE]), folder,
-                              "vernier")
+        _, cpu["trim"] = trim.result()
+        thresholds = slicer_thresholds((folder / "trim.log").read_text(), vdd)
+        nulled = null_trims(thresholds)
+        for slicer, (code, residual) in nulled.items():
+            print(f"tables {corner}: the vernier runs the {slicer} slicer at trim {code:+d}, "
+                  f"{residual * 1e3:+.2f} mV from Vref", flush=True)
+        vernier = pool.submit(timed_run, vernier_deck(setup, codes, middle, measured[VERNIER_CODE],
+                                                      {slicer: code for slicer, (code, _) in nulled.items()}),
+                              folder, "vernier")
 
         _, cpu["vref"] = vref.result()
         vref_table, _, _ = vref_bench.static_levels(folder / "sweep.txt")
-        _, cpu["trim"] = trim.result()
         cpu["sigma"] = sum(run.result()[1] for run in sigma)
         zq_resistor, zq_offset, cpu["zq"] = zq.result()
         _, cpu["vernier"] = vernier.result()
 
     # Collect the trim tables and offsets
-    thresholds = slicer_thresholds((folder / "trim.log").read_text(), vdd)
     offsets = seed_offsets([(folder / f"sigma{seed}.log").read_text() for seed in SIGMA_SEEDS], vdd)
     lane = [thresholds[slicer][0] for slicer in offset_bench.SLICERS]
     drawn = np.array(list(offsets.values()) + lane)
@@ -768,15 +806,15 @@ def make_tables(folder):
     taps = [0.0] + [measured[(coarse, 127)] - measured[(0, 127)] for coarse in (1, 2, 3)]
     line_table = np.array([fine + tap for tap in taps])
     additivity = measured[(3, 0)] - line_table[3][0]
-    flips = vernier_result(folder, vdd, measured[VERNIER_CODE])
+    flips = vernier_result(folder, vdd, measured[VERNIER_CODE],
+                           {slicer: residual for slicer, (_, residual) in nulled.items()})
     instants = {slicer: result["clock"] + result["flip"] + result["flight"] - responses["pad_delay"]
                 for slicer, result in flips.items()}
     anchor = line_table[VERNIER_CODE[0]][VERNIER_CODE[1]]
-    pad_instant = 0.5 * (instants["even"] + instants["odd"])
-    sample = line_table - anchor + pad_instant
+    samples = {slicer: line_table - anchor + instants[slicer] for slicer in offset_bench.SLICERS}
     for slicer, result in flips.items():
         print(f"tables {corner}: {slicer} clock {result['clock'] * 1e12:.1f} ps after the DQS pad, flips "
-              f"{result['flip'] * 1e12:+.1f} ps from it over {result['samples']} samples, "
+              f"{result['flip'] * 1e12:+.1f} ps from it at {result['level']:.4f} V over {result['samples']} samples, "
               f"{instants[slicer] * 1e12:.1f} ps after the bit start at the pad (sweep "
               f"{result['span'][0] * 1e12:+.1f} to {result['span'][1] * 1e12:+.1f} ps)", flush=True)
     print(f"tables {corner}: the line alone gives {anchor * 1e12:.1f} ps at code {VERNIER_CODE[0]}/{VERNIER_CODE[1]}, "
@@ -789,9 +827,10 @@ def make_tables(folder):
                "pulse_aggressor1": responses["aggressor1"], "pulse_aggressor2": responses["aggressor2"],
                "vref": vref_table, "trim_even": trims["even"], "trim_odd": trims["odd"],
                "offset_even": thresholds["even"][0], "offset_odd": thresholds["odd"][0], "offset_sigma": sigma_v,
-               "sample": sample, "leg_pu": pull_up, "leg_pd": pull_down, "zq_resistor": zq_resistor,
+               "sample_even": samples["even"], "sample_odd": samples["odd"], "flip_even": flips["even"]["flip"],
+               "flip_odd": flips["odd"]["flip"], "leg_pu": pull_up, "leg_pd": pull_down, "zq_resistor": zq_resistor,
                "zq_offset": zq_offset, "noise": NOISE_V, "jitter": JITTER_S}
-    comments = table_comments(corner, codes, responses, instants, additivity)
+    comments = table_comments(corner, codes, responses, instants, additivity, nulled)
     comments["zq_resistor"] = ["zq_resistor and zq_offset come from the ZQ comparator's trip points on the ZQ "
                                "bench's trip deck"]
     print(f"tables {corner}: zq comparator offset {zq_offset * 1e3:+.3f} mV with swap off", flush=True)
@@ -809,7 +848,7 @@ def make_tables(folder):
     return path
 
 
-def table_comments(corner, codes, responses, instants, additivity):
+def table_comments(corner, codes, responses, instants, additivity, nulled):
     return {
         None: [f"bocca-dq model tables at {corner}, from transistor runs of benches/model/tables.py"],
         "pad_low": [f"ODT pull-up code {codes['pu']}, DRAM at 34 ohm through the coupled channel, seeded preamp "
@@ -818,16 +857,21 @@ def table_comments(corner, codes, responses, instants, additivity):
                        f"victim's step crosses half its swing, {responses['pad_delay'] * 1e12:.1f} ps later."],
         "offset_sigma": [f"RMS about zero of the trim-0 offsets of seeds {SIGMA_SEEDS[0]} to {SIGMA_SEEDS[-1]} "
                          f"and the lane's seed {SEED}, both slicers"],
-        "sample": ["Time from the bit's start at the DQ pad to the sampling instant, for a DRAM that launches DQ "
-                   "edge-aligned with DQS; the mean of the even and odd slicers "
-                   f"({instants['even'] * 1e12:.1f} and {instants['odd'] * 1e12:.1f} ps at code "
-                   f"{VERNIER_CODE[0]}/{VERNIER_CODE[1]}).",
-                   "The delay line was measured with the byte's clock load at "
-                   + ", ".join(f"{coarse}/{fine}" for coarse, fine in DELAY_CODES) + ". Fine codes on a tap are linear "
-                   "between the measured tap-0 codes, and each tap adds its delay at fine 127 "
-                   f"(tap 3 at fine 0 agrees within {additivity * 1e12:+.2f} ps).",
-                   "The vernier on the byte's DQS path with the seeded receiver refers the table to the pad at "
-                   f"code {VERNIER_CODE[0]}/{VERNIER_CODE[1]}."],
+        "sample_even": ["Time from the bit's start at the DQ pad to the sampling instant, for a DRAM that launches "
+                        "DQ edge-aligned with DQS, one table for each slicer. The even slicer decides the bits "
+                        "launched with the rising DQS edge, the odd slicer those launched with the falling edge "
+                        f"({instants['even'] * 1e12:.1f} and {instants['odd'] * 1e12:.1f} ps at code "
+                        f"{VERNIER_CODE[0]}/{VERNIER_CODE[1]}).",
+                        "The delay line was measured with the byte's clock load at "
+                        + ", ".join(f"{coarse}/{fine}" for coarse, fine in DELAY_CODES) + ". Fine codes on a tap are "
+                        "linear between the measured tap-0 codes, and each tap adds its delay at fine 127 "
+                        f"(tap 3 at fine 0 agrees within {additivity * 1e12:+.2f} ps).",
+                        "The vernier on the byte's DQS path with the seeded receiver refers each table to the pad at "
+                        f"code {VERNIER_CODE[0]}/{VERNIER_CODE[1]}, with the even slicer at trim "
+                        f"{nulled['even'][0]:+d} and the odd at {nulled['odd'][0]:+d}, the trims that null their "
+                        "offsets."],
+        "flip_even": ["Offset from each slicer's clock edge (half swing) at which a data edge crossing the slicer's "
+                      "own threshold at the pad is just caught, from the same vernier"],
         "noise": ["noise and jitter are assumed, not measured: the budget's limits for receiver input noise "
                   "(1.5 mV rms) and DQS path random jitter (1 ps rms)"],
     }
