@@ -7,7 +7,7 @@ import pytest
 from benches.lane import common, read, write
 
 TRAINED = {"pu": 65, "pd": 64, "vref": [33, 32], "coarse": [0, 1], "fine": [54, 60], "trim_even": [-3, 2],
-           "trim_odd": [4, -1], "vref_level": 0.519}
+           "trim_odd": [4, -1], "vref_level": 0.519, "shift_even": -0.0017, "shift_odd": 0.0021}
 
 
 def write_codes(tmp_path, codes):
@@ -19,7 +19,7 @@ def write_codes(tmp_path, codes):
 def test_read_takes_the_first_byte(tmp_path):
     codes = read.load_codes(write_codes(tmp_path, TRAINED))
     assert codes == {"pu": 65, "pd": 64, "vref": 33, "coarse": 0, "fine": 54, "trim_even": -3, "trim_odd": 4,
-                     "vref_level": 0.519}
+                     "vref_level": 0.519, "shift_even": -0.0017, "shift_odd": 0.0021}
 
 
 def test_write_takes_the_legs(tmp_path):
@@ -44,10 +44,17 @@ def test_garbled_file_fails(tmp_path):
 
 @pytest.mark.parametrize("name, value", [("pu", 128), ("pd", -1), ("trim_even", [-16, 0]), ("trim_odd", [16, 0]),
                                          ("fine", [128, 0]), ("coarse", [4, 0]), ("vref", [64, 0]),
-                                         ("vref_level", 0.9)])
+                                         ("vref_level", 0.9), ("shift_even", 0.25), ("shift_odd", float("nan"))])
 def test_codes_out_of_range_fail(tmp_path, name, value):
     with pytest.raises(read.ReadError):
         read.load_codes(write_codes(tmp_path, dict(TRAINED, **{name: value})))
+
+
+def test_missing_slicer_shift_fails(tmp_path):
+    codes = dict(TRAINED)
+    del codes["shift_odd"]
+    with pytest.raises(read.ReadError):
+        read.load_codes(write_codes(tmp_path, codes))
 
 
 def test_second_byte_is_not_taken(tmp_path):

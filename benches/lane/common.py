@@ -46,11 +46,15 @@ CODE_RANGES = {"pu": (0, 127), "pd": (0, 127), "vref": (0, 63), "coarse": (0, 3)
                "trim_even": (-15, 15), "trim_odd": (-15, 15)}
 PER_BYTE = ("vref", "coarse", "fine", "trim_even", "trim_odd")
 
+# Levels in volts beside the codes: the trained Vref level, and each slicer's threshold from Vref at its trained
+# trim (its offset and trim shift)
+LEVEL_RANGES = {"vref_level": (0.2, 0.8), "shift_even": (-0.2, 0.2), "shift_odd": (-0.2, 0.2)}
+
 
 def load_codes(path, names, error):
     """The named codes that the logic trained on the model, from the model stage's file (LANE_CODES).
 
-    Per-byte and per-bit codes are taken for the lane's DQ. "vref_level" is the trained threshold in volts.
+    Per-byte and per-bit codes are taken for the lane's DQ. The names of LEVEL_RANGES are levels in volts.
     """
     if not path or not Path(path).is_file():
         raise error(f"no trained codes at {path!r}; the lane bench's model stage writes them (LANE_CODES)")
@@ -58,16 +62,17 @@ def load_codes(path, names, error):
         trained = json.loads(Path(path).read_text())
         codes = {}
         for name in names:
-            if name == "vref_level":
+            if name in LEVEL_RANGES:
                 codes[name] = float(trained[name])
             else:
                 codes[name] = int(trained[name][0] if name in PER_BYTE else trained[name])
     except (ValueError, KeyError, IndexError, TypeError) as problem:
         raise error(f"the trained codes in {path} can't be read: {problem!r}") from None
     for name, code in codes.items():
-        if name == "vref_level":
-            if not 0.2 < code < 0.8:
-                raise error(f"trained Vref level {code} V is not a level of this chip")
+        if name in LEVEL_RANGES:
+            low, high = LEVEL_RANGES[name]
+            if not low < code < high:
+                raise error(f"{name} = {code} V lies outside {low} to {high} V")
             continue
         low, high = CODE_RANGES[name]
         if not low <= code <= high:

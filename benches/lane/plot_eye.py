@@ -22,7 +22,8 @@ def main(corner="tt", source=None):
     if not source.is_file():
         raise SystemExit(f"no eye data at {source}; run the lane bench at {corner} first")
     data = np.load(source)
-    ui, start, threshold = float(data["ui"]), float(data["start"]), float(data["threshold"])
+    ui, start = float(data["ui"]), float(data["start"])
+    thresholds = {name: float(data[f"threshold_{name}"]) for name in ("even", "odd")}
     bits = data["bits"]
     print(f"plot_eye: folding {len(bits)} UI from {source}")
 
@@ -31,16 +32,21 @@ def main(corner="tt", source=None):
     after = np.vstack([samples[1:], samples[-1:]])
     traces = np.hstack([samples, after])[:-1]
     axis = np.arange(traces.shape[1]) / 128 * ui * 1e12
-    result = eye.eye(data["time"], data["pad"], ui, threshold, start, bits)
+    results = {name: eye.eye(data["time"], data["pad"], ui, level, start, bits) for name, level in thresholds.items()}
 
     # Draw
     figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
     for trace in traces:
         axes.plot(axis, trace, color="tab:blue", alpha=0.08, linewidth=0.8)
-    axes.axhline(threshold, color="tab:red", linewidth=1.0, label=f"threshold {threshold:.3f} V")
+    for (name, level), color in zip(thresholds.items(), ("tab:red", "tab:orange")):
+        found = results[name]
+        axes.axhline(level, color=color, linewidth=1.0,
+                     label=f"{name} slicer {level:.3f} V: {found.height * 1e3:.0f} mV, {found.width:.2f} UI")
+    height = min(found.height for found in results.values())
+    width = min(found.width for found in results.values())
     axes.set_xlabel("time (ps)")
     axes.set_ylabel("pad voltage (V)")
-    axes.set_title(f"Read eye at the pad, {corner}: {result.height * 1e3:.0f} mV, {result.width:.2f} UI")
+    axes.set_title(f"Read eye at the pad, {corner}: {height * 1e3:.0f} mV, {width:.2f} UI at the slicers' thresholds")
     axes.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)

@@ -9,7 +9,7 @@ import numpy as np
 
 from benches.lane import common
 from benches.lane.common import POWER_UP, powered, statics
-from measure import bits, energy, eye, mismatch, prbs, spice
+from measure import bits, energy, eye, mismatch, prbs, sampling, spice
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -41,6 +41,14 @@ STOP_TAIL = 1.5e-9
 # Words are compared from this long after the first bit reaches the pad, which covers up to four words
 # of receiver latency and keeps the compare lag positive
 WORD_SETTLE = 4e-9
+
+# A slicer's output latch is read this long after its clock edge, as the tables' vernier reads it
+DECIDED_AFTER = 150e-12
+
+# Slicer nodes saved beside the pad: clocks, the preamp outputs that both slicers take, and the decisions
+SLICER_NODES = {"clk_even": "clk_even", "clk_odd": "clk_odd", "outp": "xrx.outp", "outm": "xrx.outm",
+                "d_even": "xrx.d_even", "d_odd": "xrx.d_odd"}
+SLICER_NAMES = ("even", "odd")
 
 READ_BLOCKS = ("rx_preamp", "sa_slicer", "vref_dac", "vref_buf", "dqs_rx", "dqs_decode", "dqs_delay", "rx_clkdiv",
                "deser_1to8")
@@ -249,8 +257,26 @@ def words_on_rclk(time, waves, vdd):
 
 def load_codes(path):
     """The codes that the logic trained on the model, for the lane's DQ (DQ0 of byte 0)."""
-    return common.load_codes(path, ("pu", "pd", "vref", "coarse", "fine", "trim_even", "trim_odd", "vref_level"),
-                             ReadError)
+    return common.load_codes(path, ("pu", "pd", "vref", "coarse", "fine", "trim_even", "trim_odd", "vref_level",
+                                    "shift_even", "shift_odd"), ReadError)
+
+
+def slicer_eyes(time, pad, thresholds, start, reference):
+    """Eye of the pad at each slicer's own threshold ({name: volts}), and the worse height and worse width."""
+    eyes = {name: eye.eye(time, pad, UI, level, start, reference) for name, level in thresholds.items()}
+    return eyes, min(found.height for found in eyes.values()), min(found.width for found in eyes.values())
+
+
+def sampling_instants(time, waves, vdd, pattern, start):
+    """Each slicer's instant from the start at the pad of the bit launched with its DQS edge to its clock edge,
+    within one DQS period, and the pad's delay from the DRAM source. START places bit 8 at the pad."""
+    delay = sampling.pad_delay(time, waves["pad"], pattern, DATA_START, UI, start - 8 * UI)
+    starts = DATA_START + delay + UI * np.arange(len(pattern))
+    found = {}
+    for parity, name in enumerate(SLICER_NAMES):
+        found[name] = sampling.slicer_instant(time, waves[f"clk_{name}"], waves[f"d_{name}"], vdd, pattern, starts, UI,
+                                              DQS_PERIOD, parity, DECIDED_AFTER)
+    return found, delay
 
 
 def run(folder):
@@ -266,8 +292,9 @@ def run(folder):
 
     # Lane run
     supplies = list(SUPPLIES)
-    names = ["pad", "vref", "rclk"] + [f"q{k}" for k in range(8)] + supplies
-    record = [f"v({name})" for name in names[:11]] + [f"i(v{supply})" for supply in supplies]
+    names = ["pad", "vref", "rclk"] + [f"q{k}" for k in range(8)] + list(SLICER_NODES) + supplies
+    record = ([f"v({name})" for name in names[:11]] + [f"v({node})" for node in SLICER_NODES.values()]
+              + [f"i(v{supply})" for supply in supplies])
     print(f"read: lane run, {LANE_BITS} bits", flush=True)
     deck, pattern, _ = lane_deck(setup, codes, LANE_BITS, record)
     spice.run(deck, setup.folder, "read_lane")
@@ -286,11 +313,21 @@ def run(folder):
     comparison = bits.compare(received, pattern)
     print(f"read: {comparison.bits} bits compared at lag {comparison.lag}, {comparison.errors} errors", flush=True)
 
-    # Eye at the pad around the Vref buffer output
-    pad_eye = eye.eye(time, waves["pad"], UI, threshold, start, reference)
-    print(f"read: pad eye {pad_eye.height * 1e3:.1f} mV by {pad_eye.width:.3f} UI around {threshold:.4f} V", flush=True)
-    np.savez(setup.folder / "read_eye.npz", time=time, pad=waves["pad"], threshold=threshold, start=start, ui=UI,
-             bits=reference)
+    # Eyes at the pad at each slicer's own threshold, the Vref buffer output plus its offset and trim shift
+    thresholds = {name: threshold + codes[f"shift_{name}"] for name in SLICER_NAMES}
+    eyes, height, width = slicer_eyes(time, waves["pad"], thresholds, start, reference)
+    for name, found in eyes.items():
+        print(f"read: pad eye {found.height * 1e3:.1f} mV by {found.width:.3f} UI at the {name} slicer's threshold "
+              f"{thresholds[name]:.4f} V (Vref {threshold:.4f} V)", flush=True)
+    np.savez(setup.folder / "read_eye.npz", time=time, pad=waves["pad"], threshold=threshold,
+             threshold_even=thresholds["even"], threshold_odd=thresholds["odd"], start=start, ui=UI, bits=reference)
+
+    # Sampling instants of the slicers
+    instants, delay = sampling_instants(time, waves, vdd, pattern, start)
+    for name, found in instants.items():
+        print(f"read: {name} clock {found.instant * 1e12:.1f} ps after the start at the pad of the bit of its DQS "
+              f"edge, within one DQS period, over {found.edges} edges (spread {found.spread * 1e12:.2f} ps, "
+              f"{found.matched * 100:.1f} % of decisions on their bit); pad delay {delay * 1e12:.1f} ps", flush=True)
 
     # Energy over two whole PRBS7 periods
     window = (start, start + 2 * prbs.PERIOD * UI)
@@ -306,13 +343,24 @@ def run(folder):
     return {
         "read_errors": comparison.errors,
         "read_bits": comparison.bits,
-        "eye_height_mv": pad_eye.height * 1e3,
-        "eye_width_ui": pad_eye.width,
+        "eye_height_mv": height * 1e3,
+        "eye_width_ui": width,
+        "eye_height_even_mv": eyes["even"].height * 1e3,
+        "eye_width_even_ui": eyes["even"].width,
+        "eye_height_odd_mv": eyes["odd"].height * 1e3,
+        "eye_width_odd_ui": eyes["odd"].width,
+        "sample_lane_even_ps": instants["even"].instant * 1e12,
+        "sample_lane_odd_ps": instants["odd"].instant * 1e12,
+        "sample_spread_even_ps": instants["even"].spread * 1e12,
+        "sample_spread_odd_ps": instants["odd"].spread * 1e12,
+        "read_pad_delay_ps": delay * 1e12,
         "read_energy_pj": term + rx + dqs,
         "read_energy_term_pj": term,
         "read_energy_rx_pj": rx,
         "read_energy_dqs_pj": dqs,
         "read_threshold_v": threshold,
+        "read_threshold_even_v": thresholds["even"],
+        "read_threshold_odd_v": thresholds["odd"],
         "read_vref_code": codes["vref"],
         "read_dqs_coarse": codes["coarse"],
         "read_dqs_fine": codes["fine"],

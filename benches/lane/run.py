@@ -12,7 +12,8 @@ DIRECTIONS = ("read", "write")
 
 from benches.lane import read, write
 from benches.model import run as model_bench
-from measure import agreement, spice
+from measure import agreement, sampling, spice
+from measure import tables as table_file
 from model import budget
 
 # Line bits each direction sends in its lane run
@@ -29,10 +30,12 @@ def model_stage(folder):
     if result["figures"]["train_failures"] != 0:
         print(f"lane: training on the model left {result['figures']['train_failures']} failures; the lane runs on "
               "the codes it found", flush=True)
-    codes = dict(result["codes"], vref_level=result["threshold"])
+    shifts = {f"shift_{name}": level - result["threshold"] for name, level in result["thresholds"].items()}
+    codes = dict(result["codes"], vref_level=result["threshold"], **shifts)
     path = folder / CODES_FILE
     path.write_text(json.dumps(codes, indent=1) + "\n")
-    return dict(result["figures"], tables=result["tables"]), path
+    return dict(result["figures"], tables=result["tables"], sampling=result["sampling"],
+                code=(result["codes"]["coarse"][0], result["codes"]["fine"][0])), path
 
 
 def directions(codes):
@@ -68,8 +71,21 @@ def directions(codes):
     return failed
 
 
+def sampling_errors(model, lane, entries):
+    """{slicer: distance of the model's sampling instant from the lane's, in fine steps} at the trained code, and
+    the fine step there (s)."""
+    coarse, fine = model["code"]
+    errors, steps = {}, {}
+    for name in read.SLICER_NAMES:
+        steps[name] = sampling.fine_step(entries[f"sample_{name}"], coarse, fine)
+        errors[name] = sampling.error_steps(model["sampling"][name], entries[f"flip_{name}"],
+                                            lane[f"sample_lane_{name}_ps"] * 1e-12, steps[name], read.DQS_PERIOD)
+    return errors, steps
+
+
 def compare(folder, model):
-    """Eye height and width of the model against the read lane's, at the pad around the trained Vref level."""
+    """Eye height and width of the model against the read lane's, at the pad at each slicer's own threshold, and
+    each slicer's sampling instant."""
     path = folder / read.FIGURES_FILE
     if not path.is_file():
         raise agreement.AgreementError(f"the read direction left no {read.FIGURES_FILE}")
@@ -80,6 +96,18 @@ def compare(folder, model):
           f"{lane['eye_height_mv']:.1f} mV by {lane['eye_width_ui']:.3f} UI", flush=True)
     print(f"agree_height_pct = {height:.4g}", flush=True)
     print(f"agree_width_pct = {width:.4g}", flush=True)
+
+    # Sampling instants of the model against the lane's clock edges
+    entries = table_file.read_table(model["tables"])
+    errors, steps = sampling_errors(model, lane, entries)
+    for name in read.SLICER_NAMES:
+        instant, flip = model["sampling"][name], entries[f"flip_{name}"]
+        print(f"lane: {name} slicer at {model['code'][0]}/{model['code'][1]}: the model samples "
+              f"{instant * 1e12:.1f} ps after the bit's start at the pad, its clock edge "
+              f"{(instant - flip) * 1e12:.1f} ps after it (flip {flip * 1e12:+.1f} ps); the lane's clock edge comes "
+              f"{lane[f'sample_lane_{name}_ps']:.1f} ps after it within a DQS period; {errors[name]:.2f} fine steps "
+              f"of {steps[name] * 1e12:.2f} ps apart", flush=True)
+        print(f"sample_error_{name}_steps = {errors[name]:.4g}", flush=True)
 
     # Set the budget's energy roll-up beside the lane's measured energy
     rollup = budget.energy_rollup(model["tables"], model["pu_code"], lane)
@@ -102,7 +130,7 @@ def main():
 
     try:
         compare(folder, model)
-    except (agreement.AgreementError, budget.BudgetError, ValueError, KeyError) as error:
+    except (agreement.AgreementError, budget.BudgetError, ValueError, KeyError, OSError) as error:
         print(f"lane: no comparison with the model: {error}", flush=True)
         return 1
     return 0
