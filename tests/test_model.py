@@ -48,6 +48,32 @@ endmodule
 """
 
 
+# A top that runs byte 0's read path with noise and jitter off and prints DQ0's words
+DECISIONS_TOP = """`timescale 1ps/1ps
+module decisions_top;
+  logic clk_1g, zq_comp_pu, zq_comp_pd, phy_rst_n;
+  logic [1:0] rclk;
+  logic [15:0][7:0] rd_data;
+  phy_model model (
+    .clk_1g, .rclk, .rd_data, .wr_data('0), .drv_en(1'b0), .odt_en(1'b1), .vref_code({2{6'd34}}), .trim_even('0),
+    .trim_odd('0), .dqs_coarse('0), .dqs_fine('0), .pu_code(7'd64), .pd_code(7'd64), .zq_clk(1'b0),
+    .zq_swap(1'b0), .zq_pu_code(7'd64), .zq_pd_code(7'd64), .zq_comp_pu, .zq_comp_pd, .phy_rst_n,
+    .dram_pattern(2'd0), .dram_user_word('0)
+  );
+  initial begin
+    phy_rst_n = 1'b0;
+    wait (model.loaded);
+    #1000 phy_rst_n = 1'b1;
+    repeat (40) begin
+      @(negedge rclk[0]);
+      $display("word %b", rd_data[0]);
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
 def entries():
     time = np.arange(800) * STEP
     step = (PAD_HIGH - PAD_LOW) * np.clip((time - RAMP_START) / RAMP, 0.0, 1.0)
@@ -136,6 +162,56 @@ def test_sampling_tables_out_of_order_fail(reader, tmp_path, change, message):
     done = reader(table_file.write_table(tmp_path / "bad.txt", {**entries(), **change}))
     assert done.returncode != 0
     assert message in done.stdout + done.stderr
+
+
+@pytest.fixture(scope="module")
+def decisions(tmp_path_factory):
+    """The model compiled in Icarus under a top that prints DQ0's decisions, eight to a word."""
+    folder = tmp_path_factory.mktemp("decisions")
+    (folder / "decisions_top.sv").write_text(DECISIONS_TOP)
+    program = folder / "decisions.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "rtl/phy_pkg.sv"),
+                    str(ROOT / "model/phy_model.sv"), str(folder / "decisions_top.sv")], check=True)
+
+    def run_model(table, case):
+        done = subprocess.run(["vvp", "-n", str(program), f"+tables={table}", f"+case={case}"], capture_output=True,
+                              text=True, timeout=120)
+        assert done.returncode == 0, done.stdout + done.stderr
+        words = [line.split()[1] for line in done.stdout.splitlines() if line.startswith("word ")]
+        assert len(words) == 40
+        return np.array([int(bit) for word in words[2:] for bit in reversed(word)])
+
+    return run_model
+
+
+def errors_by_slicer(stream):
+    """Errors of a decision stream against DQ0's PRBS7 at its best alignment, counted at even and odd decisions.
+
+    A word boundary falls on an even decision, so the even slicer's decisions sit at even places of the stream.
+    """
+    period = prbs.prbs7(2 * 127 + len(stream), 0x7F)
+    best = min(range(127), key=lambda shift: np.count_nonzero(stream != period[shift:shift + len(stream)]))
+    wrong = stream != period[best:best + len(stream)]
+    return int(np.count_nonzero(wrong[0::2])), int(np.count_nonzero(wrong[1::2]))
+
+
+@pytest.mark.parametrize("late", ["odd", "even"])
+def test_each_slicer_decides_at_its_own_instant(decisions, tmp_path, late):
+    print(f"the {late} slicer samples 58 ps after the other, which samples 2 ps into the ramp with its threshold "
+          "19 mV high, so only the early slicer misses rising bits")
+    values = entries()
+    early = "even" if late == "odd" else "odd"
+    values[f"sample_{early}"] = sample_table(2e-12)
+    values[f"sample_{late}"] = sample_table(60e-12)
+    table = table_file.write_table(tmp_path / "tables.txt", values)
+    case = tmp_path / "case.txt"
+    case.write_text(f"noise 0\njitter 0\noffset_{early} 0 0.019\noffset_{late} 0 0\n")
+    even_errors, odd_errors = errors_by_slicer(decisions(table, case))
+
+    # Half the bits are ones and half of those follow a zero, so about a quarter of the early slicer's bits err
+    errors = {"even": even_errors, "odd": odd_errors}
+    assert errors[late] == 0
+    assert 0.15 * 152 < errors[early] < 0.35 * 152
 
 
 def test_missing_table_fails(reader, tmp_path):
