@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all deps netlists test lane eye signoff logic clean
+.PHONY: all deps netlists test lane eye signoff logic clean trim-codes
 
 all: netlists logic-bench model
 
@@ -121,3 +121,22 @@ build/crossed/%.log:
 		signoff sim signoff/bocca_dq.toml $(notdir $*) -j 1 --out build/crossed/$* \
 		$(if $(filter $(notdir $*),$(CROSSED_DECKS)),$(filter-out --at=rscale=%,$(CROSSED_$(patsubst %/,%,$(dir $*)))),$(CROSSED_$(patsubst %/,%,$(dir $*)))) \
 		> $@ 2>&1; echo "signoff sim exit status $$?" >> $@
+
+# Search every trim code of both slicers on the offset bench's seeds at each corner, one corner after another
+TRIM_CODES_CORNERS := tt ss ff
+# ngspice runs at once within a corner
+TRIM_CODES_JOBS ?= 3
+
+# Record each corner's exit status and go on, because the summary lists every failure
+trim-codes: netlists
+	rm -rf build/trim_codes
+	@mkdir -p build/trim_codes
+	for corner in $(TRIM_CODES_CORNERS); do \
+		SPICE_POOL=$(TRIM_CODES_JOBS) /usr/bin/time -f "wall=%e user=%U system=%S" -o build/trim_codes/$$corner.time \
+			signoff sim signoff/bocca_dq.toml trim_codes --corner $$corner --out build/trim_codes/$$corner \
+			> build/trim_codes/$$corner.log 2>&1; echo "signoff sim exit status $$?" >> build/trim_codes/$$corner.log; \
+	done
+	for corner in $(TRIM_CODES_CORNERS); do \
+		echo "== $$corner"; grep -E "^(trim codes|seed [0-9]+: failed|smallest|largest|steps at|outside|CPU|failed_seeds|falling|codes_outside)|failed|exit status" build/trim_codes/$$corner.log; \
+		cat build/trim_codes/$$corner.time; \
+	done | tee build/trim_codes/summary.txt

@@ -11,6 +11,7 @@ import numpy as np
 
 from benches.lane import read
 from benches.lane.common import POWER_UP, powered, statics
+from benches.offset import pads
 from benches.offset import run as offset_bench
 from benches.vref_dac import run as vref_bench
 from benches.zq import run as zq_bench
@@ -313,11 +314,12 @@ def bisect(search, steps):
     return text.replace(offset_bench.SAMPLE, sample())
 
 
-def trim_deck(netlist, vdd):
+def trim_deck(netlist, vdd, levels):
     """Both seeded slicers bisected at every trim code, walking out from trim 0 on each side.
 
     Each code's window starts just behind the threshold of the code before and reaches WALK times the last
-    step ahead of it, because the first trim step is far larger than the others.
+    step ahead of it, because the first trim step is far larger than the others. No window reaches past the
+    pad's LEVELS (low, high), and each is echoed, so that a code that does not flip inside them can be named.
 
     The even slicer decides 110 ps after the pad leaves the odd slicer's level, and its threshold moved by
     2.1 mV at tt between odd levels 50 mV above and below Vref. Runs with other windows gave thresholds of
@@ -325,7 +327,8 @@ def trim_deck(netlist, vdd):
     """
     window = offset_bench.window
     slicers = offset_bench.SLICERS
-    text = [PRELUDE.format(suffix=""), early_end(vdd)]
+    text = [PRELUDE.format(suffix=""), f"let pad_low = {levels[0]:.6f}\nlet pad_high = {levels[1]:.6f}\n",
+            early_end(vdd)]
     for slicer in slicers:
         text.append(f"let code_{slicer} = 0\n"
                     + window(slicer, f"reference - {RAW_WINDOW}", f"reference + {RAW_WINDOW}"))
@@ -334,17 +337,21 @@ def trim_deck(netlist, vdd):
     for slicer in slicers:
         text.append(f"let raw_{slicer} = (low_{slicer} + high_{slicer})/2\n")
 
-    # Walk up, then down
+    # Walk up, then down, with every window cut at the pad's levels
     for direction in (1, -1):
         for slicer in slicers:
             text.append(f"let last_{slicer} = raw_{slicer}\nlet span_{slicer} = {FIRST_SPAN}\n")
         for magnitude in range(1, 16):
+            code = direction * magnitude
             for slicer in slicers:
                 if direction > 0:
                     low, high = f"last_{slicer} - {BEHIND}", f"last_{slicer} + span_{slicer}"
                 else:
                     low, high = f"last_{slicer} - span_{slicer}", f"last_{slicer} + {BEHIND}"
-                text.append(f"let code_{slicer} = {direction * magnitude}\n" + window(slicer, low, high))
+                text.append(f"let code_{slicer} = {code}\n" + window(slicer, low, high)
+                            + f"if high_{slicer} > pad_high\n  let high_{slicer} = pad_high\nend\n"
+                            f"if low_{slicer} < pad_low\n  let low_{slicer} = pad_low\nend\n"
+                            f'echo "window trim {slicer} {code} $&low_{slicer} $&high_{slicer}"\n')
             text.append(bisect("trim", CODE_STEPS))
             for slicer in slicers:
                 text.append(f"let next_{slicer} = (low_{slicer} + high_{slicer})/2\n"
@@ -355,14 +362,43 @@ def trim_deck(netlist, vdd):
     return f"* model tables, trim of seed {SEED}\n{spice.header()}" + seed_circuit(netlist, SEED) + control + ".end\n"
 
 
-def slicer_thresholds(text, vdd):
-    """{slicer: {code: threshold - Vref}} from a trim run's decisions."""
+WINDOW = re.compile(r"^window\s+trim\s+(\w+)\s+(-?\d+)\s+(\S+)\s+(\S+)\s*$", re.M)
+
+
+def trim_windows(text):
+    """{(slicer, code): (low, high)} from the window lines of a trim run."""
+    windows = {}
+    for slicer, code, low, high in WINDOW.findall(text):
+        try:
+            windows[slicer, int(code)] = (float(low), float(high))
+        except ValueError:
+            raise TablesError(f"garbled window line for trim {code} of the {slicer} slicer") from None
+    return windows
+
+
+def slicer_thresholds(text, vdd, levels):
+    """{slicer: {code: threshold - Vref}} from a trim run's decisions.
+
+    A code that decided the same way throughout a window cut at one of the pad's LEVELS (low, high) has its
+    threshold outside the pad's levels, and raises saying so.
+    """
     reference = offset_bench.reference_level(text)
+    windows = trim_windows(text)
     found = {slicer: {} for slicer in offset_bench.SLICERS}
-    for (search, slicer, code), (levels, decisions) in offset.read_decisions(text, vdd).items():
+    for (search, slicer, code), (probed, decisions) in offset.read_decisions(text, vdd).items():
         if code in found[slicer]:
             raise TablesError(f"trim code {code} of the {slicer} slicer was searched twice")
-        found[slicer][code] = offset.threshold(levels, decisions) - reference
+        if len(set(decisions)) == 1 and (slicer, code) in windows:
+            low, high = windows[slicer, code]
+            side, level, name = (("above", high, "high") if decisions[0] == 0 else ("below", low, "low"))
+            bound = levels[1] if name == "high" else levels[0]
+            if abs(level - bound) < 1e-6:
+                raise TablesError(f"trim code {code:+d} of the {slicer} slicer (seed {SEED}) puts its threshold {side} "
+                                  f"the pad's {name} level of {bound:.4f} V, so the trim reaches past what the "
+                                  "preamp can balance")
+            raise TablesError(f"trim code {code:+d} of the {slicer} slicer did not flip inside its window "
+                              f"{low:.4f} to {high:.4f} V")
+        found[slicer][code] = offset.threshold(probed, decisions) - reference
     for slicer, codes in found.items():
         missing = sorted(set(TRIMS) - set(codes))
         if missing:
@@ -703,10 +739,14 @@ def make_tables(folder):
     cpu = {}
     print(f"tables {corner}: legs and trim first, at most {spice.POOL} ngspice runs at once", flush=True)
 
+    # Bound the trim walk by the pad's levels
+    levels = pads.levels(folder, vdd)
+    print(f"tables {corner}: trim walk bounded by the pad's levels {levels[0]:.4f} to {levels[1]:.4f} V", flush=True)
+
     with ThreadPoolExecutor(max_workers=spice.POOL) as pool:
         deck, vectors = leg_deck(setup)
         legs = pool.submit(timed_run, deck, folder, "legs")
-        trim = pool.submit(timed_run, trim_deck(netlist, vdd), folder, "trim")
+        trim = pool.submit(timed_run, trim_deck(netlist, vdd, levels), folder, "trim")
 
         # Pick the ODT code from the leg tables
         text, cpu["leg"] = legs.result()
@@ -751,7 +791,7 @@ def make_tables(folder):
         _, cpu["vernier"] = vernier.result()
 
     # Collect the trim tables and offsets
-    thresholds = slicer_thresholds((folder / "trim.log").read_text(), vdd)
+    thresholds = slicer_thresholds((folder / "trim.log").read_text(), vdd, levels)
     offsets = seed_offsets([(folder / f"sigma{seed}.log").read_text() for seed in SIGMA_SEEDS], vdd)
     lane = [thresholds[slicer][0] for slicer in offset_bench.SLICERS]
     drawn = np.array(list(offsets.values()) + lane)

@@ -9,9 +9,9 @@ def reach(levels, decisions, start, direction):
     """Distance from START to the threshold on the DIRECTION side (+1 up, -1 down), and whether it is only a bound.
 
     Decisions are 1 above the threshold. When every decision still lies on START's side, the threshold is beyond the
-    farthest level searched, and the distance to that level is returned as a lower bound. Decisions that all lie on
-    the far side, or a threshold on the wrong side of START, mean that the trim did not move the threshold that way,
-    and raise.
+    farthest level searched, and the distance to that level is returned, flagged. Decisions that all lie on the far
+    side, or a threshold on the wrong side of START, mean that the trim did not move the threshold that way, and
+    raise.
     """
     if direction not in (1, -1):
         raise ValueError(f"direction {direction} is neither +1 nor -1")

@@ -5,6 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from benches.offset import pads
 from benches.offset.reach import reach
 from measure import mismatch, offset, spice
 
@@ -15,9 +16,9 @@ PREAMP_COPY = "main"
 
 # Search windows at the pad in volts and bisection steps
 RAW_WINDOW, RAW_STEPS = 0.048, 7
-# The top codes can push a slicer's threshold past the preamp's output range, so a reach search that never
-# flips reports its window as a lower bound
-REACH_LOW, REACH_HIGH, REACH_STEPS = 0.0, 0.2, 7
+# Each reach search first decides at the pad's level on its side, then bisects between the untrimmed threshold
+# and that level. A code that does not flip there has its threshold outside the pad's levels.
+REACH_STEPS = 7
 NULL_WINDOW, NULL_MARGIN, NULL_STEPS = 0.018, 0.006, 5
 CODE_STEPS = 4
 
@@ -176,13 +177,29 @@ def window(slicer, low, high):
     return f"let low_{slicer} = {low}\nlet high_{slicer} = {high}\n"
 
 
-def control():
-    """The searches: untrimmed, codes +15 and -15, the code bisected against Vref, and the residual at the
-    codes on either side of Vref."""
+def probe(search, end):
+    """Nutmeg lines of one transient that decide both slicers at the END ("low" or "high") of their windows."""
+    lines = [set_code(slicer, f"code_{slicer}") for slicer in SLICERS]
+    lines.append(f"""let mid_even = {end}_even
+let mid_odd = {end}_odd
+let jump = mid_even - mid_odd
+alter Vpad_odd dc = mid_odd
+alter @Vpad_even[pulse] = [ 0 $&jump 150p 20p 20p 1n 2n ]
+{SAMPLE}echo "decision {search} even $&code_even $&mid_even $&q_even_at $&qb_even_at"
+echo "decision {search} odd $&code_odd $&mid_odd $&q_odd_at $&qb_odd_at"
+unlet q_even_at qb_even_at q_odd_at qb_odd_at
+""")
+    return "".join(lines)
+
+
+def control(levels):
+    """The searches: untrimmed, codes +15 and -15 up to the pad's LEVELS (low, high), the code bisected against
+    Vref, and the residual at the codes on either side of Vref."""
     # Keep every vector in the const plot, as each transient opens a plot of its own
     text = ["op\nlet supply_op = v(vdd)\nlet reference_op = v(vref_src)\n"
             "set levels = ( \"$&supply_op\" \"$&reference_op\" )\ndestroy all\nsetplot const\n"
-            "let supply = $levels[1]\nlet reference = $levels[2]\necho \"vref $&reference\"\n"]
+            "let supply = $levels[1]\nlet reference = $levels[2]\necho \"vref $&reference\"\n"
+            f"let pad_low = {levels[0]:.6f}\nlet pad_high = {levels[1]:.6f}\n"]
 
     # Untrimmed threshold
     for slicer in SLICERS:
@@ -191,10 +208,12 @@ def control():
     for slicer in SLICERS:
         text.append(f"let raw_{slicer} = (low_{slicer} + high_{slicer})/2\n")
 
-    # Reach at both ends of the code
-    for search, code, low, high in (("up", 15, REACH_LOW, REACH_HIGH), ("down", -15, -REACH_HIGH, -REACH_LOW)):
+    # Reach at both ends of the code, bounded by the pad's levels
+    for search, code, low, high in (("up", 15, "raw", "pad_high"), ("down", -15, "pad_low", "raw")):
         for slicer in SLICERS:
-            text.append(f"let code_{slicer} = {code}\n" + window(slicer, f"raw_{slicer} + {low}", f"raw_{slicer} + {high}"))
+            text.append(f"let code_{slicer} = {code}\n" + window(slicer, low.replace("raw", f"raw_{slicer}"),
+                                                                 high.replace("raw", f"raw_{slicer}")))
+        text.append(probe(search, "high" if code > 0 else "low"))
         text.append(bisect(search, REACH_STEPS))
         for slicer in SLICERS:
             text.append(f"let {search}_{slicer} = (low_{slicer} + high_{slicer})/2\n")
@@ -229,12 +248,12 @@ end
     return ".control\n" + "".join(text) + ".endc\n"
 
 
-def deck(netlist, seed):
+def deck(netlist, seed, levels):
     copies = [mismatch.draw(netlist, "rx_preamp", PREAMP_COPY, seed)[0]]
     copies += [mismatch.draw(netlist, "sa_slicer", slicer, seed)[0] for slicer in SLICERS]
     body = CIRCUIT.replace("COPY", PREAMP_COPY)
     body += "".join(SLICER.replace("SLICER", slicer) for slicer in SLICERS)
-    return f"* offset bench, seed {seed}\n{spice.header()}" + "".join(copies) + body + control() + ".end\n"
+    return f"* offset bench, seed {seed}\n{spice.header()}" + "".join(copies) + body + control(levels) + ".end\n"
 
 
 NOMINAL = """
@@ -320,32 +339,53 @@ def reference_level(log):
     raise spice.SimulationError("the log does not give the Vref level")
 
 
-def seed_results(log, vdd):
-    """Per slicer: untrimmed offset, reach up and down, null code and residual, all in volts at the pad."""
+def seed_results(log, vdd, levels):
+    """Per slicer: untrimmed offset, reach up and down, null code and residual, all in volts at the pad.
+
+    A reach search must have decided at the pad's level on its side (LEVELS, low and high). A code that did not
+    flip there is flagged as outside the pad's levels, with its reach taken to that level.
+    """
     reference = reference_level(log)
     groups = offset.read_decisions(log, vdd)
     results = {}
     for slicer in SLICERS:
-        def level(search):
-            found = [(code, levels) for (name, which, code), levels in groups.items() if name == search and which == slicer]
-            if len(found) != 1:
-                raise offset.DecisionError(f"{len(found)} code groups in search {search} of the {slicer} slicer")
-            return found[0][0], offset.threshold(*found[0][1])
+        def found(search):
+            entries = [(code, entry) for (name, which, code), entry in groups.items() if name == search and which == slicer]
+            if len(entries) != 1:
+                raise offset.DecisionError(f"{len(entries)} code groups in search {search} of the {slicer} slicer")
+            return entries[0]
 
         def distance(search, direction):
-            found = [levels for (name, which, _), levels in groups.items() if name == search and which == slicer]
-            if len(found) != 1:
-                raise offset.DecisionError(f"{len(found)} code groups in search {search} of the {slicer} slicer")
-            return reach(*found[0], raw, direction)
+            _, (probed, decisions) = found(search)
+            end = levels[1] if direction > 0 else levels[0]
+            if not any(abs(level - end) < 1e-6 for level in probed):
+                raise offset.DecisionError(f"search {search} of the {slicer} slicer never decided at the pad's "
+                                           f"level of {end:.4f} V")
+            return reach(probed, decisions, raw, direction)
 
-        _, raw = level("raw")
-        up, up_bound = distance("up", 1)
-        down, down_bound = distance("down", -1)
-        residuals = dict(level(search) for search in ("null", "next"))
+        raw = offset.threshold(*found("raw")[1])
+        up, up_outside = distance("up", 1)
+        down, down_outside = distance("down", -1)
+        residuals = {}
+        for search in ("null", "next"):
+            code, (probed, decisions) = found(search)
+            residuals[code] = offset.threshold(probed, decisions)
         code = min(residuals, key=lambda key: abs(residuals[key] - reference))
-        results[slicer] = {"raw": raw - reference, "up": up, "down": down, "up_bound": up_bound,
-                           "down_bound": down_bound, "code": code, "residual": residuals[code] - reference}
+        results[slicer] = {"raw": raw - reference, "up": up, "down": down, "up_outside": up_outside,
+                           "down_outside": down_outside, "code": code, "residual": residuals[code] - reference}
     return results
+
+
+def outside_count(results):
+    """Searched codes whose threshold lies outside the pad's levels: the worst seed's count, that seed, and
+    every such code as (seed, slicer, code)."""
+    if not results:
+        raise offset.DecisionError("no seed to count")
+    codes = [(seed, slicer, code) for seed, pair in results.items() for slicer, r in pair.items()
+             for code, flag in ((15, "up_outside"), (-15, "down_outside")) if r[flag]]
+    counts = {seed: sum(1 for entry in codes if entry[0] == seed) for seed in results}
+    worst_seed = max(counts, key=lambda seed: counts[seed])
+    return counts[worst_seed], worst_seed, codes
 
 
 def main():
@@ -360,9 +400,13 @@ def main():
                                    "clk_cin_low_ff", "slicers_current"])
     print(f"nominal: preamp gain {nominal['preamp_gain']:.3f}, bandwidth {nominal['preamp_bw'] / 1e9:.2f} GHz", flush=True)
 
+    # Pad levels that bound every search
+    levels = pads.levels(folder, vdd)
+    print(f"pad levels {levels[0]:.4f} to {levels[1]:.4f} V", flush=True)
+
     # Search each seed in its own ngspice run
     def search(seed):
-        return seed_results(spice.run(deck(netlist, seed), folder, f"seed{seed}"), vdd)
+        return seed_results(spice.run(deck(netlist, seed, levels), folder, f"seed{seed}"), vdd, levels)
 
     results = {}
     with ThreadPoolExecutor(max_workers=spice.POOL) as pool:
@@ -370,9 +414,17 @@ def main():
         for seed in SEEDS:
             results[seed] = next(found)
             line = ", ".join(f"{slicer} raw {r['raw'] * 1e3:+.2f} mV, code {r['code']:+d} leaves "
-                             f"{r['residual'] * 1e3:+.2f} mV, reach +{'>' * r['up_bound']}{r['up'] * 1e3:.1f}/"
-                             f"-{'>' * r['down_bound']}{r['down'] * 1e3:.1f} mV" for slicer, r in results[seed].items())
+                             f"{r['residual'] * 1e3:+.2f} mV, reach +{'>' * r['up_outside']}{r['up'] * 1e3:.1f}/"
+                             f"-{'>' * r['down_outside']}{r['down'] * 1e3:.1f} mV" for slicer, r in results[seed].items())
             print(f"seed {seed}: {line}", flush=True)
+
+    # Codes outside the pad's levels fail the bench once their count is printed
+    count, count_at, outside = outside_count(results)
+    print(f"codes_outside_pad = {count}")
+    if outside:
+        names = ", ".join(f"seed {seed} {slicer} {code:+d}" for seed, slicer, code in outside)
+        raise offset.DecisionError(f"{len(outside)} searched codes put a threshold outside the pad's levels "
+                                   f"{levels[0]:.4f} to {levels[1]:.4f} V, at most {count} on seed {count_at}: {names}")
 
     # Worst over seeds and slicers
     every = {(seed, slicer): r for seed, pair in results.items() for slicer, r in pair.items()}
@@ -380,15 +432,9 @@ def main():
     trimmed_at, trimmed = offset.worst({key: r["residual"] for key, r in every.items()})
     up_at, up = offset.lowest({key: r["up"] for key, r in every.items()})
     down_at, down = offset.lowest({key: r["down"] for key, r in every.items()})
-    # Slope from the slicers whose both ends flipped inside the search window
-    inside = [r for r in every.values() if not r["up_bound"] and not r["down_bound"]]
-    if not inside:
-        raise offset.DecisionError("no slicer flipped inside the search window at both ends of the code")
-    slope = sum(r["up"] + r["down"] for r in inside) / (30 * len(inside))
-    beyond = sum(r["up_bound"] + r["down_bound"] for r in every.values())
+    slope = sum(r["up"] + r["down"] for r in every.values()) / (30 * len(every))
     print(f"worst untrimmed at seed {raw_at[0]} {raw_at[1]}, worst residual at seed {trimmed_at[0]} {trimmed_at[1]}, "
           f"smallest reach up at seed {up_at[0]} {up_at[1]}, down at seed {down_at[0]} {down_at[1]}")
-    print(f"reach ends beyond the {REACH_HIGH * 1e3:.0f} mV search window, counted as that bound: {beyond} of {2 * len(every)}")
     print(f"seed 1 null codes: even {results[1]['even']['code']:+d}, odd {results[1]['odd']['code']:+d}")
     used = os.times()
     print(f"CPU time {used.user + used.children_user:.0f} s")
