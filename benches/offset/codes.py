@@ -24,8 +24,9 @@ RAW_WINDOW, RAW_STEPS = 0.048, 9
 HOLD = 0.03
 
 # Each code is first decided at the level that the last step predicts, then at strides that double from
-# STRIDE until the decision turns or the pad's level is reached, then bisected to RESOLUTION
-STRIDE, RESOLUTION = 0.001, 0.0001
+# STRIDE until the decision turns or the pad's level is reached, then bisected to RESOLUTION. A first stride of
+# 0.8 mV reaches 0.1 mV in three halvings.
+STRIDE, RESOLUTION = 0.0008, 0.0001
 FIRST_STEP = 0.01
 MOST_DECISIONS = 40
 
