@@ -122,21 +122,25 @@ build/crossed/%.log:
 		$(if $(filter $(notdir $*),$(CROSSED_DECKS)),$(filter-out --at=rscale=%,$(CROSSED_$(patsubst %/,%,$(dir $*)))),$(CROSSED_$(patsubst %/,%,$(dir $*)))) \
 		> $@ 2>&1; echo "signoff sim exit status $$?" >> $@
 
-# Search every trim code of both slicers on the offset bench's seeds at each corner, one corner after another
+# Search every trim code of both slicers on the offset bench's seeds, the corners side by side with one ngspice
+# run each
 TRIM_CODES_CORNERS := tt ss ff
-# ngspice runs at once within a corner
-TRIM_CODES_JOBS ?= 3
+TRIM_CODES_RUNS := $(TRIM_CODES_CORNERS:%=build/trim_codes/%.log)
 
-# Record each corner's exit status and go on, because the summary lists every failure
+.PHONY: trim-codes-runs
 trim-codes: netlists
 	rm -rf build/trim_codes
-	@mkdir -p build/trim_codes
-	for corner in $(TRIM_CODES_CORNERS); do \
-		SPICE_POOL=$(TRIM_CODES_JOBS) /usr/bin/time -f "wall=%e user=%U system=%S" -o build/trim_codes/$$corner.time \
-			signoff sim signoff/bocca_dq.toml trim_codes --corner $$corner --out build/trim_codes/$$corner \
-			> build/trim_codes/$$corner.log 2>&1; echo "signoff sim exit status $$?" >> build/trim_codes/$$corner.log; \
-	done
+	$(MAKE) --no-print-directory -j 3 trim-codes-runs
 	for corner in $(TRIM_CODES_CORNERS); do \
 		echo "== $$corner"; grep -E "^(trim codes|seed [0-9]+: failed|smallest|largest|steps at|outside|CPU|failed_seeds|falling|codes_outside)|failed|exit status" build/trim_codes/$$corner.log; \
 		cat build/trim_codes/$$corner.time; \
 	done | tee build/trim_codes/summary.txt
+
+trim-codes-runs: $(TRIM_CODES_RUNS)
+
+# Record signoff's exit status and go on, because the summary lists every failure
+build/trim_codes/%.log:
+	@mkdir -p $(@D)
+	/usr/bin/time -f "wall=%e user=%U system=%S" -o build/trim_codes/$*.time \
+		signoff sim signoff/bocca_dq.toml trim_codes -j 1 --corner $* --out build/trim_codes/$* \
+		> $@ 2>&1; echo "signoff sim exit status $$?" >> $@
