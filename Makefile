@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all deps netlists test lane eye signoff logic clean
+.PHONY: all deps netlists test lane eye signoff logic clean trim-codes
 
 all: netlists logic-bench model
 
@@ -145,3 +145,26 @@ build/seeds/%/model.log:
 		env LANE_SEED=$(patsubst seed%,%,$(word 1,$(subst _, ,$*))) signoff sim signoff/bocca_dq.toml model -j 1 \
 		--corner $(word 2,$(subst _, ,$*)) --out build/seeds/$*/model > $@ 2>&1; \
 		echo "signoff sim exit status $$?" >> $@
+
+# Search every trim code of both slicers on the offset bench's seeds, the corners side by side with one ngspice
+# run each
+TRIM_CODES_CORNERS := tt ss ff
+TRIM_CODES_RUNS := $(TRIM_CODES_CORNERS:%=build/trim_codes/%.log)
+
+.PHONY: trim-codes-runs
+trim-codes: netlists
+	rm -rf build/trim_codes
+	$(MAKE) --no-print-directory -j 3 trim-codes-runs
+	for corner in $(TRIM_CODES_CORNERS); do \
+		echo "== $$corner"; grep -E "^(trim codes|seed [0-9]+: failed|smallest|largest|steps at|outside|CPU|failed_seeds|falling|codes_outside)|failed|exit status" build/trim_codes/$$corner.log; \
+		cat build/trim_codes/$$corner.time; \
+	done | tee build/trim_codes/summary.txt
+
+trim-codes-runs: $(TRIM_CODES_RUNS)
+
+# Record signoff's exit status and go on, because the summary lists every failure
+build/trim_codes/%.log:
+	@mkdir -p $(@D)
+	/usr/bin/time -f "wall=%e user=%U system=%S" -o build/trim_codes/$*.time \
+		signoff sim signoff/bocca_dq.toml trim_codes -j 1 --corner $* --out build/trim_codes/$* \
+		> $@ 2>&1; echo "signoff sim exit status $$?" >> $@
