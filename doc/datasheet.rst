@@ -330,7 +330,29 @@ a write, the serialiser and driver send to the far end's 40 ohm termination. The
 builds the model's tables and trains the logic on the model at the corner, as the ``model`` bench
 does, and then runs both directions on the codes that the logic found: byte 0's Vref and DQS codes,
 DQ0's two trims, and the ZQ codes for the legs. The lane's DQ is the model's DQ0, with the same
-mismatch seed (1) on its preamp and slicers.
+mismatch seed (100) on its preamp and slicers. The seed was chosen so that the two slicers need trims
+of opposite signs, at least two codes each, at every corner, so that the transistor lane runs the
+per-bit trim. Its offsets before trim and the trims that the logic found on the model are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slicer
+     - tt
+     - ss
+     - ff
+   * - Even: offset before trim (mV), trained trim
+     - -24.2, +4
+     - -21.9, +3
+     - -21.2, +3
+   * - Odd: offset before trim (mV), trained trim
+     - +17.4, -2
+     - +17.1, -2
+     - +18.6, -2
+
+The offsets come from the tables' trim run at each corner, with the other slicer's decision held,
+in the ``lane`` runs by hand on commit 381750e with the seed set to 100 (``signoff sim
+signoff/bocca_dq.toml lane --corner CORNER``).
 
 The write direction has no DQS receiver of its own, so the bench receiver at the far end places its
 sampling point from the waveform. It folds the far-end pad voltage over one UI at 125 phases, takes

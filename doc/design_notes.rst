@@ -297,6 +297,40 @@ Even and odd slicers interact
    One slicer's precharge edge moves the other's threshold by 1.5 to 2 mV at the pad, depending on
    its last decision. It is inside the trimmed-offset budget, and it is left as it is.
 
+Trim past the preamp's output
+   With 20-fin sign switches in the trim DAC, the ``offset`` bench with its searches bounded by the
+   pad's levels found 3 codes whose threshold lay outside 0.341 to 0.700 V at tt (seed 2 odd +15,
+   seed 4 even +15, seed 5 odd -15), and failed. The old 200 mV window had passed two of them as
+   reach. In a scratch DC sweep of the nominal preamp its output could not go below -156 mV at tt,
+   while code 15 needed about 135 mV at the slicer's input, so a slicer offset of about 20 mV on
+   the same side left no pad level to balance it. The sign switches (M28 and M38) are now 12 fins,
+   which sets the full scale. With 16 and 14 fins the fixed seeds passed at tt, but at 14 fins the
+   even slicer of seed 25, outside the fixed set, did not flip at code -15 down to the pad's low
+   level (scratch runs). Both slicers of that seed reach far both ways, which points at a preamp
+   drawn with a low tail current, and the DAC's bias does not scale with the preamp's current. At
+   12 fins that slicer flipped 113.3 mV below its untrimmed threshold.
+
+Trim steps that do not rise at ss (open)
+   ``make trim-codes`` was stopped after seeds 1 to 15, 1 to 14 and 1 to 16 at tt, ss and ff
+   (about 4 CPU minutes a seed and corner). No code lay outside the pad's levels and no seed
+   failed, but at ss 8 steps between neighbouring codes were 0 mV or less, the lowest -1.20 mV
+   (seed 5's odd slicer from +12 to +13), all on the odd slicer and all at the outer codes, where
+   the steps are 0.4 to 1 mV. Each odd decision starts from an operating point solved with the pad
+   at the searched level, and that start state moves a threshold by about 2 mV (see "Trim walk
+   failed at 0 C"), so these steps most likely come from the bench. The logic bench's table, made
+   on seed 100 at tt, reads code -12 of the odd slicer 0.47 mV below code -13 in the same way. It
+   is a listed miss of the tests and on the pending list. Starting every odd decision from one
+   operating point, with the pad stepped after t = 0, would tell bench from DAC and is not done.
+
+Trim reach after the change
+   The reach falls to 49.4/46.5, 51.4/48.8 and 49.0/43.4 mV up/down at tt, ss and ff, inside the
+   specification's 40 mV and below the plan's 48 mV (``offset`` bench on commit 3d33d33). The
+   worst residual after trim is 4.9 mV at every corner, against 5.6 to 6.4 mV before, because the
+   steps next to code 0 are smaller. The steps are 7 to 11 mV next to code 0 and fall under 1 mV
+   at the ends, so codes 10 to 15 add only about 15 % of the reach. A larger reach on weak preamp
+   seeds would need a DAC current that scales with the preamp's tail current, or a preamp with a
+   wider output swing.
+
 Lane
 ----
 
@@ -441,6 +475,21 @@ Trim search outside its ramp
 Probe lines starved at ss
    The fine-step deck drove both probe lines from one DQS receiver, and at ss the pulses died in
    the lines after 2.5 ns. Each probe line now has its own receiver, as in ``dqs_path``.
+
+Eye around the mean of the slicers' thresholds
+   The read direction took its eye around the Vref buffer's output, between the two slicers'
+   thresholds, so a slicer with an offset saw a smaller eye than the one reported. It now takes one
+   eye at each slicer's own threshold, from the run's own tables at its trained trim, and the rows
+   hold the worse height and the worse width. The model takes DQ0's eye the same way, so the
+   agreement rows compare like with like. At ss on seed 1 the odd slicer's eye was 203.5 mV by
+   0.867 UI against 213.6 mV by 0.906 UI at the even slicer's threshold.
+
+Even and odd tables swapped, unseen on the lane
+   The two slicers' sampling instants lie 1.7 to 2.2 ps apart, under one fine step, because the
+   tables draw no mismatch on the DQS lines. With the two tables of the lane runs at tt and ss
+   swapped by hand in the comparison, the sampling rows read 0.41 to 1.50 steps, under their limit
+   of 2. The swap is caught by the unit tests of the model and of the comparison instead, and a
+   slipped flip sign was caught by the rows at 3.43 and 5.69 steps at tt.
 
 DQS receiver and delay line
 ---------------------------
@@ -851,6 +900,24 @@ Slicer faults broke the trim walk
    its 2 mV window and ended on "every decision is 0/1". The fault that was kept (a ladder resistor
    ten times its value in the Vref DAC) fails training at every corner. The walk still fails hard on
    such a slicer, which is the right outcome for a broken trim but not a measured one.
+
+Sampling instant from the mean of the slicers
+   The tables wrote one ``sample`` table, the line's delay moved to the mean of the even and odd
+   instants at code 0/64, so the model decided both slicers' bits at one instant and could neither
+   show nor train an even-to-odd skew. Each slicer now has its own table (``sample_even`` and
+   ``sample_odd``) with its vernier flip, and the model decides each slicer's bits at its own
+   instant. It checks that each table rises with the fine code, that the two lie within half a UI
+   of each other and that each flip lies within a quarter UI of its clock edge.
+
+Vernier flip moved by the slicer's offset
+   The vernier ran both slicers at trim 0 and read the data edges where the pad crossed Vref. Each
+   slicer meets edges of one polarity only, so a slicer whose threshold sits 30 mV from Vref flips
+   about 3.3 ps early or late on a 9 mV/ps edge. The 22 ps sweep placed for seed 1 then lost the
+   flip on a seed with slicers at +13.3 and +19.3 mV ("every decision is 1" at ss). The vernier now
+   runs each slicer at the trim whose threshold lies nearest Vref and reads its edges at that
+   slicer's own threshold. An offset beyond the trim reach fails with its own message. On that
+   seed at ss it ran the slicers at trims -1 and -2 and found flips of -3.2 and -4.8 ps (run on
+   commit fa9bc90 of the work branch).
 
 Drift
 -----

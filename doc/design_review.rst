@@ -325,11 +325,17 @@ specification is built, because each changes the architecture and is reviewed be
        reach search that never flips as its 200 mV window, so a runaway code passes the reach rows.
        The trim's full scale exceeds what the preamp's output can balance.
      - Breaks training and the model on parts that the fixed seeds do not draw
-     - Trim full scale inside the preamp's range, and every search bounded by the pad's levels,
-       failing plainly outside them. Not built yet.
-     - A row of the project's own on codes outside the pad's levels, worst of 20 seeds, at every
-       corner; a make target over all 31 codes one slicer at a time; the ``model`` bench on five
-       further seeds. None built yet.
+     - The trim's sign switches are 12 fins instead of 20, so code 15 plus the slicer's offset stays
+       inside the preamp's output swing at every corner, also on a weak preamp seed outside the fixed
+       set. Every reach search of the ``offset`` bench decides at the pad's level on its side and
+       bisects up to it, and a code that does not flip there fails the bench. The trim table's walk
+       cuts every window at the pad's levels and fails naming the code and the level. The reach is
+       49.4/46.5, 51.4/48.8 and 49.0/43.4 mV up/down at tt, ss and ff.
+     - The project's row trim_inside_pad (codes outside the pad's levels, worst of 20 seeds) at
+       every corner, 0 at tt, ss and ff. With the 20-fin switches the bench found 3 codes outside
+       at tt (1 on the worst seed) and failed. ``make trim-codes`` runs all 31 codes of both
+       slicers on the 20 seeds, one slicer at a time, to 0.1 mV, and ``make model-seeds`` runs the
+       ``model`` bench at tt and ss on seeds 21 to 25.
    * - R4-5
      - The Vref DAC's top (0.90 VDDQ) sits on the eye's top edge. In the ``model`` bench 11, 13 and
        10 of 32 slicer windows are clipped by it at tt, ss and ff, so training finds their top edges
@@ -348,9 +354,17 @@ specification is built, because each changes the architecture and is reviewed be
      - The model samples at the mean of the even and odd slicers' instants, so it can neither show
        an even-to-odd skew nor train one.
      - Makes the model's timing optimistic
-     - Separate even and odd sampling tables. Not built yet.
-     - A row of the project's own per slicer comparing the model's sampling instant with the lane's
-       within two fine steps, not built yet
+     - Separate even and odd sampling tables with each slicer's vernier flip, each referred to the
+       pad at code 0/64 by the vernier with every slicer at the trim that nulls its offset and its
+       data edges read at its own threshold. The model decides each slicer's bits at its own
+       instant and checks both tables, and the budget rates each slicer at its own instant.
+     - The project's rows sample_instant_even and sample_instant_odd on the ``lane`` bench at every
+       corner: the model's instant at the trained DQS code against the lane's clock edge, each from
+       the start at the pad of the bit of the slicer's DQS edge, within two fine steps. On a copy
+       with the flip's sign slipped they missed at 3.43 and 5.69 steps at tt while every other lane
+       row was met. The two slicers' instants lie about 2 ps apart, because the tables draw no
+       mismatch on the DQS lines (R4-8), so a swap of the two tables stays under two steps in the
+       lane. The unit tests of the model and of the comparison fail on swapped tables.
    * - R4-7
      - The lane's seed 1 needs no trim (+4.3 and -2.4 mV at tt against an offset sigma of 12.4 mV),
        so no transistor lane has run a nonzero trim code. On a seed with slicers at +13 and +19 mV

@@ -24,7 +24,7 @@ RESET_RELEASE = 1.6e-9
 STEP = float(os.environ.get("READ_STEP", "5e-12"))
 
 # Mismatch seed of the preamp and both slicers; LANE_SEED runs another by hand
-SEED = int(os.environ.get("LANE_SEED", "1"))
+SEED = int(os.environ.get("LANE_SEED", "100"))
 
 # Aggressor start states, distinct from the victim's 0x7f and from the write side's
 VICTIM_STATE = 0x7F

@@ -82,7 +82,8 @@ The read eyes at tt and ss are plotted in `doc/img/read_eye_tt.png` and `doc/img
 by `benches/lane/plot_eye.py` from the pad waveforms of the CI run of commit 351fb26, whose read
 lane differs from this one only by the Vref code (36 there, 33 here, at nearly the same level). The lane's
 codes (Vref, DQS delay, trims and leg codes) are the ones that the logic found on the model at the same
-corner, and the lane draws one mismatch seed (1) on its preamp and slicers, the model's DQ0. Every open
+corner, and the lane draws one mismatch seed (100) on its preamp and slicers, the model's DQ0, whose
+slicers need trims of opposite signs (+4 and -2 at tt, +3 and -2 at ss and ff). Every open
 row and part is listed, with its reason, in `signoff/pending`.
 
 Only one row was missed in that run, the even-to-odd DQS line skew, a row of the project's own on the
@@ -204,22 +205,24 @@ window centres while training runs, and the error counts from the check step on.
 
 `model/phy_model.sv` is a real-number SystemVerilog model of both bytes, with the transistor PHY's ports
 toward the logic and assertions on its inputs and tables. For every DQS edge k it forms each DQ's pad
-voltage at the sampling instant k UI + sample[coarse][fine] from the victim's pulse response and the two
-neighbours' crosstalk responses over the last 25 bits, adds Gaussian noise and jitter from seeded
-generators, and sets the decision when that voltage exceeds vref[code] plus the slicer's offset plus
-trim[code]. Even edges feed the even slicer. Each byte groups eight decisions a word from a word boundary
+voltage at the sampling instant of the slicer that edge clocks, k UI + sample_even[coarse][fine] or
+k UI + sample_odd[coarse][fine], from the victim's pulse response and the two neighbours' crosstalk
+responses over the last 25 bits, adds Gaussian noise and jitter from seeded generators, and sets the
+decision when that voltage exceeds vref[code] plus the slicer's offset plus trim[code]. Even edges feed
+the even slicer. Each byte groups eight decisions a word from a word boundary
 drawn with a fixed seed, so the bit-slip is exercised. DQ0 carries the transistor lane's own offsets
-(seed 1), and the other 15 DQs draw theirs from the measured sigma with fixed seeds. The ZQ comparators
+(seed 100), and the other 15 DQs draw theirs from the measured sigma with fixed seeds. The ZQ comparators
 answer from the leg tables, the ZQ resistor and the comparator offset.
 
 The tables come from transistor runs at the same corner, one ngspice run a table
 (`benches/model/tables.py`): the pulse and crosstalk responses of the channel into the pad with its ODT
 legs and preamp, the Vref DAC at every code, the trim shift of DQ0's two seeded slicers at every code,
 their offsets and the offset sigma of 18 seeded slicers, the leg tables, the ZQ comparator's trip points,
-and the sampling instant referred to the pad. That last table is the DQS delay line's delay at seven
-codes with the byte's clock load, interpolated linearly along the fine code and anchored by a vernier
-run, in which a DQ whose edges slide against DQS finds where the decisions of the real receiver and DQS
-path flip. Noise and jitter are not measured: they are set to the plan's budget limits, 1.5 mV rms at the
+and each slicer's sampling instant referred to the pad. Those two tables are the DQS delay line's delay
+at seven codes with the byte's clock load, interpolated linearly along the fine code and anchored by a
+vernier run, in which a DQ whose edges slide against DQS finds where the decisions of the real receiver
+and DQS path flip. The vernier runs each slicer at the trim that nulls its offset and reads its edges at
+that slicer's own threshold, and each slicer's table is anchored at its own flip. Noise and jitter are not measured: they are set to the plan's budget limits, 1.5 mV rms at the
 receiver input and 1 ps rms on the DQS path.
 
 The `model` bench builds the tables, runs the logic's ZQ calibration and read training on the model
@@ -227,7 +230,9 @@ The `model` bench builds the tables, runs the logic's ZQ calibration and read tr
 trained threshold from its eye middle, and the eye of DQ0's noise-free pad waveform at the trained Vref
 level. The `lane` bench runs the same stage and then the transistor lane on the codes that the logic
 found, and prints how far the model's eye height and width are from the lane's (`agree_height_pct`,
-`agree_width_pct`, in percent of the transistor figure). Each run of either bench makes its own tables in
+`agree_width_pct`, in percent of the transistor figure), each eye taken at each slicer's own threshold
+with the worse one kept, and how far each slicer's sampling instant in the model lies from the lane's
+(`sample_error_even_steps`, `sample_error_odd_steps`, in fine steps of the DQS line). Each run of either bench makes its own tables in
 its own run folder and prints what they cost (`tables_cpu_s`), because benches share no results.
 
 `model/budget.py` (numpy) gives the statistical eye of DQ0 from the same tables at the trained codes: the
@@ -316,7 +321,7 @@ scratch deck of two devices, not a bench of the project):
 
 ASAP7 ships no mismatch models, so the offset bench and the lane draw a threshold shift for each
 device from fixed seeds, with a sigma of 20 mV over the square root of its fins
-(`measure/mismatch.py`). The lane's seed is 1, and `LANE_SEED` runs another by hand. The kit's
+(`measure/mismatch.py`). The lane's seed is 100, and `LANE_SEED` runs another by hand. The kit's
 standard cells that some leaves use (flip-flops and gates in the clock, deserialiser and delay-line
 leaves) are simulated from the kit's schematic netlists with the same wire load on each inner net,
 because their extracted netlists cost about twenty times the CPU time. `spice/kit_schematics.py`
