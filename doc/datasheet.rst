@@ -120,10 +120,13 @@ Receiver offset and trim (schematic)
 
 One preamp drives the even and odd slicers. Each slicer has a 5-bit sign-magnitude current-DAC trim:
 binary sources on each side of the StrongARM, biased from the preamp's output common mode, with a
-sign switch that returns one side's bank to the tail. Offsets and reach are referred to the pad, as
-the worst of 20 fixed mismatch seeds (threshold shifts of 20 mV / sqrt(fins) per device) and of both
-slicers. Figures from the ``offset`` bench in the CI run on a clean clone of commit 351fb26
-(2026-12-20):
+sign switch that returns one side's bank to the tail. The sign switch sets the full scale, so that
+code 15 plus a slicer's own offset stays within what the preamp's output can balance. Offsets and
+reach are referred to the pad, as the worst of 20 fixed mismatch seeds (threshold shifts of 20 mV /
+sqrt(fins) per device) and of both slicers. Every reach search is bounded by the pad's low and high
+levels at the corner, which the bench takes from an operating point of the bench DRAM driving the
+channel into 40 ohm to VDDQ, and a code that does not flip inside them fails the bench. Figures from
+the ``offset`` bench in the CI run on a clean clone of commit 8268ee1 (2026-12-21):
 
 .. list-table::
    :header-rows: 1
@@ -134,25 +137,35 @@ slicers. Figures from the ``offset`` bench in the CI run on a clean clone of com
      - ff
      - Limit
    * - Offset before trim (mV)
+     - 20.6
      - 19.9
-     - 19.1
      - 19.1
      -
    * - Offset after trim (mV)
-     - 5.6
-     - 6.4
-     - 5.6
+     - 4.9
+     - 4.9
+     - 4.9
      - at most 10
    * - Trim reach up (mV)
-     - 68.0
-     - 71.1
-     - 66.4
+     - 49.4
+     - 51.4
+     - 49.0
      - at least 40
    * - Trim reach down (mV)
-     - 60.2
-     - 63.3
-     - 60.2
+     - 46.5
+     - 48.8
+     - 43.4
      - at least 40
+   * - Searched codes outside the pad's levels, worst seed
+     - 0
+     - 0
+     - 0
+     - 0 (project)
+   * - Pad's levels (V)
+     - 0.341 to 0.700
+     - 0.324 to 0.665
+     - 0.358 to 0.735
+     -
    * - Preamp gain
      - 1.68
      - 1.57
@@ -169,9 +182,19 @@ slicers. Figures from the ``offset`` bench in the CI run on a clean clone of com
      - 70
      -
 
-The trim steps are uneven, 9 to 13 mV next to code 0 and 2 to 4 mV at the ends, because the DAC draws
-current from one side only. The trim stays monotonic, and the residual after trim meets its limit
-but not the plan's 3 mV budget. The attempts at the reach rows are kept in ``doc/attempts``.
+The trim steps are uneven, about 6 to 11 mV next to code 0 and under 1 mV at the ends, because the
+DAC draws current from one side only and the narrow sign switch saturates at the top codes, so codes
+10 to 15 add only about 15 % of the reach. The reach is below the plan's 48 mV down at tt and ff.
+The residual after trim meets its limit but not the plan's 3 mV budget. The attempts at the reach
+rows are kept in ``doc/attempts``.
+
+``make trim-codes`` searches all 31 codes of each slicer, one slicer at a time with the other's
+decision held, on the 20 fixed seeds at tt, ss and ff, to 0.1 mV. Its first run, on commit 3d33d33
+of the work branch, was stopped after seeds 1 to 15, 1 to 14 and 1 to 16 (about 4 CPU minutes a seed
+and corner). On those seeds no code lay outside the pad's levels and no seed failed. The smallest step
+between neighbouring codes was 0.30 mV at tt and 0.50 mV at ff, and -1.20 mV at ss, where 8 steps at
+the outer codes of odd slicers were 0 mV or less. The design notes give their likely cause, the
+bench's starting operating point, which is not yet tested. The whole run is still to be made.
 
 DQS delay (schematic)
 ---------------------

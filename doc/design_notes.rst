@@ -255,7 +255,7 @@ Full scale set by the sign switch
    clocked foot, so that its current no longer lifts the tail node, made the first step 14.6 mV at
    tt. A bias from a diode and a resistor to vdd spread the nominal reach to 62, 79 and 48 mV at
    tt, ss and ff, against 82 to 88 mV for the tap from the preamp's common mode (nominal
-   devices, scratch runs).
+   devices, scratch runs). The sign switch is now 12 fins (see "Trim past the preamp's output").
 
 Gate-steered trials
    Two trials steered the sign through the source gates and shared each bit's source node between

@@ -264,9 +264,9 @@ What had landed was read as a designer reads it: the leaves, the levels above, t
 table benches, the pending list, and the waveforms of a clean-clone CI run of commit 5e95a15 (51.9
 minutes, SIGNOFF OPEN with 39 of 48 spec items). Two short single-thread decks checked Vref kickback
 and the DQS line's supply sensitivity at ss, the trim table's deck was run at tt on eight mismatch
-seeds outside the fixed set, and the logic bench on six cases of its own. R4-1, R4-2, R4-3 and R4-5
-are repaired here. R4-4, R4-6 and R4-7 are repairs that come next, and R4-8 to R4-10 wait until the
-specification is built, because each changes the architecture and is reviewed before it is built.
+seeds outside the fixed set, and the logic bench on six cases of its own. R4-1 to R4-7 are repaired
+here, and R4-8 to R4-10 wait until the specification is built, because each changes the architecture
+and is reviewed before it is built.
 
 .. list-table::
    :header-rows: 1
@@ -372,9 +372,16 @@ specification is built, because each changes the architecture and is reviewed be
        seed 1. The lane's eye is taken around the mean of the two slicers' thresholds (210.3 mV by
        0.883 UI at ss) rather than at each slicer's own (204.9 mV by 0.867 UI at the odd slicer).
      - Leaves per-bit trim untested on transistors, and the eye slightly optimistic
-     - A lane seed whose slicers need trims of both signs, the vernier run at the trims that null
-       the offsets, and the eye at each slicer's own threshold. Not built yet.
-     - ``lane`` bench at every corner, not built yet
+     - The lane's seed is 100, whose slicers sit at -24.2 and +17.4 mV at tt (-21.9 and +17.1 at ss,
+       -21.2 and +18.6 at ff) and train to trims +4 and -2 at tt and +3 and -2 at ss and ff. The
+       vernier runs each slicer at the trim that nulls its offset and reads its edges at that
+       slicer's own threshold. The read eye is taken at each slicer's own trained threshold and the
+       worse one is reported, and the lane saves the slicers' clocks, inputs and outputs in its run
+       folder.
+     - ``lane`` bench at every corner, every row met on seed 100 (0 errors in 264 read bits, worse
+       eye 223.8, 206.0 and 241.9 mV by 0.891, 0.867 and 0.898 UI at tt, ss and ff), in runs by
+       hand of the ``lane`` bench on the work tree of commit 8268ee1. ``make model-seeds`` runs the
+       ``model`` bench on seeds 21 to 25 at tt and ss.
    * - R4-8
      - The even and odd DQS lines differ by up to 39.4 ps at ss on one seed pair, which cuts the
        deserialiser's half-UI capture slack from about 55 to about 25 ps at code 0/127. The lane and
