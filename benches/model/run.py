@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.vref_dac import run as vref_bench
 from measure import eye, prbs, spice
 from measure import tables as table_file
 from model import budget
@@ -132,20 +133,18 @@ def codes_of(found):
 # The DAC's top is taken this far low, the Vref buffer's offset limit
 BUFFER_OFFSET = 3.9e-3
 
-VREF_CODES = 64
-
 
 def clipped_windows(found, vref_table, allowance=BUFFER_OFFSET):
     """Slicers whose window top lies above the threshold that they reach at the DAC's top code and their own
     trained trim, with the top taken ALLOWANCE low, and the least headroom of any window (V)."""
     levels = np.asarray(vref_table, dtype=float).reshape(-1)
-    if levels.size != VREF_CODES or not np.all(np.isfinite(levels)):
+    if levels.size != vref_bench.CODES or not np.all(np.isfinite(levels)):
         raise ModelError(f"the Vref table holds {levels.size} levels or a value that is not a number")
     slicers = found.get("slicers", {})
     if sorted(slicers) != [(dq, parity) for dq in range(16) for parity in (0, 1)]:
         raise ModelError(f"clipped windows need all 32 slicers, not {len(slicers)}")
     codes = found.get("vref")
-    if not codes or len(codes) != 2 or not all(0 <= code < VREF_CODES for code in codes):
+    if not codes or len(codes) != 2 or not all(0 <= code < vref_bench.CODES for code in codes):
         raise ModelError(f"the trained Vref codes {codes} are not two codes of the DAC")
 
     headroom = {}
