@@ -14,7 +14,7 @@ C {iopin.sym} 200 -480 0 0 {name=p6 lab=vss}
 C {res.sym} -300 -300 0 0 {name=R1 value="\{2600*rscale\}" m=1}
 C {lab_pin.sym} -300 -330 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -300 -270 0 0 {name=l2 lab=outp}
-T {gain 1.75 with the bias} -240 -350 0 0 0.2 0.2 {}
+T {gain 2.1 at tt with the 3x tail} -240 -350 0 0 0.2 0.2 {}
 C {res.sym} 0 -300 0 0 {name=R2 value="\{2600*rscale\}" m=1}
 C {lab_pin.sym} 0 -330 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 0 -270 0 0 {name=l4 lab=outm}
@@ -29,12 +29,12 @@ C {lab_pin.sym} 0 -190 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} -40 -160 0 0 {name=l10 lab=inm}
 C {lab_pin.sym} 0 -130 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 0 -160 0 0 {name=l12 lab=vss}
-C {nmos4.sym} -170 0 0 0 {name=M3 model=nmos_slvt w=0 l=20n extra="nfin=256" m=1}
+C {nmos4.sym} -170 0 0 0 {name=M3 model=nmos_slvt w=0 l=20n extra="nfin=384" m=1}
 C {lab_pin.sym} -150 -30 0 0 {name=l13 lab=tail}
 C {lab_pin.sym} -190 0 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} -150 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} -150 0 0 0 {name=l16 lab=vss}
-T {2x the reference, wide for matching} -110 -50 0 0 0.2 0.2 {}
+T {3x the reference: tail times load gives the swing that balances a slicer offset plus full trim at 0 C (2x ran past the pad, 4x put the pair in triode at ff)} -110 -50 0 0 0.2 0.2 {}
 C {pmos4.sym} 300 -300 0 0 {name=M4 model=pmos_lvt w=0 l=20n extra="nfin=32" m=1}
 C {lab_pin.sym} 320 -270 0 0 {name=l17 lab=nbias}
 C {lab_pin.sym} 280 -300 0 0 {name=l18 lab=nk}

@@ -188,14 +188,14 @@ C {lab_pin.sym} 1000 -310 0 0 {name=l1037 lab=ap0}
 C {lab_pin.sym} 960 -280 0 0 {name=l1038 lab=trim_mag[0]}
 C {lab_pin.sym} 1000 -250 0 0 {name=l1039 lab=cp}
 C {lab_pin.sym} 1000 -280 0 0 {name=l1040 lab=vss}
-C {nmos4.sym} 1140 -160 0 0 {name=M28 model=nmos_lvt w=0 l=20n extra="nfin=12" m=1}
+C {nmos4.sym} 1140 -160 0 0 {name=M28 model=nmos_lvt w=0 l=20n extra="nfin=16" m=1}
 C {lab_pin.sym} 1160 -190 0 0 {name=l1041 lab=cp}
 C {lab_pin.sym} 1120 -160 0 0 {name=l1042 lab=signp}
 C {lab_pin.sym} 1160 -130 0 0 {name=l1043 lab=tl}
 C {lab_pin.sym} 1160 -160 0 0 {name=l1044 lab=vss}
 T {2-fin units: 15 units and the sign switch set the full scale} 500 -460 0 0 0.2 0.2 {}
 T {switches match their sources} 500 -220 0 0 0.2 0.2 {}
-T {12 fins: code 15 and the slicer offset stay inside the preamp output swing on weak preamp seeds (20 and 14 fins ran past the pad)} 1200 -210 0 0 0.2 0.2 {}
+T {16 fins: trim reach above 50 mV at every corner, with code 15 and the slicer offset inside the swing of the 3x preamp tail (12 fins with the 2x tail ran past the pad at 0 C)} 1200 -210 0 0 0.2 0.2 {}
 C {nmos4.sym} 500 0 0 0 {name=M30 model=nmos_lvt w=0 l=20n extra="nfin=2" m=8}
 C {lab_pin.sym} 520 -30 0 0 {name=l1045 lab=dm}
 C {lab_pin.sym} 480 0 0 0 {name=l1046 lab=bias}
@@ -236,7 +236,7 @@ C {lab_pin.sym} 1000 90 0 0 {name=l1073 lab=am0}
 C {lab_pin.sym} 960 120 0 0 {name=l1074 lab=trim_mag[0]}
 C {lab_pin.sym} 1000 150 0 0 {name=l1075 lab=cm}
 C {lab_pin.sym} 1000 120 0 0 {name=l1076 lab=vss}
-C {nmos4.sym} 1140 240 0 0 {name=M38 model=nmos_lvt w=0 l=20n extra="nfin=12" m=1}
+C {nmos4.sym} 1140 240 0 0 {name=M38 model=nmos_lvt w=0 l=20n extra="nfin=16" m=1}
 C {lab_pin.sym} 1160 210 0 0 {name=l1077 lab=cm}
 C {lab_pin.sym} 1120 240 0 0 {name=l1078 lab=signb}
 C {lab_pin.sym} 1160 270 0 0 {name=l1079 lab=tl}

@@ -37,6 +37,9 @@ CHANNEL_COPIES = ("victim", "aggressor1", "aggressor2", "quiet")
 RAW_WINDOW, RAW_STEPS = 0.048, 8
 FIRST_SPAN, BEHIND, WALK, MIN_SPAN = 0.03, 0.002, 2.5, 0.012
 CODE_STEPS = 5
+# A code whose threshold lies outside its window (a step past the last one's WALK times, as at an MSB change)
+# is searched again in a window twice as wide beyond the side it decided on, at most SHIFTS times
+SHIFTS = 4
 TRIMS = range(-15, 16)
 
 # Offset sigma from these seeds at trim 0, beside the lane's own
@@ -353,8 +356,9 @@ def trim_deck(netlist, vdd, levels):
                 text.append(f"let code_{slicer} = {code}\n" + window(slicer, low, high)
                             + f"if high_{slicer} > pad_high\n  let high_{slicer} = pad_high\nend\n"
                             f"if low_{slicer} < pad_low\n  let low_{slicer} = pad_low\nend\n"
-                            f'echo "window trim {slicer} {code} $&low_{slicer} $&high_{slicer}"\n')
-            text.append(bisect("trim", CODE_STEPS))
+                            f'echo "window trim {slicer} {code} $&low_{slicer} $&high_{slicer}"\n'
+                            f"let bottom_{slicer} = low_{slicer}\nlet top_{slicer} = high_{slicer}\n")
+            text.append(bisect("trim", CODE_STEPS) + shift(code))
             for slicer in slicers:
                 text.append(f"let next_{slicer} = (low_{slicer} + high_{slicer})/2\n"
                             f"let span_{slicer} = {WALK}*{direction}*(next_{slicer} - last_{slicer})\n"
@@ -362,6 +366,55 @@ def trim_deck(netlist, vdd, levels):
                             f"let last_{slicer} = next_{slicer}\n")
     control = ".control\n" + "".join(text) + ".endc\n"
     return f"* model tables, trim of seed {SEED}\n{spice.header()}" + seed_circuit(netlist, SEED) + control + ".end\n"
+
+
+def shift(code):
+    """Nutmeg lines that search a slicer again when its last bisection decided the same way throughout its window.
+
+    The window moves past the side that it decided on, overlapping the old one by BEHIND and twice as wide, cut at
+    the pad's LEVELS, and is echoed as 'shift trim SLICER CODE PASS LOW HIGH'. Both slicers are bisected in each
+    pass, with decisions named shiftPASS; a slicer that does not move keeps its bracket, and only the decisions of
+    a slicer's last pass that moved it count. A window already at the pad's level on that side does not move.
+    """
+    slicers = offset_bench.SLICERS
+    lines = [f"let pass = 0\nlet again = 1\nwhile again > 0\n  let again = 0\n"]
+    for slicer in slicers:
+        lines.append(f"""  if pass < {SHIFTS}
+    if high_{slicer} > top_{slicer} - 1e-9
+      if top_{slicer} < pad_high - 1e-9
+        let width_{slicer} = 2*(top_{slicer} - bottom_{slicer})
+        let bottom_{slicer} = top_{slicer} - {BEHIND}
+        let top_{slicer} = top_{slicer} + width_{slicer}
+        if top_{slicer} > pad_high
+          let top_{slicer} = pad_high
+        end
+        let again = 1
+        let low_{slicer} = bottom_{slicer}
+        let high_{slicer} = top_{slicer}
+        echo "shift trim {slicer} {code} $&pass $&bottom_{slicer} $&top_{slicer}"
+      end
+    else
+      if low_{slicer} < bottom_{slicer} + 1e-9
+        if bottom_{slicer} > pad_low + 1e-9
+          let width_{slicer} = 2*(top_{slicer} - bottom_{slicer})
+          let top_{slicer} = bottom_{slicer} + {BEHIND}
+          let bottom_{slicer} = bottom_{slicer} - width_{slicer}
+          if bottom_{slicer} < pad_low
+            let bottom_{slicer} = pad_low
+          end
+          let again = 1
+          let low_{slicer} = bottom_{slicer}
+          let high_{slicer} = top_{slicer}
+          echo "shift trim {slicer} {code} $&pass $&bottom_{slicer} $&top_{slicer}"
+        end
+      end
+    end
+  end
+""")
+    lines.append("  if again > 0\n")
+    lines += ["    " + line + "\n" for line in bisect("shift$&pass", CODE_STEPS).splitlines()]
+    lines.append("    let pass = pass + 1\n  end\nend\n")
+    return "".join(lines)
 
 
 def null_trims(thresholds):
@@ -388,33 +441,52 @@ def null_trims(thresholds):
 
 
 WINDOW = re.compile(r"^window\s+trim\s+(\w+)\s+(-?\d+)\s+(\S+)\s+(\S+)\s*$", re.M)
+SHIFT = re.compile(r"^shift\s+trim\s+(\w+)\s+(-?\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 
 
 def trim_windows(text):
-    """{(slicer, code): (low, high)} from the window lines of a trim run."""
+    """{(slicer, code): (search, low, high)} from the window and shift lines of a trim run.
+
+    A code's last shift line replaces its window, and its search is that pass's (shiftPASS), else trim.
+    """
     windows = {}
     for slicer, code, low, high in WINDOW.findall(text):
         try:
-            windows[slicer, int(code)] = (float(low), float(high))
+            windows[slicer, int(code)] = ("trim", float(low), float(high))
         except ValueError:
             raise TablesError(f"garbled window line for trim {code} of the {slicer} slicer") from None
+    for slicer, code, number, low, high in SHIFT.findall(text):
+        try:
+            windows[slicer, int(code)] = (f"shift{int(float(number))}", float(low), float(high))
+        except ValueError:
+            raise TablesError(f"garbled shift line for trim {code} of the {slicer} slicer") from None
+    if len(SHIFT.findall(text)) != sum(line.startswith("shift") for line in text.splitlines()):
+        raise TablesError("a shift line of the trim run does not parse")
     return windows
 
 
 def slicer_thresholds(text, vdd, levels):
     """{slicer: {code: threshold - Vref}} from a trim run's decisions.
 
-    A code that decided the same way throughout a window cut at one of the pad's LEVELS (low, high) has its
-    threshold outside the pad's levels, and raises saying so.
+    Code 0 comes from the raw search, and each other code from the decisions of its last window (see
+    trim_windows). A code that decided the
+    same way throughout a last window cut at one of the pad's LEVELS (low, high) has its threshold outside the
+    pad's levels, and raises saying so.
     """
     reference = offset_bench.reference_level(text)
     windows = trim_windows(text)
+    groups = offset.read_decisions(text, vdd)
     found = {slicer: {} for slicer in offset_bench.SLICERS}
-    for (search, slicer, code), (probed, decisions) in offset.read_decisions(text, vdd).items():
-        if code in found[slicer]:
-            raise TablesError(f"trim code {code} of the {slicer} slicer was searched twice")
-        if len(set(decisions)) == 1 and (slicer, code) in windows:
-            low, high = windows[slicer, code]
+    for slicer in found:
+        if ("raw", slicer, 0) in groups:
+            found[slicer][0] = offset.threshold(*groups["raw", slicer, 0]) - reference
+    for (slicer, code), (search, low, high) in windows.items():
+        if slicer not in found:
+            raise TablesError(f"a window names an unknown slicer {slicer!r}")
+        if (search, slicer, code) not in groups:
+            continue
+        probed, decisions = groups[search, slicer, code]
+        if len(set(decisions)) == 1:
             side, level, name = (("above", high, "high") if decisions[0] == 0 else ("below", low, "low"))
             bound = levels[1] if name == "high" else levels[0]
             if abs(level - bound) < 1e-6:
