@@ -182,11 +182,12 @@ the ``offset`` bench in the CI run on a clean clone of commit 8268ee1 (2026-12-2
      - 70
      -
 
-The trim steps are uneven, about 6 to 11 mV next to code 0 and under 1 mV at the ends, because the
-DAC draws current from one side only and the narrow sign switch saturates at the top codes, so codes
-10 to 15 add only about 15 % of the reach. The reach is below the plan's 48 mV down at tt and ff.
-The residual after trim meets its limit but not the plan's 3 mV budget. The attempts at the reach
-rows are kept in ``doc/attempts``.
+The trim steps are uneven, about 8.5 mV next to code 0 and 0.5 to 3 mV at the ends, because the DAC
+draws current from one side only and the sign switch saturates at the top codes. The preamp's tail
+is three times its bias reference, so that its output swing holds a slicer's offset plus the full
+trim at 0 C, and its gain, 2.07 at tt, lies above the plan's 1.5 to 2.0. The residual after trim
+meets its limit but not the plan's 3 mV budget. The attempts at the reach rows are kept in
+``doc/attempts``.
 
 ``make trim-codes`` searches all 31 codes of each slicer, one slicer at a time with the other's
 decision held, on the 20 fixed seeds at tt, ss and ff, to 0.1 mV. Its first run, on commit 3d33d33
@@ -364,18 +365,20 @@ per-bit trim. Its offsets before trim and the trims that the logic found on the 
      - tt
      - ss
      - ff
-   * - Even: offset before trim (mV), trained trim
-     - -24.2, +4
-     - -21.9, +3
-     - -21.2, +3
-   * - Odd: offset before trim (mV), trained trim
-     - +17.4, -2
-     - +17.1, -2
-     - +18.6, -2
+   * - Even: offset before trim (mV), nulling trim, trained trim
+     - -15.6, +2, +2
+     - -13.7, +2, +2
+     - -11.8, +2, +1
+   * - Odd: offset before trim (mV), nulling trim, trained trim
+     - +13.7, -2, -1
+     - +13.3, -2, -1
+     - +14.8, -2, -2
 
-The offsets come from the tables' trim run at each corner, with the other slicer's decision held,
-in the ``lane`` runs by hand on commit 381750e with the seed set to 100 (``signoff sim
-signoff/bocca_dq.toml lane --corner CORNER``).
+The offsets and nulling trims come from the tables' trim run at each corner, in the ``lane`` runs by
+hand on commit e125e2b of the work branch (``signoff sim signoff/bocca_dq.toml lane --corner
+CORNER``). The nulling trim is the code whose threshold lies nearest Vref; training centres each
+slicer in its own eye instead, which can end one code nearer zero. Before the preamp's tail was
+raised the same seed sat at -24.2 and +17.4 mV at tt.
 
 The write direction has no DQS receiver of its own, so the bench receiver at the far end places its
 sampling point from the waveform. It folds the far-end pad voltage over one UI at 125 phases, takes

@@ -255,7 +255,8 @@ Full scale set by the sign switch
    clocked foot, so that its current no longer lifts the tail node, made the first step 14.6 mV at
    tt. A bias from a diode and a resistor to vdd spread the nominal reach to 62, 79 and 48 mV at
    tt, ss and ff, against 82 to 88 mV for the tap from the preamp's common mode (nominal
-   devices, scratch runs). The sign switch is now 12 fins (see "Trim past the preamp's output").
+   devices, scratch runs). The sign switch is now 16 fins, beside a preamp tail of three times its
+   reference (see "Trim past the preamp's output" and "Trim ran past the pad at 0 C").
 
 Gate-steered trials
    Two trials steered the sign through the source gates and shared each bit's source node between
@@ -267,7 +268,7 @@ Gate-steered trials
 Preamp loaded by the bias taps
    40 kohm taps in both slicers loaded each preamp output with 20 kohm, and the preamp gain at tt
    fell from 1.76 to 1.57 (``offset`` bench, first current DAC). The taps are 100 kohm now, and the
-   gain is 1.68 at tt, 1.57 at ss and 1.87 at ff.
+   gain was 1.68 at tt, 1.57 at ss and 1.87 at ff with the 2x tail (2.07 at tt with the 3x tail).
 
 Slicer output late at ss
    The ``offset`` bench stopped at ss on a decision within microvolts of the threshold. The
@@ -323,13 +324,82 @@ Trim steps that do not rise at ss (open)
    operating point, with the pad stepped after t = 0, would tell bench from DAC and is not done.
 
 Trim reach after the change
-   The reach falls to 49.4/46.5, 51.4/48.8 and 49.0/43.4 mV up/down at tt, ss and ff, inside the
-   specification's 40 mV and below the plan's 48 mV (``offset`` bench on commit 3d33d33). The
-   worst residual after trim is 4.9 mV at every corner, against 5.6 to 6.4 mV before, because the
-   steps next to code 0 are smaller. The steps are 7 to 11 mV next to code 0 and fall under 1 mV
-   at the ends, so codes 10 to 15 add only about 15 % of the reach. A larger reach on weak preamp
-   seeds would need a DAC current that scales with the preamp's tail current, or a preamp with a
-   wider output swing.
+   With the 12-fin switches the reach fell to 49.4/46.5, 51.4/48.8 and 49.0/43.4 mV up/down at tt,
+   ss and ff (``offset`` bench on commit 3d33d33 of the work branch), inside the specification's
+   40 mV and below the plan's 48 mV. The next note replaces that design.
+
+Trim ran past the pad at 0 C
+   The clean-clone CI run of commit 8268ee1 of the work branch ended in SIGNOFF ERROR: the
+   ``model`` bench's drift stage, which makes the tables again at 0 C, stopped on the lane's seed
+   100 at tt with "trim code -11 of the even slicer (seed 100) puts its threshold below the pad's
+   low level of 0.3410 V". That slicer sits 24 mV low, and its negative codes add to its offset.
+   The preamp's constant-gm bias lowers its tail current at 0 C, so its output swing (tail current
+   times load) falls, while the DAC's bias, tapped from the preamp's output common mode, rises
+   towards vdd as that current falls. A scratch deck of the seed-100 circuit at tt and 0 C, taken
+   from that run and bisected over the whole pad range at six codes, gave these thresholds from
+   Vref (mV; "past" is below the pad's low level):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Preamp tail, sign switch
+        - Even -15 / -8 / 0 / +15
+        - Odd -15 / 0 / +8 / +15
+      * - 2x, 12 fins (as built)
+        - past / -113.1 / -25.6 / +22.7
+        - -40.9 / +17.8 / +76.2 / +98.5
+      * - 2x, 10 fins
+        - -166.0 / -87.0 / -25.8 / +18.5
+        - -31.4 / +18.0 / +68.3 / +83.0
+      * - 3x, 16 fins
+        - -98.4 / -70.2 / -14.8 / +32.9
+        - -46.8 / +16.1 / +69.7 / +89.0
+      * - 4x, 16 fins
+        - -76.6 / -60.2 / -10.4 / +36.1
+        - -42.6 / +12.1 / +62.7 / +78.1
+
+   A narrower switch only moves the cliff, and costs reach on the other side. A larger tail widens
+   the preamp's swing and raises its gain, so the slicer's own offset refers to less at the pad
+   and the trim grows more evenly. At 4x the ``offset`` bench at ff failed on fixed seed 18: its
+   odd slicer's code +15 lay above the pad's high level (0.735 V) with 16 and with 20 fins, and
+   both of its slicers reached over 100 mV up, because at high pad levels the input pair's drain
+   falls below its gate less a threshold. The tail (M3 of ``rx_preamp``) is now three times the
+   reference, 384 fins, and the sign switches are 16 fins. The preamp draws about 30 uA more and
+   its gain is 2.07 at tt, against 1.68 before. The ``offset`` bench on the work tree of commit
+   e125e2b of the work branch, run by hand at each corner:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Reach up / down, worst (mV)
+        - Offset before / after trim, worst (mV)
+        - Codes outside the pad
+      * - tt
+        - 55.4 / 54.0
+        - 17.6 / 4.1
+        - 0
+      * - ss
+        - 62.6 / 56.6
+        - 16.9 / 4.9
+        - 0
+      * - ff
+        - 55.4 / 51.1
+        - 16.9 / 4.9
+        - 0
+
+   The ``model`` bench then made its tables at 25 C and 0 C on seed 100 at tt and ss and trained
+   with no failure.
+
+Trim walk lost a code at ss and 0 C
+   In the same CI run the drift stage at ss stopped with "trim code +8 of the odd slicer did not
+   flip inside its window 0.5604 to 0.5744 V". Code +8 switches the DAC's largest source in and
+   the three smaller ones out, and its step was more than 12 mV, past the walk's window, which
+   reached 2.5 times the step before it or 12 mV ahead, whichever is more. A code whose bisection decided one way throughout its
+   window is now searched again in a window past that side, overlapping the old one by 2 mV and
+   twice as wide, cut at the pad's levels, at most four times. Only the decisions of its last
+   window count, and a window cut at the pad's level that still does not flip fails naming the
+   level, as before.
 
 Lane
 ----

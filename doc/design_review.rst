@@ -325,17 +325,20 @@ and is reviewed before it is built.
        reach search that never flips as its 200 mV window, so a runaway code passes the reach rows.
        The trim's full scale exceeds what the preamp's output can balance.
      - Breaks training and the model on parts that the fixed seeds do not draw
-     - The trim's sign switches are 12 fins instead of 20, so code 15 plus the slicer's offset stays
-       inside the preamp's output swing at every corner, also on a weak preamp seed outside the fixed
-       set. Every reach search of the ``offset`` bench decides at the pad's level on its side and
+     - The preamp's tail is three times its reference instead of two, which widens its output
+       swing and raises its gain to 2.07 at tt, and the trim's sign switches are 16 fins, so code
+       15 plus the slicer's offset stays inside that swing at every corner and at 0 C on the lane's
+       seed. Every reach search of the ``offset`` bench decides at the pad's level on its side and
        bisects up to it, and a code that does not flip there fails the bench. The trim table's walk
-       cuts every window at the pad's levels and fails naming the code and the level. The reach is
-       49.4/46.5, 51.4/48.8 and 49.0/43.4 mV up/down at tt, ss and ff.
+       cuts every window at the pad's levels, searches a code again in wider windows when it lies
+       past its window, and fails naming the code and the level. In runs by hand of the ``offset``
+       bench with the cells of commit e125e2b of the work branch the reach is 55.4/54.0, 62.6/56.6
+       and 55.4/51.1 mV up/down at tt, ss and ff.
      - The project's row trim_inside_pad (codes outside the pad's levels, worst of 20 seeds) at
        every corner, 0 at tt, ss and ff. With the 20-fin switches the bench found 3 codes outside
        at tt (1 on the worst seed) and failed. ``make trim-codes`` runs all 31 codes of both
        slicers on the 20 seeds, one slicer at a time, to 0.1 mV, and ``make model-seeds`` runs the
-       ``model`` bench at tt and ss on seeds 21 to 25.
+       ``model`` bench at tt and ss on seeds 21 to 25; the datasheet gives both.
    * - R4-5
      - The Vref DAC's top (0.90 VDDQ) sits on the eye's top edge. In the ``model`` bench 11, 13 and
        10 of 32 slicer windows are clipped by it at tt, ss and ff, so training finds their top edges
@@ -372,16 +375,16 @@ and is reviewed before it is built.
        seed 1. The lane's eye is taken around the mean of the two slicers' thresholds (210.3 mV by
        0.883 UI at ss) rather than at each slicer's own (204.9 mV by 0.867 UI at the odd slicer).
      - Leaves per-bit trim untested on transistors, and the eye slightly optimistic
-     - The lane's seed is 100, whose slicers sit at -24.2 and +17.4 mV at tt (-21.9 and +17.1 at ss,
-       -21.2 and +18.6 at ff) and train to trims +4 and -2 at tt and +3 and -2 at ss and ff. The
-       vernier runs each slicer at the trim that nulls its offset and reads its edges at that
-       slicer's own threshold. The read eye is taken at each slicer's own trained threshold and the
-       worse one is reported, and the lane saves the slicers' clocks, inputs and outputs in its run
-       folder.
+     - The lane's seed is 100, whose slicers sit at -15.6 and +13.7 mV at tt (-13.7 and +13.3 at ss,
+       -11.8 and +14.8 at ff), need trims of +2 and -2 to null them at every corner, and train to
+       +2 and -1 at tt and ss and +1 and -2 at ff. The vernier runs each slicer at the trim that
+       nulls its offset and reads its edges at that slicer's own threshold. The read eye is taken
+       at each slicer's own trained threshold and the worse one is reported, and the lane saves the
+       slicers' clocks, inputs and outputs in its run folder.
      - ``lane`` bench at every corner, every row met on seed 100 (0 errors in 264 read bits, worse
-       eye 223.8, 206.0 and 241.9 mV by 0.891, 0.867 and 0.898 UI at tt, ss and ff), in runs by
-       hand of the ``lane`` bench on the work tree of commit 8268ee1. ``make model-seeds`` runs the
-       ``model`` bench on seeds 21 to 25 at tt and ss.
+       eye 224.4, 214.8 and 233.3 mV by 0.891, 0.898 and 0.883 UI at tt, ss and ff), in runs by
+       hand of the ``lane`` bench on commit e125e2b of the work branch. ``make model-seeds`` runs
+       the ``model`` bench on seeds 21 to 25 at tt and ss.
    * - R4-8
      - The even and odd DQS lines differ by up to 39.4 ps at ss on one seed pair, which cuts the
        deserialiser's half-UI capture slack from about 55 to about 25 ps at code 0/127. The lane and
