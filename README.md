@@ -79,11 +79,12 @@ column.
 | Flow slack and routing | | not built | | | | |
 
 The read eyes at tt and ss are plotted in `doc/img/read_eye_tt.png` and `doc/img/read_eye_ss.png`, drawn
-by `benches/lane/plot_eye.py` from the pad waveforms of the CI run of commit 351fb26, whose read
-lane differs from this one only by the Vref code (36 there, 33 here, at nearly the same level). The lane's
-codes (Vref, DQS delay, trims and leg codes) are the ones that the logic found on the model at the same
-corner, and the lane draws one mismatch seed (100) on its preamp and slicers, the model's DQ0, whose
-slicers need trims of opposite signs (+4 and -2 at tt, +3 and -2 at ss and ff). Every open
+by `benches/lane/plot_eye.py` from the pad waveforms of the `lane` runs by hand at tt and ss on commit
+e125e2b of the work branch, whose read lane is this one's. Each plot marks both slicers' trained
+thresholds. The lane's codes (Vref, DQS delay, trims and leg codes) are the ones that the logic found on
+the model at the same corner, and the lane draws one mismatch seed (100) on its preamp and slicers, the
+model's DQ0, whose slicers need trims of opposite signs to null their offsets (+2 and -2 at every
+corner) and train to +2 and -1 at tt and ss and +1 and -2 at ff. Every open
 row and part is listed, with its reason, in `signoff/pending`.
 
 Only one row was missed in that run, the even-to-odd DQS line skew, a row of the project's own on the
