@@ -190,12 +190,48 @@ meets its limit but not the plan's 3 mV budget. The attempts at the reach rows a
 ``doc/attempts``.
 
 ``make trim-codes`` searches all 31 codes of each slicer, one slicer at a time with the other's
-decision held, on the 20 fixed seeds at tt, ss and ff, to 0.1 mV. Its first run, on commit 3d33d33
-of the work branch, was stopped after seeds 1 to 15, 1 to 14 and 1 to 16 (about 4 CPU minutes a seed
-and corner). On those seeds no code lay outside the pad's levels and no seed failed. The smallest step
-between neighbouring codes was 0.30 mV at tt and 0.50 mV at ff, and -1.20 mV at ss, where 8 steps at
-the outer codes of odd slicers were 0 mV or less. The design notes give their likely cause, the
-bench's starting operating point, which is not yet tested. The whole run is still to be made.
+decision held, on the 20 fixed seeds at tt, ss and ff, to 0.1 mV. It was run whole by ``SPICE_POOL=2
+make trim-codes`` on commit e125e2b of the work branch (the cells of this design), beside other runs,
+in 45, 49 and 43 minutes of wall time and 4,517, 5,090 and 4,412 CPU s at tt, ss and ff. No seed
+failed and no code lay outside the pad's levels at any corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Smallest step between neighbouring codes (mV)
+     - 0.6
+     - -0.7
+     - 0.7
+   * - Largest step (mV)
+     - 11.2
+     - 13.3
+     - 11.2
+   * - Steps next to code 0, smallest / median (mV)
+     - 7.3 / 8.8
+     - 7.2 / 8.7
+     - 7.1 / 9.0
+   * - Steps at the ends, smallest / median (mV)
+     - 0.7 / 1.1
+     - -0.7 / 1.1
+     - 0.7 / 1.2
+   * - Steps of 0 mV or less
+     - 0
+     - 4
+     - 0
+   * - Codes outside the pad's levels
+     - 0
+     - 0
+     - 0
+
+The four steps that do not rise at ss are all on odd slicers and all at the outer codes: seed 2 from
++14 to +15 (-0.7 mV), seed 20 from +14 to +15 (-0.6 mV), seed 17 from -15 to -14 (-0.2 mV) and seed
+15 from -13 to -12 (-0.1 mV). A step from +14 to +15 only adds the smallest source, so its sign comes
+from the circuit's dynamics or from the bench rather than from source mismatch; the design notes say
+what is and is not known.
 
 DQS delay (schematic)
 ---------------------

@@ -312,16 +312,21 @@ Trim past the preamp's output
    12 fins that slicer flipped 113.3 mV below its untrimmed threshold.
 
 Trim steps that do not rise at ss (open)
-   ``make trim-codes`` was stopped after seeds 1 to 15, 1 to 14 and 1 to 16 at tt, ss and ff
-   (about 4 CPU minutes a seed and corner). No code lay outside the pad's levels and no seed
-   failed, but at ss 8 steps between neighbouring codes were 0 mV or less, the lowest -1.20 mV
-   (seed 5's odd slicer from +12 to +13), all on the odd slicer and all at the outer codes, where
-   the steps are 0.4 to 1 mV. Each odd decision starts from an operating point solved with the pad
-   at the searched level, and that start state moves a threshold by about 2 mV (see "Trim walk
-   failed at 0 C"), so these steps most likely come from the bench. The logic bench's table, made
-   on seed 100 at tt, reads code -12 of the odd slicer 0.47 mV below code -13 in the same way. It
-   is a listed miss of the tests and on the pending list. Starting every odd decision from one
-   operating point, with the pad stepped after t = 0, would tell bench from DAC and is not done.
+   With the 12-fin switches, ``make trim-codes`` was stopped after seeds 1 to 15, 1 to 14 and 1 to
+   16 at tt, ss and ff; at ss 8 steps between neighbouring codes were 0 mV or less, the lowest
+   -1.20 mV. On the 3x preamp tail and 16-fin switches the whole run (commit e125e2b of the work
+   branch) found 4 such steps at ss and none at tt or ff, the lowest -0.7 mV (seed 2's odd slicer
+   from +14 to +15). All of them lie on odd slicers at codes beyond 11 in size, where the steps are
+   about 1 mV. A step from +14 to +15 only adds the smallest source, so source mismatch cannot
+   make it fall. Each odd decision starts from an operating point solved with the pad at the
+   searched level, and one slicer's precharge moves the other's threshold by up to 2 mV (see "Even
+   and odd slicers interact"), so the bench's start state is the likeliest cause; charge that the
+   added source's node shares with the latch's input node when it switches in is another. The
+   logic bench's table, made by the walk on seed 100 at tt, reads the even slicer's code +13 0.47
+   mV below +12, inside the walk's resolution there (five bisection steps over a 14 mV window, 0.44
+   mV). It is a listed miss of the tests and on the pending list. Starting every odd decision from
+   one operating point, with the pad stepped after t = 0, would tell bench from DAC and is not
+   done.
 
 Trim reach after the change
    With the 12-fin switches the reach fell to 49.4/46.5, 51.4/48.8 and 49.0/43.4 mV up/down at tt,

@@ -339,9 +339,9 @@ def test_case_table_for_the_logic_bench():
     assert table["pulse_victim"].max() > 0.5 * (table["pad_high"] - table["pad_low"])
 
 
-# Listed miss: on seed 100 the odd slicer's walk at tt reads code -12 0.47 mV below code -13
-@pytest.mark.xfail(strict=True, reason="odd slicer's trim table falls by 0.47 mV between codes -13 and -12 "
-                                       "(signoff/pending, trim_table_odd_ends)")
+# Listed miss: on seed 100 the even slicer's walk at tt reads code +13 0.47 mV below code +12
+@pytest.mark.xfail(strict=True, reason="even slicer's trim table falls by 0.47 mV between codes +12 and +13 "
+                                       "(signoff/pending, trim_table_ends)")
 def test_case_table_trims_rise_with_the_code():
     print("the tt table in tests/cases has trim thresholds that rise with the code on both slicers")
     from pathlib import Path
