@@ -377,40 +377,34 @@ def shift(code):
     a slicer's last pass that moved it count. A window already at the pad's level on that side does not move.
     """
     slicers = offset_bench.SLICERS
-    lines = [f"let pass = 0\nlet again = 1\nwhile again > 0\n  let again = 0\n"]
-    for slicer in slicers:
-        lines.append(f"""  if pass < {SHIFTS}
-    if high_{slicer} > top_{slicer} - 1e-9
-      if top_{slicer} < pad_high - 1e-9
-        let width_{slicer} = 2*(top_{slicer} - bottom_{slicer})
-        let bottom_{slicer} = top_{slicer} - {BEHIND}
-        let top_{slicer} = top_{slicer} + width_{slicer}
-        if top_{slicer} > pad_high
-          let top_{slicer} = pad_high
-        end
-        let again = 1
-        let low_{slicer} = bottom_{slicer}
-        let high_{slicer} = top_{slicer}
-        echo "shift trim {slicer} {code} $&pass $&bottom_{slicer} $&top_{slicer}"
-      end
-    else
-      if low_{slicer} < bottom_{slicer} + 1e-9
-        if bottom_{slicer} > pad_low + 1e-9
-          let width_{slicer} = 2*(top_{slicer} - bottom_{slicer})
-          let top_{slicer} = bottom_{slicer} + {BEHIND}
-          let bottom_{slicer} = bottom_{slicer} - width_{slicer}
-          if bottom_{slicer} < pad_low
-            let bottom_{slicer} = pad_low
-          end
-          let again = 1
-          let low_{slicer} = bottom_{slicer}
-          let high_{slicer} = top_{slicer}
-          echo "shift trim {slicer} {code} $&pass $&bottom_{slicer} $&top_{slicer}"
-        end
-      end
-    end
+
+    def move(slicer, near, far, level, out):
+        """Lines that move the window outward (OUT "+" up, "-" down) past its FAR edge while that edge lies short of
+        the pad's LEVEL, keeping BEHIND of the old window at its NEAR edge."""
+        back, short, past = ("-", "<", ">") if out == "+" else ("+", ">", "<")
+        return f"""if {far}_{slicer} {short} {level} {back} 1e-9
+  let width_{slicer} = 2*(top_{slicer} - bottom_{slicer})
+  let {near}_{slicer} = {far}_{slicer} {back} {BEHIND}
+  let {far}_{slicer} = {far}_{slicer} {out} width_{slicer}
+  if {far}_{slicer} {past} {level}
+    let {far}_{slicer} = {level}
   end
-""")
+  let again = 1
+  let low_{slicer} = bottom_{slicer}
+  let high_{slicer} = top_{slicer}
+  echo "shift trim {slicer} {code} $&pass $&bottom_{slicer} $&top_{slicer}"
+end
+"""
+
+    lines = ["let pass = 0\nlet again = 1\nwhile again > 0\n  let again = 0\n"]
+    for slicer in slicers:
+        up = move(slicer, "bottom", "top", "pad_high", "+")
+        down = move(slicer, "top", "bottom", "pad_low", "-")
+        lines.append(f"  if pass < {SHIFTS}\n    if high_{slicer} > top_{slicer} - 1e-9\n"
+                     + "".join("      " + line + "\n" for line in up.splitlines())
+                     + f"    else\n      if low_{slicer} < bottom_{slicer} + 1e-9\n"
+                     + "".join("        " + line + "\n" for line in down.splitlines())
+                     + "      end\n    end\n  end\n")
     lines.append("  if again > 0\n")
     lines += ["    " + line + "\n" for line in bisect("shift$&pass", CODE_STEPS).splitlines()]
     lines.append("    let pass = pass + 1\n  end\nend\n")
