@@ -674,6 +674,101 @@ Every ``model`` and ``lane`` run makes its own tables. They cost 323.2, 324.7 an
 and ff in the ``model`` bench and 314.7, 317.9 and 319.1 CPU s in the ``lane`` bench, against the plan's
 4 CPU minutes, in a CI run with eight benches at once on eight cores.
 
+Further seeds
+~~~~~~~~~~~~~
+
+``make model-seeds`` runs the ``model`` bench at tt and ss with DQ0's preamp and slicers drawn on
+seeds 21 to 25, outside the fixed set, and writes ``build/seeds/seeds.md``. It was run by
+``SPICE_POOL=2 make model-seeds MODEL_SEED_JOBS=2`` on commit e125e2b of the work branch, beside other
+runs, in 105 minutes of wall time and 151 CPU minutes. All ten runs trained DQ0 with no failure, no
+slicer flagged and no window clipped:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Corner
+     - Offsets even / odd (mV)
+     - Trims even / odd
+     - Threshold from eye middle (mV)
+     - DQ0 eye (mV)
+     - Timing margin (UI, estimate)
+   * - 21
+     - tt
+     - -15.2 / -3.9
+     - +2 / +0
+     - 5.71
+     - 219.2
+     - 0.765
+   * - 21
+     - ss
+     - -13.7 / -4.7
+     - +2 / +1
+     - 6.42
+     - 210.7
+     - 0.768
+   * - 22
+     - tt
+     - +8.1 / +11.1
+     - +0 / -1
+     - 6.54
+     - 221.4
+     - 0.769
+   * - 22
+     - ss
+     - +7.7 / +11.1
+     - +0 / -1
+     - 6.27
+     - 211.4
+     - 0.771
+   * - 23
+     - tt
+     - +3.6 / +12.6
+     - +0 / -1
+     - 4.88
+     - 225.4
+     - 0.778
+   * - 23
+     - ss
+     - +4.7 / +11.8
+     - +0 / -1
+     - 5.43
+     - 214.9
+     - 0.779
+   * - 24
+     - tt
+     - +7.3 / +9.2
+     - +0 / +0
+     - 5.90
+     - 223.3
+     - 0.773
+   * - 24
+     - ss
+     - +7.3 / +6.9
+     - +0 / +0
+     - 4.36
+     - 214.0
+     - 0.776
+   * - 25
+     - tt
+     - -11.4 / -6.9
+     - +1 / +1
+     - 6.60
+     - 223.2
+     - 0.774
+   * - 25
+     - ss
+     - -11.8 / -5.8
+     - +1 / +0
+     - 5.62
+     - 213.4
+     - 0.776
+
+The drift stage of each run made its tables at 0 C and 100 C (tt) or 0 C (ss) on the seed as well.
+At tt the held codes made no error on any seed; at ss they made 68,801 to 209,283 errors in 2,097,152
+bits, as on seed 100 (the stretch row drift_held). At 0 C and tt the trim walk found seed 25's even
+slicer 3.8 mV higher at code -15 than at -14, and searched that code again past its window.
+
 Mismatch beyond the receiver (schematic)
 ----------------------------------------
 

@@ -324,9 +324,11 @@ Trim steps that do not rise at ss (open)
    added source's node shares with the latch's input node when it switches in is another. The
    logic bench's table, made by the walk on seed 100 at tt, reads the even slicer's code +13 0.47
    mV below +12, inside the walk's resolution there (five bisection steps over a 14 mV window, 0.44
-   mV). It is a listed miss of the tests and on the pending list. Starting every odd decision from
-   one operating point, with the pad stepped after t = 0, would tell bench from DAC and is not
-   done.
+   mV). It is a listed miss of the tests and on the pending list. In ``make model-seeds`` the walk
+   at tt and 0 C found seed 25's even slicer 3.8 mV higher at code -15 than at -14, more than the
+   start state explains, so the largest codes may also lose current where the sign switch
+   saturates; no bench separates the two yet. Starting every decision from one operating point,
+   with the pad stepped after t = 0, would tell bench from DAC and is not done.
 
 Trim reach after the change
    With the 12-fin switches the reach fell to 49.4/46.5, 51.4/48.8 and 49.0/43.4 mV up/down at tt,
