@@ -278,6 +278,12 @@ Rclk_odd clk_odd_src clk_odd 100
 """
 
 
+# The clock capacitance is measured with the pad this far above Vref (V), so that both evaluating latches have one
+# clear operating point: with the pad at Vref the operating point of the second AC run failed to converge at ss,
+# 0.665 V and 0 C (make crossed, slow_cold)
+CLOCK_PAD = 0.05
+
+
 def nominal_deck(netlist):
     """Nominal blocks: preamp gain, bandwidth and input capacitance, slicer clock capacitance and supply currents."""
     copies = netlist_copy(netlist, "rx_preamp", "nominal")
@@ -305,8 +311,10 @@ meas ac pad_at find pad_current at=1e9
 let preamp_cin_ff = abs(pad_at)/(2*pi*1e9)*1e15
 print preamp_cin_ff
 
-* clock input capacitance of one slicer, evaluating and precharging
+* clock input capacitance of one slicer, evaluating and precharging, with the pad {CLOCK_PAD * 1e3:.0f} mV above Vref
 alter Vpad ac = 0
+let pad_clock = 0.74*$levels[1] + {CLOCK_PAD}
+alter Vpad dc = pad_clock
 alter Vclk_even ac = 1
 ac lin 1 1e9 1e9
 let clk_cin_high_ff = abs(imag(i(Vprobe_clk)))/(2*pi*1e9)*1e15
@@ -318,6 +326,8 @@ print clk_cin_low_ff
 
 * slicer supply current, both slicers clocked with the pad at Vref
 alter Vclk_even ac = 0
+let pad_vref = 0.74*$levels[1]
+alter Vpad dc = pad_vref
 tran 3p 1.25n
 meas tran slicers_current avg i(Vdd_slicers) from=250p to=1.25n
 .endc
