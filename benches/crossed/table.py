@@ -231,8 +231,8 @@ def render(runs, rows, crossings, benches, command, date, commit, config="signof
         "# Crossed corners",
         "",
         f"Each block's shortest bench was run once at four crossings of the specification's ranges that the locked "
-        f"corners leave out, each run as `signoff sim {config} BENCH` with its crossing's options below. The runs were "
-        f"started by `{command}` on {date}, at commit {commit}.",
+        f"corners leave out, each run as `signoff sim {config} BENCH` with its crossing's options below. `{command}` "
+        f"wrote this table from those runs on {date}, at commit {commit}.",
         "",
         "| Crossing | Models | VDD (V) | Temperature (C) | R scale | C scale | signoff sim options |",
         "|---|---|---|---|---|---|---|",
