@@ -828,11 +828,9 @@ The locked corners pair slow models with the low supply, 100 C and high R and C,
 the high supply, 0 C and low R and C. ``make crossed`` runs each block's shortest bench once, outside
 CI, at four crossings that the specification's ranges also allow, each as ``signoff sim
 signoff/bocca_dq.toml BENCH --corner ss|ff`` with the supply, temperature and R and C scales set by
-``--at``. The run below was started by ``CROSSED_JOBS=5 make crossed`` on 2026-12-20 at 23:13 on the
-work tree of commit 1dca3dc, with the lean flops and the Vref buffer and ZQ comparator fixes in their
-leaves, and took 25 minutes of wall time with at most five runs at once. No leaf, netlist or bench that
-it runs differs at commit 351fb26. At commit 48b5af2 the pre-driver, the Vref ladder and the Vref
-buffer differ, and the crossed run has not been made again on them.
+``--at``. The run below was started by ``CROSSED_JOBS=4 make crossed`` on 2026-12-21 at 09:15, beside
+other runs, on the work tree whose leaves and crossed benches are those of commit 9f329a3 (the 3x
+preamp tail and 16-fin trim switches), and its runs add up to 103 minutes of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -865,8 +863,8 @@ buffer differ, and the crossed run has not been made again on them.
 
 Benches: ``vref_dac`` (vref_dac, vref_buf), ``offset`` (rx_preamp, sa_slicer), ``dqs_delay`` (dqs_rx,
 dqs_decode, dqs_delay), ``zq`` (pu_leg, pd_leg, zq_comp, tx_predrv), ``legs``, ``clock_load`` (rx_clkdiv,
-deser_1to8 and the byte clock), ``clocks_tx`` (tx_clkgen, ser_8to1) and ``clocks_rx``. Of 32 runs, 31
-finished and every row that they print is met:
+deser_1to8 and the byte clock), ``clocks_tx`` (tx_clkgen, ser_8to1) and ``clocks_rx``. Of 32 runs, 30
+finished and every row that they print is met; both failed runs are the ``offset`` bench:
 
 .. list-table::
    :header-rows: 1
@@ -897,50 +895,55 @@ finished and every row that they print is met:
      - 101.8
      - 107.8
    * - offset_trimmed, worst of 20 seeds (at most 10 mV)
-     - 6.38
-     - 5.63
+     - failed
+     - failed
      - 5.63
      - 4.88
    * - trim_reach_up / down (at least 40 mV)
-     - 64.8 / 55.5
-     - 71.1 / 64.8
-     - 82.0 / 72.7
-     - 57.0 / 52.3
-   * - offset before trim, worst of 20 seeds (mV, stretch)
-     - 20.6
-     - 18.4
-     - 22.1
-     - 17.6
-   * - clock_load_delay / edge (at most 1 ps)
-     - 0.26 / 0.24
-     - 0.23 / 0.17
      - failed
-     - 0.21 / 0.09
+     - failed
+     - 70.5 / 66.0
+     - 50.1 / 46.2
+   * - trim_inside_pad, codes outside the pad's levels (at most 0)
+     - failed
+     - 2 (failed)
+     - 0
+     - 0
+   * - offset before trim, worst of 20 seeds (mV, stretch)
+     - failed
+     - failed
+     - 18.4
+     - 16.9
+   * - clock_load_delay / edge (at most 1 ps)
+     - 0.26 / 0.26
+     - 0.23 / 0.21
+     - 0.33 / 0.28
+     - 0.22 / 0.09
    * - byte_clock_edge (at most 30 ps)
      - 19.3
-     - 13.7
-     - failed
+     - 13.6
+     - 19.7
      - 12.5
    * - byte_clock_swing (at most 10 mV)
      - 0
      - 0
-     - failed
+     - 0
      - 0
    * - Vref lowest / highest output (VDDQ)
-     - 0.530 / 0.898
-     - 0.532 / 0.895
-     - 0.531 / 0.896
-     - 0.530 / 0.896
+     - 0.535 / 0.929
+     - 0.536 / 0.923
+     - 0.535 / 0.925
+     - 0.535 / 0.927
    * - Vref step largest / smallest (at most 5, at least 0.5 mV)
-     - 3.90 / 3.54
-     - 3.91 / 3.00
-     - 3.91 / 3.28
-     - 4.31 / 3.60
+     - 4.18 / 3.81
+     - 4.19 / 2.97
+     - 4.19 / 3.31
+     - 4.62 / 3.80
    * - Vref buffer settling to 1 mV after a full-scale step (ns)
-     - 13.3
-     - 7.6
-     - 8.5
-     - 9.8
+     - 13.8
+     - 7.9
+     - 8.9
+     - 10.3
    * - Driver PU / PD after ZQ (30.6 to 37.4 ohm)
      - 34.8 / 34.8
      - 34.0 / 34.7
@@ -962,19 +965,28 @@ finished and every row that they print is met:
      - 0
      - 0
 
-The failed run is ``clock_load`` at ss_passives_low. Its eight real DQs and its stand-ins gave clk_even
-and clk_odd edges within 0.33 ps of each other, inside the rows, but the byte clock divider left reset
-one clk_even period apart in the bench's two runs (rclk's first edge at 1.94 ns with eight real DQs and
-1.69 ns with the stand-ins), so the bench could not pair the rclk edges and stopped. The bench releases
-the divider's reset at 0.55 ns, while clk_even still carries 26 to 44 ps runts from the start of DQS.
-The likely cause, not yet confirmed by a run, is that the lean divider's flops take or miss such a runt
-depending on their load. It is listed as pending.
-The ``clocks_tx`` deck, which found no operating point at slow_cold before, now starts from 0 V with
-its supplies ramped, as the lane decks do. The tightest margin is dqs_no_runt at ss_passives_low,
-1.8 ps above its bar. The clock decks read no R scale, so signoff refuses one for them and their R scale
-stays the base corner's. The ``clock_load`` bench keeps the base corner's ODT code and the ``dqs_delay``
-bench its hold cycles, because both look them up by corner name. The whole table, with the figures that
-no row reads, is what ``make crossed`` writes to ``build/crossed/crossed.md``.
+At slow_cold the ``offset`` bench stopped in its nominal deck: with the pad at Vref, both slicers'
+evaluating latches had no operating point that converged for the second AC run, which measures the
+clock's input capacitance. That deck now holds the pad 50 mV above Vref for the clock measurements
+(commit a264ca1), which converged in a scratch run of the same deck at slow_cold; the crossed
+``offset`` run has not been made again with it. At fast_hot_low fixed seed 18 put code +15 of both
+slicers above the pad's high level, 0.665 V: its two slicers reached more than 162 and 174 mV up,
+against 68 to 113 mV on the other seeds, whose down reach was 59 to 84 mV. The trim grows upward
+there because the preamp compresses at high pad levels. The same seed's odd
+slicer did the same at ff with a 4x preamp tail (see the design notes), so the likely cause is its
+preamp's input pair leaving saturation at high pad levels when the supply is low and the tail current
+high. This crossing is outside the locked corners and is on the pending list.
+
+The ``clock_load`` bench, which stopped at ss_passives_low in the crossed run on commit 1dca3dc
+because the byte clock divider left reset one clk_even period apart in its two runs, ran there this
+time and met its rows; nothing in that bench or its leaves was changed to that end, so the runt at
+the divider's reset that was the likely cause may still be there. The ``clocks_tx`` deck starts from 0
+V with its supplies ramped, as the lane decks do. The tightest margin is dqs_no_runt at
+ss_passives_low, 1.8 ps above its bar. The clock decks read no R scale, so signoff refuses one for
+them and their R scale stays the base corner's. The ``clock_load`` bench keeps the base corner's ODT
+code and the ``dqs_delay`` bench its hold cycles, because both look them up by corner name. The whole
+table, with the figures that no row reads, is what ``make crossed`` writes to
+``build/crossed/crossed.md``.
 
 Logic (RTL)
 -----------

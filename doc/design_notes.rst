@@ -1094,7 +1094,28 @@ Divider phase differs between the clock_load runs at ss_passives_low (open)
    clk_even edges. The bench releases the divider's reset at 0.55 ns while clk_even still carries 26 to
    44 ps runts from the start of DQS (at 0.33 and 0.62 ns), and the likely cause is that the lean
    divider takes or misses such a runt depending on its load. No run has confirmed it yet. The old
-   kit-flop divider passed this crossing, and the locked corners pass. It is listed as pending.
+   kit-flop divider passed this crossing, and the locked corners pass. In the crossed run started on
+   2026-12-21 at 09:15 (leaves of commit 9f329a3) the bench ran at this crossing and met its rows.
+   Nothing in the bench or its leaves was changed for that, so the runt may still decide the
+   divider's phase under another load; the pending row went, because nothing fails under it.
+
+Clock capacitance deck had no operating point at slow_cold
+   In the same run the ``offset`` bench stopped at slow_cold in its nominal deck, whose second AC
+   run (the slicer's clock capacitance, both slicers evaluating) found no operating point with the
+   pad at Vref: gmin stepping, source stepping and the transient start all failed. Both evaluating
+   latches then sit near their balance point. The deck now holds the pad 50 mV above Vref for the
+   two clock measurements and puts it back for the supply-current run; a scratch run of that
+   deck at slow_cold converged and gave 3.55 fF evaluating and 2.92 fF precharging.
+
+Trim past the pad's high level at fast_hot_low (open)
+   In the same run the ``offset`` bench at ff, 0.665 V and 100 C with R and C at 0.85 found code +15
+   of both slicers of fixed seed 18 above the pad's high level (0.665 V); their up reach passed 162
+   and 174 mV, while the other seeds reached 68 to 113 mV up and 59 to 84 mV down. Up reach that
+   exceeds down reach at every seed says that the preamp compresses at high pad levels there: with
+   the hot, fast tail current and the low supply, the input pair's drain falls towards its gate less
+   a threshold when the pad is high. Seed 18's odd slicer failed the same way at ff with the 4x tail.
+   The locked corners meet the row. A tail current that falls at low supply, or a load that leaves
+   the pair more headroom, would be the next trial; it is on the pending list.
 
 Launch flops fired during the supply ramp
    ck1 is held high in reset, so it rose with the ramped supply, and the bench's XSPICE launch flops

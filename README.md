@@ -294,8 +294,11 @@ and ss (`signoff sim signoff/bocca_dq.toml lane --corner tt`, and `--corner ss`)
 `make crossed` runs each block's shortest bench once, outside CI, at four crossings of the
 specification's ranges that the locked corners leave out (ss at 0.665 V and 0 C, ff at 0.665 V and
 100 C, and each process with R and C at the opposite end of their spread), with `CROSSED_JOBS` runs at
-once (3 unless you set it), and writes `build/crossed/crossed.md`. The last run, with `CROSSED_JOBS=5`
-on eight cores, took 25 minutes. The datasheet records it.
+once (3 unless you set it), and writes `build/crossed/crossed.md`. The last run, with `CROSSED_JOBS=4`
+beside other runs on eight cores, added up to 103 minutes of wall time over its 32 runs. The datasheet
+records it. `make trim-codes` searches every trim code of both slicers on the 20 fixed seeds at tt, ss
+and ff (about 4,500 CPU s a corner), and `make model-seeds` runs the `model` bench at tt and ss on
+seeds 21 to 25 (about 150 CPU minutes); the datasheet records both.
 
 A bench starts one ngspice run at a time, so that `signoff run -j N` never runs more than N at once; CI
 gives signoff one bench a core. `SPICE_POOL=N` lets a bench run by hand start N at once (the lane's read
