@@ -1111,12 +1111,12 @@ Trim past the pad's high level at fast_hot_low (open)
    In the same run the ``offset`` bench at ff, 0.665 V and 100 C with R and C at 0.85 found code +15
    of both slicers of fixed seed 18 above the pad's high level (0.665 V); their up reach passed 162
    and 174 mV, while the other seeds reached 68 to 113 mV up and 59 to 84 mV down. The up reach
-   exceeds the down reach on 37 of the 40 slicers, which says that the preamp compresses at high pad
-   levels there, most likely
-   because with the hot, fast tail current and the low supply the input pair's drain falls towards
-   its gate less a threshold when the pad is high; no run has probed that node yet. Seed 18's odd slicer failed the same way at ff with the 4x tail.
-   The locked corners meet the row. A tail current that falls at low supply, or a load that leaves
-   the pair more headroom, would be the next trial; it is on the pending list.
+   exceeds the down reach on 37 of the 40 slicers, so the preamp compresses at high pad levels
+   there, most likely because with the hot, fast tail current and the low supply the input pair's
+   drain falls towards its gate less a threshold when the pad is high; no run has probed that node
+   yet. Seed 18's odd slicer failed the same way at ff with the 4x tail. The locked corners meet
+   the row. A tail current that falls at low supply, or a load that leaves the pair more headroom,
+   would be the next trial; it is on the pending list.
 
 Launch flops fired during the supply ramp
    ck1 is held high in reset, so it rose with the ramped supply, and the bench's XSPICE launch flops
