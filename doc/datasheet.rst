@@ -126,7 +126,7 @@ reach are referred to the pad, as the worst of 20 fixed mismatch seeds (threshol
 sqrt(fins) per device) and of both slicers. Every reach search is bounded by the pad's low and high
 levels at the corner, which the bench takes from an operating point of the bench DRAM driving the
 channel into 40 ohm to VDDQ, and a code that does not flip inside them fails the bench. Figures from
-the ``offset`` bench in the CI run on a clean clone of commit 8268ee1 (2026-12-21):
+the ``offset`` bench in the CI run on a clean clone of commit 940481d (2026-12-21):
 
 .. list-table::
    :header-rows: 1
@@ -137,24 +137,24 @@ the ``offset`` bench in the CI run on a clean clone of commit 8268ee1 (2026-12-2
      - ff
      - Limit
    * - Offset before trim (mV)
-     - 20.6
-     - 19.9
-     - 19.1
+     - 17.6
+     - 16.9
+     - 16.9
      -
    * - Offset after trim (mV)
-     - 4.9
+     - 4.1
      - 4.9
      - 4.9
      - at most 10
    * - Trim reach up (mV)
-     - 49.4
-     - 51.4
-     - 49.0
+     - 55.4
+     - 62.6
+     - 55.4
      - at least 40
    * - Trim reach down (mV)
-     - 46.5
-     - 48.8
-     - 43.4
+     - 54.0
+     - 56.6
+     - 51.1
      - at least 40
    * - Searched codes outside the pad's levels, worst seed
      - 0
@@ -167,31 +167,36 @@ the ``offset`` bench in the CI run on a clean clone of commit 8268ee1 (2026-12-2
      - 0.358 to 0.735
      -
    * - Preamp gain
-     - 1.68
-     - 1.57
-     - 1.87
+     - 2.07
+     - 1.90
+     - 2.29
      - 1.5 to 2.0 planned
    * - Preamp bandwidth (GHz)
-     - 13.7
-     - 13.7
      - 13.8
+     - 13.8
+     - 14.0
      - above 6 planned
+   * - Preamp supply current (uA)
+     - 146
+     - 153
+     - 180
+     -
    * - Slicer supply current (uA)
-     - 62
-     - 58
-     - 70
+     - 60
+     - 56
+     - 68
      -
 
 The trim steps are uneven, about 8.5 mV next to code 0 and 0.5 to 3 mV at the ends, because the DAC
 draws current from one side only and the sign switch saturates at the top codes. The preamp's tail
 is three times its bias reference, so that its output swing holds a slicer's offset plus the full
-trim at 0 C, and its gain, 2.07 at tt, lies above the plan's 1.5 to 2.0. The residual after trim
+trim at 0 C, and its gain, 2.07 at tt and 2.29 at ff, lies above the plan's 1.5 to 2.0. The residual after trim
 meets its limit but not the plan's 3 mV budget. The attempts at the reach rows are kept in
 ``doc/attempts``.
 
 ``make trim-codes`` searches all 31 codes of each slicer, one slicer at a time with the other's
 decision held, on the 20 fixed seeds at tt, ss and ff, to 0.1 mV. It was run whole by ``SPICE_POOL=2
-make trim-codes`` on commit e125e2b of the work branch (the cells of this design), beside other runs,
+make trim-codes`` on commit e125e2b (the cells of this design), beside other runs,
 in 45, 49 and 43 minutes of wall time and 4,517, 5,090 and 4,412 CPU s at tt, ss and ff. No seed
 failed and no code lay outside the pad's levels at any corner:
 
@@ -411,7 +416,7 @@ per-bit trim. Its offsets before trim and the trims that the logic found on the 
      - +14.8, -2, -2
 
 The offsets and nulling trims come from the tables' trim run at each corner, in the ``lane`` runs by
-hand on commit e125e2b of the work branch (``signoff sim signoff/bocca_dq.toml lane --corner
+hand on commit e125e2b (``signoff sim signoff/bocca_dq.toml lane --corner
 CORNER``). The nulling trim is the code whose threshold lies nearest Vref; training centres each
 slicer in its own eye instead, which can end one code nearer zero. Before the preamp's tail was
 raised the same seed sat at -24.2 and +17.4 mV at tt.
@@ -424,7 +429,7 @@ there. The write eye's height and width are then measured around that threshold 
 that were sent, so a wrong decision closes the eye. The write eye rows hold it to the read eye's
 limits, 100 mV and 0.55 UI, at every corner.
 
-Figures from the ``lane`` bench in the CI run on a clean clone of commit 48b5af2:
+Figures from the ``lane`` bench in the CI run on a clean clone of commit 940481d:
 
 .. list-table::
    :header-rows: 1
@@ -444,35 +449,40 @@ Figures from the ``lane`` bench in the CI run on a clean clone of commit 48b5af2
      - 256, 0
      - 256, 0
      - 0 errors
-   * - Read eye at the pad, height (mV)
-     - 224.1
-     - 209.9
-     - 239.9
+   * - Read eye at the pad, height (mV), worse slicer
+     - 224.4
+     - 214.8
+     - 233.3
      - at least 100 at ss
-   * - Read eye at the pad, width (UI)
+   * - Read eye at the pad, width (UI), worse slicer
      - 0.891
-     - 0.883
      - 0.898
+     - 0.883
      - at least 0.55 at ss
    * - Model's eye against the lane's, height / width (%)
-     - 1.33 / 0
-     - 3.22 / 1.77
-     - 0.588 / 0
+     - 0.82 / 0.88
+     - 1.94 / 0
+     - 0.59 / 0
      - at most 20
-   * - Read threshold (V)
+   * - Model's sampling instant against the lane's, even / odd (fine steps)
+     - 0.13 / 0.21
+     - 0.95 / 0.96
+     - 0.25 / 0.05
+     - at most 2 (project)
+   * - Read Vref level (V)
      - 0.519
-     - 0.492
+     - 0.493
      - 0.545
      -
    * - Read energy (pJ/bit)
-     - 0.542
-     - 0.491
-     - 0.599
+     - 0.544
+     - 0.493
+     - 0.602
      - at most 1.5 at tt
    * - of which termination / receiver and Vref share / DQS share
-     - 0.391 / 0.030 / 0.121
-     - 0.354 / 0.027 / 0.109
-     - 0.429 / 0.037 / 0.133
+     - 0.391 / 0.032 / 0.121
+     - 0.354 / 0.029 / 0.109
+     - 0.429 / 0.039 / 0.133
      -
    * - Write energy (pJ/bit)
      - 0.464
@@ -490,9 +500,9 @@ Figures from the ``lane`` bench in the CI run on a clean clone of commit 48b5af2
      - 249.8, 0.880
      - at least 100 and 0.55 (project)
    * - Trained read codes: Vref, DQS coarse/fine, trim even/odd
-     - 33, 0/54, 0/0
-     - 33, 0/39, 0/0
-     - 33, 0/40, 0/0
+     - 33, 0/54, +2/-1
+     - 33, 0/39, +2/-1
+     - 33, 0/41, +1/-2
      -
    * - Calibrated leg codes, PU / PD
      - 65 / 65
@@ -500,26 +510,27 @@ Figures from the ``lane`` bench in the CI run on a clean clone of commit 48b5af2
      - 53 / 53
      -
    * - Model stage, CPU s of the tables / of the training
-     - 314.7 / 24.5
-     - 317.9 / 24.4
-     - 319.1 / 26.9
+     - 348.2 / 26.0
+     - 362.1 / 22.8
+     - 364.7 / 27.6
      -
    * - Read direction, CPU s per bit sent
-     - 2.77
-     - 2.25
-     - 2.99
+     - 2.92
+     - 2.33
+     - 3.30
      -
    * - Write direction, CPU s per bit sent
-     - 0.933
-     - 0.952
-     - 0.893
+     - 1.15
+     - 0.946
+     - 1.31
      -
 
 
 These are counts of bits simulated, not error rates. The read eyes at tt and ss in
 ``doc/img/read_eye_tt.png`` and ``doc/img/read_eye_ss.png`` are drawn from the pad waveforms of the
-CI run of commit 351fb26 (``benches/lane/plot_eye.py`` on each corner's ``read_eye.npz``), whose read
-lane differs from this one by the Vref code and buffer only. The CPU figures come from a loaded run, with
+``lane`` runs by hand at tt and ss on commit e125e2b (``benches/lane/plot_eye.py``
+on each corner's ``read_eye.npz``), whose read lane is this one's; each marks both slicers' trained
+thresholds. The CPU figures come from a loaded run, with
 eight benches at once on eight cores. The lane run alone at tt on commit 4b5dc30 gave
 329.7 CPU s for its tables, 2.90 CPU s a bit on the read and 1.08 on the write. The same deck's CPU
 time varied by up to a factor of two between runs on this machine, so these figures carry that spread. The plan aims at 2 CPU s a bit on a read, 1.5 on a write and 4 CPU minutes for a run's
@@ -553,12 +564,12 @@ CI run:
      - 0.08
      - plan
      - 0.08
-     - 0.030
+     - 0.032
    * - Read total (limit 1.5)
      - 0.601
      -
      - 0.61
-     - 0.542
+     - 0.544
 
 The receiver measured well under its planned share, and the termination agrees with the figure worked
 out from the tables.
@@ -571,7 +582,7 @@ come from transistor runs at the same corner (``benches/model/tables.py``, each 
 The model adds receiver noise of 1.5 mV rms and DQS jitter of 1 ps rms, which are the plan's budget
 limits and not measured figures. The model's eye is that of DQ0's noise-free pad waveform at the trained
 Vref level, with the lane's own bit pattern, measured as the lane measures its own. Figures from the
-``model`` bench in the CI run on a clean clone of commit 48b5af2:
+``model`` bench in the CI run on a clean clone of commit 940481d:
 
 .. list-table::
    :header-rows: 1
@@ -592,9 +603,9 @@ Vref level, with the lane's own bit pattern, measured as the lane measures its o
      - 0
      -
    * - Worst trained threshold from its eye middle (mV)
-     - 6.06
-     - 8.15
-     - 5.93
+     - 5.02
+     - 5.97
+     - 6.53
      -
    * - Slicer windows above the Vref DAC's top less 3.9 mV, at the trained trim
      - 0
@@ -602,59 +613,59 @@ Vref level, with the lane's own bit pattern, measured as the lane measures its o
      - 0
      - 0 (project)
    * - Least room between a window's top edge and that lowered top (mV)
-     - 16.4
-     - 14.5
-     - 18.2
+     - 15.2
+     - 12.0
+     - 16.3
      -
    * - Byte 0 codes: Vref, DQS coarse/fine
      - 33, 0/54
      - 33, 0/39
-     - 33, 0/40
+     - 33, 0/41
      -
    * - DQ0 trims, even / odd
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
+     - +2 / -1
+     - +2 / -1
+     - +1 / -2
      -
    * - ZQ codes, PU / PD
      - 65 / 65
      - 81 / 77
      - 53 / 53
      -
-   * - DQ0 eye at the pad, height (mV) and width (UI)
-     - 227.1, 0.891
-     - 216.6, 0.898
-     - 241.3, 0.898
+   * - DQ0 eye at the pad, height (mV) and width (UI), worse slicer
+     - 222.5, 0.898
+     - 210.7, 0.898
+     - 234.7, 0.883
      -
    * - Timing margin at 1e-12, estimate (UI, stretch limit)
      - 0.771
-     - 0.765
-     - 0.776
+     - 0.768
+     - 0.772
      - 0.3
    * - Eye height at 1e-12 at the trained phase, estimate (mV)
-     - 176.4
-     - 162.0
-     - 188.2
+     - 179.5
+     - 167.6
+     - 189.2
      -
    * - Errors with codes held over 0 to 100 C, both directions (stretch limit)
      - 0
-     - 100,418
+     - 100,863
      - 0
      - 0
    * - Simulated training time (us)
-     - 361.9
-     - 321.5
-     - 355.5
+     - 388.2
+     - 331.0
+     - 375.5
      -
    * - CPU time of the tables / of the training (s)
-     - 323.2 / 22.6
-     - 324.7 / 22.8
-     - 324.2 / 26.3
+     - 351.2 / 29.5
+     - 358.5 / 22.3
+     - 349.9 / 26.0
      -
    * - Drift stage, tables made at (C) / CPU time (s)
-     - 0 and 100 / 701.5
-     - 0 / 381.0
-     - 100 / 359.2
+     - 0 and 100 / 745.8
+     - 0 / 379.7
+     - 100 / 357.0
      -
 
 The timing margin and the eye height at 1e-12 are estimates from the statistical eye of
@@ -666,12 +677,13 @@ The held-code errors come from the ``model`` bench's drift stage, which makes th
 ends of 0 to 100 C that the corner does not sit at and trains the logic at each end. It ran 4,096 words
 on each of the 16 DQs in each direction (2,097,152 bits), with the codes trained at 0 C run on the
 100 C tables and the other way round, at the corner's process and supply. At ss training chose DQS fine
-codes 59 and 58 at 0 C and 39 and 40 at 100 C, and the codes of 0 C made 99,977 errors on the 100 C
-tables, 84 % of them in byte 0, while the codes of 100 C made 441 on the 0 C tables. In the earlier CI run of commit 91b9534 the sampling instant at
-a held DQS code moved by about 57 ps (0.46 UI) between 0 and 100 C at ss, so the held codes fail there.
+codes 58 and 58 at 0 C and 39 and 39 at 100 C, and the codes of 0 C made 100,853 errors on the 100 C
+tables, 51 % of them in byte 0, while the codes of 100 C made 10 on the 0 C tables. In the earlier CI
+run of commit 91b9534 the sampling instant at a held DQS code moved by about 57 ps (0.46 UI) between 0
+and 100 C at ss, so the held codes fail there.
 
-Every ``model`` and ``lane`` run makes its own tables. They cost 323.2, 324.7 and 324.2 CPU s at tt, ss
-and ff in the ``model`` bench and 314.7, 317.9 and 319.1 CPU s in the ``lane`` bench, against the plan's
+Every ``model`` and ``lane`` run makes its own tables. They cost 351.2, 358.5 and 349.9 CPU s at tt, ss
+and ff in the ``model`` bench and 348.2, 362.1 and 364.7 CPU s in the ``lane`` bench, against the plan's
 4 CPU minutes, in a CI run with eight benches at once on eight cores.
 
 Further seeds
@@ -679,7 +691,7 @@ Further seeds
 
 ``make model-seeds`` runs the ``model`` bench at tt and ss with DQ0's preamp and slicers drawn on
 seeds 21 to 25, outside the fixed set, and writes ``build/seeds/seeds.md``. It was run by
-``SPICE_POOL=2 make model-seeds MODEL_SEED_JOBS=2`` on commit e125e2b of the work branch, beside other
+``SPICE_POOL=2 make model-seeds MODEL_SEED_JOBS=2`` on commit e125e2b, beside other
 runs, in 105 minutes of wall time and 151 CPU minutes. All ten runs trained DQ0 with no failure, no
 slicer flagged and no window clipped:
 
@@ -992,7 +1004,7 @@ Logic (RTL)
 -----------
 
 The logic maps to 7,518 cells on the kit's RVT standard cells at the slow corner (``make logic`` on
-commit 48b5af2, limit 8,000). The ``logic`` bench ran 13 cases around the model with 0 failed checks in
-5.29 CPU minutes, and the ``reset`` bench found 0 unknown outputs after reset in Icarus (CI run on a
-clean clone of commit 48b5af2).
+commit 940481d, limit 8,000). The ``logic`` bench ran 13 cases around the model with 0 failed checks in
+4.66 CPU minutes, and the ``reset`` bench found 0 unknown outputs after reset in Icarus (CI run on a
+clean clone of commit 940481d).
 

@@ -332,11 +332,11 @@ Trim steps that do not rise at ss (open)
 
 Trim reach after the change
    With the 12-fin switches the reach fell to 49.4/46.5, 51.4/48.8 and 49.0/43.4 mV up/down at tt,
-   ss and ff (``offset`` bench on commit 3d33d33 of the work branch), inside the specification's
+   ss and ff (``offset`` bench on commit 3d33d33), inside the specification's
    40 mV and below the plan's 48 mV. The next note replaces that design.
 
 Trim ran past the pad at 0 C
-   The clean-clone CI run of commit 8268ee1 of the work branch ended in SIGNOFF ERROR: the
+   The clean-clone CI run of commit 8268ee1 ended in SIGNOFF ERROR: the
    ``model`` bench's drift stage, which makes the tables again at 0 C, stopped on the lane's seed
    100 at tt with "trim code -11 of the even slicer (seed 100) puts its threshold below the pad's
    low level of 0.3410 V". That slicer sits 24 mV low, and its negative codes add to its offset.
@@ -373,7 +373,7 @@ Trim ran past the pad at 0 C
    falls below its gate less a threshold. The tail (M3 of ``rx_preamp``) is now three times the
    reference, 384 fins, and the sign switches are 16 fins. The preamp draws about 30 uA more and
    its gain is 2.07 at tt, against 1.68 before. The ``offset`` bench on the work tree of commit
-   e125e2b of the work branch, run by hand at each corner:
+   e125e2b, run by hand at each corner:
 
    .. list-table::
       :header-rows: 1
@@ -994,7 +994,7 @@ Vernier flip moved by the slicer's offset
    runs each slicer at the trim whose threshold lies nearest Vref and reads its edges at that
    slicer's own threshold. An offset beyond the trim reach fails with its own message. On that
    seed at ss it ran the slicers at trims -1 and -2 and found flips of -3.2 and -4.8 ps (run on
-   commit fa9bc90 of the work branch).
+   commit fa9bc90).
 
 Drift
 -----

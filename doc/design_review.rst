@@ -332,7 +332,7 @@ and is reviewed before it is built.
        bisects up to it, and a code that does not flip there fails the bench. The trim table's walk
        cuts every window at the pad's levels, searches a code again in wider windows when it lies
        past its window, and fails naming the code and the level. In runs by hand of the ``offset``
-       bench with the cells of commit e125e2b of the work branch the reach is 55.4/54.0, 62.6/56.6
+       bench with the cells of commit e125e2b the reach is 55.4/54.0, 62.6/56.6
        and 55.4/51.1 mV up/down at tt, ss and ff.
      - The project's row trim_inside_pad (codes outside the pad's levels, worst of 20 seeds) at
        every corner, 0 at tt, ss and ff. With the 20-fin switches the bench found 3 codes outside
@@ -383,7 +383,7 @@ and is reviewed before it is built.
        slicers' clocks, inputs and outputs in its run folder.
      - ``lane`` bench at every corner, every row met on seed 100 (0 errors in 264 read bits, worse
        eye 224.4, 214.8 and 233.3 mV by 0.891, 0.898 and 0.883 UI at tt, ss and ff), in runs by
-       hand of the ``lane`` bench on commit e125e2b of the work branch. ``make model-seeds`` runs
+       hand of the ``lane`` bench on commit e125e2b. ``make model-seeds`` runs
        the ``model`` bench on seeds 21 to 25 at tt and ss.
    * - R4-8
      - The even and odd DQS lines differ by up to 39.4 ps at ss on one seed pair, which cuts the

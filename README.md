@@ -29,8 +29,8 @@ project's own bench model (*bench*). The lane gives counts of bits simulated and
 The model's error-rate figures are estimates from the statistical eye of `model/budget.py`, which
 assumes Gaussian receiver noise of 1.5 mV rms and DQS jitter of 1 ps rms (the plan's budget limits,
 not measured) and independent random bits on the victim and its two neighbours. Every figure below is
-from `.ci/run` on a clean clone of commit 48b5af2 (2026-12-21, eight cores, `signoff run -j 8
-signoff/bocca_dq.toml`), which ended with the verdict SIGNOFF OPEN and exit code 0 after 38.0 minutes.
+from `.ci/run` on a clean clone of commit 940481d (2026-12-21, eight cores, `signoff run -j 8
+signoff/bocca_dq.toml`), which ended with the verdict SIGNOFF OPEN and exit code 0 after 44.2 minutes.
 The logic's cell count is what `make logic` printed on the same commit. The bench is named in the last
 column.
 
@@ -38,32 +38,35 @@ column.
 |---|---|---|---|---|---|---|
 | PRBS7 read on the trained codes, errors in bits compared | 0 errors | 0 in 264 | 0 in 264 | 0 in 264 | schematic | lane |
 | PRBS7 write on the calibrated codes, errors in bits compared | 0 errors | 0 in 256 | 0 in 256 | 0 in 256 | schematic | lane |
-| Read eye height at the pad, around the trained threshold | at least 100 mV at ss | 224.1 mV | 209.9 mV | 239.9 mV | schematic | lane |
-| Read eye width at the pad, at the trained threshold | at least 0.55 UI at ss | 0.891 UI | 0.883 UI | 0.898 UI | schematic | lane |
-| Model against transistors, eye height | within 20 % | 1.33 % | 3.22 % | 0.588 % | model, schematic | lane |
-| Model against transistors, eye width | within 20 % | 0 % | 1.77 % | 0 % | model, schematic | lane |
-| Read energy, DQS shared by 8 DQs | at most 1.5 pJ/bit at tt | 0.542 pJ/bit | 0.491 | 0.599 | schematic | lane |
+| Read eye height at the pad, at the worse slicer's trained threshold | at least 100 mV at ss | 224.4 mV | 214.8 mV | 233.3 mV | schematic | lane |
+| Read eye width at the pad, at the worse slicer's trained threshold | at least 0.55 UI at ss | 0.891 UI | 0.898 UI | 0.883 UI | schematic | lane |
+| Model against transistors, eye height | within 20 % | 0.822 % | 1.94 % | 0.592 % | model, schematic | lane |
+| Model against transistors, eye width | within 20 % | 0.877 % | 0 % | 0 % | model, schematic | lane |
+| Model's sampling instant against the lane's, even / odd slicer (project) | at most 2 fine steps | 0.13 / 0.21 | 0.95 / 0.96 | 0.25 / 0.05 | model, schematic | lane |
+| Read energy, DQS shared by 8 DQs | at most 1.5 pJ/bit at tt | 0.544 pJ/bit | 0.493 | 0.602 | schematic | lane |
 | Write energy | at most 1.3 pJ/bit at tt | 0.464 pJ/bit | 0.425 | 0.505 | schematic | lane |
 | Write eye height at the far end (project) | at least 100 mV | 237.9 mV | 221.5 mV | 249.8 mV | schematic | lane |
 | Write eye width at the far end (project) | at least 0.55 UI | 0.848 UI | 0.808 UI | 0.880 UI | schematic | lane |
-| Read direction, CPU s per bit sent (296 bits) | none (aim 2) | 2.77 | 2.25 | 2.99 | | lane |
-| Write direction, CPU s per bit sent (312 bits) | none (aim 1.5) | 0.933 | 0.952 | 0.893 | | lane |
-| Model tables, CPU s a run | none (aim 240) | 314.7 | 317.9 | 319.1 | | lane |
+| Read direction, CPU s per bit sent (296 bits) | none (aim 2) | 2.92 | 2.33 | 3.30 | | lane |
+| Write direction, CPU s per bit sent (312 bits) | none (aim 1.5) | 1.15 | 0.946 | 1.31 | | lane |
+| Model tables, CPU s a run | none (aim 240) | 348.2 | 362.1 | 364.7 | | lane |
+| Training on the model, DQ0's trims even / odd | | +2 / -1 | +2 / -1 | +1 / -2 | model | model |
 | Training failures on the model | 0 | 0 | 0 | 0 | model | model |
 | Slicer windows above the Vref DAC's top at the trained trim (project) | 0 | 0 | 0 | 0 | model | model |
-| Timing margin at 1e-12, estimate (stretch) | at least 0.3 UI | 0.771 UI | 0.765 UI | 0.776 UI | model | model |
-| Errors with codes held over 0 to 100 C, in 2,097,152 bits (stretch) | 0 | 0 | 100,418 | 0 | model | model |
+| Timing margin at 1e-12, estimate (stretch) | at least 0.3 UI | 0.771 UI | 0.768 UI | 0.772 UI | model | model |
+| Errors with codes held over 0 to 100 C, in 2,097,152 bits (stretch) | 0 | 0 | 100,863 | 0 | model | model |
 | Driver pull-up after ZQ | 30.6 to 37.4 ohm | 34.1 | 33.3 | 34.4 | schematic | zq |
 | Driver pull-down after ZQ | 30.6 to 37.4 ohm | 34.8 | 34.0 | 34.7 | schematic | zq |
 | ODT after ZQ | 36 to 44 ohm | 39.8 | 38.8 | 40.1 | schematic | zq |
-| Offset before trim, worst of 20 seeds | none | 19.9 mV | 19.1 mV | 19.1 mV | schematic | offset |
-| Offset after trim, worst of 20 seeds | at most 10 mV | 5.62 mV | 6.38 mV | 5.62 mV | schematic | offset |
-| Trim reach up, worst of 20 seeds | at least 40 mV | 68.0 mV | 71.1 mV | 66.4 mV | schematic | offset |
-| Trim reach down, worst of 20 seeds | at least 40 mV | 60.2 mV | 63.3 mV | 60.2 mV | schematic | offset |
+| Offset before trim, worst of 20 seeds | none | 17.6 mV | 16.9 mV | 16.9 mV | schematic | offset |
+| Offset after trim, worst of 20 seeds | at most 10 mV | 4.13 mV | 4.88 mV | 4.88 mV | schematic | offset |
+| Trim reach up, worst of 20 seeds | at least 40 mV | 55.4 mV | 62.6 mV | 55.4 mV | schematic | offset |
+| Trim reach down, worst of 20 seeds | at least 40 mV | 54.0 mV | 56.6 mV | 51.1 mV | schematic | offset |
+| Searched trim codes outside the pad's levels, worst seed (project) | 0 | 0 | 0 | 0 | schematic | offset |
 | DQS delay largest step | at most 5 ps | 2.48 ps | 3.55 ps | 1.84 ps | schematic | dqs_delay |
 | DQS delay range | at least 150 ps | 624.3 ps | 919.4 ps | 447.9 ps | schematic | dqs_delay |
-| Byte clock 20-80 % edge into eight real DQs | at most 30 ps (project) | 15.0 ps | 22.8 ps | 11.1 ps | schematic | clock_load |
-| Clock stand-ins against real DQs, delay | at most 1 ps (project) | 0.234 ps | 0.322 ps | 0.202 ps | schematic | clock_load |
+| Byte clock 20-80 % edge into eight real DQs | at most 30 ps (project) | 15.0 ps | 22.7 ps | 11.1 ps | schematic | clock_load |
+| Clock stand-ins against real DQs, delay | at most 1 ps (project) | 0.235 ps | 0.320 ps | 0.203 ps | schematic | clock_load |
 | Vref DAC lowest output | at most 0.55 VDDQ | 0.535 | 0.536 | 0.535 | schematic | vref_dac |
 | Vref DAC highest output | at least 0.80 VDDQ | 0.927 | 0.925 | 0.927 | schematic | vref_dac |
 | Vref DAC largest step | at most 5 mV | 4.40 mV | 4.19 mV | 4.62 mV | schematic | vref_dac |
@@ -80,7 +83,7 @@ column.
 
 The read eyes at tt and ss are plotted in `doc/img/read_eye_tt.png` and `doc/img/read_eye_ss.png`, drawn
 by `benches/lane/plot_eye.py` from the pad waveforms of the `lane` runs by hand at tt and ss on commit
-e125e2b of the work branch, whose read lane is this one's. Each plot marks both slicers' trained
+e125e2b, whose read lane is this one's. Each plot marks both slicers' trained
 thresholds. The lane's codes (Vref, DQS delay, trims and leg codes) are the ones that the logic found on
 the model at the same corner, and the lane draws one mismatch seed (100) on its preamp and slicers, the
 model's DQ0, whose slicers need trims of opposite signs to null their offsets (+2 and -2 at every
@@ -89,10 +92,10 @@ row and part is listed, with its reason, in `signoff/pending`.
 
 Only one row was missed in that run, the even-to-odd DQS line skew, a row of the project's own on the
 `mismatch` bench. It is on the pending list and still missed after three attempts (`doc/attempts/`). The
-stretch row drift_held fails at ss with 100,418 errors, nearly all from byte 0's codes trained at 0 C held
-on the 100 C tables. The plan aims at 2 CPU s a bit on a read, 1.5 on a write and 4 CPU minutes for a
-run's tables. In that run the write met its aim at every corner (0.89 to 0.95 CPU s a bit), and the read
-(2.25 to 2.99) and the tables (315 to 319 CPU s a run) at none. These CPU figures come from a loaded CI
+stretch row drift_held fails at ss with 100,863 errors, nearly all from the codes trained at 0 C held on
+the 100 C tables. The plan aims at 2 CPU s a bit on a read, 1.5 on a write and 4 CPU minutes for a
+run's tables. In that run the write met its aim at every corner (0.95 to 1.31 CPU s a bit), and the read
+(2.33 to 3.30) and the tables (348 to 365 CPU s a run) at none. These CPU figures come from a loaded CI
 run, in which eight benches ran side by side on the eight cores. Run alone at tt earlier (`signoff sim
 signoff/bocca_dq.toml lane --corner tt` on commit 4b5dc30, one ngspice at a time), the lane gave 329.7 CPU s
 for its tables, 2.90 CPU s a bit on the read and 1.08 on the write, with 0 errors each way, in 26 minutes
@@ -106,35 +109,39 @@ CI gives signoff one bench a core (`signoff run -j 8` on the eight cores of the 
 starts one ngspice run at a time (`SPICE_POOL` unset), so at most eight ngspice runs go at once. The lane
 runs its read and write directions one after the other. Every `model` and `lane` run makes its own tables,
 and the `model` bench then runs its drift stage, which makes the tables at the end or ends of 0 to 100 C
-that the corner does not sit at (two sets at tt, one at ss and ff). In the CI run of commit 48b5af2 the
-install and build took 53 s, the tests 12 s (475 passed) and signoff 2,213 s, of which the spec check took
-1,585 s and the planted faults 626 s. The whole `.ci/run` took 2,278 s (38.0 minutes), under the limit of
-45 minutes and over the aim of 30. The spec check ended with the lane at ff (26.4 minutes).
+that the corner does not sit at (two sets at tt, one at ss and ff). In the CI run of commit 940481d the
+install and build took 68 s, the tests 20 s (570 passed, 1 listed miss) and signoff 2,563 s, of which the
+spec check took 1,808 s and the planted faults 754 s. The whole `.ci/run` took 2,651 s (44.2 minutes),
+under the limit of 45 minutes by 0.8 minutes and over the aim of 30. The spec check ended with the lane
+at ff (30.1 minutes, against 26.4 in the CI run of commit 48b5af2, whose tables took 319 CPU s there
+against 365 here and whose read took 2.99 CPU s a bit against 3.30). The planted faults start only once
+the spec check has ended. This leaves no room for the flow's run in CI until the lane or the faults are
+made shorter.
 
 Wall time of each bench run in that CI run, in minutes:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| lane (tables, training, then read and write in turn) | 25.4 | 22.9 | 26.4 |
-| model (tables, training, budget, drift stage) | 17.9 | 13.0 | 12.6 |
-| dqs_delay (two runs in turn) | 10.2 | 11.0 | 10.6 |
-| offset (20 seeds) | 8.0 | 8.7 | 7.9 |
-| mismatch | 3.2 | 3.5 | 3.1 |
-| clock_load | 3.2 | 2.6 | 2.6 |
-| logic (13 cases) | 3.1 | | |
-| vref_dac | 1.3 | 1.1 | 1.7 |
-| zq | 0.8 | 0.9 | 0.9 |
+| lane (tables, training, then read and write in turn) | 27.1 | 23.2 | 30.1 |
+| model (tables, training, budget, drift stage) | 18.5 | 12.9 | 12.3 |
+| dqs_delay (two runs in turn) | 11.8 | 12.9 | 12.2 |
+| offset (20 seeds) | 8.4 | 8.5 | 9.4 |
+| mismatch | 4.6 | 4.8 | 4.6 |
+| clock_load | 3.3 | 3.0 | 3.5 |
+| logic (13 cases) | 2.7 | | |
+| vref_dac | 1.5 | 1.2 | 1.4 |
+| zq | 1.2 | 1.0 | 1.0 |
 | reset, channel | 0.0 | | |
 
-Of the lane's time at tt, the read took 14.4 minutes and the write 5.1. The model's drift stage took
-714 s of wall time at tt and 419 and 391 s at ss and ff. The planted faults ran as follows, in minutes of
+Of the lane's time at tt, the read took 14.5 minutes and the write 6.2. The model's drift stage took
+723 s of wall time at tt and 385 and 358 s at ss and ff. The planted faults ran as follows, in minutes of
 wall time. The model fault's runs end after training fails, without the drift stage.
 
 | Fault | Bench | tt | ss | ff |
 |---|---|---|---|---|
-| vref_top_resistor_decade | model | 5.9 | 5.7 | 4.7 |
-| logic_counters_crossed | logic | 4.0 | | |
-| vref_upper_taps_reversed | vref_dac | 0.9 | 0.7 | 1.2 |
+| vref_top_resistor_decade | model | 6.7 | 7.2 | 5.8 |
+| logic_counters_crossed | logic | 4.2 | | |
+| vref_upper_taps_reversed | vref_dac | 1.5 | 1.3 | 1.8 |
 
 ## Logic
 
