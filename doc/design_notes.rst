@@ -1104,8 +1104,9 @@ Clock capacitance deck had no operating point at slow_cold
    run (the slicer's clock capacitance, both slicers evaluating) found no operating point with the
    pad at Vref: gmin stepping, source stepping and the transient start all failed. Both evaluating
    latches then sit near their balance point. The deck now holds the pad 50 mV above Vref for the
-   two clock measurements and puts it back for the supply-current run; a scratch run of that
-   deck at slow_cold converged and gave 3.55 fF evaluating and 2.92 fF precharging.
+   two clock measurements and puts it back for the supply-current run. The ``offset`` bench run
+   again by hand at slow_cold on commit 363725d met every row (reach 50.5 mV up and 46.0 mV down,
+   4.9 mV after trim, no code outside the pad's levels) and gave a clock capacitance of 3.55 fF.
 
 Trim past the pad's high level at fast_hot_low (open)
    In the same run the ``offset`` bench at ff, 0.665 V and 100 C with R and C at 0.85 found code +15
