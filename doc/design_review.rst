@@ -327,13 +327,13 @@ and is reviewed before it is built.
      - Breaks training and the model on parts that the fixed seeds do not draw
      - The preamp's tail is three times its reference instead of two, which widens its output
        swing and raises its gain to 2.07 at tt, and the trim's sign switches are 16 fins, so code
-       15 plus the slicer's offset stays inside that swing at every corner and at 0 C on the lane's
-       seed. Every reach search of the ``offset`` bench decides at the pad's level on its side and
+       15 plus the slicer's offset stays inside that swing at tt, ss and ff and at 0 C on the lane's
+       seed. At the crossing of ff models with 0.665 V and 100 C (``make crossed``) one fixed seed
+       still puts code +15 above the pad's high level; that is on the pending list. Every reach search of the ``offset`` bench decides at the pad's level on its side and
        bisects up to it, and a code that does not flip there fails the bench. The trim table's walk
        cuts every window at the pad's levels, searches a code again in wider windows when it lies
-       past its window, and fails naming the code and the level. In runs by hand of the ``offset``
-       bench with the cells of commit e125e2b the reach is 55.4/54.0, 62.6/56.6
-       and 55.4/51.1 mV up/down at tt, ss and ff.
+       past its window, and fails naming the code and the level. In the CI run of commit 940481d
+       the reach is 55.4/54.0, 62.6/56.6 and 55.4/51.1 mV up/down at tt, ss and ff.
      - The project's row trim_inside_pad (codes outside the pad's levels, worst of 20 seeds) at
        every corner, 0 at tt, ss and ff. With the 20-fin switches the bench found 3 codes outside
        at tt (1 on the worst seed) and failed. ``make trim-codes`` runs all 31 codes of both
@@ -383,8 +383,8 @@ and is reviewed before it is built.
        slicers' clocks, inputs and outputs in its run folder.
      - ``lane`` bench at every corner, every row met on seed 100 (0 errors in 264 read bits, worse
        eye 224.4, 214.8 and 233.3 mV by 0.891, 0.898 and 0.883 UI at tt, ss and ff), in runs by
-       hand of the ``lane`` bench on commit e125e2b. ``make model-seeds`` runs
-       the ``model`` bench on seeds 21 to 25 at tt and ss.
+       hand of the ``lane`` bench on commit e125e2b and again in the CI run of commit 940481d.
+       ``make model-seeds`` runs the ``model`` bench on seeds 21 to 25 at tt and ss.
    * - R4-8
      - The even and odd DQS lines differ by up to 39.4 ps at ss on one seed pair, which cuts the
        deserialiser's half-UI capture slack from about 55 to about 25 ps at code 0/127. The lane and
