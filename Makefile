@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all deps netlists test lane eye signoff logic clean trim-codes
+.PHONY: all deps netlists test lane eye signoff logic clean trim-codes wire-study
 
 all: netlists logic-bench model
 
@@ -121,6 +121,34 @@ build/crossed/%.log:
 		signoff sim signoff/bocca_dq.toml $(notdir $*) -j 1 --out build/crossed/$* \
 		$(if $(filter $(notdir $*),$(CROSSED_DECKS)),$(filter-out --at=rscale=%,$(CROSSED_$(patsubst %/,%,$(dir $*)))),$(CROSSED_$(patsubst %/,%,$(dir $*)))) \
 		> $@ 2>&1; echo "signoff sim exit status $$?" >> $@
+
+# Wire-load study: every leaf net's load and every route estimate doubled (-D wires=2x), the benches that the
+# specification's margins hang on, beside the 1x figures of the last CI run (WIRE_BASE)
+WIRE_RUNS := tt_offset ss_offset ff_offset ss_dqs_delay tt_lane ss_lane
+WIRE_BASE ?= build/signoff/bocca_dq/spec
+# Runs at once, each one ngspice
+WIRE_JOBS ?= 3
+
+.PHONY: wire-study wire-study-runs
+wire-study: netlists model
+	rm -rf build/wires
+	$(MAKE) --no-print-directory -j $(WIRE_JOBS) wire-study-runs
+	PYTHONPATH=. python3 benches/wires/table.py --runs build/wires --base $(WIRE_BASE)
+
+wire-study-runs: $(WIRE_RUNS:%=build/wires/%.done)
+
+# A run's name is CORNER_BENCH
+wire_corner = $(firstword $(subst _, ,$1))
+wire_bench = $(patsubst $(call wire_corner,$1)_%,%,$1)
+
+# Record signoff's exit status and go on, because the table reports every failed run
+build/wires/%.done:
+	@mkdir -p build/wires/$*
+	/usr/bin/time -f "wall=%e user=%U system=%S" -o build/wires/$*/$(call wire_bench,$*).time \
+		signoff sim -D wires=2x signoff/bocca_dq.toml $(call wire_bench,$*) -j 1 --corner $(call wire_corner,$*) \
+		--out build/wires/$*/$(call wire_bench,$*) > build/wires/$*/$(call wire_bench,$*).log 2>&1; \
+		echo "signoff sim exit status $$?" >> build/wires/$*/$(call wire_bench,$*).log
+	@touch $@
 
 # Run the model bench at tt and ss on five mismatch seeds outside the fixed set
 MODEL_SEEDS := 21 22 23 24 25

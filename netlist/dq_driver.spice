@@ -19,8 +19,8 @@ Xpd pd_on pd_code[6] pd_code[5] pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_c
 
 * Level wiring
 * The leg enables run across all 14 legs and the pad net joins their outputs to the bump.
-Cw_pu_on_a pu_on_a vss {6f*cscale}
-Cw_pu_on_b pu_on_b vss {2f*cscale}
-Cw_pd_on pd_on vss {6f*cscale}
-Cw_pad pad vss {10f*cscale}
+Cw_pu_on_a pu_on_a vss {6f*cscale*wscale}
+Cw_pu_on_b pu_on_b vss {2f*cscale*wscale}
+Cw_pd_on pd_on vss {6f*cscale*wscale}
+Cw_pad pad vss {10f*cscale*wscale}
 .ends dq_driver

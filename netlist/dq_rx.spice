@@ -18,9 +18,9 @@ xodd outp outm clk_odd trim_odd_sign trim_odd_mag[3] trim_odd_mag[2] trim_odd_ma
 xdeser d_even d_odd clk_even clk_odd rclk q[7] q[6] q[5] q[4] q[3] q[2] q[1] q[0] vdd vss deser_1to8
 
 * route estimates between the leaves (pad to preamp 5 um, preamp to slicers 10 um, slicers to deser 10 um)
-cw_pad pad vss {1f*cscale}
-cw_outp outp vss {2f*cscale}
-cw_outm outm vss {2f*cscale}
-cw_even d_even vss {2f*cscale}
-cw_odd d_odd vss {2f*cscale}
+cw_pad pad vss {1f*cscale*wscale}
+cw_outp outp vss {2f*cscale*wscale}
+cw_outm outm vss {2f*cscale*wscale}
+cw_even d_even vss {2f*cscale*wscale}
+cw_odd d_odd vss {2f*cscale*wscale}
 .ends dq_rx

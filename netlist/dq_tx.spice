@@ -15,5 +15,5 @@ Xdriver dout drv_en odt_en
 + pad vdd vddq vss dq_driver
 
 * serialiser to pre-driver route
-Cw_dout dout vss {2f*cscale}
+Cw_dout dout vss {2f*cscale*wscale}
 .ends dq_tx

@@ -22,11 +22,11 @@ xdelay_c clk_c coarse[1] coarse[0]
 xdiv clk_even rst rclk vdd vss rx_clkdiv
 
 * distribution across the byte
-cw_even clk_even vss {60f*cscale}
-cw_odd clk_odd vss {60f*cscale}
-cw_rclk rclk vss {60f*cscale}
-cw_clk_t clk_t vss {2f*cscale}
-cw_clk_c clk_c vss {2f*cscale}
+cw_even clk_even vss {60f*cscale*wscale}
+cw_odd clk_odd vss {60f*cscale*wscale}
+cw_rclk rclk vss {60f*cscale*wscale}
+cw_clk_t clk_t vss {2f*cscale*wscale}
+cw_clk_c clk_c vss {2f*cscale*wscale}
 
 * clock loads of the other seven DQs, as one stand-in multiplied by seven
 * The clock_load bench holds this stand-in to seven real DQs within 1 ps at every corner.

@@ -16,6 +16,6 @@ xload6 load_in vref load_outp6 load_outm6 vdd_load vss rx_preamp
 xload7 load_in vref load_outp7 load_outm7 vdd_load vss rx_preamp
 
 * Vref route across the byte (about 100 um)
-cw_vref vref vss {20f*cscale}
-cw_vdac vdac vss {1f*cscale}
+cw_vref vref vss {20f*cscale*wscale}
+cw_vdac vdac vss {1f*cscale*wscale}
 .ends vref

@@ -21,24 +21,24 @@ Xcomp_pd mid comp_clk swap comp_pd vddq vss zq_comp
 * Level wiring
 * The pin net runs about 100 um from the ZQ bump to the replica, and the code, strobe and swap lines
 * about 50 um from the logic.
-Cw_zq zq vss {20f*cscale}
-Cw_mid mid vss {2f*cscale}
-Cw_comp_clk comp_clk vss {10f*cscale}
-Cw_swap swap vss {10f*cscale}
-Cw_comp_pu comp_pu vss {10f*cscale}
-Cw_comp_pd comp_pd vss {10f*cscale}
-Cw_pu_code6 zq_pu_code[6] vss {10f*cscale}
-Cw_pu_code5 zq_pu_code[5] vss {10f*cscale}
-Cw_pu_code4 zq_pu_code[4] vss {10f*cscale}
-Cw_pu_code3 zq_pu_code[3] vss {10f*cscale}
-Cw_pu_code2 zq_pu_code[2] vss {10f*cscale}
-Cw_pu_code1 zq_pu_code[1] vss {10f*cscale}
-Cw_pu_code0 zq_pu_code[0] vss {10f*cscale}
-Cw_pd_code6 zq_pd_code[6] vss {10f*cscale}
-Cw_pd_code5 zq_pd_code[5] vss {10f*cscale}
-Cw_pd_code4 zq_pd_code[4] vss {10f*cscale}
-Cw_pd_code3 zq_pd_code[3] vss {10f*cscale}
-Cw_pd_code2 zq_pd_code[2] vss {10f*cscale}
-Cw_pd_code1 zq_pd_code[1] vss {10f*cscale}
-Cw_pd_code0 zq_pd_code[0] vss {10f*cscale}
+Cw_zq zq vss {20f*cscale*wscale}
+Cw_mid mid vss {2f*cscale*wscale}
+Cw_comp_clk comp_clk vss {10f*cscale*wscale}
+Cw_swap swap vss {10f*cscale*wscale}
+Cw_comp_pu comp_pu vss {10f*cscale*wscale}
+Cw_comp_pd comp_pd vss {10f*cscale*wscale}
+Cw_pu_code6 zq_pu_code[6] vss {10f*cscale*wscale}
+Cw_pu_code5 zq_pu_code[5] vss {10f*cscale*wscale}
+Cw_pu_code4 zq_pu_code[4] vss {10f*cscale*wscale}
+Cw_pu_code3 zq_pu_code[3] vss {10f*cscale*wscale}
+Cw_pu_code2 zq_pu_code[2] vss {10f*cscale*wscale}
+Cw_pu_code1 zq_pu_code[1] vss {10f*cscale*wscale}
+Cw_pu_code0 zq_pu_code[0] vss {10f*cscale*wscale}
+Cw_pd_code6 zq_pd_code[6] vss {10f*cscale*wscale}
+Cw_pd_code5 zq_pd_code[5] vss {10f*cscale*wscale}
+Cw_pd_code4 zq_pd_code[4] vss {10f*cscale*wscale}
+Cw_pd_code3 zq_pd_code[3] vss {10f*cscale*wscale}
+Cw_pd_code2 zq_pd_code[2] vss {10f*cscale*wscale}
+Cw_pd_code1 zq_pd_code[1] vss {10f*cscale*wscale}
+Cw_pd_code0 zq_pd_code[0] vss {10f*cscale*wscale}
 .ends zq_cal

@@ -40,7 +40,7 @@ xclkdiv clk_even_div rst rclk vdd_div 0 rx_clkdiv
 xdeser d_even d_odd clk_even clk_odd rclk q7 q6 q5 q4 q3 q2 q1 q0 vdd_des 0 deser_1to8
 
 * Other seven deserialisers, FIFO clock and 60 fF of byte wire on rclk
-Cother_rclk rclk 0 {(60f + 7*0.6f + 5f)*cscale}
+Cother_rclk rclk 0 {(60f*wscale + 7*0.6f + 5f)*cscale}
 
 * FIFO inputs
 Cfifo0 q0 0 {1f*cscale}

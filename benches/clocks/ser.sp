@@ -80,13 +80,13 @@ xser d7 d6 d5 d4 d3 d2 d1 d0 ck4_t ck4_c ck2 ck1 dout vdd_ser 0 ser_8to1
 
 * Other 15 serialisers, 120 fF spine per clock, logic clock tree on ck1
 * A serialiser's ck1 pin measures 1.7 to 1.9 fF on its lean flops, so each other one counts 2 fF there
-Cother_ck4_t ck4_t 0 {(120f + 15*3f)*cscale}
-Cother_ck4_c ck4_c 0 {(120f + 15*2f)*cscale}
-Cother_ck2 ck2 0 {(120f + 15*1.5f)*cscale}
-Cother_ck1 ck1 0 {(120f + 15*2f + 10f)*cscale}
+Cother_ck4_t ck4_t 0 {(120f*wscale + 15*3f)*cscale}
+Cother_ck4_c ck4_c 0 {(120f*wscale + 15*2f)*cscale}
+Cother_ck2 ck2 0 {(120f*wscale + 15*1.5f)*cscale}
+Cother_ck1 ck1 0 {(120f*wscale + 15*2f + 10f)*cscale}
 
 * Pre-driver input
-Cpredrv dout 0 {2f*cscale}
+Cpredrv dout 0 {2f*cscale*wscale}
 
 * Clock pins of a spare serialiser, each driven on its own
 Vprobe4t p4t_src 0 PULSE(0 {vdd} 100p 20p 20p 480p 1000p)

@@ -276,7 +276,7 @@ def write_deck(setup, words, codes, stop, record):
         "Xclkgen ck_t ck_c rst ck4_t ck4_c ck2 ck1 vdd_clk 0 tx_clkgen",
     ]
     for pin, load in CLOCK_PIN_LOAD.items():
-        lines.append(f"Cothers_{pin} {pin} 0 {{{CLOCK_SPINE + (SERIALISERS - 1) * load:.4g}*cscale}}")
+        lines.append(f"Cothers_{pin} {pin} 0 {{{CLOCK_SPINE:.4g}*cscale*wscale + {(SERIALISERS - 1) * load:.4g}*cscale}}")
 
     # Word flops launch on ck1 and drive QN, so their data goes in inverted
     at = data_changes(len(words))

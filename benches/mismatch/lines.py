@@ -109,7 +109,7 @@ def deck(netlist, pairs, corner, record):
             f"Rodt_t{seed} pad_t{seed} vddq 40", f"Rodt_c{seed} pad_c{seed} vddq 40",
             f"Cpad_t{seed} pad_t{seed} 0 200f", f"Cpad_c{seed} pad_c{seed} 0 200f",
             f"Xrx{seed} pad_t{seed} pad_c{seed} clk_t{seed} clk_c{seed} vdd 0 dqs_rx",
-            f"Cw_t{seed} clk_t{seed} 0 {{2f*cscale}}", f"Cw_c{seed} clk_c{seed} 0 {{2f*cscale}}",
+            f"Cw_t{seed} clk_t{seed} 0 {{2f*cscale*wscale}}", f"Cw_c{seed} clk_c{seed} 0 {{2f*cscale*wscale}}",
             f"Xdecode{seed} {FINE_NETS} {code_nets(seed)} vdd 0 dqs_decode",
             f"Xeven{seed} clk_t{seed} {COARSE_NETS} {code_nets(seed)} clk_even{seed} vdd 0 dqs_delay_even{seed}",
             f"Xodd{seed} clk_c{seed} {COARSE_NETS} {code_nets(seed)} clk_odd{seed} vdd 0 dqs_delay_odd{seed}",

@@ -201,7 +201,7 @@ def channel_deck(setup, codes, vref_level):
                   f"Xdriver_{copy} dout drv_en odt_en {read.bus('pu_code', 6)} {read.bus('pd_code', 6)} {pad} "
                   "vdd_tx vddq_dq 0 dq_driver",
                   f"Xpreamp_{copy} {pad} vref outp_{copy} outm_{copy} vdd_rx 0 {preamp}",
-                  f"Cw_outp_{copy} outp_{copy} 0 {{2f*cscale}}", f"Cw_outm_{copy} outm_{copy} 0 {{2f*cscale}}"]
+                  f"Cw_outp_{copy} outp_{copy} 0 {{2f*cscale*wscale}}", f"Cw_outm_{copy} outm_{copy} 0 {{2f*cscale*wscale}}"]
     record = [f"v(pad_{copy})" for copy in CHANNEL_COPIES]
     lines += [f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g} uic", ".control", "save " + " ".join(record), "run",
               "wrdata channel.dat " + " ".join(record), ".endc"]
@@ -619,10 +619,10 @@ def delay_deck(setup, codes, segments, periods, pause):
     # Load the even line with the byte's clock load
     code = " ".join([f"seg{k}" for k in range(7, 0, -1)] + [f"therm{k}" for k in range(15, 0, -1)])
     lines += ["Xrx dqs_t dqs_c clk_t clk_c vdd_line 0 dqs_rx",
-              "Cclk_t clk_t 0 {2f*cscale}", "Cclk_c clk_c 0 {2f*cscale}",
+              "Cclk_t clk_t 0 {2f*cscale*wscale}", "Cclk_c clk_c 0 {2f*cscale*wscale}",
               f"Xdecode {read.bus('fine', 6)} {code} vdd_line 0 dqs_decode",
               f"Xline clk_t {read.bus('coarse', 1)} {code} clk_even vdd_line 0 dqs_delay",
-              "Cw_even clk_even 0 {60f*cscale}"]
+              "Cw_even clk_even 0 {60f*cscale*wscale}"]
     lines += [f"Xload{k} clk_even 0 0 vdd_line 0 dq_clock_load" for k in range(BYTE_DQS)]
     saved = ["v(dqs_t)", "v(dqs_c)", "v(clk_even)"]
     lines += [f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g} uic", ".control", "save " + " ".join(saved), "run",
