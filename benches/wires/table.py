@@ -81,6 +81,9 @@ def render(runs, base, command, stamp):
             cpu += run.cpu_s
         for name, label, unit in FIGURES[bench]:
             low, high = value(ones, name), (None if run.fault else value(run.figures, name))
+            for side, figure, figures, broken in (("1x", low, ones, missing), ("2x", high, run.figures, run.fault)):
+                if figure is None and not broken:
+                    failures.append(f"{side} {bench} at {corner} printed no number for {name}")
             lines.append(f"| {bench} | {corner} | {label}{f' ({unit})' if unit else ''} | {shown(low)} | "
                          f"{'FAILED' if run.fault else shown(high)} | {change(low, high)} |")
     lines += ["", f"The 2x runs took {cpu / 60:.1f} CPU minutes in all.", ""]
