@@ -833,6 +833,60 @@ the even-to-odd line skew misses, and it stays pending after three attempts
 13.5 ps at fine 0 and 127 on tap 0 and fine 127 on tap 3, at tt). The design notes give the causes.
 
 
+Wire loads doubled (schematic, draft)
+-------------------------------------
+
+No analog block is drawn on ASAP7, so the slice's layout step is a wire-load study: every leaf net's
+load doubled from 0.15 to 0.30 fF and every route estimate of the levels above doubled with it. The
+configuration's ``[vars]`` entry ``wires`` selects ``spice/wire_1x.spice`` (the default, which CI runs)
+or ``spice/wire_2x.spice``, each setting ``cwire`` and the route scale ``wscale``. ``make wire-study``
+runs the ``offset`` bench at tt, ss and ff, the ``dqs_delay`` bench at ss and the ``lane`` bench at tt
+and ss with ``-D wires=2x``, and writes ``build/wires/wires.md`` beside the 1x figures of a CI run.
+Its first run (``SPICE_POOL=2 make wire-study WIRE_JOBS=6`` on commit 639c3ea, 47.7 CPU minutes),
+beside the CI run of commit 940481d at 1x:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner: figure
+     - 1x
+     - 2x
+   * - offset, tt: before / after trim, worst (mV)
+     - 17.6 / 4.1
+     - 17.6 / 4.9
+   * - offset, tt: reach up / down, worst (mV)
+     - 55.4 / 54.0
+     - 55.9 / 52.5
+   * - offset, ss: before / after trim, worst (mV)
+     - 16.9 / 4.9
+     - 16.9 / 4.1
+   * - offset, ss: reach up / down, worst (mV)
+     - 62.6 / 56.6
+     - 62.6 / 56.9
+   * - offset, ff: before / after trim, worst (mV)
+     - 16.9 / 4.9
+     - 16.9 / 4.9
+   * - offset, ff: reach up / down, worst (mV)
+     - 55.4 / 51.1
+     - 54.6 / 51.5
+   * - dqs_delay, ss: largest step / range (ps)
+     - 3.55 / 919.4
+     - failed: the fine line lost every edge at high fine codes
+   * - lane, tt: read and write errors, eyes, energy
+     - 0 in 264 and 256; 224.4 mV by 0.891 UI; 0.544 and 0.464 pJ/bit
+     - failed in its model stage (delay table)
+   * - lane, ss: read and write errors, eyes, energy
+     - 0 in 264 and 256; 214.8 mV by 0.898 UI; 0.493 and 0.425 pJ/bit
+     - failed in its model stage (delay table)
+
+The offset margins hardly move: the preamp's bandwidth falls from 13.8 to 12.9 GHz at tt and the
+offsets and reach change by under 1.5 mV. The margin that breaks is the DQS line's pulse width at ss:
+at 1x its output's least high time is 101.5 ps against the 100 ps bar, and at 2x the pulses die in the
+fine line's loaded stages once the fine code is high. The lanes stop in their model stage, at tt
+because the delay table keeps edges that a fine-code change reaches (its hold times are fitted at 1x)
+and at ss because the line is slower than the table's prediction and loses pulses. This section is a
+draft on the work branch; the design notes give the causes.
+
 Crossed corners (schematic)
 ---------------------------
 
