@@ -833,8 +833,8 @@ the even-to-odd line skew misses, and it stays pending after three attempts
 13.5 ps at fine 0 and 127 on tap 0 and fine 127 on tap 3, at tt). The design notes give the causes.
 
 
-Wire loads doubled (schematic, draft)
--------------------------------------
+Wire loads doubled (schematic, open)
+------------------------------------
 
 No analog block is drawn on ASAP7, so the slice's layout step is a wire-load study: every leaf net's
 load doubled from 0.15 to 0.30 fF and every route estimate of the levels above doubled with it. The
@@ -884,8 +884,9 @@ offsets and reach change by under 1.5 mV. The margin that breaks is the DQS line
 at 1x its output's least high time is 101.5 ps against the 100 ps bar, and at 2x the pulses die in the
 fine line's loaded stages once the fine code is high. The lanes stop in their model stage, at tt
 because the delay table keeps edges that a fine-code change reaches (its hold times are fitted at 1x)
-and at ss because the line is slower than the table's prediction and loses pulses. This section is a
-draft on the work branch; the design notes give the causes.
+and at ss because the line is slower than the table's prediction and loses pulses. The study is still
+open (signoff/pending): the lanes at 2x have given no eye, error count or energy yet. The design notes
+give the causes.
 
 Crossed corners (schematic)
 ---------------------------

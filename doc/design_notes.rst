@@ -1071,6 +1071,28 @@ Merged legs drawn as one finger
    number. The offset bench and the lane draw only the preamp and slicers, which carry no such
    multiplier.
 
+Wire loads doubled
+------------------
+
+DQS fine line loses its pulses at ss (open)
+   In the first ``make wire-study`` run (commit 639c3ea) the ``dqs_delay`` bench at ss with every wire
+   load doubled stopped with "tap 0 lost 108 edges against the DQS pair". The receiver's ``clk_t``
+   kept every edge, but the end of the fine line (``f34``) had none once the fine code was high (from
+   36 ns of the fine run and 31 ns of the taps run, when the fine code steps to 127), while at fine
+   code 0 its pulses were 135 to 148 ps wide. The 34 loaded 3-fin stages narrow the pulse at each
+   stage, and at 1x the line's output already had only 1.5 ps above the 100 ps bar at ss. Stronger or
+   better balanced fine stages would be the fix; they change the step and range rows and the tables,
+   and are not tried yet.
+
+Delay table fitted at 1x
+   The ``lane`` bench at tt with doubled wire loads stopped in its model stage with "the delays at
+   code 3/127 spread over 20.38 ps". The byte clock's pulses stayed 171 to 174 ps high there, so the
+   line itself was sound; the line is 14 to 18 % slower at 2x (371 to 1119 ps against 326 to 950 ps),
+   and the table's fixed hold times (``HOLD``, ``FINE_EXIT``) let it keep edges that the next fine-code
+   change reached. At ss the run stopped on "no clock edge within 62.5 ps of 727.7 ps after the pad
+   edge", because the table predicts each code's delay from the one before scaled by delays fitted at
+   tt. Both should come from what the run measures; not done yet.
+
 Crossed corners
 ---------------
 

@@ -305,7 +305,10 @@ once (3 unless you set it), and writes `build/crossed/crossed.md`. The last run,
 beside other runs on eight cores, added up to 103 minutes of wall time over its 32 runs. The datasheet
 records it. `make trim-codes` searches every trim code of both slicers on the 20 fixed seeds at tt, ss
 and ff (about 4,500 CPU s a corner), and `make model-seeds` runs the `model` bench at tt and ss on
-seeds 21 to 25 (about 150 CPU minutes); the datasheet records both.
+seeds 21 to 25 (about 150 CPU minutes); the datasheet records both. `make wire-study` runs the
+`offset`, `dqs_delay` and `lane` benches with every wire load doubled (`signoff sim -D wires=2x`, the
+configuration's `[vars]` entry `wires`, 1x by default) and writes `build/wires/wires.md` beside the 1x
+figures of the last CI run (`WIRE_BASE`).
 
 A bench starts one ngspice run at a time, so that `signoff run -j N` never runs more than N at once; CI
 gives signoff one bench a core. `SPICE_POOL=N` lets a bench run by hand start N at once (the lane's read
@@ -315,7 +318,7 @@ and write directions side by side, or N of the tables' decks).
 
 Each leaf is an xschem schematic (`cells/*.sch`), edited in xschem or as text and netlisted by
 `make netlists`. Resistors and capacitors are ideal elements scaled by the corner's `rscale` and
-`cscale`, and every leaf net carries 0.15 fF of wire load (`spice/wire.spice`).
+`cscale`, and every leaf net carries 0.15 fF of wire load (`spice/wire_1x.spice`).
 
 Junction capacitance must be given on the devices. The kit's BSIM-CMG cards take a source or drain
 junction capacitance only from the instance's junction areas and perimeters (ASEJ, ADEJ, PSEJ,
