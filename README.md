@@ -31,6 +31,9 @@ assumes Gaussian receiver noise of 1.5 mV rms and DQS jitter of 1 ps rms (the pl
 not measured) and independent random bits on the victim and its two neighbours. Every figure below is
 from `.ci/run` on a clean clone of commit 940481d (2026-12-21, eight cores, `signoff run -j 8
 signoff/bocca_dq.toml`), which ended with the verdict SIGNOFF OPEN and exit code 0 after 44.2 minutes.
+The CI run on a clean clone of commit 2673026, which adds the wire-load switch at its default of 1x,
+gave every figure of the spec check identically (`values.csv` of the two runs compared) and ended the
+same way after 44.4 minutes.
 The logic's cell count is what `make logic` printed on the same commit. The bench is named in the last
 column.
 
