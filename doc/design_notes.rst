@@ -1080,9 +1080,12 @@ DQS fine line loses its pulses at ss (open)
    kept every edge, but the end of the fine line (``f34``) had none once the fine code was high (from
    36 ns of the fine run and 31 ns of the taps run, when the fine code steps to 127), while at fine
    code 0 its pulses were 135 to 148 ps wide. The 34 loaded 3-fin stages narrow the pulse at each
-   stage, and at 1x the line's output already had only 1.5 ps above the 100 ps bar at ss. Stronger or
-   better balanced fine stages would be the fix; they change the step and range rows and the tables,
-   and are not tried yet.
+   stage, and at 1x the line's output already had only 1.5 ps above the 100 ps bar at ss. A scratch
+   trial with every fine stage at 4 fins instead of 3 (``signoff sim`` of the ``dqs_delay`` bench at
+   ss on a copy of commit 898e36d, not committed) kept every edge at 2x, with a largest step of 3.80
+   ps and a range of 952.7 ps, but its output's least high time was 98.27 ps, under the 100 ps bar;
+   at 1x the same trial gave 2.64 ps, 808.7 ps and 101.5 ps. The least high time is therefore set
+   after the fine line, and that stage comes next.
 
 Delay table fitted at 1x
    The ``lane`` bench at tt with doubled wire loads stopped in its model stage with "the delays at
