@@ -1084,7 +1084,7 @@ DQS fine line loses its pulses at ss (open)
    trial with every fine stage at 4 fins instead of 3 (``signoff sim`` of the ``dqs_delay`` bench at
    ss on a copy of commit 898e36d, not committed) kept every edge at 2x, with a largest step of 3.80
    ps and a range of 952.7 ps, but its output's least high time was 98.27 ps, under the 100 ps bar;
-   at 1x the same trial gave 2.64 ps, 808.7 ps and 101.5 ps. The least high time is therefore set
+   at 1x the same trial gave 2.64 ps, 808.7 ps and 101.5 ps, as before. The least high time is most likely set
    after the fine line, and that stage comes next.
 
 Delay table fitted at 1x
