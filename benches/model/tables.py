@@ -449,13 +449,12 @@ def trim_windows(text):
             windows[slicer, int(code)] = ("trim", float(low), float(high))
         except ValueError:
             raise TablesError(f"garbled window line for trim {code} of the {slicer} slicer") from None
-    shifts = SHIFT.findall(text)
-    for slicer, code, number, low, high in shifts:
+    for slicer, code, number, low, high in SHIFT.findall(text):
         try:
             windows[slicer, int(code)] = (f"shift{int(float(number))}", float(low), float(high))
         except ValueError:
             raise TablesError(f"garbled shift line for trim {code} of the {slicer} slicer") from None
-    if len(shifts) != sum(line.startswith("shift") for line in text.splitlines()):
+    if len(SHIFT.findall(text)) != sum(line.startswith("shift") for line in text.splitlines()):
         raise TablesError("a shift line of the trim run does not parse")
     return windows
 
@@ -464,8 +463,9 @@ def slicer_thresholds(text, vdd, levels):
     """{slicer: {code: threshold - Vref}} from a trim run's decisions.
 
     Code 0 comes from the raw search, and each other code from the decisions of its last window (see
-    trim_windows). A code that decided the same way throughout a last window cut at one of the pad's LEVELS
-    (low, high) has its threshold outside the pad's levels, and raises saying so.
+    trim_windows). A code that decided the
+    same way throughout a last window cut at one of the pad's LEVELS (low, high) has its threshold outside the
+    pad's levels, and raises saying so.
     """
     reference = offset_bench.reference_level(text)
     windows = trim_windows(text)
