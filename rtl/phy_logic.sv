@@ -101,6 +101,7 @@ module phy_logic import phy_pkg::*; (
   logic [1:0][7:0]  read_errors;
   logic             check_go, check_done;
   logic [15:0]      check_word, prbs_word;
+  logic             odd_first;
   logic [7:0]       count_even, count_odd;
 
   phy_regs u_regs (
@@ -182,8 +183,10 @@ module phy_logic import phy_pkg::*; (
     .abort         (abort),
     .train_vref    (train_vref),
     .rx_word       (rx_word),
+    .slip_odd      ({slip[1][0], slip[0][0]}),
     .check_go      (check_go),
     .check_word    (check_word),
+    .odd_first     (odd_first),
     .check_done    (check_done),
     .count_even    (count_even),
     .count_odd     (count_odd),
@@ -209,6 +212,7 @@ module phy_logic import phy_pkg::*; (
     .tx_word    (prbs_word),
     .start      (check_go),
     .rx_word    (check_word),
+    .odd_first  (odd_first),
     .done       (check_done),
     .count_even (count_even),
     .count_odd  (count_odd)

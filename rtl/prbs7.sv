@@ -7,6 +7,7 @@ module prbs7 import phy_pkg::*; (
   // checker
   input  logic        start,
   input  logic [15:0] rx_word,
+  input  logic        odd_first,
   output logic        done,
   output logic [7:0]  count_even,
   output logic [7:0]  count_odd
@@ -51,7 +52,8 @@ module prbs7 import phy_pkg::*; (
   // Check each slicer's bits on their own. Every second bit of PRBS7 is again PRBS7 of the same
   // polynomial, so a slicer that fails cannot keep the other one from locking. A segment that follows
   // the recurrence from a non-zero seed is a true PRBS7 segment, so it holds no run of 7 zeros or of
-  // more than 7 ones.
+  // more than 7 ones. After an odd bit-slip the word's even bits come from the odd slicer, so each
+  // lane then takes the other bits of the word and its count stays with its own slicer.
   typedef enum logic [1:0] {IDLE, LOCK, COUNT} state_t;
   state_t     state [2];
   logic [7:0] half [2];
@@ -64,7 +66,7 @@ module prbs7 import phy_pkg::*; (
 
   always_comb
     for (int p = 0; p < 2; p++) begin
-      for (int i = 0; i < 8; i++) half[p][i] = rx_word[2 * i + p];
+      for (int i = 0; i < 8; i++) half[p][i] = odd_first ? rx_word[2 * i + 1 - p] : rx_word[2 * i + p];
       segment_valid[p] = (half[p][6:0] != 7'd0) && (half[p][7] == (half[p][0] ^ half[p][1]));
       expected[p] = extend_half(seed[p]);
       errors[p] = half[p] ^ expected[p];

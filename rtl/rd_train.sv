@@ -5,9 +5,11 @@ module rd_train import phy_pkg::*; (
   input  logic                    train_start, check_start, abort,
   input  logic [5:0]              train_vref,
   input  logic [NDQ-1:0][15:0]    rx_word,
+  input  logic [NBYTE-1:0]        slip_odd,
   // shared checker
   output logic                    check_go,
   output logic [15:0]             check_word,
+  output logic                    odd_first,
   input  logic                    check_done,
   input  logic [7:0]              count_even, count_odd,
   // register writes
@@ -138,7 +140,10 @@ module rd_train import phy_pkg::*; (
     for (int n = 0; n < NDQ; n++) selected_word |= rx_word[n] & {16{dq == 4'(n)}};
   end
 
-  always_ff @(posedge clk) check_word <= selected_word;
+  always_ff @(posedge clk) begin
+    check_word <= selected_word;
+    odd_first <= slip_odd[dq[3]];
+  end
 
   function automatic logic [4:0] sign_magnitude(logic [4:0] value);
     return value[4] ? {1'b1, 4'(-value[3:0])} : value;
