@@ -93,3 +93,21 @@ def test_crash_fails_even_with_a_summary():
     result = run.judge("logic_normal", -11, GOOD)
     assert result.failed == 1
     assert "code -11" in result.messages[-1]
+
+
+# Count checks of a DQ whose even slicer is past the trim reach, as a crossed checker printed them
+CROSSED_COUNTS = """\
+logic_tb: DQ 1 even slicer flags: never-opened
+FAIL: DQ 1 even slicer: no errors in the logic's check run, its threshold 140.0 mV outside its eye
+logic_tb: DQ 1 odd slicer: 255 errors in the check run
+FAIL: DQ 1 odd slicer: 255 errors in the logic's check run
+summary: checks = 117, failed = 2
+"""
+
+
+def test_count_failures_are_read():
+    print("reading the count checks of a slicer past the reach and its partner")
+    checks, failed, messages = run.parse_log(CROSSED_COUNTS)
+    assert (checks, failed) == (117, 2)
+    assert messages == ["DQ 1 even slicer: no errors in the logic's check run, its threshold 140.0 mV outside its eye",
+                        "DQ 1 odd slicer: 255 errors in the logic's check run"]

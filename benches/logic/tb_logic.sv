@@ -188,15 +188,30 @@ module tb_logic;
   task automatic check_counters();
     bit finished;
     logic [15:0] data;
+    logic [7:0] count;
+    real margin;
+    string side;
     write_register(ADDR_CTRL, 16'h0002);
     wait_for_sequencer("check run", finished);
     check(finished && status[1] && !status[2], $sformatf("check run did not finish cleanly (status %h)", status));
     for (int n = 0; n < 16; n++) begin
       read_register(ADDR_ERRORS + 8'(n), data);
-      if (slicer_expect[n][0] == TRAINED)
-        check(data[7:0] == 8'd0, $sformatf("DQ %0d even slicer: %0d errors in the logic's check run", n, data[7:0]));
-      if (slicer_expect[n][1] == TRAINED)
-        check(data[15:8] == 8'd0, $sformatf("DQ %0d odd slicer: %0d errors in the logic's check run", n, data[15:8]));
+      for (int parity = 0; parity < 2; parity++) begin
+        count = parity == 1 ? data[15:8] : data[7:0];
+        side = parity == 1 ? "odd" : "even";
+        if (count != 8'd0) $display("logic_tb: DQ %0d %s slicer: %0d errors in the check run", n, side, count);
+        if (slicer_expect[n][parity] == TRAINED)
+          check(count == 8'd0, $sformatf("DQ %0d %s slicer: %0d errors in the logic's check run", n, side, count));
+
+        // A threshold six noise sigmas outside the noise-free eye errs on some pattern, and every
+        // pattern comes round in a check run, so the slicer's own count must not read 0
+        if (slicer_expect[n][parity] == FLAGGED && !u_model.missing_dqs[n / 8]) begin
+          margin = u_model.eye_margin(n, parity);
+          if (margin < -6.0 * u_model.noise_sigma)
+            check(count != 8'd0, $sformatf("DQ %0d %s slicer: no errors in the logic's check run, its threshold %.1f mV outside its eye",
+                                           n, side, -margin * 1e3));
+        end
+      end
     end
   endtask
 
