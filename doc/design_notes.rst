@@ -1187,3 +1187,17 @@ Lane timed out at ss and ff
    and two runs by hand at ss and ff stopped at the bench's 30-minute limit on a machine loaded by
    other runs. The limit is 45 minutes now. In the CI run of commit 1e7fdae the lane took 32.1
    minutes at ff.
+
+Error counts and the bit-slip
+-----------------------------
+
+Counts on the partner slicer after an odd slip
+   With one slicer of a DQ far past the trim reach and its partner normal, the check run put the bad
+   slicer's errors (51 to 255) in the partner's count and 0 in the bad slicer's own, in each byte whose
+   slip was odd (5 and 7). The bytes with an even slip (2 and 8) read right, and the earlier cases put
+   both slicers of a DQ past the reach, so no case had shown it. The checker took the word's even bits
+   as the even slicer's, but an odd slip puts the odd slicer's bits there. Each checker lane now takes
+   its own slicer's bits by the parity of the byte's slip. On the logic of commit 72d742a the ``logic``
+   cases split_pair_a and split_pair_b failed 8 of 117 checks each (the bench of commit 265f932, one
+   run per case by hand on the tt tables), and on commit 265f932 the ``logic`` bench passed all 15
+   cases (``signoff sim signoff/bocca_dq.toml logic``). The logic maps to 7,508 cells (``make logic``).

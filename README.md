@@ -160,7 +160,7 @@ the cell count (at most 8,000).
 | phy_regs | Register block: codes, time-outs, start, status, per-slicer flags and error counts |
 | phy_seq | Runs ZQ calibration, then read training, each step under its own time-out; done, fail and the cause |
 | zq_cal | Binary search of the PU code against the ZQ pin, then of the PD code against a PU replica, each with the comparator's inputs straight and swapped; the 7-bit code is the sum of the two 6-bit results, and a search that ends at a rail fails |
-| prbs7 | PRBS7 words for writes, and per-DQ checkers that lock on a valid segment and then run free, with 8-bit saturating even and odd error counters; an all-zero, all-one or run-length-breaking segment never locks a checker |
+| prbs7 | PRBS7 words for writes, and per-DQ checkers that lock on a valid segment and then run free, with an 8-bit saturating error counter for the even slicer and one for the odd slicer; an all-zero, all-one or run-length-breaking segment never locks a checker |
 | rd_train | Read training in the plan's four steps (below) and the bit-slip |
 | gearbox | Read 8 bits at 1 GHz to 16 bits at 500 MHz and write the reverse, with a log-shifter bit-slip and a one-word delay per byte |
 | rd_fifo | The byte's clock-domain crossing from rclk |
@@ -205,12 +205,14 @@ after the write, and a read returns the register one clock after the address.
 | 0x14 | SLIP | [3:0] byte 0 slip in bits, [7:4] byte 1, [8] byte 0 one-word delay, [9] byte 1 | RW | 0x0000 |
 | 0x20 + n | TRIM n | [4:0] even, [12:8] odd, sign and magnitude (bit 4 set is negative) | RW | 0x0000 |
 | 0x40 + n | FLAGS n | even [0] never opened, [1] beyond the trim reach, [2] window clipped; odd [8], [9], [10] | RO | 0x0000 |
-| 0x60 + n | ERRORS n | [7:0] even, [15:8] odd | RO | 0x0000 |
+| 0x60 + n | ERRORS n | [7:0] even slicer, [15:8] odd slicer, at every bit-slip | RO | 0x0000 |
 
 Steps in STATUS are 1 ZQ, 2 DQS, 3 Vref, 4 trim, 5 second DQS, 6 slip and 7 check. Causes are 1 time-out,
 2 failed margin check (fewer than half of a byte's slicers open) and 3 failed search (ZQ at a rail, or no
 marker found). A time-out unit is 4,096 word clocks (8.192 us). The ERRORS registers hold the slicers'
-window centres while training runs, and the error counts from the check step on.
+window centres while training runs, and the error counts from the check step on. An odd bit-slip puts the
+odd slicer's bits on the word's even bits, so the checker takes each slicer's bits by the parity of its
+byte's slip, and a count always belongs to the slicer whose field holds it.
 
 ## Model
 
@@ -271,10 +273,11 @@ tt tables in `tests/cases/model_tables_tt.txt`, which the tables script generate
 | offset_high, offset_low | one DQ's slicers just beyond the trim reach, each sign: flagged and left out of the medians, the others trained |
 | eye_closed | training fails with the margin cause |
 | zq_open | ZQ can't calibrate: fails with the search cause at the ZQ step |
-| stuck_low, stuck_high | the stuck DQ flagged, never trained as good |
+| stuck_low, stuck_high | the stuck DQ flagged, never trained as good, with errors in both its counts |
 | missing_dqs | the byte without DQS fails training or is flagged |
 | even_odd | opposite even and odd offsets on one DQ, each slicer trained within one trim step of its own null |
 | skew_slip_a, b, c | DQS skews from 0 to 250 ps (2 UI) and word boundaries off by 2, 4 and 6 decisions on each byte: trained, error-free, and user words arrive as sent with both bytes aligned |
+| split_pair_a, b | one slicer of four DQs in each byte 160 or 250 mV off, even and odd, each sign, with its partner normal, and each byte's slip odd in one case and even in the other: the bad slicer flagged with errors in its own count, the partner trained with 0 errors in its own |
 
 The `reset` bench runs the whole logic from reset in Icarus with every input known and fails on any
 unknown output after the reset sequence.
