@@ -11,30 +11,30 @@ C {opin.sym} -160 -480 0 0 {name=p3 lab=outp}
 C {opin.sym} -40 -480 0 0 {name=p4 lab=outm}
 C {iopin.sym} 80 -480 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 200 -480 0 0 {name=p6 lab=vss}
-C {res.sym} -300 -300 0 0 {name=R1 value="\{2600*rscale\}" m=1}
+C {res.sym} -300 -300 0 0 {name=R1 value="\{2100*rscale\}" m=1}
 C {lab_pin.sym} -300 -330 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -300 -270 0 0 {name=l2 lab=outp}
-T {gain 2.1 at tt with the 3x tail} -240 -350 0 0 0.2 0.2 {}
-C {res.sym} 0 -300 0 0 {name=R2 value="\{2600*rscale\}" m=1}
+T {2.1k with the 4x tail: gain 2.0 at tt, output common mode kept for the slicers} -240 -350 0 0 0.2 0.2 {}
+C {res.sym} 0 -300 0 0 {name=R2 value="\{2100*rscale\}" m=1}
 C {lab_pin.sym} 0 -330 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 0 -270 0 0 {name=l4 lab=outm}
-C {nmos4.sym} -320 -160 0 0 {name=M1 model=nmos_slvt w=0 l=20n extra="nfin=16" m=1}
+C {nmos4.sym} -320 -160 0 0 {name=M1 model=nmos_lvt w=0 l=20n extra="nfin=16" m=1}
 C {lab_pin.sym} -300 -190 0 0 {name=l5 lab=outm}
 C {lab_pin.sym} -340 -160 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} -300 -130 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} -300 -160 0 0 {name=l8 lab=vss}
-T {16 fins: offset and gm} -260 -210 0 0 0.2 0.2 {}
-C {nmos4.sym} -20 -160 0 0 {name=M2 model=nmos_slvt w=0 l=20n extra="nfin=16" m=1}
+T {16 fins: offset and gm; lvt, because with the pad near VDDQ the slvt pair's far side stayed on and cut the output swing at 100 C} -260 -210 0 0 0.2 0.2 {}
+C {nmos4.sym} -20 -160 0 0 {name=M2 model=nmos_lvt w=0 l=20n extra="nfin=16" m=1}
 C {lab_pin.sym} 0 -190 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} -40 -160 0 0 {name=l10 lab=inm}
 C {lab_pin.sym} 0 -130 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 0 -160 0 0 {name=l12 lab=vss}
-C {nmos4.sym} -170 0 0 0 {name=M3 model=nmos_slvt w=0 l=20n extra="nfin=384" m=1}
+C {nmos4.sym} -170 0 0 0 {name=M3 model=nmos_slvt w=0 l=20n extra="nfin=512" m=1}
 C {lab_pin.sym} -150 -30 0 0 {name=l13 lab=tail}
 C {lab_pin.sym} -190 0 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} -150 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} -150 0 0 0 {name=l16 lab=vss}
-T {3x the reference: tail times load gives the swing that balances a slicer offset plus full trim at 0 C (2x ran past the pad, 4x put the pair in triode at ff)} -110 -50 0 0 0.2 0.2 {}
+T {4x the reference: tail times load is the output swing in which the top trim codes must balance (3x with the slvt pair and 2.6k ran a top code past the pad at ff, 0.665 V, 100 C)} -110 -50 0 0 0.2 0.2 {}
 C {pmos4.sym} 300 -300 0 0 {name=M4 model=pmos_lvt w=0 l=20n extra="nfin=32" m=1}
 C {lab_pin.sym} 320 -270 0 0 {name=l17 lab=nbias}
 C {lab_pin.sym} 280 -300 0 0 {name=l18 lab=nk}

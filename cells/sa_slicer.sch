@@ -35,12 +35,13 @@ C {lab_pin.sym} 220 -490 0 0 {name=l13 lab=xm}
 C {lab_pin.sym} 180 -520 0 0 {name=l14 lab=clk}
 C {lab_pin.sym} 220 -550 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 220 -520 0 0 {name=l16 lab=vdd}
-C {nmos4.sym} -250 -380 0 0 {name=M5 model=nmos_lvt w=0 l=20n extra="nfin=4" m=1}
+C {nmos4.sym} -250 -380 0 0 {name=M5 model=nmos_lvt w=0 l=20n extra="nfin=8" m=1}
 C {lab_pin.sym} -230 -410 0 0 {name=l17 lab=xp}
 C {lab_pin.sym} -270 -380 0 0 {name=l18 lab=xm}
 C {lab_pin.sym} -230 -350 0 0 {name=l19 lab=dp}
 C {lab_pin.sym} -230 -380 0 0 {name=l20 lab=vss}
-C {nmos4.sym} 50 -380 0 0 {name=M6 model=nmos_lvt w=0 l=20n extra="nfin=4" m=1}
+C {nmos4.sym} 50 -380 0 0 {name=M6 model=nmos_lvt w=0 l=20n extra="nfin=8" m=1}
+T {8 fins: the latch pair's mismatch grew with the trim code and set the top codes' thresholds} 110 -430 0 0 0.2 0.2 {}
 C {lab_pin.sym} 70 -410 0 0 {name=l21 lab=xm}
 C {lab_pin.sym} 30 -380 0 0 {name=l22 lab=xp}
 C {lab_pin.sym} 70 -350 0 0 {name=l23 lab=dm}
@@ -195,7 +196,7 @@ C {lab_pin.sym} 1160 -130 0 0 {name=l1043 lab=tl}
 C {lab_pin.sym} 1160 -160 0 0 {name=l1044 lab=vss}
 T {2-fin units: 15 units and the sign switch set the full scale} 500 -460 0 0 0.2 0.2 {}
 T {switches match their sources} 500 -220 0 0 0.2 0.2 {}
-T {16 fins: trim reach above 50 mV at every corner, with code 15 and the slicer offset inside the swing of the 3x preamp tail (12 fins with the 2x tail ran past the pad at 0 C)} 1200 -210 0 0 0.2 0.2 {}
+T {16 fins: the sign switch sets the full scale, trim reach above 50 mV at every corner with the 8-fin latch pair, and the top codes inside 0.7 of the preamp swing (18 fins reached 0.72 at ss)} 1200 -210 0 0 0.2 0.2 {}
 C {nmos4.sym} 500 0 0 0 {name=M30 model=nmos_lvt w=0 l=20n extra="nfin=2" m=8}
 C {lab_pin.sym} 520 -30 0 0 {name=l1045 lab=dm}
 C {lab_pin.sym} 480 0 0 0 {name=l1046 lab=bias}

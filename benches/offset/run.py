@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from benches.offset import pads
+from benches.offset import headroom, pads
 from benches.offset.reach import reach
 from measure import mismatch, offset, spice
 
@@ -257,6 +257,9 @@ def deck(netlist, seed, levels):
 
 
 NOMINAL = """
+* 1 Tohm from every node to ground, without which the first operating point failed at tt
+.option rshunt=1e12
+
 * supplies kept apart to split the current
 Vdd vdd 0 {vdd}
 Vdd_slicers vdd_slicers 0 {vdd}
@@ -415,20 +418,29 @@ def main():
     print(f"pad levels {levels[0]:.4f} to {levels[1]:.4f} V", flush=True)
 
     # Search each seed in its own ngspice run
+    # Then take each top code's preamp output from a few operating points of the same draw
     def search(seed):
-        return seed_results(spice.run(deck(netlist, seed, levels), folder, f"seed{seed}"), vdd, levels)
+        log = spice.run(deck(netlist, seed, levels), folder, f"seed{seed}")
+        found = seed_results(log, vdd, levels)
+        return found, headroom.seed_fractions(netlist, folder, seed, found, reference_level(log), vdd, levels,
+                                              PREAMP_COPY, SLICERS)
 
-    results = {}
+    results, fractions = {}, {}
     with ThreadPoolExecutor(max_workers=spice.POOL) as pool:
         found = pool.map(search, SEEDS)
         for seed in SEEDS:
-            results[seed] = next(found)
+            results[seed], fractions[seed] = next(found)
             line = ", ".join(f"{slicer} raw {r['raw'] * 1e3:+.2f} mV, code {r['code']:+d} leaves "
                              f"{r['residual'] * 1e3:+.2f} mV, reach +{'>' * r['up_outside']}{r['up'] * 1e3:.1f}/"
                              f"-{'>' * r['down_outside']}{r['down'] * 1e3:.1f} mV" for slicer, r in results[seed].items())
             print(f"seed {seed}: {line}", flush=True)
+            tops = ", ".join(f"{slicer} {code:+d} {value:.3f}" for (slicer, code), value in sorted(fractions[seed].items()))
+            print(f"seed {seed} top codes: {tops} of the output at the pad's edge", flush=True)
 
-    # Codes outside the pad's levels fail the bench once their count is printed
+    # Headroom and codes outside the pad's levels, both printed before such a code fails the bench
+    headroom_at, trim_headroom = headroom.worst(fractions)
+    print(f"largest top-code output at seed {headroom_at[0]} {headroom_at[1]} {headroom_at[2]:+d}")
+    print(f"trim_headroom = {trim_headroom:.4f}")
     count, count_at, outside = outside_count(results)
     print(f"codes_outside_pad = {count}")
     if outside:
