@@ -408,6 +408,46 @@ Trim walk lost a code at ss and 0 C
    window count, and a window cut at the pad's level that still does not flip fails naming the
    level, as before.
 
+Top trim codes near the preamp's saturated output
+   The ``offset`` bench now takes, for each seed and sign, the preamp's differential output at the
+   threshold of code +15 or -15 as a fraction of its output with the pad at VDDQ or at the pad's low
+   level (row trim_headroom, at most 0.7). On the leaves of commit 72d742a it read 0.885 at ss (seed
+   18's odd slicer at +15, up reach 113.5 mV against 59.9 mV down) and 1.000 at ff, 0.665 V and 100
+   C with R and C at 0.85, where seed 18's code +15 of both slicers lay above the pad's high level;
+   a run at tt stopped after ten seeds had already read 0.741 (seed 4). Setting the delvtrand of
+   single device groups of seed 18's odd slicer to zero (scratch runs of its seed deck at ss) showed
+   the cause: with the latch pair M5 and M6 matched, its untrimmed offset went from +10.9 to -0.4 mV
+   and its reach from 113/60 to 83/66 mV, while the trim sources, the input pair and the PMOS
+   devices changed nothing. The latch pair's mismatch moves the top codes most, most likely because
+   it is referred to the input through a gain that falls as the trim current grows. The latch pair
+   is 8 fins now. That cut the reach by about a fifth, and the preamp supplies the rest of the
+   margin: an lvt input pair, whose far side turns off with the pad near VDDQ where the slvt pair's
+   stayed on, and a 4x tail with 2.1 kohm loads, which keeps the output common mode. The sign
+   switches stay at 16 fins (18 fins read 0.717 at ss, 17 fins 0.694).
+
+Degenerated preamp trials
+   A preamp with its tail split in two and 400 or 500 ohm between the sources (lvt pair, a 5x tail
+   in two halves, 2 kohm loads) kept its gain to a larger input in a scratch DC sweep (its output at
+   the pad's edge divided by its gain rose from 113 to 139 mV at ss), but the ``offset`` bench at ss
+   read worse headroom (0.98 on seed 18 at 400 ohm, a code outside the pad at 500 ohm) and a
+   smallest reach of 82 mV up. The trim's full scale is set in the slicer, so a lower preamp gain
+   only lengthened the reach at the pad. Its output common mode was also lower (0.484 V at ss
+   against 0.513 V), which leaves the slicer's input pair less overdrive.
+   Raising the DAC's bias resistor R3 from 15 to 30 kohm moved the reach by only a tenth, because
+   the sources sit in strong inversion. The design keeps the single tail.
+
+Nominal deck without an operating point at tt
+   With the first trial of the new leaves the ``offset`` bench's nominal deck stopped at tt with no
+   operating point (gmin stepping, source stepping and the transient start all failed). It now
+   carries the same 1 Tohm shunt on every node as the seed decks, which left the gain, bandwidth and
+   clock capacitance unchanged to the printed digit on the leaves that had converged.
+
+Headroom deck without an operating point at tt
+   The first headroom deck held both slicers in precharge, and its operating point failed at tt on
+   seed 1. With the clock high and each latch started resolved by a nodeset, as in the seed decks,
+   every level converged in about a second. On the leaves of commit 72d742a at ss the two decks gave
+   the same worst fraction, 0.885, and agreed within 0.001 on all 80 top codes.
+
 Lane
 ----
 
