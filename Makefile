@@ -196,3 +196,10 @@ build/trim_codes/%.log:
 	/usr/bin/time -f "wall=%e user=%U system=%S" -o build/trim_codes/$*.time \
 		signoff sim signoff/bocca_dq.toml trim_codes -j 1 --corner $* --out build/trim_codes/$* \
 		> $@ 2>&1; echo "signoff sim exit status $$?" >> $@
+
+# Make the logic bench's tables again from a model run at tt on the lane's default seed
+.PHONY: logic-tables
+logic-tables: netlists model
+	rm -rf build/logic_tables
+	SPICE_POOL=1 signoff sim signoff/bocca_dq.toml model -j 1 --corner tt --out build/logic_tables
+	PYTHONPATH=. python3 benches/model/case_tables.py build/logic_tables

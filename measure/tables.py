@@ -67,6 +67,95 @@ def drift(time, values, start, stop):
     return float(np.ptp(values[inside]))
 
 
+def settled_length(time, steps, start, ui, window, tolerance, arrived, checks, bound):
+    """Whole UIs from START after which every step response in STEPS has settled, at most BOUND.
+
+    A step has settled at START + n UI when it moves at most TOLERANCE over the WINDOW that ends there and at each
+    of the CHECKS - 1 UIs after. The first step's arrival is its first point at least ARRIVED from zero, and
+    the checks start once a window lies wholly after the first echo, which reaches the pad three flights after
+    the step at the source. A step that never arrives, or that still moves at BOUND UIs or at the end of the
+    record, fails.
+    """
+    steps = [waveform.checked(time, values, TableError)[1] for values in steps]
+    time = np.asarray(time, dtype=float)
+    if not steps:
+        raise TableError("no step response to settle")
+    if not (ui > 0 and window > 0 and tolerance > 0 and arrived > 0) or int(checks) != checks or checks < 1 \
+            or int(bound) != bound or bound < 1:
+        raise TableError(f"bad settling check: UI {ui}, window {window}, tolerance {tolerance}, arrival "
+                         f"{arrived}, {checks} checks, bound {bound}")
+    if not time[0] <= start < time[-1]:
+        raise TableError(f"the step at {start:.4g} s lies outside the record")
+
+    # Find the arrival and the first echo
+    reached = np.flatnonzero((time >= start) & (np.abs(steps[0]) >= arrived))
+    if not len(reached):
+        raise TableError(f"the step never moves {arrived * 1e3:.1f} mV from its level")
+    echo = start + 3 * (time[reached[0]] - start)
+    first = max(1, int(np.ceil((echo + window - start) / ui - 1e-9)))
+
+    # Walk the checks a UI at a time
+    moved = None
+    for count in range(first, int(bound) + 1):
+        ends = start + ui * np.arange(count, count + int(checks))
+        if ends[-1] > time[-1]:
+            raise TableError(f"the record ends {(time[-1] - start) / ui:.1f} UI after the step, before the step "
+                             "settles")
+        moved = [max(drift(time, values, end - window, end) for values in steps) for end in ends]
+        if max(moved) <= tolerance:
+            return count
+    raise TableError(f"the step still moves {moved[0] * 1e3:.2f} mV over {window * 1e9:.2f} ns at {bound} UI after "
+                     f"it, so it does not settle within {bound} UI")
+
+
+def toggle_edges(pulse, spacing, ui, level):
+    """Crossings of LEVEL (V above the response's base) by a line that toggles every UI, built from its PULSE
+    response on a grid of SPACING, as {"rising": (time, slope), "falling": (time, slope)}.
+
+    Ones go out at even bits from the source time 0 back, so the waveform repeats every two UIs, and each crossing
+    time lies in [0, 2 UI) after the last rising launch (the flight of a rising edge, modulo two UIs; a falling
+    edge goes out a UI later). Each slope is in V/s, signed. Every cursor of the response counts.
+    """
+    pulse = np.asarray(pulse, dtype=float).reshape(-1)
+    if len(pulse) < 2 or not np.all(np.isfinite(pulse)):
+        raise TableError("the pulse response needs at least two finite points")
+    if not (spacing > 0 and ui > 0 and np.isfinite(level)):
+        raise TableError(f"bad toggle: spacing {spacing}, UI {ui}, level {level}")
+
+    # Sum the cursors of the ones over two UIs
+    grid = np.arange(int(round(2 * ui / spacing))) * spacing
+    wave = np.zeros_like(grid)
+    reach = int(np.ceil(len(pulse) * spacing / ui)) + 2
+    for bit in range(-reach - reach % 2, 1, 2):
+        wave += np.interp(grid - bit * ui, np.arange(len(pulse)) * spacing, pulse, left=0.0, right=0.0)
+
+    # Find the one crossing each way, the waveform closing on itself after two UIs
+    grid, wave = np.append(grid, 2 * ui), np.append(wave, wave[0])
+    found = {}
+    for name, rising in (("rising", True), ("falling", False)):
+        above = wave - level
+        index = np.flatnonzero((above[:-1] < 0) & (above[1:] >= 0) if rising else (above[:-1] > 0) & (above[1:] <= 0))
+        if len(index) != 1:
+            raise TableError(f"the toggling line crosses {level * 1e3:.1f} mV {name} {len(index)} times in two UIs, "
+                             "not once")
+        k = index[0]
+        slope = (wave[k + 1] - wave[k]) / spacing
+        found[name] = (float(grid[k] + (level - wave[k]) / slope), float(slope))
+    return found
+
+
+def strobe_flight(edges, period, guess):
+    """Mean time from each strobe launch, at a whole PERIOD, to its pad edge in EDGES, each paired with the launch
+    that GUESS puts it nearest to. The flights must agree within a quarter period of the guess and of each other."""
+    edges = np.asarray(edges, dtype=float).reshape(-1)
+    if not len(edges) or not np.all(np.isfinite(edges)) or not (period > 0 and np.isfinite(guess)):
+        raise TableError("the strobe flight needs finite pad edges, a period and a guess")
+    flights = edges - period * np.floor((edges - guess) / period + 0.5)
+    if np.ptp(flights) > period / 4:
+        raise TableError(f"the strobe's flights spread over {np.ptp(flights) * 1e12:.1f} ps")
+    return float(np.mean(flights))
+
+
 # Vernier
 
 def nearest_edges(edges, rising, instants, guess):
@@ -87,6 +176,31 @@ def nearest_edges(edges, rising, instants, guess):
     return edges[index] - instants, rising[index].astype(int)
 
 
+def caught_edges(offsets, polarities, decisions):
+    """Which swept data edges a slicer caught, as 0 or 1 a sample (see vernier_instant)."""
+    offsets = np.asarray(offsets, dtype=float)
+    polarities = np.asarray(polarities)
+    decisions = np.asarray(decisions)
+    if offsets.ndim != 1 or offsets.shape != polarities.shape or offsets.shape != decisions.shape:
+        raise TableError(f"{len(offsets)} offsets, {len(polarities)} polarities and {len(decisions)} decisions")
+    if not np.all(np.isfinite(offsets)):
+        raise TableError("a vernier offset is not a number")
+    if not np.all(np.isin(polarities, (0, 1))) or not np.all(np.isin(decisions, (0, 1))):
+        raise TableError("a polarity or decision is neither 0 nor 1")
+    return (decisions == polarities).astype(int)
+
+
+def flip_side(offsets, polarities, decisions):
+    """Where the flip lies against the swept offsets: +1 later than all of them (every edge caught), -1 earlier
+    (none caught), 0 among them."""
+    caught = caught_edges(offsets, polarities, decisions)
+    if not len(caught):
+        raise TableError("the vernier has no sample")
+    if caught.all():
+        return 1
+    return -1 if not caught.any() else 0
+
+
 def vernier_instant(offsets, polarities, decisions):
     """Flip instant of a vernier: the offset from the sampling clock edge at which a data edge is caught.
 
@@ -95,16 +209,9 @@ def vernier_instant(offsets, polarities, decisions):
     edge, so the edge came before the sampling instant. The flip instant lies halfway between the latest
     edge caught and the earliest edge missed.
     """
-    offsets = np.asarray(offsets, dtype=float)
-    polarities = np.asarray(polarities)
-    decisions = np.asarray(decisions)
-    if offsets.ndim != 1 or offsets.shape != polarities.shape or offsets.shape != decisions.shape:
-        raise TableError(f"{len(offsets)} offsets, {len(polarities)} polarities and {len(decisions)} decisions")
-    if not np.all(np.isin(polarities, (0, 1))) or not np.all(np.isin(decisions, (0, 1))):
-        raise TableError("a polarity or decision is neither 0 nor 1")
-    caught = (decisions == polarities).astype(int)
+    caught = caught_edges(offsets, polarities, decisions)
     try:
-        return -offset.threshold(-offsets, caught)
+        return -offset.threshold(-np.asarray(offsets, dtype=float), caught)
     except offset.DecisionError as error:
         raise TableError(f"the vernier does not flip cleanly: {error}") from None
 
@@ -159,7 +266,8 @@ SINGLES = ("vdd", "ui", "pad_low", "pad_high", "pulse_step", "offset_even", "off
            "flip_even", "flip_odd", "zq_resistor", "zq_offset", "noise", "jitter")
 COUNTED = ("pulse_victim", "pulse_aggressor1", "pulse_aggressor2")
 SAMPLED = ("sample_even", "sample_odd")
-ORDER = ("corner", "vdd", "ui", "pad_low", "pad_high", "pulse_step") + COUNTED + (
+LENGTH = "response_ui"
+ORDER = ("corner", "vdd", "ui", "pad_low", "pad_high", "pulse_step", LENGTH) + COUNTED + (
     "vref", "trim_even", "trim_odd", "offset_even", "offset_odd", "offset_sigma") + SAMPLED + (
     "flip_even", "flip_odd", "leg_pu", "leg_pd", "zq_resistor", "zq_offset", "noise", "jitter")
 SAMPLE_TAPS, SAMPLE_CODES = 4, 128
@@ -175,6 +283,24 @@ def _numbers(key, values, size=None):
     return array
 
 
+def response_points(entries):
+    """Points of each pulse response: its length in whole UIs (response_ui) on the pulse_step grid. Every response
+    present must have exactly that many."""
+    try:
+        length, ui, step = entries[LENGTH], float(entries["ui"]), float(entries["pulse_step"])
+    except KeyError as missing:
+        raise TableError(f"the responses need {missing.args[0]}") from None
+    if int(length) != length or length < 1 or not (ui > 0 and step > 0):
+        raise TableError(f"{LENGTH} {length} is not a whole number of UIs, or the UI {ui} or step {step} is bad")
+    points = int(round(length * ui / step))
+    if abs(points * step - length * ui) > 1e-3 * step:
+        raise TableError(f"{length} UIs of {ui} s are not a whole number of {step} s steps")
+    for key in COUNTED:
+        if key in entries and np.size(entries[key]) != points:
+            raise TableError(f"{key} has {np.size(entries[key])} points, not the {points} of {int(length)} UIs")
+    return points
+
+
 def table_lines(entries, comments=None):
     """The lines of a table file. ENTRIES maps each key to its values; COMMENTS maps a key to the comment
     lines written above it (key None for the top of the file)."""
@@ -182,6 +308,8 @@ def table_lines(entries, comments=None):
     unknown = set(entries) - set(ORDER)
     if unknown:
         raise TableError(f"unknown table keys: {', '.join(sorted(unknown))}")
+    if any(key in entries for key in COUNTED + (LENGTH,)):
+        response_points(entries)
     lines = _comment(comments.get(None, []))
     for key in ORDER:
         if key not in entries:
@@ -194,6 +322,8 @@ def table_lines(entries, comments=None):
             lines.append(f"corner {value}")
         elif key in SINGLES:
             lines.append(f"{key} {_numbers(key, [value], 1)[0]:.6g}")
+        elif key == LENGTH:
+            lines.append(f"{key} {int(value)}")
         elif key in COUNTED:
             array = _numbers(key, value)
             lines.append(f"{key} {array.size} " + " ".join(f"{v:.6g}" for v in array))
@@ -248,6 +378,10 @@ def read_table(path):
             if values.size != 1:
                 raise TableError(f"{where}: takes one value, not {values.size}")
             entries[key] = float(values[0])
+        elif key == LENGTH:
+            if values.size != 1 or int(values[0]) != values[0] or values[0] < 1:
+                raise TableError(f"{where}: takes one whole number of UIs")
+            entries[key] = int(values[0])
         elif key in COUNTED:
             if values.size < 2 or values[0] != values.size - 1:
                 raise TableError(f"{where}: the count does not match the values")
@@ -270,4 +404,6 @@ def read_table(path):
         if sorted(taps) != list(range(SAMPLE_TAPS)):
             raise TableError(f"{key} lines for taps {sorted(taps)}, not 0 to {SAMPLE_TAPS - 1}")
         entries[key] = np.stack([taps[tap] for tap in range(SAMPLE_TAPS)])
+    if any(key in entries for key in COUNTED + (LENGTH,)):
+        response_points(entries)
     return entries

@@ -17,8 +17,8 @@ from measure import tables as table_file
 TARGET_BER = 1e-12
 
 # Table keys that the budget reads
-KEYS = ("vdd", "ui", "pad_low", "pad_high", "pulse_step", "pulse_victim", "pulse_aggressor1", "pulse_aggressor2",
-        "vref", "trim_even", "trim_odd", "offset_even", "offset_odd", "sample_even", "sample_odd", "leg_pu", "noise",
+KEYS = ("vdd", "ui", "pad_low", "pad_high", "pulse_step", "response_ui", "pulse_victim", "pulse_aggressor1",
+        "pulse_aggressor2", "vref", "trim_even", "trim_odd", "offset_even", "offset_odd", "sample_even", "sample_odd", "leg_pu", "noise",
         "jitter")
 SLICERS = ("even", "odd")
 
@@ -98,6 +98,10 @@ def load(source):
         raise BudgetError(f"pad levels {entries['pad_low']} and {entries['pad_high']} V are not in order")
     if not 0 < entries["pulse_step"] <= entries["ui"] / 8:
         raise BudgetError(f"pulse step {entries['pulse_step']} s against a UI of {entries['ui']} s")
+    try:
+        table_file.response_points(entries)
+    except table_file.TableError as error:
+        raise BudgetError(f"the pulse responses do not match their length: {error}") from None
     if entries["noise"] < 0 or entries["jitter"] < 0:
         raise BudgetError(f"noise {entries['noise']} V and jitter {entries['jitter']} s must not be negative")
     for key in table_file.SAMPLED:
@@ -216,7 +220,7 @@ def cursors(entries, delay, phases):
     ui, step = entries["ui"], entries["pulse_step"]
     victim = np.asarray(entries["pulse_victim"], dtype=float)
     aggressors = [np.asarray(entries[key], dtype=float) for key in ("pulse_aggressor1", "pulse_aggressor2")]
-    longest = max(len(victim), *(len(response) for response in aggressors)) * step
+    longest = entries["response_ui"] * ui
     first = int(math.floor((-delay - phases.max()) / ui)) - 1
     last = int(math.ceil((longest - delay - phases.min()) / ui)) + 1
     bits = np.arange(first, last + 1)

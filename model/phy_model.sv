@@ -109,6 +109,7 @@ module phy_model #(parameter string TABLES = "", parameter string CASE = "") (
   real vdd, ui_ps, pad_low, pad_high, step_ps;
   real response [3][MAX_POINTS];
   int  points [3];
+  int  response_ui;
   real vref_level [64];
   real trim_shift [2][31];
   real table_offset [2];
@@ -266,13 +267,13 @@ module phy_model #(parameter string TABLES = "", parameter string CASE = "") (
     for (int i = 0; i < count; i++) response[which][i] = value(i + 2);
   endfunction
 
-  localparam int TABLE_KEYS = 25;
+  localparam int TABLE_KEYS = 26;
 
   function automatic string table_key(int slot);
     string names [TABLE_KEYS] = '{"corner", "vdd", "ui", "pad_low", "pad_high", "pulse_step", "pulse_victim",
       "pulse_aggressor1", "pulse_aggressor2", "vref", "trim_even", "trim_odd", "offset_even", "offset_odd",
       "offset_sigma", "sample_even", "sample_odd", "flip_even", "flip_odd", "leg_pu", "leg_pd", "zq_resistor",
-      "zq_offset", "noise", "jitter"};
+      "zq_offset", "noise", "jitter", "response_ui"};
     return names[slot];
   endfunction
 
@@ -328,7 +329,11 @@ module phy_model #(parameter string TABLES = "", parameter string CASE = "") (
       21: zq_ohms = scalar();
       22: zq_offset = scalar();
       23: noise_sigma = scalar();
-      default: jitter_ps = scalar() * 1e12;
+      24: jitter_ps = scalar() * 1e12;
+      default: begin
+        expect_values(1);
+        response_ui = whole(1, 1, MAX_TAPS - 2);
+      end
     endcase
   endfunction
 
@@ -441,6 +446,9 @@ module phy_model #(parameter string TABLES = "", parameter string CASE = "") (
     for (int which = 0; which < 3; which++) begin
       assert (points[which] * step_ps < (HISTORY / 2) * ui_ps)
         else $fatal(1, "%s: a pulse response of %0d points is too long", source, points[which]);
+      assert (points[which] == int'($floor(response_ui * ui_ps / step_ps + 0.5)))
+        else $fatal(1, "%s: pulse response %0d has %0d points, not the %0d UI of response_ui", source, which,
+                    points[which], response_ui);
       for (int i = 0; i < points[which]; i++)
         assert (finite(response[which][i]) && response[which][i] < 2.0 * vdd && response[which][i] > -2.0 * vdd)
           else $fatal(1, "%s: pulse response %0d point %0d is %g", source, which, i, response[which][i]);
@@ -764,10 +772,8 @@ module phy_model #(parameter string TABLES = "", parameter string CASE = "") (
       $display("phy_model: case %s", path);
     end
 
-    // Channel delay and memory
-    taps = 0;
-    for (int which = 0; which < 3; which++)
-      if (int'($ceil(points[which] * step_ps / ui_ps)) + 1 > taps) taps = int'($ceil(points[which] * step_ps / ui_ps)) + 1;
+    // Channel delay and memory, a UI past the responses' length for the phase of the instant
+    taps = response_ui + 1;
     delay_ps = step_crossing();
     sum = 0.0;
     for (int m = 0; m < taps; m++) sum += response_at(0, delay_ps + (m + 0.5) * ui_ps);

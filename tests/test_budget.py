@@ -34,7 +34,7 @@ def rate_point(share=0.5):
 Q_EDGE = rate_point()
 
 
-def shape(corners, points=600):
+def shape(corners, points=625):
     """A pulse response through (ps, V) corners, linear between them and zero outside."""
     times, volts = zip(*corners)
     return np.interp(np.arange(points), times, volts, left=0.0, right=0.0)
@@ -46,12 +46,12 @@ def flat_top(ramp=10, flat=60, start=100):
 
 
 def table(victim, noise=0.0, jitter=0.0, offsets=(0.0, 0.0), aggressor=None):
-    quiet = np.zeros(600) if aggressor is None else aggressor
+    quiet = np.zeros(625) if aggressor is None else aggressor
     leg = np.full(128, 480.0)
     leg[65] = 240.0
     return {
         "corner": "tt", "vdd": VDD, "ui": UI, "pad_low": PAD_LOW, "pad_high": PAD_LOW + SWING, "pulse_step": STEP,
-        "pulse_victim": victim, "pulse_aggressor1": quiet, "pulse_aggressor2": quiet,
+        "response_ui": 5, "pulse_victim": victim, "pulse_aggressor1": quiet, "pulse_aggressor2": quiet,
         "vref": np.linspace(0.40, 0.65, 64),
         "trim_even": np.linspace(-0.06, 0.06, 31), "trim_odd": np.linspace(-0.09, 0.09, 31),
         "offset_even": offsets[0], "offset_odd": offsets[1], "offset_sigma": 0.01,

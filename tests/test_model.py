@@ -20,6 +20,10 @@ PAD_LOW, PAD_HIGH = 0.32, 0.70
 RAMP_START, RAMP = 200e-12, 100e-12
 SAMPLE_AFTER = 60e-12
 
+# Responses run for 7 UIs
+RESPONSE_UI = 7
+RESPONSE_POINTS = 875
+
 # The odd slicer samples 7 ps after the even one, and the line adds 1 ps a fine code and 100 ps a tap
 ODD_LATER = 7e-12
 
@@ -40,8 +44,9 @@ module reader_top;
   );
   initial begin
     wait (model.loaded);
-    $display("reader: delay_ps=%.3f middle=%.6f top=%.6f top_odd=%.6f even_ps=%.3f odd_ps=%.3f", model.delay_ps,
-             model.eye_middle(0, 0), model.eye_top(0, 0), model.eye_top(0, 1), model.sample_instant(0, 0), model.sample_instant(0, 1));
+    $display("reader: delay_ps=%.3f middle=%.6f top=%.6f top_odd=%.6f even_ps=%.3f odd_ps=%.3f taps=%0d", model.delay_ps,
+             model.eye_middle(0, 0), model.eye_top(0, 0), model.eye_top(0, 1), model.sample_instant(0, 0), model.sample_instant(0, 1),
+             model.taps);
     $finish;
   end
 endmodule
@@ -75,12 +80,13 @@ endmodule
 
 
 def entries():
-    time = np.arange(800) * STEP
+    time = np.arange(RESPONSE_POINTS) * STEP
     step = (PAD_HIGH - PAD_LOW) * np.clip((time - RAMP_START) / RAMP, 0.0, 1.0)
     late = (PAD_HIGH - PAD_LOW) * np.clip((time - RAMP_START - UI) / RAMP, 0.0, 1.0)
     return {
         "corner": "tt", "vdd": 0.7, "ui": UI, "pad_low": PAD_LOW, "pad_high": PAD_HIGH, "pulse_step": STEP,
-        "pulse_victim": step - late, "pulse_aggressor1": np.zeros(800), "pulse_aggressor2": np.zeros(800),
+        "response_ui": RESPONSE_UI, "pulse_victim": step - late, "pulse_aggressor1": np.zeros(RESPONSE_POINTS),
+        "pulse_aggressor2": np.zeros(RESPONSE_POINTS),
         "vref": np.linspace(0.371, 0.63, 64), "trim_even": np.arange(-15, 16) * 3e-3,
         "trim_odd": np.arange(-15, 16) * 3e-3, "offset_even": 0.004, "offset_odd": -0.002, "offset_sigma": 0.01,
         "sample_even": sample_table(SAMPLE_AFTER), "sample_odd": sample_table(SAMPLE_AFTER + ODD_LATER),
@@ -125,6 +131,18 @@ def test_good_table_gives_bit_start_and_eye_middle(reader, tmp_path):
 
     # Sampled 60 ps into each bit, every bit has settled to its level
     assert values["middle"] == pytest.approx(0.5 * (PAD_LOW + PAD_HIGH), abs=1e-4)
+
+
+def test_memory_follows_the_response_length(reader, tmp_path):
+    print("responses of 7 UIs give 8 UIs of memory, and the same pulse padded to 14 UIs gives 15")
+    assert derived(reader(good_table(tmp_path)))["taps"] == RESPONSE_UI + 1
+    longer = entries()
+    longer["response_ui"] = 2 * RESPONSE_UI
+    for key in ("pulse_victim", "pulse_aggressor1", "pulse_aggressor2"):
+        longer[key] = np.concatenate([longer[key], np.zeros(RESPONSE_POINTS)])
+    values = derived(reader(table_file.write_table(tmp_path / "longer.txt", longer)))
+    assert values["taps"] == 2 * RESPONSE_UI + 1
+    assert values["delay_ps"] == pytest.approx(250.0, abs=0.5)
 
 
 def test_asymmetric_eye_moves_its_middle(reader, tmp_path):
@@ -230,6 +248,9 @@ def test_missing_table_fails(reader, tmp_path):
     (("sample_odd", ""), "no sample_odd 0 line"),
     (("sample_even", "sample 0 " + " ".join(["1e-10"] * 128)), "unknown key 'sample'"),
     (("flip_odd", "flip_odd 4e-11"), "beyond a quarter UI"),
+    (("response_ui", "response_ui 8"), "not the 8 UI of response_ui"),
+    (("response_ui", "response_ui 7.5"), "not an integer"),
+    (("response_ui", ""), "no response_ui line"),
 ])
 def test_garbled_table_fails(reader, tmp_path, bad, message):
     key, replacement = bad

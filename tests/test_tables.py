@@ -82,6 +82,168 @@ def test_drift_of_a_settling_level():
         tables.drift(time, level, 2000 * PS, 3000 * PS)
 
 
+# Settling length of a channel's step
+
+def channel_step(tau=100 * PS, flight=800 * PS, echo=0.0, start=1500 * PS, stop=8000 * PS, swing=0.36):
+    """A step launched at START that reaches the pad after FLIGHT and settles as an RC of TAU, with an echo of
+    ECHO volts two flights later that settles the same way."""
+    time = np.arange(0.0, stop, 1 * PS)
+
+    def rc(at):
+        return np.where(time < at, 0.0, 1.0 - np.exp(-(time - at) / tau))
+
+    return time, swing * rc(start + flight) + echo * rc(start + 3 * flight)
+
+
+def rc_length(tau, swing=0.36, window=300 * PS, tolerance=0.5e-3):
+    """UIs after arrival at which an RC step of TAU first moves at most TOLERANCE over WINDOW."""
+    return tau * np.log(swing * (np.exp(window / tau) - 1) / tolerance)
+
+
+def settle(time, steps, checks=2, bound=64, start=1500 * PS):
+    return tables.settled_length(time, steps, start, UI, 300 * PS, 0.5e-3, 10e-3, checks, bound)
+
+
+@pytest.mark.parametrize("tau", [100 * PS, 200 * PS])
+def test_settled_length_of_an_rc_step(tau):
+    print(f"an RC step of {tau / PS:.0f} ps after a 300 ps flight settles to 0.5 mV in 0.3 ns where the RC law says")
+    time, step = channel_step(tau=tau, flight=300 * PS)
+    expected = int(np.ceil((300 * PS + rc_length(tau)) / UI))
+    assert expected * UI > 3 * 300 * PS + 300 * PS
+    assert settle(time, [step]) == expected
+    assert settle(time, [-step]) == expected
+
+
+def test_settled_length_waits_for_the_echo():
+    print("a fast step is held to its first echo's return, three 800 ps flights and a window after the step, "
+          "and a 2 mV echo there holds it one UI more")
+    time, quiet = channel_step(tau=40 * PS)
+    _, echoed = channel_step(tau=40 * PS, echo=2e-3)
+    assert int(np.ceil((800 * PS + rc_length(40 * PS)) / UI)) == 11
+    assert settle(time, [quiet]) == 22
+    assert settle(time, [echoed]) == 23
+
+
+def test_settled_length_takes_the_slowest_step():
+    print("a slow 50 mV aggressor step sets the length, wherever it stands behind the victim")
+    time, victim = channel_step(tau=40 * PS)
+    _, slow = channel_step(tau=600 * PS, swing=0.05)
+    expected = int(np.ceil((800 * PS + rc_length(600 * PS, swing=0.05)) / UI))
+    assert settle(time, [victim]) == 22
+    assert settle(time, [victim, slow]) == expected == 27
+    assert settle(time, [victim, np.zeros_like(victim), slow]) == expected
+
+
+def test_settled_length_that_never_settles_fails():
+    print("a step still moving at the bound, a record that ends first, a step that never arrives must fail")
+    time, step = channel_step(tau=100 * PS)
+    ramp = step + 20e-3 * np.clip((time - 2000 * PS) / (6000 * PS), 0.0, 1.0)
+    with pytest.raises(tables.TableError, match="within 40 UI"):
+        settle(time, [ramp], bound=40)
+    with pytest.raises(tables.TableError, match="record ends"):
+        settle(time[:3500], [step[:3500]])
+    with pytest.raises(tables.TableError, match="never moves"):
+        settle(time, [step * 0.01])
+
+
+def test_settled_length_garbled_input_fails():
+    print("a NaN, a short step list, no step or bad checks must fail")
+    time, step = channel_step()
+    bad = step.copy()
+    bad[4000] = np.nan
+    for steps in ([bad], [step[:-1]], []):
+        with pytest.raises(tables.TableError):
+            settle(time, steps)
+    with pytest.raises(tables.TableError):
+        settle(time, [step], checks=0)
+    with pytest.raises(tables.TableError):
+        settle(time, [step], start=9000 * PS)
+
+
+# Edges of a toggling line
+
+def triangle(peak=0.3, points=625):
+    """A pulse that rises over one UI to PEAK and falls over the next, so a line toggling on it is a triangle wave."""
+    return np.interp(np.arange(points) * PS, [0, UI, 2 * UI], [0, peak, 0], right=0.0)
+
+
+def test_toggle_edges_of_a_triangle_pulse():
+    print("a triangle pulse of 0.3 V toggles at 2.4 mV/ps, crossing its middle 62.5 ps after each launch, and twice "
+          "the pulse gives twice the slope")
+    edges = tables.toggle_edges(triangle(), PS, UI, 0.15)
+    assert edges["rising"][0] == pytest.approx(62.5 * PS, abs=1e-3 * PS)
+    assert edges["falling"][0] == pytest.approx(UI + 62.5 * PS, abs=1e-3 * PS)
+    assert edges["rising"][1] == pytest.approx(0.3 / UI, rel=1e-6)
+    assert edges["falling"][1] == pytest.approx(-0.3 / UI, rel=1e-6)
+    doubled = tables.toggle_edges(triangle(0.6), PS, UI, 0.15)
+    assert doubled["rising"][0] == pytest.approx(31.25 * PS, abs=1e-3 * PS)
+    assert doubled["rising"][1] == pytest.approx(0.6 / UI, rel=1e-6)
+
+
+def test_toggle_edges_follow_the_delay_and_every_cursor():
+    print("a pulse 300 ps later crosses 300 ps later modulo two UIs, and a 5 mV tail on every later cursor lifts "
+          "the line so that a level near its top is crossed on the steep part")
+    late = np.concatenate([np.zeros(300), triangle()])
+    assert tables.toggle_edges(late, PS, UI, 0.15)["rising"][0] == pytest.approx(112.5 * PS, abs=1e-3 * PS)
+    pulse = triangle(points=3000) + np.where(np.arange(3000) * PS >= 2 * UI, 5e-3, 0.0)
+    assert tables.toggle_edges(pulse, PS, UI, 0.3)["rising"][1] == pytest.approx(0.3 / UI, rel=1e-6)
+    with pytest.raises(tables.TableError):
+        tables.toggle_edges(triangle(), PS, UI, 0.3)
+
+
+def test_toggle_edges_garbled_input_fails():
+    print("a NaN pulse, a level the line never reaches or a bad grid must fail")
+    bad = triangle()
+    bad[10] = np.nan
+    for pulse, level, spacing in ((bad, 0.15, PS), (triangle(), 0.4, PS), (triangle(), -0.01, PS), (triangle(), 0.15, 0)):
+        with pytest.raises(tables.TableError):
+            tables.toggle_edges(pulse, spacing, UI, level)
+
+
+# Strobe flight
+
+def test_strobe_flight_of_known_edges():
+    print("pad edges 812 ps after launches every 250 ps give 812 ps, paired from a guess 60 ps off either way")
+    edges = 250 * PS * np.arange(1, 30) + 812 * PS
+    for guess in (752 * PS, 872 * PS):
+        assert tables.strobe_flight(edges, 250 * PS, guess) == pytest.approx(812 * PS, abs=1e-6 * PS)
+    assert tables.strobe_flight(edges[::-1], 250 * PS, 800 * PS) == pytest.approx(812 * PS, abs=1e-6 * PS)
+
+
+def test_strobe_flight_garbled_input_fails():
+    print("edges that spread over half a period, a NaN edge or no edge must fail")
+    edges = 250 * PS * np.arange(1, 30) + 812 * PS
+    spread = edges.copy()
+    spread[5] += 100 * PS
+    broken = edges.copy()
+    broken[2] = np.nan
+    for values in (spread, broken, []):
+        with pytest.raises(tables.TableError):
+            tables.strobe_flight(values, 250 * PS, 800 * PS)
+
+
+# Side of a flip
+
+def test_flip_side_points_to_the_flip():
+    print("every edge caught puts the flip later, none caught earlier, both inside, on either polarity")
+    offsets, polarities, _ = vernier(-18 * PS)
+    assert tables.flip_side(offsets, polarities, polarities) == 1
+    assert tables.flip_side(offsets, polarities, 1 - polarities) == -1
+    _, _, decisions = vernier(-18 * PS)
+    assert tables.flip_side(offsets, polarities, decisions) == 0
+    assert tables.flip_side(offsets, 1 - polarities, polarities) == -1
+
+
+def test_flip_side_garbled_input_fails():
+    print("no sample, a decision of 2 or unequal lengths must fail")
+    offsets, polarities, decisions = vernier(-18 * PS)
+    garbled = decisions.copy()
+    garbled[0] = 2
+    for args in (([], [], []), (offsets, polarities, garbled), (offsets[:-1], polarities, decisions)):
+        with pytest.raises(tables.TableError):
+            tables.flip_side(*args)
+
+
 # Flip instant from a vernier
 
 def vernier(flip, first=-50 * PS, slide=3 * PS, count=24):
@@ -185,7 +347,8 @@ def test_interpolation_of_a_falling_delay_fails():
 def entries():
     return {
         "corner": "tt", "vdd": 0.7, "ui": UI, "pad_low": 0.342, "pad_high": 0.7, "pulse_step": 1 * PS,
-        "pulse_victim": np.linspace(0, 0.3, 50), "pulse_aggressor1": np.zeros(50), "pulse_aggressor2": np.ones(50),
+        "response_ui": 2, "pulse_victim": np.linspace(0, 0.3, 250), "pulse_aggressor1": np.zeros(250),
+        "pulse_aggressor2": np.ones(250),
         "vref": np.linspace(0.37, 0.63, 64), "trim_even": np.linspace(-0.08, 0.09, 31),
         "trim_odd": np.linspace(-0.1, 0.1, 31), "offset_even": 0.004, "offset_odd": -0.0025, "offset_sigma": 0.011,
         "sample_even": 300 * PS + np.arange(512).reshape(4, 128) * 1.2 * PS,
@@ -200,7 +363,8 @@ def test_table_round_trip(tmp_path):
     path = tables.write_table(tmp_path / "t.txt", entries(), {None: ["generated"], "noise": ["assumed"]})
     text = path.read_text()
     assert text.startswith("# generated\n")
-    assert "\nsample_even 3 " in text and "\nsample_odd 0 " in text and "\npulse_victim 50 " in text
+    assert "\nsample_even 3 " in text and "\nsample_odd 0 " in text and "\npulse_victim 250 " in text
+    assert "\nresponse_ui 2\n" in text
     back = tables.read_table(path)
     assert back["corner"] == "tt"
     assert back["sample_even"].shape == (4, 128) and back["sample_odd"].shape == (4, 128)
@@ -208,6 +372,7 @@ def test_table_round_trip(tmp_path):
     assert back["sample_odd"][2][5] == pytest.approx((296 + 261 * 1.2) * PS, rel=1e-5)
     assert back["flip_even"] == pytest.approx(-4.8 * PS) and back["flip_odd"] == pytest.approx(-6.6 * PS)
     assert back["pulse_victim"][-1] == pytest.approx(0.3)
+    assert back["response_ui"] == 2
     assert back["trim_odd"][0] == pytest.approx(-0.1)
     assert back["leg_pd"][127] == pytest.approx(140)
     assert "zq_offset" not in back
@@ -216,7 +381,8 @@ def test_table_round_trip(tmp_path):
 def test_table_writer_refuses_wrong_sizes():
     print("63 Vref codes, a NaN leg or a 3-tap sample table must fail")
     for key, value in (("vref", np.zeros(63)), ("leg_pu", np.full(128, np.nan)), ("sample_odd", np.zeros((3, 128))),
-                       ("flip_even", np.nan)):
+                       ("flip_even", np.nan), ("pulse_aggressor2", np.ones(249)), ("response_ui", 3),
+                       ("response_ui", 2.5)):
         broken = entries()
         broken[key] = value
         with pytest.raises(tables.TableError):
@@ -226,7 +392,10 @@ def test_table_writer_refuses_wrong_sizes():
 
 
 @pytest.mark.parametrize("garble", [
-    lambda text: text.replace("pulse_victim 50 ", "pulse_victim 49 "),
+    lambda text: text.replace("pulse_victim 250 ", "pulse_victim 249 "),
+    lambda text: text.replace("response_ui 2", "response_ui 3"),
+    lambda text: text.replace("response_ui 2", "response_ui 2.5"),
+    lambda text: text.replace("response_ui 2\n", ""),
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("sample_odd 2 ")),
     lambda text: text.replace("sample_even 1 ", "sample_even 0 "),
     lambda text: text.replace("sample_even 1 ", "sample 1 "),
@@ -236,7 +405,7 @@ def test_table_writer_refuses_wrong_sizes():
     lambda text: text + "pad_middle 0.5\n",
 ])
 def test_garbled_table_fails(tmp_path, garble):
-    print("a wrong count, a missing tap, an extra value, a word, a repeat or an unknown key must fail")
+    print("a wrong count or length, a missing tap or length, an extra value, a word, a repeat or an unknown key must fail")
     path = tables.write_table(tmp_path / "t.txt", entries())
     path.write_text(garble(path.read_text()))
     with pytest.raises(tables.TableError):
@@ -337,6 +506,7 @@ def test_case_table_for_the_logic_bench():
     assert abs(table["flip_even"]) < 30 * PS and abs(table["flip_odd"]) < 30 * PS
     assert np.all(np.diff(table["leg_pu"]) < 0) and np.all(np.diff(table["leg_pd"]) < 0)
     assert table["pulse_victim"].max() > 0.5 * (table["pad_high"] - table["pad_low"])
+    assert len(table["pulse_victim"]) == round(table["response_ui"] * table["ui"] / table["pulse_step"])
 
 
 # Listed miss: on seed 100 the even slicer's walk at tt reads code +13 0.47 mV below code +12
@@ -610,21 +780,39 @@ def test_null_trims_of_missing_or_garbled_thresholds_fail():
 VERNIER_DELAY = 470 * PS
 VERNIER_LEVELS = (0.34, 0.70)
 VERNIER_EDGE = 40 * PS
+VERNIER_SLOPE = (VERNIER_LEVELS[1] - VERNIER_LEVELS[0]) / VERNIER_EDGE
+DQ_FLIGHT = 815 * PS
 
 
-def vernier_run(folder, flips, residuals, vref=0.52):
-    """A vernier.dat of the deck's timing: slicers with apertures FLIPS that decide the pad at their own threshold,
-    Vref plus RESIDUALS, on a DQ with linear 40 ps edges centred where they cross the middle level."""
+def placements(residuals, delays=None, flight=None):
+    """Sweep placements on the synthetic pad's 9 mV/ps edges, each slicer at its own residual, line delay and
+    strobe flight."""
     from benches.model import tables as bench
-    time = np.arange(0.0, (bench.VERNIER_LEAD + bench.VERNIER_SAMPLES + 4) * 250 * PS + bench.DQS_FLIGHT
-                     + VERNIER_DELAY + bench.DECIDED_AFTER + 100 * PS, 0.5 * PS)
+    delays = delays or {"even": VERNIER_DELAY, "odd": VERNIER_DELAY}
+    flight = flight or {"even": bench.DQS_FLIGHT, "odd": bench.DQS_FLIGHT}
+    return {slicer: {"flight": flight[slicer], "delay": delays[slicer], "dq": DQ_FLIGHT,
+                     "shift": residuals[slicer] / (VERNIER_SLOPE if slicer == "even" else -VERNIER_SLOPE),
+                     "low": -10 * PS} for slicer in ("even", "odd")}
+
+
+def vernier_run(folder, flips, residuals, where, name="vernier", vref=0.52, delays=None, flight=None):
+    """A vernier run of the deck's timing: slicers with apertures FLIPS that decide the pad at their own threshold,
+    Vref plus RESIDUALS, on a DQ with linear 40 ps edges centred where they cross the middle level, launched as
+    the bench launches them for placements WHERE. The clocks follow DELAYS and the strobe FLIGHT when given, else
+    the placements' own."""
+    from benches.model import tables as bench
+    delays = delays or {slicer: where[slicer]["delay"] for slicer in where}
+    flight = flight or {slicer: where[slicer]["flight"] for slicer in where}
+    time = np.arange(0.0, bench.vernier_stop(where) + 100 * PS, 0.5 * PS)
     periods = int(time[-1] / (250 * PS)) + 1
-    rising = np.array([(k + 1) * 250 * PS + bench.DQS_FLIGHT for k in range(periods)])
-    dqs = np.where(((time - bench.DQS_FLIGHT) % (250 * PS) < 125 * PS) & (time >= rising[0]), 0.1, -0.1)
+    launches = np.array([(k + 1) * 250 * PS for k in range(periods)])
+    rising, falling = launches + flight["even"], launches + UI + flight["odd"]
+    dqs = np.full_like(time, -0.1)
+    for edge, fall in zip(rising, falling):
+        dqs = np.where((time >= edge) & (time < fall), 0.1, dqs)
 
     # Slide the data edges as the deck does, at the pad
-    first = (bench.VERNIER_LEAD + 1) * 250 * PS + bench.DQS_FLIGHT + VERNIER_DELAY + bench.SWEEP[0]
-    centres = first + np.arange(-bench.VERNIER_PRELUDE, 2 * bench.VERNIER_SAMPLES + 4) * (UI + bench.SLIDE)
+    centres = np.array(bench.sweep_launches(where)) + DQ_FLIGHT
     low, high = VERNIER_LEVELS
     level = np.zeros_like(time)
     for index, centre in enumerate(centres):
@@ -635,60 +823,232 @@ def vernier_run(folder, flips, residuals, vref=0.52):
 
     # Clock each slicer and hold its decision from 20 ps after its edge
     waves = {"pad": pad, "vref": np.full_like(time, vref), "dqs_t": dqs, "dqs_c": -dqs}
-    for slicer, offset in (("even", 0.0), ("odd", 125 * PS)):
-        edges = rising + offset + VERNIER_DELAY
+    for slicer, edges in (("even", rising), ("odd", falling)):
         clock = np.zeros_like(time)
         output = np.zeros_like(time)
-        for edge in edges:
+        for edge in edges + delays[slicer]:
             clock = np.where((time >= edge) & (time < edge + 125 * PS), 0.7, clock)
             decided = np.interp(edge + flips[slicer], time, pad) > vref + residuals[slicer]
             output = np.where(time >= edge + 20 * PS, 0.7 * decided, output)
         waves[f"clk_{slicer}"], waves[f"d_{slicer}"] = clock, output
     columns = []
-    for name in bench.VERNIER_COLUMNS:
-        columns += [time, waves[name]]
-    np.savetxt(Path(folder) / "vernier.dat", np.column_stack(columns), fmt="%.9e")
+    for column in bench.VERNIER_COLUMNS:
+        columns += [time, waves[column]]
+    np.savetxt(Path(folder) / f"{name}.dat", np.column_stack(columns), fmt="%.9e")
+
+
+def swept(folder, flips, residuals, read_at=None, **clocks):
+    """Flips and the runs' log of a sweep on synthetic runs, read at READ_AT residuals (default RESIDUALS)."""
+    from benches.model import tables as bench
+    runs, lines = [], []
+
+    def simulate(where, name):
+        runs.append({slicer: dict(place) for slicer, place in where.items()})
+        vernier_run(folder, flips, residuals, where, name, **clocks)
+        return 1.0
+
+    def read_run(where, name):
+        return bench.vernier_result(folder, 0.7, where, read_at or residuals, name)
+
+    found, cpu = bench.sweep_vernier(simulate, read_run, placements(read_at or residuals), lines.append)
+    assert cpu == len(runs)
+    return found, runs, lines
 
 
 @pytest.mark.parametrize("residuals", [{"even": 0.03, "odd": -0.03}, {"even": -0.03, "odd": 0.03}])
 def test_vernier_reads_each_slicer_at_its_own_threshold(tmp_path, residuals):
-    print(f"slicers 30 mV either side of Vref with apertures of -5 and -8 ps give their own flips within 1 ps")
+    print("slicers 30 mV either side of Vref with apertures of -5 and -8 ps give their own flips within 1 ps")
     from benches.model import tables as bench
     flips = {"even": -5 * PS, "odd": -8 * PS}
-    vernier_run(tmp_path, flips, residuals)
-    result = bench.vernier_result(tmp_path, 0.7, VERNIER_DELAY, residuals)
+    result, runs, _ = swept(tmp_path, flips, residuals)
+    assert len(runs) == 1
     for slicer in ("even", "odd"):
         assert result[slicer]["flip"] == pytest.approx(flips[slicer], abs=1.01 * PS)
         assert result[slicer]["clock"] == pytest.approx(VERNIER_DELAY, abs=1 * PS)
         assert result[slicer]["flight"] == pytest.approx(bench.DQS_FLIGHT, abs=1 * PS)
         assert result[slicer]["level"] == pytest.approx(0.52 + residuals[slicer])
+        assert result[slicer]["samples"] == bench.VERNIER_SAMPLES
+        assert result[slicer]["span"][0] == pytest.approx(-10 * PS, abs=0.5 * PS)
+        assert result[slicer]["span"][1] == pytest.approx(10 * PS, abs=0.5 * PS)
+        assert result[slicer]["miss"] == pytest.approx(0.0, abs=0.5 * PS)
 
 
 def test_vernier_at_swapped_thresholds_moves_the_flips(tmp_path):
     print("read at the other slicer's threshold 60 mV away, on edges of 9 mV/ps, each flip moves by 6.7 ps")
-    from benches.model import tables as bench
     flips = {"even": -5 * PS, "odd": -8 * PS}
-    vernier_run(tmp_path, flips, {"even": 0.03, "odd": -0.03})
-    result = bench.vernier_result(tmp_path, 0.7, VERNIER_DELAY, {"even": -0.03, "odd": 0.03})
+    result, _, _ = swept(tmp_path, flips, {"even": 0.03, "odd": -0.03}, read_at={"even": -0.03, "odd": 0.03})
     for slicer in ("even", "odd"):
         assert abs(result[slicer]["flip"] - flips[slicer]) == pytest.approx(6.67 * PS, abs=1.1 * PS)
 
 
-def test_vernier_with_its_sweep_outside_the_flip_fails(tmp_path):
-    print("an aperture of -30 ps lies outside the sweep, so the vernier fails plainly")
-    from benches.model import tables as bench
+@pytest.mark.parametrize("flips, sides", [({"even": -17 * PS, "odd": -5 * PS}, ("even", "earlier")),
+                                          ({"even": -5 * PS, "odd": 14 * PS}, ("odd", "later"))])
+def test_vernier_widens_the_sweep_that_misses(tmp_path, flips, sides):
+    print(f"the {sides[0]} slicer's flip lies {sides[1]} than its first sweep, which is widened once to find it")
     residuals = {"even": 0.0, "odd": 0.0}
-    vernier_run(tmp_path, {"even": -30 * PS, "odd": -5 * PS}, residuals)
-    with pytest.raises(tables.TableError, match="does not flip cleanly"):
-        bench.vernier_result(tmp_path, 0.7, VERNIER_DELAY, residuals)
+    result, runs, lines = swept(tmp_path, flips, residuals)
+    assert len(runs) == 2 and len(lines) == 1 and lines[0].startswith(f"the {sides[0]} slicer caught")
+    for slicer in ("even", "odd"):
+        assert result[slicer]["flip"] == pytest.approx(flips[slicer], abs=1.01 * PS)
+    other = "odd" if sides[0] == "even" else "even"
+    assert runs[1][other] == runs[0][other]
+    moved = runs[1][sides[0]]["low"] - runs[0][sides[0]]["low"]
+    assert moved == pytest.approx(22 * PS if sides[1] == "later" else -22 * PS, abs=0.5 * PS)
+
+
+def test_vernier_widening_corrects_for_a_slower_clock(tmp_path):
+    print("a byte clock 6 ps slower than the line alone lands the first sweep 6 ps early, and the next is aimed "
+          "6 ps later to make up for it")
+    flips = {"even": 7 * PS, "odd": -5 * PS}
+    delays = {"even": VERNIER_DELAY + 6 * PS, "odd": VERNIER_DELAY + 6 * PS}
+    result, runs, _ = swept(tmp_path, flips, {"even": 0.0, "odd": 0.0}, delays=delays)
+    assert len(runs) == 2
+    assert result["odd"]["miss"] == pytest.approx(-6 * PS, abs=0.5 * PS)
+    assert result["even"]["flip"] == pytest.approx(7 * PS, abs=1.01 * PS)
+    assert result["odd"]["flip"] == pytest.approx(-5 * PS, abs=1.01 * PS)
+    assert runs[1]["even"]["low"] == pytest.approx((4 + 2 + 6) * PS, abs=0.6 * PS)
+
+
+def test_vernier_places_each_slicer_from_its_own_line(tmp_path):
+    print("an odd line 25 ps faster than the even moves only the odd sweep, which still centres on its clock")
+    flips = {"even": -5 * PS, "odd": -8 * PS}
+    delays = {"even": VERNIER_DELAY, "odd": VERNIER_DELAY - 25 * PS}
+    residuals = {"even": 0.0, "odd": 0.0}
+    from benches.model import tables as bench
+    where = placements(residuals, delays=delays)
+    vernier_run(tmp_path, flips, residuals, where)
+    result = bench.vernier_result(tmp_path, 0.7, where, residuals)
+    for slicer in ("even", "odd"):
+        assert result[slicer]["clock"] == pytest.approx(delays[slicer], abs=1 * PS)
+        assert np.mean(result[slicer]["offsets"] - result[slicer]["aimed"]) == pytest.approx(0.0, abs=0.5 * PS)
+
+
+def test_vernier_beyond_its_widenings_fails(tmp_path):
+    print("an aperture of -60 ps lies beyond two widenings of 22 ps, so the vernier fails plainly")
+    with pytest.raises(RuntimeError, match="even slicer's vernier caught no data edge.*after 2 widenings"):
+        swept(tmp_path, {"even": -60 * PS, "odd": -5 * PS}, {"even": 0.0, "odd": 0.0})
 
 
 def test_vernier_without_its_data_fails(tmp_path):
     print("a missing or garbled vernier.dat must fail")
     from benches.model import tables as bench
     from measure import spice
+    where = placements({"even": 0.0, "odd": 0.0})
     with pytest.raises(spice.SimulationError):
-        bench.vernier_result(tmp_path, 0.7, VERNIER_DELAY, {"even": 0.0, "odd": 0.0})
+        bench.vernier_result(tmp_path, 0.7, where, {"even": 0.0, "odd": 0.0})
     (tmp_path / "vernier.dat").write_text("0 0.5 0 0.5\n1e-12 0.5 1e-12 0.5\n")
     with pytest.raises(spice.SimulationError):
-        bench.vernier_result(tmp_path, 0.7, VERNIER_DELAY, {"even": 0.0, "odd": 0.0})
+        bench.vernier_result(tmp_path, 0.7, where, {"even": 0.0, "odd": 0.0})
+
+
+# Sweep placement
+
+def test_sweep_launches_of_known_placements():
+    print("even sample 0 leaves the DRAM at the fifth strobe edge plus flight, delay and offset, less the shift and "
+          "the DQ's flight; the odd one a UI later; each sample 2 ps after the one before")
+    from benches.model import tables as bench
+    where = {"even": {"flight": 810 * PS, "delay": 470 * PS, "dq": 815 * PS, "shift": 3 * PS, "low": -10 * PS},
+             "odd": {"flight": 812 * PS, "delay": 470 * PS, "dq": 816 * PS, "shift": -2 * PS, "low": -10 * PS}}
+    launches = np.array(bench.sweep_launches(where))
+    prelude = bench.VERNIER_PRELUDE // 2
+    assert len(launches) == 2 * (prelude + bench.VERNIER_SAMPLES + 1)
+    even, odd = launches[0::2][prelude:], launches[1::2][prelude:]
+    first = (bench.VERNIER_LEAD + 1) * 250 * PS + 810 * PS + 470 * PS - 10 * PS - 3 * PS - 815 * PS
+    assert even[0] == pytest.approx(first, abs=1e-3 * PS)
+    assert odd[0] - even[0] == pytest.approx(UI + 2 * PS + 5 * PS - 1 * PS, abs=1e-3 * PS)
+    assert np.diff(even) == pytest.approx(np.full(len(even) - 1, 252 * PS), abs=1e-3 * PS)
+
+
+def test_sweep_launches_follow_each_slicer_and_sign():
+    print("a 25 ps faster odd line moves the odd edges alone, and a later threshold on a rising edge launches earlier")
+    from benches.model import tables as bench
+    base = {slicer: {"flight": 800 * PS, "delay": 470 * PS, "dq": 800 * PS, "shift": 0.0, "low": -10 * PS}
+            for slicer in ("even", "odd")}
+    reference = np.array(bench.sweep_launches(base))
+    faster = dict(base, odd=dict(base["odd"], delay=445 * PS))
+    moved = np.array(bench.sweep_launches(faster)) - reference
+    assert moved[0::2] == pytest.approx(np.zeros(len(moved) // 2), abs=1e-6 * PS)
+    assert moved[1::2] == pytest.approx(np.full(len(moved) // 2, -25 * PS), abs=1e-6 * PS)
+    later = dict(base, even=dict(base["even"], shift=4 * PS))
+    moved = np.array(bench.sweep_launches(later)) - reference
+    assert moved[0::2] == pytest.approx(np.full(len(moved) // 2, -4 * PS), abs=1e-6 * PS)
+
+
+def test_sweep_launches_garbled_or_colliding_fail():
+    print("a NaN placement, a missing key or an odd sweep on top of the even one must fail")
+    from benches.model import tables as bench
+    base = {slicer: {"flight": 800 * PS, "delay": 470 * PS, "dq": 800 * PS, "shift": 0.0, "low": -10 * PS}
+            for slicer in ("even", "odd")}
+    for broken in (dict(base, odd=dict(base["odd"], shift=np.nan)), dict(base, even={"flight": 800 * PS}),
+                   dict(base, odd=dict(base["odd"], delay=470 * PS - UI + 20 * PS))):
+        with pytest.raises((bench.TablesError, KeyError)):
+            bench.sweep_launches(broken)
+
+
+def test_vernier_placements_from_the_toggling_pad():
+    print("a triangle toggle 745 ps late gives a DQ flight of 807.5 ps for either edge, and a slicer 6 mV above its "
+          "middle at 2.88 mV/ps meets its rising edge 2.08 ps later and its falling edge 2.08 ps sooner")
+    from benches.model import tables as bench
+    responses = {"victim": np.concatenate([np.zeros(745), triangle(0.36)]), "pad_low": 0.34, "pad_delay": 813 * PS}
+    where = bench.vernier_placements(responses, 0.52, {"even": 6e-3, "odd": 6e-3},
+                                     {"even": 470 * PS, "odd": 450 * PS}, {"even": 810 * PS, "odd": 812 * PS})
+    for slicer, sign in (("even", 1), ("odd", -1)):
+        assert where[slicer]["dq"] == pytest.approx(807.5 * PS, abs=1e-3 * PS)
+        assert where[slicer]["shift"] == pytest.approx(sign * 6e-3 / (0.36 / UI), rel=1e-6)
+    assert where["odd"]["delay"] == 450 * PS and where["even"]["flight"] == 810 * PS
+    with pytest.raises(tables.TableError):
+        bench.vernier_placements(responses, 0.75, {"even": 0.0, "odd": 0.0}, {"even": 470 * PS, "odd": 470 * PS},
+                                 {"even": 810 * PS, "odd": 810 * PS})
+
+
+# Channel run that stops once settled
+
+SETTLE_DECK = """* settle test
+Vvictim s_victim 0 PWL(0 0.3 {at:.6g} 0.3 {edge:.6g} {high})
+Rvictim s_victim pad_victim 1k
+Cvictim pad_victim 0 100f
+Vaggressor1 pad_aggressor1 0 {aggressor}
+Vaggressor2 pad_aggressor2 0 0.3
+Vquiet pad_quiet 0 0.3
+.tran 1p {stop:.6g} 0 1p
+.control
+save v(pad_victim) v(pad_aggressor1) v(pad_aggressor2) v(pad_quiet)
+{control}
+wrdata channel.dat v(pad_victim) v(pad_aggressor1) v(pad_aggressor2) v(pad_quiet)
+.endc
+.end
+"""
+
+
+def settle_deck(bench, flight=300 * PS, aggressor="0.3"):
+    at = bench.STEP_AT + flight
+    return SETTLE_DECK.format(at=at, edge=at + 1 * PS, high=0.66, aggressor=aggressor, control="\n".join(
+        bench.settle_control()), stop=bench.STEP_AT + (bench.SETTLE_BOUND + bench.SETTLED_CHECKS) * UI + 20 * PS)
+
+
+def test_channel_run_ends_one_ui_after_it_settles(tmp_path):
+    print("an RC pad of 100 ps behind a 300 ps flight settles at 11 UI, and the run ends at its last check")
+    from benches.model import tables as bench
+    from measure import spice
+    spice.run(settle_deck(bench), tmp_path, "channel")
+    time, _ = spice.read_wrdata(tmp_path / "channel.dat", list(bench.CHANNEL_COPIES))
+    expected = int(np.ceil((300 * PS + rc_length(100 * PS)) / UI))
+    assert expected == 11
+    assert time[-1] == pytest.approx(bench.STEP_AT + (expected + bench.SETTLED_CHECKS - 1) * UI, abs=2 * PS)
+    result = bench.channel_tables(tmp_path)
+    assert result["length"] == expected
+    assert len(result["victim"]) == expected * 125
+    assert result["pad_low"] == pytest.approx(0.3, abs=1e-6) and result["pad_high"] == pytest.approx(0.66, abs=1e-4)
+
+
+def test_channel_run_that_never_settles_fails(tmp_path):
+    print("an aggressor pad that ramps 1 mV every 0.3 ns runs to the bound, and the tables fail plainly")
+    from benches.model import tables as bench
+    from measure import spice
+    ramp = f"PWL(0 0.3 {bench.STEP_AT:.6g} 0.3 20n 0.36)"
+    spice.run(settle_deck(bench, aggressor=ramp), tmp_path, "channel")
+    time, _ = spice.read_wrdata(tmp_path / "channel.dat", list(bench.CHANNEL_COPIES))
+    assert time[-1] == pytest.approx(bench.STEP_AT + (bench.SETTLE_BOUND + bench.SETTLED_CHECKS - 1) * UI,
+                                     abs=2 * PS)
+    with pytest.raises(tables.TableError, match=f"within {bench.SETTLE_BOUND} UI"):
+        bench.channel_tables(tmp_path)

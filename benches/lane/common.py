@@ -1,10 +1,14 @@
 """Lane bench parts shared by both directions"""
 
 import json
+import os
 import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+
+# The bench channel, or another fit that LANE_CHANNEL names for a run by hand (make lossy-channel)
+CHANNEL = ROOT / os.environ.get("LANE_CHANNEL", "benches/lib/channel.spice")
 
 # Latches of the kit's flops take minutes of gmin stepping at an operating point, so every transient
 # starts from 0 V with uic and ramps its supplies and static levels up over POWER_UP.
@@ -20,7 +24,7 @@ def check_leaves(netlist_text, blocks, error):
 
 def bench_files(error):
     """The channel's and the DRAM's bench models."""
-    files = [ROOT / "benches/lib/channel.spice", ROOT / "benches/lib/dram.spice"]
+    files = [CHANNEL, ROOT / "benches/lib/dram.spice"]
     for path in files:
         if not path.is_file():
             raise error(f"no bench model at {path}")

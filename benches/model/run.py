@@ -265,7 +265,8 @@ def train(folder):
     # Tables at the run's corner
     tables, tables_cpu = make_tables(folder)
     entries = table_file.read_table(tables)
-    print(f"model: {entries.get('corner', '?')} tables in {tables_cpu:.1f} CPU s, {tables}", flush=True)
+    print(f"model: {entries.get('corner', '?')} tables in {tables_cpu:.1f} CPU s, responses of "
+          f"{entries['response_ui']} UI, {tables}", flush=True)
 
     # Training
     print("model: calibration and read training on the model", flush=True)

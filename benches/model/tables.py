@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.lane import read
-from benches.lane.common import POWER_UP, powered, statics
+from benches.lane.common import CHANNEL, POWER_UP, powered, statics
 from benches.offset import pads
 from benches.offset import run as offset_bench
 from benches.vref_dac import run as vref_bench
@@ -28,10 +28,16 @@ SEED = read.SEED
 # The pads still drift slowly after power-up, so every stepped copy is read against a quiet copy
 STEP_AT = 1.5e-9
 PULSE_STEP = 1e-12
-RESPONSE = 3e-9
+CHANNEL_COPIES = ("victim", "aggressor1", "aggressor2", "quiet")
+
+# A response ends once every stepped copy moves at most SETTLED_V over SETTLE_WINDOW at SETTLED_CHECKS UIs in a
+# row, and the channel fails when that takes more than SETTLE_BOUND UIs. The victim has arrived once it has
+# moved ARRIVED_V, twenty times the tolerance and far below any swing.
 SETTLE_WINDOW = 0.3e-9
 SETTLED_V = 0.5e-3
-CHANNEL_COPIES = ("victim", "aggressor1", "aggressor2", "quiet")
+SETTLED_CHECKS = 2
+SETTLE_BOUND = 64
+ARRIVED_V = 10e-3
 
 # Trim bisection windows at the pad (V) and steps
 RAW_WINDOW, RAW_STEPS = 0.048, 8
@@ -79,23 +85,25 @@ SKIPPED_EDGES = 2
 HOLD = {"tt": (3, 2, 4), "ss": (4, 3, 6), "ff": (3, 2, 4)}
 FINE_EXIT = {"tt": 0.45e-9, "ss": 0.7e-9, "ff": 0.4e-9}
 
-# Vernier at one code of the delay run: the DQ toggles every UI and slides later by SLIDE each UI, so each
-# slicer's sampling instant moves by 2 SLIDE a period across SWEEP around the clock edge. Each slicer runs at
-# the trim that nulls its offset, and its data edges are read where the pad crosses its own threshold, so the
-# sweep does not depend on the seed. The flips fell 2.6 to 6.9 ps before the expected clock edge at tt, ss and
-# ff, so the sweep leaves at least 7 ps either side.
+# Vernier at one code of the delay run: the DQ toggles every UI and each slicer's data edges slide later by 2 SLIDE
+# a period across its sweep. Each slicer runs at the trim that nulls its offset, and its data edges are read
+# where the pad crosses its own threshold.
 VERNIER_CODE = (0, 64)
 
-# The vernier is placed from the delay run's delay at its code, so it runs after the delay run. Its strobe
-# toggles from the start with no pause, and its clock edges pair with the pad edges from that delay. The
-# sweep begins at the fifth strobe edge, because the first edges after the start pass the line late (the
-# fourth by 2.8 ps at tt).
+# The vernier runs after the delay run, whose delay at the vernier's code and strobe flights place it. Its strobe
+# toggles from the start with no pause, and its clock edges pair with the pad edges from that delay. The sweep
+# begins at the fifth strobe edge, because the first edges after the start pass the line late (the fourth by
+# 2.8 ps at tt).
 VERNIER_LEAD, VERNIER_PRELUDE = 4, 8
-SWEEP = (-17e-12, 5e-12)
+VERNIER_SAMPLES = 11
 SLIDE = 1e-12
-VERNIER_SAMPLES = int(round((SWEEP[1] - SWEEP[0]) / (2 * SLIDE)))
-FLIP_GUESS = -8e-12
 DECIDED_AFTER = 150e-12
+
+# Each sweep first spans HALF_SWEEP either side of its clock edge. A sweep that catches every edge or none moves
+# on by its own span to the side that the flip lies on, at most WIDENINGS times, and all its runs are read
+# together.
+HALF_SWEEP = (VERNIER_SAMPLES - 1) * SLIDE
+WIDENINGS = 2
 
 # Assumed, not measured: the read budget's limits for receiver input noise (1.5 mV rms) and DQS path random
 # jitter (1 ps rms)
@@ -176,7 +184,7 @@ def step_source(name, node, at):
 
 def channel_deck(setup, codes, vref_level):
     lines = setup.header("bocca-dq model tables: channel responses")
-    stop = STEP_AT + RESPONSE + 20e-12
+    stop = STEP_AT + (SETTLE_BOUND + SETTLED_CHECKS - 1) * UI + 20e-12
     for supply in ("vdd_rx", "vdd_tx", "vddq_dq", "vdd_dram"):
         lines.append(f"V{supply} {supply} 0 {powered('{vdd}')}")
     levels = {"drv_en": 0, "odt_en": 1, "dout": 0}
@@ -203,28 +211,61 @@ def channel_deck(setup, codes, vref_level):
                   f"Xpreamp_{copy} {pad} vref outp_{copy} outm_{copy} vdd_rx 0 {preamp}",
                   f"Cw_outp_{copy} outp_{copy} 0 {{2f*cscale*wscale}}", f"Cw_outm_{copy} outm_{copy} 0 {{2f*cscale*wscale}}"]
     record = [f"v(pad_{copy})" for copy in CHANNEL_COPIES]
-    lines += [f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g} uic", ".control", "save " + " ".join(record), "run",
-              "wrdata channel.dat " + " ".join(record), ".endc"]
+    lines += [f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g} uic", ".control", "save " + " ".join(record)]
+    lines += settle_control()
+    lines += ["wrdata channel.dat " + " ".join(record), ".endc"]
     return "\n".join(lines) + "\n.end\n"
+
+
+def settle_control():
+    """Nutmeg lines that run the channel deck a UI at a time from the step on, and end it once the steps have
+    settled as tables.settled_length judges them on the same points, or at SETTLE_BOUND UIs."""
+    copies = CHANNEL_COPIES[:-1]
+    checkpoint = STEP_AT + UI
+    lines = [f"let checkpoint = {checkpoint:.6g}", f"stop when time > {checkpoint:.6g}", "run",
+             "let passed = 0", "let done = 0", "while done < 1"]
+
+    # Find the victim's arrival and its first echo
+    lines += ["  let victim = v(pad_victim) - v(pad_quiet)",
+              f"  let reached = vecmin(time + (abs(victim) lt {ARRIVED_V:.6g}))",
+              f"  let echo = {STEP_AT:.6g} + 3*(reached - {STEP_AT:.6g})",
+              "  let worst = 1",
+              f"  if checkpoint - {SETTLE_WINDOW:.6g} > echo - 1e-15",
+              f"    let inside = (time ge (checkpoint - {SETTLE_WINDOW:.6g})) * (time le checkpoint)",
+              "    let worst = 0"]
+    for copy in copies:
+        lines += [f"    let step = v(pad_{copy}) - v(pad_quiet)",
+                  "    let moved = vecmax(step - 10*(1 - inside)) - vecmin(step + 10*(1 - inside))",
+                  "    if moved > worst", "      let worst = moved", "    end"]
+    lines += ["  end", f"  if worst > {SETTLED_V:.6g}", "    let passed = 0", "  else",
+              "    let passed = passed + 1", "  end", '  echo "settle check $&checkpoint $&worst"']
+
+    # Stop at the last check needed, or at the bound
+    lines += [f"  if passed > {SETTLED_CHECKS - 0.5}", "    let done = 1",
+              "  else", f"    if checkpoint > {STEP_AT + (SETTLE_BOUND + SETTLED_CHECKS - 1.5) * UI:.6g}",
+              "      let done = 1", "    else", "      delete all", f"      let checkpoint = checkpoint + {UI:.6g}",
+              "      stop when time > $&checkpoint", "      resume", "    end", "  end", "end"]
+    return lines
 
 
 def channel_tables(folder):
     time, waves = spice.read_wrdata(Path(folder) / "channel.dat", list(CHANNEL_COPIES))
     quiet = waves["quiet"]
-    count = int(round(RESPONSE / PULSE_STEP))
-    result = {}
+    steps = {}
     for copy in CHANNEL_COPIES[:-1]:
-        step = waves[copy] - quiet
-        early = np.max(np.abs(step[time < STEP_AT - DATA_EDGE]))
+        steps[copy] = waves[copy] - quiet
+        early = np.max(np.abs(steps[copy][time < STEP_AT - DATA_EDGE]))
         if early > 1e-6:
             raise TablesError(f"the {copy} copy differs from the quiet copy by {early * 1e3:.3f} mV before its step")
-        result[copy] = tables.pulse_from_step(time, step, UI, STEP_AT, PULSE_STEP, count)
-    step = waves["victim"] - quiet
-    tail = tables.drift(time, step, time[-1] - SETTLE_WINDOW, time[-1])
-    if tail > SETTLED_V:
-        raise TablesError(f"the victim step still moves {tail * 1e3:.2f} mV at the end of its response")
+
+    # Cut every response at the channel's settling
+    length = tables.settled_length(time, list(steps.values()), STEP_AT, UI, SETTLE_WINDOW, SETTLED_V, ARRIVED_V,
+                                   SETTLED_CHECKS, SETTLE_BOUND)
+    count = int(round(length * UI / PULSE_STEP))
+    result = {copy: tables.pulse_from_step(time, step, UI, STEP_AT, PULSE_STEP, count) for copy, step in steps.items()}
+    result["length"] = length
     result["pad_low"], result["pad_high"] = float(quiet[-1]), float(waves["victim"][-1])
-    result["pad_delay"] = tables.step_delay(time, step, STEP_AT)
+    result["pad_delay"] = tables.step_delay(time, steps["victim"], STEP_AT)
     return result
 
 
@@ -644,12 +685,12 @@ def pad_edges(time, dqs):
     return pad[pad > DQS_FLIGHT + DQS_PERIOD / 2]
 
 
-def swept_edges(time, dqs, clock, vdd, line_delay):
-    """DQS pad rising edges within the vernier's sweep, and the clock edge that each one causes: the one
-    nearest LINE_DELAY after it, within a quarter period."""
+def swept_edges(time, dqs, clock, vdd, line_delay, later=0.0):
+    """DQS pad rising edges within the vernier's sweep, LATER than the rising edges of the strobe's launch, and the
+    clock edge that each one causes: the one nearest LINE_DELAY after it, within a quarter period."""
     pad = pad_edges(time, dqs)
-    low = (VERNIER_LEAD + 0.5) * DQS_PERIOD + DQS_FLIGHT
-    high = (VERNIER_LEAD + VERNIER_SAMPLES + 0.5) * DQS_PERIOD + DQS_FLIGHT
+    low = (VERNIER_LEAD + 0.5) * DQS_PERIOD + DQS_FLIGHT + later
+    high = (VERNIER_LEAD + VERNIER_SAMPLES + 0.5) * DQS_PERIOD + DQS_FLIGHT + later
     pad = pad[(pad > low) & (pad < high)]
     if len(pad) < VERNIER_SAMPLES - 2:
         raise TablesError(f"the DQS pads have {len(pad)} edges in the sweep")
@@ -716,14 +757,40 @@ def segment_delays(time, dqs, clock, vdd, segments, periods, pause, corner):
     return found
 
 
-def vernier_deck(setup, codes, vref_level, line_delay, trims):
+def sweep_launches(placements):
+    """DQ edge times at the DRAM source for the vernier, in time order, each slicer's sweep placed on its own.
+
+    PLACEMENTS holds for each slicer its strobe's flight from launch to pad ("flight"), the delay from the DQS pad
+    edge to its clock ("delay"), the DQ's flight to the middle of the pad's swing on the slicer's edges ("dq"), the
+    time that the pad takes from there to the slicer's threshold ("shift") and the first swept offset of those
+    edges from the clock ("low"). The even slicer takes the edges launched with the rising DQS edges, the odd one
+    those a UI later, and each sample lies 2 SLIDE later than the one before.
+    """
+    launches = []
+    for sample in range(-VERNIER_PRELUDE // 2, VERNIER_SAMPLES + 1):
+        for slicer, later in (("even", 0.0), ("odd", UI)):
+            place = placements[slicer]
+            values = [place[key] for key in ("flight", "delay", "dq", "shift", "low")]
+            if not all(np.isfinite(values)):
+                raise TablesError(f"the {slicer} slicer's sweep placement {place} is not a set of numbers")
+            clock = (VERNIER_LEAD + sample + 1) * DQS_PERIOD + later + place["flight"] + place["delay"]
+            launches.append(clock + place["low"] + 2 * sample * SLIDE - place["shift"] - place["dq"])
+    gaps = np.diff(launches)
+    if gaps.min() < DATA_EDGE:
+        raise TablesError(f"the sweeps put two data edges {gaps.min() * 1e12:.1f} ps apart, less than an edge")
+    return launches
+
+
+def vernier_stop(placements):
+    """End of a vernier run: after the odd slicer's last decision on the later of the two clocks."""
+    latest = max(place["flight"] + place["delay"] for place in placements.values())
+    return (VERNIER_LEAD + VERNIER_SAMPLES + 0.5) * DQS_PERIOD + latest + DECIDED_AFTER + 50e-12
+
+
+def vernier_deck(setup, codes, vref_level, launches, trims, stop, name="vernier"):
     """The lane's read front at one DQS code: DRAM, channel, pad and ODT, the seeded receiver at TRIMS
-    ({slicer: code}) and the byte's DQS path. The DQ toggles every UI and its edges slide later by SLIDE each UI,
-    starting SWEEP[0] from the even clock's expected edge, which is placed from the delay line's own delay
-    LINE_DELAY."""
+    ({slicer: code}) and the byte's DQS path, the DQ's edges launched at LAUNCHES (see sweep_launches)."""
     lines = setup.header("bocca-dq model tables: vernier")
-    periods = VERNIER_LEAD + VERNIER_SAMPLES
-    stop = (periods + 0.5) * DQS_PERIOD + DQS_FLIGHT + line_delay + DECIDED_AFTER + 50e-12
     for supply in ("vdd_rx", "vdd_tx", "vddq_dq", "vdd_dqs", "vddq_dqs", "vdd_dram"):
         lines.append(f"V{supply} {supply} 0 {powered('{vdd}')}")
     coarse, fine = VERNIER_CODE
@@ -739,11 +806,9 @@ def vernier_deck(setup, codes, vref_level, line_delay, trims):
     lines += [f"Vrst s_rst 0 PWL(0 0 {POWER_UP:.6g} {{vdd}} {read.RESET_RELEASE - 10e-12:.6g} {{vdd}} "
               f"{read.RESET_RELEASE + 10e-12:.6g} 0)", "Rrst s_rst rst 200"]
 
-    # Start the sliding DQ well before the sweep, with quiet aggressors
-    first = (VERNIER_LEAD + 1) * DQS_PERIOD + line_delay + SWEEP[0]
-    edges = [first + m * (UI + SLIDE) for m in range(-VERNIER_PRELUDE, 2 * VERNIER_SAMPLES + 2)]
+    # Send the sliding DQ with quiet aggressors
     points, level = [(0.0, 0)], 0
-    for at in edges:
+    for at in launches:
         points += [(at - DATA_EDGE / 2, level), (at + DATA_EDGE / 2, 1 - level)]
         level = 1 - level
     lines.append("Vdq dq_data 0 PWL(" + " ".join(f"{at:.6g} {value}" for at, value in points) + ")")
@@ -770,7 +835,7 @@ def vernier_deck(setup, codes, vref_level, line_delay, trims):
     record = ["v(pad)", "v(vref)", "v(dqs_t)", "v(dqs_c)", "v(clk_even)", "v(clk_odd)", "v(xrx.d_even)",
               "v(xrx.d_odd)"]
     lines += [f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g} uic", ".control", "save " + " ".join(record), "run",
-              "wrdata vernier.dat " + " ".join(record), ".endc"]
+              f"wrdata {name}.dat " + " ".join(record), ".endc"]
     return "\n".join(lines) + "\n.end\n"
 
 
@@ -786,27 +851,114 @@ def pad_edges_at(time, pad, level):
     return edges, np.concatenate([np.ones(len(rise), int), np.zeros(len(fall), int)])[order]
 
 
-def vernier_result(folder, vdd, line_delay, residuals):
-    """Per slicer: the flip instant from the clock edge, the clock's delay from the DQS pad edge, the DQS flight
-    from launch to pad, and the number of samples in the sweep. LINE_DELAY pairs the clock edges. Each slicer's
-    data edges are where the pad crosses Vref plus its threshold at the vernier's trim (RESIDUALS, V)."""
-    time, waves = spice.read_wrdata(Path(folder) / "vernier.dat", VERNIER_COLUMNS)
+def strobe_flights(time, dqs):
+    """Flight of the strobe from launch to pad on the delay run, for its rising edges (the even slicer's) and its
+    falling edges (the odd slicer's)."""
+    rising = tables.strobe_flight(pad_edges(time, dqs), DQS_PERIOD, DQS_FLIGHT)
+    falling = tables.strobe_flight(pad_edges(time, -dqs) - UI, DQS_PERIOD, DQS_FLIGHT)
+    return {"even": rising, "odd": falling}
+
+
+def vernier_placements(responses, middle, residuals, line_delays, flights):
+    """Each slicer's sweep placement (see sweep_launches) but its first offset, with the slope of the toggling
+    pad where it crosses the middle of its swing.
+
+    The vernier's DQ toggles every UI, and such a line crosses the middle of the swing several ps before a lone
+    step does, so its flight and slope come from that pattern on the victim's pulse response. A slicer RESIDUALS
+    (V) above the MIDDLE meets a rising edge later and a falling edge sooner, by the residual over the slope.
+    """
+    edges = tables.toggle_edges(responses["victim"], PULSE_STEP, UI, middle - responses["pad_low"])
+    found = {}
+    for slicer, edge, later in (("even", "rising", 0.0), ("odd", "falling", UI)):
+        crossing, slope = edges[edge]
+        flight = crossing - later + 2 * UI * np.round((responses["pad_delay"] - crossing + later) / (2 * UI))
+        found[slicer] = {"flight": flights[slicer], "delay": line_delays[slicer], "dq": flight,
+                         "shift": residuals[slicer] / slope, "slope": slope}
+    return found
+
+
+def vernier_result(folder, vdd, placements, residuals, name="vernier"):
+    """Per slicer, from one vernier run: each swept data edge's offset from its clock edge, its polarity and the
+    slicer's decision, the offset that its placement aimed at, the clock's delay from the DQS pad edge, the DQS
+    flight from launch to pad and the level read. Each slicer's clock edges pair by its PLACEMENTS delay, and its
+    data edges are where the pad crosses Vref plus its threshold at the vernier's trim (RESIDUALS, V), each taken
+    near the offset that its placement aims it at."""
+    time, waves = spice.read_wrdata(Path(folder) / f"{name}.dat", VERNIER_COLUMNS)
     threshold = float(np.median(waves["vref"][time > time[-1] / 2]))
     strobe = waves["dqs_t"] - waves["dqs_c"]
     result = {}
     for slicer, sign, clock in (("even", 1, "clk_even"), ("odd", -1, "clk_odd")):
+        place = placements[slicer]
         edges, polarity = pad_edges_at(time, waves["pad"], threshold + residuals[slicer])
-        pad, instants = swept_edges(time, sign * strobe, waves[clock], vdd, line_delay)
+        later = 0.0 if sign > 0 else UI
+        pad, instants = swept_edges(time, sign * strobe, waves[clock], vdd, place["delay"], later)
         if instants[-1] + DECIDED_AFTER > time[-1]:
             raise TablesError(f"the vernier ends before the {slicer} slicer's last decision")
-        offsets, polarities = tables.nearest_edges(edges, polarity, instants, FLIP_GUESS)
+        periods = np.floor((pad - later - DQS_FLIGHT) / DQS_PERIOD + 0.5)
+        launch = periods * DQS_PERIOD + later
+        aimed = place["low"] + 2 * SLIDE * (periods - 1 - VERNIER_LEAD)
+        offsets, polarities = tables.nearest_edges(edges, polarity, instants, float(np.mean(aimed)))
         decided = (np.interp(instants + DECIDED_AFTER, time, waves[f"d_{slicer}"]) > vdd / 2).astype(int)
-        flip = tables.vernier_instant(offsets, polarities, decided)
-        launch = (np.floor((pad - DQS_FLIGHT) / DQS_PERIOD + 0.5) - (0 if sign > 0 else 0.5)) * DQS_PERIOD
-        result[slicer] = {"flip": flip, "clock": float(np.mean(instants - pad)), "level": threshold + residuals[slicer],
-                          "flight": float(np.mean(pad - launch)), "samples": int(len(instants)),
-                          "span": (float(offsets.min()), float(offsets.max()))}
+        result[slicer] = {"offsets": offsets, "aimed": aimed, "polarities": polarities, "decisions": decided,
+                          "clock": float(np.mean(instants - pad)), "flight": float(np.mean(pad - launch)),
+                          "level": threshold + residuals[slicer]}
     return result
+
+
+def sweep_vernier(simulate, read_run, placements, log=print):
+    """Flip instants of both slicers, each sweep widened on its own until it flips.
+
+    SIMULATE(placements, name) runs one vernier with every slicer at its placement (see sweep_launches) and returns
+    its CPU s, and READ_RUN(placements, name) reads it (see vernier_result). Each slicer's first sweep spans
+    HALF_SWEEP either side of its clock edge. A slicer that caught every edge or none is swept again past its
+    latest or earliest offset, aimed less the amount by which its last sweep missed its aim, and its runs are read
+    together. Returns {slicer: result} with the flip, the first run's clock, flight and level, the samples, the
+    span and the first sweep's miss, and the CPU s of every run.
+    """
+    placements = {slicer: dict(place, low=-HALF_SWEEP) for slicer, place in placements.items()}
+    found, widening, cpu = {}, list(placements), 0.0
+    for attempt in range(WIDENINGS + 1):
+        name = "vernier" if attempt == 0 else f"vernier{attempt + 1}"
+        cpu += simulate(placements, name)
+        run = read_run(placements, name)
+
+        # Merge each open slicer's samples and see where its flip lies
+        for slicer in list(widening):
+            miss = float(np.mean(run[slicer]["offsets"] - run[slicer]["aimed"]))
+            if slicer not in found:
+                found[slicer] = dict(run[slicer], miss=miss)
+            else:
+                found[slicer].update({key: np.concatenate([found[slicer][key], run[slicer][key]])
+                                      for key in ("offsets", "aimed", "polarities", "decisions")})
+            merged = found[slicer]
+            side = tables.flip_side(merged["offsets"], merged["polarities"], merged["decisions"])
+            if side == 0:
+                widening.remove(slicer)
+                continue
+            low, high = merged["offsets"].min(), merged["offsets"].max()
+            caught = "every" if side > 0 else "no"
+            if attempt == WIDENINGS:
+                raise TablesError(f"the {slicer} slicer's vernier caught {caught} data edge from {low * 1e12:+.1f} to "
+                                  f"{high * 1e12:+.1f} ps of its clock edge after {WIDENINGS} widenings, so its flip "
+                                  f"lies {'later' if side > 0 else 'earlier'}")
+
+            # Move the sweep on past the side that it missed
+            start = high + 2 * SLIDE if side > 0 else low - 2 * SLIDE - 2 * HALF_SWEEP
+            placements[slicer] = dict(placements[slicer], low=start - miss)
+            log(f"the {slicer} slicer caught {caught} edge from {low * 1e12:+.1f} to {high * 1e12:+.1f} ps of its "
+                f"clock edge, so it is swept again from {start * 1e12:+.1f} ps")
+        if not widening:
+            break
+
+    # Read each slicer's flip from all its runs
+    for slicer, merged in found.items():
+        try:
+            merged["flip"] = tables.vernier_instant(merged["offsets"], merged["polarities"], merged["decisions"])
+        except tables.TableError as error:
+            raise TablesError(f"the {slicer} slicer: {error}") from None
+        merged["samples"] = len(merged["offsets"])
+        merged["span"] = (float(merged["offsets"].min()), float(merged["offsets"].max()))
+    return found, cpu
 
 
 # Tables
@@ -835,7 +987,8 @@ def make_tables(folder):
     vdd = setup.vdd
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     cpu = {}
-    print(f"tables {corner}: legs and trim first, at most {spice.POOL} ngspice runs at once", flush=True)
+    print(f"tables {corner}: legs and trim first, at most {spice.POOL} ngspice runs at once, channel {CHANNEL}",
+          flush=True)
 
     # Bound the trim walk by the pad's levels
     levels = pads.levels(folder, vdd)
@@ -872,28 +1025,47 @@ def make_tables(folder):
         for (coarse, fine), value in measured.items():
             print(f"tables {corner}: line delay {value * 1e12:.1f} ps at code {coarse}/{fine}", flush=True)
 
-        # Place the vernier from the line's delay at its code, the channel's pad levels and the trims that null the
-        # slicers' offsets
+        # Take the channel's responses and the trims that null the slicers' offsets
         _, cpu["channel"] = channel.result()
         responses = channel_tables(folder)
         middle = 0.5 * (responses["pad_low"] + responses["pad_high"])
         print(f"tables {corner}: pad {responses['pad_low']:.4f} to {responses['pad_high']:.4f} V, pulse peak "
-              f"{responses['victim'].max() * 1e3:.1f} mV, pad delay {responses['pad_delay'] * 1e12:.1f} ps", flush=True)
+              f"{responses['victim'].max() * 1e3:.1f} mV, pad delay {responses['pad_delay'] * 1e12:.1f} ps, "
+              f"settled in {responses['length']} UI", flush=True)
         _, cpu["trim"] = trim.result()
         thresholds = slicer_thresholds((folder / "trim.log").read_text(), vdd, levels)
         nulled = null_trims(thresholds)
+        residuals = {slicer: residual for slicer, (_, residual) in nulled.items()}
         for slicer, (code, residual) in nulled.items():
             print(f"tables {corner}: the vernier runs the {slicer} slicer at trim {code:+d}, "
                   f"{residual * 1e3:+.2f} mV from Vref", flush=True)
-        vernier = pool.submit(timed_run, vernier_deck(setup, codes, middle, measured[VERNIER_CODE],
-                                                      {slicer: code for slicer, (code, _) in nulled.items()}),
-                              folder, "vernier")
+
+        # Place each slicer's sweep from its own line's delay, today the one line of the delay run
+        flights = strobe_flights(time, waves["dqs_t"] - waves["dqs_c"])
+        line_delays = {slicer: measured[VERNIER_CODE] for slicer in offset_bench.SLICERS}
+        placements = vernier_placements(responses, middle, residuals, line_delays, flights)
+        for slicer, place in placements.items():
+            print(f"tables {corner}: the {slicer} slicer's sweep is placed from a strobe flight of "
+                  f"{place['flight'] * 1e12:.1f} ps, a line delay of {place['delay'] * 1e12:.1f} ps, a DQ flight of "
+                  f"{place['dq'] * 1e12:.1f} ps to the middle of the toggling pad's swing and its threshold "
+                  f"{place['shift'] * 1e12:+.2f} ps from there ({place['slope'] * 1e-12 * 1e3:+.2f} mV/ps)", flush=True)
+        vernier_trims = {slicer: code for slicer, (code, _) in nulled.items()}
+
+        def simulate(where, name):
+            deck = vernier_deck(setup, codes, middle, sweep_launches(where), vernier_trims, vernier_stop(where), name)
+            return timed_run(deck, folder, name)[1]
+
+        def read_run(where, name):
+            return vernier_result(folder, vdd, where, residuals, name)
+
+        vernier = pool.submit(sweep_vernier, simulate, read_run, placements,
+                              lambda line: print(f"tables {corner}: {line}", flush=True))
 
         _, cpu["vref"] = vref.result()
         vref_table, _, _ = vref_bench.static_levels(folder / "sweep.txt")
         cpu["sigma"] = sum(run.result()[1] for run in sigma)
         zq_resistor, zq_offset, cpu["zq"] = zq.result()
-        _, cpu["vernier"] = vernier.result()
+        flips, cpu["vernier"] = vernier.result()
 
     # Collect the trim tables and offsets
     offsets = seed_offsets([(folder / f"sigma{seed}.log").read_text() for seed in SIGMA_SEEDS], vdd)
@@ -912,8 +1084,6 @@ def make_tables(folder):
     taps = [0.0] + [measured[(coarse, 127)] - measured[(0, 127)] for coarse in (1, 2, 3)]
     line_table = np.array([fine + tap for tap in taps])
     additivity = measured[(3, 0)] - line_table[3][0]
-    flips = vernier_result(folder, vdd, measured[VERNIER_CODE],
-                           {slicer: residual for slicer, (_, residual) in nulled.items()})
     instants = {slicer: result["clock"] + result["flip"] + result["flight"] - responses["pad_delay"]
                 for slicer, result in flips.items()}
     anchor = line_table[VERNIER_CODE[0]][VERNIER_CODE[1]]
@@ -922,14 +1092,16 @@ def make_tables(folder):
         print(f"tables {corner}: {slicer} clock {result['clock'] * 1e12:.1f} ps after the DQS pad, flips "
               f"{result['flip'] * 1e12:+.1f} ps from it at {result['level']:.4f} V over {result['samples']} samples, "
               f"{instants[slicer] * 1e12:.1f} ps after the bit start at the pad (sweep "
-              f"{result['span'][0] * 1e12:+.1f} to {result['span'][1] * 1e12:+.1f} ps)", flush=True)
+              f"{result['span'][0] * 1e12:+.1f} to {result['span'][1] * 1e12:+.1f} ps, the first "
+              f"{result['miss'] * 1e12:+.1f} ps from its aim)", flush=True)
     print(f"tables {corner}: the line alone gives {anchor * 1e12:.1f} ps at code {VERNIER_CODE[0]}/{VERNIER_CODE[1]}, "
           f"the byte's even clock {flips['even']['clock'] * 1e12:.1f} ps; taps add within "
           f"{additivity * 1e12:+.2f} ps", flush=True)
 
     # Write the table file
     entries = {"corner": corner, "vdd": vdd, "ui": UI, "pad_low": responses["pad_low"],
-               "pad_high": responses["pad_high"], "pulse_step": PULSE_STEP, "pulse_victim": responses["victim"],
+               "pad_high": responses["pad_high"], "pulse_step": PULSE_STEP, "response_ui": responses["length"],
+               "pulse_victim": responses["victim"],
                "pulse_aggressor1": responses["aggressor1"], "pulse_aggressor2": responses["aggressor2"],
                "vref": vref_table, "trim_even": trims["even"], "trim_odd": trims["odd"],
                "offset_even": thresholds["even"][0], "offset_odd": thresholds["odd"][0], "offset_sigma": sigma_v,
@@ -961,6 +1133,9 @@ def table_comments(corner, codes, responses, instants, additivity, nulled):
                     "on the pad"],
         "pulse_step": ["Responses start at the bit's start at the DRAM source. A bit starts at the DQ pad when the "
                        f"victim's step crosses half its swing, {responses['pad_delay'] * 1e12:.1f} ps later."],
+        "response_ui": [f"Each response runs until every stepped copy moves at most {SETTLED_V * 1e3:g} mV over "
+                        f"{SETTLE_WINDOW * 1e9:g} ns at {SETTLED_CHECKS} UIs in a row, the checks starting once the "
+                        "first echo of the victim's step has reached the pad"],
         "offset_sigma": [f"RMS about zero of the trim-0 offsets of seeds {SIGMA_SEEDS[0]} to {SIGMA_SEEDS[-1]} "
                          f"and the lane's seed {SEED}, both slicers"],
         "sample_even": ["Time from the bit's start at the DQ pad to the sampling instant, for a DRAM that launches "
