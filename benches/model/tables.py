@@ -218,12 +218,16 @@ def channel_deck(setup, codes, vref_level):
 
 
 def settle_control():
-    """Nutmeg lines that run the channel deck a UI at a time from the step on, and end it once the steps have
-    settled as tables.settled_length judges them on the same points, or at SETTLE_BOUND UIs."""
+    """Nutmeg lines that run the channel deck from the step on and end it once the steps have settled, as
+    tables.settled_length judges them on the same points, or at SETTLE_BOUND UIs.
+
+    The run pauses a UI at a time until the victim arrives, then at the first check after its echo, then a UI at
+    a time again, because every pause adds time points.
+    """
     copies = CHANNEL_COPIES[:-1]
-    checkpoint = STEP_AT + UI
-    lines = [f"let checkpoint = {checkpoint:.6g}", f"stop when time > {checkpoint:.6g}", "run",
-             "let passed = 0", "let done = 0", "while done < 1"]
+    last = SETTLE_BOUND + SETTLED_CHECKS - 1
+    lines = ["let count = 1", f"let checkpoint = {STEP_AT:.6g} + {UI:.6g}", f"stop when time > {STEP_AT + UI:.6g}",
+             "run", "let passed = 0", "let done = 0", "while done < 1"]
 
     # Find the victim's arrival and its first echo
     lines += ["  let victim = v(pad_victim) - v(pad_quiet)",
@@ -240,11 +244,16 @@ def settle_control():
     lines += ["  end", f"  if worst > {SETTLED_V:.6g}", "    let passed = 0", "  else",
               "    let passed = passed + 1", "  end", '  echo "settle check $&checkpoint $&worst"']
 
-    # Stop at the last check needed, or at the bound
-    lines += [f"  if passed > {SETTLED_CHECKS - 0.5}", "    let done = 1",
-              "  else", f"    if checkpoint > {STEP_AT + (SETTLE_BOUND + SETTLED_CHECKS - 1.5) * UI:.6g}",
-              "      let done = 1", "    else", "      delete all", f"      let checkpoint = checkpoint + {UI:.6g}",
-              "      stop when time > $&checkpoint", "      resume", "    end", "  end", "end"]
+    # Stop at the last check needed or at the bound, else go on to the next check
+    lines += [f"  if passed > {SETTLED_CHECKS - 0.5}", "    let done = 1", "  else",
+              f"    if count > {last - 0.5}", "      let done = 1", "    else",
+              "      let count = count + 1",
+              "      if reached < 0.5",
+              f"        let gate = ceil((echo + {SETTLE_WINDOW:.6g} - {STEP_AT:.6g})/{UI:.6g} - 1e-9)",
+              "        if gate > count", "          let count = gate", "        end", "      end",
+              f"      if count > {last - 0.5}", f"        let count = {last}", "      end",
+              f"      let checkpoint = {STEP_AT:.6g} + count*{UI:.6g}",
+              "      delete all", "      stop when time > $&checkpoint", "      resume", "    end", "  end", "end"]
     return lines
 
 
