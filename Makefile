@@ -150,8 +150,8 @@ build/wires/%.done:
 		echo "signoff sim exit status $$?" >> build/wires/$*/$(call wire_bench,$*).log
 	@touch $@
 
-# Run the model bench at tt and ss on five mismatch seeds outside the fixed set
-MODEL_SEEDS := 21 22 23 24 25
+# Run the model bench at tt and ss on ten mismatch seeds outside the fixed set
+MODEL_SEEDS := 21 22 23 24 25 27 37 58 73 91
 MODEL_SEED_CORNERS := tt ss
 # Runs at once, each one ngspice
 MODEL_SEED_JOBS ?= 3
@@ -196,6 +196,23 @@ build/trim_codes/%.log:
 	/usr/bin/time -f "wall=%e user=%U system=%S" -o build/trim_codes/$*.time \
 		signoff sim signoff/bocca_dq.toml trim_codes -j 1 --corner $* --out build/trim_codes/$* \
 		> $@ 2>&1; echo "signoff sim exit status $$?" >> $@
+
+# Fit the bench channel to a lossier target in build/lossy and run the lane on it at one corner. CI runs neither.
+LOSSY_DB ?= 6.5
+LOSSY_CORNER ?= ss
+
+.PHONY: lossy-channel
+lossy-channel: netlists model
+	rm -rf build/lossy
+	@mkdir -p build/lossy
+	python3 benches/channel/fit.py --target-db $(LOSSY_DB) --out build/lossy/channel.spice
+	@# Record signoff's exit status, print the lane's figures and pass the status on
+	/usr/bin/time -f "wall=%e user=%U system=%S" -o build/lossy/lane.time \
+		env SPICE_POOL=1 LANE_CHANNEL=build/lossy/channel.spice signoff sim signoff/bocca_dq.toml lane -j 1 \
+		--corner $(LOSSY_CORNER) --out build/lossy/lane > build/lossy/lane.log 2>&1; status=$$?; \
+		echo "signoff sim exit status $$status" >> build/lossy/lane.log; \
+		grep -hE "channel |settled in|failed|^[a-z0-9_]+ = " build/lossy/lane/spec/lane/$(LOSSY_CORNER)/command.log; \
+		cat build/lossy/lane.log build/lossy/lane.time; exit $$status
 
 # Make the logic bench's tables again from a model run at tt on the lane's default seed
 .PHONY: logic-tables

@@ -153,12 +153,16 @@ def victim_loss_db(scale, lines=3):
     return -20 * np.log10(abs(2 * far[lines // 2]))
 
 
-def solve_scale(lines=3):
-    """The loss scale that puts the middle line at the target, by bisection."""
+def solve_scale(lines=3, target=TARGET_DB):
+    """The loss scale that puts the middle line at TARGET dB, by bisection."""
     low, high = 0.5, 1.2
+    while victim_loss_db(high, lines) < target:
+        if high > 4:
+            raise ValueError(f"no loss scale up to {high:g} reaches {target} dB")
+        high *= 1.5
     for _ in range(60):
         middle = (low + high) / 2
-        if victim_loss_db(middle, lines) < TARGET_DB:
+        if victim_loss_db(middle, lines) < target:
             low = middle
         else:
             high = middle
@@ -209,15 +213,16 @@ def ladder_lines(rows, names, ends, coupled):
     return text
 
 
-def render():
-    scale = solve_scale()
+def render(target=TARGET_DB):
+    scale = solve_scale(target=target)
     rows = sections(scale)
-    dqs_scale = solve_scale(lines=1)
+    dqs_scale = solve_scale(lines=1, target=target)
     dq_ends = {name: (f"{name}_near", f"{name}_far") for name in LINES}
     dqs_ends = {"t": ("t_near", "t_far"), "c": ("c_near", "c_far")}
     head = [
         "* Bench channel models",
-        "* Written by benches/channel/fit.py, so edit the fit and run it again rather than this file.",
+        "* Written by benches/channel/fit.py" + ("" if target == TARGET_DB else f" --target-db {target:g}")
+        + ", so edit the fit and run it again rather than this file.",
         f"* Insertion loss in the fit at 4 GHz, Z0 = {Z0:g} ohm: {victim_loss_db(scale):.3f} dB for the DQ victim"
         f" with its aggressors terminated, {victim_loss_db(dqs_scale, lines=1):.3f} dB for each DQS line.",
         "* The channel is not part of the IP, so it carries no rscale, cscale or cwire.",
@@ -237,22 +242,28 @@ def render():
 def main():
     parser = argparse.ArgumentParser(description="fit the bench channel and write its SPICE library")
     parser.add_argument("--check", action="store_true", help="compare with the library instead of writing it")
+    parser.add_argument("--target-db", type=float, default=TARGET_DB, help="insertion loss at 4 GHz (dB)")
+    parser.add_argument("--out", type=Path, default=LIBRARY, help="library to write or check")
     args = parser.parse_args()
 
-    print("fitting the ladder to the 4 GHz target")
-    text, scale, dqs_scale = render()
+    print(f"fitting the ladder to {args.target_db:g} dB at 4 GHz")
+    try:
+        text, scale, dqs_scale = render(args.target_db)
+    except ValueError as error:
+        print(f"fit failed: {error}")
+        return 1
     print(f"fit_loss_db = {victim_loss_db(scale):.4f}")
     print(f"fit_dqs_loss_db = {victim_loss_db(dqs_scale, lines=1):.4f}")
 
     if args.check:
-        if not LIBRARY.is_file() or LIBRARY.read_text() != text:
-            print(f"{LIBRARY} differs from the fit")
+        if not args.out.is_file() or args.out.read_text() != text:
+            print(f"{args.out} differs from the fit")
             return 1
-        print(f"{LIBRARY} matches the fit")
+        print(f"{args.out} matches the fit")
         return 0
-    LIBRARY.parent.mkdir(parents=True, exist_ok=True)
-    LIBRARY.write_text(text)
-    print(f"wrote {LIBRARY}")
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(text)
+    print(f"wrote {args.out}")
     return 0
 
 

@@ -218,7 +218,8 @@ window centres while training runs, and the error counts from the check step on.
 toward the logic and assertions on its inputs and tables. For every DQS edge k it forms each DQ's pad
 voltage at the sampling instant of the slicer that edge clocks, k UI + sample_even[coarse][fine] or
 k UI + sample_odd[coarse][fine], from the victim's pulse response and the two neighbours' crosstalk
-responses over the last 25 bits, adds Gaussian noise and jitter from seeded generators, and sets the
+responses over as many bits as the responses last (the table's `response_ui`, plus one), adds Gaussian
+noise and jitter from seeded generators, and sets the
 decision when that voltage exceeds vref[code] plus the slicer's offset plus trim[code]. Even edges feed
 the even slicer. Each byte groups eight decisions a word from a word boundary
 drawn with a fixed seed, so the bit-slip is exercised. DQ0 carries the transistor lane's own offsets
@@ -227,13 +228,14 @@ answer from the leg tables, the ZQ resistor and the comparator offset.
 
 The tables come from transistor runs at the same corner, one ngspice run a table
 (`benches/model/tables.py`): the pulse and crosstalk responses of the channel into the pad with its ODT
-legs and preamp, the Vref DAC at every code, the trim shift of DQ0's two seeded slicers at every code,
+legs and preamp, each as long as the channel takes to settle, the Vref DAC at every code, the trim shift of DQ0's two seeded slicers at every code,
 their offsets and the offset sigma of 18 seeded slicers, the leg tables, the ZQ comparator's trip points,
 and each slicer's sampling instant referred to the pad. Those two tables are the DQS delay line's delay
 at seven codes with the byte's clock load, interpolated linearly along the fine code and anchored by a
 vernier run, in which a DQ whose edges slide against DQS finds where the decisions of the real receiver
 and DQS path flip. The vernier runs each slicer at the trim that nulls its offset and reads its edges at
-that slicer's own threshold, and each slicer's table is anchored at its own flip. Noise and jitter are not measured: they are set to the plan's budget limits, 1.5 mV rms at the
+that slicer's own threshold, and each slicer's table is anchored at its own flip. Each slicer's sweep is
+placed on its own around its clock edge, and a sweep that misses its flip is run again further out. Noise and jitter are not measured: they are set to the plan's budget limits, 1.5 mV rms at the
 receiver input and 1 ps rms on the DQS path.
 
 The `model` bench builds the tables, runs the logic's ZQ calibration and read training on the model
@@ -261,7 +263,7 @@ testbench (`model/tb_hold.sv`), printing the errors of both directions (`drift_e
 drift_held). The stage runs at every corner of CI.
 
 The `logic` bench (`benches/logic/tb_logic.sv`) runs the logic around the model, one case a run, on the
-tt tables in `tests/cases/model_tables_tt.txt`, which the tables script generated. The cases are in
+tt tables in `tests/cases/model_tables_tt.txt`, which `make logic-tables` copies from a `model` run at tt. The cases are in
 `tests/cases/logic_*.case`, in the table file's syntax, with the keys listed at the top of the model.
 
 | Case | What must happen |
@@ -308,7 +310,11 @@ once (3 unless you set it), and writes `build/crossed/crossed.md`. The last run,
 beside other runs on eight cores, added up to 103 minutes of wall time over its 32 runs. The datasheet
 records it. `make trim-codes` searches every trim code of both slicers on the 20 fixed seeds at tt, ss
 and ff (about 4,500 CPU s a corner), and `make model-seeds` runs the `model` bench at tt and ss on
-seeds 21 to 25 (about 150 CPU minutes); the datasheet records both. `make wire-study` runs the
+ten seeds outside the fixed set (21 to 25, 27, 37, 58, 73 and 91); the datasheet records both.
+`make lossy-channel` fits the bench channel to 6.5 dB at 4 GHz in `build/lossy` (`LOSSY_DB`) and runs
+the `lane` bench on it at ss (`LOSSY_CORNER`), with `LANE_CHANNEL` naming that fit in place of
+`benches/lib/channel.spice`. `make logic-tables` makes the logic bench's tables again from a `model` run
+at tt. `make wire-study` runs the
 `offset`, `dqs_delay` and `lane` benches with every wire load doubled (`signoff sim -D wires=2x`, the
 configuration's `[vars]` entry `wires`, 1x by default) and writes `build/wires/wires.md` beside the 1x
 figures of the last CI run (`WIRE_BASE`).
