@@ -125,8 +125,16 @@ code 15 plus a slicer's own offset stays within what the preamp's output can bal
 reach are referred to the pad, as the worst of 20 fixed mismatch seeds (threshold shifts of 20 mV /
 sqrt(fins) per device) and of both slicers. Every reach search is bounded by the pad's low and high
 levels at the corner, which the bench takes from an operating point of the bench DRAM driving the
-channel into 40 ohm to VDDQ, and a code that does not flip inside them fails the bench. Figures from
-the ``offset`` bench in the CI run on a clean clone of commit 940481d (2026-12-21):
+channel into 40 ohm to VDDQ, and a code that does not flip inside them fails the bench.
+
+The top codes must balance well inside the preamp's output. For each seed, slicer and sign, the bench
+takes the preamp's differential output at the measured threshold of code +15 or -15 from an operating
+point of the seed's own preamp and slicers, and divides it by the output with the pad at VDDQ (for +15)
+or at the pad's low level (for -15). A code whose threshold lies outside the pad's levels counts at the
+pad's edge, 1.0 at the top. The worst fraction of the 20 seeds must stay at most 0.7, about where a
+differential pair's incremental gain has fallen to half, and it is printed before a code outside the
+pad stops the bench. Figures from the ``offset`` bench run by hand on commit 4d3ac18 (``signoff sim
+signoff/bocca_dq.toml offset --corner tt``, and ss and ff):
 
 .. list-table::
    :header-rows: 1
@@ -137,61 +145,75 @@ the ``offset`` bench in the CI run on a clean clone of commit 940481d (2026-12-2
      - ff
      - Limit
    * - Offset before trim (mV)
-     - 17.6
-     - 16.9
-     - 16.9
+     - 14.6
+     - 15.4
+     - 16.1
      -
    * - Offset after trim (mV)
-     - 4.1
      - 4.9
+     - 5.6
      - 4.9
      - at most 10
    * - Trim reach up (mV)
-     - 55.4
-     - 62.6
-     - 55.4
+     - 54.1
+     - 60.5
+     - 54.6
      - at least 40
    * - Trim reach down (mV)
-     - 54.0
-     - 56.6
-     - 51.1
+     - 51.4
+     - 56.3
+     - 50.2
      - at least 40
    * - Searched codes outside the pad's levels, worst seed
      - 0
      - 0
      - 0
      - 0 (project)
+   * - Top code's output as a fraction of the output at the pad's edge, worst seed
+     - 0.605
+     - 0.674
+     - 0.608
+     - at most 0.7 (project)
+   * - The same on the leaves of commit 72d742a
+     - above 0.74
+     - 0.885
+     - 1.0 at ff, 0.665 V, 100 C
+     -
    * - Pad's levels (V)
      - 0.341 to 0.700
      - 0.324 to 0.665
      - 0.358 to 0.735
      -
    * - Preamp gain
-     - 2.07
-     - 1.90
-     - 2.29
+     - 1.93
+     - 1.77
+     - 2.13
      - 1.5 to 2.0 planned
    * - Preamp bandwidth (GHz)
-     - 13.8
-     - 13.8
-     - 14.0
+     - 15.0
+     - 14.9
+     - 15.1
      - above 6 planned
    * - Preamp supply current (uA)
-     - 146
-     - 153
+     - 171
      - 180
+     - 212
      -
    * - Slicer supply current (uA)
-     - 60
-     - 56
-     - 68
+     - 61
+     - 57
+     - 69
      -
 
 The trim steps are uneven, about 8.5 mV next to code 0 and 0.5 to 3 mV at the ends, because the DAC
-draws current from one side only and the sign switch saturates at the top codes. The preamp's tail
-is three times its bias reference, so that its output swing holds a slicer's offset plus the full
-trim at 0 C, and its gain, 2.07 at tt and 2.29 at ff, lies above the plan's 1.5 to 2.0. The residual after trim
-meets its limit but not the plan's 3 mV budget. The attempts at the reach rows are kept in
+draws current from one side only and the sign switch saturates at the top codes. The preamp has an
+lvt input pair, a tail of four times its bias reference and 2.1 kohm loads, so that its output keeps
+its swing with the pad near VDDQ at 100 C. Its gain at ff, 2.13, lies above the plan's 1.5 to 2.0.
+The slicer's latch pair is 8 fins, because its mismatch moved the top codes most. On the leaves of
+commit 72d742a the worst top code reached 0.885 of the preamp's output at ss (seed 18's odd slicer,
+``offset`` bench of commit 4d3ac18 run by hand on those leaves) and lay beyond the pad's high
+level at ff, 0.665 V and 100 C; a run at tt was stopped after ten seeds at 0.741. The residual after
+trim meets its limit but not the plan's 3 mV budget. The attempts at the reach rows are kept in
 ``doc/attempts``.
 
 ``make trim-codes`` searches all 31 codes of each slicer, one slicer at a time with the other's
@@ -1046,6 +1068,59 @@ slicer did the same at ff with a 4x preamp tail (see the design notes), so the l
 preamp's input pair leaving saturation at high pad levels when the supply is low and the tail current
 high. This crossing is outside the locked corners and is on the pending list.
 
+The table above is from the leaves before the trim headroom change. On the leaves of commit 4d3ac18
+(lvt preamp pair with a 4x tail and 2.1 kohm loads, 8-fin latch pair) the ``offset`` bench alone was
+run again at the four crossings by ``make crossed CROSSED_BENCHES=offset CROSSED_JOBS=4`` on
+2026-12-21 at 16:59, beside other runs (52.1 CPU minutes). No searched code lay outside the pad's
+levels at any crossing, so trim_inside_pad is met at fast_hot_low too. The trim headroom is missed
+there:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (worst of 20 seeds)
+     - slow_cold
+     - fast_hot_low
+     - ss_passives_low
+     - ff_passives_high
+   * - Top code's output as a fraction of the output at the pad's edge (at most 0.7)
+     - 0.700
+     - 0.860
+     - 0.669
+     - 0.611
+   * - Searched codes outside the pad's levels
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Offset after trim (mV)
+     - 4.1
+     - 5.6
+     - 6.4
+     - 4.1
+   * - Trim reach up / down (mV)
+     - 47.3 / 45.3
+     - 62.0 / 55.7
+     - 67.6 / 63.8
+     - 47.3 / 45.9
+   * - Preamp gain
+     - 1.73
+     - 2.00
+     - 1.46
+     - 2.59
+   * - Preamp supply current (uA)
+     - 116
+     - 289
+     - 225
+     - 174
+
+At fast_hot_low seed 18 is again the worst: its odd slicer's code +15 sits at 0.860 of the preamp's
+output with the pad at VDDQ, and both of its slicers reach 99 and 115 mV up against 65 and 76 mV
+down. The constant-gm bias raises the preamp's current to 289 uA there, and a scratch DC sweep of the
+nominal preamp put its output common mode at 0.478 V, the lowest of the corners and crossings swept
+(0.510 V at ss). slow_cold is met by 0.0002. Reach at slow_cold and
+ff_passives_high lies under the plan's 48 mV and above the specification's 40 mV.
+
 The ``clock_load`` bench, which stopped at ss_passives_low in the crossed run on commit 1dca3dc
 because the byte clock divider left reset one clk_even period apart in its two runs, ran there this
 time and met its rows; nothing in that bench or its leaves was changed to that end, so the runt at
@@ -1064,4 +1139,23 @@ The logic maps to 7,518 cells on the kit's RVT standard cells at the slow corner
 commit 940481d, limit 8,000). The ``logic`` bench ran 13 cases around the model with 0 failed checks in
 4.66 CPU minutes, and the ``reset`` bench found 0 unknown outputs after reset in Icarus (CI run on a
 clean clone of commit 940481d).
+
+The read check's error counts are kept per slicer. Each count belongs to the slicer named by its
+field at every bit-slip, because an odd slip puts the odd slicer's bits on the word's even bits and
+the checker takes each slicer's bits by the parity of its byte's slip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Fields
+   * - 0x60 + n
+     - ERRORS n
+     - [7:0] errors of DQ n's even slicer, [15:8] of its odd slicer, saturating at 255, after the
+       check step; the slicers' window centres while training runs
+   * - 0x40 + n
+     - FLAGS n
+     - even slicer [0] never opened, [1] beyond the trim reach, [2] window clipped; odd slicer [8],
+       [9], [10]
 

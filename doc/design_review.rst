@@ -409,3 +409,100 @@ and is reviewed before it is built.
      - A margin scan of the transistor lane, DQS and Vref codes stepped to the first errors, set
        beside the model's margins. Waits until the specification is built.
      - A margin scan make target, not built yet
+
+Review at the wire-load study
+-----------------------------
+
+What had landed was read as a designer reads it: the changed leaves (tx_predrv, vref_dac, vref_buf,
+rx_preamp, sa_slicer), the per-slicer sampling tables, the wire-load switch, the pending list and the
+run folders of a clean-clone CI run of commit 72d742a (41.8 minutes, 241 CPU minutes, SIGNOFF OPEN with
+47 of 54 spec items). Short single-thread decks checked the pre-driver at tt, ss and ff, the DQS
+receiver with both delay lines at ss, and the preamp's operating point at ff and at ff, 0.665 V and
+100 C. The logic bench ran on cases outside the project's set, and the ``model`` and ``lane`` benches
+on mismatch seeds and a channel outside it. R5-4, R5-5, R5-7 and R5-8 are repaired here; R5-1 to R5-3
+and R5-6 wait for the DQS clock and the wire-load study, which follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - Some bench loads do not scale with the wire-load switch. The ``dqs_delay`` bench loads the
+       line with a fixed 142 fF and clk_c with 0.4 fF, and the ``offset`` bench has a fixed 60 fF on
+       Vref and no preamp-to-slicer route, so the 2x figures of ``make wire-study`` are not at the
+       loads they name.
+     - Makes figures untrue
+     - Every bench load and route taken from the real next stage or the level above's estimate times
+       cscale and wscale, with a test that fails on an unscaled bench capacitor; those that must not
+       scale listed by name. Not built yet.
+     - ``make wire-study`` and that test, not built yet
+   * - R5-2
+     - The DQS clock's narrow phase falls under 100 ps at high fine codes, where no row looks. At ss,
+       tap 0, clk_even is high 147.6 ps and low 102.4 ps at fine 0 and low 96.5 ps at fine 127. The
+       receiver adds 10.3 ps of duty error, the tap mux and output stage 11.4 ps and the line 5.7 ps,
+       and at 2x the fine line loses its pulses.
+     - Degrades a margin, blocks the wire-load study
+     - Row dqs_no_runt over the whole fine run and at fine 127 on every tap, receiver duty within
+       2 ps, rising and falling edges treated alike in the tap mux and switched loads. Not built yet.
+     - ``dqs_delay`` bench at every corner, not built yet
+   * - R5-3
+     - The odd sampling table is the even line's curve moved by the odd vernier's instant at one
+       code, the delay deck simulates the even line alone, and neither the tables nor the lane draw
+       DQS-line mismatch, so sample_instant_even and sample_instant_odd cannot fail on a wrong odd
+       table.
+     - Makes the sampling rows untrue as checks
+     - Both lines in the delay run with their byte loads and drawn mismatch, and sampling rows at
+       fine 0 and 127 on the odd-minus-even instant. Not built yet.
+     - Sampling rows on the ``lane`` bench, not built yet
+   * - R5-4
+     - The top trim codes ask for more than the preamp's output gives at a crossing inside the
+       specification's range. At ff, 0.665 V and 100 C the slvt pair's output saturated at 209 mV
+       with the pad at VDDQ, and seed 18's code +15 lay above the pad's high level. No row at the
+       locked corners showed how close the top codes came: a row that does read 0.885 at ss on those
+       leaves.
+     - Blocks trim_inside_pad at a crossing the specification allows
+     - Row trim_headroom on the ``offset`` bench (the preamp's output at a top code's threshold as a
+       fraction of its output at the pad's edge, worst of 20 seeds, at most 0.7), seen failing on the
+       old leaves at ss (0.885) and at ff, 0.665 V, 100 C (1.0). An lvt input pair with a 4x tail and
+       2.1 kohm loads, and an 8-fin latch pair in the slicer, whose mismatch moved the top codes most.
+     - ``offset`` bench at every corner: 0.605, 0.674 and 0.608 at tt, ss and ff (runs by hand on
+       commit 4d3ac18); ``make crossed`` on the offset bench alone
+   * - R5-5
+     - With one slicer of a DQ far past the trim reach and its partner normal, the partner's count in
+       the check run reads 11 to 255 errors at every odd bit-slip, and the bad slicer's own reads 0,
+       while the bench's placement check passes. The checker took the word's even bits as the even
+       slicer's.
+     - Names the wrong slicer in the error report
+     - Each checker lane takes its own slicer's bits by the parity of its byte's slip. Logic cases
+       split_pair_a and split_pair_b put one slicer of four DQs a byte far off, every phase and sign,
+       in both bytes and at both slip parities, and the bench checks that a slicer far outside its eye
+       counts its own errors.
+     - ``logic`` bench (15 cases); both new cases failed 8 of 117 checks each on the logic of commit
+       72d742a
+   * - R5-6
+     - CI took 41.8 minutes and 241 CPU minutes on 8 cores, and the flow, about 40 CPU minutes, would
+       take it past 45, and past 120 minutes on a 2-core machine.
+     - Blocks the flow in CI
+     - Less CPU in the tables, the read direction, ``dqs_delay`` and ``offset``, to the plan's budget
+       table. Not built yet.
+     - ``.ci/run`` stage times and CPU total, not built yet
+   * - R5-7
+     - The ``model`` bench at ss on mismatch seed 58 stopped in its tables: the vernier's sweep lay
+       wholly after the odd slicer's flip, so every decision was 1.
+     - Stops the model bench on a seed the specification allows
+     - The vernier's sweep placed per slicer around the instant that its residual and the pad's
+       measured slope predict, and widened in bounded steps before it fails.
+     - ``make model-seeds``, which now holds seed 58
+   * - R5-8
+     - With the bench channel fitted to 6.5 dB at 4 GHz the tables stopped: the victim's step still
+       moved 0.52 mV at the end of a fixed response length, and the model's channel memory was a
+       fixed 25 UI.
+     - Limits the characterisation to the specification's channel
+     - The response length taken from the channel's measured settling, and the model's memory
+       following it.
+     - A make target that fits a lossier channel and runs the ``lane`` bench at ss on it
