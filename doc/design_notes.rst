@@ -1241,3 +1241,11 @@ Counts on the partner slicer after an odd slip
    cases split_pair_a and split_pair_b failed 8 of 117 checks each (the bench of commit 265f932, one
    run per case by hand on the tt tables), and on commit 265f932 the ``logic`` bench passed all 15
    cases (``signoff sim signoff/bocca_dq.toml logic``). The logic maps to 7,508 cells (``make logic``).
+
+Slicer past the reach left unflagged on the new trim table
+   On the tables of the new preamp and slicer (``make logic-tables`` at tt), the case logic_offset_high
+   failed one check: DQ 5's even slicer, 105 mV high against a trim that reaches 65.5 mV down, trained
+   to trim -14 and was not flagged. The table's last step, from -14 to -15, is 0.84 mV, under one Vref
+   step, so the noise in a measured edge can make -14's gap the smaller one, and the flag asked for the
+   best trim to sit at the rail. The trim search now also remembers a rail whose margins still point
+   outwards by more than a step, and flags the slicer from that too.

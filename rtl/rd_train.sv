@@ -88,7 +88,7 @@ module rd_train import phy_pkg::*; (
 
   // Per-bit trim search of one DQ, the even slicer and then the odd one
   logic [1:0]       active, reach, clip;
-  logic             lane, clipped, clipped_best;
+  logic             lane, clipped, clipped_best, rail_short;
   logic             up_direction, coarse;
   logic [6:0]       mark;
   logic [6:0]       level_step;
@@ -377,6 +377,7 @@ module rd_train import phy_pkg::*; (
   task automatic start_search(input logic slicer);
     lane <= slicer;
     clipped_best <= 1'b0;
+    rail_short <= 1'b0;
     trim_size <= '0;
     trim_down <= 1'b0;
     near_size <= '0;
@@ -731,8 +732,11 @@ module rd_train import phy_pkg::*; (
             state <= TRIM_ITER_END;
           end
 
-        // Keep the trim with the most equal margins and take the next search step
+        // Keep the trim with the most equal margins and take the next search step. The last trim steps can
+        // be smaller than the noise in a measured edge, so the trim before the rail may win, and a rail
+        // whose margins still point outwards by more than a step is remembered for the flag.
         TRIM_ITER_END: begin
+          if (trim_size == 4'd15 && same_side && gap_size > 7'd1) rail_short <= 1'b1;
           if (keep_trim) begin
             best_gap <= gap_size;
             best_size <= trim_size;
@@ -746,11 +750,11 @@ module rd_train import phy_pkg::*; (
           else state <= TRIM_ITER;
         end
 
-        // Keep the lane's trim and flags: beyond trim reach when the best trim is at a rail with
+        // Keep the lane's trim and flags: beyond trim reach when the best trim or the rail leaves the
         // margins more than a step apart
         TRIM_LANE_END: begin
           trim_value[lane] <= {trim_down && best_size != 4'd0, best_size};
-          reach[lane] <= (best_size == 4'd15) && best_gap > 7'd1;
+          reach[lane] <= ((best_size == 4'd15) && best_gap > 7'd1) || rail_short;
           clip[lane] <= clipped_best;
           if (!lane && active[1]) begin
             start_search(1'b1);

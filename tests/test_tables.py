@@ -509,9 +509,6 @@ def test_case_table_for_the_logic_bench():
     assert len(table["pulse_victim"]) == round(table["response_ui"] * table["ui"] / table["pulse_step"])
 
 
-# Listed miss: on seed 100 the even slicer's walk at tt reads code +13 0.47 mV below code +12
-@pytest.mark.xfail(strict=True, reason="even slicer's trim table falls by 0.47 mV between codes +12 and +13 "
-                                       "(signoff/pending, trim_table_ends)")
 def test_case_table_trims_rise_with_the_code():
     print("the tt table in tests/cases has trim thresholds that rise with the code on both slicers")
     from pathlib import Path
