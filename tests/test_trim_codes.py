@@ -1,7 +1,11 @@
+import re
+
 import pytest
 
+from benches.model import tables
 from benches.offset import codes as bench
-from measure import offset
+from benches.offset import run as offset_bench
+from measure import offset, spice
 
 REFERENCE = 0.518
 VDD = 0.7
@@ -146,5 +150,88 @@ def test_search_deck_is_bounded():
     text = bench.code_search("odd", -7)
     assert text.count("if level > pad_high\n") == 3 and text.count("if level < pad_low\n") == 3
     assert f"if count > {bench.MOST_DECISIONS - 0.5}" in text and 'echo "gave up odd -7"' in text
-    assert "alter Vpad_odd dc = level\n  let jump = hold_even - level" in text
-    assert "alter Vpad_odd dc = hold_odd\n  let jump = level - hold_odd" in bench.code_search("even", 3)
+    assert "alter Vpad_odd dc" not in text and "alter Vpad_odd dc" not in bench.code_search("even", 3)
+
+
+def pad_deck(order):
+    """The bench's pad sources driven by decide's lines for each slicer in ORDER, read at t = 0 and just before
+    each slicer's clock edge."""
+    sources = [line.replace("{0.74*vdd}", "0.5") for line in offset_bench.CIRCUIT.splitlines()
+               if line.split()[:1] and line.split()[0] in ("Vpad_odd", "Vpad_even", "Rpad", "Cpad")]
+    lines = ["* pad steps"] + sources + [".control", "let hold_even = 0.55", "let hold_odd = 0.53", "let level = 0.47"]
+    instants = (("start", "0p"), ("odd", tables.later("125p", bench.DELAY)), ("even", tables.later("250p", bench.DELAY)))
+    for slicer in order:
+        decide = bench.decide(slicer)
+        lines.append(decide[:decide.index("  tran ")].rstrip())
+        lines += [f"  tran 2p {tables.later(offset_bench.STOP, bench.DELAY)}"]
+        lines += [f"  meas tran {slicer}_{name} find v(pad) at={at}" for name, at in instants]
+        lines.append(f'  echo "pad {slicer} $&{slicer}_start $&{slicer}_odd $&{slicer}_even"')
+        lines.append("  destroy all")
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def pad_levels(text):
+    return {line.split()[1]: [float(value) for value in line.split()[2:]]
+            for line in text.splitlines() if line.startswith("pad ")}
+
+
+def test_pad_starts_at_the_held_level(tmp_path):
+    print("each decision starts with the pad at the held slicer's level, the odd level stepped in after t = 0")
+    for order in (("even", "odd", "even"), ("odd", "even")):
+        found = pad_levels(spice.run(pad_deck(order), tmp_path, "pads"))
+        assert found["odd"] == pytest.approx([0.55, 0.47, 0.55], abs=1e-5)
+        assert found["even"] == pytest.approx([0.53, 0.53, 0.47], abs=1e-5)
+
+
+def pulse(text, source):
+    """The numbers of SOURCE's pulse in a deck line or an alter line, in seconds and volts, with None for a
+    parameter or vector and the supply as 1."""
+    match = re.search(rf"(?im)^\s*(?:{source}\s+\S+\s+\S+\s+pulse\(|alter @{source}\[pulse\] = \[)([^)\]]*)", text)
+    if not match:
+        raise AssertionError(f"no pulse of {source}")
+    scale = {"p": 1e-12, "n": 1e-9, "": 1.0}
+    values = []
+    for word in match.group(1).split():
+        if word in ("{vdd}", "$&supply"):
+            values.append(1.0)
+        elif word.startswith(("{", "$&")):
+            values.append(None)
+        else:
+            number = re.fullmatch(r"(-?[\d.]+)([pn]?)", word)
+            values.append(float(number.group(1)) * scale[number.group(2)])
+    return values
+
+
+def test_walks_clock_one_period_later():
+    print("the walks' clocks, pad return and readings are the offset bench's, one period later")
+    text = bench.control((0.34, 0.70), VDD)
+    walks = text[text.index("delete all"):]
+    for source in ("Vclk_even", "Vclk_odd"):
+        bench_pulse, walk_pulse = pulse(offset_bench.CIRCUIT, source), pulse(walks, source)
+        assert walk_pulse[2] == pytest.approx(bench_pulse[2] + 250e-12)
+        assert walk_pulse[:2] + walk_pulse[3:] == bench_pulse[:2] + bench_pulse[3:]
+    assert pulse(walks, "Vpad_even")[2] == pytest.approx(pulse(offset_bench.CIRCUIT, "Vpad_even")[2] + 250e-12)
+    assert "tran 2p 662p" in walks and "at=540p" in walks and "at=660p" in walks and "time > 542p" in walks
+    assert "at=290p" not in walks and "time > 292p" not in walks
+    assert walks.count("stop when") == 2 and text.count("stop when") == 4
+
+
+def test_later_times():
+    print("a deck time moves by the delay given, and a garbled one fails")
+    assert tables.later("290p", 250e-12) == "540p" and tables.later("125p", 0) == "125p"
+    assert tables.later("0p", 1e-12) == "1p"
+    assert tables.sample() == tables.sample(delay=0) and "at=290p" in tables.sample()
+    for garbled in ("290", "290n", "", "p"):
+        with pytest.raises(tables.TablesError):
+            tables.later(garbled, 250e-12)
+
+
+def test_both_latches_start_resolved(monkeypatch):
+    print("the deck holds both latches resolved at the operating point, as the offset bench's nodesets aim")
+    monkeypatch.setattr(bench.spice, "header", lambda: "")
+    monkeypatch.setattr(bench.tables, "seed_circuit", lambda netlist, seed: "* circuit\n")
+    text = bench.deck("", 1, (0.34, 0.70), VDD)
+    for slicer in bench.SLICERS:
+        nodeset = re.search(rf"(?m)^\.nodeset (v\(Xslicer_{slicer}\.xp\)=\S+ v\(Xslicer_{slicer}\.xm\)=\S+)$",
+                            offset_bench.SLICER.replace("SLICER", slicer)).group(1)
+        assert text.index(f".ic {nodeset}\n") < text.index(".control")

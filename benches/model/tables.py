@@ -272,30 +272,40 @@ PRELUDE = ("op\nlet supply_op = v(vdd{suffix})\nlet reference_op = v(vref_src{su
 NO_OP_ITERATION = ".options noopiter\n"
 
 
-def early_end(vdd, suffix=""):
+def later(instant, delay):
+    """A time in picoseconds as the decks write it ("290p"), DELAY seconds later."""
+    if not re.fullmatch(r"\d+(\.\d+)?p", instant):
+        raise TablesError(f"{instant!r} is not a time in picoseconds")
+    if not delay:
+        return instant
+    return f"{float(instant[:-1]) + delay * 1e12:g}p"
+
+
+def early_end(vdd, suffix="", delay=0):
     """Nutmeg breakpoints that pause a transient once the even slicer has decided either way.
 
     The latch's two nodes must have split and the output latch must agree with them, so that a decision which
-    settles late still runs on to the offset bench's reading.
+    settles late still runs on to the offset bench's reading. DELAY moves the earliest pause with the clocks.
     """
     high, low = f"{SETTLED * vdd:.6g}", f"{(1 - SETTLED) * vdd:.6g}"
     latch = f"xslicer_even{suffix}"
     lines = []
     for falls, rises, output_high, output_low in (("xp", "xm", "q", "qb"), ("xm", "xp", "qb", "q")):
-        lines.append(f"stop when time > {EARLIEST_END} when v({latch}.{falls}) < {low} "
+        lines.append(f"stop when time > {later(EARLIEST_END, delay)} when v({latch}.{falls}) < {low} "
                      f"when v({latch}.{rises}) > {high} when v({output_high}_even{suffix}) > {high} "
                      f"when v({output_low}_even{suffix}) < {low}\n")
     return "".join(lines)
 
 
-def sample(suffix=""):
+def sample(suffix="", delay=0):
     """Nutmeg lines of one transient that reads both slicers of the circuit named by SUFFIX into the const plot.
 
     The odd slicer is read at the offset bench's instant. The even slicer is read where a breakpoint of
-    early_end paused the run, or at the offset bench's instant when none did.
+    early_end paused the run, or at the offset bench's instant when none did. DELAY moves the instants and the
+    end with the clocks.
     """
-    even, odd = offset_bench.EVEN_SAMPLE, offset_bench.ODD_SAMPLE
-    lines = [f"  tran 2p {offset_bench.STOP}\n"]
+    even, odd = later(offset_bench.EVEN_SAMPLE, delay), later(offset_bench.ODD_SAMPLE, delay)
+    lines = [f"  tran 2p {later(offset_bench.STOP, delay)}\n"]
     lines += [f"  meas tran {name}_odd_at{suffix} find v({name}_odd{suffix}) at={odd}\n" for name in ("q", "qb")]
     lines.append(f"  let last = length(time) - 1\n  let ended = time[last]\n  if ended < {even}\n")
     lines += [f"    let {name}_even_at{suffix} = v({name}_even{suffix})[last]\n" for name in ("q", "qb")]

@@ -30,6 +30,13 @@ STRIDE, RESOLUTION = 0.0008, 0.0001
 FIRST_STEP = 0.01
 MOST_DECISIONS = 40
 
+# Every transient starts from one state: the pad at the held slicer's level and both latches held resolved,
+# because Newton left an evaluating latch in either state or balanced, depending on the code. The odd level is
+# stepped in from t = 0 through the pad's 40 ohm and 200 fF. At ss the preamp's output was still 0.5 mV from
+# settled 125 ps after a 67 mV step, so the walks clock and read one period (DELAY) later than the offset bench.
+START = "".join(f".ic v(Xslicer_{slicer}.xp)=0.6 v(Xslicer_{slicer}.xm)=0.05\n" for slicer in SLICERS)
+DELAY = 250e-12
+
 HELD = re.compile(r"^held\s+(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 GAVE_UP = re.compile(r"^gave up\s+(\w+)\s+(-?\d+)\s*$", re.M)
 
@@ -41,14 +48,18 @@ class CodesError(offset.DecisionError):
 def decide(slicer):
     """Nutmeg lines of one transient that decide SLICER at the vector level, with the other held at its level.
 
-    The decision goes to d, and both slicers' readings to the log.
+    The pad starts at the held slicer's level. For an odd decision it steps to the level at t = 0 and back to
+    the even slicer's level once the odd slicer has decided. The decision goes to d, and both slicers' readings
+    to the log.
     """
     other = SLICERS[1 - SLICERS.index(slicer)]
     if slicer == "odd":
-        pad = "  alter Vpad_odd dc = level\n  let jump = hold_even - level\n"
+        start, odd, jump = "hold_even", "level", "hold_even - level"
     else:
-        pad = "  alter Vpad_odd dc = hold_odd\n  let jump = level - hold_odd\n"
-    return (pad + "  alter @Vpad_even[pulse] = [ 0 $&jump 150p 20p 20p 1n 2n ]\n" + tables.sample()
+        start, odd, jump = "hold_odd", "hold_odd", "level - hold_odd"
+    pad = (f"  alter @Vpad_odd[pulse] = [ $&{start} $&{odd} 0 20p 20p 1n 2n ]\n  let jump = {jump}\n"
+           f"  alter @Vpad_even[pulse] = [ 0 $&jump {tables.later('150p', DELAY)} 20p 20p 1n 2n ]\n")
+    return (pad + tables.sample(delay=DELAY)
             + f'  echo "decision codes {slicer} $&code_{slicer} $&level $&q_{slicer}_at $&qb_{slicer}_at"\n'
             + f'  echo "held {other} $&hold_{other} $&q_{other}_at $&qb_{other}_at"\n'
             + f"  let d = 0\n  if q_{slicer}_at > qb_{slicer}_at\n    let d = 1\n  end\n"
@@ -154,6 +165,11 @@ def control(levels, vdd):
     for slicer in SLICERS:
         text.append(f"let raw_{slicer} = (low_{slicer} + high_{slicer})/2\nlet hold_{slicer} = raw_{slicer} + {HOLD}\n")
 
+    # Move the clocks and the even slicer's pause one period later
+    text.append("delete all\n" + tables.early_end(vdd, delay=DELAY))
+    for slicer, edge in (("even", "125p"), ("odd", "0p")):
+        text.append(f"alter @Vclk_{slicer}[pulse] = [ $&supply 0 {tables.later(edge, DELAY)} 20p 20p 105p 250p ]\n")
+
     # One slicer at a time, the other at code 0
     for slicer in SLICERS:
         text.append(offset_bench.set_code("even", 0) + offset_bench.set_code("odd", 0) + walk(slicer))
@@ -161,7 +177,7 @@ def control(levels, vdd):
 
 
 def deck(netlist, seed, levels, vdd):
-    return (f"* trim codes, seed {seed}\n{spice.header()}" + tables.seed_circuit(netlist, seed)
+    return (f"* trim codes, seed {seed}\n{spice.header()}" + tables.seed_circuit(netlist, seed) + START
             + control(levels, vdd) + ".end\n")
 
 
@@ -303,6 +319,9 @@ def main():
         for name in ("centre", "ends"):
             if figures[name]:
                 print(f"steps at the {name}: smallest {figures[name][0] * 1e3:.2f} mV, median {figures[name][1] * 1e3:.2f} mV")
+        for seed, slicer, code in figures["falling"]:
+            step = steps(found[seed][slicer])[code]
+            print(f"falling step {step * 1e3:.2f} mV, seed {seed} {slicer} between codes {code:+d} and {code + 1:+d}")
         for seed, slicer, code in figures["outside"]:
             print(f"outside the pad: seed {seed} {slicer} code {code:+d}")
         print(f"smallest_step_mv = {figures['smallest'][0] * 1e3:.3f}")
