@@ -238,6 +238,43 @@ The four steps that do not rise at ss are all on odd slicers and all at the oute
 from the circuit's dynamics or from the bench rather than from source mismatch; the design notes say
 what is and is not known.
 
+The sweep now starts every decision from one state. Both latches are held resolved at the operating
+point, the pad starts at the held slicer's level, the odd level is stepped in through the pad's 40 ohm
+and 200 fF at t = 0, and the slicers are clocked and read one period (250 ps) later than in the
+``offset`` bench, because the preamp settles slowly. The sweep above solved each odd decision's
+operating point at the searched level instead, and on the same leaves its four falling steps do not
+fall with the new start (see the design notes). With the leaves of commit 4d3ac18, the new sweep
+was run whole at ss on commit d293582 by ``SPICE_POOL=2 signoff sim signoff/bocca_dq.toml trim_codes
+--corner ss``, beside other runs, in 71.5 minutes of wall time and 8,500 CPU s. No seed failed and
+no code lay outside the pad's levels:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss
+   * - Smallest step between neighbouring codes (mV)
+     - 0.4
+   * - Largest step (mV)
+     - 12.2
+   * - Steps next to code 0, smallest / median (mV)
+     - 6.9 / 8.6
+   * - Steps at the ends, smallest / median (mV)
+     - 0.4 / 0.8
+   * - Steps of 0 mV or less
+     - 0
+   * - Codes outside the pad's levels
+     - 0
+   * - Failed seeds
+     - 0
+
+The smallest step is seed 7's odd slicer from -15 to -14, and all nine steps of 0.5 mV or less lie
+between -15 and -14. The preamp has not quite settled at the odd decision: with the pad stepped 125 ps
+later, seeds 7 and 18 moved their odd thresholds by up to 0.2 mV, most at the outer codes, whose levels
+lie furthest from the held level. That error varies smoothly with the level, so neighbouring codes
+share it and no step's sign depends on it. The new sweep has not been run at tt or ff, so those
+columns above still come from the earlier start.
+
 DQS delay (schematic)
 ---------------------
 

@@ -327,8 +327,34 @@ Trim steps that do not rise at ss (open)
    mV). It is a listed miss of the tests and on the pending list. In ``make model-seeds`` the walk
    at tt and 0 C found seed 25's even slicer 3.8 mV higher at code -15 than at -14, more than the
    start state explains, so the largest codes may also lose current where the sign switch
-   saturates; no bench separates the two yet. Starting every decision from one operating point,
-   with the pad stepped after t = 0, would tell bench from DAC and is not done.
+   saturates; no bench separates the two yet. The next note separates them for the sweep. The walk
+   still solves each decision's operating point at the searched levels.
+
+Sweep decisions started in Newton's latch state
+   Each odd decision of the ``trim_codes`` bench started from an operating point solved with the
+   pad at the searched level and both clocks high, so both latches were evaluating there, and
+   Newton left each of them in either state or balanced, depending on the code. In scratch
+   operating points of seed 17 at ss on the leaves of commit 72d742a, with the pad at one level
+   47 mV above Vref, the odd latch started in one state at codes +13 and +14 and in the other at
+   +15. The even latch sat balanced with both nodes near 0.33 V and resolved on the pad within the
+   first 100 ps, so a pad step at t = 0 or 40 ps later sent it different ways and moved the odd
+   slicer's thresholds by up to 1.5 mV (a first try that only fixed the pad's starting level).
+   The bench now holds both latches resolved at the operating point (``.ic`` at the nodesets'
+   values), starts the pad at the held slicer's level, steps it to the odd level at t = 0 and
+   clocks and reads the walks one period (250 ps) later than the ``offset`` bench. The delay is
+   needed because the preamp settles slowly: at ss its output was 0.48 mV from settled 125 ps
+   after a 67 mV step at the pad, 0.13 mV after 250 ps and 0.04 mV after 375 ps (scratch decks of
+   seed 17). Stepping the pad 125 ps later changed no threshold of seeds 17 and 20 by more than
+   0.1 mV. On the leaves of 72d742a at ss, the four seeds of the falling steps (2, 15, 17 and 20,
+   with the bench limited to them by a switch that was not committed) gave the same four steps
+   again on the earlier bench, and none on the bench of commit 27f9045, whose smallest step was
+   0.8 mV. Odd thresholds moved by up to 2.3 mV and even ones by at most 0.2 mV, so on these seeds
+   the steps fell because of the bench's start state and not because of the DAC. The bench took
+   1,592 CPU s for the four seeds against 1,207 s before. The whole run at ss on commit d293582,
+   with the leaves of 4d3ac18, found no step of 0 mV or less. The datasheet gives its figures. The
+   new preamp settles more slowly still: on those leaves, stepping the pad 125 ps later moved the
+   odd thresholds of seeds 7 and 18 by up to 0.2 mV (a run of the same bench limited to those seeds
+   by the uncommitted switch).
 
 Trim reach after the change
    With the 12-fin switches the reach fell to 49.4/46.5, 51.4/48.8 and 49.0/43.4 mV up/down at tt,

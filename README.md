@@ -310,8 +310,8 @@ specification's ranges that the locked corners leave out (ss at 0.665 V and 0 C,
 once (3 unless you set it), and writes `build/crossed/crossed.md`. The last run, with `CROSSED_JOBS=4`
 beside other runs on eight cores, added up to 103 minutes of wall time over its 32 runs. The datasheet
 records it. `make trim-codes` searches every trim code of both slicers on the 20 fixed seeds at tt, ss
-and ff (about 4,500 CPU s a corner), and `make model-seeds` runs the `model` bench at tt and ss on
-seeds 21 to 25 (about 150 CPU minutes); the datasheet records both. `make wire-study` runs the
+and ff (8,500 CPU s at ss in the run on commit d293582), and `make model-seeds` runs the `model`
+bench at tt and ss on seeds 21 to 25 (about 150 CPU minutes); the datasheet records both. `make wire-study` runs the
 `offset`, `dqs_delay` and `lane` benches with every wire load doubled (`signoff sim -D wires=2x`, the
 configuration's `[vars]` entry `wires`, 1x by default) and writes `build/wires/wires.md` beside the 1x
 figures of the last CI run (`WIRE_BASE`).
