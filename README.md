@@ -312,10 +312,10 @@ specification's ranges that the locked corners leave out (ss at 0.665 V and 0 C,
 once (3 unless you set it), and writes `build/crossed/crossed.md`. The last run, with `CROSSED_JOBS=4`
 beside other runs on eight cores, added up to 103 minutes of wall time over its 32 runs. The datasheet
 records it. `make trim-codes` searches every trim code of both slicers on the 20 fixed seeds at tt, ss
-and ff (about 4,500 CPU s a corner), and `make model-seeds` runs the `model` bench at tt and ss on
-ten seeds outside the fixed set (21 to 25, 27, 37, 58, 73 and 91); the datasheet records both.
-`make lossy-channel` fits the bench channel to 6.5 dB at 4 GHz in `build/lossy` (`LOSSY_DB`) and runs
-the `lane` bench on it at ss (`LOSSY_CORNER`), with `LANE_CHANNEL` naming that fit in place of
+and ff (8,500 CPU s at ss in the run on commit d293582), and `make model-seeds` runs the `model` bench
+at tt and ss on ten seeds outside the fixed set (21 to 25, 27, 37, 58, 73 and 91); the datasheet records
+both. `make lossy-channel` fits the bench channel to 6.5 dB at 4 GHz in `build/lossy` (`LOSSY_DB`) and
+runs the `lane` bench on it at ss (`LOSSY_CORNER`), with `LANE_CHANNEL` naming that fit in place of
 `benches/lib/channel.spice`. `make logic-tables` makes the logic bench's tables again from a `model` run
 at tt. `make wire-study` runs the
 `offset`, `dqs_delay` and `lane` benches with every wire load doubled (`signoff sim -D wires=2x`, the
