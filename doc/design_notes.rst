@@ -311,7 +311,7 @@ Trim past the preamp's output
    drawn with a low tail current, and the DAC's bias does not scale with the preamp's current. At
    12 fins that slicer flipped 113.3 mV below its untrimmed threshold.
 
-Trim steps that do not rise at ss (open)
+Trim steps that do not rise at ss
    With the 12-fin switches, ``make trim-codes`` was stopped after seeds 1 to 15, 1 to 14 and 1 to
    16 at tt, ss and ff; at ss 8 steps between neighbouring codes were 0 mV or less, the lowest
    -1.20 mV. On the 3x preamp tail and 16-fin switches the whole run (commit e125e2b of the work
@@ -328,7 +328,9 @@ Trim steps that do not rise at ss (open)
    at tt and 0 C found seed 25's even slicer 3.8 mV higher at code -15 than at -14, more than the
    start state explains, so the largest codes may also lose current where the sign switch
    saturates; no bench separates the two yet. The next note separates them for the sweep. The walk
-   still solves each decision's operating point at the searched levels.
+   still solves each decision's operating point at the searched levels. On the leaves of commit
+   4d3ac18 the logic bench's table, made again by ``make logic-tables`` (commit b6082d9), rises at
+   every code of both slicers, so the test is no longer a listed miss and the pending row is gone.
 
 Sweep decisions started in Newton's latch state
    Each odd decision of the ``trim_codes`` bench started from an operating point solved with the
