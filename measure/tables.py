@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import offset, waveform
+from measure import waveform
 
 
 class TableError(ValueError):
@@ -201,19 +201,28 @@ def flip_side(offsets, polarities, decisions):
     return -1 if not caught.any() else 0
 
 
-def vernier_instant(offsets, polarities, decisions):
+def vernier_instant(offsets, polarities, decisions, mixed=0):
     """Flip instant of a vernier: the offset from the sampling clock edge at which a data edge is caught.
 
     Each sample has the offset of its nearest data edge from the sampling clock edge, the edge's
     polarity (1 rising) and the decided bit. A decision equal to the polarity took the bit after the
     edge, so the edge came before the sampling instant. The flip instant lies halfway between the latest
-    edge caught and the earliest edge missed.
+    edge caught and the earliest edge missed. Where a missed edge comes before a caught one, at most MIXED
+    samples may lie from the one to the other.
     """
     caught = caught_edges(offsets, polarities, decisions)
-    try:
-        return -offset.threshold(-np.asarray(offsets, dtype=float), caught)
-    except offset.DecisionError as error:
-        raise TableError(f"the vernier does not flip cleanly: {error}") from None
+    offsets = np.asarray(offsets, dtype=float)
+    if not len(caught) or caught.all() or not caught.any():
+        kind = "caught" if len(caught) and caught.all() else "missed"
+        raise TableError(f"the vernier does not flip cleanly: every edge from {offsets.min() * 1e12:+.2f} to "
+                         f"{offsets.max() * 1e12:+.2f} ps was {kind}" if len(caught) else "the vernier has no sample")
+    latest, earliest = offsets[caught == 1].max(), offsets[caught == 0].min()
+    if latest > earliest:
+        between = int(np.count_nonzero((offsets >= earliest) & (offsets <= latest)))
+        if between > mixed:
+            raise TableError(f"the vernier does not flip cleanly: {between} samples mix from an edge missed at "
+                             f"{earliest * 1e12:+.2f} ps to one caught at {latest * 1e12:+.2f} ps")
+    return float((latest + earliest) / 2)
 
 
 # Delay table

@@ -285,6 +285,34 @@ def test_vernier_that_never_flips_fails():
         tables.vernier_instant(offsets, polarities, polarities)
 
 
+def swap_caught(polarities, decisions, first, second):
+    """Decisions with samples FIRST and SECOND caught or missed the other way round."""
+    caught = decisions == polarities
+    caught[first], caught[second] = caught[second], caught[first]
+    return np.where(caught, polarities, 1 - polarities)
+
+
+def test_vernier_with_two_neighbours_mixed():
+    print("a slicer that misses the edge at -20 ps and catches the one at -17 ps flips at -18.5 ps when two "
+          "samples may mix, in any order, and fails when none may")
+    offsets, polarities, decisions = vernier(-18 * PS)
+    mixed = swap_caught(polarities, decisions, 10, 11)
+    assert tables.vernier_instant(offsets, polarities, mixed, 2) == pytest.approx(-18.5 * PS, abs=0.01 * PS)
+    order = np.random.default_rng(5).permutation(len(offsets))
+    assert tables.vernier_instant(offsets[order], polarities[order], mixed[order], 2) == pytest.approx(-18.5 * PS,
+                                                                                                        abs=0.01 * PS)
+    with pytest.raises(tables.TableError, match="2 samples mix"):
+        tables.vernier_instant(offsets, polarities, mixed)
+
+
+def test_vernier_with_a_wider_mix_fails():
+    print("a missed edge three samples before a caught one mixes four samples and fails when two may mix")
+    offsets, polarities, decisions = vernier(-18 * PS)
+    mixed = swap_caught(polarities, decisions, 8, 11)
+    with pytest.raises(tables.TableError, match="4 samples mix"):
+        tables.vernier_instant(offsets, polarities, mixed, 2)
+
+
 def test_vernier_garbled_input_fails():
     print("a decision of 2 or unequal lengths must fail")
     offsets, polarities, decisions = vernier(-18 * PS)

@@ -105,6 +105,10 @@ DECIDED_AFTER = 150e-12
 HALF_SWEEP = (VERNIER_SAMPLES - 1) * SLIDE
 WIDENINGS = 2
 
+# Near its flip a slicer may miss an edge and catch the next, later one (seed 25 at tt missed at -7.7 ps and
+# caught at -6.8 ps), so two neighbouring samples may mix and the flip lies between them. A wider mix fails.
+MIXED_SAMPLES = 2
+
 # Assumed, not measured: the read budget's limits for receiver input noise (1.5 mV rms) and DQS path random
 # jitter (1 ps rms)
 NOISE_V = 1.5e-3
@@ -962,7 +966,8 @@ def sweep_vernier(simulate, read_run, placements, log=print):
     # Read each slicer's flip from all its runs
     for slicer, merged in found.items():
         try:
-            merged["flip"] = tables.vernier_instant(merged["offsets"], merged["polarities"], merged["decisions"])
+            merged["flip"] = tables.vernier_instant(merged["offsets"], merged["polarities"], merged["decisions"],
+                                                    MIXED_SAMPLES)
         except tables.TableError as error:
             raise TablesError(f"the {slicer} slicer: {error}") from None
         merged["samples"] = len(merged["offsets"])
