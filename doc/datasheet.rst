@@ -689,8 +689,8 @@ and ff in the ``model`` bench and 348.2, 362.1 and 364.7 CPU s in the ``lane`` b
 Further seeds
 ~~~~~~~~~~~~~
 
-``make model-seeds`` runs the ``model`` bench at tt and ss with DQ0's preamp and slicers drawn on
-seeds 21 to 25, outside the fixed set, and writes ``build/seeds/seeds.md``. It was run by
+``make model-seeds`` ran the ``model`` bench at tt and ss with DQ0's preamp and slicers drawn on
+seeds 21 to 25, outside the fixed set, and wrote ``build/seeds/seeds.md``. It was run by
 ``SPICE_POOL=2 make model-seeds MODEL_SEED_JOBS=2`` on commit e125e2b, beside other
 runs, in 105 minutes of wall time and 151 CPU minutes. All ten runs trained DQ0 with no failure, no
 slicer flagged and no window clipped:

@@ -1187,3 +1187,85 @@ Lane timed out at ss and ff
    and two runs by hand at ss and ff stopped at the bench's 30-minute limit on a machine loaded by
    other runs. The limit is 45 minutes now. In the CI run of commit 1e7fdae the lane took 32.1
    minutes at ff.
+
+Tables on further seeds and channels
+------------------------------------
+
+Vernier sweep missed a slicer that flips late
+   The ``model`` bench at ss on seed 58 stopped in its tables with "the vernier does not flip cleanly:
+   every decision is 1, so the threshold lies outside 1.40037e-12 to 2.24301e-11" (run
+   build/seed58_ss_before on commit 72d742a). That range is the sweep's offsets with their sign turned,
+   as the flip search took them. The even slicer's sweep ran from -22.4 to -1.4 ps of its clock edge,
+   where the sweeps of other seeds run, and the slicer caught every edge in it. Both slicers shared one
+   fixed window of 22 ps, placed for the flips of seed 1 (-17 to +5 ps of the even clock's expected
+   edge). It landed 5.4 ps early, because the byte's clock lags the line alone by 4.4 ps and the slicer
+   sat 6.19 mV below Vref (1.7 ps on the toggling pad's 3.7 mV/ps), and this slicer catches edges until
+   about 1 ps before its clock edge, where the seeds that passed flip 1 to 13 ps before it.
+
+   Each slicer's sweep is now placed on its own, 10 ps either side of the instant at which its data
+   edge crosses its own threshold at its clock edge. The instant comes from the strobe's flight on the
+   delay run, the line's delay at the vernier's code (an input for each slicer, today both from the
+   delay run's one line), the toggling DQ's flight to the middle of its swing and the slicer's residual
+   over the pad's slope there. A sweep that catches every edge or none is run again past that side,
+   aimed less the amount by which the last sweep missed its aim, at most twice, and its runs are read
+   together. A flip beyond that fails, naming the slicer, its sweep and the side. On commit e274dff the
+   bench trained seed 58 at ss with no second sweep (run build/seed58_ss): the even slicer flips at
+   -1.4 ps over a sweep of -15.7 to +5.4 ps, the odd at -6.6 ps over -13.9 to +6.0 ps.
+
+Toggling DQ crosses the middle early
+   The first version of that placement took the DQ's flight from the lone step's half-swing crossing
+   (813.4 ps at ss), and its sweeps landed 11.2 and 10.5 ps early at ss on seed 58 and 9.5 and 9.1 ps
+   early at tt (scratch runs build/seed58_ss_first and build/model_tt_first, not committed). A DQ that
+   toggles every UI never reaches its levels, so it crosses the middle of its swing sooner, 806.6 ps
+   after launch at ss. Seed 58's even sweep was run again there and found its flip at +0.2 ps from 22
+   samples. The flight now comes from the toggling pattern built on the victim's pulse response
+   (806.7 ps at ss), and the sweeps land 2 to 5 ps early, the lag of the byte's clock behind the line
+   alone, which only the vernier itself measures.
+
+Odd slicer's launch read on a rounding edge
+   The vernier paired each odd-slicer pad edge, half a period off the strobe's launch grid, with its
+   launch by rounding its time less 0.8 ns to whole periods. Those edges sit on the rounding edge, so a
+   strobe flight under 0.8 ns would have put the odd slicer's flight a period out. A test vernier whose
+   strobe flight was exactly 0.8 ns showed it in the new sweep's aim. The odd edges are now taken a UI
+   back before rounding.
+
+Channel responses cut at a fixed length
+   The channel table took every response over a fixed 3 ns, and the model's memory followed from the
+   3,000 points (25 UI). On a channel fitted to 6.5 dB at 4 GHz the victim's step still moved 0.52 mV
+   over the last 0.3 ns at ss (design review R5-8), and the tables stopped. The channel deck now runs
+   until every stepped copy moves at most 0.5 mV over 0.3 ns at two checks a UI apart, and fails past
+   64 UI. A window check can't see an echo that has not come back, so the checks start once the
+   victim's first echo can have reached the pad, three flights after the step. The table carries the
+   length (``response_ui``), and the model (one UI more of memory), the budget and the table reader
+   check every response against it. The responses came out 22 UI long at tt and ss (runs
+   build/model_tt and build/seed58_ss on commit e274dff, and every run of ``make model-seeds``).
+
+   The deck paused at every check, and each pause added time points (962 to 4.375 ns at tt, against
+   925 to 4.52 ns for the fixed deck). It now pauses until the victim arrives and then from the first
+   echo on. Run by hand side by side at tt, that deck took 2,160 Newton iterations and 924 time points,
+   and the fixed deck of commit 72d742a 2,162 and 925.
+
+Lossier channel at the settling limit (open)
+   On the channel fitted to 6.5 dB (``make lossy-channel`` on commit 2681d97, run build/lossy/lane at
+   ss) the responses also came out 22 UI long, with the second check at 0.499 mV over 0.3 ns. The step
+   there still creeps by about 0.5 mV per 0.3 ns, and the check bounds that rate, not the tail beyond
+   the length. The ``lane`` bench met every row on that channel, with a read eye of 174.3 mV by 0.844 UI
+   against the datasheet's 214.8 mV by 0.898 UI at ss on the specification's channel.
+
+Two neighbouring vernier samples mixed
+   In ``make model-seeds`` on commit 2681d97 the ``model`` bench at tt on seed 25 stopped with "the odd
+   slicer: the vernier does not flip cleanly: a 0 at 7.74368e-12 lies above a 1 at 6.82207e-12" (run
+   build/seeds/seed25_tt). The odd slicer missed the edge 7.74 ps before its clock edge, caught the
+   next one 6.82 ps before it, and missed every later edge. Why it caught that edge was not probed. The
+   swept offsets also scatter by about 0.7 ps about their 2 ps steps (seed 58 at ss). The flip now lies
+   halfway between the earliest edge missed and the latest edge caught wherever at most two samples
+   mix, and a wider mix fails. Run again alone on commit 0e8c0c9 (run build/seed25_tt), the bench read
+   the same decisions, put the odd slicer's flip at -7.3 ps and trained seed 25 at tt with a timing
+   margin of 0.774 UI. The other runs of the target were not repeated on that commit.
+
+Held codes erred once at tt on seed 23 (open)
+   In the same ``make model-seeds`` run the codes that seed 23 trained at 0 C and tt (DQS 0/60 and 0/59)
+   made one error in 2,097,152 bits on the 100 C tables, where the earlier run of the target on commit
+   e125e2b made none on any seed at tt. At ss every seed failed drift_held, as seed 100 does. The cause
+   was not probed. Most likely the held DQS code sits on the edge of the 100 C eye (the DQS path's
+   drift, design review R4-9).
