@@ -497,7 +497,8 @@ and R5-6 wait for the DQS clock and the wire-load study, which follow.
      - Stops the model bench on a seed the specification allows
      - The vernier's sweep placed per slicer around the instant that its residual and the pad's
        measured slope predict, and widened in bounded steps before it fails.
-     - ``make model-seeds``, which now holds seed 58: run whole on commit 2681d97, 19 of 20 runs
+     - ``make model-seeds``, which now holds seed 58: run whole on commit 2681d97 (the leaves of commit
+       72d742a, before the trim headroom change), 19 of 20 runs
        trained, seed 58 at ss among them; seed 25 at tt stopped on a flip where two neighbouring
        samples mix, which commit 0e8c0c9 reads, and that run alone then trained. The records for the
        datasheet come with the wire-load study, on the final leaves.
@@ -509,5 +510,5 @@ and R5-6 wait for the DQS clock and the wire-load study, which follow.
      - The response length taken from the channel's measured settling, and the model's memory
        following it.
      - ``make lossy-channel`` fits the bench channel to 6.5 dB at 4 GHz and runs the ``lane`` bench
-       at ss on it: run on commit 2681d97, every row met, 0 errors in 264 read bits, read eye 174.3 mV
+       at ss on it: run on commit 2681d97 (leaves of 72d742a), every row met, 0 errors in 264 read bits, read eye 174.3 mV
        by 0.844 UI, responses of 22 UI
