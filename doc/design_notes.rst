@@ -1359,3 +1359,13 @@ Held codes erred once at tt on seed 23 (open)
    e125e2b made none on any seed at tt. At ss every seed failed drift_held, as seed 100 does. The cause
    was not probed. Most likely the held DQS code sits on the edge of the 100 C eye (the DQS path's
    drift, design review R4-9).
+
+Lane timed out at tt and ff in a loaded CI run
+   The clean-clone ``.ci/run`` of commit 1aa2663 ended in SIGNOFF ERROR: the ``lane`` bench at tt and at
+   ff had not finished after its 45 minutes, while every other bench finished and met its rows. For the
+   first half hour of that run three ``model`` runs of ``make model-seeds`` shared the eight cores with
+   CI's eight benches. The tables took 451 CPU s at ss against 362 s in the CI run of commit 940481d,
+   and the read direction 3.41 CPU s a bit at ss against 2.33. A run of the lane by hand at ss on the
+   same leaves, beside other runs, took 2.85 CPU s a bit and 41 minutes of wall time. The lane's
+   time-out is 60 minutes now and the model bench's 50, so that a slow machine gives the lane's
+   figures rather than an error; the cost of the read direction is the wire-load issue's CPU work.
