@@ -37,35 +37,45 @@ same way after 44.4 minutes.
 The logic's cell count is what `make logic` printed on the same commit. The bench is named in the last
 column.
 
+The receiver's leaves changed after that run (commit 4d3ac18: an lvt preamp pair with a 4x tail and 2.1
+kohm loads, and an 8-fin latch pair in each slicer), with new logic cases and tables (commits a0276a6 to
+b6082d9). The rows of the `offset`, `model`, `mismatch`, `clock_load`, `dqs_delay`, `zq`, `vref_dac` and
+`logic` benches below, and the lane's ss column, are from `.ci/run` on a clean clone of commit 1aa2663
+(2026-12-21, eight cores). That run ended in SIGNOFF ERROR after the spec check's 52 minutes, because the
+`lane` bench at tt and ff passed its 45-minute time-out while three runs of `make model-seeds` shared
+the machine, so the lane's tt and ff columns (marked \*) are still those of commit 940481d, on the
+earlier leaves. The lane's time-out is 60 minutes now; no whole CI run of the new leaves has ended yet.
+
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| PRBS7 read on the trained codes, errors in bits compared | 0 errors | 0 in 264 | 0 in 264 | 0 in 264 | schematic | lane |
-| PRBS7 write on the calibrated codes, errors in bits compared | 0 errors | 0 in 256 | 0 in 256 | 0 in 256 | schematic | lane |
-| Read eye height at the pad, at the worse slicer's trained threshold | at least 100 mV at ss | 224.4 mV | 214.8 mV | 233.3 mV | schematic | lane |
-| Read eye width at the pad, at the worse slicer's trained threshold | at least 0.55 UI at ss | 0.891 UI | 0.898 UI | 0.883 UI | schematic | lane |
-| Model against transistors, eye height | within 20 % | 0.822 % | 1.94 % | 0.592 % | model, schematic | lane |
-| Model against transistors, eye width | within 20 % | 0.877 % | 0 % | 0 % | model, schematic | lane |
-| Model's sampling instant against the lane's, even / odd slicer (project) | at most 2 fine steps | 0.13 / 0.21 | 0.95 / 0.96 | 0.25 / 0.05 | model, schematic | lane |
-| Read energy, DQS shared by 8 DQs | at most 1.5 pJ/bit at tt | 0.544 pJ/bit | 0.493 | 0.602 | schematic | lane |
-| Write energy | at most 1.3 pJ/bit at tt | 0.464 pJ/bit | 0.425 | 0.505 | schematic | lane |
-| Write eye height at the far end (project) | at least 100 mV | 237.9 mV | 221.5 mV | 249.8 mV | schematic | lane |
-| Write eye width at the far end (project) | at least 0.55 UI | 0.848 UI | 0.808 UI | 0.880 UI | schematic | lane |
-| Read direction, CPU s per bit sent (296 bits) | none (aim 2) | 2.92 | 2.33 | 3.30 | | lane |
-| Write direction, CPU s per bit sent (312 bits) | none (aim 1.5) | 1.15 | 0.946 | 1.31 | | lane |
-| Model tables, CPU s a run | none (aim 240) | 348.2 | 362.1 | 364.7 | | lane |
-| Training on the model, DQ0's trims even / odd | | +2 / -1 | +2 / -1 | +1 / -2 | model | model |
+| PRBS7 read on the trained codes, errors in bits compared | 0 errors | 0 in 264\* | 0 in 264 | 0 in 264\* | schematic | lane |
+| PRBS7 write on the calibrated codes, errors in bits compared | 0 errors | 0 in 256\* | 0 in 256 | 0 in 256\* | schematic | lane |
+| Read eye height at the pad, at the worse slicer's trained threshold | at least 100 mV at ss | 224.4 mV\* | 207.3 mV | 233.3 mV\* | schematic | lane |
+| Read eye width at the pad, at the worse slicer's trained threshold | at least 0.55 UI at ss | 0.891 UI\* | 0.875 UI | 0.883 UI\* | schematic | lane |
+| Model against transistors, eye height | within 20 % | 0.822 %\* | 3.26 % | 0.592 %\* | model, schematic | lane |
+| Model against transistors, eye width | within 20 % | 0.877 %\* | 1.79 % | 0 %\* | model, schematic | lane |
+| Model's sampling instant against the lane's, even / odd slicer (project) | at most 2 fine steps | 0.13 / 0.21\* | 0.94 / 0.92 | 0.25 / 0.05\* | model, schematic | lane |
+| Read energy, DQS shared by 8 DQs | at most 1.5 pJ/bit at tt | 0.544 pJ/bit\* | 0.495 | 0.602\* | schematic | lane |
+| Write energy | at most 1.3 pJ/bit at tt | 0.464 pJ/bit\* | 0.425 | 0.505\* | schematic | lane |
+| Write eye height at the far end (project) | at least 100 mV | 237.9 mV\* | 221.5 mV | 249.8 mV\* | schematic | lane |
+| Write eye width at the far end (project) | at least 0.55 UI | 0.848 UI\* | 0.808 UI | 0.880 UI\* | schematic | lane |
+| Read direction, CPU s per bit sent (296 bits) | none (aim 2) | 2.92\* | 3.41 | 3.30\* | | lane |
+| Write direction, CPU s per bit sent (312 bits) | none (aim 1.5) | 1.15\* | 1.47 | 1.31\* | | lane |
+| Model tables, CPU s a run | none (aim 240) | 452.5 | 451.4 | 456.4 | | model, lane |
+| Training on the model, DQ0's trims even / odd | | +1 / -1 | +1 / -1 | +1 / -1 | model | model |
 | Training failures on the model | 0 | 0 | 0 | 0 | model | model |
 | Slicer windows above the Vref DAC's top at the trained trim (project) | 0 | 0 | 0 | 0 | model | model |
-| Timing margin at 1e-12, estimate (stretch) | at least 0.3 UI | 0.771 UI | 0.768 UI | 0.772 UI | model | model |
-| Errors with codes held over 0 to 100 C, in 2,097,152 bits (stretch) | 0 | 0 | 100,863 | 0 | model | model |
+| Timing margin at 1e-12, estimate (stretch) | at least 0.3 UI | 0.777 UI | 0.778 UI | 0.781 UI | model | model |
+| Errors with codes held over 0 to 100 C, in 2,097,152 bits (stretch) | 0 | 0 | 35,762 | 0 | model | model |
 | Driver pull-up after ZQ | 30.6 to 37.4 ohm | 34.1 | 33.3 | 34.4 | schematic | zq |
 | Driver pull-down after ZQ | 30.6 to 37.4 ohm | 34.8 | 34.0 | 34.7 | schematic | zq |
 | ODT after ZQ | 36 to 44 ohm | 39.8 | 38.8 | 40.1 | schematic | zq |
-| Offset before trim, worst of 20 seeds | none | 17.6 mV | 16.9 mV | 16.9 mV | schematic | offset |
-| Offset after trim, worst of 20 seeds | at most 10 mV | 4.13 mV | 4.88 mV | 4.88 mV | schematic | offset |
-| Trim reach up, worst of 20 seeds | at least 40 mV | 55.4 mV | 62.6 mV | 55.4 mV | schematic | offset |
-| Trim reach down, worst of 20 seeds | at least 40 mV | 54.0 mV | 56.6 mV | 51.1 mV | schematic | offset |
+| Offset before trim, worst of 20 seeds | none | 14.6 mV | 15.4 mV | 16.1 mV | schematic | offset |
+| Offset after trim, worst of 20 seeds | at most 10 mV | 4.88 mV | 5.63 mV | 4.88 mV | schematic | offset |
+| Trim reach up, worst of 20 seeds | at least 40 mV | 54.1 mV | 60.5 mV | 54.6 mV | schematic | offset |
+| Trim reach down, worst of 20 seeds | at least 40 mV | 51.4 mV | 56.3 mV | 50.2 mV | schematic | offset |
 | Searched trim codes outside the pad's levels, worst seed (project) | 0 | 0 | 0 | 0 | schematic | offset |
+| Top trim code's preamp output as a fraction of its output at the pad's edge, worst seed (project) | at most 0.7 | 0.605 | 0.674 | 0.608 | schematic | offset |
 | DQS delay largest step | at most 5 ps | 2.48 ps | 3.55 ps | 1.84 ps | schematic | dqs_delay |
 | DQS delay range | at least 150 ps | 624.3 ps | 919.4 ps | 447.9 ps | schematic | dqs_delay |
 | Byte clock 20-80 % edge into eight real DQs | at most 30 ps (project) | 15.0 ps | 22.7 ps | 11.1 ps | schematic | clock_load |
@@ -79,9 +89,9 @@ column.
 | ZQ replica against driver and ODT legs, worst of 10 seeds | at most 1 % (project) | 0.196 % | 0.246 % | 0.167 % | schematic | mismatch |
 | Even against odd DQS line, one seed pair | at most 3 ps (project) | 16.3 ps | 39.4 ps | 10.8 ps | schematic | mismatch |
 | Channel loss at 4 GHz | 4.75 to 5.25 dB | 5.00 dB | | | bench | channel |
-| Logic bench around the model, failed checks in the cases run | 0 | 0 in 13 cases | | | RTL, model | logic |
+| Logic bench around the model, failed checks in the cases run | 0 | 0 in 15 cases | | | RTL, model | logic |
 | Outputs unknown after reset | 0 | 0 | | | RTL | reset |
-| Logic cells on the kit's RVT cells at the slow corner | at most 8,000 (plan) | 7,518 | | | synthesis | `make logic` |
+| Logic cells on the kit's RVT cells at the slow corner | at most 8,000 (plan) | 7,503 | | | synthesis | `make logic` |
 | Flow slack and routing | | not built | | | | |
 
 The read eyes at tt and ss are plotted in `doc/img/read_eye_tt.png` and `doc/img/read_eye_ss.png`, drawn
