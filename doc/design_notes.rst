@@ -1369,3 +1369,6 @@ Lane timed out at tt and ff in a loaded CI run
    same leaves, beside other runs, took 2.85 CPU s a bit and 41 minutes of wall time. The lane's
    time-out is 60 minutes now and the model bench's 50, so that a slow machine gives the lane's
    figures rather than an error; the cost of the read direction is the wire-load issue's CPU work.
+   Run by hand at tt and ff on commit 728c4ee, two lanes side by side, the read direction met its rows
+   (0 errors in 264 bits, eyes 221.5 mV by 0.883 UI and 240.0 mV by 0.898 UI) in 17.4 and 20.1
+   minutes, 3.53 and 4.07 CPU s a bit, against 2.92 and 3.30 on the earlier leaves.
