@@ -1077,3 +1077,73 @@ def test_channel_run_that_never_settles_fails(tmp_path):
                                      abs=2 * PS)
     with pytest.raises(tables.TableError, match=f"within {bench.SETTLE_BOUND} UI"):
         bench.channel_tables(tmp_path)
+
+
+# ZQ comparator offset
+
+def zq_run(off, on, delay=100e-12, step=5e-12):
+    """A stand-in for the ZQ trip run: both comparators on the deck's own ramp, deciding 1 once the sense
+    level at a strobe lies above OFF and ON volts about VDDQ/2."""
+    import re
+
+    def run(deck, folder, name):
+        found = re.search(r"pwl\(0 \{vdd/2([-+][0-9.e-]+)\} (\S+) \{vdd/2([-+][0-9.e-]+)\}\)", deck)
+        start, stop, end = float(found.group(1)), float(found.group(2)), float(found.group(3))
+        time = np.arange(0.0, stop, step)
+        sense = 0.35 + start + (end - start) * time / stop
+        phase = np.mod(time, 1e-9) / 1e-9
+        clock = np.clip((phase - 0.5) / 0.02, 0, 1) * 0.7 * (phase < 0.98)
+        outputs = {"off": np.zeros_like(time), "on": np.zeros_like(time)}
+        for edge in np.arange(0.51e-9, stop, 1e-9):
+            level = 0.35 + start + (end - start) * edge / stop
+            for swap, trip in (("off", off), ("on", on)):
+                outputs[swap][time >= edge + delay] = 0.7 if level > 0.35 + trip else 0.0
+        columns = [time, clock, time, sense, time, outputs["off"], time, outputs["on"]]
+        np.savetxt(Path(folder) / "zq_trip.txt", np.column_stack(columns))
+        return "", 1.5
+    return run
+
+
+@pytest.mark.parametrize("off, on", [(1.3e-3, 0.5e-3), (0.5e-3, 1.3e-3)])
+def test_zq_offset_of_known_trips(tmp_path, monkeypatch, off, on):
+    print(f"trips at {off * 1e3:+.1f} and {on * 1e3:+.1f} mV with swap off and on give an offset of "
+          f"{(off - on) / 2 * 1e3:+.1f} mV")
+    from benches.model import tables as bench
+    monkeypatch.setattr(bench, "timed_run", zq_run(off, on))
+    monkeypatch.setattr(bench.zq_bench.spice, "header", lambda: "")
+    resistor, zq_offset, seconds = bench.zq_figures(tmp_path, 0.7)
+    assert resistor == 240.0 and seconds == 1.5
+    assert zq_offset == pytest.approx((off - on) / 2, abs=0.1e-3)
+
+
+def test_zq_trip_near_the_ramp_start_or_past_its_end_fails(tmp_path, monkeypatch):
+    print("a trip 2 mV into the ramp comes before the filter settles, and one past the ramp never decides 1")
+    from benches.model import tables as bench
+    from measure import impedance
+    monkeypatch.setattr(bench.zq_bench.spice, "header", lambda: "")
+    start, end = bench.ZQ_RAMP
+    monkeypatch.setattr(bench, "timed_run", zq_run(start + 2e-3, 1e-3))
+    with pytest.raises(bench.TablesError, match=r"swap off trips (1\.9|2\.0)\d mV into its ramp"):
+        bench.zq_figures(tmp_path, 0.7)
+    monkeypatch.setattr(bench, "timed_run", zq_run(1e-3, end + 0.5e-3))
+    with pytest.raises(impedance.ImpedanceError, match="does not cross"):
+        bench.zq_figures(tmp_path, 0.7)
+
+
+def test_zq_run_missing_or_garbled_fails(tmp_path, monkeypatch):
+    print("a ZQ run that wrote nothing, or wrote a short row, must fail")
+    from benches.model import tables as bench
+    from measure import spice
+    monkeypatch.setattr(bench.zq_bench.spice, "header", lambda: "")
+    monkeypatch.setattr(bench, "timed_run", lambda deck, folder, name: ("", 1.0))
+    with pytest.raises(spice.SimulationError, match="no wrdata"):
+        bench.zq_figures(tmp_path, 0.7)
+
+    def garbled(deck, folder, name):
+        zq_run(1e-3, 1e-3)(deck, folder, name)
+        path = Path(folder) / "zq_trip.txt"
+        path.write_text(path.read_text() + "1e-9 0.1 1e-9\n")
+        return "", 1.0
+    monkeypatch.setattr(bench, "timed_run", garbled)
+    with pytest.raises(ValueError):
+        bench.zq_figures(tmp_path, 0.7)

@@ -1,3 +1,4 @@
+import re
 import subprocess
 from pathlib import Path
 
@@ -95,6 +96,30 @@ def test_trip_point_garbled_fails():
         impedance.trip_point(["a"] * 10, [0] * 5 + [1] * 5)
     with pytest.raises(impedance.ImpedanceError):
         impedance.trip_point([], [])
+
+
+# Trip ramp
+def ramp_of(deck):
+    """The ramp's ends about VDDQ/2 and its stop time, from a trip deck's PWL."""
+    found = re.search(r"pwl\(0 \{vdd/2([-+][0-9.e-]+)\} (\S+) \{vdd/2([-+][0-9.e-]+)\}\)", deck)
+    return float(found.group(1)), float(found.group(3)), float(found.group(2))
+
+
+def test_trip_deck_keeps_the_bench_ramp(monkeypatch):
+    print("the bench's ramp runs 80 strobes from -8 to +8 mV, and a shorter one keeps its 0.2 mV a strobe")
+    monkeypatch.setattr(bench.spice, "header", lambda: "")
+    assert ramp_of(bench.trip_deck()) == pytest.approx((-8e-3, 8e-3, 81e-9))
+    assert ramp_of(bench.trip_deck(-5e-3, 3e-3)) == pytest.approx((-5e-3, 3e-3, 41e-9))
+    assert ramp_of(bench.trip_deck(-1e-3, 2e-3)) == pytest.approx((-1e-3, 2e-3, 16e-9))
+    assert "tran 5p 8.1e-08 0 5p" in bench.trip_deck()
+
+
+def test_trip_deck_without_strobes_fails(monkeypatch):
+    monkeypatch.setattr(bench.spice, "header", lambda: "")
+    with pytest.raises(bench.BenchError, match="fewer than two"):
+        bench.trip_deck(1e-3, 1e-3)
+    with pytest.raises(bench.BenchError, match="fewer than two"):
+        bench.trip_deck(3e-3, -5e-3)
 
 
 # Impedance at a code

@@ -116,6 +116,12 @@ JITTER_S = 1e-12
 
 ZQ_RESISTOR = 240.0
 
+# ZQ comparator ramp about VDDQ/2, half as long as the ZQ bench's. On a rising ramp the filtered input lags the
+# pin by about 1 mV, so the trips lay 0.7 to 1.3 mV above VDDQ/2 at tt, ss and ff. A trip must come at least
+# 20 strobes (four filter time constants) after the ramp's start, where the lag has settled within 2 %.
+ZQ_RAMP = (-5e-3, 3e-3)
+ZQ_SETTLE = 20 * zq_bench.RAMP_STEP
+
 VREF_FRACTION = 0.74
 
 
@@ -988,15 +994,20 @@ def sweep_vernier(simulate, read_run, placements, log=print):
 # Tables
 
 def zq_figures(folder, vdd):
-    """zq_resistor and zq_offset from the ZQ comparator's trip points on the ZQ bench's own ramp, and the CPU s
-    of the run.
+    """zq_resistor and zq_offset from the ZQ comparator's trip points on a ramp of the ZQ bench's slope, and the
+    CPU s of the run.
 
     The comparator filters its sense input over about 5 ns, so a steeper ramp would leave the filtered level
-    behind the ramp's end.
+    behind the ramp's end. A trip closer to the ramp's start than ZQ_SETTLE, or outside the ramp, fails.
     """
     (Path(folder) / zq_bench.TRIP_FILE).unlink(missing_ok=True)
-    _, seconds = timed_run(zq_bench.trip_deck() + ".end\n", folder, "zq_trip")
+    start, end = ZQ_RAMP
+    _, seconds = timed_run(zq_bench.trip_deck(start, end) + ".end\n", folder, "zq_trip")
     trips = zq_bench.read_trips(folder, vdd)
+    for swap, trip in trips.items():
+        if trip - vdd / 2 - start < ZQ_SETTLE:
+            raise TablesError(f"the ZQ comparator with swap {swap} trips {(trip - vdd / 2 - start) * 1e3:.2f} mV "
+                              f"into its ramp, before its filter has settled ({ZQ_SETTLE * 1e3:.1f} mV)")
     return zq_bench.RESISTOR, (trips["off"] - trips["on"]) / 2, seconds
 
 

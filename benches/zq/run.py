@@ -24,6 +24,7 @@ ODT_LEGS = 6
 # The ramp strobes back to back, more often than the logic strobes the comparators.
 RAMP_SPAN = 8e-3
 STROBES = 80
+RAMP_STEP = 2 * RAMP_SPAN / STROBES
 PERIOD = 1e-9
 # The pin's source resistance at balance, 240 ohm to VSS beside a 240 ohm leg to VDDQ
 PIN_OHM = 120
@@ -66,13 +67,19 @@ vmid mid 0 0
 """ + "\n".join(control) + "\n"
 
 
-def trip_deck():
-    """Two comparators, swap off and swap on, strobed at 1 GHz on one slow ramp through the pin's resistance."""
-    stop = (STROBES + 1) * PERIOD
+def trip_deck(start=-RAMP_SPAN, end=RAMP_SPAN):
+    """Two comparators, swap off and swap on, strobed at 1 GHz on one slow ramp through the pin's resistance.
+
+    The ramp runs from START to END about VDDQ/2 at RAMP_STEP a strobe.
+    """
+    strobes = round((end - start) / RAMP_STEP)
+    if strobes < 2:
+        raise BenchError(f"a ramp from {start * 1e3:+.2f} to {end * 1e3:+.2f} mV holds fewer than two strobes")
+    stop = (strobes + 1) * PERIOD
     return f"""* zq_comp trip points
 {spice.header()}
 vd vdd 0 {{vdd}}
-vramp ramp 0 pwl(0 {{vdd/2-{RAMP_SPAN}}} {stop:.6g} {{vdd/2+{RAMP_SPAN}}})
+vramp ramp 0 pwl(0 {{vdd/2{start:+g}}} {stop:.6g} {{vdd/2{end:+g}}})
 rpin ramp sense {PIN_OHM}
 cpin sense 0 {{20f*cscale}}
 vclk clk_src 0 pulse(0 {{vdd}} {PERIOD / 2:.6g} 20p 20p {PERIOD / 2 - 20e-12:.6g} {PERIOD:.6g})
