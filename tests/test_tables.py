@@ -1079,6 +1079,57 @@ def test_channel_run_that_never_settles_fails(tmp_path):
         bench.channel_tables(tmp_path)
 
 
+# Supply and Vref read from their sources
+
+SOURCES_DECK = """* sources of a sigma seed
+.param vdd=0.7
+Vdd_s4 vdd_s4 0 {{vdd}}
+Vref_s4 vref_src_s4 0 {{0.74*vdd}}
+Rdd vdd_s4 0 1k
+Rref vref_src_s4 0 1k
+.control
+{sources}echo "supply $&supply"
+op
+.endc
+.end
+"""
+
+
+def test_sources_give_the_supply_and_vref_without_an_operating_point(tmp_path):
+    print("a sigma seed's supply of 0.7 V and Vref of 0.518 V come from the sources' values")
+    from benches.model import tables as bench
+    from benches.offset import run as offset_bench
+    from measure import spice
+    log = spice.run(SOURCES_DECK.format(sources=bench.SOURCES.format(suffix="_s4")), tmp_path, "sources")
+    assert offset_bench.reference_level(log) == pytest.approx(0.518, abs=1e-9)
+    assert "supply 0.7\n" in log
+
+
+def test_sources_of_another_seed_fail(tmp_path):
+    print("the sources named for seed 5 are not in seed 4's deck, so the run fails, and an empty Vref fails")
+    from benches.model import tables as bench
+    from benches.offset import run as offset_bench
+    from measure import spice
+    with pytest.raises(spice.SimulationError, match="Error"):
+        spice.run(SOURCES_DECK.format(sources=bench.SOURCES.format(suffix="_s5")), tmp_path, "sources")
+    with pytest.raises(spice.SimulationError, match="no Vref level"):
+        offset_bench.reference_level("vref \nsupply \n")
+    with pytest.raises(spice.SimulationError, match="no Vref level"):
+        offset_bench.reference_level("vref x\n")
+
+
+def test_sigma_deck_runs_no_operating_point_of_its_own_and_the_trim_walk_does(monkeypatch):
+    print("the sigma deck reads its levels from the sources, the trim walk still starts with an op")
+    from benches.model import tables as bench
+    monkeypatch.setattr(bench, "seed_circuit", lambda netlist, seed, suffix="": "")
+    monkeypatch.setattr(bench.spice, "header", lambda: "")
+    control = bench.sigma_deck("", 3, 0.7).split(".control\n", 1)[1]
+    assert control.startswith("let supply = @vdd_s3[dc]\nlet reference = @vref_s3[dc]\n")
+    assert "\nop\n" not in control
+    control = bench.trim_deck("", 0.7, (0.34, 0.7)).split(".control\n", 1)[1]
+    assert control.startswith("op\nlet supply_op = v(vdd)\n")
+
+
 # ZQ comparator offset
 
 def zq_run(off, on, delay=100e-12, step=5e-12):

@@ -323,6 +323,12 @@ PRELUDE = ("op\nlet supply_op = v(vdd{suffix})\nlet reference_op = v(vref_src{su
            "set levels = ( \"$&supply_op\" \"$&reference_op\" )\ndestroy all\nsetplot const\n"
            "let supply = $levels[1]\nlet reference = $levels[2]\necho \"vref $&reference\"\n")
 
+# The sigma decks read the supply and Vref from their sources, because an operating point only for them took
+# 163 of a seed's 3,001 Newton iterations, and every sigma decision came out the same at tt without it. The
+# trim walk keeps its operating point: without it the later operating points differed in their last digits, and
+# the thresholds of codes -5 to -15 and +8 to +15 moved by up to 2.3 mV at tt.
+SOURCES = "let supply = @vdd{suffix}[dc]\nlet reference = @vref{suffix}[dc]\necho \"vref $&reference\"\n"
+
 
 # The direct Newton attempt at the operating point fails on every sigma transient, so it is skipped there.
 # Dynamic gmin stepping still finds the operating point, and the sigma offsets came out the same at tt.
@@ -575,7 +581,7 @@ def sigma_deck(netlist, seed, vdd):
     and ff. At ss four of the sixteen offsets moved by one bisection step.
     """
     suffix = f"_s{seed}"
-    text = [PRELUDE.format(suffix=suffix), early_end(vdd, suffix)]
+    text = [SOURCES.format(suffix=suffix), early_end(vdd, suffix)]
     for slicer in offset_bench.SLICERS:
         text.append(f"let low_{slicer}{suffix} = reference - {SIGMA_WINDOW}\n"
                     f"let high_{slicer}{suffix} = reference + {SIGMA_WINDOW}\n")

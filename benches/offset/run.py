@@ -348,7 +348,10 @@ def netlist_copy(netlist, cell, copy):
 def reference_level(log):
     for line in log.splitlines():
         if line.startswith("vref "):
-            return float(line.split()[1])
+            try:
+                return float(line.split()[1])
+            except (IndexError, ValueError):
+                raise spice.SimulationError(f"the log gives no Vref level in {line.strip()!r}") from None
     raise spice.SimulationError("the log does not give the Vref level")
 
 
