@@ -1372,3 +1372,26 @@ Lane timed out at tt and ff in a loaded CI run
    Run by hand at tt and ff on commit 728c4ee, two lanes side by side, the read direction met its rows
    (0 errors in 264 bits, eyes 221.5 mV by 0.883 UI and 240.0 mV by 0.898 UI) in 17.4 and 20.1
    minutes, 3.53 and 4.07 CPU s a bit, against 2.92 and 3.30 on the earlier leaves.
+
+Trim walk moved by an operating point taken out
+   The trim deck begins with an operating point that only reads the supply and Vref. A copy that read
+   both from their sources instead was run by hand at tt beside the deck of run build/me/lane_tt on
+   main (leaves of commit 728c4ee). Both made the same decisions up to the second step of code +1,
+   where that step's operating point differed in its last digits (Vref's branch current -1.08 against
+   -1.60 pA) and the even slicer's outputs settled 25 ps later. From there the thresholds of codes -5
+   to -15 and +8 to +15 moved by up to 2.3 mV, beyond the 0.5 mV of the last bisection step. Why an
+   earlier analysis changes a later operating point was not probed. A 3 ps step cap moved the
+   thresholds by up to 3.9 mV and Gear integration by up to 3.7 mV, while codes -3 to +1 kept theirs
+   in all three runs. The trim deck keeps its operating point, its 2 ps cap and trapezoidal
+   integration. The sigma decks read the supply and Vref from the sources (commit 23ad509), and every
+   sigma decision came out the same at tt and ss (runs build/ctrim/model_tt and build/ctrim/model_ss),
+   although at ss some read levels differed in their last digits.
+
+ZQ trip run at a longer step cap
+   The ZQ trip deck with a 10 ps step cap instead of 5 ps stopped at 22.5 ns on "Timestep too small
+   ... trouble with node sense", and with 20 or 50 ps at the first strobe, also with Gear integration
+   (by hand at tt). The tables' ZQ run keeps the 5 ps cap and covers half the bench's ramp instead, 40
+   strobes from 5 mV below to 3 mV above VDDQ/2 (commit 19ce949). By hand at tt it took 11.2 against
+   23.0 CPU s. The trips came out at +1.031 against +1.069 mV at tt and +1.222 against +1.261 mV at ss
+   (runs build/ctrim/model_tt and build/ctrim/model_ss), and at +0.647 against +0.680 mV at ff by hand,
+   each within a fifth of a strobe, and zq_offset stayed 0.

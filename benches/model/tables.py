@@ -117,7 +117,7 @@ JITTER_S = 1e-12
 ZQ_RESISTOR = 240.0
 
 # ZQ comparator ramp about VDDQ/2, half as long as the ZQ bench's. On a rising ramp the filtered input lags the
-# pin by about 1 mV, so the trips lay 0.7 to 1.3 mV above VDDQ/2 at tt, ss and ff. A trip must come at least
+# pin by about 1 mV, so the trips lay 0.6 to 1.3 mV above VDDQ/2 at tt, ss and ff. A trip must come at least
 # 20 strobes (four filter time constants) after the ramp's start, where the lag has settled within 2 %.
 ZQ_RAMP = (-5e-3, 3e-3)
 ZQ_SETTLE = 20 * zq_bench.RAMP_STEP
