@@ -1000,8 +1000,8 @@ def sweep_vernier(simulate, read_run, placements, log=print):
 # Tables
 
 def zq_figures(folder, vdd):
-    """zq_resistor and zq_offset from the ZQ comparator's trip points on a ramp of the ZQ bench's slope, and the
-    CPU s of the run.
+    """zq_resistor and zq_offset from the ZQ comparator's trip points on the ZQ bench's deck with a shorter ramp of
+    about the same slope (0.2 mV a strobe), and the CPU s of the run.
 
     The comparator filters its sense input over about 5 ns, so a steeper ramp would leave the filtered level
     behind the ramp's end. A trip closer to the ramp's start than ZQ_SETTLE, or outside the ramp, fails.

@@ -70,7 +70,7 @@ vmid mid 0 0
 def trip_deck(start=-RAMP_SPAN, end=RAMP_SPAN):
     """Two comparators, swap off and swap on, strobed at 1 GHz on one slow ramp through the pin's resistance.
 
-    The ramp runs from START to END about VDDQ/2 at RAMP_STEP a strobe.
+    The ramp runs from START to END about VDDQ/2 over one period more than its strobes, about RAMP_STEP a strobe.
     """
     strobes = round((end - start) / RAMP_STEP)
     if strobes < 2:
