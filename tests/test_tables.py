@@ -1010,40 +1010,6 @@ def test_sweep_launches_garbled_or_colliding_fail():
             bench.sweep_launches(broken)
 
 
-def dq_wave(tmp_path, launches, stop=2e-9):
-    """The vernier's DQ source alone in ngspice, sampled every picosecond."""
-    from benches.model import tables as bench
-    from measure import spice
-    deck = "\n".join(["* dq source", bench.dq_source(launches), "Rdq dq_data 0 1k", f".tran 1p {stop:g}",
-                      ".control", "run", "wrdata dq.dat v(dq_data)", ".endc", ".end"])
-    spice.run(deck, tmp_path, "dq")
-    time, waves = spice.read_wrdata(tmp_path / "dq.dat", ["dq"])
-    return time, waves["dq"]
-
-
-def test_dq_source_of_known_launches(tmp_path):
-    print("launches at 300, 425 and 600 ps give a rise, a fall and a rise of 42 ps centred on each, and the last "
-          "level holds to the end of the run")
-    from benches.model import tables as bench
-    from measure import delay
-    launches = [300 * PS, 425 * PS, 600 * PS]
-    time, dq = dq_wave(tmp_path, launches)
-    assert delay.crossings(time, dq, 0.5, True) / PS == pytest.approx([300, 600], abs=0.01)
-    assert delay.crossings(time, dq, 0.5, False) / PS == pytest.approx([425], abs=0.01)
-    assert delay.crossings(time, dq, 0.1, True) / PS == pytest.approx([300 - 16.8, 600 - 16.8], abs=0.01)
-    assert np.interp(300 * PS + bench.DATA_EDGE / 2 + 5 * PS, time, dq) == pytest.approx(1.0, abs=1e-6)
-    assert dq[time < 250 * PS] == pytest.approx(np.zeros(np.count_nonzero(time < 250 * PS)), abs=1e-9)
-    assert dq[time > 700 * PS] == pytest.approx(np.ones(np.count_nonzero(time > 700 * PS)), abs=1e-9)
-
-
-def test_dq_source_that_overlaps_fails():
-    print("launches closer than an edge, out of order, before the run or none at all must fail")
-    from benches.model import tables as bench
-    for broken in ([300 * PS, 330 * PS], [425 * PS, 300 * PS], [10 * PS, 300 * PS], []):
-        with pytest.raises(bench.TablesError):
-            bench.dq_source(broken)
-
-
 def test_vernier_placements_from_the_toggling_pad():
     print("a triangle toggle 745 ps late gives a DQ flight of 807.5 ps for either edge, and a slicer 6 mV above its "
           "middle at 2.88 mV/ps meets its rising edge 2.08 ps later and its falling edge 2.08 ps sooner")

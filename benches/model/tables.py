@@ -830,10 +830,11 @@ def vernier_deck(setup, codes, vref_level, launches, trims, stop, name="vernier"
               f"{read.RESET_RELEASE + 10e-12:.6g} 0)", "Rrst s_rst rst 200"]
 
     # Send the sliding DQ with quiet aggressors
-    # The DQ is a behavioural source, so its corners set no breakpoints. As breakpoints they slid against the
-    # strobe's and cut the step near the clock edges at a new phase each period: in a copy of the tt deck the
-    # swept clock edges spread over 1.4 ps instead of 0.5 ps, with 16 % more time points.
-    lines.append(dq_source(launches))
+    points, level = [(0.0, 0)], 0
+    for at in launches:
+        points += [(at - DATA_EDGE / 2, level), (at + DATA_EDGE / 2, 1 - level)]
+        level = 1 - level
+    lines.append("Vdq dq_data 0 PWL(" + " ".join(f"{at:.6g} {value}" for at, value in points) + ")")
     lines.append("Xdram dq_data dq_dram vdd_dram dram_dq")
     for index in (1, 2):
         lines += [f"Vagg{index} agg{index}_data 0 0", f"Xagg{index} agg{index}_data agg{index}_dram vdd_dram dram_dq",
@@ -859,20 +860,6 @@ def vernier_deck(setup, codes, vref_level, launches, trims, stop, name="vernier"
     lines += [f".tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g} uic", ".control", "save " + " ".join(record), "run",
               f"wrdata {name}.dat " + " ".join(record), ".endc"]
     return "\n".join(lines) + "\n.end\n"
-
-
-def dq_source(launches):
-    """The vernier's DQ at the DRAM source: low, then one linear DATA_EDGE edge centred on each launch."""
-    if len(launches) == 0 or np.any(np.diff(launches) < DATA_EDGE) or launches[0] < DATA_EDGE / 2:
-        raise TablesError("the DQ launches overlap or start before the run")
-    points, level = [(0.0, 0)], 0
-    for at in launches:
-        points += [(at - DATA_EDGE / 2, level), (at + DATA_EDGE / 2, 1 - level)]
-        level = 1 - level
-
-    # Hold the last level, because a behavioural pwl() carries its last slope on past its last point
-    points.append((points[-1][0] + 1e-6, level))
-    return "Bdq dq_data 0 V = pwl(time, " + ", ".join(f"{at:.6g}, {value}" for at, value in points) + ")"
 
 
 VERNIER_COLUMNS = ["pad", "vref", "dqs_t", "dqs_c", "clk_even", "clk_odd", "d_even", "d_odd"]
