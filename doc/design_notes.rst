@@ -1372,3 +1372,60 @@ Lane timed out at tt and ff in a loaded CI run
    Run by hand at tt and ff on commit 728c4ee, two lanes side by side, the read direction met its rows
    (0 errors in 264 bits, eyes 221.5 mV by 0.883 UI and 240.0 mV by 0.898 UI) in 17.4 and 20.1
    minutes, 3.53 and 4.07 CPU s a bit, against 2.92 and 3.30 on the earlier leaves.
+
+Delay run and vernier still costly (open)
+   The delay run and the vernier took 110.0 and 142.4 CPU s at tt in the ``lane`` run on commit
+   728c4ee, which shared the cores with other runs (run build/me/lane_tt on main), and 81.4 and
+   93.4 CPU s when the same decks were run again by hand at a lower load. The delay run spends 53
+   periods on its 14 measured edges at tt, most of them to let the measured edges leave the line
+   before the next code. The vernier spends 2.5 of its 5.3 ns before its first swept clock edge, on
+   the power-up, the strobe's flight, the line and the first four strobe edges. Every corner of a PWL
+   source is a breakpoint, after which ngspice cuts the step to a tenth of the one before, so the
+   strobe's corners, and in the vernier the DQ's, add many time points.
+
+   The levers below were tried at tt on copies of the decks run by hand, the fifth also in the
+   ``model`` bench at tt, ss and ff and in the ``lane`` bench at tt (commit be71f22, ``SPICE_POOL=1
+   signoff sim signoff/bocca_dq.toml model --corner ...`` and ``... lane --corner tt``, runs
+   build/csample/model_tt, model_ss, model_ff and lane_tt), against the runs on main named above and build/me/lane_ss, lane_ff and
+   model_ss. None was kept, because each moved a figure by more than 1 ps. Note that a vernier flip
+   is read halfway between a caught and a missed edge 2 ps apart, so any change of the time steps can
+   move a sampling instant by up to about 2 ps when a swept edge lies near the flip.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Lever
+        - Result
+      * - Strobe from a behavioural source, which sets no breakpoints (delay run, first 5 ns)
+        - 16 % fewer time points, but the clock edges moved by -0.1 to +2.0 ps edge by edge
+      * - Gear integration (delay run, first 5 ns)
+        - 19 % more time points, and the clock edges came 1.5 to 4.2 ps later (the pad edges 0.3 to
+          0.6 ps)
+      * - Eight clock-load stand-ins as one at m = 8 (delay run)
+        - Delays within 0.25 ps, but at ff the same change failed before (see "Merged clock load in
+          the delay run")
+      * - Decoded fine code from the bench through 1 kohm instead of ``dqs_decode`` (vernier)
+        - 8 % fewer MOSFETs, but the byte clock came 1.7 ps earlier
+      * - DQ from a behavioural source (vernier)
+        - 14 % fewer time points and 10 % fewer Newton iterations (101.8 against 116.7 CPU s, the
+          two decks side by side), but the sample tables moved by up to 2.15 ps
+      * - Sweep from the fourth strobe edge, with the DQ from a behavioural source (vernier)
+        - The even slicer's sampling instant moved by 1.75 ps
+
+   The DQ's corners slide by 2 ps a period against the strobe's, so they cut the step near the byte
+   clock's edges at another phase in every period. With the DQ from a behavioural source the eleven
+   swept clock edges of the tt vernier spread over 0.5 ps instead of 1.3 ps (clk_even) and 1.4 ps
+   (clk_odd), which is the scatter of the swept offsets seen in "Two neighbouring vernier samples
+   mixed". The byte clock came out 0.8 to 0.9 ps later at tt, 0.4 to 0.5 ps at ss and 0.4 to 0.9 ps
+   at ff, and the sample tables moved by -0.39 and -0.15 ps at tt, +2.15 and -0.02 ps at ss and
+   +0.06 and +1.54 ps at ff (even and odd slicer). At ss the even slicer missed an edge 0.43 ps
+   before its clock edge on main and caught one 0.78 ps before it in the trial, so both put its flip
+   within the same 0.35 ps, and they read it 1.6 ps apart. The model then trained
+   byte 0's DQS at 0/38 instead of 0/39 at ss, where drift_held, open, came out at 85,237 errors
+   instead of 35,762. The other rows of the ``model`` bench were met at every corner. At tt the
+   ``lane`` bench's sample_instant rows went from 0.25 to 0.68 fine steps, because the lane's read
+   deck still sends its data from PWL sources. Its clock edge stayed 184.7 ps after the bit's start
+   within a DQS period, while the model's moved from 185.2 to 186.2 ps. The vernier and the read deck
+   would have to change together. A behavioural ``pwl()`` also carries its last slope on past its
+   last point (a DQ left on a falling edge reached -17 V by the end of a trial run), so such a source
+   must end on a point that holds its last level.
