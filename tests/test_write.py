@@ -218,3 +218,33 @@ def test_word_flop_without_kit_netlist_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(write, "KIT_CDL", garbled)
     with pytest.raises(write.WriteError):
         write.word_flop()
+
+
+# Deck options
+
+def write_setup(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join(f".subckt {block} a b\n.ends {block}\n" for block in write.WRITE_BLOCKS))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    return write.Setup(tmp_path)
+
+
+def test_deck_passes_source_corners_at_the_step_cap(tmp_path, monkeypatch):
+    print("the write deck drops breakpoints within one step and integrates with Gear")
+    lines = write_setup(tmp_path, monkeypatch).header("write")
+    options = [line.split()[1:] for line in lines if line.startswith(".options")]
+    assert ["method=gear"] in options
+    assert [f"minbreak={write.MAX_STEP:.3g}", "trtol=10"] in options
+    assert write.MAX_STEP == pytest.approx(5e-12)
+
+
+def test_deck_without_a_leaf_fails(tmp_path, monkeypatch):
+    print("a netlist without ser_8to1 fails")
+    write_setup(tmp_path, monkeypatch)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(cells.read_text().replace(".subckt ser_8to1", ".subckt ser_4to1"))
+    with pytest.raises(write.WriteError):
+        write.Setup(tmp_path)

@@ -39,9 +39,11 @@ WORDS = SETTLE_WORDS + COMPARED_WORDS + 2
 PHASES = 125
 POWER_RAMP = 200e-12
 
-# Hold the time step to 5 ps, which took the fewest Newton iterations at tt (2.5 and 10 ps took more).
+# Hold the time step to 5 ps, which took the fewest Newton iterations at tt (2.5 and 10 ps took more, as did 7.5 ps
+# once the step passes the sources' corners).
 # WRITE_STEP sets another cap by hand.
 MAX_STEP = float(os.environ.get("WRITE_STEP", "5e-12"))
+TRUNCATION_TOLERANCE = 10
 
 # Clock loads of the other 15 serialisers: their pins and the 120 fF spine, as the clocks testbench loads them
 SERIALISERS = 16
@@ -225,6 +227,11 @@ class Setup:
         # Integrate with Gear. At ff on the calibrated codes 53/53 the trapezoidal rule stopped on a time step too
         # small in the VDDQ source's branch 3.26 ns in; Gear ran through with as many time points.
         lines.append(".options method=gear")
+
+        # Let the step pass the sources' corners, and raise trtol from 7 to 10. With minbreak at the step cap ngspice
+        # drops a breakpoint that lies within one step, so the clock and data edges no longer cut the next step to a
+        # tenth.
+        lines.append(f".options minbreak={MAX_STEP:.3g} trtol={TRUNCATION_TOLERANCE:g}")
         lines += [f'.include "{path}"' for path in self.includes]
         return lines
 
