@@ -163,6 +163,65 @@ def test_comparator_log_failures():
         zq.comparator_errors(trips, ["pu1"], VDD)
 
 
+SUPPLY_DECK = """* supply read from its source
+.param vdd=0.7
+{source} vdd 0 {{vdd}}
+R1 vdd 0 1k
+.control
+{supply}
+op
+.endc
+.end
+"""
+
+
+def test_comparator_supply_comes_from_its_source(tmp_path):
+    print("the comparator deck reads 0.7 V from Vdd before any analysis, and a deck without Vdd fails")
+    log = spice.run(SUPPLY_DECK.format(source="Vdd", supply="\n".join(zq.SUPPLY)), tmp_path, "supply")
+    assert "supply 0.7\n" in log
+    with pytest.raises(spice.SimulationError):
+        spice.run(SUPPLY_DECK.format(source="Vsupply", supply="\n".join(zq.SUPPLY)), tmp_path, "other")
+
+
+def picoseconds(text):
+    assert text.endswith("p")
+    return float(text[:-1])
+
+
+def test_comparator_deck_strobes_after_its_operating_point_only(monkeypatch):
+    print("each step runs one operating point and reads the decision 250 ps after the strobe starts")
+    monkeypatch.setattr(spice, "header", lambda: "")
+    netlist = (".subckt zq_comp inp clk swap out vdd vss\nNM1 out inp vss vss nmos_lvt l=20n nfin=2\n"
+               "NM2 out clk vss vss nmos_lvt l=20n nfin=2\n.ends zq_comp\n")
+    deck = zq.comparator_deck(netlist, [1])
+    body, control = deck.split(".control\n")
+    assert body.rstrip().endswith(copies.SOURCE_STEPPING)
+    assert control.startswith("\n".join(zq.SUPPLY) + "\n")
+    assert "\nop\n" not in control and control.count("  tran ") == 1
+    assert f"pulse(0 {{vdd}} {zq.STROBE_AT} " in body
+    assert picoseconds(zq.DECIDED_AT) - picoseconds(zq.STROBE_AT) == 250
+    assert picoseconds(zq.STROBE_AT) > 0 and picoseconds(zq.STOP) > picoseconds(zq.DECIDED_AT)
+
+
+def test_static_decks_go_straight_to_source_stepping(monkeypatch):
+    print("the code table and the legs deck each set source stepping once, ahead of the control")
+    monkeypatch.setattr(spice, "header", lambda: "")
+    deck = zq.code_table_deck()
+    assert deck.count(copies.SOURCE_STEPPING) == 1
+    assert deck.index(copies.SOURCE_STEPPING) < deck.index(".control")
+    monkeypatch.setattr(zq, "code_deck", lambda: "* no control\nR1 a 0 1k\n")
+    with pytest.raises(copies.MismatchError):
+        zq.code_table_deck()
+    monkeypatch.setattr(zq, "code_deck", lambda: ".control\nop\n.endc\n.control\nop\n.endc\n")
+    with pytest.raises(copies.MismatchError):
+        zq.code_table_deck()
+    legs = zq.legs_deck(LEG.replace(".subckt leg ", ".subckt pu_leg ").replace(".ends leg", ".ends pu_leg")
+                        + LEG.replace(".subckt leg ", ".subckt pd_leg ").replace(".ends leg", ".ends pd_leg"),
+                        [1], 65, 64)
+    assert legs.count(copies.SOURCE_STEPPING) == 1
+    assert legs.index(copies.SOURCE_STEPPING) < legs.index(".control\nop\n")
+
+
 # ZQ legs
 
 def legs_log(seeds, per_leg):

@@ -116,7 +116,7 @@ def deck(netlist, pairs, corner, record):
             f"Cload_even{seed} clk_even{seed} 0 {LOAD}", f"Cload_odd{seed} clk_odd{seed} 0 {LOAD}",
         ]
         saved += [f"v(clk_t{seed})", f"v(clk_c{seed})", f"v(clk_even{seed})", f"v(clk_odd{seed})"]
-    lines += [f".tran {STEP} {stop:.6e} 0 {STEP} uic", ".control", "save " + " ".join(saved), "run",
+    lines += [".options klu", f".tran {STEP} {stop:.6e} 0 {STEP} uic", ".control", "save " + " ".join(saved), "run",
               f"wrdata {record} " + " ".join(saved), ".endc"]
     return "\n".join(parts) + "\n" + "\n".join(lines) + "\n"
 

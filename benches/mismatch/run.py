@@ -6,7 +6,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from benches.legs.run import CODE_COLUMNS, CODE_FILE, code_deck
+from benches.legs.run import CODE_COLUMNS, CODE_FILE
 from benches.mismatch import copies, lines, vref, zq
 from benches.model.tables import timed_run
 from measure import delay, impedance, offset, spice, tables
@@ -33,7 +33,7 @@ def comparator_part(netlist, folder, vdd, corner):
 
 def legs_part(netlist, folder, vdd, corner):
     (folder / CODE_FILE).unlink(missing_ok=True)
-    _, table_cpu = timed_run(code_deck(), folder, "leg_table")
+    _, table_cpu = timed_run(zq.code_table_deck(), folder, "leg_table")
     _, rows = spice.read_wrdata(folder / CODE_FILE, list(CODE_COLUMNS))
     codes = zq.nominal_codes(rows)
     log, cpu = timed_run(zq.legs_deck(netlist, SEEDS, *codes), folder, "zq_legs")

@@ -44,7 +44,7 @@ def deck(netlist, seeds):
     lines += [f"Xvref_{name} {code} vref_{name} pads vdd vddq vdd_load 0 vref_{name}" for name in names]
 
     # Offsets at the operating point
-    lines += [".control", "op"]
+    lines += [copies.SOURCE_STEPPING, ".control", "op"]
     lines += [f"let offset_{name} = v(vref_{name}) - v(xvref_{name}.vdac)" for name in names]
     lines += [f"print offset_{name}" for name in names]
     lines.append(".endc")

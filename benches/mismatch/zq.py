@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from benches.legs.run import code_nets, code_sources
+from benches.legs.run import code_deck, code_nets, code_sources
 from benches.mismatch import copies
 from measure import impedance, mismatch, offset, spice
 
@@ -12,10 +12,12 @@ SIDES = ("pu", "pd")
 SWAPS = ("off", "on")
 TARGET = 240.0
 
-# Each step decides once from a settled operating point, as the logic strobes a settled comparator
+# Each step decides once from a settled operating point, as the logic strobes a settled comparator. The strobe
+# comes 20 ps into each run, because the operating point has already settled the pin, and the decision is read
+# 250 ps after it.
 WINDOW = 0.040
 STEPS = 10
-STROBE_AT, DECIDED_AT, STOP = "100p", "350p", "360p"
+STROBE_AT, DECIDED_AT, STOP = "20p", "270p", "280p"
 # Against 2 ps steps, 5 ps steps moved trip points by up to 0.23 mV and 3 ps steps by up to 0.08 mV. A reltol
 # of 1e-5 made 5 ps steps as good at tt but stalled the operating point at ff.
 STEP = "3p"
@@ -25,6 +27,9 @@ PIN_OHM = 120
 # A threshold shift on the inp device moves the two trip points apart by twice the shift and leaves their mean
 PROBE_SHIFT = 0.005
 PROBE_TOLERANCE = 0.2
+
+# The supply, read from its source rather than from an operating point of its own
+SUPPLY = ["let supply = @vdd[dc]", "let half = supply/2", 'echo "supply $&supply"']
 
 TRIP = re.compile(r"^trip\s+(\S+)\s+(off|on)\s+(\S+)\s+(\S+)\s*$")
 
@@ -52,10 +57,7 @@ def comparator_deck(netlist, seeds):
                   f"X{tag} sense_{tag} clk_{tag} swap_{swap} out_{tag} vdd 0 zq_comp_{name}",
                   f"Cout_{tag} out_{tag} 0 {{1f*cscale}}"]
 
-    # Newton from the initial guess failed on the latches at every step, so gmin stepping starts at once
-    control = [".options noopiter", ".control", "op", "let supply_op = v(vdd)",
-               'set levels = ( "$&supply_op" )', "destroy all", "setplot const", "let supply = $levels[1]",
-               "let half = supply/2", 'echo "supply $&supply"']
+    control = [copies.SOURCE_STEPPING, ".control"] + SUPPLY
 
     # Bisect every input at once, keeping the bounds in the const plot as each transient opens its own
     for name, swap in instances:
@@ -161,6 +163,14 @@ def nominal_codes(rows):
     return impedance.nearest_code(pu_table, TARGET), impedance.nearest_code(pd_table, TARGET)
 
 
+def code_table_deck():
+    """The legs bench's code table, each operating point found by source stepping."""
+    deck = code_deck()
+    if deck.count(".control\n") != 1:
+        raise copies.MismatchError("the code table deck has no single control block")
+    return deck.replace(".control\n", f"{copies.SOURCE_STEPPING}\n.control\n")
+
+
 def leg_tags(seeds):
     return [f"s{seed}" for seed in seeds] + ["nominal"]
 
@@ -183,7 +193,7 @@ def legs_deck(netlist, seeds, pu_code, pd_code):
             codes = code_nets("cu" if cell == "pu_leg" else "cd")
             lines += [f"X{copy}_{tag} on {codes} pad_{copy}_{tag} vddq 0 {cell}_{copy}_{tag}",
                       f"Vpad_{copy}_{tag} pad_{copy}_{tag} 0 {{vdd/2}}"]
-    lines += [".control", "op"] + [f"let i_{name} = i(Vpad_{name})" for name in names]
+    lines += [copies.SOURCE_STEPPING, ".control", "op"] + [f"let i_{name} = i(Vpad_{name})" for name in names]
     lines += [f"print i_{name}" for name in names] + [".endc"]
     return "\n".join(parts) + "\n" + "\n".join(lines) + "\n"
 
