@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from benches.clock_load import run as bench
@@ -36,3 +38,16 @@ def test_garbled_count_fails(value):
     print(f"dqs={value} is not a count of DQs")
     with pytest.raises(bench.ClockLoadError):
         bench.stood_for(f"xload clk_even clk_odd rclk vdd vss dq_clock_load dqs={value}")
+
+
+def test_every_source_is_up_before_reset_and_dqs_start(monkeypatch):
+    print("supplies, statics, Vref and pad reach their levels at the bench's ramp, before reset release and DQS")
+    monkeypatch.setattr(bench.spice, "header", lambda: "")
+    ports = ["dqs_t", "dqs_c", "odt_on", "rst", "clk_even", "clk_odd", "rclk", "vdd", "vddq", "vss"]
+    deck = bench.deck("A", ("dqs_path_bare", "bare.spice"), ports, ["pad", "vref", "vdd", "vss"], 1, "tt", 1e-9, [])
+    ramps = re.findall(r"(?im)^v(\S+) \S+ 0 pwl\(0 0 (\S+) ", deck)
+    assert {"vdd", "vddq", "vref", "pad", "s_odt_on", "dqs_c", "rst"} <= {name.lower() for name, _ in ramps}
+    assert {float(end) for _, end in ramps} == {bench.POWER_UP}
+    assert bench.POWER_UP < bench.RESET_RELEASE - 10e-12 and bench.POWER_UP < bench.DQS_START - bench.DQS_EDGE / 2
+    first = re.search(r"(?im)^vdqs_t \S+ 0 pwl\(0 0 \S+ 0 (\S+) ", deck)
+    assert float(first.group(1)) == pytest.approx(bench.DQS_START - bench.DQS_EDGE / 2)

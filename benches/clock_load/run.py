@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.lane.common import POWER_UP, powered, statics
+from benches.lane.common import powered, statics
 from measure import delay, spice
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -19,9 +19,10 @@ STEP = 2e-12
 DQS_PER_BYTE = 8
 
 # Supplies and static levels ramp up from 0 V over POWER_UP, because the kit flops have no usable
-# operating point
-RESET_RELEASE = 0.55e-9
-DQS_START = 0.55e-9
+# operating point. The ramp is shorter than the lane's, because nothing is measured before DQS starts.
+POWER_UP = 0.2e-9
+RESET_RELEASE = 0.25e-9
+DQS_START = 0.25e-9
 SETTLE_PERIODS = 3
 MEASURED_PERIODS = 3
 TAIL = 50e-12
@@ -123,14 +124,14 @@ def deck(case, path_name, path_ports, receiver_ports, real, corner, stop, record
     lines.append(f'.include "{path_name[1]}"')
 
     # Supplies
-    lines += [f"Vvdd vdd 0 {powered('{vdd}')}", f"Vvddq vddq 0 {powered('{vdd}')}"]
+    lines += [f"Vvdd vdd 0 {powered('{vdd}', POWER_UP)}", f"Vvddq vddq 0 {powered('{vdd}', POWER_UP)}"]
 
     # Static codes, reset released before DQS starts
     levels = {"odt_on": 1}
     levels.update({f"pu_code{k}": ODT_CODE[corner] >> k & 1 for k in range(7)})
     levels.update({f"coarse{k}": COARSE >> k & 1 for k in range(2)})
     levels.update({f"fine{k}": FINE >> k & 1 for k in range(7)})
-    lines += statics(levels)
+    lines += statics(levels, POWER_UP)
     lines += [f"Vrst s_rst 0 PWL(0 0 {POWER_UP:.6g} {{vdd}} {RESET_RELEASE - 10e-12:.6g} {{vdd}} "
               f"{RESET_RELEASE + 10e-12:.6g} 0)", "Rrst s_rst rst 200"]
 
@@ -145,8 +146,8 @@ def deck(case, path_name, path_ports, receiver_ports, real, corner, stop, record
     lines.append(f"Xdqs {' '.join(bench_net(port, nets) for port in path_ports)} {path_name[0]}")
 
     # Static pad and Vref shared by the real DQs
-    lines += [f"Vvref s_vref 0 {powered('{0.74*vdd}')}", "Rvref s_vref vref 100",
-              f"Vpad s_pad 0 {powered(f'{{0.74*vdd+{PAD_ABOVE_VREF}}}')}", "Rpad s_pad pad 40"]
+    lines += [f"Vvref s_vref 0 {powered('{0.74*vdd}', POWER_UP)}", "Rvref s_vref vref 100",
+              f"Vpad s_pad 0 {powered(f'{{0.74*vdd+{PAD_ABOVE_VREF}}}', POWER_UP)}", "Rpad s_pad pad 40"]
 
     # Real DQs, the first through probes on its clock pins
     for clock in PROBES:

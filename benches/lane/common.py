@@ -31,16 +31,16 @@ def bench_files(error):
     return files
 
 
-def powered(value):
+def powered(value, ramp=POWER_UP):
     """A supply or static level that ramps up from 0 V after t = 0."""
-    return f"PWL(0 0 {POWER_UP:.6g} {value})"
+    return f"PWL(0 0 {ramp:.6g} {value})"
 
 
-def statics(levels):
+def statics(levels, ramp=POWER_UP):
     """Static control nets, each driven through 1 kohm."""
     lines = []
     for net, level in levels.items():
-        lines.append(f"Vs_{net} s_{net} 0 {powered('{vdd}') if level else 0}")
+        lines.append(f"Vs_{net} s_{net} 0 {powered('{vdd}', ramp) if level else 0}")
         lines.append(f"Rs_{net} s_{net} {net} 1k")
     return lines
 
