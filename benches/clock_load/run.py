@@ -15,6 +15,8 @@ ROOT = Path(__file__).resolve().parents[2]
 PERIOD = 250e-12
 DQS_EDGE = 40e-12
 DRIVER_OHMS = 34
+# At tt a 3 ps cap moved edge_error_ps from 0.200 to 0.138 ps and edge_ps from 14.96 to 15.14 ps, and Gear
+# integration took more iterations than the trapezoidal rule
 STEP = 2e-12
 DQS_PER_BYTE = 8
 

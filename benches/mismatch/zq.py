@@ -13,8 +13,9 @@ SWAPS = ("off", "on")
 TARGET = 240.0
 
 # Each step decides once from a settled operating point, as the logic strobes a settled comparator. The strobe
-# comes 20 ps into each run, because the operating point has already settled the pin, and the decision is read
-# 250 ps after it.
+# comes 20 ps into each run, because the operating point has already settled the pin. The decision is still read
+# 250 ps after the strobe. At tt the slowest output (the nominal comparator at its first step) was 30 % of the
+# supply away from mid-rail 112 ps after it.
 WINDOW = 0.040
 STEPS = 10
 STROBE_AT, DECIDED_AT, STOP = "20p", "270p", "280p"
