@@ -1395,3 +1395,12 @@ ZQ trip run at a longer step cap
    23.0 CPU s. The trips came out at +1.031 against +1.069 mV at tt and +1.222 against +1.261 mV at ss
    (runs build/ctrim/model_tt and build/ctrim/model_ss), and at +0.647 against +0.680 mV at ff by hand,
    each within a fifth of a strobe, and zq_offset stayed 0.
+
+Legs deck's source stepping failed at ff
+   The ``mismatch`` bench finds its operating points by source stepping with KLU (commit 13913f5). On
+   the replica and driver legs deck at ff, source stepping failed and ngspice fell back to a transient
+   operating point, which took 1,416 iterations and 51 CPU s (run build/csmall/mismatch_ff_after). Its
+   leg currents lay within 0.003 % of those of dynamic gmin stepping, which took 213 iterations and
+   7 CPU s on the same deck by hand. Why source stepping fails there was not probed. The legs deck now
+   keeps dynamic gmin stepping with KLU, and the Vref buffer, ZQ comparator and code table decks,
+   which solved at tt, ss and ff, keep source stepping.

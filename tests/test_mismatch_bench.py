@@ -204,7 +204,7 @@ def test_comparator_deck_strobes_after_its_operating_point_only(monkeypatch):
 
 
 def test_static_decks_go_straight_to_source_stepping(monkeypatch):
-    print("the code table and the legs deck each set source stepping once, ahead of the control")
+    print("the code table sets source stepping once, and the legs deck gmin stepping, ahead of the control")
     monkeypatch.setattr(spice, "header", lambda: "")
     deck = zq.code_table_deck()
     assert deck.count(copies.SOURCE_STEPPING) == 1
@@ -218,8 +218,8 @@ def test_static_decks_go_straight_to_source_stepping(monkeypatch):
     legs = zq.legs_deck(LEG.replace(".subckt leg ", ".subckt pu_leg ").replace(".ends leg", ".ends pu_leg")
                         + LEG.replace(".subckt leg ", ".subckt pd_leg ").replace(".ends leg", ".ends pd_leg"),
                         [1], 65, 64)
-    assert legs.count(copies.SOURCE_STEPPING) == 1
-    assert legs.index(copies.SOURCE_STEPPING) < legs.index(".control\nop\n")
+    assert copies.SOURCE_STEPPING not in legs and legs.count(copies.GMIN_STEPPING) == 1
+    assert legs.index(copies.GMIN_STEPPING) < legs.index(".control\nop\n")
 
 
 # ZQ legs

@@ -6,8 +6,10 @@ from measure import mismatch
 
 
 # The direct Newton attempt failed at every operating point of this bench, and dynamic gmin stepping took 220 to
-# 730 iterations for each. Source stepping took 60 to 140.
+# 730 iterations for each. Source stepping took 60 to 140. On the legs deck it failed at ff, where ngspice fell
+# back to a transient operating point of 1,416 iterations, so that deck keeps dynamic gmin stepping.
 SOURCE_STEPPING = ".options klu noopiter gminsteps=0"
+GMIN_STEPPING = ".options klu noopiter"
 
 
 class MismatchError(ValueError):

@@ -194,7 +194,7 @@ def legs_deck(netlist, seeds, pu_code, pd_code):
             codes = code_nets("cu" if cell == "pu_leg" else "cd")
             lines += [f"X{copy}_{tag} on {codes} pad_{copy}_{tag} vddq 0 {cell}_{copy}_{tag}",
                       f"Vpad_{copy}_{tag} pad_{copy}_{tag} 0 {{vdd/2}}"]
-    lines += [copies.SOURCE_STEPPING, ".control", "op"] + [f"let i_{name} = i(Vpad_{name})" for name in names]
+    lines += [copies.GMIN_STEPPING, ".control", "op"] + [f"let i_{name} = i(Vpad_{name})" for name in names]
     lines += [f"print i_{name}" for name in names] + [".endc"]
     return "\n".join(parts) + "\n" + "\n".join(lines) + "\n"
 
