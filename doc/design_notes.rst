@@ -1452,3 +1452,12 @@ Delay run and vernier still costly (open)
    would have to change together. A behavioural ``pwl()`` also carries its last slope on past its
    last point (a DQ left on a falling edge reached -17 V by the end of a trial run), so such a source
    must end on a point that holds its last level.
+
+Legs deck's source stepping failed at ff
+   The ``mismatch`` bench finds its operating points by source stepping with KLU (commit 13913f5). On
+   the replica and driver legs deck at ff, source stepping failed and ngspice fell back to a transient
+   operating point, which took 1,416 iterations and 51 CPU s (run build/csmall/mismatch_ff_after). Its
+   leg currents lay within 0.003 % of those of dynamic gmin stepping, which took 213 iterations and
+   7 CPU s on the same deck by hand. Why source stepping fails there was not probed. The legs deck now
+   keeps dynamic gmin stepping with KLU, and the Vref buffer, ZQ comparator and code table decks,
+   which solved at tt, ss and ff, keep source stepping.
