@@ -143,8 +143,10 @@ module phy_model #(parameter string TABLES = "", parameter string CASE = "") (
   int    line_number;
   int    seen [40];
 
-  // Live bit lines and the pattern runs used by the eye functions
-  bit         history [LINES][HISTORY];
+  // Live bit lines and the pattern runs used by the eye functions. A byte's line bits are kept as weights of
+  // 0.0 and 1.0, the lines of one bit side by side: the left outside line, the byte's DQs, the right one.
+  localparam int SPAN = 10;
+  real        history [2][HISTORY][SPAN];
   int         next_bit [LINES];
   logic [6:0] lfsr [LINES];
   logic [1:0] word_pattern [NDQ];
@@ -537,6 +539,16 @@ module phy_model #(parameter string TABLES = "", parameter string CASE = "") (
     return next;
   endfunction
 
+  // Byte and place across the byte of a line's history
+  function automatic int line_byte(int line);
+    return (line < NDQ) ? line / 8 : (line - NDQ) / 2;
+  endfunction
+
+  function automatic int line_place(int line);
+    if (line < NDQ) return line % 8 + 1;
+    return ((line - NDQ) % 2 == 0) ? 0 : SPAN - 1;
+  endfunction
+
   // Generate a live line up to bit J. Lines idle high before bit 0, which the all-ones history gives.
   function automatic void advance(int line, int j);
     bit next;
@@ -552,7 +564,7 @@ module phy_model #(parameter string TABLES = "", parameter string CASE = "") (
         if (word_pattern[line] == 2'd1) next = phy_pkg::MARKER[next_bit[line] % $bits(phy_pkg::MARKER)];
         else if (word_pattern[line] == 2'd2) next = word_user[line][position];
       end
-      history[line][next_bit[line] % HISTORY] = next;
+      history[line_byte(line)][next_bit[line] % HISTORY][line_place(line)] = next ? 1.0 : 0.0;
       next_bit[line]++;
     end
   endfunction
@@ -611,35 +623,63 @@ module phy_model #(parameter string TABLES = "", parameter string CASE = "") (
       end
   endfunction
 
-  // DQ n's pad at decision k of its byte, the sampling instant moved by JITTER (ps), from the live lines
-  function automatic real live_voltage(int n, int k, real jitter);
-    int b = n / 8;
-    int parity = k & 1;
-    int last = k + cached_lead[b][parity];
-    int left = left_line(n);
-    int right = right_line(n);
+  // Tap sums of byte b's DQs up to bit LAST. A tap is weighted by its bit rather than skipped, since a branch
+  // on random bits mispredicts. Each sum still adds victim, left and right tap by tap, so its value is exactly
+  // that of a sum on its own.
+  real tap_sum [8];
+  real tap_rate [8];
+
+`ifdef VERILATOR
+  // Keep the function out of line in Verilator, with the arrays by reference under their own names, because
+  // in the byte's timed process every addition is stored back to the process frame. Icarus takes no
+  // reference or array arguments.
+  /* verilator lint_off VARHIDDEN */
+  function automatic void sum_taps(const ref real history [2][HISTORY][SPAN], const ref real tap [2][2][3][MAX_TAPS],
+                                   const ref real slope [2][2][3][MAX_TAPS], output real tap_sum [8],
+                                   output real tap_rate [8], input int b, input int parity, input int count,
+                                   input int last);
+    /*verilator no_inline_task*/
+`else
+  function automatic void sum_taps(int b, int parity, int count, int last);
+`endif
     int index;
-    real sum = 0.0;
-    real rate = 0.0;
-    advance(n, last);
-    advance(left, last);
-    advance(right, last);
-    for (int m = 0; m < taps; m++) begin
+    real sum [8];
+    real rate [8];
+    for (int i = 0; i < 8; i++) begin
+      sum[i] = 0.0;
+      rate[i] = 0.0;
+    end
+    for (int m = 0; m < count; m++) begin
       index = (last - m) & (HISTORY - 1);
-      if (history[n][index]) begin
-        sum += tap[b][parity][0][m];
-        rate += slope[b][parity][0][m];
-      end
-      if (history[left][index]) begin
-        sum += tap[b][parity][1][m];
-        rate += slope[b][parity][1][m];
-      end
-      if (history[right][index]) begin
-        sum += tap[b][parity][2][m];
-        rate += slope[b][parity][2][m];
+      for (int i = 0; i < 8; i++) begin
+        sum[i] += history[b][index][i + 1] * tap[b][parity][0][m];
+        rate[i] += history[b][index][i + 1] * slope[b][parity][0][m];
+        sum[i] += history[b][index][i] * tap[b][parity][1][m];
+        rate[i] += history[b][index][i] * slope[b][parity][1][m];
+        sum[i] += history[b][index][i + 2] * tap[b][parity][2][m];
+        rate[i] += history[b][index][i + 2] * slope[b][parity][2][m];
       end
     end
-    return shaped(n, pad_low + sum + jitter * rate);
+    for (int i = 0; i < 8; i++) tap_sum[i] = sum[i];
+    for (int i = 0; i < 8; i++) tap_rate[i] = rate[i];
+  endfunction
+  /* verilator lint_on VARHIDDEN */
+
+  // Pads of byte b's DQs at decision k, the sampling instant moved by JITTER (ps), from the live lines
+  real pad_level [2][8];
+
+  function automatic void live_voltages(int b, int k, real jitter);
+    int parity = k & 1;
+    int last = k + cached_lead[b][parity];
+    for (int line = 8 * b; line < 8 * b + 8; line++) advance(line, last);
+    advance(NDQ + 2 * b, last);
+    advance(NDQ + 2 * b + 1, last);
+`ifdef VERILATOR
+    sum_taps(history, tap, slope, tap_sum, tap_rate, b, parity, taps, last);
+`else
+    sum_taps(b, parity, taps, last);
+`endif
+    for (int i = 0; i < 8; i++) pad_level[b][i] = shaped(8 * b + i, pad_low + tap_sum[i] + jitter * tap_rate[i]);
   endfunction
 
   // Slicer thresholds
@@ -685,6 +725,24 @@ module phy_model #(parameter string TABLES = "", parameter string CASE = "") (
       if (run_bits[0][j]) lowest_one = (level < lowest_one) ? level : lowest_one;
       else highest_zero = (level > highest_zero) ? level : highest_zero;
     end
+  endfunction
+
+  // Decision of a slicer at LEVEL against LIMIT with the noise of byte b. A draw of gauss() stays within 8.6
+  // sigmas, because its smallest uniform number is 2^-53, so a level more than ten sigmas and a picovolt from
+  // the limit is decided without the draw's logarithm and cosine. The stream still takes both numbers of the
+  // draw, so later draws do not change.
+  localparam real NOISE_REACH = 10.0;
+
+  function automatic bit decide(int b, real level, real limit);
+    real distance = level - limit;
+    real reach = NOISE_REACH * noise_sigma + 1e-12;
+    if (noise_sigma <= 0.0) return level > limit;
+    if (distance > reach || distance < -reach) begin
+      void'(uniform(NOISE + b));
+      void'(uniform(NOISE + b));
+      return distance > 0.0;
+    end
+    return level + noise_sigma * gauss(NOISE + b) > limit;
   endfunction
 
   // Pad threshold at which the top and bottom margins of a slicer are equal (V)
@@ -799,7 +857,7 @@ module phy_model #(parameter string TABLES = "", parameter string CASE = "") (
     for (int line = 0; line < LINES; line++) begin
       lfsr[line] = start_state(line);
       next_bit[line] = 0;
-      for (int j = 0; j < HISTORY; j++) history[line][j] = 1'b1;
+      for (int j = 0; j < HISTORY; j++) history[line_byte(line)][j][line_place(line)] = 1.0;
     end
 
     $display("phy_model: bit start at the pad %.1f ps after the source, %0d UI of memory", delay_ps, taps);
@@ -825,7 +883,7 @@ module phy_model #(parameter string TABLES = "", parameter string CASE = "") (
     assign rd_data[8 * b +: 8] = word_out;
 
     always begin
-      real sample, instant, jitter, level;
+      real sample, instant, jitter;
       int k, slot, n;
       clock <= 1'b0;
       word_out <= '0;
@@ -849,11 +907,10 @@ module phy_model #(parameter string TABLES = "", parameter string CASE = "") (
           // Decide every DQ of the byte
           jitter = (jitter_ps > 0.0) ? jitter_ps * gauss(JITTER + b) : 0.0;
           slot = ((k - word_offset[b]) % 8 + 8) % 8;
+          live_voltages(b, k, jitter);
           for (int i = 0; i < 8; i++) begin
             n = 8 * b + i;
-            level = live_voltage(n, k, jitter);
-            if (noise_sigma > 0.0) level += noise_sigma * gauss(NOISE + b);
-            word_next[8 * i + slot] = level > threshold(n, k & 1);
+            word_next[8 * i + slot] = decide(b, pad_level[b][i], threshold(n, k & 1));
           end
 
           // Deliver the word on rclk

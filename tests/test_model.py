@@ -232,6 +232,27 @@ def test_each_slicer_decides_at_its_own_instant(decisions, tmp_path, late):
     assert 0.15 * 152 < errors[early] < 0.35 * 152
 
 
+@pytest.mark.parametrize("wrong, offset", [(None, 0.0), ("even", 0.25), ("odd", -0.25)])
+def test_noise_far_from_the_threshold_leaves_decisions_alone(decisions, tmp_path, wrong, offset):
+    print(f"noise of 1.5 mV on levels 190 mV from the threshold, the {wrong or 'neither'} slicer {offset * 1e3:+.0f} mV "
+          "off: only a threshold outside the levels errs, on half its bits")
+    table = table_file.write_table(tmp_path / "tables.txt", entries())
+    offsets = {"even": 0.0, "odd": 0.0}
+    if wrong:
+        offsets[wrong] = offset
+    case = tmp_path / "case.txt"
+    case.write_text(f"noise 1.5e-3\njitter 0\noffset_even 0 {offsets['even']}\noffset_odd 0 {offsets['odd']}\n")
+    even_errors, odd_errors = errors_by_slicer(decisions(table, case))
+
+    # A threshold above the ones errs on every one, and one below the zeros on every zero
+    errors = {"even": even_errors, "odd": odd_errors}
+    for side, count in errors.items():
+        if side == wrong:
+            assert 0.35 * 152 < count < 0.65 * 152
+        else:
+            assert count == 0
+
+
 def test_missing_table_fails(reader, tmp_path):
     done = reader(tmp_path / "absent.txt")
     assert done.returncode != 0
