@@ -29,9 +29,12 @@ LOGIC_BENCH_SOURCES = rtl/phy_pkg.sv $(filter-out rtl/phy_pkg.sv,$(wildcard rtl/
 
 logic-bench: build/verilator/logic_bench/tb_logic
 
+# Compile the simulation's fast path at -O3, because Verilator's default of -Os leaves the model's
+# arithmetic about a third slower
 build/verilator/logic_bench/tb_logic: $(LOGIC_BENCH_SOURCES) benches/common/phy_harness.svh
 	@mkdir -p build/verilator/logic_bench
-	verilator --binary --timing --assert -Wall --timescale 1ps/1ps -Ibenches/common --top-module tb_logic -Mdir build/verilator/logic_bench -o tb_logic $(LOGIC_BENCH_SOURCES)
+	verilator --binary --timing --assert -Wall --timescale 1ps/1ps -O3 -MAKEFLAGS OPT_FAST=-O3 -Ibenches/common \
+		--top-module tb_logic -Mdir build/verilator/logic_bench -o tb_logic $(LOGIC_BENCH_SOURCES)
 
 # Build the read-training testbench on the model
 MODEL_SOURCES = rtl/phy_pkg.sv $(filter-out rtl/phy_pkg.sv,$(wildcard rtl/*.sv)) model/phy_model.sv model/tb_train.sv
