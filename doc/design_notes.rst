@@ -1372,3 +1372,13 @@ Lane timed out at tt and ff in a loaded CI run
    Run by hand at tt and ff on commit 728c4ee, two lanes side by side, the read direction met its rows
    (0 errors in 264 bits, eyes 221.5 mV by 0.883 UI and 240.0 mV by 0.898 UI) in 17.4 and 20.1
    minutes, 3.53 and 4.07 CPU s a bit, against 2.92 and 3.30 on the earlier leaves.
+
+Model's tap sums would not compile in Icarus
+   To cut the logic bench's CPU, the model's tap sums moved into a function that Verilator keeps out
+   of line, with the line history and the tap tables passed as ``const ref`` arrays. Icarus 13 then
+   stopped on the function's port list ("Syntax error in task/function port declaration"), and the 25
+   tests that compile the model in Icarus errored, because Icarus takes no reference or unpacked-array
+   arguments and no outputs from a function. The out-of-line port list is now given under ``ifdef
+   VERILATOR`` only, with the ports named as the module's arrays, so both simulators compile the same
+   body (commit 70b4862). The logic bench's 15 case logs, tb_train at tt, ss and ff and tb_hold at tt
+   came out the same as on commit 62df4ef, apart from Verilator's own timing lines and file paths.
