@@ -1461,3 +1461,13 @@ Legs deck's source stepping failed at ff
    7 CPU s on the same deck by hand. Why source stepping fails there was not probed. The legs deck now
    keeps dynamic gmin stepping with KLU, and the Vref buffer, ZQ comparator and code table decks,
    which solved at tt, ss and ff, keep source stepping.
+
+Model's tap sums would not compile in Icarus
+   To cut the logic bench's CPU, the model's tap sums moved into a function that Verilator keeps out
+   of line, with the line history and the tap tables passed as ``const ref`` arrays. Icarus 13 then
+   stopped on the function's port list ("Syntax error in task/function port declaration"), and the 25
+   tests that compile the model in Icarus errored, because Icarus takes no reference or unpacked-array
+   arguments and no outputs from a function. The out-of-line port list is now given under ``ifdef
+   VERILATOR`` only, with the ports named as the module's arrays, so both simulators compile the same
+   body (commit 70b4862). The logic bench's 15 case logs, tb_train at tt, ss and ff and tb_hold at tt
+   came out the same as on commit 62df4ef, apart from Verilator's own timing lines and file paths.
