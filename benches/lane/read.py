@@ -71,48 +71,17 @@ def bus(name, top):
     return " ".join(f"{name}{k}" for k in range(top, -1, -1))
 
 
-def level_points(levels, start, ui, edge):
-    """Corners of a wave that holds levels[0] until START and then takes one level per UI with linear edges."""
+def pwl(name, node, levels, start, ui, edge, high="{vdd}", low="0"):
+    """A PWL source that holds levels[0] until START and then sends one level per UI with linear edges."""
     points = [(0.0, levels[0])]
     for k in range(1, len(levels)):
         if levels[k] != levels[k - 1]:
             at = start + k * ui
             points += [(at - edge / 2, levels[k - 1]), (at + edge / 2, levels[k])]
-    return points
-
-
-def pwl(name, node, levels, start, ui, edge, high="{vdd}", low="0"):
-    """A PWL source that holds levels[0] until START and then sends one level per UI with linear edges."""
     text = [f"{name} {node} 0 PWL("]
-    for time, level in level_points(levels, start, ui, edge):
+    for time, level in points:
         text.append(f"+ {time:.6g} {high if level else low}")
     text.append("+ )")
-    return "\n".join(text)
-
-
-def behavioural(name, node, points, high=1.0, low=0.0):
-    """A B-source through the corners POINTS ((time, 0 or 1), from t = 0 in time order), which sets no
-    breakpoints, unlike a PWL source.
-
-    Every PWL corner is a breakpoint after which ngspice cuts the step to a tenth. The read deck and the
-    tables' vernier send their DQ, aggressors and strobe from these, so that both place their time steps
-    alike around the clock edges.
-    """
-    if not name.upper().startswith("B"):
-        raise ReadError(f"a behavioural source's name must begin with B, not {name!r}")
-    if not points or points[0][0] != 0.0:
-        raise ReadError("a behavioural source must start at t = 0")
-    times = np.array([time for time, _ in points], dtype=float)
-    if not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
-        raise ReadError("a behavioural source's corners must be finite and in time order")
-    if any(level not in (0, 1) for _, level in points):
-        raise ReadError("a behavioural source's levels must be 0 or 1")
-
-    # Hold the last level, because pwl() carries its last slope on past its last corner
-    points = list(points) + [(times[-1] + 1e-6, points[-1][1])]
-    text = [f"{name} {node} 0 V = pwl(time,"]
-    for index, (time, level) in enumerate(points):
-        text.append(f"+ {time:.6g}, {high if level else low:g}{',' if index + 1 < len(points) else ')'}")
     return "\n".join(text)
 
 
@@ -191,7 +160,7 @@ def strobe(stop):
     strobe is edge-aligned with the data.
     """
     toggles = [1 - k % 2 for k in range(2 * int(np.ceil(stop / DQS_PERIOD)))]
-    return [behavioural("Bdqs", "dqs_strobe", level_points([0] + toggles, DQS_PERIOD - UI, UI, DATA_EDGE)),
+    return [pwl("Vdqs", "dqs_strobe", [0] + toggles, DQS_PERIOD - UI, UI, DATA_EDGE, high="1"),
             "Xdram_dqs dqs_strobe dqs_dram_t dqs_dram_c vdd_dram dram_dqs",
             "Xchannel_dqs dqs_dram_t dqs_dram_c dqs_t dqs_c chan_dqs"]
 
@@ -200,12 +169,11 @@ def dram_data(lines, count):
     """The DRAM's PRBS7 data and two aggressors through the coupled channel to the pad. Returns the pattern."""
     # Data nodes take 0 and 1 V
     pattern = prbs.prbs7(count, VICTIM_STATE)
-    edges = (DATA_START - UI, UI, DATA_EDGE)
-    lines.append(behavioural("Bdq", "dq_data", level_points([1] + list(pattern), *edges)))
+    lines.append(pwl("Vdq", "dq_data", [1] + list(pattern), DATA_START - UI, UI, DATA_EDGE, high="1"))
     lines.append("Xdram dq_data dq_dram vdd_dram dram_dq")
     for index, state in enumerate(AGGRESSOR_STATES, start=1):
-        lines.append(behavioural(f"Bagg{index}", f"agg{index}_data",
-                                 level_points([1] + list(prbs.prbs7(count, state)), *edges)))
+        lines.append(pwl(f"Vagg{index}", f"agg{index}_data", [1] + list(prbs.prbs7(count, state)),
+                         DATA_START - UI, UI, DATA_EDGE, high="1"))
         lines += [f"Xagg{index} agg{index}_data agg{index}_dram vdd_dram dram_dq",
                   f"Ragg{index} agg{index}_phy vdd_dram 40", f"Cagg{index} agg{index}_phy 0 200f"]
     lines.append("Xchannel agg1_dram dq_dram agg2_dram agg1_phy pad agg2_phy chan_dq3")

@@ -846,7 +846,7 @@ def vernier_deck(setup, codes, vref_level, launches, trims, stop, name="vernier"
     for at in launches:
         points += [(at - DATA_EDGE / 2, level), (at + DATA_EDGE / 2, 1 - level)]
         level = 1 - level
-    lines.append(read.behavioural("Bdq", "dq_data", points))
+    lines.append("Vdq dq_data 0 PWL(" + " ".join(f"{at:.6g} {value}" for at, value in points) + ")")
     lines.append("Xdram dq_data dq_dram vdd_dram dram_dq")
     for index in (1, 2):
         lines += [f"Vagg{index} agg{index}_data 0 0", f"Xagg{index} agg{index}_data agg{index}_dram vdd_dram dram_dq",
@@ -854,8 +854,8 @@ def vernier_deck(setup, codes, vref_level, launches, trims, stop, name="vernier"
     lines.append("Xchannel agg1_dram dq_dram agg2_dram agg1_phy pad agg2_phy chan_dq3")
 
     # Toggle the strobe from the start
-    toggles = strobe_levels(int(stop / DQS_PERIOD) + 1, set())
-    lines.append(read.behavioural("Bdqs", "dqs_strobe", read.level_points(toggles, DQS_PERIOD - UI, UI, DATA_EDGE)))
+    lines.append(read.pwl("Vdqs", "dqs_strobe", strobe_levels(int(stop / DQS_PERIOD) + 1, set()),
+                          DQS_PERIOD - UI, UI, DATA_EDGE, high="1"))
     lines += ["Xdram_dqs dqs_strobe dqs_dram_t dqs_dram_c vdd_dram dram_dqs",
               "Xchannel_dqs dqs_dram_t dqs_dram_c dqs_t dqs_c chan_dqs"]
 
