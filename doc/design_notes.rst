@@ -1452,3 +1452,35 @@ Delay run and vernier still costly (open)
    would have to change together. A behavioural ``pwl()`` also carries its last slope on past its
    last point (a DQ left on a falling edge reached -17 V by the end of a trial run), so such a source
    must end on a point that holds its last level.
+
+Read deck and vernier from behavioural sources
+   The lane's read deck sent its DQ, both aggressors and the strobe, and the tables' vernier its DQ
+   and strobe, from B-sources with ``pwl(time, ...)`` on the same 42 ps edges and levels, which set
+   no breakpoints (commit a5f2413). The lane bench at tt and ff and the model bench at ss were run with
+   ``SPICE_POOL=1 signoff sim signoff/bocca_dq.toml lane --corner tt`` and the like (runs
+   build/cbreak/lane_tt, lane_ff and model_ss) and compared with build/me/lane_tt, lane_ff and
+   model_ss on main. Every row that was met before was met again. The read deck kept 8,962 instead
+   of 10,915 time points at tt and 9,100 instead of 11,188 at ff, and the read direction took 3.35
+   and 3.76 CPU s a bit against 3.53 and 4.07, under other loads. A 9 ns copy of the tt read deck run
+   by hand beside its original took 9,789 against 10,796 Newton iterations and 224 against 231 CPU s.
+   The tt vernier, the two decks run by hand one after the other at a similar load, took 88.1
+   against 112.1 CPU s, with 1,140 against 1,635 time points and 5,439 against 6,976 Newton
+   iterations.
+
+   The change was taken out again, because the two decks did not move together. The vernier's
+   swept clock edges came 1.2 to 1.4 ps later on average at tt and 0.9 to 1.1 ps later at ff, while
+   in the 9 ns copy of the read deck, at the same code, they came 0.7 ps later. The sample tables
+   moved by +1.75 and +1.47 ps at tt, +2.10 and +1.81 ps at ss and +2.39 and +1.86 ps at ff (even and
+   odd slicer), and by +0.14 and +0.20 ps in the 0 C tables at ss. The model then trained byte 0's DQS
+   at 0/52 instead of 0/53 at tt, and at 0/38 instead of 0/39 at ss and ff. At tt the sample_instant
+   rows went from 0.25 to 0.58 (even) and 0.56 (odd) fine steps, and model_agrees_height from 1.29 to
+   1.55 %. At ff they came out at 0.46 and 0.32 fine steps (build/me/lane_ff holds no rows to compare).
+   At ss drift_held, open, came out at 112,850 errors instead of 35,762. The read eyes, errors and
+   energy moved by less than 0.4 % at tt and ff.
+
+   The tt vernier run again with a 1 ps step cap put its swept clock edges 5.7 ps earlier than the PWL
+   deck at 5 ps and 7.0 ps earlier than the behavioural one, and the eleven swept edges spread over 0.2
+   to 0.3 ps, against 1.4 to 1.6 ps (PWL) and 0.9 to 1.0 ps (behavioural). The 5 ps cap thus delays the
+   vernier's byte clock by several picoseconds, and the behavioural sources moved it away from the
+   finer run, not towards it. The read deck was not run with a finer cap. The decks keep their PWL
+   sources.
