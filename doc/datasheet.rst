@@ -488,7 +488,7 @@ there. The write eye's height and width are then measured around that threshold 
 that were sent, so a wrong decision closes the eye. The write eye rows hold it to the read eye's
 limits, 100 mV and 0.55 UI, at every corner.
 
-Figures from the ``lane`` bench in the CI run on a clean clone of commit 940481d:
+Figures from the ``lane`` bench in the CI run on a clean clone of commit a8bc5b0:
 
 .. list-table::
    :header-rows: 1
@@ -509,24 +509,24 @@ Figures from the ``lane`` bench in the CI run on a clean clone of commit 940481d
      - 256, 0
      - 0 errors
    * - Read eye at the pad, height (mV), worse slicer
-     - 224.4
-     - 214.8
-     - 233.3
+     - 221.5
+     - 207.3
+     - 240.0
      - at least 100 at ss
    * - Read eye at the pad, width (UI), worse slicer
-     - 0.891
-     - 0.898
      - 0.883
+     - 0.875
+     - 0.898
      - at least 0.55 at ss
    * - Model's eye against the lane's, height / width (%)
-     - 0.82 / 0.88
-     - 1.94 / 0
-     - 0.59 / 0
+     - 1.29 / 0.89
+     - 3.26 / 1.79
+     - 0.35 / 0
      - at most 20
    * - Model's sampling instant against the lane's, even / odd (fine steps)
-     - 0.13 / 0.21
-     - 0.95 / 0.96
-     - 0.25 / 0.05
+     - 0.25 / 0.25
+     - 0.94 / 0.92
+     - 0.63 / 0.43
      - at most 2 (project)
    * - Read Vref level (V)
      - 0.519
@@ -534,34 +534,34 @@ Figures from the ``lane`` bench in the CI run on a clean clone of commit 940481d
      - 0.545
      -
    * - Read energy (pJ/bit)
-     - 0.544
-     - 0.493
-     - 0.602
+     - 0.546
+     - 0.495
+     - 0.604
      - at most 1.5 at tt
    * - of which termination / receiver and Vref share / DQS share
-     - 0.391 / 0.032 / 0.121
-     - 0.354 / 0.029 / 0.109
-     - 0.429 / 0.039 / 0.133
+     - 0.391 / 0.034 / 0.121
+     - 0.354 / 0.032 / 0.109
+     - 0.429 / 0.042 / 0.133
      -
    * - Write energy (pJ/bit)
-     - 0.464
+     - 0.465
      - 0.425
-     - 0.505
+     - 0.504
      - at most 1.3 at tt
    * - of which termination / legs / serialiser and pre-drivers / clock generator share
-     - 0.404 / 0.043 / 0.009 / 0.008
-     - 0.370 / 0.039 / 0.008 / 0.007
-     - 0.438 / 0.049 / 0.010 / 0.008
+     - 0.405 / 0.043 / 0.009 / 0.008
+     - 0.370 / 0.039 / 0.008 / 0.008
+     - 0.437 / 0.049 / 0.010 / 0.008
      -
    * - Far-end write eye, height (mV) and width (UI)
-     - 237.9, 0.848
-     - 221.5, 0.808
-     - 249.8, 0.880
+     - 237.2, 0.856
+     - 217.1, 0.816
+     - 245.7, 0.880
      - at least 100 and 0.55 (project)
    * - Trained read codes: Vref, DQS coarse/fine, trim even/odd
-     - 33, 0/54, +2/-1
-     - 33, 0/39, +2/-1
-     - 33, 0/41, +1/-2
+     - 33, 0/53, +1/-1
+     - 33, 0/39, +1/-1
+     - 33, 0/39, +1/-1
      -
    * - Calibrated leg codes, PU / PD
      - 65 / 65
@@ -569,31 +569,29 @@ Figures from the ``lane`` bench in the CI run on a clean clone of commit 940481d
      - 53 / 53
      -
    * - Model stage, CPU s of the tables / of the training
-     - 348.2 / 26.0
-     - 362.1 / 22.8
-     - 364.7 / 27.6
+     - 464.6 / 24.2
+     - 468.3 / 21.2
+     - 475.6 / 19.6
      -
    * - Read direction, CPU s per bit sent
-     - 2.92
-     - 2.33
-     - 3.30
+     - 3.46
+     - 2.8
+     - 3.81
      -
    * - Write direction, CPU s per bit sent
-     - 1.15
-     - 0.946
-     - 1.31
+     - 0.923
+     - 0.924
+     - 1.09
      -
 
 
 These are counts of bits simulated, not error rates. The read eyes at tt and ss in
 ``doc/img/read_eye_tt.png`` and ``doc/img/read_eye_ss.png`` are drawn from the pad waveforms of the
-``lane`` runs by hand at tt and ss on commit e125e2b (``benches/lane/plot_eye.py``
-on each corner's ``read_eye.npz``), whose read lane is this one's; each marks both slicers' trained
-thresholds. The CPU figures come from a loaded run, with
-eight benches at once on eight cores. The lane run alone at tt on commit 4b5dc30 gave
-329.7 CPU s for its tables, 2.90 CPU s a bit on the read and 1.08 on the write. The same deck's CPU
-time varied by up to a factor of two between runs on this machine, so these figures carry that spread. The plan aims at 2 CPU s a bit on a read, 1.5 on a write and 4 CPU minutes for a run's
-tables. The read energy counts the DQ's termination and pre-driver, its receiver, an eighth of the Vref and
+``lane`` runs by hand at tt and ss on commit e125e2b (``benches/lane/plot_eye.py`` on each corner's
+``read_eye.npz``), on the earlier receiver leaves; each marks both slicers' trained thresholds. The CPU
+figures come from a loaded run, with eight benches at once on eight cores, and the same deck's CPU time
+varies by 15 to 40 % with the machine's load. The plan aims at 2 CPU s a bit on a read, 1.5 on a write
+and 4 CPU minutes for a run's tables. The read energy counts the DQ's termination and pre-driver, its receiver, an eighth of the Vref and
 of the DQS path, and the stand-ins' share of the DQS supply.
 
 The lane sets the read budget's energy roll-up (``model/budget.py``) beside its measured breakdown. The
@@ -623,12 +621,12 @@ CI run:
      - 0.08
      - plan
      - 0.08
-     - 0.032
+     - 0.034
    * - Read total (limit 1.5)
      - 0.601
      -
      - 0.61
-     - 0.544
+     - 0.546
 
 The receiver measured well under its planned share, and the termination agrees with the figure worked
 out from the tables.

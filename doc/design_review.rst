@@ -489,8 +489,13 @@ and R5-6 wait for the DQS clock and the wire-load study, which follow.
        take it past 45, and past 120 minutes on a 2-core machine.
      - Blocks the flow in CI
      - Less CPU in the tables, the read direction, ``dqs_delay`` and ``offset``, to the plan's budget
-       table. Not built yet.
-     - ``.ci/run`` stage times and CPU total, not built yet
+       table. In part: the write deck lets its step pass source corners closer than the step cap and
+       takes a looser truncation tolerance (1.82 to 1.40 CPU s a bit at tt, run side by side), the
+       ``mismatch`` bench finds its operating points by source stepping, ``clock_load`` starts 0.3 ns
+       earlier, the logic bench is built at -O3 with the model's tap sums out of line, and the tables'
+       ZQ ramp is half as long. The tables, the read direction, ``dqs_delay`` and ``offset`` are not at
+       their budgets yet, and the trials that moved their figures are in the design notes.
+     - ``.ci/run`` of commit a8bc5b0: 51.6 minutes (spec 34.0, faults 15.1), over the 45-minute limit
    * - R5-7
      - The ``model`` bench at ss on mismatch seed 58 stopped in its tables: the vernier's sweep lay
        wholly after the odd slicer's flip, so every decision was 1.

@@ -29,39 +29,31 @@ project's own bench model (*bench*). The lane gives counts of bits simulated and
 The model's error-rate figures are estimates from the statistical eye of `model/budget.py`, which
 assumes Gaussian receiver noise of 1.5 mV rms and DQS jitter of 1 ps rms (the plan's budget limits,
 not measured) and independent random bits on the victim and its two neighbours. Every figure below is
-from `.ci/run` on a clean clone of commit 940481d (2026-12-21, eight cores, `signoff run -j 8
-signoff/bocca_dq.toml`), which ended with the verdict SIGNOFF OPEN and exit code 0 after 44.2 minutes.
-The CI run on a clean clone of commit 2673026, which adds the wire-load switch at its default of 1x,
-gave every figure of the spec check identically (`values.csv` of the two runs compared) and ended the
-same way after 44.4 minutes.
-The logic's cell count is what `make logic` printed on the same commit. The bench is named in the last
-column.
-
-The receiver's leaves changed after that run (commit 4d3ac18: an lvt preamp pair with a 4x tail and 2.1
-kohm loads, and an 8-fin latch pair in each slicer), with new logic cases and tables (commits a0276a6 to
-b6082d9). The rows of the `offset`, `model`, `mismatch`, `clock_load`, `dqs_delay`, `zq`, `vref_dac` and
-`logic` benches below, and the lane's ss column, are from `.ci/run` on a clean clone of commit 1aa2663
-(2026-12-21, eight cores). That run ended in SIGNOFF ERROR after the spec check's 52 minutes, because the
-`lane` bench at tt and ff passed its 45-minute time-out while three runs of `make model-seeds` shared
-the machine, so the lane's tt and ff columns (marked \*) are still those of commit 940481d, on the
-earlier leaves. The lane's time-out is 60 minutes now; no whole CI run of the new leaves has ended yet.
+from `.ci/run` on a clean clone of commit a8bc5b0 (2026-12-22, eight cores, `signoff run -j 8
+signoff/bocca_dq.toml`), which ended with the verdict SIGNOFF OPEN and exit code 0 after 51.6 minutes,
+with 48 of 55 spec items met and the three planted faults caught. Since the last whole run before it
+(commit 940481d, 44.2 minutes), the receiver's leaves changed (commit 4d3ac18: an lvt preamp pair with a
+4x tail and 2.1 kohm loads, and an 8-fin latch pair in each slicer), with new logic cases and tables
+(commits a0276a6 to b6082d9) and cheaper decks for the write direction, the `mismatch` and `clock_load`
+benches and the logic bench (commits 19ce949 to 950d563). The logic's cell count is what `make logic`
+printed on the same commit. The bench is named in the last column.
 
 | Row | Limit | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|---|
-| PRBS7 read on the trained codes, errors in bits compared | 0 errors | 0 in 264\* | 0 in 264 | 0 in 264\* | schematic | lane |
-| PRBS7 write on the calibrated codes, errors in bits compared | 0 errors | 0 in 256\* | 0 in 256 | 0 in 256\* | schematic | lane |
-| Read eye height at the pad, at the worse slicer's trained threshold | at least 100 mV at ss | 224.4 mV\* | 207.3 mV | 233.3 mV\* | schematic | lane |
-| Read eye width at the pad, at the worse slicer's trained threshold | at least 0.55 UI at ss | 0.891 UI\* | 0.875 UI | 0.883 UI\* | schematic | lane |
-| Model against transistors, eye height | within 20 % | 0.822 %\* | 3.26 % | 0.592 %\* | model, schematic | lane |
-| Model against transistors, eye width | within 20 % | 0.877 %\* | 1.79 % | 0 %\* | model, schematic | lane |
-| Model's sampling instant against the lane's, even / odd slicer (project) | at most 2 fine steps | 0.13 / 0.21\* | 0.94 / 0.92 | 0.25 / 0.05\* | model, schematic | lane |
-| Read energy, DQS shared by 8 DQs | at most 1.5 pJ/bit at tt | 0.544 pJ/bit\* | 0.495 | 0.602\* | schematic | lane |
-| Write energy | at most 1.3 pJ/bit at tt | 0.464 pJ/bit\* | 0.425 | 0.505\* | schematic | lane |
-| Write eye height at the far end (project) | at least 100 mV | 237.9 mV\* | 221.5 mV | 249.8 mV\* | schematic | lane |
-| Write eye width at the far end (project) | at least 0.55 UI | 0.848 UI\* | 0.808 UI | 0.880 UI\* | schematic | lane |
-| Read direction, CPU s per bit sent (296 bits) | none (aim 2) | 2.92\* | 3.41 | 3.30\* | | lane |
-| Write direction, CPU s per bit sent (312 bits) | none (aim 1.5) | 1.15\* | 1.47 | 1.31\* | | lane |
-| Model tables, CPU s a run | none (aim 240) | 452.5 | 451.4 | 456.4 | | model, lane |
+| PRBS7 read on the trained codes, errors in bits compared | 0 errors | 0 in 264 | 0 in 264 | 0 in 264 | schematic | lane |
+| PRBS7 write on the calibrated codes, errors in bits compared | 0 errors | 0 in 256 | 0 in 256 | 0 in 256 | schematic | lane |
+| Read eye height at the pad, at the worse slicer's trained threshold | at least 100 mV at ss | 221.5 mV | 207.3 mV | 240.0 mV | schematic | lane |
+| Read eye width at the pad, at the worse slicer's trained threshold | at least 0.55 UI at ss | 0.883 UI | 0.875 UI | 0.898 UI | schematic | lane |
+| Model against transistors, eye height | within 20 % | 1.29 % | 3.26 % | 0.354 % | model, schematic | lane |
+| Model against transistors, eye width | within 20 % | 0.885 % | 1.79 % | 0 % | model, schematic | lane |
+| Model's sampling instant against the lane's, even / odd slicer (project) | at most 2 fine steps | 0.25 / 0.25 | 0.94 / 0.92 | 0.63 / 0.43 | model, schematic | lane |
+| Read energy, DQS shared by 8 DQs | at most 1.5 pJ/bit at tt | 0.546 pJ/bit | 0.495 | 0.604 | schematic | lane |
+| Write energy | at most 1.3 pJ/bit at tt | 0.465 pJ/bit | 0.425 | 0.504 | schematic | lane |
+| Write eye height at the far end (project) | at least 100 mV | 237.2 mV | 217.1 mV | 245.7 mV | schematic | lane |
+| Write eye width at the far end (project) | at least 0.55 UI | 0.856 UI | 0.816 UI | 0.880 UI | schematic | lane |
+| Read direction, CPU s per bit sent (296 bits) | none (aim 2) | 3.46 | 2.80 | 3.81 | | lane |
+| Write direction, CPU s per bit sent (312 bits) | none (aim 1.5) | 0.92 | 0.92 | 1.09 | | lane |
+| Model tables, CPU s a run | none (aim 240) | 470.0 | 467.6 | 476.7 | | model, lane |
 | Training on the model, DQ0's trims even / odd | | +1 / -1 | +1 / -1 | +1 / -1 | model | model |
 | Training failures on the model | 0 | 0 | 0 | 0 | model | model |
 | Slicer windows above the Vref DAC's top at the trained trim (project) | 0 | 0 | 0 | 0 | model | model |
@@ -79,7 +71,7 @@ earlier leaves. The lane's time-out is 60 minutes now; no whole CI run of the ne
 | DQS delay largest step | at most 5 ps | 2.48 ps | 3.55 ps | 1.84 ps | schematic | dqs_delay |
 | DQS delay range | at least 150 ps | 624.3 ps | 919.4 ps | 447.9 ps | schematic | dqs_delay |
 | Byte clock 20-80 % edge into eight real DQs | at most 30 ps (project) | 15.0 ps | 22.7 ps | 11.1 ps | schematic | clock_load |
-| Clock stand-ins against real DQs, delay | at most 1 ps (project) | 0.235 ps | 0.320 ps | 0.203 ps | schematic | clock_load |
+| Clock stand-ins against real DQs, delay | at most 1 ps (project) | 0.235 ps | 0.309 ps | 0.202 ps | schematic | clock_load |
 | Vref DAC lowest output | at most 0.55 VDDQ | 0.535 | 0.536 | 0.535 | schematic | vref_dac |
 | Vref DAC highest output | at least 0.80 VDDQ | 0.927 | 0.925 | 0.927 | schematic | vref_dac |
 | Vref DAC largest step | at most 5 mV | 4.40 mV | 4.19 mV | 4.62 mV | schematic | vref_dac |
@@ -96,25 +88,19 @@ earlier leaves. The lane's time-out is 60 minutes now; no whole CI run of the ne
 
 The read eyes at tt and ss are plotted in `doc/img/read_eye_tt.png` and `doc/img/read_eye_ss.png`, drawn
 by `benches/lane/plot_eye.py` from the pad waveforms of the `lane` runs by hand at tt and ss on commit
-e125e2b, whose read lane is this one's. Each plot marks both slicers' trained
-thresholds. The lane's codes (Vref, DQS delay, trims and leg codes) are the ones that the logic found on
-the model at the same corner, and the lane draws one mismatch seed (100) on its preamp and slicers, the
-model's DQ0, whose slicers need trims of opposite signs to null their offsets (+2 and -2 at every
-corner) and train to +2 and -1 at tt and ss and +1 and -2 at ff. Every open
-row and part is listed, with its reason, in `signoff/pending`.
+e125e2b, on the earlier receiver leaves. Each plot marks both slicers' trained thresholds. The lane's codes
+(Vref, DQS delay, trims and leg codes) are the ones that the logic found on the model at the same corner,
+and the lane draws one mismatch seed (100) on its preamp and slicers, the model's DQ0. On the present
+leaves its slicers need trims of opposite signs to null their offsets (+1 and -1 at every corner), and
+they train to +1 and -1. Every open row and part is listed, with its reason, in `signoff/pending`.
 
 Only one row was missed in that run, the even-to-odd DQS line skew, a row of the project's own on the
 `mismatch` bench. It is on the pending list and still missed after three attempts (`doc/attempts/`). The
-stretch row drift_held fails at ss with 100,863 errors, nearly all from the codes trained at 0 C held on
-the 100 C tables. The plan aims at 2 CPU s a bit on a read, 1.5 on a write and 4 CPU minutes for a
-run's tables. In that run the write met its aim at every corner (0.95 to 1.31 CPU s a bit), and the read
-(2.33 to 3.30) and the tables (348 to 365 CPU s a run) at none. These CPU figures come from a loaded CI
-run, in which eight benches ran side by side on the eight cores. Run alone at tt earlier (`signoff sim
-signoff/bocca_dq.toml lane --corner tt` on commit 4b5dc30, one ngspice at a time), the lane gave 329.7 CPU s
-for its tables, 2.90 CPU s a bit on the read and 1.08 on the write, with 0 errors each way, in 26 minutes
-of wall time. The same table deck's CPU time varied by up to a factor of two between runs on this machine
-at different times of the day (the channel table took 8.8 CPU s in a `model` run by hand at 22:38 and
-18.5 CPU s in that one), so these figures carry that spread.
+stretch row drift_held fails at ss with 35,762 errors. The plan aims at 2 CPU s a bit on a read, 1.5 on a
+write and 4 CPU minutes for a run's tables. In that run the write met its aim at every corner (0.92 to
+1.09 CPU s a bit), and the read (2.80 to 3.81) and the tables (465 to 477 CPU s a run) at none. These CPU
+figures come from a loaded run, in which eight benches ran side by side on the eight cores, and the same
+deck's CPU time varies by 15 to 40 % with the machine's load.
 
 ### CPU budget
 
@@ -122,39 +108,39 @@ CI gives signoff one bench a core (`signoff run -j 8` on the eight cores of the 
 starts one ngspice run at a time (`SPICE_POOL` unset), so at most eight ngspice runs go at once. The lane
 runs its read and write directions one after the other. Every `model` and `lane` run makes its own tables,
 and the `model` bench then runs its drift stage, which makes the tables at the end or ends of 0 to 100 C
-that the corner does not sit at (two sets at tt, one at ss and ff). In the CI run of commit 940481d the
-install and build took 68 s, the tests 20 s (570 passed, 1 listed miss) and signoff 2,563 s, of which the
-spec check took 1,808 s and the planted faults 754 s. The whole `.ci/run` took 2,651 s (44.2 minutes),
-under the limit of 45 minutes by 0.8 minutes and over the aim of 30. The spec check ended with the lane
-at ff (30.1 minutes, against 26.4 in the CI run of commit 48b5af2, whose tables took 319 CPU s there
-against 365 here and whose read took 2.99 CPU s a bit against 3.30). The planted faults start only once
-the spec check has ended. This leaves no room for the flow's run in CI until the lane or the faults are
-made shorter.
+that the corner does not sit at (two sets at tt, one at ss and ff). In the CI run of commit a8bc5b0 the
+install and build took 101 s, the tests 47 s (643 passed) and signoff 2,947 s, of which the spec check
+took 2,043 s and the planted faults 903 s. The whole `.ci/run` took 3,096 s (51.6 minutes), over the limit
+of 45 minutes and the aim of 30. signoff runs the planted faults only once the spec check has ended, and
+the model fault ran its tt and ss runs side by side and its ff run after them, so the faults added the
+`model` bench's tables and training twice to the wall time. The lane at ff ended the spec check (33.3
+minutes). This leaves no room for the flow's run in CI until the tables, the read direction and the faults
+are made shorter.
 
 Wall time of each bench run in that CI run, in minutes:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| lane (tables, training, then read and write in turn) | 27.1 | 23.2 | 30.1 |
-| model (tables, training, budget, drift stage) | 18.5 | 12.9 | 12.3 |
-| dqs_delay (two runs in turn) | 11.8 | 12.9 | 12.2 |
-| offset (20 seeds) | 8.4 | 8.5 | 9.4 |
-| mismatch | 4.6 | 4.8 | 4.6 |
-| clock_load | 3.3 | 3.0 | 3.5 |
-| logic (13 cases) | 2.7 | | |
-| vref_dac | 1.5 | 1.2 | 1.4 |
-| zq | 1.2 | 1.0 | 1.0 |
+| lane (tables, training, then read and write in turn) | 30.6 | 27.2 | 33.3 |
+| model (tables, training, budget, drift stage) | 22.9 | 16.3 | 16.2 |
+| dqs_delay (two runs in turn) | 13.9 | 15.9 | 14.1 |
+| offset (20 seeds, trim headroom) | 12.5 | 12.6 | 12.3 |
+| mismatch | 3.3 | 3.6 | 3.1 |
+| clock_load | 3.6 | 2.8 | 3.3 |
+| logic (15 cases) | 2.4 | | |
+| vref_dac | 2.1 | 1.5 | 1.9 |
+| zq | 1.3 | 1.3 | 1.3 |
 | reset, channel | 0.0 | | |
 
-Of the lane's time at tt, the read took 14.5 minutes and the write 6.2. The model's drift stage took
-723 s of wall time at tt and 385 and 358 s at ss and ff. The planted faults ran as follows, in minutes of
+Of the lane's time at tt, the read took 17.1 minutes and the write 5.1. The model's drift stage took
+875 s of wall time at tt and 478 and 462 s at ss and ff. The planted faults ran as follows, in minutes of
 wall time. The model fault's runs end after training fails, without the drift stage.
 
 | Fault | Bench | tt | ss | ff |
 |---|---|---|---|---|
-| vref_top_resistor_decade | model | 6.7 | 7.2 | 5.8 |
-| logic_counters_crossed | logic | 4.2 | | |
-| vref_upper_taps_reversed | vref_dac | 1.5 | 1.3 | 1.8 |
+| vref_top_resistor_decade | model | 7.2 | 7.4 | 7.8 |
+| logic_counters_crossed | logic | 3.4 | | |
+| vref_upper_taps_reversed | vref_dac | 1.6 | 1.5 | 1.9 |
 
 ## Logic
 
