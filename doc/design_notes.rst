@@ -1368,7 +1368,7 @@ Lane timed out at tt and ff in a loaded CI run
    and the read direction 3.41 CPU s a bit at ss against 2.33. A run of the lane by hand at ss on the
    same leaves, beside other runs, took 2.85 CPU s a bit and 41 minutes of wall time. The lane's
    time-out is 60 minutes now and the model bench's 50, so that a slow machine gives the lane's
-   figures rather than an error; the cost of the read direction is the wire-load issue's CPU work.
+   figures rather than an error. The cost of the read direction belongs to design review finding R5-6.
    Run by hand at tt and ff on commit 728c4ee, two lanes side by side, the read direction met its rows
    (0 errors in 264 bits, eyes 221.5 mV by 0.883 UI and 240.0 mV by 0.898 UI) in 17.4 and 20.1
    minutes, 3.53 and 4.07 CPU s a bit, against 2.92 and 3.30 on the earlier leaves.
@@ -1503,3 +1503,13 @@ Read deck and vernier from behavioural sources
    vernier's byte clock by several picoseconds, and the behavioural sources moved it away from the
    finer run, not towards it. The read deck was not run with a finer cap. The decks keep their PWL
    sources.
+
+CI past 45 minutes (open)
+   The clean-clone ``.ci/run`` of commit a8bc5b0 took 51.6 minutes on eight cores: 2.5 for the build and
+   tests, 34.0 for the spec check and 15.1 for the planted faults. signoff ran the model fault's tt and
+   ss runs side by side and its ff run after them, 7.2 to 7.8 minutes each, nearly all of it the
+   tables (465 to 477 CPU s a run at the corners, unchanged by the cuts so far). The lane at ff ended the
+   spec check after 33.3 minutes, of which the read took 19.0. Cheaper write, ``mismatch``,
+   ``clock_load``, logic and ZQ runs (commits 19ce949 to 950d563) took about 5 minutes off the spec
+   check against the loaded run of commit 1aa2663, but the faults' wall time follows the tables alone.
+   The tables and the read direction are the next cuts (design review R5-6).
