@@ -1510,6 +1510,6 @@ CI past 45 minutes (open)
    ss runs side by side and its ff run after them, 7.2 to 7.8 minutes each, nearly all of it the
    tables (465 to 477 CPU s a run at the corners, unchanged by the cuts so far). The lane at ff ended the
    spec check after 33.3 minutes, of which the read took 19.0. The write, ``mismatch``, ``clock_load``,
-   logic and ZQ runs cost 12 to 55 % less CPU than before (commits 19ce949 to 950d563, each measured
+   logic, offset-sigma and ZQ runs cost 5 to 55 % less CPU than before (commits 19ce949 to 950d563, each measured
    against the old run side by side), but the faults' wall time follows the tables alone.
    The tables and the read direction are the next cuts (design review R5-6).
