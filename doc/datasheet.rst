@@ -302,8 +302,9 @@ DQS delay (schematic)
 
 The DQS receiver drives two matched delay lines with four coarse taps and 128 fine steps each, loaded
 with 142 fF in the bench. One decoder turns the 7-bit fine code into segment and thermometer lines
-for both lines. Coarse and fine form one continuous delay. Figures from the ``dqs_delay`` bench in
-the CI run on a clean clone of commit 351fb26 (2026-12-20):
+for both lines. Each coarse tap adds less delay than the fine line spans, so neighbouring taps
+overlap, and in code order (coarse × 128 + fine) the delay falls back at every tap change. Figures
+from the ``dqs_delay`` bench in the CI run on a clean clone of commit 351fb26 (2026-12-20):
 
 .. list-table::
    :header-rows: 1
@@ -318,7 +319,7 @@ the CI run on a clean clone of commit 351fb26 (2026-12-20):
      - 3.55
      - 1.84
      - at most 5
-   * - Range without a gap (ps)
+   * - Range without a gap, in order of delay (ps)
      - 624
      - 919
      - 448

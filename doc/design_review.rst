@@ -159,9 +159,9 @@ Second review
        hold two. Taking the first and last pass as edges centres DQS in a closed region, or between
        two eyes when even and odd slicers pick different ones.
      - Training fails on a good link
-     - Coarse and fine are swept as one continuous delay, only an eye with both edges found is
-       accepted, and every slicer uses the same eye.
-     - ``dqs_delay`` bench checks that coarse and fine form one delay with no gap (row dqs_range).
+     - Coarse and fine are swept in code order (coarse × 128 + fine), only an eye with both edges
+       found is accepted, and every slicer uses the same eye.
+     - ``dqs_delay`` bench counts the range without a gap in order of delay (row dqs_range).
        ``logic`` bench cases skew_slip_a, skew_slip_b and skew_slip_c, with DQS skews from 0 to 250 ps
        (2 UI).
 

@@ -67,7 +67,7 @@ def next_edge(edges, after, within):
 
 
 def continuous_path(delays):
-    """Delays along the coarse and fine order that training walks.
+    """Delays in rising order across overlapping taps.
 
     delays is a list of arrays, one for each coarse tap in order, each indexed by fine code. The path takes every
     fine code of the first tap, then on each later tap the codes whose delay passes the last delay reached.

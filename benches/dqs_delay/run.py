@@ -306,7 +306,7 @@ def main():
     if tap0_agreement > 5:
         raise delay.DelayError(f"tap 0 moved by {tap0_agreement:.1f} ps between the fine run and the tap run")
 
-    # Walk the continuous order
+    # Walk the delays in rising order across the overlapping taps
     path = delay.continuous_path(table)
     largest, smallest = steps.worst_steps(fine)
     window = (waves.time > START + 4 * PERIOD) & (waves.time < fine_end)

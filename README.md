@@ -167,8 +167,9 @@ that both half-rate slicers meet all 127 PRBS7 patterns, and the deserialisers' 
 checkers are flushed and re-locked after every DQS code write.
 
 1. DQS centring with every threshold at the start code (0.74 VDDQ, register TRAIN_VREF). Coarse and
-   fine are swept as one continuous delay (coarse × 128 + fine), each slicer's window must show both
-   edges, and the byte's code is the median of the slicers' centres in the same eye.
+   fine are swept in code order (coarse × 128 + fine), in which the delay falls back at each tap
+   change, each slicer's window must show both edges, and the byte's code is the median of the
+   slicers' centres in the same eye.
 2. Global Vref sweep: each slicer's window, with a window clipped at either end of the DAC recorded.
 3. Per-bit offsets: each slicer moves its trim towards the side with the larger margin, with the Vref
    stepping outwards from the baseline to find its top and bottom edges (the trim goes on past the top
